@@ -1,0 +1,126 @@
+* 8-bit current-steering DAC with a falling-edge input register
+
+* Static master-slave flop: the master follows d while ck is high and the
+* slave takes it over on the falling edge.
+.subckt pll_dac_flop vdd vss d ck ckb q
+XMt1n d ck m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1p d ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi1n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi1p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi2n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi2p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt2n m3 ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2p m3 ck m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMt3n m2 ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt3p m2 ck s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi3n q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi3p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi4n s3 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi4p s3 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt4n s3 ck s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt4p s3 ckb s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends pll_dac_flop
+
+
+.subckt pll_dac vdd vss ref_clk code7 code6 code5 code4 code3 code2 code1 code0 ibias iout
+
+* clock buffer
+XMck1n ckb0 ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMck1p ckb0 ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drives 16 transmission gates
+XMck2n ck ckb0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMck2p ck ckb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMck3n ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMck3p ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* input register
+Xff7 vdd vss code7 ck ckb q7 pll_dac_flop
+Xff6 vdd vss code6 ck ckb q6 pll_dac_flop
+Xff5 vdd vss code5 ck ckb q5 pll_dac_flop
+Xff4 vdd vss code4 ck ckb q4 pll_dac_flop
+Xff3 vdd vss code3 ck ckb q3 pll_dac_flop
+Xff2 vdd vss code2 ck ckb q2 pll_dac_flop
+Xff1 vdd vss code1 ck ckb q1 pll_dac_flop
+Xff0 vdd vss code0 ck ckb q0 pll_dac_flop
+
+* switch drivers
+* sel_b low steers a cell to iout, dump_b low steers it to the dump
+XMsel7n sel_b7 q7 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMsel7p sel_b7 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMdmp7n dump_b7 sel_b7 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMdmp7p dump_b7 sel_b7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XMsel6n sel_b6 q6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMsel6p sel_b6 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMdmp6n dump_b6 sel_b6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdmp6p dump_b6 sel_b6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMsel5n sel_b5 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsel5p sel_b5 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdmp5n dump_b5 sel_b5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp5p dump_b5 sel_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMsel4n sel_b4 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel4p sel_b4 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp4n dump_b4 sel_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdmp4p dump_b4 sel_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsel3n sel_b3 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel3p sel_b3 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp3n dump_b3 sel_b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdmp3p dump_b3 sel_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsel2n sel_b2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel2p sel_b2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp2n dump_b2 sel_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdmp2p dump_b2 sel_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsel1n sel_b1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel1p sel_b1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp1n dump_b1 sel_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdmp1p dump_b1 sel_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMsel0n sel_b0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel0p sel_b0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdmp0n dump_b0 sel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdmp0p dump_b0 sel_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reference, 28 units take ibias
+* unit 1/4 lvt: 0.36 uA, 0.35 V headroom at 1.71 V
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=28 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pedestal, 636 units
+* Sets vctrl to 0.76 V at code 0, just under the V-to-I's linear range.
+XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=636 m=636 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* binary cells, one unit and one unit switch per LSB
+XMc7 d7 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs7 iout sel_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd7 dump dump_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc6 d6 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs6 iout sel_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd6 dump dump_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc5 d5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs5 iout sel_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd5 dump dump_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc4 d4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs4 iout sel_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd4 dump dump_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs3 iout sel_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd3 dump dump_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc2 d2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2 iout sel_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd2 dump dump_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs1 iout sel_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd1 dump dump_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc0 d0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs0 iout sel_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMd0 dump dump_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* dump
+* A diode keeps the dump near vctrl, which halves the charge each cell
+* carries into iout when it is switched.
+XMdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* wire estimate
+Cw_iout iout vss 10f
+Cw_ck ck vss 8f
+Cw_ckb ckb vss 8f
+
+.ends pll_dac

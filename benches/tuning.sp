@@ -1,0 +1,304 @@
+tuning: ring frequency of every band at DAC codes 0 and 255
+* The bias, DAC, filter and VCO run together with the divider and the output
+* buffer on ring_out. Code and band bits are static levels from kit inverters.
+
+.param code=0 band=31 vic=0.9
+
+* supplies, the VCO on its own to read its current
+Vdd vdd 0 {vdd}
+Vvco vdd_vco 0 {vdd}
+
+* 50 MHz reference behind a kit inverter
+* The source starts low, so ref_clk falls at 1 ns and the DAC register loads
+* the code at once.
+Vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+Xref_drv ref_src 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2
+
+* code bits
+Vc7 c7_in 0 {vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
+Vc6 c6_in 0 {vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+Vc5 c5_in 0 {vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
+Vc4 c4_in 0 {vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
+Vc3 c3_in 0 {vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
+Vc2 c2_in 0 {vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
+Vc1 c1_in 0 {vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
+Vc0 c0_in 0 {vdd*(1 - (code - 2*floor(code/2)))}
+Xc7 c7_in 0 0 vdd vdd code7 sky130_fd_sc_hd__inv_2
+Xc6 c6_in 0 0 vdd vdd code6 sky130_fd_sc_hd__inv_2
+Xc5 c5_in 0 0 vdd vdd code5 sky130_fd_sc_hd__inv_2
+Xc4 c4_in 0 0 vdd vdd code4 sky130_fd_sc_hd__inv_2
+Xc3 c3_in 0 0 vdd vdd code3 sky130_fd_sc_hd__inv_2
+Xc2 c2_in 0 0 vdd vdd code2 sky130_fd_sc_hd__inv_2
+Xc1 c1_in 0 0 vdd vdd code1 sky130_fd_sc_hd__inv_2
+Xc0 c0_in 0 0 vdd vdd code0 sky130_fd_sc_hd__inv_2
+
+* band bits
+Vb4 b4_in 0 {vdd*(1 - (floor(band/16) - 2*floor(band/32)))}
+Vb3 b3_in 0 {vdd*(1 - (floor(band/8) - 2*floor(band/16)))}
+Vb2 b2_in 0 {vdd*(1 - (floor(band/4) - 2*floor(band/8)))}
+Vb1 b1_in 0 {vdd*(1 - (floor(band/2) - 2*floor(band/4)))}
+Vb0 b0_in 0 {vdd*(1 - (band - 2*floor(band/2)))}
+Xb4 b4_in 0 0 vdd vdd band4 sky130_fd_sc_hd__inv_2
+Xb3 b3_in 0 0 vdd vdd band3 sky130_fd_sc_hd__inv_2
+Xb2 b2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__inv_2
+Xb1 b1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__inv_2
+Xb0 b0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
+
+* tuning path
+Xbias vdd 0 vdd ibias_dac ibias_vi ibias_ring pll_bias
+Xdac vdd 0 ref_clk code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iout pll_dac
+Xlpf 0 iout vctrl pll_lpf
+Xvco vdd_vco 0 vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out pll_vco
+
+* ring_out loads: divider at N = 20 into the detector, output buffer into the tree
+Xdiv vdd 0 ring_out vdd 0 vdd 0 0 div_out pll_div
+Xbpd vdd 0 ref_clk div_out early pll_bpd
+Xobuf vdd 0 ring_out clk_out pll_obuf
+Ctree clk_out 0 200f
+
+* wire estimates between blocks
+Cw_iout iout 0 4f
+Cw_vctrl vctrl 0 4f
+Cw_ring ring_out 0 6f
+Cw_div div_out 0 4f
+
+* start-up state
+* The filter starts at the settled vctrl of the code (vic, measured by the
+* long run of each code below), and the DAC register's slave latches start at
+* the code, so each band needs only 50 ns. p1 low starts the ring at once.
+.ic v(iout)={vic} v(xlpf.n1)={vic} v(vctrl)={vic} v(xvco.p1)=0
+.ic v(xdac.xff7.s1)={vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
+.ic v(xdac.xff6.s1)={vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+.ic v(xdac.xff5.s1)={vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
+.ic v(xdac.xff4.s1)={vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
+.ic v(xdac.xff3.s1)={vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
+.ic v(xdac.xff2.s1)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
+.ic v(xdac.xff1.s1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
+.ic v(xdac.xff0.s1)={vdd*(1 - (code - 2*floor(code/2)))}
+
+.option method=trap
+
+.control
+setplot const
+let fa = vector(32)*0 - 1
+let fb = vector(32)*0 - 1
+let ia = vector(32)*0 - 1
+let ib = vector(32)*0 - 1
+let vset = vector(2)*0
+let settle_mv = 0
+let drift_mv = 0
+
+* band table
+* Each code first runs 260 ns at band 31 from a rough start, which settles the
+* filter. Its vctrl at the end is the start of the 50 ns runs of the other
+* bands at that code. A frequency is the mean over 8 cycles of ring_out.
+let side = 0
+foreach cd 0 255
+  alterparam code = $cd
+  alterparam band = 31
+  let guess = 0.75 + 0.3*side
+  alterparam vic = $&guess
+  reset
+  save v(ring_out) v(vctrl) v(vdd) i(vvco)
+  tran 10p 260n 0 12p
+  meas tran vsup avg v(vdd) from=0 to=10n
+  let half = vsup/2
+  meas tran t1 when v(ring_out)=$&half rise=1 td=226n
+  meas tran t2 when v(ring_out)=$&half rise=9 td=226n
+  meas tran iv avg i(vvco) from=$&t1 to=$&t2
+  meas tran vc_end avg v(vctrl) from=250n to=260n
+  meas tran vc_early avg v(vctrl) from=220n to=230n
+  let fr = 8/(t2 - t1)/1e6
+  let ima = -iv*1000
+  let dv = abs(vc_end - vc_early)*1000
+  set s_fr = "$&fr"
+  set s_ima = "$&ima"
+  set s_vc = "$&vc_end"
+  set s_dv = "$&dv"
+  setplot const
+  destroy all
+  let vset[side] = $s_vc
+  if $s_dv > settle_mv
+    let settle_mv = $s_dv
+  end
+  if side = 0
+    let fa[31] = $s_fr
+    let ia[31] = $s_ima
+  else
+    let fb[31] = $s_fr
+    let ib[31] = $s_ima
+  end
+
+  let b = 0
+  while b < 31
+    alterparam band = $&b
+    let start = vset[side]
+    alterparam vic = $&start
+    reset
+    save v(ring_out) v(vctrl) v(vdd) i(vvco)
+    tran 10p 50n 0 12p
+    meas tran vsup avg v(vdd) from=0 to=10n
+    let half = vsup/2
+    meas tran t1 when v(ring_out)=$&half rise=1 td=15n
+    meas tran t2 when v(ring_out)=$&half rise=9 td=15n
+    meas tran iv avg i(vvco) from=$&t1 to=$&t2
+    meas tran vc_end avg v(vctrl) from=45n to=50n
+    let fr = 8/(t2 - t1)/1e6
+    let ima = -iv*1000
+    set s_fr = "$&fr"
+    set s_ima = "$&ima"
+    set s_vc = "$&vc_end"
+    setplot const
+    destroy all
+    let dv = abs($s_vc - vset[side])*1000
+    if dv > drift_mv
+      let drift_mv = dv
+    end
+    if side = 0
+      let fa[b] = $s_fr
+      let ia[b] = $s_ima
+    else
+      let fb[b] = $s_fr
+      let ib[b] = $s_ima
+    end
+    let b = b + 1
+  end
+  let side = side + 1
+end
+
+* figures
+* Passes 1 to 3 run the same arithmetic on tables with known answers: the
+* narrower band of the worst pair on its left, then on its right, then a
+* missing entry. Pass 4 is the measured table. fa is code 0, fb code 255,
+* both in MHz, band 31 fastest.
+let failures = 0
+foreach pass 1 2 3 4
+  let ps = $pass
+  let wa = 405 + 20*vector(32)
+  let wb = wa + 60
+  if ps = 1
+    let wb[10] = wa[10] + 30
+  end
+  if ps = 2
+    let wa[10] = wb[10] - 30
+  end
+  if ps = 3
+    let wb[10] = wa[10] + 30
+    let wb[20] = -1
+  end
+  if ps = 4
+    let wa = fa
+    let wb = fb
+  end
+
+  let bad = 0
+  let i = 0
+  while i < 32
+    if wa[i] <= 0 | wb[i] <= 0
+      let bad = bad + 1
+    end
+    let i = i + 1
+  end
+
+  * span (f255 - f0)/f0 of each band
+  let span = 100*(wb - wa)/wa
+  let span_min = vecmin(span)
+  let span_max = vecmax(span)
+  let fmin = vecmin(wa)
+  let fmax = vecmax(wb)
+
+  * overlap of bands k and k+1 over the narrower of the two
+  let width_lo = wb[0,30] - wa[0,30]
+  let width_hi = wb[1,31] - wa[1,31]
+  let narrower = (width_lo + width_hi - abs(width_lo - width_hi))/2
+  let overlap = vecmin(100*(wb[0,30] - wa[1,31])/narrower)
+
+  * band whose DAC range centre is nearest 1000 MHz
+  let centre = (wa + wb)/2
+  let band_1000 = -1
+  let nearest = 1e9
+  let i = 0
+  while i < 32
+    if abs(centre[i] - 1000) < nearest
+      let nearest = abs(centre[i] - 1000)
+      let band_1000 = i
+    end
+    let i = i + 1
+  end
+
+  * N*KT at N = 20 in that band: 20 periods' change per code, in ps
+  let kt = 20*(1/wa[band_1000] - 1/wb[band_1000])/255*1e6
+
+  if ps = 1
+    let failures = failures + (bad <> 0) + (abs(fmin - 405) > 1e-6) + (abs(fmax - 1085) > 1e-6)
+    let failures = failures + (abs(overlap - 33.33333) > 1e-3) + (abs(span_min - 4.958678) > 1e-4)
+    let failures = failures + (abs(span_max - 14.814815) > 1e-4) + (band_1000 <> 28) + (abs(kt - 4.757621) > 1e-4)
+  end
+  if ps = 2
+    let failures = failures + (bad <> 0) + (abs(overlap - 33.33333) > 1e-3) + (abs(span_min - 4.724409) > 1e-4)
+  end
+  if ps = 3
+    let failures = failures + (bad <> 1)
+  end
+end
+echo "figure_selftest_failures = $&failures"
+echo "invalid_bands = $&bad"
+
+* code for 1000 MHz
+* One more run at the code that the band's end points put at 1000 MHz, then
+* a step of the band's mean period slope from there.
+if failures = 0 & bad = 0
+  let p0 = 1/fa[band_1000]
+  let p1 = 1/fb[band_1000]
+  let guess = floor(255*(p0 - 0.001)/(p0 - p1) + 0.5)
+  let code_run = (guess + abs(guess))/2
+  let code_run = (code_run + 255 - abs(code_run - 255))/2
+  let start = vset[0] + (vset[1] - vset[0])*code_run/255
+  alterparam band = $&band_1000
+  alterparam code = $&code_run
+  alterparam vic = $&start
+  reset
+  save v(ring_out) v(vctrl) v(vdd) i(vvco)
+  tran 10p 50n 0 12p
+  meas tran vsup avg v(vdd) from=0 to=10n
+  let half = vsup/2
+  meas tran t1 when v(ring_out)=$&half rise=1 td=15n
+  meas tran t2 when v(ring_out)=$&half rise=9 td=15n
+  meas tran iv avg i(vvco) from=$&t1 to=$&t2
+  let fr = 8/(t2 - t1)/1e6
+  let ima = -iv*1000
+  set s_fr = "$&fr"
+  set s_ima = "$&ima"
+  setplot const
+  destroy all
+  let f_run = $s_fr
+  let ivco_ma = $s_ima
+  let code_1000 = code_run + (1/f_run - 0.001)/((p0 - p1)/255)
+
+  echo "fmin_mhz = $&fmin"
+  echo "fmax_mhz = $&fmax"
+  echo "overlap_pct = $&overlap"
+  echo "span_min_pct = $&span_min"
+  echo "span_max_pct = $&span_max"
+  echo "kt_ps_per_code = $&kt"
+  echo "band_1000 = $&band_1000"
+  echo "code_1000 = $&code_1000"
+  echo "code_run = $&code_run"
+  echo "f_code_run_mhz = $&f_run"
+  echo "vco_current_ma = $&ivco_ma"
+  let v0 = vset[0]
+  let v1 = vset[1]
+  echo "vctrl_code0_v = $&v0"
+  echo "vctrl_code255_v = $&v1"
+  echo "settle_mv = $&settle_mv"
+  echo "drift_mv = $&drift_mv"
+  let i = 0
+  while i < 32
+    let x0 = fa[i]
+    let x1 = fb[i]
+    echo "f0_mhz_band$&i = $&x0"
+    echo "f255_mhz_band$&i = $&x1"
+    let i = i + 1
+  end
+end
+.endc

@@ -1,0 +1,3 @@
+.PHONY: meas-test
+meas-test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_pllmeas.py

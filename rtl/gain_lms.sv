@@ -1,0 +1,336 @@
+// Loop-gain estimator in instrumental-variable form. X, the running sum of code - integral, and
+// the detector sign e pass through the same second-order high-pass, an adaptive FIR on X predicts
+// -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
+// g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
+// halves as the training ages, from 2^-6 down to 2^-10, and freeze holds taps, g and 1/g.
+module gain_lms #(parameter int TAPS = 8, parameter int LAG = 1) (
+  input  logic        clk, rst_n,
+  input  logic        enable,
+  input  logic        freeze,
+  input  logic        early,
+  input  logic [7:0]  code,
+  input  logic [23:0] integral,
+  input  logic signed [23:0] s,
+  input  logic [15:0] g_preset,
+  output logic [15:0] g,
+  output logic [15:0] g_inv,
+  output logic        converged, failed
+);
+
+  // The step size starts at 2^-6 for the first 2^13 cycles and halves each time the training
+  // age doubles. High-pass states carry 16 fraction bits. Taps carry 22, so that p * s with 12
+  // fraction bits lands on the tap's last bit at the final step size.
+  localparam int HighPassShift = 8;
+  localparam int MuStartShift  = 6;
+  localparam int MuFinalShift  = 10;
+  localparam int TapFraction   = 12 + MuFinalShift;
+  localparam int FirstGearBits = 13;
+  localparam int Gears         = MuFinalShift - MuStartShift;
+  localparam int AgeWidth      = FirstGearBits + Gears;
+  localparam int TapWidth      = TapFraction + 5;
+  localparam int Depth         = LAG + TAPS + 1;
+  localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
+
+  localparam logic signed [TapWidth-1:0] TapMax = {1'b0, {(TapWidth-1){1'b1}}};
+  localparam logic signed [TapWidth-1:0] TapMin = {1'b1, {(TapWidth-1){1'b0}}};
+
+  // Share of g_preset in each tap, in eighths, spread like the nominal response over lags 2 to 4.
+  // Lags outside the FIR fold into its first or last tap, so the shares always add up to one.
+  function automatic int preset_eighths(input int tap);
+    int lag_eighths[5] = '{0, 0, 3, 3, 2};
+    int total = 0;
+    for (int lag = 0; lag < 5; lag++) begin
+      int index = lag - LAG;
+      if (index < 0) index = 0;
+      if (index > TAPS - 1) index = TAPS - 1;
+      if (index == tap) total += lag_eighths[lag];
+    end
+    return total;
+  endfunction
+
+  // Input register. early arrives from the falling-edge retiming flop, half a cycle before this
+  // edge, so it goes straight into a flop and the high-pass adds start from registers; code,
+  // integral and s wait with it to stay aligned.
+  logic               early_held;
+  logic signed [24:0] deviation;
+  logic signed [23:0] s_held;
+  logic signed [17:0] sign_now;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      early_held <= 1'b0;
+      deviation  <= '0;
+      s_held     <= '0;
+    end else begin
+      early_held <= early;
+      deviation  <= $signed({1'b0, code, 16'd0}) - $signed({1'b0, integral});
+      s_held     <= s;
+    end
+
+  assign sign_now = early_held ? -18'sd65536 : 18'sd65536;
+
+  // X high-pass: X is never formed. The first section integrates code - integral with a leak, and
+  // the second takes its difference with the same leak, which gives (1 - z^-1)^2 / (1 - a z^-1)^2 on X.
+  // e high-pass: two leaky differences on the sign.
+  logic signed [35:0] x_leaky, x_filtered;
+  logic signed [31:0] e_leaky, e_filtered;
+  logic signed [17:0] sign_last;
+  logic signed [35:0] x_leaky_next, x_filtered_next;
+  logic signed [31:0] e_leaky_next, e_filtered_next;
+
+  always_comb begin
+    x_leaky_next    = x_leaky - (x_leaky >>> HighPassShift) + 36'(deviation);
+    x_filtered_next = x_filtered - (x_filtered >>> HighPassShift) + 36'(deviation)
+                      - (x_leaky >>> HighPassShift);
+    e_leaky_next    = e_leaky - (e_leaky >>> HighPassShift) + 32'(sign_now) - 32'(sign_last);
+    e_filtered_next = e_filtered - (e_filtered >>> HighPassShift) + 32'(sign_now) - 32'(sign_last)
+                      - (e_leaky >>> HighPassShift);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      x_leaky    <= '0;
+      x_filtered <= '0;
+      e_leaky    <= '0;
+      e_filtered <= '0;
+      sign_last  <= 18'sd65536;
+    end else begin
+      x_leaky    <= x_leaky_next;
+      x_filtered <= x_filtered_next;
+      e_leaky    <= e_leaky_next;
+      e_filtered <= e_filtered_next;
+      sign_last  <= sign_now;
+    end
+
+  // Regressor and instrument histories, rounded and saturated: Xf with 8 fraction bits to +-16
+  // codes, s with 6 to +-8 codes. Rounding rather than truncation matters here, because a
+  // truncated s has a mean of half a bit, which meets the mean of p while the lock code drifts
+  // and pulls every tap the same way. Entry j holds the sample from j cycles back, so entry
+  // LAG + i meets tap i in p.
+  function automatic logic signed [12:0] regressor_of(input logic signed [35:0] value);
+    logic signed [27:0] scaled;
+    scaled = 28'((value + 36'sd128) >>> 8);
+    if (scaled > 28'sd4095)
+      return 13'sh0FFF;
+    else if (scaled < -28'sd4096)
+      return 13'sh1000;
+    else
+      return scaled[12:0];
+  endfunction
+
+  function automatic logic signed [9:0] instrument_of(input logic signed [23:0] value);
+    logic signed [13:0] scaled;
+    scaled = 14'((25'(value) + 25'sd512) >>> 10);
+    if (scaled > 14'sd511)
+      return 10'sh1FF;
+    else if (scaled < -14'sd512)
+      return 10'sh200;
+    else
+      return scaled[9:0];
+  endfunction
+
+  logic signed [12:0] regressor [Depth];
+  logic signed [9:0]  instrument [Depth];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int j = 0; j < Depth; j++) begin
+        regressor[j]  <= '0;
+        instrument[j] <= '0;
+      end
+    end else begin
+      regressor[0]  <= regressor_of(x_filtered_next);
+      instrument[0] <= instrument_of(s_held);
+      for (int j = 1; j < Depth; j++) begin
+        regressor[j]  <= regressor[j-1];
+        instrument[j] <= instrument[j-1];
+      end
+    end
+
+  // taps
+  logic signed [TapWidth-1:0] taps [TAPS];
+
+  // Prediction error p = sum g_i Xf[k-LAG-i] + ef[k] with 6 fraction bits, saturated to +-8.
+  // The FIR uses each tap to 10 fraction bits.
+  logic signed [14:0] coefficient [TAPS];
+  logic signed [27:0] term [TAPS];
+  logic signed [31:0] prediction_sum;
+  logic signed [9:0]  prediction_error;
+  logic signed [9:0]  prediction_next;
+
+  always_comb begin
+    prediction_sum = 32'(e_filtered) <<< 2;
+    for (int i = 0; i < TAPS; i++) begin
+      coefficient[i] = 15'(taps[i] >>> (TapFraction - 10));
+      term[i]        = coefficient[i] * regressor[LAG+i];
+      prediction_sum += 32'(term[i]);
+    end
+    prediction_sum = (prediction_sum + 32'sd2048) >>> 12;
+    if (prediction_sum > 32'sd511)
+      prediction_next = 10'sh1FF;
+    else if (prediction_sum < -32'sd512)
+      prediction_next = 10'sh200;
+    else
+      prediction_next = 10'(prediction_sum);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      prediction_error <= '0;
+    else
+      prediction_error <= prediction_next;
+
+  // enable edge, training age and step size mu = 2^(boost - MuFinalShift)
+  logic        enable_last, trained, adapting, restart;
+  logic [AgeWidth-1:0] age;
+  logic [2:0]          boost;
+
+  assign adapting = enable && !freeze;
+  assign restart  = enable && !enable_last;
+
+  always_comb begin
+    boost = 3'(Gears);
+    for (int gear = 0; gear < Gears; gear++)
+      if (age[FirstGearBits+gear]) boost = 3'(Gears - 1 - gear);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      enable_last <= 1'b0;
+      trained     <= 1'b0;
+      age         <= '0;
+    end else begin
+      enable_last <= enable;
+      if (enable)
+        trained <= 1'b1;
+      if (restart)
+        age <= '0;
+      else if (adapting && !age[AgeWidth-1])
+        age <= age + 1'b1;
+    end
+
+  // Tap update, one cycle behind p: the instrument entry LAG + i + 1 is the one that was at LAG + i
+  // when p was formed.
+  logic signed [TapWidth-1:0] taps_next [TAPS];
+  logic                       tap_at_rail;
+
+  always_comb begin
+    tap_at_rail = 1'b0;
+    for (int i = 0; i < TAPS; i++) begin
+      logic signed [19:0]       product;
+      logic signed [TapWidth:0] moved;
+      product = prediction_error * instrument[LAG+i+1];
+      moved   = (TapWidth+1)'(taps[i]) - ((TapWidth+1)'(product) <<< boost);
+      if (moved > (TapWidth+1)'(TapMax)) begin
+        taps_next[i] = TapMax;
+        tap_at_rail  = 1'b1;
+      end else if (moved < (TapWidth+1)'(TapMin)) begin
+        taps_next[i] = TapMin;
+        tap_at_rail  = 1'b1;
+      end else
+        taps_next[i] = TapWidth'(moved);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < TAPS; i++)
+        taps[i] <= '0;
+    end else if (!trained && !enable) begin
+      for (int i = 0; i < TAPS; i++)
+        taps[i] <= TapWidth'({1'b0, g_preset} * 20'(preset_eighths(i))) <<< (TapFraction - 15);
+    end else if (adapting) begin
+      for (int i = 0; i < TAPS; i++)
+        taps[i] <= taps_next[i];
+    end
+
+  // g = sum of the taps, clamped to 4.12, straight from the tap registers so that it holds with them
+  logic signed [SumWidth-1:0] tap_sum;
+  logic                       g_at_rail;
+
+  always_comb begin
+    tap_sum = '0;
+    for (int i = 0; i < TAPS; i++)
+      tap_sum += SumWidth'(taps[i]);
+    tap_sum = tap_sum >>> (TapFraction - 12);
+    if (tap_sum > SumWidth'(65535))
+      g = 16'hFFFF;
+    else if (tap_sum < 0)
+      g = 16'd0;
+    else
+      g = 16'(tap_sum);
+    g_at_rail = (g <= 16'd256) || (g == 16'hFFFF);
+  end
+
+  // 1/g: 2^24 / g by restoring division, one quotient bit a cycle in slots 1 to 16 of 32.
+  // A divisor of 256 or less would overflow 4.12, so it reads the largest code.
+  logic [4:0]  slot;
+  logic [15:0] divisor, quotient;
+  logic [16:0] remainder;
+  logic [16:0] remainder_shifted;
+
+  assign remainder_shifted = remainder << 1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      slot      <= '0;
+      divisor   <= 16'd4096;
+      quotient  <= '0;
+      remainder <= '0;
+      g_inv     <= 16'd4096;
+    end else begin
+      slot <= slot + 5'd1;
+      if (slot == 5'd0) begin
+        divisor   <= g;
+        quotient  <= '0;
+        remainder <= 17'd256;
+      end else if (slot <= 5'd16) begin
+        if (remainder_shifted >= {1'b0, divisor}) begin
+          remainder <= remainder_shifted - {1'b0, divisor};
+          quotient  <= {quotient[14:0], 1'b1};
+        end else begin
+          remainder <= remainder_shifted;
+          quotient  <= {quotient[14:0], 1'b0};
+        end
+      end else if (slot == 5'd17 && !freeze)
+        g_inv <= (divisor <= 16'd256) ? 16'hFFFF : quotient;
+    end
+
+  // Flags: converged after four 2048-cycle windows in a row in which g moved by at most g/16,
+  // failed (held until the next enable) when g or a tap reaches its rail while adapting.
+  logic [10:0] window;
+  logic [15:0] g_checkpoint;
+  logic [2:0]  stable_windows;
+  logic [16:0] g_change;
+
+  assign g_change = (g >= g_checkpoint) ? {1'b0, g - g_checkpoint} : {1'b0, g_checkpoint - g};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      window         <= '0;
+      g_checkpoint   <= '0;
+      stable_windows <= '0;
+      converged      <= 1'b0;
+      failed         <= 1'b0;
+    end else if (restart) begin
+      window         <= '0;
+      g_checkpoint   <= g;
+      stable_windows <= '0;
+      converged      <= 1'b0;
+      failed         <= 1'b0;
+    end else if (adapting) begin
+      window <= window + 11'd1;
+      if (window == '1) begin
+        g_checkpoint <= g;
+        if (g_change <= {5'd0, g_checkpoint[15:4]}) begin
+          if (stable_windows != 3'd4)
+            stable_windows <= stable_windows + 3'd1;
+        end else
+          stable_windows <= '0;
+      end
+      converged <= (stable_windows == 3'd4);
+      if (g_at_rail || tap_at_rail)
+        failed <= 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,85 @@
+// Proportional-integral loop filter on the bang-bang detector's sign, normalised by 1/g.
+// Each cycle the integral moves by alpha/g and the word sits beta/g beyond the new integral,
+// both saturated to the DAC range, so the integral output belongs to the word of the same cycle.
+// Both outcomes are formed from registers and the detector bit only selects one, because it
+// arrives half a cycle before the edge. The steps come from a shift-add multiplier that runs
+// over 16 cycles, so no multiplier sits in the loop path; they read zero for 17 cycles after reset.
+module loop_filter (
+  input  logic        clk, rst_n,
+  input  logic        load,
+  input  logic [23:0] preset,
+  input  logic        early,
+  input  logic [15:0] beta, alpha,
+  input  logic [15:0] g_inv,
+  output logic [23:0] word,
+  output logic [23:0] integral
+);
+
+  // One shift-add step: the upper 17 bits hold the partial sum, the lower 16 the multiplier.
+  function automatic logic [32:0] multiply_step(input logic [32:0] partial, input logic [15:0] multiplicand);
+    logic [16:0] upper;
+    upper = partial[32:16] + (partial[0] ? {1'b0, multiplicand} : 17'd0);
+    multiply_step = {1'b0, upper, partial[15:1]};
+  endfunction
+
+  // serial products beta/g and alpha/g
+  logic [3:0]  bit_index;
+  logic [15:0] beta_held, alpha_held;
+  logic [32:0] beta_partial, alpha_partial;
+  logic [32:0] beta_next, alpha_next;
+  logic [19:0] alpha_step;      // alpha/g, 4.16 codes
+  logic [20:0] word_step;       // (alpha + beta)/g
+
+  assign beta_next  = (bit_index == 4'd0) ? multiply_step({17'd0, g_inv}, beta)
+                                           : multiply_step(beta_partial, beta_held);
+  assign alpha_next = (bit_index == 4'd0) ? multiply_step({17'd0, g_inv}, alpha)
+                                           : multiply_step(alpha_partial, alpha_held);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bit_index     <= 4'd0;
+      beta_held     <= 16'd0;
+      alpha_held    <= 16'd0;
+      beta_partial  <= 33'd0;
+      alpha_partial <= 33'd0;
+      alpha_step    <= 20'd0;
+      word_step     <= 21'd0;
+    end else begin
+      bit_index     <= bit_index + 4'd1;
+      beta_partial  <= beta_next;
+      alpha_partial <= alpha_next;
+      // 0.16 times 4.12 has 28 fraction bits, of which 16 are kept
+      if (bit_index == 4'd0) begin
+        beta_held  <= beta;
+        alpha_held <= alpha;
+        alpha_step <= alpha_partial[31:12];
+        word_step  <= {1'b0, alpha_partial[31:12]} + {1'b0, beta_partial[31:12]};
+      end
+    end
+  end
+
+  // Both outcomes of the cycle. A step in one direction can only meet one rail, and
+  // sat(sat(I + a) + b) equals sat(I + a + b) when a and b share a sign.
+  logic [24:0] integral_up, word_up;
+  logic [24:0] integral_down, word_down;
+  logic [23:0] integral_if_late, integral_if_early, word_if_late, word_if_early;
+
+  assign integral_up   = {1'b0, integral} + {5'd0, alpha_step};
+  assign integral_down = {1'b0, integral} - {5'd0, alpha_step};
+  assign word_up       = {1'b0, integral} + {4'd0, word_step};
+  assign word_down     = {1'b0, integral} - {4'd0, word_step};
+
+  assign integral_if_late  = load ? preset : integral_up[24]   ? 24'hFF_FFFF : integral_up[23:0];
+  assign integral_if_early = load ? preset : integral_down[24] ? 24'd0       : integral_down[23:0];
+  assign word_if_late      = load ? preset : word_up[24]       ? 24'hFF_FFFF : word_up[23:0];
+  assign word_if_early     = load ? preset : word_down[24]     ? 24'd0       : word_down[23:0];
+
+  assign word = early ? word_if_early : word_if_late;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      integral <= 24'd0;
+    else
+      integral <= early ? integral_if_early : integral_if_late;
+
+endmodule

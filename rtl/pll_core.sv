@@ -1,0 +1,65 @@
+// Loop logic of the clock generator on the reference clock: PI filter, delta-sigma and gain estimator.
+// The detector bit sampled at a rising edge passes through the loop filter and the modulator into
+// the code register at that same edge, and the DAC takes the code on the falling edge. The integral
+// path is loaded from integral_preset through reset and the first cycle after, and the code reads
+// the preset's integer part until then. The band follows band_preset.
+module pll_core (
+  input  logic        clk, rst_n,
+  input  logic        early,
+  input  logic [4:0]  band_preset,
+  input  logic [23:0] integral_preset,
+  input  logic [15:0] g_preset,
+  input  logic [15:0] beta, alpha,
+  input  logic [1:0]  step,
+  input  logic        est_enable, freeze,
+  output logic [7:0]  code,
+  output logic [4:0]  band,
+  output logic [15:0] g,
+  output logic        converged, failed
+);
+
+  logic loading;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      loading <= 1'b1;
+    else
+      loading <= 1'b0;
+
+  logic [15:0]        g_inv;
+  logic [23:0]        word, integral;
+  logic [7:0]         modulator_code;
+  logic signed [23:0] s;
+
+  loop_filter filter (
+    .clk, .rst_n,
+    .load     (loading),
+    .preset   (integral_preset),
+    .early,
+    .beta, .alpha, .g_inv,
+    .word, .integral
+  );
+
+  dsm modulator (
+    .clk, .rst_n,
+    .word, .step,
+    .code     (modulator_code),
+    .s
+  );
+
+  assign code = loading ? integral_preset[23:16] : modulator_code;
+  assign band = band_preset;
+
+  gain_lms #(.TAPS(8)) estimator (
+    .clk, .rst_n,
+    .enable   (est_enable),
+    .freeze,
+    .early,
+    .code,
+    .integral,
+    .s,
+    .g_preset,
+    .g, .g_inv,
+    .converged, .failed
+  );
+
+endmodule

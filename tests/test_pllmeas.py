@@ -1,0 +1,325 @@
+"""Known-answer and failure tests of the closed-loop measurements."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+sys.path.insert(0, str(TOOLS))
+import pllmeas  # noqa: E402
+
+VDD = 1.8
+FREF = 50e6
+PERIOD = 1.0 / FREF
+OUT_PERIOD = 1e-9
+RAMP = 50e-12
+HOLD = 40
+
+COLUMNS = ["v(ref)", "v(div)", "v(clk_out)", "i(vvdd)"]
+
+
+# Synthetic runs
+
+def trapezoid(grid, rising, falling):
+    """Clock with linear RAMP-wide edges centred on the given crossing times."""
+    times = np.column_stack([rising - RAMP / 2, rising + RAMP / 2,
+                             falling - RAMP / 2, falling + RAMP / 2]).ravel()
+    levels = np.tile([0.0, VDD, VDD, 0.0], rising.size)
+    return np.interp(grid, times, levels)
+
+
+def make_run(cycles=70, div_delay=12.5e-12, tie=None, base_current=-5e-3, spike=-10e-3,
+             drop_div=None):
+    """Reference, divider (25% duty), 1 GHz output and supply current on a non-uniform grid."""
+    ref_rise = 3e-9 + PERIOD * np.arange(cycles)
+    div_rise = ref_rise + div_delay
+    if drop_div is not None:
+        div_rise = np.delete(div_rise, drop_div)
+    out_index = np.arange(cycles * 20 + 10)
+    out_rise = 0.5e-9 + OUT_PERIOD * out_index
+    if tie is not None:
+        out_rise = out_rise + tie(out_rise)
+    end = ref_rise[-1] + 12e-9
+
+    # Every corner of every piecewise-linear signal is a time point, so
+    # interpolation on the grid is exact.
+    grid = np.concatenate([
+        [0.0, end],
+        ref_rise - RAMP / 2, ref_rise + RAMP / 2, ref_rise + PERIOD / 2 - RAMP / 2,
+        ref_rise + PERIOD / 2 + RAMP / 2,
+        div_rise - RAMP / 2, div_rise + RAMP / 2, div_rise + PERIOD / 4 - RAMP / 2,
+        div_rise + PERIOD / 4 + RAMP / 2,
+        out_rise - RAMP / 2, out_rise, out_rise + RAMP / 2,
+        out_rise + OUT_PERIOD / 2 - RAMP / 2, out_rise + OUT_PERIOD / 2 + RAMP / 2,
+    ])
+    grid = np.unique(grid[(grid >= 0.0) & (grid <= end)])
+
+    spike_times = np.column_stack([out_rise - RAMP / 2, out_rise, out_rise + RAMP / 2]).ravel()
+    spike_levels = np.tile([base_current, base_current + spike, base_current], out_rise.size)
+    return ref_rise, grid, {
+        "v(ref)": trapezoid(grid, ref_rise, ref_rise + PERIOD / 2),
+        "v(div)": trapezoid(grid, div_rise, div_rise + PERIOD / 4),
+        "v(clk_out)": trapezoid(grid, out_rise, out_rise + OUT_PERIOD / 2),
+        "i(vvdd)": np.interp(grid, spike_times, spike_levels),
+    }
+
+
+def write_run(path, grid, signals, names=COLUMNS):
+    data = np.column_stack([grid] + [signals[name] for name in names])
+    np.savetxt(path, data, fmt="%.8e", header=" ".join(["time"] + names), comments="")
+    return path
+
+
+def run_args(wave, step_time, **extra):
+    args = ["--wave", str(wave), "--ref", "v(ref)", "--div", "v(div)", "--out", "v(clk_out)",
+            "--current", "i(vvdd)", "--vdd", str(VDD), "--step-time", f"{float(step_time):.12e}",
+            "--hold-cycles", str(HOLD)]
+    for key, value in extra.items():
+        args += ["--" + key.replace("_", "-"), str(value)]
+    return args
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+@pytest.fixture
+def good_run(tmp_path):
+    ref_rise, grid, signals = make_run()
+    wave = write_run(tmp_path / "loop.txt", grid, signals)
+    return wave, ref_rise[20] - 1e-9
+
+
+# Edges and phase error
+
+def test_rising_crossing_interpolated():
+    time = np.array([0.0, 1.0e-9, 1.03e-9, 1.1e-9, 2.0e-9])
+    voltage = np.array([0.0, 0.0, 0.54, 1.8, 1.8])
+    # 0.9 V sits 0.36 V into a 1.26 V rise over 70 ps
+    expected = 1.03e-9 + 0.36 / 1.26 * 70e-12
+    assert pllmeas.rising_edges(time, voltage, VDD) == pytest.approx([expected], abs=1e-16)
+
+
+def test_ringing_at_threshold_is_one_edge():
+    time = np.arange(8) * 1e-10
+    voltage = np.array([0.0, 1.0, 0.85, 0.95, 1.8, 1.8, 0.0, 1.8])
+    edges = pllmeas.rising_edges(time, voltage, VDD)
+    assert edges.size == 2
+    assert edges[0] == pytest.approx(0.9e-10, abs=1e-16)
+
+
+@pytest.mark.parametrize("delay", [12.5e-12, -12.5e-12])
+def test_divider_delay_sign(delay):
+    ref_rise, grid, signals = make_run(cycles=10, div_delay=delay)
+    ref_edges = pllmeas.rising_edges(grid, signals["v(ref)"], VDD)
+    div_edges = pllmeas.rising_edges(grid, signals["v(div)"], VDD)
+    errors = pllmeas.phase_errors(ref_edges, div_edges, FREF)
+    # The divider's 25% duty puts its falling edge 5 ns from the reference's,
+    # so timing on falling edges reads nanoseconds.
+    assert ref_edges == pytest.approx(ref_rise, abs=1e-15)
+    assert errors == pytest.approx(np.full(10, delay), abs=0.01e-12)
+
+
+def test_divider_beyond_half_period_is_missing():
+    ref = np.array([100e-9, 120e-9, 140e-9])
+    div = np.array([100.5e-9, 140.2e-9])
+    errors = pllmeas.phase_errors(ref, div, FREF)
+    assert errors[0] == pytest.approx(0.5e-9)
+    assert np.isnan(errors[1])
+    assert errors[2] == pytest.approx(0.2e-9)
+
+
+# Lock error and settling
+
+@pytest.mark.parametrize("first, last", [(-9.0, 4.0), (4.0, -9.0)])
+def test_lock_error_window_both_orders(first, last):
+    errors = np.full(60, 1.0)
+    errors[-HOLD - 1] = 50.0
+    errors[-HOLD] = first
+    errors[-1] = last
+    assert pllmeas.lock_error(errors, HOLD) == 9.0
+
+
+def test_lock_error_largest_positive_last():
+    errors = np.full(60, -2.0)
+    errors[-HOLD] = -3.0
+    errors[-1] = 7.5
+    assert pllmeas.lock_error(errors, HOLD) == 7.5
+
+
+def test_settle_cycles():
+    errors = np.array([100.0, -60.0, 30.0, -8.0, 12.0, 5.0, -9.0, 3.0, 2.0])
+    assert pllmeas.settle_cycles(errors, 9.0) == 5
+    assert pllmeas.settle_cycles(errors, 100.0) == 0
+    assert pllmeas.settle_cycles(np.array([1.0, np.nan, 1.0]), 2.0) == 2
+
+
+# Reference spur
+
+def modulated_edges(peak, phase=0.3, harmonic=0.0, period=OUT_PERIOD, count=1200):
+    ideal = 2e-7 + period * np.arange(count)
+    angle = 2 * math.pi * FREF * ideal + phase
+    return ideal + peak * np.sin(angle) + harmonic * np.sin(2 * angle + 1.0)
+
+
+def window(edges):
+    start = edges[0] + 0.37 * PERIOD
+    return start, start + HOLD * PERIOD
+
+
+def test_spur_one_ps_at_1ghz():
+    edges = modulated_edges(1e-12)
+    expected = 20 * math.log10(math.pi * 1e-12 * 1e9)
+    assert expected == pytest.approx(-50.06, abs=0.01)
+    assert pllmeas.spur_dbc(edges, FREF, *window(edges)) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_two_ps_is_6db_higher():
+    one = modulated_edges(1e-12)
+    two = modulated_edges(2e-12, phase=1.9)
+    difference = (pllmeas.spur_dbc(two, FREF, *window(two))
+                  - pllmeas.spur_dbc(one, FREF, *window(one)))
+    assert difference == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_spur_ignores_second_harmonic_and_offset():
+    edges = modulated_edges(1e-12, harmonic=3e-12, period=1.0002e-9)
+    expected = 20 * math.log10(math.pi * 1e-12 / 1.0002e-9)
+    assert pllmeas.spur_dbc(edges, FREF, *window(edges)) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_perfect_clock_reads_floor():
+    edges = modulated_edges(0.0)
+    assert pllmeas.spur_dbc(edges, FREF, *window(edges)) == pllmeas.SPUR_FLOOR_DBC
+
+
+@pytest.mark.parametrize("dropped", [[500], list(range(100))])
+def test_spur_missing_output_edges_fail(dropped):
+    edges = modulated_edges(1e-12)
+    start, stop = window(edges)
+    with pytest.raises(pllmeas.MeasureError, match="output edge"):
+        pllmeas.spur_dbc(np.delete(edges, dropped), FREF, start, stop)
+
+
+# Supply power
+
+def test_power_known_mean():
+    time = np.array([0.0, 0.13e-6, 0.5e-6, 0.5e-6, 0.71e-6, 1.0e-6])
+    current = np.array([-3e-3, -3e-3, -3e-3, -7e-3, -7e-3, -7e-3])
+    power = pllmeas.supply_power(time, current, VDD, 0.25e-6, 0.75e-6)
+    assert power == pytest.approx(9.0e-3, rel=1e-9)
+
+
+def test_power_counts_returned_charge():
+    # -9 mA and +1 mA in equal parts: 4 mA drawn on average, not the 5 mA of mean |i|
+    time = np.array([0.0, 0.5e-6, 0.5e-6, 1.0e-6])
+    current = np.array([-9e-3, -9e-3, 1e-3, 1e-3])
+    assert pllmeas.supply_power(time, current, VDD, 0.0, 1.0e-6) == pytest.approx(7.2e-3, rel=1e-9)
+
+
+def test_power_wrong_sign_fails():
+    time = np.array([0.0, 1.0e-6])
+    current = np.array([5e-3, 5e-3])
+    with pytest.raises(pllmeas.MeasureError, match="negative"):
+        pllmeas.supply_power(time, current, VDD, 0.0, 1.0e-6)
+
+
+# Command line
+
+def test_command_line_known_run(tmp_path, capsys):
+    def tie(time):
+        return 1e-12 * np.sin(2 * math.pi * FREF * time + 0.7)
+
+    ref_rise, grid, signals = make_run(tie=tie)
+    wave = write_run(tmp_path / "loop.txt", grid, signals)
+    table = tmp_path / "lock.csv"
+    assert pllmeas.main(run_args(wave, ref_rise[20] - 1e-9, csv=table)) == 0
+    result = figures(capsys.readouterr().out)
+
+    assert result["lock_error_ps"] == pytest.approx(12.5, abs=0.02)
+    assert result["settle_cycles"] == 0
+    assert result["spur_dbc"] == pytest.approx(-50.06, abs=0.5)
+    # -5 mA plus a 10 mA, 50 ps triangle every 1 ns output cycle
+    assert result["analog_power_mw"] == pytest.approx(1.8 * 5.25, rel=2e-3)
+
+    rows = np.loadtxt(table, delimiter=",", skiprows=1)
+    assert table.read_text().splitlines()[0] == "cycle,t_ref_s,error_ps"
+    assert rows[rows[:, 0] == 0, 1] == pytest.approx(ref_rise[20], abs=1e-15)
+    assert rows[:, 2] == pytest.approx(12.5, abs=0.02)
+
+
+def test_script_runs_standalone(good_run):
+    wave, step_time = good_run
+    done = subprocess.run([sys.executable, str(TOOLS / "pllmeas.py")] + run_args(wave, step_time),
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert set(figures(done.stdout)) == {"lock_error_ps", "settle_cycles", "spur_dbc",
+                                         "analog_power_mw"}
+
+
+def expect_failure(capsys, args, message):
+    code = pllmeas.main(args)
+    captured = capsys.readouterr()
+    assert code != 0
+    assert message in captured.err
+    return figures(captured.out)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    printed = expect_failure(capsys, run_args(tmp_path / "none.txt", 0.5e-6), "cannot read")
+    assert printed == {}
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    wave = tmp_path / "empty.txt"
+    wave.write_text("")
+    assert expect_failure(capsys, run_args(wave, 0.5e-6), "empty file") == {}
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    ref_rise, grid, signals = make_run()
+    wave = write_run(tmp_path / "loop.txt", grid, signals, names=COLUMNS[:2] + COLUMNS[3:])
+    assert expect_failure(capsys, run_args(wave, ref_rise[20]), "no column 'v(clk_out)'") == {}
+
+
+@pytest.mark.parametrize("bad_row", [
+    "1.00000000e-06 9.0e-01 0.0e+00 abc -5.0e-03",
+    "1.00000000e-06 9.0e-01 0.0e+00",
+], ids=["non-numeric", "short"])
+def test_garbled_row_fails(good_run, capsys, bad_row):
+    wave, step_time = good_run
+    lines = wave.read_text().splitlines()
+    lines[400] = bad_row
+    wave.write_text("\n".join(lines) + "\n")
+    assert expect_failure(capsys, run_args(wave, step_time), "garbled") == {}
+
+
+def test_too_few_edges_after_step_fails(good_run, capsys):
+    wave, _ = good_run
+    late_step = 3e-9 + 40 * PERIOD
+    assert expect_failure(capsys, run_args(wave, late_step), "need 40") == {}
+
+
+def test_missing_divider_edge_fails(tmp_path, capsys):
+    ref_rise, grid, signals = make_run(drop_div=60)
+    wave = write_run(tmp_path / "loop.txt", grid, signals)
+    printed = expect_failure(capsys, run_args(wave, ref_rise[20] - 1e-9), "no divider edge")
+    assert "lock_error_ps" not in printed
+    assert "settle_cycles" not in printed
+
+
+def test_positive_supply_current_fails(tmp_path, capsys):
+    ref_rise, grid, signals = make_run(base_current=5e-3, spike=10e-3)
+    wave = write_run(tmp_path / "loop.txt", grid, signals)
+    printed = expect_failure(capsys, run_args(wave, ref_rise[20] - 1e-9), "analog_power_mw")
+    assert "analog_power_mw" not in printed
+    assert printed["lock_error_ps"] == pytest.approx(12.5, abs=0.02)
+
+
+def test_wrong_reference_rate_fails(good_run, capsys):
+    wave, step_time = good_run
+    assert expect_failure(capsys, run_args(wave, step_time, fref=40e6), "reference runs at") == {}

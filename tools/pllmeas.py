@@ -1,0 +1,277 @@
+#!/usr/bin/python3
+"""Phase error, reference spur and supply power of a closed-loop ngspice run."""
+
+import argparse
+import math
+import sys
+import warnings
+
+import numpy as np
+
+# A clock with no TIE at all has no spur, and log10(0) would print -inf.
+SPUR_FLOOR_DBC = -200.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform file
+
+def read_wave(path, names):
+    """Time and the named columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            if not header:
+                raise MeasureError(f"{path}: empty file")
+            if header[0].lower() != "time":
+                raise MeasureError(f"{path}: first column is {header[0]!r}, not time "
+                                   "(write it with wr_singlescale and wr_vecnames)")
+            try:
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore", UserWarning)
+                    data = np.loadtxt(stream, dtype=float, ndmin=2)
+            except ValueError as error:
+                raise MeasureError(f"{path}: garbled data ({error})") from None
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns of data under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        row = int(np.argmax(~np.all(np.isfinite(data), axis=1)))
+        raise MeasureError(f"{path}: non-finite value in data row {row + 1}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        row = int(np.argmax(np.diff(time) < 0))
+        raise MeasureError(f"{path}: time runs backwards after data row {row + 1}")
+
+    lowered = [name.lower() for name in header]
+    columns = {}
+    for name in names:
+        hits = [index for index, column in enumerate(lowered) if column == name.lower()]
+        if not hits:
+            raise MeasureError(f"{path}: no column {name!r} (has {' '.join(header[1:])})")
+        if len(hits) > 1:
+            raise MeasureError(f"{path}: column {name!r} appears {len(hits)} times")
+        columns[name] = data[:, hits[0]]
+    return time, columns
+
+
+# Edges
+
+def rising_edges(time, voltage, vdd):
+    """Rising crossings of vdd/2, linearly interpolated between time points."""
+    threshold = 0.5 * vdd
+    rearm = 0.4 * vdd
+
+    # A crossing counts only if the signal fell below 40% of vdd since the
+    # previous one, so ringing around vdd/2 never gives a second edge.
+    crossing = np.flatnonzero((voltage[:-1] < threshold) & (voltage[1:] >= threshold))
+    below = np.where(voltage < rearm, np.arange(voltage.size), -1)
+    last_below = np.maximum.accumulate(below)[crossing]
+    previous = np.concatenate(([-1], crossing[:-1]))
+    crossing = crossing[last_below > previous]
+
+    before, after = crossing, crossing + 1
+    fraction = (threshold - voltage[before]) / (voltage[after] - voltage[before])
+    return time[before] + fraction * (time[after] - time[before])
+
+
+def phase_errors(ref_edges, div_edges, fref):
+    """t_div - t_ref to the nearest divider edge, NaN where none is within half a period."""
+    errors = np.full(ref_edges.size, np.nan)
+    if div_edges.size == 0:
+        return errors
+    right = np.clip(np.searchsorted(div_edges, ref_edges), 0, div_edges.size - 1)
+    left = np.clip(right - 1, 0, div_edges.size - 1)
+    late = div_edges[right] - ref_edges
+    early = div_edges[left] - ref_edges
+    nearest = np.where(np.abs(early) < np.abs(late), early, late)
+    found = np.abs(nearest) <= 0.5 / fref
+    errors[found] = nearest[found]
+    return errors
+
+
+# Figures
+
+def lock_error(errors, hold):
+    """Largest |error| over the last hold entries."""
+    if errors.size < hold:
+        raise MeasureError(f"{errors.size} reference edges, need {hold}")
+    return float(np.max(np.abs(errors[-hold:])))
+
+
+def settle_cycles(errors, bound):
+    """Reference cycles until |error| stays within bound for good."""
+    outside = np.flatnonzero(~(np.abs(errors) <= bound))
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def spur_dbc(out_edges, fref, start, stop):
+    """Reference spur on the output clock from its TIE over [start, stop), one sideband."""
+    first = int(np.searchsorted(out_edges, start))
+    edges = out_edges[first:]
+    if edges.size < 3:
+        raise MeasureError("too few output edges in the window")
+    period_guess = float(np.median(np.diff(edges[:64])))
+    if edges[0] - start > 1.5 * period_guess:
+        raise MeasureError(f"no output edge from {start:.6e} s to {edges[0]:.6e} s")
+    count = int(round((stop - start) / period_guess))
+    if count < 2 * (stop - start) * fref:
+        raise MeasureError(f"output clock at {1e-6 / period_guess:.1f} MHz is too slow to "
+                           f"sample a {fref * 1e-6:g} MHz spur")
+    if edges.size < count:
+        raise MeasureError("output edges end before the window")
+    edges = edges[:count]
+    if np.max(np.diff(edges)) > 1.5 * period_guess:
+        raise MeasureError("missing output edge in the window")
+
+    # TIE against the least-squares line
+    index = np.arange(count)
+    relative = edges - edges[0]
+    slope, offset = np.polyfit(index, relative, 1)
+    tie = relative - (offset + slope * index)
+
+    # The window holds an integer number of reference periods, so the
+    # fref bin is clear of the line's residue and of the other harmonics.
+    amplitude = 2.0 * abs(np.sum(tie * np.exp(-2j * math.pi * fref * relative))) / count
+    deviation = 2.0 * math.pi * amplitude / slope
+    if deviation / 2.0 <= 10.0 ** (SPUR_FLOOR_DBC / 20.0):
+        return SPUR_FLOOR_DBC
+    return 20.0 * math.log10(deviation / 2.0)
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power delivered by a supply over [start, stop) from its ngspice branch current.
+
+    ngspice counts branch current into the positive node, so a source that
+    delivers power reads negative. We average the signed current before
+    taking the power, because the current can reverse briefly at clock edges
+    and the mean of |i| would count that returned charge as drawn.
+    """
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"power window {start:.4e} to {stop:.4e} s is outside the run")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, current)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_current = np.concatenate(([ends[0]], current[inside], [ends[1]]))
+    charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
+    mean = charge / (stop - start)
+    if not mean < 0.0:
+        raise MeasureError(f"supply current averages {mean * 1e3:+.4g} mA, but a source that "
+                           "delivers power reads negative in ngspice (probe on the wrong "
+                           "source or reversed)")
+    return -vdd * mean
+
+
+# Command line
+
+def write_csv(path, cycles, ref_edges, errors):
+    with open(path, "w") as stream:
+        stream.write("cycle,t_ref_s,error_ps\n")
+        for cycle, edge, error in zip(cycles, ref_edges, errors):
+            stream.write(f"{cycle},{edge:.12e},{error * 1e12:.4f}\n")
+
+
+def parse_args(argv):
+    parser = argparse.ArgumentParser(
+        description="Lock error, settling, reference spur and analog power of a closed-loop run.")
+    parser.add_argument("--wave", required=True, help="wrdata file, first column time")
+    parser.add_argument("--ref", required=True, help="reference clock column")
+    parser.add_argument("--div", required=True, help="divider output column")
+    parser.add_argument("--out", required=True, help="output clock column")
+    parser.add_argument("--current", required=True, help="supply branch current column")
+    parser.add_argument("--vdd", required=True, type=float, help="supply voltage in V")
+    parser.add_argument("--step-time", required=True, type=float, help="phase step time in s")
+    parser.add_argument("--hold-cycles", required=True, type=int,
+                        help="reference cycles that judge the locked state")
+    parser.add_argument("--fref", type=float, default=50e6, help="reference frequency in Hz")
+    parser.add_argument("--csv", help="write cycle,t_ref_s,error_ps for every reference edge; "
+                        "cycle 0 is the first edge after the step")
+    args = parser.parse_args(argv)
+    if args.vdd <= 0 or args.fref <= 0 or args.hold_cycles < 1:
+        parser.error("--vdd, --fref and --hold-cycles must be positive")
+    return args
+
+
+def measure(args):
+    """Figures as (name, text) pairs and a list of failures."""
+    figures, failures = [], []
+    time, columns = read_wave(args.wave, [args.ref, args.div, args.out, args.current])
+    period = 1.0 / args.fref
+
+    # Reference edges with a full half period of run on both sides
+    ref_edges = rising_edges(time, columns[args.ref], args.vdd)
+    if ref_edges.size < 2:
+        raise MeasureError(f"column {args.ref!r} has fewer than two rising edges")
+    ref_period = float(np.median(np.diff(ref_edges)))
+    if abs(ref_period * args.fref - 1.0) > 0.01:
+        raise MeasureError(f"reference runs at {1e-6 / ref_period:.3f} MHz, "
+                           f"not {args.fref * 1e-6:g} MHz")
+    complete = (ref_edges - 0.5 * period >= time[0]) & (ref_edges + 0.5 * period <= time[-1])
+    ref_edges = ref_edges[complete]
+    after_step = int(np.count_nonzero(ref_edges > args.step_time))
+    if after_step < args.hold_cycles:
+        raise MeasureError(f"{after_step} complete reference edges after the step at "
+                           f"{args.step_time:.4e} s, need {args.hold_cycles}")
+    first_after = ref_edges.size - after_step
+
+    # Hold window: the last hold cycles, each edge with half a period either side
+    stop = ref_edges[-1] + 0.5 * period
+    start = stop - args.hold_cycles * period
+
+    try:
+        div_edges = rising_edges(time, columns[args.div], args.vdd)
+        errors = phase_errors(ref_edges, div_edges, args.fref)
+        if args.csv:
+            cycles = np.arange(ref_edges.size) - first_after
+            write_csv(args.csv, cycles, ref_edges, errors)
+        missing = np.flatnonzero(np.isnan(errors[first_after:]))
+        if missing.size:
+            edge = ref_edges[first_after + missing[0]]
+            raise MeasureError(f"reference edge at {edge:.6e} s has no divider edge within "
+                               f"{0.5 * period * 1e9:g} ns")
+        worst = lock_error(errors, args.hold_cycles)
+        figures.append(("lock_error_ps", f"{worst * 1e12:.3f}"))
+        figures.append(("settle_cycles", f"{settle_cycles(errors[first_after:], worst)}"))
+    except MeasureError as error:
+        failures.append(f"lock_error_ps: {error}")
+
+    try:
+        out_edges = rising_edges(time, columns[args.out], args.vdd)
+        figures.append(("spur_dbc", f"{spur_dbc(out_edges, args.fref, start, stop):.2f}"))
+    except MeasureError as error:
+        failures.append(f"spur_dbc: {error}")
+
+    try:
+        power = supply_power(time, columns[args.current], args.vdd, start, stop)
+        figures.append(("analog_power_mw", f"{power * 1e3:.3f}"))
+    except MeasureError as error:
+        failures.append(f"analog_power_mw: {error}")
+
+    return figures, failures
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    try:
+        figures, failures = measure(args)
+    except MeasureError as error:
+        print(f"pllmeas: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"pllmeas: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
+        return 1
+    for name, text in figures:
+        print(f"{name} = {text}")
+    for failure in failures:
+        print(f"pllmeas: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
