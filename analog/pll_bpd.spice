@@ -13,11 +13,11 @@ Xr2p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 Xr2n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * data driver
-* Sized 15% below the clock driver: the later data edge cancels the sampler's
-* own negative setup time, which leaves the decision point within 1 ps of zero
-* at tt, ss_hot and ff_cold.
+* Sized 15% below the clock driver. The later data edge cancels the sampler's
+* own negative setup time of about 15 ps, which leaves the decision point
+* within 1.5 ps of zero at tt, ss_hot and ff_cold.
 Xd2p d db vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-Xd2n d db vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xd2n d db vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28
 
 * dummy gates, d load equal to ck load
 Xdmp vdd d vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18

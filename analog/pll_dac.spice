@@ -80,11 +80,10 @@ XMdmp0n dump_b0 sel_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XMdmp0p dump_b0 sel_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reference, 28 units take ibias
-* unit 1/4 lvt: 0.36 uA, 0.35 V headroom at 1.71 V
+* unit W/L = 1/4, 0.36 uA
 XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=28 m=28 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pedestal, 636 units
-* Sets vctrl to 0.76 V at code 0, just under the V-to-I's linear range.
+* pedestal, 636 units: 0.76 V on R0 at code 0 (tt)
 XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=636 m=636 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * binary cells, one unit and one unit switch per LSB
@@ -114,8 +113,8 @@ XMs0 iout sel_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMd0 dump dump_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dump
-* A diode keeps the dump near vctrl, which halves the charge each cell
-* carries into iout when it is switched.
+* A diode holds the dump a few hundred mV under vctrl rather than at vss,
+* so a cell's drain moves little when it is steered.
 XMdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire estimate

@@ -13,9 +13,9 @@ XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMnf2 vbp nfix vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 
 * V-to-I reference, 20 uA into 45 kohm
-* The reference and the filter's R0 are the same resistor type and both
-* currents come from the bias, so vctrl - vref tracks the sheet resistance
-* and the V-to-I gain does not.
+* vref and the filter's R0 are the same resistor type fed from the same
+* bias, so vctrl - vref scales with the sheet resistance and the V-to-I
+* gain does not.
 XMpvr vref ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xrref vref vss vss sky130_fd_pr__res_high_po w=1.41 l=194
 
@@ -26,17 +26,17 @@ XMnt1 s1 ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 p
 XMnt2 s2 ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 
 * degenerated pair
-* lvt: sources stay above the tails' saturation at ff_cold, code 0
+* lvt: tail headroom at ff_cold, code 0
 XMi1 vbp vctrl s1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XMi2 vdd vref s2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* 2.4 kohm
+* degeneration, 2.4 kohm
 Xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=9.6
 
-* starving bias
-* 2x Lmin of lvt: flicker, and 14:1 mirrors into the ring
+* starving bias, 14:1 into the ring
 XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* decoupling
 Xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -63,18 +63,21 @@ XMbe0n enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMbe0p enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
-* starving devices 2x Lmin: flicker
+* starving devices at lvt's 0.35 um minimum and 2x Lmin: flicker
 XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
 XMpw1 p1 p3 a1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw1 p1 p3 b1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+* fixed load
 Xcf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* wire estimate
 Cw_p1 p1 vss 5f
 
 * bank 1
-* The switch grounds the bottom plate. When it is open the small gate
-* ties the bottom plate to the ring node, so the plate never swings
-* below vss and the switch stays off.
+* The switch grounds the bottom plate. While it is open, the small gate
+* ties the plate to the ring node, so the plate never swings below vss
+* and the switch stays off. A series switch instead adds loss that lets
+* the ring collapse into a small swing at mid-supply.
 Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=16 m=16
 XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=3 ad=2.475 as=2.475 pd=18.23 ps=18.23
 XMkn1_4 c1_4 enb4 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,7 +104,9 @@ XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=4
 XMpw2 p2 p1 a2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw2 p2 p1 b2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+* fixed load
 Xcf2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* wire estimate
 Cw_p2 p2 vss 5f
 
 * bank 2
@@ -131,7 +136,9 @@ XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=4
 XMpw3 p3 p2 a3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw3 p3 p2 b3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
+* fixed load
 Xcf3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* wire estimate
 Cw_p3 p3 vss 5f
 
 * bank 3

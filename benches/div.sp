@@ -1,11 +1,11 @@
 Divider testbench: ratio for N = 12 to 20 at 1 GHz and 1.6 GHz, high time, delay and power
 
-* N steps from 12 to 20 in one run, in phases of 3N + 15 input cycles. The
-* first phase has 20 more, since the divider has no reset and starts from the
+* N steps from 12 to 20 in one run, in phases of 2N + 12 input cycles. The
+* first phase has 22 more, since the divider has no reset and starts from the
 * operating point. Phase k starts at input cycle start[k] below.
 .param fin=1e9
-.param t1={71.37/fin} t2={125.37/fin} t3={182.37/fin} t4={242.37/fin}
-.param t5={305.37/fin} t6={371.37/fin} t7={440.37/fin} t8={512.37/fin}
+.param t1={58.37/fin} t2={96.37/fin} t3={136.37/fin} t4={178.37/fin}
+.param t5={222.37/fin} t6={268.37/fin} t7={316.37/fin} t8={366.37/fin}
 
 .option method=trap
 
@@ -40,15 +40,17 @@ Xload_p div_load div_out vdrive vdrive sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 Xload_n div_load div_out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_div div_out 0 10f
 
-* Known answers for the measurement, used in the N = 20 phase only:
-* period 20 cycles and high 10, and a period of 21 cycles that must count as wrong.
+* Known answers for the measurement, checked in the N = 20 phase: period 20
+* cycles and high 10, then a period of 21 and a high time of 11 that must
+* both count as wrong.
 Vgood good 0 pulse(0 {vdd} {0.3137/fin} 50p 50p {10/fin-50p} {20/fin})
-Vbad bad 0 pulse(0 {vdd} {0.3137/fin} 50p 50p {10/fin-50p} {21/fin})
+Vlong long 0 pulse(0 {vdd} {0.3137/fin} 50p 50p {10/fin-50p} {21/fin})
+Vwide wide 0 pulse(0 {vdd} {0.3137/fin} 50p 50p {11/fin-50p} {20/fin})
 
 .control
 let vsupply = @vdd[dc]
 let half = 0.5*vsupply
-compose start values 0 71 125 182 242 305 371 440 512 587
+compose start values 0 58 96 136 178 222 268 316 366 418
 set errors = 0
 set high_min = 1000
 set high_max = 0
@@ -64,22 +66,23 @@ foreach freq 1e9 1.6e9
   let k = 0
   while k lt 9
     let n = 12 + k
-    let settle = 12
+    let settle = 10
     if k = 0
       let settle = 32
     end
     let window = (start[k] + settle)/$freq
     let phase_end = start[k+1]/$freq
 
-    * three rising edges, the first after the settling time
+    * One period and its high time, after the settling time. The high time
+    * of div_out is floor(N/2) input cycles.
     let rise1 = 0
     let rise2 = 0
-    let rise3 = 0
+    let fall1 = 0
     meas tran rise1 when v(div_out)=$&half rise=1 td=$&window
+    meas tran fall1 when v(div_out)=$&half fall=1 td=$&rise1
     meas tran rise2 when v(div_out)=$&half rise=2 td=$&window
-    meas tran rise3 when v(div_out)=$&half rise=3 td=$&window
-    let wrong = (abs((rise2 - rise1)*$freq - n) gt 0.25) | (abs((rise3 - rise2)*$freq - n) gt 0.25)
-    let wrong = wrong | (rise3 gt phase_end)
+    let wrong = (abs((rise2 - rise1)*$freq - n) gt 0.25) | (rise2 gt phase_end)
+    let wrong = wrong | (abs((fall1 - rise1)*$freq - floor(n/2)) gt 0.25)
     if wrong
       let count = $errors + 1
       set errors = "$&count"
@@ -87,8 +90,6 @@ foreach freq 1e9 1.6e9
     end
 
     if $freq = 1e9
-      let fall1 = 0
-      meas tran fall1 when v(div_out)=$&half fall=1 td=$&rise1
       let high_ns = (fall1 - rise1)*1e9
       if high_ns lt $high_min
         set high_min = "$&high_ns"
@@ -98,33 +99,33 @@ foreach freq 1e9 1.6e9
       end
     end
 
-    if $freq = 1e9
-      if n = 20
-        * delay from the clk_in edge that launched the div_out edge
-        let before = rise1 - 1/$freq
-        meas tran clk_edge when v(clk_in)=$&half rise=1 td=$&before
-        let delay = (rise1 - clk_edge)*1e12
-        set delay_ps = "$&delay"
+    if ($freq = 1e9) & (n = 20)
+      * delay from the clk_in edge that launched the div_out edge
+      let before = rise1 - 1/$freq
+      meas tran clk_edge when v(clk_in)=$&half rise=1 td=$&before
+      let delay = (rise1 - clk_edge)*1e12
+      set delay_ps = "$&delay"
 
-        * power over two output periods, 40 input cycles
-        meas tran idd avg i(vdd) from=$&rise1 to=$&rise3
-        let power = -idd*vsupply*1e3
-        set power_mw = "$&power"
+      * power over one output period, 20 input cycles
+      meas tran idd avg i(vdd) from=$&rise1 to=$&rise2
+      let power = -idd*vsupply*1e3
+      set power_mw = "$&power"
 
-        * the same period and high-time test on the known answers
-        meas tran good1 when v(good)=$&half rise=1 td=$&window
-        meas tran good2 when v(good)=$&half rise=2 td=$&window
-        meas tran good3 when v(good)=$&half rise=3 td=$&window
-        meas tran goodfall when v(good)=$&half fall=1 td=$&good1
-        meas tran bad1 when v(bad)=$&half rise=1 td=$&window
-        meas tran bad2 when v(bad)=$&half rise=2 td=$&window
-        meas tran bad3 when v(bad)=$&half rise=3 td=$&window
-        let good_wrong = (abs((good2 - good1)*$freq - n) gt 0.25) | (abs((good3 - good2)*$freq - n) gt 0.25)
-        let bad_wrong = (abs((bad2 - bad1)*$freq - n) gt 0.25) | (abs((bad3 - bad2)*$freq - n) gt 0.25)
-        let good_high = abs((goodfall - good1)*1e9 - 10) lt 0.1
-        if good_wrong | ~bad_wrong | ~good_high
+      * the same test on the known answers
+      let which = 0
+      foreach signal good long wide
+        meas tran known_rise1 when v($signal)=$&half rise=1 td=$&window
+        meas tran known_fall1 when v($signal)=$&half fall=1 td=$&known_rise1
+        meas tran known_rise2 when v($signal)=$&half rise=2 td=$&window
+        let known_wrong = abs((known_rise2 - known_rise1)*$freq - n) gt 0.25
+        let known_wrong = known_wrong | (abs((known_fall1 - known_rise1)*$freq - floor(n/2)) gt 0.25)
+        if (which = 0) & known_wrong
           set check = 0
         end
+        if (which gt 0) & ~known_wrong
+          set check = 0
+        end
+        let which = which + 1
       end
     end
     let k = k + 1

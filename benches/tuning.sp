@@ -2,7 +2,7 @@ tuning: ring frequency of every band at DAC codes 0 and 255
 * The bias, DAC, filter and VCO run together with the divider and the output
 * buffer on ring_out. Code and band bits are static levels from kit inverters.
 
-.param code=0 band=31 vic=0.9
+.param code=0 band=31 kick=0.8
 
 * supplies, the VCO on its own to read its current
 Vdd vdd 0 {vdd}
@@ -50,9 +50,9 @@ Xdac vdd 0 ref_clk code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iou
 Xlpf 0 iout vctrl pll_lpf
 Xvco vdd_vco 0 vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out pll_vco
 
-* ring_out loads: divider at N = 20 into the detector, output buffer into the tree
+* ring_out loads: divider at N = 20, output buffer into the tree
 Xdiv vdd 0 ring_out vdd 0 vdd 0 0 div_out pll_div
-Xbpd vdd 0 ref_clk div_out early pll_bpd
+Xdiv_load div_out 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_2
 Xobuf vdd 0 ring_out clk_out pll_obuf
 Ctree clk_out 0 200f
 
@@ -63,10 +63,10 @@ Cw_ring ring_out 0 6f
 Cw_div div_out 0 4f
 
 * start-up state
-* The filter starts at the settled vctrl of the code (vic, measured by the
-* long run of each code below), and the DAC register's slave latches start at
-* the code, so each band needs only 50 ns. p1 low starts the ring at once.
-.ic v(iout)={vic} v(xlpf.n1)={vic} v(vctrl)={vic} v(xvco.p1)=0
+* The DAC register's slave latches start at the code, so the initial operating
+* point already holds the settled filter (vctrl = iout * R0) and no run waits
+* for the 8 and 16 MHz poles. drift_mv reports how far vctrl moves while the
+* ring runs.
 .ic v(xdac.xff7.s1)={vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
 .ic v(xdac.xff6.s1)={vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
 .ic v(xdac.xff5.s1)={vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
@@ -75,92 +75,107 @@ Cw_div div_out 0 4f
 .ic v(xdac.xff2.s1)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
 .ic v(xdac.xff1.s1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
 .ic v(xdac.xff0.s1)={vdd*(1 - (code - 2*floor(code/2)))}
+.nodeset v(xdac.xff7.s1)={vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
+.nodeset v(xdac.xff6.s1)={vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+.nodeset v(xdac.xff5.s1)={vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
+.nodeset v(xdac.xff4.s1)={vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
+.nodeset v(xdac.xff3.s1)={vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
+.nodeset v(xdac.xff2.s1)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
+.nodeset v(xdac.xff1.s1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
+.nodeset v(xdac.xff0.s1)={vdd*(1 - (code - 2*floor(code/2)))}
 
-.option method=trap
+* The ring starts from p1 held 50 mV under its metastable level (kick, from an
+* operating point of each code). A larger kick leaves a slow tail of about
+* 0.5% on the period for 5 ns.
+.ic v(xvco.p1)={kick}
+
+.option method=trap klu
 
 .control
 setplot const
 let fa = vector(32)*0 - 1
 let fb = vector(32)*0 - 1
-let ia = vector(32)*0 - 1
-let ib = vector(32)*0 - 1
 let vset = vector(2)*0
-let settle_mv = 0
+let kicks = vector(2)*0
 let drift_mv = 0
 
 * band table
-* Each code first runs 260 ns at band 31 from a rough start, which settles the
-* filter. Its vctrl at the end is the start of the 50 ns runs of the other
-* bands at that code. A frequency is the mean over 8 cycles of ring_out.
+* Bands run upwards, so the band below bounds a band's frequency from under.
+* A run lasts 4 periods at 97% of that bound, with a step of 1/50 of a period
+* at 105% of it, and the frequency is one period of ring_out after the first
+* two. Band 0 at code 0 assumes 120 MHz. Band bits change by alter, which
+* needs no reset of the netlist.
 let side = 0
 foreach cd 0 255
   alterparam code = $cd
   alterparam band = 31
-  let guess = 0.75 + 0.3*side
-  alterparam vic = $&guess
   reset
-  save v(ring_out) v(vctrl) v(vdd) i(vvco)
-  tran 10p 260n 0 12p
-  meas tran vsup avg v(vdd) from=0 to=10n
-  let half = vsup/2
-  meas tran t1 when v(ring_out)=$&half rise=1 td=226n
-  meas tran t2 when v(ring_out)=$&half rise=9 td=226n
-  meas tran iv avg i(vvco) from=$&t1 to=$&t2
-  meas tran vc_end avg v(vctrl) from=250n to=260n
-  meas tran vc_early avg v(vctrl) from=220n to=230n
-  let fr = 8/(t2 - t1)/1e6
-  let ima = -iv*1000
-  let dv = abs(vc_end - vc_early)*1000
-  set s_fr = "$&fr"
-  set s_ima = "$&ima"
-  set s_vc = "$&vc_end"
-  set s_dv = "$&dv"
+  save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco)
+  op
+  let kick = v(xvco.p1) - 0.05
+  let level = v(vdd)
+  set s_kick = "$&kick"
+  set s_level = "$&level"
   setplot const
   destroy all
-  let vset[side] = $s_vc
-  if $s_dv > settle_mv
-    let settle_mv = $s_dv
-  end
-  if side = 0
-    let fa[31] = $s_fr
-    let ia[31] = $s_ima
-  else
-    let fb[31] = $s_fr
-    let ib[31] = $s_ima
-  end
+  let kicks[side] = $s_kick
+  let vdd_level = $s_level
+  alterparam kick = $s_kick
+  reset
 
   let b = 0
-  while b < 31
-    alterparam band = $&b
-    let start = vset[side]
-    alterparam vic = $&start
-    reset
-    save v(ring_out) v(vctrl) v(vdd) i(vvco)
-    tran 10p 50n 0 12p
-    meas tran vsup avg v(vdd) from=0 to=10n
-    let half = vsup/2
-    meas tran t1 when v(ring_out)=$&half rise=1 td=15n
-    meas tran t2 when v(ring_out)=$&half rise=9 td=15n
-    meas tran iv avg i(vvco) from=$&t1 to=$&t2
-    meas tran vc_end avg v(vctrl) from=45n to=50n
-    let fr = 8/(t2 - t1)/1e6
-    let ima = -iv*1000
+  while b < 32
+    if side = 0
+      let f_low = 120
+      if b > 0
+        let f_low = 0.97*fa[b - 1]
+      end
+    else
+      let f_low = 0.97*fa[b]
+      if b > 0
+        let f_low = (f_low + 0.97*fb[b - 1] + abs(f_low - 0.97*fb[b - 1]))/2
+      end
+    end
+    let t_stop = 4/f_low*1e-6
+    let t_from = 2/f_low*1e-6
+    let t_max = 1/(50*1.05*f_low)*1e-6
+    if side = 0 & b = 0
+      let t_max = 1/(50*600)*1e-6
+    end
+    let bit4 = vdd_level*(1 - (floor(b/16) - 2*floor(b/32)))
+    let bit3 = vdd_level*(1 - (floor(b/8) - 2*floor(b/16)))
+    let bit2 = vdd_level*(1 - (floor(b/4) - 2*floor(b/8)))
+    let bit1 = vdd_level*(1 - (floor(b/2) - 2*floor(b/4)))
+    let bit0 = vdd_level*(1 - (b - 2*floor(b/2)))
+    alter vb4 dc = $&bit4
+    alter vb3 dc = $&bit3
+    alter vb2 dc = $&bit2
+    alter vb1 dc = $&bit1
+    alter vb0 dc = $&bit0
+    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco)
+    tran 10p $&t_stop 0 $&t_max
+    let half = v(vdd)[0]/2
+    meas tran t1 when v(ring_out)=$&half rise=1 td=$&t_from
+    meas tran t2 when v(ring_out)=$&half rise=2 td=$&t_from
+    meas tran vc_max max v(vctrl) from=0 to=$&t2
+    meas tran vc_min min v(vctrl) from=0 to=$&t2
+    let fr = 1/(t2 - t1)/1e6
+    let dv = (vc_max - vc_min)*1000
+    let vc_start = v(vctrl)[0]
     set s_fr = "$&fr"
-    set s_ima = "$&ima"
-    set s_vc = "$&vc_end"
+    set s_vc = "$&vc_start"
+    set s_dv = "$&dv"
     setplot const
     destroy all
-    let dv = abs($s_vc - vset[side])*1000
-    if dv > drift_mv
-      let drift_mv = dv
+    if $s_dv > drift_mv
+      let drift_mv = $s_dv
     end
     if side = 0
       let fa[b] = $s_fr
-      let ia[b] = $s_ima
     else
       let fb[b] = $s_fr
-      let ib[b] = $s_ima
     end
+    let vset[side] = $s_vc
     let b = b + 1
   end
   let side = side + 1
@@ -230,50 +245,70 @@ foreach pass 1 2 3 4
   let kt = 20*(1/wa[band_1000] - 1/wb[band_1000])/255*1e6
 
   if ps = 1
-    let failures = failures + (bad <> 0) + (abs(fmin - 405) > 1e-6) + (abs(fmax - 1085) > 1e-6)
-    let failures = failures + (abs(overlap - 33.33333) > 1e-3) + (abs(span_min - 4.958678) > 1e-4)
-    let failures = failures + (abs(span_max - 14.814815) > 1e-4) + (band_1000 <> 28) + (abs(kt - 4.757621) > 1e-4)
+    let failures = failures + (bad ne 0) + (abs(fmin - 405) gt 1e-6) + (abs(fmax - 1085) gt 1e-6)
+    let failures = failures + (abs(overlap - 33.33333) gt 1e-3) + (abs(span_min - 4.958678) gt 1e-4)
+    let failures = failures + (abs(span_max - 14.814815) gt 1e-4) + (band_1000 ne 28) + (abs(kt - 4.757621) gt 1e-4)
   end
   if ps = 2
-    let failures = failures + (bad <> 0) + (abs(overlap - 33.33333) > 1e-3) + (abs(span_min - 4.724409) > 1e-4)
+    let failures = failures + (bad ne 0) + (abs(overlap - 33.33333) gt 1e-3) + (abs(span_min - 4.724409) gt 1e-4)
   end
   if ps = 3
-    let failures = failures + (bad <> 1)
+    let failures = failures + (bad ne 1)
   end
 end
 echo "figure_selftest_failures = $&failures"
 echo "invalid_bands = $&bad"
 
 * code for 1000 MHz
-* One more run at the code that the band's end points put at 1000 MHz, then
-* a step of the band's mean period slope from there.
+* Two steps of regula falsi on the period inside band_1000, starting from its
+* codes 0 and 255, then the same interpolation once more without a run. The
+* kick for a code between the ends is interpolated between theirs.
 if failures = 0 & bad = 0
-  let p0 = 1/fa[band_1000]
-  let p1 = 1/fb[band_1000]
-  let guess = floor(255*(p0 - 0.001)/(p0 - p1) + 0.5)
-  let code_run = (guess + abs(guess))/2
-  let code_run = (code_run + 255 - abs(code_run - 255))/2
-  let start = vset[0] + (vset[1] - vset[0])*code_run/255
-  alterparam band = $&band_1000
-  alterparam code = $&code_run
-  alterparam vic = $&start
-  reset
-  save v(ring_out) v(vctrl) v(vdd) i(vvco)
-  tran 10p 50n 0 12p
-  meas tran vsup avg v(vdd) from=0 to=10n
-  let half = vsup/2
-  meas tran t1 when v(ring_out)=$&half rise=1 td=15n
-  meas tran t2 when v(ring_out)=$&half rise=9 td=15n
-  meas tran iv avg i(vvco) from=$&t1 to=$&t2
-  let fr = 8/(t2 - t1)/1e6
-  let ima = -iv*1000
-  set s_fr = "$&fr"
-  set s_ima = "$&ima"
-  setplot const
-  destroy all
-  let f_run = $s_fr
-  let ivco_ma = $s_ima
-  let code_1000 = code_run + (1/f_run - 0.001)/((p0 - p1)/255)
+  let code_lo = 0
+  let code_hi = 255
+  let f_lo = fa[band_1000]
+  let f_hi = fb[band_1000]
+  let code_run = 0
+  let f_run = 0
+  let ivco_ma = 0
+  let step_count = 0
+  while step_count < 2
+    let guess = floor(code_lo + (code_hi - code_lo)*(1/f_lo - 0.001)/(1/f_lo - 1/f_hi) + 0.5)
+    let code_run = (guess + code_lo + 1 + abs(guess - code_lo - 1))/2
+    let code_run = (code_run + code_hi - 1 - abs(code_run - code_hi + 1))/2
+    let kick = kicks[0] + (kicks[1] - kicks[0])*code_run/255
+    let f_low = 0.97*f_lo
+    let t_stop = 4/f_low*1e-6
+    let t_from = 2/f_low*1e-6
+    let t_max = 1/(50*1.05*f_hi)*1e-6
+    alterparam band = $&band_1000
+    alterparam code = $&code_run
+    alterparam kick = $&kick
+    reset
+    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco)
+    tran 10p $&t_stop 0 $&t_max
+    let half = v(vdd)[0]/2
+    meas tran t1 when v(ring_out)=$&half rise=1 td=$&t_from
+    meas tran t2 when v(ring_out)=$&half rise=2 td=$&t_from
+    meas tran iv avg i(vvco) from=$&t1 to=$&t2
+    let fr = 1/(t2 - t1)/1e6
+    let ima = -iv*1000
+    set s_fr = "$&fr"
+    set s_ima = "$&ima"
+    setplot const
+    destroy all
+    let f_run = $s_fr
+    let ivco_ma = $s_ima
+    if f_run < 1000
+      let code_lo = code_run
+      let f_lo = f_run
+    else
+      let code_hi = code_run
+      let f_hi = f_run
+    end
+    let step_count = step_count + 1
+  end
+  let code_1000 = code_lo + (code_hi - code_lo)*(1/f_lo - 0.001)/(1/f_lo - 1/f_hi)
 
   echo "fmin_mhz = $&fmin"
   echo "fmax_mhz = $&fmax"
@@ -290,7 +325,6 @@ if failures = 0 & bad = 0
   let v1 = vset[1]
   echo "vctrl_code0_v = $&v0"
   echo "vctrl_code255_v = $&v1"
-  echo "settle_mv = $&settle_mv"
   echo "drift_mv = $&drift_mv"
   let i = 0
   while i < 32

@@ -42,11 +42,11 @@ r2 n1 vctrl 10k
 c2 vctrl vss 0.7p
 .ends
 
-* f = 1000 MHz * 1.04^(16 - band) * (1 + 0.64 * (vctrl - 0.756))
+* f = 1000 MHz * 1.04^(band - 16) * (1 + 0.64 * (vctrl - 0.756)), band 31 fastest as in pll_vco
 .subckt pll_vco_behav vdd vss vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out
 rvi vdd ibias_vi 40k
 rring vdd ibias_ring 40k
-bctl fctl 0 V = pow(1.04, 16 - (16*v(band4) + 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/1.8) * (1 + 0.64*(v(vctrl) - 0.756))
+bctl fctl 0 V = pow(1.04, -16 + (16*v(band4) + 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/1.8) * (1 + 0.64*(v(vctrl) - 0.756))
 aosc fctl ring_d beh_osc
 aout [ring_d] [ring_out] beh_dac
 .ends

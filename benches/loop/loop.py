@@ -2,6 +2,7 @@
 """Closed-loop bench: all analog blocks as transistors, the Verilated logic acting through d_cosim."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -9,6 +10,8 @@ import re
 import subprocess
 import sys
 import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -22,12 +25,17 @@ KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs
 BLOCKS = ["bias", "dac", "lpf", "vco", "div", "bpd", "obuf"]
 
 # Loop settings of the run: beta = 0.12 and alpha = beta/32 as 0.16 fractions, 1-code quantizer step.
-# g = 2.0 (4.12) is the preset gain for a run without noise, where the detector's gain is set by the
-# loop's own limit cycle rather than by jitter; the estimator stays off.
+# In a run without noise the detector's gain is set by the loop's own limit cycle rather than by
+# jitter, so g is preset and the estimator stays off. g = 1.0 (4.12) is also the value that 1/g holds
+# from reset until the estimator's divider first refreshes it, so the loop has its final gain as soon
+# as the loop filter's products are loaded, 17 cycles after reset.
 BETA = 7864
 ALPHA = 246
-G_PRESET = 8192
+G_PRESET = 4096
 STEP = 0
+
+# open-loop runs at once during the band and code search
+PARALLEL_RUNS = 3
 
 
 class BenchError(Exception):
@@ -116,22 +124,26 @@ def code_drivers(levels=None):
     return lines, nets
 
 
-def filter_ic(volts):
-    """The filter's nodes all sit at iout * R0 in DC, since R1 and R2 carry no DC current."""
-    return f".ic v(xpll.iout)={volts:.6f} v(xpll.xlpf.n1)={volts:.6f} v(xpll.vctrl)={volts:.6f}"
+def register_ic(code, vdd):
+    """The DAC's input register starts holding code, so the operating point is already the filter's
+    settled state for it. Each flop's slave node s1 holds the complement of its bit, and the reference
+    starts high, which keeps the slave closed until the first falling edge loads the same code."""
+    nodes = [f"v(xpll.xdac.xff{bit}.s1)={0 if code >> bit & 1 else vdd:g}" for bit in range(8)]
+    return ".ic " + " ".join(nodes)
 
 
-def open_loop_frequency(folder, corner, behavioural, band, code, name, settle, periods, start_volts=None):
-    """Ring frequency of the loop's own netlist with the DAC held at one code, and the mean control
-    voltage. With start_volts the filter starts near its end value and settles in far less time."""
+def open_loop_frequency(folder, corner, behavioural, band, code, name, periods, f_floor=380e6):
+    """Ring frequency of the loop's own netlist with the DAC held at one code, and the control voltage.
+    The filter starts settled (register_ic), so only the ring's bias needs the first 25 ns."""
+    settle = 25e-9
     drivers, nets = code_drivers(levels=code)
     deck = head(f"open loop, band {band}, code {code}", corner, behavioural)
-    deck += reference_driver(f"vref ref_src 0 pulse(0 {corner['vdd']} 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})")
+    deck += reference_driver(f"vref ref_src 0 pulse({corner['vdd']} 0 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})")
     deck += drivers + analog_instance(behavioural, nets, band)
-    if start_volts is not None:
-        deck.append(filter_ic(start_volts))
-    # long enough down to 380 MHz
-    stop = settle + (periods + 2) / 380e6
+    if "dac" not in behavioural:
+        deck.append(register_ic(code, corner["vdd"]))
+    # long enough for the periods down to f_floor
+    stop = settle + (periods + 2) / f_floor
     half = corner["vdd"] / 2
     deck += [f".tran 20p {stop:.4e} 0 20p",
              f".meas tran t_first when v(clk_out)={half} rise=1 td={settle:.4e}",
@@ -144,38 +156,51 @@ def open_loop_frequency(folder, corner, behavioural, band, code, name, settle, p
     return value(text, "f_hz"), value(text, "vctrl")
 
 
+def open_loop_many(folder, corner, behavioural, runs):
+    """Several open-loop runs at once, each ngspice on one thread; runs are (band, code, periods, f_floor)."""
+    def one(run_args):
+        band, code, periods, f_floor = run_args
+        return open_loop_frequency(folder, corner, behavioural, band, code, f"band{band}_code{code}", periods, f_floor)
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        return list(pool.map(one, runs))
+
+
 def choose_band(folder, corner, behavioural, log):
-    """Bisection on the band at code 128. The first run settles the filter from its operating point
-    and gives the control voltage at code 128, which the band does not move; the others start there."""
-    f_16, volts = open_loop_frequency(folder, corner, behavioural, 16, 128, "band16", 300e-9, 30)
-    tried = {16: f_16}
-    log(f"band 16 at code 128: {f_16 / 1e6:.2f} MHz, control {volts:.4f} V")
+    """The band nearest the target at code 128. A higher band is a faster ring (fewer bank capacitors),
+    and the period grows about linearly with the capacitors switched in, so bands 0, 16 and 31 predict
+    the band, and its neighbours are measured to choose among them."""
+    tried = {}
 
-    def f_mid(band):
-        if band not in tried:
-            tried[band] = open_loop_frequency(folder, corner, behavioural, band, 128, f"band{band}", 40e-9, 30, volts)[0]
-            log(f"band {band} at code 128: {tried[band] / 1e6:.2f} MHz")
-        return tried[band]
+    def measure(bands):
+        bands = sorted({band for band in bands if 0 <= band <= 31} - set(tried))
+        for band, (f_hz, _) in zip(bands, open_loop_many(folder, corner, behavioural, [(band, 128, 30, 380e6) for band in bands])):
+            tried[band] = f_hz
+            log(f"band {band} at code 128: {f_hz / 1e6:.2f} MHz")
 
-    rising = f_mid(31) > f_mid(0)
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        above = f_mid(middle) > F_TARGET
-        if above == rising:
-            high = middle
-        else:
-            low = middle
-    band = min((low, high), key=lambda band: abs(f_mid(band) - F_TARGET))
-    return band, f_mid(band), volts
+    measure([0, 16, 31])
+    if not tried[0] < tried[16] < tried[31]:
+        raise BenchError("bands 0, 16 and 31 are not in order of frequency; the band search expects band 31 fastest")
+    known = sorted(tried)
+    periods = [1 / tried[band] for band in known]
+    predicted = int(round(float(np.interp(-1 / F_TARGET, [-period for period in periods], known))))
+    # three rounds at most; a round measures the predicted band and both its neighbours
+    for _ in range(3):
+        measure([predicted - 1, predicted, predicted + 1])
+        band = min(tried, key=lambda one: abs(tried[one] - F_TARGET))
+        below = [one for one in tried if tried[one] <= F_TARGET]
+        above = [one for one in tried if tried[one] > F_TARGET]
+        if below and above and max(below) + 1 == min(above):
+            return band, tried[band]
+        predicted = band + (1 if tried[band] < F_TARGET else -1)
+    raise BenchError(f"no two adjacent bands bracket {F_TARGET / 1e6:.0f} MHz at code 128 after three rounds")
 
 
-def preset_code(folder, corner, behavioural, band, f_128, volts_128, log):
+def preset_code(folder, corner, behavioural, band, f_128, log):
     """The exact fractional code for the target, from two adjacent codes of the chosen band."""
     other = 144 if f_128 < F_TARGET else 112
-    f_other, volts_other = open_loop_frequency(folder, corner, behavioural, band, other, f"code{other}", 150e-9, 30, volts_128)
+    (f_other, _), = open_loop_many(folder, corner, behavioural, [(band, other, 30, 380e6)])
     slope = (f_other - f_128) / (other - 128)
-    volts_per_code = (volts_other - volts_128) / (other - 128)
     if slope <= 0:
         raise BenchError(f"the ring does not speed up with the code in band {band} ({f_128:.4g} Hz at 128, {f_other:.4g} Hz at {other})")
     guess = 128 + (F_TARGET - f_128) / slope
@@ -184,10 +209,7 @@ def preset_code(folder, corner, behavioural, band, f_128, volts_128, log):
         lower = int(math.floor(guess))
         if not 0 <= lower < 255:
             raise BenchError(f"band {band} needs code {guess:.2f} for {F_TARGET / 1e6:.0f} MHz, outside the DAC")
-        pair = []
-        for code in (lower, lower + 1):
-            start = volts_128 + volts_per_code * (code - 128)
-            pair.append(open_loop_frequency(folder, corner, behavioural, band, code, f"code{code}", 200e-9, 100, start))
+        pair = open_loop_many(folder, corner, behavioural, [(band, code, 60, 0.9 * F_TARGET) for code in (lower, lower + 1)])
         (f_a, v_a), (f_b, v_b) = pair
         if f_b <= f_a:
             raise BenchError(f"codes {lower} and {lower + 1} of band {band} give {f_a:.6g} and {f_b:.6g} Hz")
@@ -222,7 +244,7 @@ def reference_edges(t_first, cycles, step_cycle, step_s, vdd):
     return "vref ref_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(corner, behavioural, band, vctrl, ref_source, release_s, stop_s, name):
+def loop_deck(corner, behavioural, band, start_code, ref_source, release_s, stop_s, name):
     deck = head("closed loop", corner, behavioural)
     deck += reference_driver(ref_source)
     drivers, nets = code_drivers()
@@ -241,7 +263,7 @@ def loop_deck(corner, behavioural, band, vctrl, ref_source, release_s, stop_s, n
         "alogic [d_ref d_early d_rst] [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_b4 d_b3 d_b2 d_b1 d_b0] core",
         "abridge_out [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] "
         "[logic_c7 logic_c6 logic_c5 logic_c4 logic_c3 logic_c2 logic_c1 logic_c0] logic_out",
-        filter_ic(vctrl),
+        *([register_ic(start_code, corner["vdd"])] if "dac" not in behavioural else []),
         f".tran 20p {stop_s:.6e} 0 20p",
         ".control",
         "set wr_singlescale",
@@ -256,9 +278,10 @@ def loop_deck(corner, behavioural, band, vctrl, ref_source, release_s, stop_s, n
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as behavioural stand-ins")
-    parser.add_argument("--settle-cycles", type=int, default=110)
+    parser.add_argument("--settle-cycles", type=int, default=80)
     parser.add_argument("--hold-cycles", type=int, default=40)
     parser.add_argument("--step-ps", type=float, default=100)
+    parser.add_argument("--any-corner", action="store_true", help="run the whole transistor loop at a corner other than tt")
     args = parser.parse_args()
 
     behavioural = [block for block in args.behavioural.split(",") if block]
@@ -273,6 +296,9 @@ def main():
     corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
               "vdd": float(os.environ["SIGNOFF_VDD"]), "name": os.environ.get("SIGNOFF_CORNER", "?")}
     started = time.time()
+    if corner["name"] != "tt" and not args.any_corner:
+        raise BenchError(f"at {corner['name']} the transistor loop would take over an hour, and the specification's "
+                         "two-run method for such corners is not built yet; the loop runs at tt only")
 
     def log(message):
         print(f"# {message}", flush=True)
@@ -283,16 +309,18 @@ def main():
         (folder / "pll_analog_mixed.spice").write_text(analog)
         corner["analog"] = folder / "pll_analog_mixed.spice"
 
-    band, f_128, volts_128 = choose_band(folder, corner, behavioural, log)
-    exact, vctrl, slope = preset_code(folder, corner, behavioural, band, f_128, volts_128, log)
+    band, f_128 = choose_band(folder, corner, behavioural, log)
+    exact, vctrl, slope = preset_code(folder, corner, behavioural, band, f_128, log)
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
 
     # Open-loop run of the whole deck with the logic held in reset, for the divider's edge times.
-    # gain_lms gives its first 1/g some 50 cycles after reset, so the loop runs for 48 cycles before the step
-    cycles_before = 50
+    # the loop filter's products are loaded 17 cycles after reset, so the loop runs for 23 cycles before the step
+    cycles_before = 25
     stop_probe = 80e-9
-    probe = loop_deck(corner, behavioural, band, vctrl,
+    # the logic holds the preset's integer part on the DAC until reset is released
+    start_code = integral >> 16
+    probe = loop_deck(corner, behavioural, band, start_code,
                       f"vref ref_src 0 pwl(0 {corner['vdd']} 1n {corner['vdd']} 1.05n 0)", stop_probe * 2, stop_probe, "probe")
     (folder / "probe.sp").write_text("\n".join(probe) + "\n")
     ngspice(folder, "probe.sp")
@@ -308,13 +336,14 @@ def main():
     t_step = t_first + cycles_before * T_REF
     stop = t_first + (total - 0.5) * T_REF
     source = reference_edges(t_first, total, cycles_before, args.step_ps * 1e-12, corner["vdd"])
-    deck = loop_deck(corner, behavioural, band, vctrl, source, release, stop, "loop")
+    deck = loop_deck(corner, behavioural, band, start_code, source, release, stop, "loop")
     (folder / "loop.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "loop.sp")
 
     print(f"band = {band}")
     print(f"preset_code = {exact:.4f}")
     print(f"code_step_mhz = {slope / 1e6:.4f}")
+    print(f"vctrl_v = {vctrl:.4f}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}", flush=True)
     measured = subprocess.run(
         ["/usr/bin/python3", str(ROOT / "tools/pllmeas.py"), "--wave", "loop_wave.txt", "--ref", "v(ref_clk)",

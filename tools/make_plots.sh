@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Plots for the datasheet from the last tt runs of the loop and tuning benches (make loop, and
+# signoff sim signoff/pll.toml tuning --corner tt). It writes doc/*.png, which are committed.
+set -euo pipefail
+
+runs=build/signoff
+lock_csv=$runs/pll.sim.loop/spec/loop/tt/phase_error.csv
+tuning_log=$runs/pll.sim.tuning/spec/tuning/tt/run.log
+for input in "$lock_csv" "$tuning_log"; do
+    [ -f "$input" ] || { echo "make_plots: $input is missing; run the bench at tt first" >&2; exit 1; }
+done
+
+/usr/bin/python3 tools/plots.py lock "$lock_csv" doc/lock_transient_tt.png
+
+# band, code, f_mhz rows from the tuning bench's figures
+table=$(mktemp)
+echo "band,code,f_mhz" > "$table"
+sed -nE 's/^f(0|255)_mhz_band([0-9]+) = ([-+0-9.eE]+)$/\2,\1,\3/p' "$tuning_log" >> "$table"
+rows=$(($(wc -l < "$table") - 1))
+[ "$rows" -eq 64 ] || { echo "make_plots: $tuning_log gave $rows band figures, not 64" >&2; exit 1; }
+/usr/bin/python3 tools/plots.py tuning "$table" doc/tuning_tt.png
+rm -f "$table"
