@@ -16,9 +16,13 @@ for suite in "$@"; do
     # the last line that counts cases, in our format or pytest's
     tally=$(grep -E '[0-9]+ (passed|failed)' "$log" | tail -n 1)
     if [ -z "$tally" ]; then
-        # a suite that printed no tally ran no test we can count
-        broken+=("$suite (no tally, exit $status)")
-        failed=$((failed + 1))
+        # a suite with no tally of its own (a smoke run, a synthesis check) counts as one case
+        if [ "$status" -eq 0 ]; then
+            passed=$((passed + 1))
+        else
+            broken+=("$suite (exit $status)")
+            failed=$((failed + 1))
+        fi
         continue
     fi
     suite_passed=$(grep -Eo '[0-9]+ passed' <<<"$tally" | grep -Eo '[0-9]+' || echo 0)
