@@ -101,10 +101,10 @@ let drift_mv = 0
 
 * band table
 * Bands run upwards, so the band below bounds a band's frequency from under.
-* A run lasts 4 periods at 97% of that bound, with a step of 1/50 of a period
-* at 105% of it, and the frequency is one period of ring_out after the first
-* two. Band 0 at code 0 assumes 120 MHz. Band bits change by alter, which
-* needs no reset of the netlist.
+* A run lasts 4 periods at 0.97 times that bound, with a step of 1/50 of a
+* period at 1.05 times it, and the frequency is one period of ring_out after
+* the first two. Band 0 at code 0 assumes 120 MHz. Band bits change by
+* alter, which needs no reset of the netlist.
 let side = 0
 foreach cd 0 255
   alterparam code = $cd
@@ -241,7 +241,8 @@ foreach pass 1 2 3 4
     let i = i + 1
   end
 
-  * N*KT at N = 20 in that band: 20 periods' change per code, in ps
+  * kt_ps_per_code is N*KT at N = 20 in band_1000: 20*(1/f0 - 1/f255)/255,
+  * the change per DAC code of 20 ring periods, one reference cycle at 1 GHz
   let kt = 20*(1/wa[band_1000] - 1/wb[band_1000])/255*1e6
 
   if ps = 1
