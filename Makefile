@@ -15,7 +15,7 @@ test: setup
 
 # the closed loop on transistors at the typical corner
 loop: setup
-	signoff sim signoff/pll.toml loop --corner tt
+	LOOP_RUN=full signoff sim signoff/pll.toml loop --corner tt
 
 signoff: setup
 	signoff run signoff/pll.toml

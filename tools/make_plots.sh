@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # Plots for the datasheet from the last tt runs of the loop and tuning benches (make loop, and
-# signoff sim signoff/pll.toml tuning --corner tt). It writes doc/*.png, which are committed.
+# signoff sim signoff/pll.toml tuning --corner tt), or from the files that LOCK_CSV and TUNING_LOG
+# name (a whole signoff run keeps them under build/signoff/pll/spec). It writes doc/*.png, which are
+# committed.
 set -euo pipefail
 
 runs=build/signoff
-lock_csv=$runs/pll.sim.loop/spec/loop/tt/phase_error.csv
-tuning_log=$runs/pll.sim.tuning/spec/tuning/tt/run.log
+lock_csv=${LOCK_CSV:-$runs/pll.sim.loop/spec/loop/tt/phase_error.csv}
+tuning_log=${TUNING_LOG:-$runs/pll.sim.tuning/spec/tuning/tt/run.log}
 for input in "$lock_csv" "$tuning_log"; do
     [ -f "$input" ] || { echo "make_plots: $input is missing; run the bench at tt first" >&2; exit 1; }
 done

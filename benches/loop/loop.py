@@ -174,7 +174,7 @@ def choose_band(folder, corner, behavioural, log):
 
     def measure(bands):
         bands = sorted({band for band in bands if 0 <= band <= 31} - set(tried))
-        for band, (f_hz, _) in zip(bands, open_loop_many(folder, corner, behavioural, [(band, 128, 30, 380e6) for band in bands])):
+        for band, (f_hz, _) in zip(bands, open_loop_many(folder, corner, behavioural, [(band, 128, 16, 380e6) for band in bands])):
             tried[band] = f_hz
             log(f"band {band} at code 128: {f_hz / 1e6:.2f} MHz")
 
@@ -199,7 +199,7 @@ def choose_band(folder, corner, behavioural, log):
 def preset_code(folder, corner, behavioural, band, f_128, log):
     """The exact fractional code for the target, from two adjacent codes of the chosen band."""
     other = 144 if f_128 < F_TARGET else 112
-    (f_other, _), = open_loop_many(folder, corner, behavioural, [(band, other, 30, 380e6)])
+    (f_other, _), = open_loop_many(folder, corner, behavioural, [(band, other, 16, 380e6)])
     slope = (f_other - f_128) / (other - 128)
     if slope <= 0:
         raise BenchError(f"the ring does not speed up with the code in band {band} ({f_128:.4g} Hz at 128, {f_other:.4g} Hz at {other})")
@@ -278,7 +278,7 @@ def loop_deck(corner, behavioural, band, start_code, ref_source, release_s, stop
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as behavioural stand-ins")
-    parser.add_argument("--settle-cycles", type=int, default=80)
+    parser.add_argument("--settle-cycles", type=int, default=70)
     parser.add_argument("--hold-cycles", type=int, default=40)
     parser.add_argument("--step-ps", type=float, default=100)
     parser.add_argument("--any-corner", action="store_true", help="run the whole transistor loop at a corner other than tt")
@@ -297,8 +297,13 @@ def main():
               "vdd": float(os.environ["SIGNOFF_VDD"]), "name": os.environ.get("SIGNOFF_CORNER", "?")}
     started = time.time()
     if corner["name"] != "tt" and not args.any_corner:
-        raise BenchError(f"at {corner['name']} the transistor loop would take over an hour, and the specification's "
-                         "two-run method for such corners is not built yet; the loop runs at tt only")
+        raise BenchError(f"at {corner['name']} the transistor loop would take over an hour and a half, and the "
+                         "specification's two-run method for such corners is not built yet; the loop runs at tt only")
+    # The whole transistor loop takes longer than a CI run may last, so it runs only when asked for
+    # (make loop sets LOOP_RUN=full).
+    if os.environ.get("LOOP_RUN") != "full":
+        raise BenchError("the all-transistor loop takes over 95 minutes at tt on this machine, more than a CI run may "
+                         "last; run it with make loop (LOOP_RUN=full)")
 
     def log(message):
         print(f"# {message}", flush=True)

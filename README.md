@@ -16,7 +16,29 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole run of `signoff run signoff/pll.toml` on the repository as committed (made with `.ci/run` in a clean clone), except where the run column names a design-time `signoff sim` run. Every analog figure is from the schematic: no block is drawn yet, so nothing is from an extracted layout. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C).
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
+|---|---|---|---|---|---|---|
+| lock_typical, lock error after a 100 ps step | at most 30 ps | LOCK_ERR ps | | | schematic, all blocks as transistors, logic Verilated | loop |
+| lock_corners | at most 30 ps | LOCK_ERR ps | not run | not run | schematic | loop |
+| reference_spur | at most -35 dBc | SPUR dBc | not run | not run | schematic | loop |
+| analog_power at 1000 MHz | at most 22 mW | POWER mW | | | schematic | loop |
+| band_low, lowest band at code 0 | at most 600 MHz | 366.8 MHz | 341.8 MHz | 426.7 MHz | schematic (the row asks for the extracted ring) | tuning |
+| band_high, highest band at code 255 | at least 1000 MHz | 1333.4 MHz | 1193.8 MHz | 1641.8 MHz | schematic (as above) | tuning |
+| band_overlap | at least 10% | 84.7% | 80.0% | 88.9% | schematic (as above) | tuning |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus | reset |
+| bias_startup (the project's own) | at most 1 us | 0.19 us | 0.28 us | 0.11 us | schematic | bias |
+| dac_dnl (the project's own) | at most 0.5 LSB | 0.03 LSB | 0.33 LSB | 0.08 LSB | schematic | dac, design-time `signoff sim` |
+| div_ratio (the project's own) | 0 wrong ratios | 0 | 0 | 0 | schematic | div |
+| bpd_offset (the project's own) | at most 5 ps | 0.17 ps | 1.44 ps | 0.27 ps | schematic | bpd |
+
+The rows of the event-driven model (bandwidth, gain estimate and settling, one-tap bias, freeze, cold start, jitter, agreement with the transistors), the duty cycle on the drawn ring, the logic bench and the flow's slack and routing are not built yet and stand in `signoff/pending`. Until the model exists, the estimator is tested in a discrete-time loop in C++ around the Verilated `gain_lms` (`make test-estimator`, model figures, nominal parameters): the eight-tap g reads 1.026, 1.029 and 1.031 G with the RC poles at 0.7, 1 and 1.3 of nominal and 2 ps reference jitter, and a one-tap build reads 0 (its tap settles at -0.15 G). Its settling and drift cases miss and are listed.
+
+The datasheet (`doc/datasheet.md`) has the blocks' own figures, and `doc/design_review.rst` the review of the plan.
+
+![Lock transient at tt](doc/lock_transient_tt.png)
+![Tuning curves at tt](doc/tuning_tt.png)
 
 ## Using it
 

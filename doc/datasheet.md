@@ -40,7 +40,30 @@ RESULTS_TABLE
 
 ## Blocks
 
-BLOCK_TABLE
+Every figure here is from the schematic, from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs made while the blocks were designed, unless the row says otherwise. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low).
+
+| Block | Figure | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| pll_bias | start-up after a 200 ns supply ramp | 0.19 us | 0.28 us | 0.11 us | bias |
+| pll_bias | ibias_dac, ibias_vi, ibias_ring | 9.8, 9.8, 19.7 uA | 10.2, 10.2, 20.5 uA | 10.0, 10.0, 19.9 uA | bias |
+| pll_dac | worst DNL, INL (end points) | 0.03, 0.64 LSB | 0.33, 4.0 LSB | 0.08, 0.70 LSB | dac |
+| pll_dac | LSB, full scale, pedestal | 0.35, 89.6, 231 uA | 0.35, 88.9, 238 uA | 0.36, 91.7, 237 uA | dac |
+| pll_lpf | poles with the V-to-I gate attached | 8.2, 16.4 MHz | 6.2, 12.2 MHz | 10.8, 22 MHz | private .ac run |
+| pll_vco | range over 32 bands, code 0 to 255 | 367 to 1333 MHz | 342 to 1194 MHz | 426 to 1642 MHz | tuning |
+| pll_vco | least overlap of adjacent bands | 84.7% | 80.0% | 88.9% | tuning |
+| pll_vco | DAC span of a band, least to most | 34 to 39% | 26 to 31% | 46 to 51% | tuning |
+| pll_vco | N*KT at N = 20 in the band nearest 1000 MHz | 23.8 ps | 19.6 ps | 32.9 ps | tuning |
+| pll_vco | band and code for 1000 MHz | 28, 107 | 29, 131 | 23, 123 | tuning |
+| pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | div |
+| pll_div | output high time at 1 GHz over N | 6.0 to 10.0 ns | 6.1 to 10.1 ns | 6.0 to 10.0 ns | div |
+| pll_div | power at N = 20, 1 GHz | 0.42 mW | 0.39 mW | 0.45 mW | div |
+| pll_bpd | decision offset (positive: div_in must lead) | -0.17 ps | +1.44 ps | -0.27 ps | bpd |
+| pll_bpd | aperture, bounded by the 0.05 ps search step | under 0.05 ps | under 0.05 ps | under 0.05 ps | bpd |
+| pll_obuf | output duty at 1 GHz from a 50% input, into 200 fF | 50.7% | 50.1% | 51.0% | private run |
+
+The VCO draws 3.08 mA at 991 MHz at tt (ring, V-to-I and tap buffers). Ten fixed mismatch seeds of the output buffer alone at ss_hot gave 49.6 to 50.5% duty (private run); the duty row itself needs the drawn ring.
+
+The blocks were also run once at the two crossings that the specification's ranges allow, ss at 1.71 V and -40 °C, and ff at 1.71 V and 125 °C (`--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`). The bias, divider and detector work there. The bias current drifts by about +0.29% a kelvin, so it is 36% low at the slow cold crossing and 60% high at the fast hot one, and the ring follows it: it covers only 133 to 680 MHz at the first and 778 to 2069 MHz at the second, where the DAC also runs out of headroom. Both cases are on the open list.
 
 ## Loop settings
 
