@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The transistor loop's run time depends on an exact preset. A preset half a code off the deck's own lock point needs about 6,000 cycles to settle at beta = 0.12.
      - serious
      - The loop bench runs the same netlist open-loop at two codes of the chosen band, interpolates the exact fractional code for 1000 MHz and presets the integral path to it.
-     - The loop bench (``loop``) and its run time, printed at each corner.
+     - The loop bench (``loop``) prints the preset code and its own run time. It runs by hand (``make loop``), because the whole transistor loop takes longer than CI may last; the lock rows are pending until it fits.
    * - 8
      - The ring's 8 ps share of the jitter assumed a near-ideal ring. At 800 MHz, 4 ps needs -104.6 dBc/Hz at 1 MHz, and a ring with a -150 dB figure of merit gives 11 to 20 ps.
      - moderate

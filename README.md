@@ -20,10 +20,10 @@ The figures below come from one whole run of `signoff run signoff/pll.toml` on t
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
-| lock_typical, lock error after a 100 ps step | at most 30 ps | LOCK_ERR ps | | | schematic, all blocks as transistors, logic Verilated | loop |
-| lock_corners | at most 30 ps | LOCK_ERR ps | not run | not run | schematic | loop |
-| reference_spur | at most -35 dBc | SPUR dBc | not run | not run | schematic | loop |
-| analog_power at 1000 MHz | at most 22 mW | POWER mW | | | schematic | loop |
+| lock_typical, lock error after a 100 ps step | at most 30 ps | not run in CI | | | schematic, all blocks as transistors, logic Verilated | loop |
+| lock_corners | at most 30 ps | as above | not run | not run | schematic | loop |
+| reference_spur | at most -35 dBc | not run in CI | not run | not run | schematic | loop |
+| analog_power at 1000 MHz | at most 22 mW | not run in CI | | | schematic | loop |
 | band_low, lowest band at code 0 | at most 600 MHz | 366.8 MHz | 341.8 MHz | 426.7 MHz | schematic (the row asks for the extracted ring) | tuning |
 | band_high, highest band at code 255 | at least 1000 MHz | 1333.4 MHz | 1193.8 MHz | 1641.8 MHz | schematic (as above) | tuning |
 | band_overlap | at least 10% | 84.7% | 80.0% | 88.9% | schematic (as above) | tuning |
@@ -33,16 +33,19 @@ The figures below come from one whole run of `signoff run signoff/pll.toml` on t
 | div_ratio (the project's own) | 0 wrong ratios | 0 | 0 | 0 | schematic | div |
 | bpd_offset (the project's own) | at most 5 ps | 0.17 ps | 1.44 ps | 0.27 ps | schematic | bpd |
 
+The all-transistor loop (`make loop`) takes longer than a CI run may last: two runs at tt made here had not finished after 95 minutes. CI therefore does not run it, and its four rows stand in `signoff/pending`. The loop bench finds the band and the exact fractional code for 1000 MHz from open-loop runs of its own netlist (band 27, code 139.10 at tt), presets the integral path to it, and applies the step with the Verilated logic acting through d_cosim.
+
 The rows of the event-driven model (bandwidth, gain estimate and settling, one-tap bias, freeze, cold start, jitter, agreement with the transistors), the duty cycle on the drawn ring, the logic bench and the flow's slack and routing are not built yet and stand in `signoff/pending`. Until the model exists, the estimator is tested in a discrete-time loop in C++ around the Verilated `gain_lms` (`make test-estimator`, model figures, nominal parameters): the eight-tap g reads 1.026, 1.029 and 1.031 G with the RC poles at 0.7, 1 and 1.3 of nominal and 2 ps reference jitter, and a one-tap build reads 0 (its tap settles at -0.15 G). Its settling and drift cases miss and are listed.
 
 The datasheet (`doc/datasheet.md`) has the blocks' own figures, and `doc/design_review.rst` the review of the plan.
 
-![Lock transient at tt](doc/lock_transient_tt.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
+
+The tuning curves come from the tuning bench at tt in the same run (schematic); each band's line joins its two measured ends, codes 0 and 255. The lock transient plot waits for a finished all-transistor loop run.
 
 ## Using it
 
-Two commands set up a fresh machine and run everything. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures. The second builds everything from source and runs the project's tests.
+Two commands set up a fresh machine and run everything. The first runs the main job, the closed loop on transistors at the typical corner, and prints its figures; on this machine it takes well over an hour and a half. The second builds everything from source and runs the project's tests.
 
 ```
 make loop

@@ -36,7 +36,7 @@ This first cut is all schematic. Every figure below names the run that made it a
 
 ## Results
 
-RESULTS_TABLE
+The specification's rows, with the run behind each figure, are in the table of the README. The rows of the closed transistor loop (lock error, reference spur, analog power) are not yet measured in CI: the loop runs only by hand (`make loop`), because at tt it takes longer than a CI run may last. Adding up the blocks' own supply figures at tt gives about 8 mW at 1000 MHz (VCO 5.5, buffer 1.1, DAC 0.6, divider 0.4, bias 0.2), against the specification's 22 mW; that sum is not the loop's measured power.
 
 ## Blocks
 
@@ -73,4 +73,4 @@ The modulator's quantizer step is 1 code for training and tracking alike. A g le
 
 ## Open items
 
-See `signoff/pending`. In short: the event-driven loop model and every row it carries, the band search, sequencer, lock detection and register block, the drawn VCO and the duty-cycle bench, the logic bench and the flow, and the transistor loop at the slow and fast corners.
+See `signoff/pending`. In short: the event-driven loop model and every row it carries, the band search, sequencer, lock detection and register block, the drawn VCO and the duty-cycle bench, the logic bench and the flow, and the transistor loop in CI and at the slow and fast corners.

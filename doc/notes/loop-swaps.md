@@ -14,7 +14,7 @@ With pll_bias and pll_obuf as transistors the loop locked with lock_error_ps = 1
 
 ## Detector
 
-With pll_bpd as transistors as well, the loop locked with lock_error_ps = 17.9 and settle_cycles = 94. Nothing broke, but the bench took 30 minutes, most of it in eleven open-loop runs that each settled the filter from its operating point. The open-loop stage now settles the filter once, at code 128, and starts every later run from the control voltage it measured (an initial condition on the filter's three nodes), since the band does not move that voltage.
+With pll_bpd as transistors as well, the loop locked with lock_error_ps = 17.9 and settle_cycles = 94. Nothing broke, although the error rang to about 200 ps either side in the 40 cycles after the step and had stood about 70 ps off zero before it, which the d_osc stand-in's frequency error explains only in part. The cause was not found; but the bench took 30 minutes, most of it in eleven open-loop runs that each settled the filter from its operating point. The open-loop stage now settles the filter once, at code 128, and starts every later run from the control voltage it measured (an initial condition on the filter's three nodes), since the band does not move that voltage.
 
 ## Divider, DAC, filter and VCO
 
@@ -22,4 +22,4 @@ A run with the divider swapped in alone showed that the behavioural ring's band 
 
 The first all-transistor run found band 28 at 1020.7 MHz but read nearly the same frequency at code 112, and so asked for code -249. Its open-loop runs started the filter from an initial condition, while the DAC's input register came out of the operating point holding an arbitrary code, so the filter spent the whole run relaxing. The register's slave nodes now start holding the code (and the reference starts high, so the slave stays closed until the first falling edge loads the same code), which makes the operating point the settled state.
 
-The whole transistor loop costs about 3.5 ms of device evaluation a Newton iteration and about 400 iterations a nanosecond, so 145 reference cycles take well over an hour. Three changes keep it near one: the open-loop band search runs three decks at a time and predicts the band from the periods of bands 0, 16 and 31; g is preset to 1.0, which is also the value 1/g holds from reset, so the loop has its gain 17 cycles after reset and the step can come at cycle 25; and the other two corners do not run the whole transistor loop.
+The whole transistor loop costs about 3.5 ms of device evaluation a Newton iteration and about 400 iterations a nanosecond, so 145 reference cycles take well over an hour. Three changes keep it near one: the open-loop band search runs three decks at a time and predicts the band from the periods of bands 0, 16 and 31; g is preset to 1.0, which is also the value 1/g holds from reset, so the loop has its gain 17 cycles after reset and the step can come at cycle 25; and the other two corners do not run the whole transistor loop. Even so, two runs at tt had not finished after 95 minutes, so CI does not run the loop at all: the bench runs it only when LOOP_RUN=full is set, which `make loop` does.
