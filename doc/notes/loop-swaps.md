@@ -14,7 +14,7 @@ With pll_bias and pll_obuf as transistors the loop locked with lock_error_ps = 1
 
 ## Detector
 
-With pll_bpd as transistors as well, the loop locked with lock_error_ps = 17.9 and settle_cycles = 94. Nothing broke, although the error rang to about 200 ps either side in the 40 cycles after the step and had stood about 70 ps off zero before it, which the d_osc stand-in's frequency error explains only in part. The cause was not found; but the bench took 30 minutes, most of it in eleven open-loop runs that each settled the filter from its operating point. The open-loop stage now settles the filter once, at code 128, and starts every later run from the control voltage it measured (an initial condition on the filter's three nodes), since the band does not move that voltage.
+With pll_bpd as transistors as well, the loop locked with lock_error_ps = 17.9 and settle_cycles = 94. Nothing broke, although the error rang to about 200 ps either side in the 40 cycles after the step and had stood about 70 ps off zero before it, which the d_osc stand-in's frequency error explains only in part. The cause was not found. The bench took 30 minutes, most of it in eleven open-loop runs that each settled the filter from its operating point. The open-loop stage now settles the filter once, at code 128, and starts every later run from the control voltage it measured (an initial condition on the filter's three nodes), since the band does not move that voltage.
 
 ## Divider, DAC, filter and VCO
 
