@@ -3,7 +3,11 @@
 // -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
 // g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
 // halves as the training ages, from 2^-6 down to 2^-10, and freeze holds taps, g and 1/g.
-module gain_lms #(parameter int TAPS = 8, parameter int LAG = 1) (
+module gain_lms #(
+  parameter int          TAPS    = 8,
+  parameter int          LAG     = 1,
+  parameter logic [15:0] G_RESET = 16'd4096
+) (
   input  logic        clk, rst_n,
   input  logic        enable,
   input  logic        freeze,
@@ -30,6 +34,8 @@ module gain_lms #(parameter int TAPS = 8, parameter int LAG = 1) (
   localparam int TapWidth      = TapFraction + 5;
   localparam int Depth         = LAG + TAPS + 1;
   localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
+
+  localparam logic [15:0] GInvReset = (G_RESET <= 16'd256) ? 16'hFFFF : 16'((32'd1 << 24) / 32'(G_RESET));
 
   localparam logic signed [TapWidth-1:0] TapMax = {1'b0, {(TapWidth-1){1'b1}}};
   localparam logic signed [TapWidth-1:0] TapMin = {1'b1, {(TapWidth-1){1'b0}}};
@@ -232,13 +238,19 @@ module gain_lms #(parameter int TAPS = 8, parameter int LAG = 1) (
     end
   end
 
+  function automatic logic signed [TapWidth-1:0] preset_tap(input logic [15:0] preset, input int tap);
+    return TapWidth'({1'b0, preset} * 20'(preset_eighths(tap))) <<< (TapFraction - 15);
+  endfunction
+
+  // Reset loads the taps from the reset value of g preset, so g, the divisor and 1/g agree
+  // from the first edge.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       for (int i = 0; i < TAPS; i++)
-        taps[i] <= '0;
+        taps[i] <= preset_tap(G_RESET, i);
     end else if (!trained && !enable) begin
       for (int i = 0; i < TAPS; i++)
-        taps[i] <= TapWidth'({1'b0, g_preset} * 20'(preset_eighths(i))) <<< (TapFraction - 15);
+        taps[i] <= preset_tap(g_preset, i);
     end else if (adapting) begin
       for (int i = 0; i < TAPS; i++)
         taps[i] <= taps_next[i];
@@ -274,10 +286,10 @@ module gain_lms #(parameter int TAPS = 8, parameter int LAG = 1) (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       slot      <= '0;
-      divisor   <= 16'd4096;
+      divisor   <= G_RESET;
       quotient  <= '0;
       remainder <= '0;
-      g_inv     <= 16'd4096;
+      g_inv     <= GInvReset;
     end else begin
       slot <= slot + 5'd1;
       if (slot == 5'd0) begin

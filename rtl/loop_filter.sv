@@ -3,8 +3,13 @@
 // both saturated to the DAC range, so the integral output belongs to the word of the same cycle.
 // Both outcomes are formed from registers and the detector bit only selects one, because it
 // arrives half a cycle before the edge. The steps come from a shift-add multiplier that runs
-// over 16 cycles, so no multiplier sits in the loop path; they read zero for 17 cycles after reset.
-module loop_filter (
+// over 16 cycles, so no multiplier sits in the loop path. Reset loads the steps and the finished
+// products of the reset values of beta, alpha and 1/g, so the loop has its gain from the first edge.
+module loop_filter #(
+  parameter logic [15:0] BETA_RESET  = 16'd7864,
+  parameter logic [15:0] ALPHA_RESET = 16'd246,
+  parameter logic [15:0] G_INV_RESET = 16'd4096
+) (
   input  logic        clk, rst_n,
   input  logic        load,
   input  logic [23:0] preset,
@@ -30,6 +35,9 @@ module loop_filter (
   logic [19:0] alpha_step;      // alpha/g, 4.16 codes
   logic [20:0] word_step;       // (alpha + beta)/g
 
+  localparam logic [32:0] BetaProductReset  = 33'(BETA_RESET) * 33'(G_INV_RESET);
+  localparam logic [32:0] AlphaProductReset = 33'(ALPHA_RESET) * 33'(G_INV_RESET);
+
   assign beta_next  = (bit_index == 4'd0) ? multiply_step({17'd0, g_inv}, beta)
                                            : multiply_step(beta_partial, beta_held);
   assign alpha_next = (bit_index == 4'd0) ? multiply_step({17'd0, g_inv}, alpha)
@@ -38,12 +46,12 @@ module loop_filter (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bit_index     <= 4'd0;
-      beta_held     <= 16'd0;
-      alpha_held    <= 16'd0;
-      beta_partial  <= 33'd0;
-      alpha_partial <= 33'd0;
-      alpha_step    <= 20'd0;
-      word_step     <= 21'd0;
+      beta_held     <= BETA_RESET;
+      alpha_held    <= ALPHA_RESET;
+      beta_partial  <= BetaProductReset;
+      alpha_partial <= AlphaProductReset;
+      alpha_step    <= AlphaProductReset[31:12];
+      word_step     <= {1'b0, AlphaProductReset[31:12]} + {1'b0, BetaProductReset[31:12]};
     end else begin
       bit_index     <= bit_index + 4'd1;
       beta_partial  <= beta_next;

@@ -2,8 +2,13 @@
 // The detector bit sampled at a rising edge passes through the loop filter and the modulator into
 // the code register at that same edge, and the DAC takes the code on the falling edge. The integral
 // path is loaded from integral_preset through reset and the first cycle after, and the code reads
-// the preset's integer part until then. The band follows band_preset.
-module pll_core (
+// the preset's integer part until then. The band follows band_preset. The reset parameters must
+// equal the presets that the loop starts with, so that 1/g and the steps are right from reset.
+module pll_core #(
+  parameter logic [15:0] G_RESET     = 16'd4096,
+  parameter logic [15:0] BETA_RESET  = 16'd7864,
+  parameter logic [15:0] ALPHA_RESET = 16'd246
+) (
   input  logic        clk, rst_n,
   input  logic        early,
   input  logic [4:0]  band_preset,
@@ -30,7 +35,9 @@ module pll_core (
   logic [7:0]         modulator_code;
   logic signed [23:0] s;
 
-  loop_filter filter (
+  localparam logic [15:0] GInvReset = (G_RESET <= 16'd256) ? 16'hFFFF : 16'((32'd1 << 24) / 32'(G_RESET));
+
+  loop_filter #(.BETA_RESET(BETA_RESET), .ALPHA_RESET(ALPHA_RESET), .G_INV_RESET(GInvReset)) filter (
     .clk, .rst_n,
     .load     (loading),
     .preset   (integral_preset),
@@ -49,7 +56,7 @@ module pll_core (
   assign code = loading ? integral_preset[23:16] : modulator_code;
   assign band = band_preset;
 
-  gain_lms #(.TAPS(8)) estimator (
+  gain_lms #(.TAPS(8), .G_RESET(G_RESET)) estimator (
     .clk, .rst_n,
     .enable   (est_enable),
     .freeze,

@@ -22,7 +22,7 @@ module pll_cosim #(
   wire [15:0] g;
   wire        converged, failed;
 
-  pll_core core (
+  pll_core #(.G_RESET(G_PRESET[15:0]), .BETA_RESET(BETA[15:0]), .ALPHA_RESET(ALPHA[15:0])) core (
     .clk             (digital_in[2]),
     .early           (digital_in[1]),
     .rst_n           (digital_in[0]),
