@@ -1,9 +1,9 @@
 PYTHON ?= /usr/bin/python3
 export TMPDIR ?= /tmp
 
-SUITES = rtl-test cosim-smoke synth test-estimator meas-test
+SUITES = rtl-test cosim-smoke synth test-estimator model-test meas-test
 
-.PHONY: all setup test loop signoff plots clean
+.PHONY: all setup test loop loop-full signoff plots clean
 all: estimator
 
 setup:
@@ -13,9 +13,13 @@ setup:
 test: setup
 	bash tools/run_tests.sh $(SUITES)
 
-# the closed loop on transistors at the typical corner
+# the main job: the two-run loop and the model at the typical corner, with a table of results
 loop: setup
-	LOOP_RUN=full signoff sim signoff/pll.toml loop --corner tt
+	bash tools/main_job.sh
+
+# the whole transistor loop at the typical corner, over two hours on one core
+loop-full: setup
+	LOOP_RUN=full signoff sim signoff/pll.toml loop --corner tt -j 1 --out build/loop-full
 
 signoff: setup
 	signoff run signoff/pll.toml

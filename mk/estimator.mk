@@ -6,7 +6,7 @@ ESTIMATOR_CXXFLAGS := -std=c++17 -O2 -Wall
 ESTIMATOR_VERILATOR := verilator
 ESTIMATOR_VERILATOR_INCLUDE = $(shell $(ESTIMATOR_VERILATOR) --getenv VERILATOR_ROOT)/include
 
-ESTIMATOR_MODEL_SOURCES := model/loop.cpp
+ESTIMATOR_MODEL_SOURCES := model/loop.cpp model/measure.cpp
 ESTIMATOR_HEADERS := $(wildcard model/*.h)
 ESTIMATOR_RUNTIME := $(ESTIMATOR_DIR)/runtime/verilated.o $(ESTIMATOR_DIR)/runtime/verilated_threads.o
 ESTIMATOR_LIBRARIES := \

@@ -1,3 +1,4 @@
+# Measurement code of the benches and tools: every pytest file in tests/
 .PHONY: meas-test
 meas-test:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_pllmeas.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(wildcard tests/test_*.py)

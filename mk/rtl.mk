@@ -1,7 +1,9 @@
 # Logic: lint, Icarus benches, d_cosim smoke deck, synthesis check
 
-RTL_SOURCES := rtl/loop_filter.sv rtl/dsm.sv rtl/gain_lms.sv rtl/pll_core.sv
-RTL_BUILD   := build/rtl
+RTL_CORE_SOURCES := rtl/loop_filter.sv rtl/dsm.sv rtl/gain_lms.sv rtl/pll_core.sv
+RTL_SOURCES := $(RTL_CORE_SOURCES) rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv \
+               rtl/sequencer.sv rtl/pll_ctrl.sv
+RTL_BUILD   ?= build/rtl
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
@@ -12,14 +14,39 @@ COSIM_SMOKE_PARAMS := -GINTEGRAL_PRESET=6569984 -GALPHA=8192 -GBAND_PRESET=22
 rtl-force:
 
 rtl-lint: $(RTL_SOURCES) rtl/pll_cosim.v
-	verilator --lint-only -Wall --top-module pll_core $(RTL_SOURCES)
-	verilator --lint-only -Wall --top-module pll_cosim rtl/pll_cosim.v $(RTL_SOURCES)
+	verilator --lint-only -Wall --top-module pll_core $(RTL_CORE_SOURCES)
+	verilator --lint-only -Wall --top-module pll_cosim rtl/pll_cosim.v $(RTL_CORE_SOURCES)
+	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
+	verilator --lint-only -Wall --top-module pll_ctrl -GTAPS=1 $(RTL_SOURCES)
 
-rtl-units: $(RTL_SOURCES) tests/rtl/units_tb.sv
+# One Icarus bench for each block; each prints PASS and FAIL lines and a closing tally.
+RTL_UNIT_BENCHES := units core estimator freq_count band_search lock_detect sequencer pll_ctrl
+RTL_BENCH_SOURCES_units       := rtl/loop_filter.sv rtl/dsm.sv
+RTL_BENCH_SOURCES_core        := $(RTL_CORE_SOURCES)
+RTL_BENCH_SOURCES_estimator   := rtl/gain_lms.sv
+RTL_BENCH_SOURCES_freq_count  := rtl/freq_count.sv
+RTL_BENCH_SOURCES_band_search := rtl/freq_count.sv rtl/band_search.sv
+RTL_BENCH_SOURCES_lock_detect := rtl/lock_detect.sv
+RTL_BENCH_SOURCES_sequencer   := rtl/sequencer.sv
+RTL_BENCH_SOURCES_pll_ctrl    := $(RTL_SOURCES)
+
+rtl-units: $(RTL_UNIT_BENCHES:%=$(RTL_BUILD)/%.log)
+	@for bench in $(RTL_UNIT_BENCHES); do \
+	  printf '%-12s %s\n' $$bench "$$(grep -E '^[0-9]+ passed' $(RTL_BUILD)/$$bench.log)"; done
+	@failed=0; for bench in $(RTL_UNIT_BENCHES); do \
+	  grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/$$bench.log || failed=1; done; exit $$failed
+
+# The log is written whole or not at all, and a bench that stops before its tally fails.
+$(RTL_BUILD)/%.log: tests/rtl/%_tb.sv tests/rtl/check.svh $(RTL_SOURCES) rtl-force
 	@mkdir -p $(RTL_BUILD)
-	$(RTL_IVERILOG) -o $(RTL_BUILD)/units.vvp tests/rtl/units_tb.sv rtl/loop_filter.sv rtl/dsm.sv
-	vvp -n $(RTL_BUILD)/units.vvp | tee $(RTL_BUILD)/units.log
-	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/units.log
+	@rm -f $(RTL_BUILD)/$*.vvp $@
+	@$(RTL_IVERILOG) -I tests/rtl -o $(RTL_BUILD)/$*.vvp $< $(RTL_BENCH_SOURCES_$*) \
+	  > $(RTL_BUILD)/$*.compile.log 2>&1 || { cat $(RTL_BUILD)/$*.compile.log; exit 1; }
+	@vvp -n $(RTL_BUILD)/$*.vvp > $(RTL_BUILD)/$*.log.new
+	@grep -E '^FAIL' $(RTL_BUILD)/$*.log.new | sed 's/^/$*: /' || true
+	@grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/$*.log.new || \
+	  { echo "$*: no tally"; exit 1; }
+	@mv $(RTL_BUILD)/$*.log.new $@
 
 # Prints reset.unknown_outputs for its command bench.
 rtl-reset: $(RTL_SOURCES) tests/rtl/reset_tb.sv
@@ -43,10 +70,10 @@ $(RTL_BUILD)/cosim_%/parameters: rtl-force
 	@echo '$(COSIM_PARAMS_$*)' > $@.new
 	@cmp -s $@.new $@ && rm $@.new || mv $@.new $@
 
-$(RTL_BUILD)/cosim_%/pll_cosim.so: $(RTL_BUILD)/cosim_%/parameters $(RTL_SOURCES) rtl/pll_cosim.v
+$(RTL_BUILD)/cosim_%/pll_cosim.so: $(RTL_BUILD)/cosim_%/parameters $(RTL_CORE_SOURCES) rtl/pll_cosim.v
 	rm -rf $(@D)/pll_cosim_obj_dir $@
 	cd $(@D) && ngspice vlnggen -- --top-module pll_cosim $(COSIM_PARAMS_$*) \
-	  $(abspath rtl/pll_cosim.v $(RTL_SOURCES)) > vlnggen.log 2>&1 \
+	  $(abspath rtl/pll_cosim.v $(RTL_CORE_SOURCES)) > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "no d_cosim library built in $(@D)"; exit 1; }
 
@@ -65,7 +92,7 @@ synth: $(RTL_SOURCES)
 	@mkdir -p $(RTL_BUILD)
 	@test -f $(RTL_LIBERTY) || { echo "synth: no liberty at $(RTL_LIBERTY)"; exit 1; }
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/synth.log -p "read_liberty -lib $(RTL_LIBERTY); \
-	  read_slang $(RTL_SOURCES); synth -top pll_core -flatten -noabc; \
+	  read_slang $(RTL_SOURCES); synth -top pll_ctrl -flatten -noabc; \
 	  dfflibmap -liberty $(RTL_LIBERTY); abc -script $(RTL_ABC_SCRIPT) -liberty $(RTL_LIBERTY); \
 	  opt_clean; check -assert; tee -q -o $(RTL_BUILD)/synth_stat.txt stat -liberty $(RTL_LIBERTY)"
 	@! grep -Eq '^ +[0-9]+ +[-0-9.E+]+ +\$$' $(RTL_BUILD)/synth_stat.txt || \

@@ -19,6 +19,8 @@ void Loop::cycle() {
   const double reference_jitter = settings_.reference_jitter_ps * gaussian_(random_);
   const double detector_noise = settings_.detector_jitter_ps * gaussian_(random_);
   detector_input_ps_ = phase_error_ps_ - reference_jitter + detector_noise;
+  reference_jitter_ps_ = reference_jitter;
+  output_phase_ps_ = phase_error_ps_;
   const bool sampled_early = detector_input_ps_ < 0;
 
   // logic at edge k, on the bit sampled at edge k - 1; the code reads the preset until it is loaded

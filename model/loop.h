@@ -45,6 +45,8 @@ class Loop {
   const LoopSettings& settings() const { return settings_; }
   uint64_t cycles() const { return cycles_; }
   double detector_input_ps() const { return detector_input_ps_; }  // divider edge less reference edge
+  double reference_jitter_ps() const { return reference_jitter_ps_; }  // reference edge less its ideal time
+  double output_phase_ps() const { return output_phase_ps_; }          // divider edge less the ideal reference edge
   uint8_t code() const { return modulator_.code(); }
   uint32_t integral() const { return filter_.integral(); }
 
@@ -61,6 +63,7 @@ class Loop {
 
   double phase_error_ps_ = 0;  // divider edge less ideal reference edge
   double detector_input_ps_ = 0;
+  double reference_jitter_ps_ = 0, output_phase_ps_ = 0;
   bool early_ = false;         // detector bit retimed for the next rising edge
   bool loading_ = true;
   uint64_t cycles_ = 0;

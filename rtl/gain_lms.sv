@@ -3,6 +3,8 @@
 // -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
 // g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
 // halves as the training ages, from 2^-6 down to 2^-10, and freeze holds taps, g and 1/g.
+// Enabling, clearing freeze and a reload restart that ladder. A reload, and a failure, put the
+// taps back on g preset, and 1/g follows within 20 cycles.
 module gain_lms #(
   parameter int          TAPS    = 8,
   parameter int          LAG     = 1,
@@ -11,6 +13,7 @@ module gain_lms #(
   input  logic        clk, rst_n,
   input  logic        enable,
   input  logic        freeze,
+  input  logic        reload,
   input  logic        early,
   input  logic [7:0]  code,
   input  logic [23:0] integral,
@@ -18,6 +21,7 @@ module gain_lms #(
   input  logic [15:0] g_preset,
   output logic [15:0] g,
   output logic [15:0] g_inv,
+  output logic        g_inv_updated,
   output logic        converged, failed
 );
 
@@ -34,6 +38,12 @@ module gain_lms #(
   localparam int TapWidth      = TapFraction + 5;
   localparam int Depth         = LAG + TAPS + 1;
   localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
+
+  // Convergence is judged at the final step size only, over windows of 4096 cycles, longer than
+  // the tap sum's slowest mode at 2^-10: g must move by at most g/64 in four windows in a row.
+  localparam int WindowBits      = 12;
+  localparam int StableWindows   = 4;
+  localparam int StableShift     = 6;
 
   localparam logic [15:0] GInvReset = (G_RESET <= 16'd256) ? 16'hFFFF : 16'((32'd1 << 24) / 32'(G_RESET));
 
@@ -187,12 +197,13 @@ module gain_lms #(
       prediction_error <= prediction_next;
 
   // enable edge, training age and step size mu = 2^(boost - MuFinalShift)
-  logic        enable_last, trained, adapting, restart;
+  logic        enable_last, freeze_last, trained, adapting, restart, following_preset;
   logic [AgeWidth-1:0] age;
   logic [2:0]          boost;
 
-  assign adapting = enable && !freeze;
-  assign restart  = enable && !enable_last;
+  assign following_preset = reload || failed || (!trained && !enable);
+  assign adapting = enable && !freeze && !failed && !reload;
+  assign restart  = (enable && !enable_last) || (freeze_last && !freeze) || reload;
 
   always_comb begin
     boost = 3'(Gears);
@@ -203,10 +214,12 @@ module gain_lms #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enable_last <= 1'b0;
+      freeze_last <= 1'b0;
       trained     <= 1'b0;
       age         <= '0;
     end else begin
       enable_last <= enable;
+      freeze_last <= freeze;
       if (enable)
         trained <= 1'b1;
       if (restart)
@@ -248,7 +261,7 @@ module gain_lms #(
     if (!rst_n) begin
       for (int i = 0; i < TAPS; i++)
         taps[i] <= preset_tap(G_RESET, i);
-    end else if (!trained && !enable) begin
+    end else if (following_preset) begin
       for (int i = 0; i < TAPS; i++)
         taps[i] <= preset_tap(g_preset, i);
     end else if (adapting) begin
@@ -275,13 +288,21 @@ module gain_lms #(
   end
 
   // 1/g: 2^24 / g by restoring division, one quotient bit a cycle in slots 1 to 16 of 32.
-  // A divisor of 256 or less would overflow 4.12, so it reads the largest code.
+  // A divisor of 256 or less would overflow 4.12, so it reads the largest code. Once the taps
+  // have been loaded from g preset, a g that differs from the divisor starts a new division at
+  // once, and its result is taken even under freeze.
   logic [4:0]  slot;
   logic [15:0] divisor, quotient;
   logic [16:0] remainder;
   logic [16:0] remainder_shifted;
 
+  logic [15:0] g_inv_result;
+  logic        refresh, stale;
+
+  assign stale = following_preset ? g_preset != divisor : refresh && !adapting && g != divisor;
+
   assign remainder_shifted = remainder << 1;
+  assign g_inv_result      = (divisor <= 16'd256) ? 16'hFFFF : quotient;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -290,9 +311,19 @@ module gain_lms #(
       quotient  <= '0;
       remainder <= '0;
       g_inv     <= GInvReset;
+      g_inv_updated <= 1'b0;
+      refresh   <= 1'b0;
     end else begin
+      if (following_preset)
+        refresh <= 1'b1;
+      else if (slot == 5'd17 || adapting)
+        refresh <= 1'b0;
+
       slot <= slot + 5'd1;
-      if (slot == 5'd0) begin
+      g_inv_updated <= 1'b0;
+      if (slot != 5'd0 && stale)
+        slot <= 5'd0;
+      else if (slot == 5'd0) begin
         divisor   <= g;
         quotient  <= '0;
         remainder <= 17'd256;
@@ -304,18 +335,22 @@ module gain_lms #(
           remainder <= remainder_shifted;
           quotient  <= {quotient[14:0], 1'b0};
         end
-      end else if (slot == 5'd17 && !freeze)
-        g_inv <= (divisor <= 16'd256) ? 16'hFFFF : quotient;
+      end else if (slot == 5'd17 && (!freeze || refresh)) begin
+        g_inv         <= g_inv_result;
+        g_inv_updated <= g_inv_result != g_inv;
+      end
     end
 
-  // Flags: converged after four 2048-cycle windows in a row in which g moved by at most g/16,
-  // failed (held until the next enable) when g or a tap reaches its rail while adapting.
-  logic [10:0] window;
-  logic [15:0] g_checkpoint;
-  logic [2:0]  stable_windows;
-  logic [16:0] g_change;
+  // Flags: converged at the final step size only, failed (held until the next restart) when g or
+  // a tap reaches its rail while adapting.
+  logic [WindowBits-1:0] window;
+  logic [15:0]           g_checkpoint;
+  logic [2:0]            stable_windows;
+  logic [16:0]           g_change;
+  logic                  final_gear;
 
-  assign g_change = (g >= g_checkpoint) ? {1'b0, g - g_checkpoint} : {1'b0, g_checkpoint - g};
+  assign final_gear = age[AgeWidth-1];
+  assign g_change   = (g >= g_checkpoint) ? {1'b0, g - g_checkpoint} : {1'b0, g_checkpoint - g};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -331,16 +366,22 @@ module gain_lms #(
       converged      <= 1'b0;
       failed         <= 1'b0;
     end else if (adapting) begin
-      window <= window + 11'd1;
-      if (window == '1) begin
-        g_checkpoint <= g;
-        if (g_change <= {5'd0, g_checkpoint[15:4]}) begin
-          if (stable_windows != 3'd4)
-            stable_windows <= stable_windows + 3'd1;
-        end else
-          stable_windows <= '0;
+      if (!final_gear) begin
+        window         <= '0;
+        g_checkpoint   <= g;
+        stable_windows <= '0;
+      end else begin
+        window <= window + 1'b1;
+        if (window == '1) begin
+          g_checkpoint <= g;
+          if (g_change <= 17'(g_checkpoint >> StableShift)) begin
+            if (stable_windows != 3'(StableWindows))
+              stable_windows <= stable_windows + 3'd1;
+          end else
+            stable_windows <= '0;
+        end
       end
-      converged <= (stable_windows == 3'd4);
+      converged <= final_gear && stable_windows == 3'(StableWindows);
       if (g_at_rail || tap_at_rail)
         failed <= 1'b1;
     end

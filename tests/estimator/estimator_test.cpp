@@ -18,6 +18,7 @@
 #include "Vgain_lms8___024root.h"
 #include "Vloop_filter.h"
 #include "loop.h"
+#include "measure.h"
 
 using namespace paced;
 
@@ -236,12 +237,27 @@ TrackingRun tracking_run(const LoopSettings& settings, double g_preset, bool obs
   }
 
   GainWindow eight, one, reference;
+  double one_tap_sum = 0, one_tap_before_failure = NAN;
+  int one_tap_samples = 0;
   for (int k = 0; k < kWarmUp + adapt; k++) {
     if (k == kWarmUp) {
       estimator.set_enable(true);
       one_tap.set_enable(true);
     }
     loop.cycle();
+    // A failure reloads the taps from g preset, so the one-tap estimate is its tap before the failure.
+    if (observers && k >= kWarmUp && std::isnan(one_tap_before_failure)) {
+      const double tap = one_tap.taps()[0] / double(1 << 22);
+      if (one_tap.failed()) {
+        one_tap_before_failure = one_tap_samples ? one_tap_sum / one_tap_samples : NAN;
+      } else if (k >= kWarmUp + window_start) {
+        one_tap_sum += tap;
+        one_tap_samples++;
+      } else {
+        one_tap_sum = tap;
+        one_tap_samples = 1;
+      }
+    }
     if (k >= kWarmUp + window_start) {
       eight.add(loop.detector_input_ps(), to_gain(estimator.g()));
       one.add(loop.detector_input_ps(), to_gain(one_tap.g()));
@@ -254,7 +270,8 @@ TrackingRun tracking_run(const LoopSettings& settings, double g_preset, bool obs
     low = std::fmin(low, g / loop_gain);
     high = std::fmax(high, g / loop_gain);
   }
-  const double one_tap_value = one_tap.taps()[0] / double(1 << 22);
+  const double one_tap_value = std::isnan(one_tap_before_failure) ? one_tap_sum / std::max(one_tap_samples, 1)
+                                                                  : one_tap_before_failure;
   return {eight.sigma_ps(), loop_gain, eight.g_mean() / loop_gain, low, high, one.g_mean() / loop_gain,
           one_tap_value / loop_gain, reference.g_mean() / loop_gain, estimator.converged(), estimator.failed(),
           one_tap.failed()};
@@ -273,11 +290,13 @@ Outcome eight_tap_case(double pole_scale, double reference_jitter_ps, uint64_t s
                        run.failed, settings.pole1_hz / 1e6, settings.pole2_hz / 1e6, reference_jitter_ps)};
 }
 
+// Judged on the one-tap's own tap, unclamped, before any failure reloads it: the clamped g of a
+// failed estimator reads the preset and says nothing about the filter.
 Outcome one_tap_case(const TrackingRun& run) {
-  const bool pass = run.one_ratio < 0.8 && std::isfinite(run.one_ratio);
-  return {pass, format("one-tap g/G %.3f (its tap %+.3f G at the end, failed flag %d) against eight-tap %.3f "
-                       "on the same loop, G %.3f, nominal poles",
-                       run.one_ratio, run.one_tap_ratio, run.one_failed, run.eight_ratio, run.loop_gain)};
+  const bool pass = run.one_tap_ratio < 0.8 && std::isfinite(run.one_tap_ratio);
+  return {pass, format("one-tap tap %+.3f G (mean over the window, or before the failure; failed flag %d, clamped "
+                       "g/G %.3f) against eight-tap %.3f on the same loop, G %.3f, nominal poles",
+                       run.one_tap_ratio, run.one_failed, run.one_ratio, run.eight_ratio, run.loop_gain)};
 }
 
 Outcome referenced_case(const TrackingRun& run) {
@@ -443,6 +462,38 @@ Outcome settling_case() {
   return {pass, figures};
 }
 
+// Closed-loop -3 dB bandwidth with calibration on, from the cross-spectrum of the reference's own
+// jitter and the divider's phase over 2^17 cycles after the estimator has converged
+Outcome bandwidth_case(double reference_jitter_ps, uint64_t seed) {
+  LoopSettings settings = nominal(seed);
+  settings.reference_jitter_ps = reference_jitter_ps;
+  EightTaps estimator(gain_code(3.0));
+  Loop loop(settings, estimator);
+  const int converge = 100000, window = 1 << 20;
+  std::vector<double> reference, output;
+  GainWindow gains;
+  for (int k = 0; k < kWarmUp + converge + window; k++) {
+    if (k == kWarmUp) estimator.set_enable(true);
+    loop.cycle();
+    if (k >= kWarmUp + converge) {
+      reference.push_back(loop.reference_jitter_ps());
+      output.push_back(loop.output_phase_ps());
+      gains.add(loop.detector_input_ps(), to_gain(estimator.g()));
+    }
+  }
+  double bandwidth = NAN;
+  std::string problem;
+  try {
+    bandwidth = bandwidth_hz(welch(reference, output, settings.reference_hz, 1024)) / 1e6;
+  } catch (const std::exception& error) {
+    problem = std::string("; ") + error.what();
+  }
+  const bool pass = bandwidth >= 1.6 && bandwidth <= 2.4;
+  return {pass, format("-3 dB at %.3f MHz (limit 1.6 to 2.4), g/G %.3f, beta %u, alpha %u, reference %.0f ps rms%s",
+                       bandwidth, gains.g_mean() / gains.loop_gain(settings.nkt_ps), settings.beta, settings.alpha,
+                       reference_jitter_ps, problem.c_str())};
+}
+
 // name, reason
 std::map<std::string, std::string> read_misses(const char* path, bool& readable) {
   std::map<std::string, std::string> misses;
@@ -499,6 +550,8 @@ int main(int argc, char** argv) {
     return drift_case(drift);
   });
   cases.emplace_back("drift_runaway", [&drift] { return drift_runaway_case(drift); });
+  cases.emplace_back("bandwidth_ref1ps", [] { return bandwidth_case(1.0, 71); });
+  cases.emplace_back("bandwidth_ref2ps", [] { return bandwidth_case(2.0, 72); });
   cases.emplace_back("freeze", freeze_case);
   cases.emplace_back("settling", settling_case);
 

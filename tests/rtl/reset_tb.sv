@@ -1,4 +1,4 @@
-// Reset test of pll_core: no output bit may be x or z after reset
+// Reset test of pll_ctrl: no output bit may be x or z from 1 ns into reset on
 `timescale 1ns/1ps
 
 module reset_tb;
@@ -6,31 +6,30 @@ module reset_tb;
   logic clk = 1'b0;
   always #10 clk = ~clk;
 
+  // divider clock near 50 MHz, unrelated to the reference
+  logic div_clk = 1'b0;
+  always #9.93 div_clk = ~div_clk;
+
   logic        rst_n = 1'b1;
   logic        early = 1'b0;
-  logic        est_enable = 1'b0;
+  logic        bus_en = 1'b0, bus_we = 1'b0;
+  logic [3:0]  bus_addr = 4'd0;
+  logic [15:0] bus_wdata = 16'd0;
+  logic [15:0] bus_rdata;
   logic [7:0]  code;
-  logic [4:0]  band;
-  logic [15:0] g;
-  logic        converged, failed;
+  logic [4:0]  band, n_div;
+  logic        bias_en, lock, loss_of_lock;
 
-  pll_core core (
-    .clk, .rst_n, .early,
-    .band_preset     (5'd19),
-    .integral_preset (24'h64_4000),
-    .g_preset        (16'd4096),
-    .beta            (16'd7864),
-    .alpha           (16'd246),
-    .step            (2'd1),
-    .est_enable,
-    .freeze          (1'b0),
-    .code, .band, .g, .converged, .failed
+  pll_ctrl ctrl (
+    .clk, .rst_n, .early, .div_clk,
+    .bus_en, .bus_we, .bus_addr, .bus_wdata, .bus_rdata,
+    .code, .band, .n_div, .bias_en, .lock, .loss_of_lock
   );
 
-  logic [30:0] outputs, unknown;
-  assign outputs = {code, band, g, converged, failed};
+  logic [36:0] outputs, unknown;
+  assign outputs = {bus_rdata, code, band, n_div, bias_en, lock, loss_of_lock};
 
-  // a known, busy detector sequence
+  // a known, busy detector sequence and a read of every register in turn
   logic [15:0] lfsr = 16'hACE1;
 
   int sampled = 0;
@@ -38,9 +37,9 @@ module reset_tb;
   initial begin
     unknown = '0;
 
-    // reset asserted from a running clock, then released
+    // reset asserted from a running clock, released on a falling edge
     #35 rst_n = 1'b0;
-    #100 rst_n = 1'b1;
+    #105 rst_n = 1'b1;
 
     fork
       begin
@@ -51,8 +50,14 @@ module reset_tb;
         end
       end
       begin
-        repeat (100) @(negedge clk);
-        est_enable = 1'b1;
+        for (int k = 0; k < 300; k++) begin
+          @(negedge clk);
+          bus_en   = 1'b1;
+          bus_we   = 1'b0;
+          bus_addr = 4'(k % 10);
+          @(negedge clk);
+          bus_en = 1'b0;
+        end
       end
     join_none
   end
@@ -62,7 +67,7 @@ module reset_tb;
     #36;
     repeat (1200) begin
       #5;
-      for (int i = 0; i < 31; i++)
+      for (int i = 0; i < 37; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
       sampled++;
       #5;

@@ -25,11 +25,13 @@ module units_tb;
   logic [23:0] preset = 24'd0;
   logic        early = 1'b0;
   logic [15:0] beta = 16'd7864, alpha = 16'd246, g_inv = 16'd4096;
+  logic [3:0]  gear = 4'd0;
+  logic        restart = 1'b0;
   logic [23:0] word, integral;
 
   loop_filter filter (
     .clk, .rst_n(filter_rst_n), .load, .preset, .early,
-    .beta, .alpha, .g_inv, .word, .integral
+    .beta, .alpha, .g_inv, .gear, .restart, .word, .integral
   );
 
   // modulator under test

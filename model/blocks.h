@@ -1,0 +1,69 @@
+// Block parameters of one corner, read from a blocks file
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace paced {
+
+struct BlocksError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// DAC and ring at one supply
+struct SupplyTables {
+  double supply_v = 0;
+  double dac_zero_v = 0;
+  std::vector<double> dac_bit_v;           // b0 .. b7
+  std::vector<double> ring_vctrl_v;        // ascending
+  std::map<int, std::vector<double>> ring_mhz;  // band -> frequency on the grid
+};
+
+struct LockPoint {
+  int band = 0;
+  double code = 0;
+  double nkt_ps = 0;
+};
+
+struct NoiseSource {
+  std::string name;
+  double white_hz2 = 0;    // Hz^2/Hz
+  double flicker_hz3 = 0;  // S_f = flicker / f
+};
+
+struct Blocks {
+  std::string path;
+  std::string corner, source, run;
+  double vdd_v = 0, temp_c = 0;
+
+  SupplyTables nominal;
+  bool has_supply2 = false;
+  SupplyTables supply2;
+
+  double dac_full_v = 0;
+  double pole1_hz = 0, pole2_hz = 0;
+  int check_band = -1;
+  double check_error_pct = 0;
+
+  std::map<int, LockPoint> lock;  // by N
+  double bpd_offset_ps = 0;
+  double div_delay_ps = 0;
+  double bias_startup_us = 0;
+  bool has_bias_startup = false;
+
+  bool has_noise = false;
+  double noise_fosc_hz = 0;
+  std::vector<NoiseSource> noise;
+  double detector_noise_ps = 0;
+
+  // every key that the rows need beyond what the step command needs
+  void require_rows() const;
+  void require_noise() const;
+};
+
+// Fails with BlocksError on an unreadable file, an unparsed line, a missing key or a table of the wrong length.
+Blocks read_blocks(const std::string& path);
+
+}  // namespace paced

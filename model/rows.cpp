@@ -1,0 +1,430 @@
+#include "rows.h"
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <stdexcept>
+
+#include "experiment.h"
+#include "measure.h"
+
+namespace paced {
+
+namespace {
+
+constexpr double kCycleUs = 0.02;
+constexpr long kConverge = 50000;        // estimator enable to the first bandwidth window (1 ms)
+constexpr long kWindow = 1L << 18;       // bandwidth window (5.2 ms)
+constexpr size_t kSegment = 1024;        // 48.8 kHz bins
+constexpr long kSettleRun = 60000;       // enable to the end of a settling run (1.2 ms)
+constexpr long kSettleTail = 20000;      // G of a settling run from its last 400 us
+constexpr long kFreezeRamp = 100000;     // 2 ms
+constexpr long kReturnWait = 20000;      // freeze cleared to the return window (400 us)
+constexpr double kLockLimitUs = 2000;
+
+long cycles_run = 0;
+
+void print(const char* name, double value, const char* format = "%.3f") {
+  std::printf("%s = ", name);
+  std::printf(format, value);
+  std::printf("\n");
+  std::fflush(stdout);
+}
+
+struct Calibrated {
+  double bandwidth_mhz, g, loop_gain, kbpd, kbpd_gaussian, kbpd_dither_slope, sigma_ps, nkt_model_ps;
+};
+
+void require_lock(const Record& record, const std::string& window, uint64_t seed) {
+  if (record.unlocked > 0)
+    throw std::runtime_error("the lock flag dropped for " + std::to_string(record.unlocked) + " of " +
+                             std::to_string(record.g.size()) + " cycles of the " + window + " window (seed " +
+                             std::to_string(seed) + ")");
+}
+
+Calibrated measure_window(Experiment& experiment, const std::string& window) {
+  Record& record = experiment.record();
+  require_lock(record, window, experiment.settings().seed);
+  const Spectra spectra = welch(record.reference_ps, record.output_ps, 50e6, kSegment);
+  double g = 0;
+  for (double value : record.g) g += value;
+  g /= double(record.g.size());
+  return {bandwidth_hz(spectra) / 1e6, g, experiment.loop_gain(), experiment.kbpd_per_ps(),
+          experiment.kbpd_gaussian_per_ps(), experiment.kbpd_dither_slope_per_ps(), rms(record.detector_ps),
+          experiment.pll().nkt_ps()};
+}
+
+std::unique_ptr<Experiment> locked(const Blocks& blocks, RunSettings settings) {
+  auto experiment = std::make_unique<Experiment>(blocks, settings);
+  experiment->start(kLockLimitUs);
+  return experiment;
+}
+
+void finish(Experiment& experiment) { cycles_run += experiment.pll().cycle(); }
+
+// The enable bit is written 2000 cycles after the lock flag, so that a preset written before it has
+// set the loop's gain; the sequencer itself holds the estimator for 2048 cycles after lock.
+void enable_after_lock(Experiment& experiment) {
+  experiment.run(2000, false);
+  experiment.enable_estimator(true);
+}
+
+// Calibrated loop at N = 16: enable, converge, one window
+Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, uint64_t seed) {
+  RunSettings settings;
+  settings.reference_jitter_ps = reference_ps;
+  settings.quantizer = quantizer;
+  settings.seed = seed;
+  auto experiment = locked(blocks, settings);
+  enable_after_lock(*experiment);
+  experiment->run(kConverge, false);
+  experiment->run(kWindow, true);
+  const Calibrated result = measure_window(*experiment, "bandwidth");
+  finish(*experiment);
+  return result;
+}
+
+// enable to g staying within 10% of the run's own G, in us (infinite when it never does)
+double settling_us(const Blocks& blocks, int quantizer, uint64_t seed, double g_preset, double* to_final_us) {
+  RunSettings settings;
+  settings.quantizer = quantizer;
+  settings.seed = seed;
+  auto experiment = locked(blocks, settings);
+  experiment->set_g_preset(g_preset);
+  experiment->run(2000, false);
+  experiment->enable_estimator(true);
+  experiment->run(kSettleRun - kSettleTail, true);
+  require_lock(experiment->record(), "settling", seed);
+  std::vector<double> trace = experiment->record().g;
+  experiment->record().clear();
+  experiment->run(kSettleTail, true);
+  require_lock(experiment->record(), "settling", seed);
+  const double loop_gain = experiment->loop_gain();
+  trace.insert(trace.end(), experiment->record().g.begin(), experiment->record().g.end());
+  finish(*experiment);
+  double final_g = 0;
+  for (size_t i = trace.size() - kSettleTail; i < trace.size(); i++) final_g += trace[i];
+  final_g /= kSettleTail;
+  const size_t to_final = settled_index(trace, final_g, 0.10);
+  *to_final_us = to_final >= trace.size() ? INFINITY : double(to_final) * kCycleUs;
+  const size_t index = settled_index(trace, loop_gain, 0.10);
+  return index >= trace.size() ? INFINITY : double(index) * kCycleUs;
+}
+
+std::string settle_text(double us) {
+  char text[64];
+  if (std::isinf(us)) std::snprintf(text, sizeof text, "over %.0f", kSettleRun * kCycleUs);
+  else std::snprintf(text, sizeof text, "%.1f", us);
+  return text;
+}
+
+struct OneTap {
+  double tap, loop_gain;
+  std::string eight_taps;
+  int peak_lag;  // pll_ctrl's lag of the eight-tap build's largest tap
+};
+
+// The one-tap build's unclamped tap, averaged over the last 400 us of 2 ms, against the run's own G;
+// the eight-tap build's taps in the same condition show where the response sits.
+OneTap one_tap(const Blocks& blocks, int quantizer, bool rc_filter) {
+  OneTap result{0, 0, "", 0};
+  for (int taps : {8, 1}) {
+    RunSettings settings;
+    settings.taps = taps;
+    settings.rc_filter = rc_filter;
+    settings.quantizer = quantizer;
+    settings.seed = 301;
+    auto experiment = locked(blocks, settings);
+    enable_after_lock(*experiment);
+    experiment->run(kConverge + 30000, false);
+    std::vector<double> sums(taps, 0);
+    int samples = 0;
+    for (int i = 0; i < 200; i++) {
+      experiment->run(100, true);
+      const std::vector<double> values = experiment->pll().logic().taps();
+      for (int t = 0; t < taps; t++) sums[t] += values[t];
+      samples++;
+    }
+    require_lock(experiment->record(), taps == 8 ? "eight-tap" : "one-tap", settings.seed);
+    const double loop_gain = experiment->loop_gain();
+    finish(*experiment);
+    if (taps == 8) {
+      int peak = 0;
+      for (int t = 1; t < taps; t++)
+        if (sums[t] > sums[peak]) peak = t;
+      result.peak_lag = 1 + peak;
+      for (double sum : sums) {
+        char text[32];
+        std::snprintf(text, sizeof text, " %.3f", sum / samples / loop_gain);
+        result.eight_taps += text;
+      }
+    } else {
+      result.tap = sums[0] / samples;
+      result.loop_gain = loop_gain;
+    }
+  }
+  return result;
+}
+
+// Calibrated at the higher supply, frozen, supply ramped to the lower over 2 ms, measured; freeze
+// cleared, measured again 400 us later.
+void freeze_test(const Blocks& blocks, int quantizer) {
+  const bool nominal_higher = blocks.vdd_v >= blocks.supply2.supply_v;
+  const double from = nominal_higher ? 0 : 1, to = nominal_higher ? 1 : 0;
+  RunSettings settings;
+  settings.quantizer = quantizer;
+  settings.seed = 401;
+  Experiment experiment(blocks, settings);
+  experiment.pll().ramp_supply(from, 1e-12);
+  experiment.start(kLockLimitUs);
+  enable_after_lock(experiment);
+  experiment.run(kConverge, false);
+  experiment.run(kWindow, true);
+  const Calibrated before = measure_window(experiment, "calibrated");
+  experiment.record().clear();
+
+  experiment.set_freeze(true);
+  experiment.pll().ramp_supply(to, kFreezeRamp * kCycleUs * 1e-6);
+  experiment.run(kFreezeRamp, false);
+  experiment.run(kWindow, true);
+  const Calibrated frozen = measure_window(experiment, "frozen");
+  experiment.record().clear();
+
+  experiment.set_freeze(false);
+  experiment.run(kReturnWait, false);
+  experiment.run(kWindow, true);
+  const Calibrated restored = measure_window(experiment, "restored");
+  finish(experiment);
+
+  print("freeze_return_pct", 100 * std::fabs(restored.bandwidth_mhz / before.bandwidth_mhz - 1), "%.2f");
+  print("freeze_drift_pct", 100 * (frozen.bandwidth_mhz / before.bandwidth_mhz - 1), "%+.2f");
+  print("freeze_bw_before_mhz", before.bandwidth_mhz);
+  print("freeze_bw_frozen_mhz", frozen.bandwidth_mhz);
+  print("freeze_bw_restored_mhz", restored.bandwidth_mhz);
+  print("freeze_g_over_G_before", before.g / (before.nkt_model_ps * before.kbpd));
+  print("freeze_g_over_G_frozen", frozen.g / (frozen.nkt_model_ps * frozen.kbpd));
+  print("freeze_g_over_G_restored", restored.g / (restored.nkt_model_ps * restored.kbpd));
+  print("freeze_supply_from_v", nominal_higher ? blocks.vdd_v : blocks.supply2.supply_v, "%.3f");
+  print("freeze_supply_to_v", nominal_higher ? blocks.supply2.supply_v : blocks.vdd_v, "%.3f");
+  std::printf("# freeze times: calibrated %.0f us after enable, window %.0f us; ramp %.0f us, then frozen window; "
+              "freeze cleared, return window from %.0f us after the clear\n",
+              kConverge * kCycleUs, kWindow * kCycleUs, kFreezeRamp * kCycleUs, kReturnWait * kCycleUs);
+  print("freeze_return_after_us", kReturnWait * kCycleUs, "%.0f");
+}
+
+// Integrated jitter at N = 16 with 2 ps reference jitter, and its shares by cross-spectrum with each
+// generator: ring frequency noise of each source, the detector's noise, the modulator's s and the reference.
+void jitter_row(const Blocks& blocks, int quantizer, const std::string& plots) {
+  RunSettings settings;
+  settings.quantizer = quantizer;
+  settings.seed = 501;
+  settings.separate_sources = true;
+  auto experiment = locked(blocks, settings);
+  enable_after_lock(*experiment);
+  experiment->run(kConverge, false);
+  experiment->run(1L << 20, true);
+  Record& record = experiment->record();
+  finish(*experiment);
+  require_lock(record, "jitter", settings.seed);
+
+  const size_t segment = 16384;
+  const Spectra total = welch(record.output_ps, record.output_ps, 50e6, segment);
+  const double jitter = integrated_rms(total.hz, total.yy, 10e3, 25e6);
+
+  std::vector<std::string> names;
+  std::vector<std::vector<double>> shares;
+  auto share = [&](const std::string& name, const std::vector<double>& input) {
+    const Spectra cross = welch(input, record.output_ps, 50e6, segment);
+    std::vector<double> density(cross.hz.size(), 0);
+    for (size_t k = 1; k < density.size(); k++)
+      if (cross.xx[k] > 0) density[k] = std::norm(cross.xy[k]) / cross.xx[k];
+    names.push_back(name);
+    shares.push_back(density);
+  };
+  for (size_t i = 0; i < blocks.noise.size(); i++) share(blocks.noise[i].name, record.sources_hz.at(i));
+  share("detector", record.detector_noise_ps);
+  share("modulator", record.s_codes);
+  share("reference", record.reference_ps);
+
+  print("jitter_ps", jitter);
+  std::printf("# jitter_ps is an estimate from simulated sensitivities and device noise (the noise keys of the "
+              "blocks file), not a measured figure\n");
+  for (size_t i = 0; i < names.size(); i++) {
+    const std::string name = "jitter_ps_" + names[i];
+    print(name.c_str(), integrated_rms(total.hz, shares[i], 10e3, 25e6));
+  }
+
+  if (plots.empty()) return;
+  const std::string path = plots + "/phase_noise.csv";
+  std::ofstream csv(path);
+  if (!csv) throw std::runtime_error("cannot write " + path);
+  csv << "# generated by pll_model rows --jitter: phase noise at 800 MHz (dBc/Hz), model estimate\n";
+  csv << "offset_hz";
+  for (const std::string& name : names) csv << "," << name;
+  csv << ",total\n";
+  const double carrier = 800e6;
+  auto dbc = [carrier](double ps2_per_hz) {
+    const double radians = std::pow(2 * M_PI * carrier * 1e-12, 2) * ps2_per_hz;
+    return 10 * std::log10(std::max(radians / 2, 1e-30));
+  };
+  for (size_t k = 1; k < total.hz.size(); k++) {
+    if (total.hz[k] < 10e3) continue;
+    csv << total.hz[k];
+    for (const auto& density : shares) csv << "," << dbc(density[k]);
+    csv << "," << dbc(total.yy[k]) << "\n";
+  }
+  if (!csv) throw std::runtime_error("cannot write " + path);
+}
+
+}  // namespace
+
+int run_rows(const Blocks& blocks, const RowSettings& settings) {
+  blocks.require_rows();
+  if (settings.jitter) blocks.require_noise();
+  const std::clock_t started = std::clock();
+  int failures = 0;
+  auto failed = [&failures](const char* row, const std::exception& error) {
+    std::printf("# %s not measured: %s\n", row, error.what());
+    std::fflush(stdout);
+    failures++;
+  };
+
+  std::printf("# model rows at corner %s from %s (%s, %s)\n", blocks.corner.c_str(), blocks.path.c_str(),
+              blocks.source.c_str(), blocks.run.c_str());
+  int quantizer = settings.quantizer;
+  if (quantizer < 0) {
+    RunSettings probe;
+    Experiment experiment(blocks, probe);
+    experiment.pll().run(2);
+    experiment.pll().set_reset(false);
+    experiment.pll().run(1);
+    quantizer = experiment.pll().bus_read(0) >> 5 & 3;
+  }
+  print("quantizer_step_codes", 1 << quantizer, "%.0f");
+
+  // cold start
+  try {
+    std::vector<double> worst;
+    for (int n : {12, 16, 20}) {
+      std::vector<double> times;
+      for (int seed = 1; seed <= settings.seeds; seed++) {
+        RunSettings run;
+        run.divide_ratio = n;
+        run.seed = 600 + seed;
+        run.quantizer = quantizer;
+        Experiment experiment(blocks, run);
+        times.push_back(experiment.start(kLockLimitUs));
+        finish(experiment);
+      }
+      const std::string name = "lock_us_n" + std::to_string(n);
+      print(name.c_str(), largest(times), "%.2f");
+      worst.push_back(largest(times));
+    }
+    print("lock_us", largest(worst), "%.2f");
+  } catch (const std::exception& error) {
+    failed("lock_us", error);
+  }
+
+  // bandwidth and gain estimate
+  double corner_gain = NAN;
+  try {
+    const Calibrated one = calibrated(blocks, 1, quantizer, 101);
+    const Calibrated two = calibrated(blocks, 2, quantizer, 102);
+    corner_gain = two.loop_gain;
+    print("bw_1ps_mhz", one.bandwidth_mhz);
+    print("bw_2ps_mhz", two.bandwidth_mhz);
+    const double error_1 = 100 * (one.g / one.loop_gain - 1), error_2 = 100 * (two.g / two.loop_gain - 1);
+    print("g_error_pct", std::fabs(worst_magnitude({error_1, error_2})), "%.2f");
+    print("g_error_pct_1ps", error_1, "%+.2f");
+    print("g_error_pct_2ps", error_2, "%+.2f");
+    print("G", two.loop_gain);
+    print("G_1ps", one.loop_gain);
+    print("g_1ps", one.g);
+    print("g_2ps", two.g);
+    print("kbpd_measured_per_ps", two.kbpd, "%.4f");
+    print("kbpd_gaussian_per_ps", two.kbpd_gaussian, "%.4f");
+    print("kbpd_measured_per_ps_1ps", one.kbpd, "%.4f");
+    print("kbpd_gaussian_per_ps_1ps", one.kbpd_gaussian, "%.4f");
+    print("kbpd_dither_slope_per_ps", two.kbpd_dither_slope, "%.4f");
+    print("kbpd_dither_slope_per_ps_1ps", one.kbpd_dither_slope, "%.4f");
+    print("detector_sigma_ps", two.sigma_ps);
+    print("nkt_ps_n16", blocks.lock.at(16).nkt_ps);
+    print("nkt_ps_model_lock_point", two.nkt_model_ps);
+  } catch (const std::exception& error) {
+    failed("bw_1ps_mhz, bw_2ps_mhz, g_error_pct", error);
+  }
+
+  // gain settling from the register's default preset, and from 0.6 and 1.5 G
+  try {
+    if (!std::isfinite(corner_gain)) throw std::runtime_error("no G from the bandwidth runs");
+    struct Start {
+      const char* name;
+      double preset;
+    };
+    for (const Start& start : {Start{"g_settle_us", 1.0}, Start{"g_settle_us_from_0p6", 0.6 * corner_gain},
+                               Start{"g_settle_us_from_1p5", 1.5 * corner_gain}}) {
+      std::vector<double> times, to_final;
+      std::string each;
+      for (int seed = 1; seed <= settings.seeds; seed++) {
+        double final_us = 0;
+        times.push_back(settling_us(blocks, quantizer, 200 + seed, start.preset, &final_us));
+        to_final.push_back(final_us);
+        each += (each.empty() ? "" : " ") + settle_text(times.back());
+      }
+      const std::string final_name = std::string(start.name) + "_to_final_g";
+      // A seed that never settles has no settling time, so the row is left unprinted and fails.
+      for (const auto& [name, values] : {std::pair{final_name, to_final}, std::pair{std::string(start.name), times}}) {
+        if (std::isinf(largest(values))) {
+          std::printf("# %s: a seed never settled within the %.0f us run\n", name.c_str(), kSettleRun * kCycleUs);
+          if (name == "g_settle_us") failures++;
+        } else {
+          print(name.c_str(), largest(values), "%.1f");
+        }
+      }
+      std::printf("# %s by seed: %s\n", start.name, each.c_str());
+    }
+  } catch (const std::exception& error) {
+    failed("g_settle_us", error);
+  }
+
+  // one tap with the RC filter, and its control run without
+  try {
+    const OneTap with = one_tap(blocks, quantizer, true);
+    const OneTap without = one_tap(blocks, quantizer, false);
+    print("onetap_lag", MODEL_ONE_TAP_LAG, "%.0f");
+    print("onetap_control_peak_lag", without.peak_lag, "%.0f");
+    if (without.peak_lag != MODEL_ONE_TAP_LAG)
+      throw std::runtime_error("the response without the RC filter peaks at lag " + std::to_string(without.peak_lag) +
+                               ", not at the one-tap build's lag");
+    print("onetap_ratio", with.tap / with.loop_gain);
+    print("onetap_control_ratio", without.tap / without.loop_gain);
+    std::printf("# eight-tap taps over G with the RC filter:%s\n", with.eight_taps.c_str());
+    std::printf("# eight-tap taps over G without it:%s\n", without.eight_taps.c_str());
+  } catch (const std::exception& error) {
+    failed("onetap_ratio", error);
+  }
+
+  // freeze test
+  try {
+    freeze_test(blocks, quantizer);
+  } catch (const std::exception& error) {
+    failed("freeze_return_pct, freeze_drift_pct", error);
+  }
+
+  if (settings.jitter) {
+    try {
+      jitter_row(blocks, quantizer, settings.plots);
+    } catch (const std::exception& error) {
+      failed("jitter_ps", error);
+    }
+  }
+
+  std::printf("model_cycles = %ld\n", cycles_run);
+  const double seconds = double(std::clock() - started) / CLOCKS_PER_SEC;
+  print("model_rate_mcycles_per_s", cycles_run / seconds / 1e6);
+  return failures == 0 ? 0 : 1;
+}
+
+}  // namespace paced

@@ -1,0 +1,105 @@
+// Lock detector over 64-cycle windows of the detector's sign. Lock asserts after two windows in a
+// row whose sign sum stays small and in which the divider made exactly 64 edges, since a loop that
+// beats at a few percent can still give a small sum. Once locked, a large sum in two windows in a
+// row, a count other than 64 or a DAC code held at a rail for a whole window drops lock and reports
+// a loss. A code held at
+// a rail before lock also reports a loss, because that loop cannot lock in this band.
+module lock_detect #(
+  parameter int WIDTH = 10
+) (
+  input  logic             clk, rst_n,
+  input  logic             enable,
+  input  logic             early,
+  input  logic [7:0]       code,
+  input  logic [WIDTH-1:0] count,
+  output logic             lock,
+  output logic             loss
+);
+
+  // A locked loop's sign sum stays small, but its phase can sit on one side for tens of cycles
+  // while the count stays exact (the integral slewing after flicker noise of the tuning path), so
+  // loss on the sum alone needs 60 of 64 signs one way in two windows in a row. A slip shows in
+  // the count first.
+  localparam int Window        = 64;
+  localparam int LockSumLimit  = 16;
+  localparam int LossSumLimit  = 56;
+  localparam int WindowsToLock = 2;
+
+  logic             early_held;
+  logic [5:0]       timer;
+  logic signed [7:0] sum, sum_total;
+  logic [7:0]       magnitude;
+  logic [WIDTH-1:0] start_count, edges;
+  logic             railed, railed_total, at_rail;
+  logic [1:0]       good_windows;
+  logic             window_end, good, bad, wide_sum, wide_sum_last;
+  logic             locked;
+
+  // cleared with enable at once, so lock never shows outside tracking
+  assign lock = locked && enable;
+
+  assign at_rail      = (code == 8'd0) || (code == 8'd255);
+  assign sum_total    = sum + (early_held ? -8'sd1 : 8'sd1);
+  assign railed_total = railed && at_rail;
+  assign magnitude    = sum_total[7] ? 8'(-sum_total) : 8'(sum_total);
+  assign edges        = count - start_count;
+  assign window_end   = timer == 6'(Window - 1);
+
+  assign good = magnitude <= 8'(LockSumLimit) && edges == WIDTH'(Window) && !railed_total;
+  assign wide_sum = magnitude >= 8'(LossSumLimit);
+  assign bad   = (wide_sum && wide_sum_last) || edges != WIDTH'(Window) || railed_total;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      early_held <= 1'b0;
+    else
+      early_held <= early;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      timer        <= '0;
+      sum          <= '0;
+      railed       <= 1'b1;
+      start_count  <= '0;
+      good_windows <= '0;
+      locked       <= 1'b0;
+      loss         <= 1'b0;
+      wide_sum_last   <= 1'b0;
+    end else if (!enable) begin
+      timer        <= '0;
+      sum          <= '0;
+      railed       <= 1'b1;
+      start_count  <= count;
+      good_windows <= '0;
+      locked       <= 1'b0;
+      loss         <= 1'b0;
+      wide_sum_last   <= 1'b0;
+    end else begin
+      timer <= timer + 6'd1;
+      loss  <= 1'b0;
+      if (!window_end) begin
+        sum    <= sum_total;
+        railed <= railed_total;
+      end else begin
+        sum         <= '0;
+        railed      <= 1'b1;
+        start_count <= count;
+        wide_sum_last  <= wide_sum;
+
+        // lost lock, or railed while waiting for it
+        if ((locked && bad) || (!locked && railed_total)) begin
+          locked       <= 1'b0;
+          loss         <= 1'b1;
+          good_windows <= '0;
+        end else if (!locked) begin
+          if (!good)
+            good_windows <= '0;
+          else if (good_windows == 2'(WindowsToLock - 1))
+            locked <= 1'b1;
+          else
+            good_windows <= good_windows + 2'd1;
+        end
+      end
+    end
+
+endmodule

@@ -1,0 +1,123 @@
+// Start-up and relock sequencer. After reset it starts the bias, searches the band with the code
+// held at 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and
+// waits for lock. The estimator may run from 2048 cycles after lock. A relock request or a loss of lock goes back
+// to band search without a reset, so the estimator's taps, g and 1/g are kept.
+module sequencer (
+  input  logic       clk, rst_n,
+  input  logic       enable,
+  input  logic       relock,
+  input  logic       manual_band,
+  input  logic       search_done,
+  input  logic       lock, loss,
+  output logic [3:0] state,
+  output logic       bias_en,
+  output logic       search_start,
+  output logic       integral_load,
+  output logic [3:0] gear,
+  output logic       lock_enable,
+  output logic       estimating
+);
+
+  localparam logic [3:0] Off = 4'd0, BiasStart = 4'd1, BandSearch = 4'd2, Acquire = 4'd3, Track = 4'd4;
+
+  // 64 cycles (1.3 us) for the bias to start
+  localparam int BiasCycles = 64;
+
+  // Acquisition gears: both loop steps start shifted left by TopGear and halve every GearCycles
+  // until gear 0, the tracking values. At gear 8 the proportional step is 31 codes at g = 1,
+  // enough to pull in the 4% (about 30 codes) that band search can leave, and the integral can
+  // travel 16 x 246/65536 x (2^9 - 2), about 31 codes, before the gears run out (2.6 us).
+  // TopGear must be 1 to 15 and GearCycles 1 to 128.
+  localparam int TopGear    = 8;
+  localparam int GearCycles = 16;
+
+  // The estimator starts 2048 cycles (41 us) after lock. The loop is still settling from the
+  // gears before that, and its high-pass states still hold their swings, which can drive a tap
+  // to its rail at the first step size.
+  localparam int EstimatorDelay = 2048;
+
+  logic [6:0]  timer;
+  logic        locked_once;
+  logic [11:0] settle;
+
+  assign integral_load = state == Off || state == BiasStart || state == BandSearch;
+  assign lock_enable   = state == Track;
+
+  // registered, since it leaves the logic for the bias
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      bias_en <= 1'b0;
+    else
+      bias_en <= state != Off;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= Off;
+      timer        <= '0;
+      gear         <= '0;
+      search_start <= 1'b0;
+      estimating   <= 1'b0;
+      locked_once  <= 1'b0;
+      settle       <= '0;
+    end else begin
+      search_start <= 1'b0;
+      timer        <= timer + 7'd1;
+
+      if (state != Track) begin
+        locked_once <= 1'b0;
+        settle      <= '0;
+      end
+
+      if (!enable) begin
+        state      <= Off;
+        gear       <= '0;
+        estimating <= 1'b0;
+
+      end else if ((relock || loss) && state != Off && state != BiasStart) begin
+        state        <= BandSearch;
+        gear         <= '0;
+        estimating   <= 1'b0;
+        search_start <= !manual_band;
+
+      end else case (state)
+        Off: begin
+          state <= BiasStart;
+          timer <= '0;
+        end
+
+        BiasStart:
+          if (timer == 7'(BiasCycles - 1)) begin
+            state        <= BandSearch;
+            search_start <= !manual_band;
+          end
+
+        BandSearch:
+          if ((search_done || manual_band) && !search_start) begin
+            state <= Acquire;
+            gear  <= 4'(TopGear);
+            timer <= '0;
+          end
+
+        Acquire:
+          if (timer == 7'(GearCycles - 1)) begin
+            timer <= '0;
+            gear  <= gear - 4'd1;
+            if (gear == 4'd1)
+              state <= Track;
+          end
+
+        Track: begin
+          if (lock)
+            locked_once <= 1'b1;
+          if (locked_once && !estimating) begin
+            settle <= settle + 12'd1;
+            if (settle == 12'(EstimatorDelay - 1))
+              estimating <= 1'b1;
+          end
+        end
+
+        default: state <= Off;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,147 @@
+// Unit checks of sequencer: state order and timing, gear ladder, relock, loss, enable and manual band
+`timescale 1ns/1ps
+
+module sequencer_tb;
+
+  `include "check.svh"
+
+  logic clk = 1'b0;
+  always #10 clk = ~clk;
+
+  logic       rst_n = 1'b1;
+  logic       enable = 1'b1, relock = 1'b0, manual_band = 1'b0;
+  logic       search_done = 1'b0, lock = 1'b0, loss = 1'b0;
+  logic [3:0] state, gear;
+  logic       bias_en, search_start, integral_load, lock_enable, estimating;
+
+  sequencer sequence_control (
+    .clk, .rst_n, .enable, .relock, .manual_band, .search_done, .lock, .loss,
+    .state, .bias_en, .search_start, .integral_load, .gear, .lock_enable, .estimating
+  );
+
+  // a band search that reports done a set number of cycles after its start, and starts again
+  // on a new start, as band_search does
+  int search_cycles = 100;
+  int starts = 0;
+  int remaining = 0;
+  always @(posedge clk) begin
+    search_done <= remaining == 1;
+    if (search_start) begin
+      starts++;
+      remaining <= search_cycles;
+    end else if (remaining > 0)
+      remaining <= remaining - 1;
+  end
+
+  // cycles until the state reads a value, counted on falling edges
+  task automatic until_state(input logic [3:0] wanted, output int cycles);
+    cycles = 0;
+    while (state != wanted && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
+  int cycles, wrong;
+  int gear_cycles [16];
+
+  initial begin
+    #35 rst_n = 1'b0;
+    #1 check("reset: off, bias off, integral load, gear 0",
+             state == 4'd0 && bias_en == 1'b0 && integral_load == 1'b1 && gear == 4'd0);
+    #104 rst_n = 1'b1;
+
+    // cold start
+    until_state(4'd1, cycles);
+    check("bias start after reset", state == 4'd1 && cycles <= 2);
+    until_state(4'd2, cycles);
+    check($sformatf("bias start lasts 64 cycles (%0d), bias on", cycles), cycles == 64 && bias_en);
+    check("band search started, integral still loaded", search_start && integral_load);
+    until_state(4'd3, cycles);
+    // the start is taken one edge after it is set and done is registered, so 102 cycles here
+    check($sformatf("acquire the cycle after the search reports done (%0d cycles)", cycles), cycles == 102);
+
+    // gear ladder: 8 down to 1, 16 cycles each, then track at gear 0
+    for (int i = 0; i < 16; i++) gear_cycles[i] = 0;
+    wrong = 0;
+    while (state == 4'd3) begin
+      gear_cycles[gear]++;
+      if (integral_load || lock_enable) wrong++;
+      @(negedge clk);
+    end
+    check("acquire: no integral load, no lock detection", wrong == 0);
+    check("gears 8 to 1, 16 cycles each",
+          gear_cycles[8] == 16 && gear_cycles[7] == 16 && gear_cycles[1] == 16 && gear_cycles[0] == 0 &&
+          gear_cycles[9] == 0);
+    check("track at gear 0, lock detection on", state == 4'd4 && gear == 4'd0 && lock_enable);
+
+    // estimator only once lock is seen
+    repeat (10) @(negedge clk);
+    check("track without lock: no estimator", !estimating);
+    lock = 1'b1;
+    repeat (2040) @(negedge clk);
+    check("2040 cycles after lock: estimator still off", !estimating);
+    repeat (12) @(negedge clk);
+    check("2052 cycles after lock: estimator on", estimating);
+
+    // relock from track: band search at once, estimator off
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    check("relock from track: band search, estimator off, integral load",
+          state == 4'd2 && !estimating && integral_load && !lock_enable);
+    lock = 1'b0;
+
+    // relock during the search starts a new one
+    repeat (50) @(negedge clk);
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    until_state(4'd3, cycles);
+    check($sformatf("relock in band search restarts it (done %0d cycles later, 3 starts)", cycles),
+          cycles == 102 && starts == 3);
+
+    // relock during acquire
+    repeat (20) @(negedge clk);
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    check("relock in acquire: back to band search at gear 0", state == 4'd2 && gear == 4'd0);
+    until_state(4'd4, cycles);
+
+    // loss in track
+    lock = 1'b1;
+    repeat (3) @(negedge clk);
+    lock = 1'b0;
+    loss = 1'b1;
+    @(negedge clk) loss = 1'b0;
+    check("loss in track: band search", state == 4'd2 && !estimating);
+    until_state(4'd4, cycles);
+
+    // manual band: no search
+    manual_band = 1'b1;
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    cycles = starts;
+    until_state(4'd3, wrong);
+    check($sformatf("manual band: band search passes in %0d cycles with no start", wrong),
+          wrong <= 2 && starts == cycles);
+    manual_band = 1'b0;
+    until_state(4'd4, cycles);
+
+    // enable low holds it off; a relock while off does nothing
+    enable = 1'b0;
+    repeat (2) @(negedge clk);
+    check("enable 0: off, bias off", state == 4'd0 && !bias_en && integral_load);
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    repeat (100) @(negedge clk);
+    check("enable 0: still off after a relock request", state == 4'd0);
+    enable = 1'b1;
+    until_state(4'd1, cycles);
+    check("enable 1: bias start again", state == 4'd1 && cycles <= 2);
+    until_state(4'd2, cycles);
+    check("bias start lasts 64 cycles again", cycles == 64);
+
+    tally();
+    $finish;
+  end
+
+endmodule
