@@ -1,8 +1,7 @@
 // Lock detector over 64-cycle windows of the detector's sign. Lock asserts after two windows in a
 // row whose sign sum stays small and in which the divider made exactly 64 edges, since a loop that
-// beats at a few percent can still give a small sum. Once locked, a large sum in two windows in a
-// row, a count other than 64 or a DAC code held at a rail for a whole window drops lock and reports
-// a loss. A code held at
+// beats at a few percent can still give a small sum. Once locked, a count other than 64 or a DAC
+// code held at a rail for a whole window drops lock and reports a loss. A code held at
 // a rail before lock also reports a loss, because that loop cannot lock in this band.
 module lock_detect #(
   parameter int WIDTH = 10
@@ -16,13 +15,12 @@ module lock_detect #(
   output logic             loss
 );
 
-  // A locked loop's sign sum stays small, but its phase can sit on one side for tens of cycles
-  // while the count stays exact (the integral slewing after flicker noise of the tuning path), so
-  // loss on the sum alone needs 60 of 64 signs one way in two windows in a row. A slip shows in
-  // the count first.
+  // Once locked, the sign sum plays no part in loss of lock. The phase of a locked loop can sit
+  // on one side for many windows while the count stays exact (the integral slewing through a
+  // supply ramp or the tuning path's flicker noise), and a relock there would throw away a good
+  // lock. A slip always shows in the count.
   localparam int Window        = 64;
   localparam int LockSumLimit  = 16;
-  localparam int LossSumLimit  = 56;
   localparam int WindowsToLock = 2;
 
   logic             early_held;
@@ -32,7 +30,7 @@ module lock_detect #(
   logic [WIDTH-1:0] start_count, edges;
   logic             railed, railed_total, at_rail;
   logic [1:0]       good_windows;
-  logic             window_end, good, bad, wide_sum, wide_sum_last;
+  logic             window_end, good, bad;
   logic             locked;
 
   // cleared with enable at once, so lock never shows outside tracking
@@ -46,8 +44,7 @@ module lock_detect #(
   assign window_end   = timer == 6'(Window - 1);
 
   assign good = magnitude <= 8'(LockSumLimit) && edges == WIDTH'(Window) && !railed_total;
-  assign wide_sum = magnitude >= 8'(LossSumLimit);
-  assign bad   = (wide_sum && wide_sum_last) || edges != WIDTH'(Window) || railed_total;
+  assign bad  = edges != WIDTH'(Window) || railed_total;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
@@ -64,7 +61,6 @@ module lock_detect #(
       good_windows <= '0;
       locked       <= 1'b0;
       loss         <= 1'b0;
-      wide_sum_last   <= 1'b0;
     end else if (!enable) begin
       timer        <= '0;
       sum          <= '0;
@@ -73,7 +69,6 @@ module lock_detect #(
       good_windows <= '0;
       locked       <= 1'b0;
       loss         <= 1'b0;
-      wide_sum_last   <= 1'b0;
     end else begin
       timer <= timer + 6'd1;
       loss  <= 1'b0;
@@ -84,7 +79,6 @@ module lock_detect #(
         sum         <= '0;
         railed      <= 1'b1;
         start_count <= count;
-        wide_sum_last  <= wide_sum;
 
         // lost lock, or railed while waiting for it
         if ((locked && bad) || (!locked && railed_total)) begin

@@ -85,7 +85,9 @@ module loop_filter #(
     end
   end
 
-  // Geared steps, registered with the steps themselves so that gear 0 changes no timing.
+  // Geared steps, registered with the steps themselves so that gear 0 changes no timing. Above
+  // gear 0 the steps are those of g = 1.0, because a relock after calibration at a quiet corner
+  // has g near 6, and steps divided by it would no longer reach the band search's residual.
   // A shifted step that leaves the 8.16 range saturates, which still drives the word to a rail.
   function automatic logic [23:0] geared(input logic [20:0] size, input logic [3:0] shift);
     logic [36:0] shifted;
@@ -99,6 +101,9 @@ module loop_filter #(
     if (!rst_n) begin
       alpha_geared <= 24'(AlphaProductReset[31:12]);
       word_geared  <= 24'({1'b0, AlphaProductReset[31:12]} + {1'b0, BetaProductReset[31:12]});
+    end else if (gear != 4'd0) begin
+      alpha_geared <= geared({5'd0, alpha}, gear);
+      word_geared  <= geared({5'd0, alpha} + {5'd0, beta}, gear);
     end else begin
       alpha_geared <= geared({1'b0, alpha_step_next}, gear);
       word_geared  <= geared(word_step_next, gear);

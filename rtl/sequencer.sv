@@ -27,9 +27,14 @@ module sequencer (
   // until gear 0, the tracking values. At gear 8 the proportional step is 31 codes at g = 1,
   // enough to pull in the 4% (about 30 codes) that band search can leave, and the integral can
   // travel 16 x 246/65536 x (2^9 - 2), about 31 codes, before the gears run out (2.6 us).
-  // TopGear must be 1 to 15 and GearCycles 1 to 128.
+  // TopGear must be 3 to 15 and GearCycles 1 to 128.
   localparam int TopGear    = 8;
   localparam int GearCycles = 16;
+
+  // Tracking starts at gear 2 and drops to gear 0 when lock asserts. Straight to gear 0, the
+  // integral is left a few tenths of a code off after the ladder, against a tracking step of about
+  // 0.1 code, and the slow return took cold start past 20 us in the model at N = 12.
+  localparam int HoldGear = 2;
 
   // The estimator starts 2048 cycles (41 us) after lock. The loop is still settling from the
   // gears before that, and its high-pass states still hold their swings, which can drive a tap
@@ -102,13 +107,15 @@ module sequencer (
           if (timer == 7'(GearCycles - 1)) begin
             timer <= '0;
             gear  <= gear - 4'd1;
-            if (gear == 4'd1)
+            if (gear == 4'(HoldGear + 1))
               state <= Track;
           end
 
         Track: begin
-          if (lock)
+          if (lock) begin
             locked_once <= 1'b1;
+            gear        <= '0;
+          end
           if (locked_once && !estimating) begin
             settle <= settle + 12'd1;
             if (settle == 12'(EstimatorDelay - 1))

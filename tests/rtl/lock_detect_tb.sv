@@ -105,13 +105,12 @@ module lock_detect_tb;
     window(1, 64, 8'd128);
     @(posedge clk) #1;
     check("detector stuck early for one window while locked: lock holds", lock === 1'b1 && losses == 0);
-    window(0, 64, 8'd128);
-    window(1, 64, 8'd128);
+    repeat (3) window(1, 64, 8'd128);
     @(posedge clk) #1;
-    check("large sums in windows apart: lock holds", lock === 1'b1 && losses == 0);
-    window(1, 64, 8'd128);
+    check("detector stuck early for three more windows, count exact: lock holds", lock === 1'b1 && losses == 0);
+    window(1, 63, 8'd128);
     @(posedge clk) #1;
-    check("detector stuck early for two windows in a row while locked: loss", lock === 1'b0 && loss === 1'b1 && losses == 0);
+    check("then 63 edges: loss", lock === 1'b0 && loss === 1'b1 && losses == 0);
 
     // rails
     restart();
