@@ -67,4 +67,4 @@ $(MODEL_DIR)/measure_test: tests/model/measure_test.cpp $(MODEL_LIBRARY) $(MODEL
 	  $(MODEL_VERILATED) $(MODEL_RUNTIME) -o $@
 
 model-test: $(MODEL_DIR)/measure_test
-	$(MODEL_DIR)/measure_test
+	$(MODEL_DIR)/measure_test $(MODEL_DIR)

@@ -18,6 +18,7 @@ Experiment::Experiment(const Blocks& blocks, const RunSettings& settings) : bloc
   options.track_dither = settings.track_dither;
   pll_ = std::make_unique<Pll>(blocks, make_control_logic(settings.taps), options);
   pll_->on_cycle = [this](const CycleView& view) {
+    lock_events_.add(pll_->logic().locked());
     if (!recording_) return;
     record_.reference_ps.push_back(view.reference_jitter_s * 1e12);
     record_.output_ps.push_back((view.phase_error_s + view.reference_jitter_s) * 1e12);
@@ -47,11 +48,14 @@ double Experiment::start(double limit_us) {
   if (settings_.divide_ratio != 16) pll.bus_write(1, uint16_t(settings_.divide_ratio));
   const long limit = long(limit_us * 50);
   for (long k = 0; k < limit; k++) {
-    if (pll.logic().locked()) return (pll.time_s() - 0.5 / 50e6 - release) * 1e6;
+    if (pll.logic().locked()) {
+      start_locked_ = true;
+      return (pll.time_s() - 0.5 / 50e6 - release) * 1e6;
+    }
     pll.run(1);
   }
-  throw std::runtime_error("no lock flag within " + std::to_string(int(limit_us)) + " us at N = " +
-                           std::to_string(settings_.divide_ratio) + ", seed " + std::to_string(settings_.seed));
+  start_locked_ = false;
+  return limit_us;
 }
 
 void Experiment::enable_estimator(bool on) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "blocks.h"
+#include "measure.h"
 #include "pll.h"
 
 namespace paced {
@@ -33,8 +34,13 @@ class Experiment {
  public:
   Experiment(const Blocks& blocks, const RunSettings& settings);
 
-  // reset release to the lock flag in us, with the estimator held off; fails after limit_us
+  // reset release to the lock flag in us, with the estimator held off; limit_us when the flag has not
+  // risen by then (start_locked() reads false), and the run goes on from there
   double start(double limit_us);
+  bool start_locked() const { return start_locked_; }
+
+  // lock losses and relocks from reset on, every cycle counted whether recorded or not
+  const LockEvents& lock_events() const { return lock_events_; }
 
   void enable_estimator(bool on);
   void set_freeze(bool on);
@@ -62,6 +68,8 @@ class Experiment {
   Record record_;
   bool recording_ = false;
   bool estimator_ = false, freeze_ = false;
+  bool start_locked_ = false;
+  LockEvents lock_events_;
 };
 
 }  // namespace paced

@@ -103,7 +103,7 @@ double bandwidth_hz(const Spectra& spectra) {
   for (size_t k = 1; k <= 4; k++) low += spectra.xy[k] / spectra.xx[k];
   low /= 4.0;
   if (!(low.real() > 0.7 && low.real() < 1.3))
-    throw MeasureError("the transfer at the lowest bins is " + std::to_string(low.real()) +
+    throw NoTracking("the transfer at the lowest bins is " + std::to_string(low.real()) +
                        ", not near +1 (no tracking or a swapped sign)");
 
   // |H|^2 averaged over nine bins, so that one noisy bin neither makes nor hides the crossing;
@@ -124,7 +124,17 @@ double bandwidth_hz(const Spectra& spectra) {
       return spectra.hz[k - 1] + fraction * (spectra.hz[k] - spectra.hz[k - 1]);
     }
   }
-  throw MeasureError("the transfer never falls 3 dB below its low-frequency value");
+  throw NoCrossing("the transfer never falls 3 dB below its low-frequency value");
+}
+
+BandwidthFigure bandwidth_figure(const Spectra& spectra) {
+  try {
+    return {bandwidth_hz(spectra), ""};
+  } catch (const NoTracking& error) {
+    return {0, std::string(error.what()) + ", printed as 0"};
+  } catch (const NoCrossing& error) {
+    return {spectra.hz.back(), std::string(error.what()) + ", printed as the top bin's frequency"};
+  }
 }
 
 size_t settled_index(const std::vector<double>& trace, double target, double tolerance) {
@@ -136,6 +146,24 @@ size_t settled_index(const std::vector<double>& trace, double target, double tol
     from = i;
   }
   return from;
+}
+
+double settle_time_us(const std::vector<double>& trace, double target, double tolerance, double cycle_us,
+                      bool* settled) {
+  if (!(cycle_us > 0)) throw MeasureError("cycle length must be positive");
+  const size_t index = settled_index(trace, target, tolerance);
+  *settled = index < trace.size();
+  return double(index) * cycle_us;
+}
+
+void LockEvents::add(bool locked) {
+  if (locked_ && !locked) {
+    losses_++;
+    lost_ = true;
+  } else if (!locked_ && locked && lost_) {
+    relocks_++;
+  }
+  locked_ = locked;
 }
 
 double density_at_zero(const std::vector<double>& samples, double width) {

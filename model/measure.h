@@ -12,6 +12,14 @@ struct MeasureError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// what the loop did, as opposed to a record that cannot be measured
+struct NoTracking : MeasureError {
+  using MeasureError::MeasureError;
+};
+struct NoCrossing : MeasureError {
+  using MeasureError::MeasureError;
+};
+
 // Welch averages with a Hann window and half-overlapping segments of a power-of-two length;
 // one-sided densities in units^2/Hz, and the cross-density of x and y.
 struct Spectra {
@@ -28,9 +36,37 @@ Spectra welch(const std::vector<double>& x, const std::vector<double>& y, double
 // is not near +1 (a swapped sign or no tracking) or when |H|^2 never falls under one half.
 double bandwidth_hz(const Spectra& spectra);
 
+// The bandwidth row's figure: bandwidth_hz, or 0 when the loop did not track the input near DC and the
+// top bin's frequency when |H|^2 never fell, each with a note saying so (empty otherwise). A record that
+// cannot be measured still fails.
+struct BandwidthFigure {
+  double hz;
+  std::string note;
+};
+BandwidthFigure bandwidth_figure(const Spectra& spectra);
+
 // Index from which every later sample stays within tolerance of target (relative), trace.size()
 // when the last one is outside; fails on an empty trace or a target that is not positive.
 size_t settled_index(const std::vector<double>& trace, double target, double tolerance);
+
+// Enable-to-settled time: the index from settled_index times cycle_us, or the whole trace's length
+// when the trace never stays within tolerance (settled then reads false).
+double settle_time_us(const std::vector<double>& trace, double target, double tolerance, double cycle_us,
+                      bool* settled);
+
+// Lock flag transitions, one call a reference cycle: a loss is a fall of the flag, a relock a rise
+// after a loss. The first rise of a run is its lock, not a relock.
+class LockEvents {
+ public:
+  void add(bool locked);
+  long losses() const { return losses_; }
+  long relocks() const { return relocks_; }
+  bool locked() const { return locked_; }
+
+ private:
+  bool locked_ = false, lost_ = false;
+  long losses_ = 0, relocks_ = 0;
+};
 
 // Density at zero from the samples within a window of +-width/2, per unit of the samples
 double density_at_zero(const std::vector<double>& samples, double width);

@@ -1,11 +1,13 @@
 #include "rows.h"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
 #include <ctime>
 #include <fstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "experiment.h"
 #include "measure.h"
@@ -23,6 +25,7 @@ constexpr long kSettleTail = 20000;      // G of a settling run from its last 40
 constexpr long kFreezeRamp = 100000;     // 2 ms
 constexpr long kReturnWait = 20000;      // freeze cleared to the return window (400 us)
 constexpr double kLockLimitUs = 2000;
+constexpr long kColdHold = 1280;        // 25.6 us past the lock flag
 
 long cycles_run = 0;
 
@@ -34,24 +37,46 @@ void print(const char* name, double value, const char* format = "%.3f") {
 }
 
 struct Calibrated {
+  std::string bandwidth_note;
   double bandwidth_mhz, g, loop_gain, kbpd, kbpd_gaussian, kbpd_dither_slope, sigma_ps, nkt_model_ps;
 };
 
-void require_lock(const Record& record, const std::string& window, uint64_t seed) {
-  if (record.unlocked > 0)
-    throw std::runtime_error("the lock flag dropped for " + std::to_string(record.unlocked) + " of " +
-                             std::to_string(record.g.size()) + " cycles of the " + window + " window (seed " +
-                             std::to_string(seed) + ")");
-}
+// Lock losses and relocks over a row's runs, from reset to the end of each run, and the cycles of its
+// windows without the lock flag. A window is measured as stated whatever the flag does.
+struct LockTally {
+  long losses = 0, relocks = 0, unlocked_cycles = 0, window_cycles = 0, runs = 0, runs_without_lock = 0;
 
-Calibrated measure_window(Experiment& experiment, const std::string& window) {
+  void run(const Experiment& experiment) {
+    losses += experiment.lock_events().losses();
+    relocks += experiment.lock_events().relocks();
+    runs++;
+    if (!experiment.start_locked()) runs_without_lock++;
+  }
+  void window(const Record& record) {
+    unlocked_cycles += record.unlocked;
+    window_cycles += long(record.g.size());
+  }
+  void print(const std::string& row) const {
+    std::printf("%s_lock_losses = %ld\n%s_relocks = %ld\n", row.c_str(), losses, row.c_str(), relocks);
+    if (window_cycles > 0)
+      std::printf("%s_unlocked_cycles = %ld\n# %s: %ld of %ld window cycles without the lock flag\n", row.c_str(),
+                  unlocked_cycles, row.c_str(), unlocked_cycles, window_cycles);
+    if (runs_without_lock > 0)
+      std::printf("# %s: %ld of %ld runs had no lock flag within %.0f us of reset, and went on from there\n",
+                  row.c_str(), runs_without_lock, runs, kLockLimitUs);
+    std::fflush(stdout);
+  }
+};
+
+Calibrated measure_window(Experiment& experiment, LockTally& tally) {
   Record& record = experiment.record();
-  require_lock(record, window, experiment.settings().seed);
+  tally.window(record);
   const Spectra spectra = welch(record.reference_ps, record.output_ps, 50e6, kSegment);
   double g = 0;
   for (double value : record.g) g += value;
   g /= double(record.g.size());
-  return {bandwidth_hz(spectra) / 1e6, g, experiment.loop_gain(), experiment.kbpd_per_ps(),
+  const BandwidthFigure bandwidth = bandwidth_figure(spectra);
+  return {bandwidth.note, bandwidth.hz / 1e6, g, experiment.loop_gain(), experiment.kbpd_per_ps(),
           experiment.kbpd_gaussian_per_ps(), experiment.kbpd_dither_slope_per_ps(), rms(record.detector_ps),
           experiment.pll().nkt_ps()};
 }
@@ -62,7 +87,10 @@ std::unique_ptr<Experiment> locked(const Blocks& blocks, RunSettings settings) {
   return experiment;
 }
 
-void finish(Experiment& experiment) { cycles_run += experiment.pll().cycle(); }
+void finish(Experiment& experiment, LockTally& tally) {
+  cycles_run += experiment.pll().cycle();
+  tally.run(experiment);
+}
 
 // The enable bit is written 2000 cycles after the lock flag, so that a preset written before it has
 // set the loop's gain; the sequencer itself holds the estimator for 2048 cycles after lock.
@@ -72,7 +100,7 @@ void enable_after_lock(Experiment& experiment) {
 }
 
 // Calibrated loop at N = 16: enable, converge, one window
-Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, uint64_t seed) {
+Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, uint64_t seed, LockTally& tally) {
   RunSettings settings;
   settings.reference_jitter_ps = reference_ps;
   settings.quantizer = quantizer;
@@ -81,13 +109,19 @@ Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, 
   enable_after_lock(*experiment);
   experiment->run(kConverge, false);
   experiment->run(kWindow, true);
-  const Calibrated result = measure_window(*experiment, "bandwidth");
-  finish(*experiment);
+  const Calibrated result = measure_window(*experiment, tally);
+  finish(*experiment, tally);
   return result;
 }
 
-// enable to g staying within 10% of the run's own G, in us (infinite when it never does)
-double settling_us(const Blocks& blocks, int quantizer, uint64_t seed, double g_preset, double* to_final_us) {
+struct Settling {
+  double us;       // enable to g staying within 10% of the run's own G, or the run's length
+  bool settled;
+  double to_final_us;
+  bool settled_to_final;
+};
+
+Settling settling(const Blocks& blocks, int quantizer, uint64_t seed, double g_preset, LockTally& tally) {
   RunSettings settings;
   settings.quantizer = quantizer;
   settings.seed = seed;
@@ -96,40 +130,41 @@ double settling_us(const Blocks& blocks, int quantizer, uint64_t seed, double g_
   experiment->run(2000, false);
   experiment->enable_estimator(true);
   experiment->run(kSettleRun - kSettleTail, true);
-  require_lock(experiment->record(), "settling", seed);
+  tally.window(experiment->record());
   std::vector<double> trace = experiment->record().g;
   experiment->record().clear();
   experiment->run(kSettleTail, true);
-  require_lock(experiment->record(), "settling", seed);
+  tally.window(experiment->record());
   const double loop_gain = experiment->loop_gain();
   trace.insert(trace.end(), experiment->record().g.begin(), experiment->record().g.end());
-  finish(*experiment);
+  finish(*experiment, tally);
   double final_g = 0;
   for (size_t i = trace.size() - kSettleTail; i < trace.size(); i++) final_g += trace[i];
   final_g /= kSettleTail;
-  const size_t to_final = settled_index(trace, final_g, 0.10);
-  *to_final_us = to_final >= trace.size() ? INFINITY : double(to_final) * kCycleUs;
-  const size_t index = settled_index(trace, loop_gain, 0.10);
-  return index >= trace.size() ? INFINITY : double(index) * kCycleUs;
+  Settling result{};
+  result.to_final_us = settle_time_us(trace, final_g, 0.10, kCycleUs, &result.settled_to_final);
+  result.us = settle_time_us(trace, loop_gain, 0.10, kCycleUs, &result.settled);
+  return result;
 }
 
-std::string settle_text(double us) {
+std::string settle_text(double us, bool settled) {
   char text[64];
-  if (std::isinf(us)) std::snprintf(text, sizeof text, "over %.0f", kSettleRun * kCycleUs);
+  if (!settled) std::snprintf(text, sizeof text, "never(%.0f)", us);
   else std::snprintf(text, sizeof text, "%.1f", us);
   return text;
 }
 
 struct OneTap {
   double tap, loop_gain;
+  long unlocked;  // window cycles without the lock flag, both builds
   std::string eight_taps;
   int peak_lag;  // pll_ctrl's lag of the eight-tap build's largest tap
 };
 
 // The one-tap build's unclamped tap, averaged over the last 400 us of 2 ms, against the run's own G;
 // the eight-tap build's taps in the same condition show where the response sits.
-OneTap one_tap(const Blocks& blocks, int quantizer, bool rc_filter) {
-  OneTap result{0, 0, "", 0};
+OneTap one_tap(const Blocks& blocks, int quantizer, bool rc_filter, LockTally& tally) {
+  OneTap result{0, 0, 0, "", 0};
   for (int taps : {8, 1}) {
     RunSettings settings;
     settings.taps = taps;
@@ -147,9 +182,10 @@ OneTap one_tap(const Blocks& blocks, int quantizer, bool rc_filter) {
       for (int t = 0; t < taps; t++) sums[t] += values[t];
       samples++;
     }
-    require_lock(experiment->record(), taps == 8 ? "eight-tap" : "one-tap", settings.seed);
+    tally.window(experiment->record());
+    result.unlocked += experiment->record().unlocked;
     const double loop_gain = experiment->loop_gain();
-    finish(*experiment);
+    finish(*experiment, tally);
     if (taps == 8) {
       int peak = 0;
       for (int t = 1; t < taps; t++)
@@ -176,30 +212,39 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   RunSettings settings;
   settings.quantizer = quantizer;
   settings.seed = 401;
+  LockTally tally;
   Experiment experiment(blocks, settings);
   experiment.pll().ramp_supply(from, 1e-12);
   experiment.start(kLockLimitUs);
   enable_after_lock(experiment);
   experiment.run(kConverge, false);
   experiment.run(kWindow, true);
-  const Calibrated before = measure_window(experiment, "calibrated");
+  const Calibrated before = measure_window(experiment, tally);
   experiment.record().clear();
+  const LockEvents at_freeze = experiment.lock_events();
 
   experiment.set_freeze(true);
   experiment.pll().ramp_supply(to, kFreezeRamp * kCycleUs * 1e-6);
   experiment.run(kFreezeRamp, false);
+  const LockEvents after_ramp = experiment.lock_events();
   experiment.run(kWindow, true);
-  const Calibrated frozen = measure_window(experiment, "frozen");
+  const Calibrated frozen = measure_window(experiment, tally);
   experiment.record().clear();
+  const LockEvents at_clear = experiment.lock_events();
 
   experiment.set_freeze(false);
   experiment.run(kReturnWait, false);
   experiment.run(kWindow, true);
-  const Calibrated restored = measure_window(experiment, "restored");
-  finish(experiment);
+  const Calibrated restored = measure_window(experiment, tally);
+  finish(experiment, tally);
 
-  print("freeze_return_pct", 100 * std::fabs(restored.bandwidth_mhz / before.bandwidth_mhz - 1), "%.2f");
-  print("freeze_drift_pct", 100 * (frozen.bandwidth_mhz / before.bandwidth_mhz - 1), "%+.2f");
+  // With no bandwidth before the freeze there is nothing to return to, so both print 100%.
+  const bool reference = before.bandwidth_mhz > 0;
+  print("freeze_return_pct", reference ? 100 * std::fabs(restored.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%.2f");
+  print("freeze_drift_pct", reference ? 100 * (frozen.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%+.2f");
+  if (!reference) std::printf("# freeze_return_pct, freeze_drift_pct: no bandwidth before the freeze, printed as 100\n");
+  for (const auto& [name, run] : {std::pair{"before", &before}, std::pair{"frozen", &frozen}, std::pair{"restored", &restored}})
+    if (!run->bandwidth_note.empty()) std::printf("# freeze bandwidth %s: %s\n", name, run->bandwidth_note.c_str());
   print("freeze_bw_before_mhz", before.bandwidth_mhz);
   print("freeze_bw_frozen_mhz", frozen.bandwidth_mhz);
   print("freeze_bw_restored_mhz", restored.bandwidth_mhz);
@@ -212,6 +257,11 @@ void freeze_test(const Blocks& blocks, int quantizer) {
               "freeze cleared, return window from %.0f us after the clear\n",
               kConverge * kCycleUs, kWindow * kCycleUs, kFreezeRamp * kCycleUs, kReturnWait * kCycleUs);
   print("freeze_return_after_us", kReturnWait * kCycleUs, "%.0f");
+  tally.print("freeze");
+  const LockEvents& end = experiment.lock_events();
+  std::printf("# freeze lock losses: %ld to the freeze, %ld in the ramp, %ld in the frozen window, %ld after the clear\n",
+              at_freeze.losses(), after_ramp.losses() - at_freeze.losses(), at_clear.losses() - after_ramp.losses(),
+              end.losses() - at_clear.losses());
 }
 
 // Integrated jitter at N = 16 with 2 ps reference jitter, and its shares by cross-spectrum with each
@@ -226,8 +276,9 @@ void jitter_row(const Blocks& blocks, int quantizer, const std::string& plots) {
   experiment->run(kConverge, false);
   experiment->run(1L << 20, true);
   Record& record = experiment->record();
-  finish(*experiment);
-  require_lock(record, "jitter", settings.seed);
+  LockTally tally;
+  tally.window(record);
+  finish(*experiment, tally);
 
   const size_t segment = 16384;
   const Spectra total = welch(record.output_ps, record.output_ps, 50e6, segment);
@@ -249,6 +300,7 @@ void jitter_row(const Blocks& blocks, int quantizer, const std::string& plots) {
   share("reference", record.reference_ps);
 
   print("jitter_ps", jitter);
+  tally.print("jitter");
   std::printf("# jitter_ps is an estimate from simulated sensitivities and device noise (the noise keys of the "
               "blocks file), not a measured figure\n");
   for (size_t i = 0; i < names.size(); i++) {
@@ -304,9 +356,11 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   }
   print("quantizer_step_codes", 1 << quantizer, "%.0f");
 
-  // cold start
+  // cold start, each run held 25.6 us past its lock flag to count early losses
   try {
+    LockTally tally;
     std::vector<double> worst;
+    std::string missed;
     for (int n : {12, 16, 20}) {
       std::vector<double> times;
       for (int seed = 1; seed <= settings.seeds; seed++) {
@@ -316,13 +370,21 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
         run.quantizer = quantizer;
         Experiment experiment(blocks, run);
         times.push_back(experiment.start(kLockLimitUs));
-        finish(experiment);
+        if (experiment.start_locked()) experiment.run(kColdHold, false);
+        else missed += " N = " + std::to_string(n) + " seed " + std::to_string(run.seed) + ",";
+        finish(experiment, tally);
       }
       const std::string name = "lock_us_n" + std::to_string(n);
       print(name.c_str(), largest(times), "%.2f");
       worst.push_back(largest(times));
     }
     print("lock_us", largest(worst), "%.2f");
+    if (!missed.empty()) {
+      missed.pop_back();
+      std::printf("# lock_us: no lock flag within the %.0f us limit at%s, so lock_us prints the limit\n", kLockLimitUs,
+                  missed.c_str());
+    }
+    tally.print("cold_start");
   } catch (const std::exception& error) {
     failed("lock_us", error);
   }
@@ -330,11 +392,14 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   // bandwidth and gain estimate
   double corner_gain = NAN;
   try {
-    const Calibrated one = calibrated(blocks, 1, quantizer, 101);
-    const Calibrated two = calibrated(blocks, 2, quantizer, 102);
+    LockTally tally;
+    const Calibrated one = calibrated(blocks, 1, quantizer, 101, tally);
+    const Calibrated two = calibrated(blocks, 2, quantizer, 102, tally);
     corner_gain = two.loop_gain;
     print("bw_1ps_mhz", one.bandwidth_mhz);
     print("bw_2ps_mhz", two.bandwidth_mhz);
+    for (const auto& [name, run] : {std::pair{"bw_1ps_mhz", &one}, std::pair{"bw_2ps_mhz", &two}})
+      if (!run->bandwidth_note.empty()) std::printf("# %s: %s\n", name, run->bandwidth_note.c_str());
     const double error_1 = 100 * (one.g / one.loop_gain - 1), error_2 = 100 * (two.g / two.loop_gain - 1);
     print("g_error_pct", std::fabs(worst_magnitude({error_1, error_2})), "%.2f");
     print("g_error_pct_1ps", error_1, "%+.2f");
@@ -350,8 +415,10 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     print("kbpd_dither_slope_per_ps", two.kbpd_dither_slope, "%.4f");
     print("kbpd_dither_slope_per_ps_1ps", one.kbpd_dither_slope, "%.4f");
     print("detector_sigma_ps", two.sigma_ps);
+    print("detector_sigma_ps_1ps", one.sigma_ps);
     print("nkt_ps_n16", blocks.lock.at(16).nkt_ps);
     print("nkt_ps_model_lock_point", two.nkt_model_ps);
+    tally.print("bw");
   } catch (const std::exception& error) {
     failed("bw_1ps_mhz, bw_2ps_mhz, g_error_pct", error);
   }
@@ -365,25 +432,32 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     };
     for (const Start& start : {Start{"g_settle_us", 1.0}, Start{"g_settle_us_from_0p6", 0.6 * corner_gain},
                                Start{"g_settle_us_from_1p5", 1.5 * corner_gain}}) {
+      LockTally tally;
       std::vector<double> times, to_final;
+      std::vector<bool> settled, settled_to_final;
       std::string each;
       for (int seed = 1; seed <= settings.seeds; seed++) {
-        double final_us = 0;
-        times.push_back(settling_us(blocks, quantizer, 200 + seed, start.preset, &final_us));
-        to_final.push_back(final_us);
-        each += (each.empty() ? "" : " ") + settle_text(times.back());
+        const Settling run = settling(blocks, quantizer, 200 + seed, start.preset, tally);
+        times.push_back(run.us);
+        settled.push_back(run.settled);
+        to_final.push_back(run.to_final_us);
+        settled_to_final.push_back(run.settled_to_final);
+        each += (each.empty() ? "" : " ") + settle_text(run.us, run.settled);
       }
-      const std::string final_name = std::string(start.name) + "_to_final_g";
-      // A seed that never settles has no settling time, so the row is left unprinted and fails.
-      for (const auto& [name, values] : {std::pair{final_name, to_final}, std::pair{std::string(start.name), times}}) {
-        if (std::isinf(largest(values))) {
-          std::printf("# %s: a seed never settled within the %.0f us run\n", name.c_str(), kSettleRun * kCycleUs);
-          if (name == "g_settle_us") failures++;
-        } else {
-          print(name.c_str(), largest(values), "%.1f");
-        }
+      // A seed that never settles counts as the run's length from enable.
+      const std::string name = start.name;
+      for (const auto& [row, values, flags] : {std::tuple{name + "_to_final_g", to_final, settled_to_final},
+                                               std::tuple{name, times, settled}}) {
+        print(row.c_str(), largest(values), "%.1f");
+        const long never = long(std::count(flags.begin(), flags.end(), false));
+        if (never > 0)
+          std::printf("# %s: %ld of %d seeds never stayed within 10%% of %s in the %.0f us run, which the row "
+                      "prints as the run's length\n",
+                      row.c_str(), never, settings.seeds, row == name ? "G" : "their final g",
+                      (kSettleRun) * kCycleUs);
       }
       std::printf("# %s by seed: %s\n", start.name, each.c_str());
+      tally.print(name == "g_settle_us" ? "g_settle" : name);
     }
   } catch (const std::exception& error) {
     failed("g_settle_us", error);
@@ -391,17 +465,26 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
 
   // one tap with the RC filter, and its control run without
   try {
-    const OneTap with = one_tap(blocks, quantizer, true);
-    const OneTap without = one_tap(blocks, quantizer, false);
+    LockTally tally;
+    const OneTap with = one_tap(blocks, quantizer, true, tally);
+    const OneTap without = one_tap(blocks, quantizer, false, tally);
     print("onetap_lag", MODEL_ONE_TAP_LAG, "%.0f");
     print("onetap_control_peak_lag", without.peak_lag, "%.0f");
-    if (without.peak_lag != MODEL_ONE_TAP_LAG)
-      throw std::runtime_error("the response without the RC filter peaks at lag " + std::to_string(without.peak_lag) +
-                               ", not at the one-tap build's lag");
     print("onetap_ratio", with.tap / with.loop_gain);
     print("onetap_control_ratio", without.tap / without.loop_gain);
     std::printf("# eight-tap taps over G with the RC filter:%s\n", with.eight_taps.c_str());
     std::printf("# eight-tap taps over G without it:%s\n", without.eight_taps.c_str());
+    tally.print("onetap");
+    // A misplaced tap makes the comparison meaningless, so the run fails with the figure printed. The
+    // check needs a control run that held lock, since the taps of an unlocked loop say nothing.
+    if (without.peak_lag != MODEL_ONE_TAP_LAG && without.unlocked > 0) {
+      std::printf("# onetap_control_peak_lag not judged: the control runs lost the lock flag for %ld window cycles\n",
+                  without.unlocked);
+    } else if (without.peak_lag != MODEL_ONE_TAP_LAG) {
+      std::printf("# onetap_ratio: the response without the RC filter peaks at lag %d, not at the one-tap build's "
+                  "lag %d\n", without.peak_lag, MODEL_ONE_TAP_LAG);
+      failures++;
+    }
   } catch (const std::exception& error) {
     failed("onetap_ratio", error);
   }

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "blocks.h"
+#include "experiment.h"
 #include "measure.h"
 #include "pll.h"
 #include "rc_filter.h"
@@ -65,15 +66,19 @@ const char* kBlocks =
     "ring_mhz_band_30 = 1000 1250 1500\n"
     "bpd_offset_ps = 0\ndiv_delay_ps = 400\n";
 
+std::string scratch = "build/model";
+
 std::string write_blocks(const std::string& name, const std::string& body) {
-  const std::string path = "build/model/" + name;
+  const std::string path = scratch + "/" + name;
   std::ofstream(path) << body;
   return path;
 }
 
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
+  if (argc > 1) scratch = argv[1];
+
   // bandwidth of a first-order low-pass at 2 MHz (sampled at 50 MHz), with and without noise on y
   const double fs = 50e6, target = 2e6;
   const double w = 2 * M_PI * target / fs;
@@ -93,8 +98,22 @@ int main() {
   }
   {
     std::vector<double> x, y;
+    lowpass_pair(a, 1, 0, x, y);
+    const BandwidthFigure figure = bandwidth_figure(welch(x, y, fs, 1024));
+    check("bandwidth_figure", std::fabs(figure.hz / target - 1) < 0.03 && figure.note.empty(),
+          text("%.4f MHz against %.4f MHz", figure.hz / 1e6, target / 1e6));
     lowpass_pair(a, -1, 0, x, y);
     check("bandwidth_swapped_sign_fails", throws([&] { bandwidth_hz(welch(x, y, fs, 1024)); }));
+    const BandwidthFigure swapped = bandwidth_figure(welch(x, y, fs, 1024));
+    check("bandwidth_figure_swapped_sign_reads_0", swapped.hz == 0 && !swapped.note.empty(),
+          text("%.4f MHz", swapped.hz / 1e6));
+    // an all-pass y = x never falls 3 dB, so the figure is the top bin (25 MHz), over every limit
+    const BandwidthFigure flat = bandwidth_figure(welch(x, x, fs, 1024));
+    check("bandwidth_figure_no_crossing_reads_top", std::fabs(flat.hz - 25e6) < 1 && !flat.note.empty(),
+          text("%.4f MHz", flat.hz / 1e6));
+    check("bandwidth_figure_short_record_fails",
+          throws([&] { bandwidth_figure(welch(std::vector<double>(x.begin(), x.begin() + 4096),
+                                              std::vector<double>(y.begin(), y.begin() + 4096), fs, 1024)); }));
     lowpass_pair(a, 1, 0, x, y);
     std::vector<double> garbled = x;
     garbled[1000] = NAN;
@@ -128,6 +147,28 @@ int main() {
     check("settled_index_against_half", settled_index({2.0, 1.0, 0.52, 0.5}, 0.5, 0.1) == 2);
     check("settled_index_empty_fails", throws([] { settled_index({}, 1.0, 0.1); }));
     check("settled_index_bad_target_fails", throws([&] { settled_index(trace, 0.0, 0.1); }));
+
+    // 0.02 us a sample: settled from sample 3, and a trace that never settles reads its own length
+    bool settled = false;
+    const double at = settle_time_us(trace, 1.0, 0.1, 0.02, &settled);
+    check("settle_time", settled && std::fabs(at - 0.06) < 1e-12, text("%.3f us against 0.060", at));
+    const double never = settle_time_us(late, 1.0, 0.1, 0.02, &settled);
+    check("settle_time_never_reads_run_length", !settled && std::fabs(never - 0.14) < 1e-12,
+          text("%.3f us against 0.140", never));
+    check("settle_time_bad_cycle_fails", throws([&] { settle_time_us(trace, 1.0, 0.1, 0, &settled); }));
+  }
+
+  // lock flag transitions: lock, loss, relock, loss, and a run that never locks
+  {
+    LockEvents events;
+    for (bool flag : {false, false, true, true, false, false, true, false, false}) events.add(flag);
+    check("lock_events", events.losses() == 2 && events.relocks() == 1,
+          text("%.0f losses, %.0f relocks against 2 and 1", events.losses(), events.relocks()));
+    LockEvents none;
+    for (int i = 0; i < 10; i++) none.add(false);
+    LockEvents held;
+    for (int i = 0; i < 10; i++) held.add(true);
+    check("lock_events_none", none.losses() == 0 && none.relocks() == 0 && held.losses() == 0 && held.relocks() == 0);
   }
 
   // density at zero of a 5 ps gaussian (0.0798 per ps), and of one centred at 5 ps (0.0484)
@@ -171,7 +212,7 @@ int main() {
     std::string garbled = kBlocks;
     garbled.replace(garbled.find("0.55"), 4, "0.5x");
     check("blocks_garbled_number_fails", throws([&] { read_blocks(write_blocks("test_garbled.txt", garbled)); }));
-    check("blocks_missing_file_fails", throws([] { read_blocks("build/model/no_such_blocks.txt"); }));
+    check("blocks_missing_file_fails", throws([] { read_blocks(scratch + "/no_such_blocks.txt"); }));
     check("rows_need_lock_points", throws([&] { blocks.require_rows(); }));
 
     // band 25 predicted halfway in capacitance: period the mean of bands 20 and 30
@@ -206,8 +247,8 @@ int main() {
     double lock_error = NAN;
     std::vector<double> errors;
     try {
-      lock_error = step_response(blocks, settings, "build/model/test_step.csv");
-      std::ifstream csv("build/model/test_step.csv");
+      lock_error = step_response(blocks, settings, scratch + "/test_step.csv");
+      std::ifstream csv(scratch + "/test_step.csv");
       std::string line;
       std::getline(csv, line);
       while (std::getline(csv, line)) errors.push_back(std::stod(line.substr(line.find(',') + 1)));
@@ -250,6 +291,21 @@ int main() {
     const double expected = 100 - 1000 * 246 / 65536.0;
     check("hook_forced_detector", std::fabs(forced - expected) < 0.1,
           text("integral %.2f codes against %.2f", forced, expected));
+  }
+
+  // cold start with the detector held one way never locks: the limit comes back, and the run goes on
+  {
+    const Blocks blocks = read_blocks(write_blocks("test_blocks.txt", kBlocks));
+    RunSettings settings;
+    settings.device_noise = false;
+    settings.reference_jitter_ps = 0;
+    Experiment held(blocks, settings);
+    held.pll().force_detector(1);
+    double us = NAN;
+    const bool ran = !throws([&] { us = held.start(100); });
+    check("cold_start_without_lock_reads_limit", ran && us == 100 && !held.start_locked() &&
+                                                     held.lock_events().losses() == 0,
+          text("%.1f us against 100", us));
   }
 
   std::printf("%d passed, %d failed\n", passed, failed);

@@ -27,11 +27,23 @@ A reference cycle has three kinds of event. On the rising edge the logic is cloc
 
 ## Rows
 
-`pll_model rows --blocks FILE [--seeds 8] [--jitter] [--plots DIR] [--quantizer STEP]` prints each row as `name = value` and exits non-zero when a row cannot be measured. Every run goes through pll_ctrl's own reset, sequencer, band search and lock flag. The estimator's enable bit is written 2000 cycles after lock, and every measurement window must keep the lock flag throughout. The step field is the control register's reset value unless `--quantizer` gives another, which the quantizer-step comparison uses.
+`pll_model rows --blocks FILE [--seeds 8] [--jitter] [--plots DIR] [--quantizer STEP]` prints each row as `name = value`. Every run goes through pll_ctrl's own reset, sequencer, band search and lock flag. The estimator's enable bit is written 2000 cycles after lock, and the step field is the control register's reset value unless `--quantizer` gives another, which the quantizer-step comparison uses.
+
+Every row prints a figure in every run, whatever the lock flag does. A window is measured as stated even when the flag drops inside it, and beside each row's figures the model prints the lock losses and relocks of that row's runs from reset on (`bw_lock_losses`, `bw_relocks`, and the same for `cold_start`, `g_settle`, `onetap`, `freeze` and `jitter`) with the window cycles spent without the flag (`..._unlocked_cycles`). A loss is a fall of the flag and a relock a rise after a loss. Where the loop's behaviour leaves a figure undefined, the row prints a stated value that fails its limit and a comment line saying why:
+
+| Case | Printed figure |
+|---|---|
+| no lock flag within 2000 us of reset | lock_us is the limit, 2000 us; the run goes on from there |
+| g never stays within 10% of G in a settling run | g_settle_us is the run's length, 1200 us from enable |
+| transfer at the lowest bins not near +1 (the loop did not track) | bandwidth 0 MHz |
+| transfer never 3 dB down | bandwidth 25 MHz, the top bin |
+| no bandwidth before the freeze | freeze_return_pct and freeze_drift_pct 100 |
+
+A crash, an unreadable or incomplete blocks file, a record that cannot be measured (too short, not finite) and a one-tap build whose tap is misplaced in a control run that held lock still exit non-zero.
 
 | Row | Run |
 |---|---|
-| lock_us | reset release to lock flag at N = 12, 16 and 20, worst of the seeds |
+| lock_us | reset release to lock flag at N = 12, 16 and 20, worst of the seeds; each run is held 25.6 us past its lock to count early losses |
 | bw_1ps_mhz, bw_2ps_mhz | N = 16, 1 ms after enable, then 2^18 cycles: -3 dB of the cross-spectrum of the reference's jitter and the divider's phase |
 | g_error_pct | mean g of those windows against G = nkt_ps_n16 times 2p(0), worst of the two |
 | g_settle_us | enable to g staying within 10% of the run's own G over 1.2 ms, worst of the seeds, from g preset 1.0 (and 0.6 and 1.5 G beside it) |
