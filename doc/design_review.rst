@@ -16,52 +16,52 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The estimator of the reference letter (FIR on the integrated quantization error s, compared with the detector output) learns the closed-loop response, not G, once the loop is as fast as the FIR span. At 0.25 loop gain per cycle the Wiener tap sum is 0.3 G, and an adaptive run with a bang-bang detector drifts to 0.34 G because a low g raises the loop gain.
      - serious
      - Instrumental-variable form. The FIR runs on the accumulated code deviation X and each tap is correlated with s, which is independent of the loop's noise.
-     - Estimator test ``eight_tap_poles_*`` (Verilated ``gain_lms`` in the discrete-time loop) and ``referenced_form``, which prints the referenced form's g/G. The model rows gain_estimate and single_tap_bias wait for the model.
+     - Estimator test ``eight_tap_poles_*`` (Verilated ``gain_lms`` in the discrete-time loop) and ``referenced_form``, which prints the referenced form's g/G. Model rows gain_estimate and single_tap_bias; the model records the referenced form's bias in the estimator test.
    * - 1
      - beta*fr/2pi is the unity-gain frequency, not the -3 dB bandwidth. With beta = 0.25 the -3 dB bandwidth is 3.7 to 4.5 MHz and the phase margin 26 to 38 degrees with the RC poles 30% either side.
      - serious
      - beta = 0.12 and alpha = beta/32, set from the closed loop at the real 1.5-cycle latency. The half-cycle path from the code register to the DAC's falling-edge register must be constrained in the flow.
-     - The estimator test runs at beta = 0.12 with the poles at 0.7, 1 and 1.3 of nominal. The bandwidth rows need the model, and the flow slack row needs the flow; both are pending.
+     - Model rows bandwidth_ref1ps and bandwidth_ref2ps at three corners, and the estimator test's bandwidth cases. The flow slack row needs the flow, which is pending.
    * - 2
      - Freezing the integral path loses lock. With the integral held and the supply moving from 1.80 to 1.71 V, the proportional path corrects about 50 ppm against a 4 to 5% move and the loop slips within 50 cycles.
      - serious
      - Freeze holds the taps, g, 1/g and the band only. The PI filter keeps tracking.
-     - Estimator test ``freeze``: taps, g and 1/g hold exactly while the code tracks a 10% drop of the ring gain. The model rows freeze_return and freeze_drift wait for the model.
+     - Estimator test ``freeze``: taps, g and 1/g hold exactly while the code tracks a 10% drop of the ring gain. Model rows freeze_return and freeze_drift.
    * - 3
      - The DAC's tracking range is used up by the band residual. At ss_hot with the target near a band edge a +-8% span leaves 2%, and a 5% droop or 4 K of bias drift then rails the DAC.
      - serious
      - Nearest band with a longer final count, and a DAC span sized for residual, droop and drift (about +-16%).
-     - The tuning bench prints the span of every band (``span_min_pct``, ``span_max_pct``) at each corner. The drift cases at every corner need the model.
+     - The tuning bench prints the span of every band (``span_min_pct``, ``span_max_pct``) at each corner. Logic-bench case ``drift_16_codes`` at every corner; the supply drift is the model's freeze test.
    * - 4
      - Cold start exceeds 20 us at N = 20. A count over W cycles resolves only 1/W, so a DAC search leaves 10 to 20 codes, and one acquisition gear then takes about 10 us.
      - serious
      - No DAC search. Band search with windows growing from 16 to 64 cycles, acquisition gears halving alpha and beta every 8 to 16 cycles.
-     - Not built yet: band search, sequencer and the model row cold_start are pending.
+     - Model row cold_start at N = 12, 16 and 20 at every corner, through the logic's own sequencer, band search and lock detector; logic-bench cases ``cold_start_n*``.
    * - 5
      - With calibration running while the lock code moves 16 codes in 600 us, X telescopes to (16 + beta/alpha) times the integral's change and g falls to 0.2 G within 40 us.
      - serious
      - X and e pass through the same second-order high-pass (corner about fr/256) before the FIR. s stays the correlating signal.
-     - Estimator test ``drift`` (16 codes over 600 us, calibration on). The model's drift case and the logic-bench drift case are pending.
+     - Estimator test ``drift`` (16 codes over 600 us, calibration on) and logic-bench case ``drift_16_codes`` at every corner.
    * - 6
      - The training signal is too weak for 400 us. At ss_hot with 2 ps reference jitter, s moves the detector by 1.1 to 1.6 ps against 6 ps, and g/G at 400 us was 0.69 to 0.86.
      - serious
      - Programmable quantizer step (1, 2 or 4 codes), and taps that start at the first lag the latency allows. R2 below changes how the step is used.
-     - Estimator test ``settling`` prints the time to within 10% at the step in use. The model row gain_settling is pending.
+     - Estimator test ``settling`` prints the time to within 10% at the step in use; model row gain_settling at three corners.
    * - 7
      - The transistor loop's run time depends on an exact preset. A preset half a code off the deck's own lock point needs about 6,000 cycles to settle at beta = 0.12.
      - serious
      - The loop bench runs the same netlist open-loop at two codes of the chosen band, interpolates the exact fractional code for 1000 MHz and presets the integral path to it.
-     - The loop bench (``loop``) prints the preset code and its own run time. It runs by hand (``make loop``), because the whole transistor loop takes longer than CI may last; the lock rows are pending until it fits.
+     - The loop bench (``loop``) prints the preset code and its own run time at every corner; its settling run and ten-cycle transistor run start from that code.
    * - 8
      - The ring's 8 ps share of the jitter assumed a near-ideal ring. At 800 MHz, 4 ps needs -104.6 dBc/Hz at 1 MHz, and a ring with a -150 dB figure of merit gives 11 to 20 ps.
      - moderate
      - Set the ring's share from .noise and its impulse sensitivity function first, and spend the spare power on the ring, with long channels.
-     - Not built yet: the jitter row and the phase noise plot need the model and the ISF run.
+     - Model row jitter at tt from .noise of the tuning path and the ring's impulse sensitivity function (bench ``model``), and the phase noise plot.
    * - 9
      - The lock flag can assert during a beat: after acquisition with a 2 to 5% frequency error the 64-cycle detector sum stays under its threshold in both windows.
      - moderate
      - Lock also needs the divider count in the same windows. R1 tightens this rule.
-     - Not built yet: lock detection and its logic-bench case are pending.
+     - Logic-bench cases ``beat_3pct_fast`` and ``beat_3pct_slow``.
    * - 10
      - The planted bias fault failed no bench, because every bench started from an operating point where the bias already conducts.
      - moderate
@@ -71,16 +71,124 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The lock detector accepts a loop that slips one cycle in 64. A 28 mV droop just after a window starts slows the ring by 1/64; the detector then reads 32 early and 32 late, the count of 63 is within one of 64, no DAC rail is reached, and lock stays asserted 1.6% off frequency.
      - serious
      - Sample the Gray count on the falling reference edge, where it is stable in lock, and require exactly 64 counts in every window.
-     - Not built yet: the rule is part of the lock detector's description, and the 1/64 offset case is listed for the logic bench.
+     - Icarus bench ``lock_detect`` (63 and 65 counts); logic-bench cases ``slip_1_in_64_fast`` and ``slip_1_in_64_slow``.
    * - R2
      - g learnt with a 4-code quantizer step is wrong once the step returns to 1 code, because G depends on the jitter at the detector, which includes the modulator's. With 1.2 ps a code and 5 ps from other sources, G rises 35% and g ends 26% low, and relearning takes longer than the settling limit.
      - serious
      - One quantizer step for training and tracking, chosen to meet the settling and jitter limits together. Every g, bandwidth and jitter row is measured at that step.
-     - The estimator test trains and tracks at one step and prints it. The jitter and bandwidth rows at that step wait for the model.
+     - The estimator test trains and tracks at one step and prints it; the model's rows run at the register's reset step.
    * - R3
      - Freeze holds the band, but a change of N or a recovery from loss of lock needs a new band. Calibrated at N = 16 and frozen, a relock at N = 20 with the band held asks the ring for 25% more on a +-16% DAC span, and lock never returns.
      - serious
      - Relock always runs band search, even with freeze set. Freeze then holds the new band together with the taps, g and 1/g.
-     - Not built yet: the rule is part of the sequencer's description, and the N = 16 to 20 relock while frozen is listed for the logic bench.
+     - Logic-bench cases ``relock_frozen_search`` and ``relock_frozen_taps``.
 
 The reviewers also checked and found sound: the loop's sign from detector to ring, that N*KT is the same for every N and band (so g carries over an N change), band overlap well over 10% with steps of at most 7%, an RC pole spread of -25 to +35% from res_high_po and the MIM capacitor, eight taps covering at least 97% of the filter's response at -30% poles, the divider output staying under the counter's 125 MHz during band search, analog power near 10 mW before the ring's noise budget, and the reference spur with the detector and the DAC half a cycle apart.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was reviewed after it landed, by reading its netlists, benches, logic, estimator test and CI output, with hand estimates, small scripts and five simulations (the whole transistor loop at tt, a whole CI run, the DAC's carry, the tuning path's noise and the ring at the crossings). A1 to A3 change the analog blocks and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - No row of the closed loop could be judged in CI. The whole transistor loop at tt ran over two hours without finishing, so lock, spur, power and model agreement were all unmeasured.
+     - serious
+     - The specification's two runs at every corner. A settling run keeps bias, DAC, filter and detector as transistors with the logic acting, and replaces the ring and divider by a phase integrator fitted at the corner. Ten reference cycles on transistors alone, started in lock, then show the count and the sign of the correction and give the spur and the power.
+     - Bench ``loop`` at tt, ss_hot and ff_cold: rows lock_typical, lock_corners, reference_spur, analog_power, model_agreement and the project's own loop_count and loop_sign. The whole transistor loop is ``make loop-full``, outside CI; its runs are recorded in ``doc/notes/loop-whole-transistor.md``.
+   * - L2
+     - A new user's ``make loop`` ran the whole transistor loop for over two hours.
+     - moderate
+     - ``make loop`` now runs the two-run loop and the model at tt and prints the results table; the long run has its own target.
+     - ``make loop`` (``tools/main_job.sh``).
+   * - W1
+     - The loop's gain was wrong for 83 cycles after reset. The loop filter's steps read zero for 17 cycles, then were 16 times too large for 32 cycles, because the serial divider's first 1/g came from g = 0. The whole transistor loop at tt rang at 140 ps and missed 30 ps (63.3 ps).
+     - serious
+     - The taps, the divisor, 1/g and the loop filter's products come out of reset holding the values of the reset values of g preset, beta and alpha, which the registers share.
+     - Icarus benches ``core`` and ``pll_ctrl`` check the proportional step on each of the first 100 cycles after reset; the logic bench's case ``first_step``; the whole transistor loop on the repaired logic (``doc/notes/loop-whole-transistor.md``).
+   * - E1
+     - gain_settling could not be met at a 1-code step, and a coarse training step was biased (1.19 to 1.20 G at 2 or 4 codes).
+     - serious
+     - One step for training and tracking, chosen by the model. The bias at 2 codes is the estimator measuring the detector's gain for its own dither while the bandwidth follows the small-signal gain 2p(0); at 2 codes the dither is most of the detector's input. The model chose 1 code, the reset value of the step register.
+     - Model row gain_settling, worst of eight seeds from the register's default g preset, with the same from 0.6 and 1.5 of G printed beside it, at tt, ss_hot and ff_cold. ``doc/notes/model-quantizer-step.md`` and ``model-estimator-dither-bias.md``.
+   * - E2
+     - The converged flag asserted with g/G at 1.136 and 1.112, just after a gear change slowed g.
+     - serious
+     - Convergence is judged only after the estimator's last gear, on g moving less than 1/64 of itself over four windows of 4096 cycles.
+     - Icarus bench ``estimator``; logic-bench cases ``converged_flag_from_*`` (g/G checked every cycle while the flag is set), which still misses at ss_hot and ff_cold because the flag judges stillness and g there is biased high by the dither in a loop without device noise.
+   * - E3
+     - Calibration restored after a freeze relearnt at the final, slowest gear, so g stayed 10 to 15% off for over half a millisecond.
+     - serious
+     - Clearing freeze restarts the estimator's gear ladder.
+     - Icarus bench ``estimator``; model rows freeze_return and freeze_drift; logic-bench case ``freeze_step_10pct``.
+   * - E4
+     - A failed calibration had no way back but reset, and a relock needed reset, which also cleared the taps.
+     - serious
+     - Failed reloads the taps from g preset and holds 1/g at its reciprocal, software can ask for the same reload (control bit 7), and relock loads the integral through its own port.
+     - Logic-bench cases ``failed_calibration_flag``, ``failed_calibration_hold``, ``failed_calibration_recover``, ``relock_frozen_search`` and ``relock_frozen_taps``.
+   * - E5
+     - The estimator test passed with beta and alpha at half and twice their values, and the one-tap case passed on g clamped at 0.
+     - serious
+     - Bandwidth is measured from the cross-spectrum of the reference's jitter and the output phase, and one tap is judged on its unclamped tap against a control run without the RC filter.
+     - Estimator test cases ``bandwidth_ref1ps`` and ``bandwidth_ref2ps`` (they read 0.77 MHz at half and 3.66 to 3.91 MHz at twice beta and alpha); model rows bandwidth_ref1ps, bandwidth_ref2ps and single_tap_bias with ``onetap_control_ratio`` beside it. The control run reads about 0.35 G, not G: the DAC takes the code half a cycle late, so even without the filter the response splits over lags 1 and 2.
+   * - A1
+     - The noise of the bias and V-to-I mirrors alone is over the jitter limit (21 to 40 ps rms behind a 2 MHz loop).
+     - serious
+     - Open. One mirror for the DAC's reference and vref, filtered bias lines, larger reference currents.
+     - .noise of the tuning path in bench ``model`` at tt feeds the model's jitter row. It confirms the finding (bias and V-to-I mirrors 98% of the tuning path's noise, -75.5 dBc/Hz at 1 MHz), and with this noise the model's loop cannot hold lock at tt (``doc/notes/model-lock-loss-under-noise.md``).
+   * - A2
+     - The DAC loses charge at every major carry (2.3 codes at the 127/128 toggle).
+     - serious
+     - Open.
+     - Open (``signoff/pending``).
+   * - A3
+     - A die that warms or cools 35 to 45 K after lock rails the DAC, and the ring misses the range at both crossings.
+     - serious
+     - Open.
+     - Open (``signoff/pending``).
+
+Review of the updated plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A 1-code step bounds g/G to about 7.4% rms error in 400 us at ss_hot, so the worst of eight seeds rarely stays inside 10%.
+     - serious
+     - s stays the instrument. The model compared 1 and 2 codes on the real corner files and chose 1 code, because at 2 codes g converges faster but to a value biased by the dither and the bandwidth rows fail.
+     - Model rows gain_settling and gain_estimate at three corners; ``doc/notes/model-quantizer-step.md``.
+   * - P2
+     - A 100 kHz filter on the bias lines breaks start-up.
+     - serious
+     - Open, with A1.
+     - Bias bench row bias_startup and model row cold_start stay as they are until the bias is changed.
+   * - P3
+     - The flow would constrain the wrong half-cycle path.
+     - serious
+     - Open: the flow is not built yet.
+     - Flow rows (``signoff/pending``).
+   * - P4
+     - freeze_return cannot fail when the restore is broken.
+     - serious
+     - A logic-bench case freezes, steps N*KT by 10% and unfreezes, and checks that g is nearer the new G than the old 100 to 200 us after the restore.
+     - Logic-bench case ``freeze_step_10pct``; a copy of the logic whose unfreeze does not restart the estimator fails it in every run made.
+   * - P5
+     - The loop's CI budget was counted twice, and a fifth fault was ordered.
+     - serious
+     - The whole loop bench stays within 15 minutes a corner, and the one DAC fault entry is aimed at the model row cold_start, so the project keeps its three faults and the layout fault to come.
+     - CI wall time in ``README.md``; fault ``dac_msb_swap`` with ``fails = "spec:cold_start"``.
