@@ -323,3 +323,198 @@ def test_positive_supply_current_fails(tmp_path, capsys):
 def test_wrong_reference_rate_fails(good_run, capsys):
     wave, step_time = good_run
     assert expect_failure(capsys, run_args(wave, step_time, fref=40e6), "reference runs at") == {}
+
+
+# Edge timing and logic levels
+
+def test_rise_time_of_linear_edge():
+    time = np.array([0.0, 1.0e-9, 1.1e-9, 3.0e-9])
+    voltage = np.array([0.0, 0.0, VDD, VDD])
+    # 10% to 90% of a 100 ps ramp
+    assert pllmeas.rise_time(time, voltage, VDD, 1.05e-9) == pytest.approx(80e-12, abs=1e-16)
+
+
+def test_rise_time_needs_full_swing():
+    time = np.array([0.0, 1.0e-9, 1.1e-9, 3.0e-9])
+    voltage = np.array([0.0, 0.0, 1.5, 1.5])
+    with pytest.raises(pllmeas.MeasureError, match="10% to 90%"):
+        pllmeas.rise_time(time, voltage, VDD, 1.05e-9)
+
+
+def test_sample_code_most_significant_first():
+    time = np.array([0.0, 1.0e-9])
+    bits = [np.full(2, level) for level in (VDD, 0.0, 0.0, 0.0, 0.0, 0.0, VDD, VDD)]
+    assert list(pllmeas.sample_code(time, bits, VDD, [0.5e-9])) == [131]
+
+
+def test_sample_level_between_rails_fails():
+    time = np.array([0.0, 1.0e-9])
+    with pytest.raises(pllmeas.MeasureError, match="no clean logic level"):
+        pllmeas.sample_level(time, np.array([0.0, VDD]), VDD, [0.5e-9])
+
+
+# Ring edges per reference cycle
+
+REF = 30e-9 + PERIOD * np.arange(11)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5e-12, 0.5e-9])
+def test_ring_counts_right_ratio(phase):
+    # phase 0 puts a ring edge exactly on every reference edge
+    ring = 20e-9 + phase + 1e-9 * np.arange(260)
+    assert list(pllmeas.ring_counts(REF, ring)) == [20] * 10
+
+
+def test_ring_counts_missing_edge():
+    ring = np.delete(20e-9 + 0.3e-9 + 1e-9 * np.arange(260), 75)
+    counts = pllmeas.ring_counts(REF, ring)
+    assert list(counts) == [20] * 3 + [19] + [20] * 6
+
+
+def test_ring_counts_fast_ring():
+    ring = 20e-9 + 0.3e-9 + 0.9e-9 * np.arange(280)
+    counts = pllmeas.ring_counts(REF, ring)
+    assert set(counts) == {22, 23}
+
+
+def test_ring_counts_short_ring_fails():
+    ring = 20e-9 + 1e-9 * np.arange(100)
+    with pytest.raises(pllmeas.MeasureError, match="end before"):
+        pllmeas.ring_counts(REF, ring)
+
+
+# Bit-true codes of the loop logic
+
+# beta/g of half a code and no integral step, from 120.0: worked by hand through the modulator
+HALF_CODE = {"preset": 120 << 16, "beta": 32768, "alpha": 0, "g_preset": 4096}
+
+
+def test_logic_codes_known_answer():
+    taken, other = pllmeas.logic_codes([0, 0, 0, 0, 1], **HALF_CODE)
+    assert list(taken) == [120, 120, 121, 121, 120, 119]
+    assert list(other) == [120, 119, 120, 120, 119, 120]
+
+
+def test_logic_codes_early_is_never_higher():
+    decisions = [1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0]
+    taken, other = pllmeas.logic_codes(decisions, round(139.1 * 65536), 7864, 246, 4096)
+    for decision, mine, theirs in zip(decisions, taken[1:], other[1:]):
+        assert (mine <= theirs) if decision else (mine >= theirs)
+
+
+def test_code_sign_errors():
+    decisions = [0, 0, 0, 0, 1]
+    taken, other = pllmeas.logic_codes(decisions, **HALF_CODE)
+    assert pllmeas.code_sign_errors(decisions, taken, **HALF_CODE) == []
+    moved = taken.copy()
+    moved[1] = other[1]
+    assert pllmeas.code_sign_errors(decisions, moved, **HALF_CODE) == [1]
+    assert len(pllmeas.code_sign_errors(decisions, 255 - taken, **HALF_CODE)) == 6
+
+
+def test_code_sign_errors_wrong_length_fails():
+    with pytest.raises(pllmeas.MeasureError, match="one code more"):
+        pllmeas.code_sign_errors([0, 1], [120, 120], **HALF_CODE)
+
+
+# Filter and divided period
+
+POLES = (8e6, 16e6)
+
+
+def two_rc(times, load_times, codes, start_code):
+    """Two cascaded RC sections by small Euler steps: an independent answer."""
+    first, second = 2 * math.pi * POLES[0], 2 * math.pi * POLES[1]
+    step = 1e-12
+    grid = np.arange(0.0, times[-1] + step, step)
+    drive = np.full(grid.size, float(start_code))
+    for when, code in zip(load_times, codes):
+        drive[grid >= when] = code
+    middle, output = float(start_code), float(start_code)
+    out = np.empty(grid.size)
+    for index in range(grid.size):
+        out[index] = output
+        middle += step * first * (drive[index] - middle)
+        output += step * second * (middle - output)
+    return np.interp(times, grid, out)
+
+
+def test_filtered_code_matches_two_rc():
+    times = np.linspace(0.0, 150e-9, 31)
+    loads = [10e-9, 30e-9, 50e-9]
+    codes = [140, 137, 141]
+    expected = two_rc(times, loads, codes, 139)
+    assert pllmeas.filtered_code(times, loads, codes, 139, POLES) == pytest.approx(expected, abs=2e-3)
+
+
+def divider_edges(codes, gain):
+    """Divider edges of a ring whose period falls by gain seconds a code of filtered code."""
+    loads = 10e-9 + PERIOD * np.arange(len(codes))
+    grid = np.arange(0.0, PERIOD * (len(codes) + 1), 5e-12)
+    level = pllmeas.filtered_code(grid, loads, codes, codes[0], POLES)
+    frequency = 1.0 / (PERIOD - gain * (level - codes[0]))
+    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(grid))))
+    return loads, np.interp(np.arange(1, int(phase[-1])), phase, grid)
+
+
+SWING = [139, 141, 137, 142, 136, 140, 139, 143, 135, 139]
+
+
+def test_period_sign_right_way():
+    loads, edges = divider_edges(SWING, 30e-12)
+    assert pllmeas.period_sign_errors(edges, loads, SWING, 139, POLES, 30e-12, 0.0, 1.0) == []
+
+
+def test_period_sign_wrong_way():
+    loads, edges = divider_edges(SWING, -30e-12)
+    assert len(pllmeas.period_sign_errors(edges, loads, SWING, 139, POLES, 30e-12, 0.0, 1.0)) >= 4
+
+
+def test_two_poles_known_answer():
+    time = np.arange(0.0, 400e-9, 1e-9)
+    first, second = 2 * math.pi * 7.5e6, 2 * math.pi * 17e6
+    response = 0.9 + 0.02 * (1 - (second * np.exp(-first * time) - first * np.exp(-second * time)) / (second - first))
+    assert pllmeas.two_poles(time, response) == pytest.approx([7.5e6, 17e6], rel=1e-3)
+
+
+def test_two_poles_one_pole_fails():
+    time = np.arange(0.0, 400e-9, 1e-9)
+    noise = 1e-9 * np.sin(1.7e9 * time)
+    with pytest.raises(pllmeas.MeasureError, match="real decaying"):
+        pllmeas.two_poles(time, 0.9 + 0.02 * np.exp(-2 * math.pi * 8e6 * time) * np.cos(2 * math.pi * 20e6 * time)
+                          + noise)
+
+
+# Model trajectory
+
+def test_trajectory_difference_both_orders():
+    cycles = np.arange(30)
+    first = np.zeros(30)
+    second = np.zeros(30)
+    second[26], second[28] = 7.0, -9.0
+    assert pllmeas.trajectory_difference(cycles, first, cycles, second, 25) == 9.0
+    second[26], second[28] = -9.0, 7.0
+    assert pllmeas.trajectory_difference(cycles, first, cycles, second, 25) == 9.0
+    # before the step does not count
+    second[10] = 50.0
+    assert pllmeas.trajectory_difference(cycles, first, cycles, second, 25) == 9.0
+
+
+def test_trajectory_missing_cycle_fails():
+    with pytest.raises(pllmeas.MeasureError, match="cycle 28 is missing"):
+        pllmeas.trajectory_difference(np.arange(30), np.zeros(30), np.arange(28), np.zeros(28), 25)
+
+
+def test_read_trajectory(tmp_path):
+    table = tmp_path / "model.csv"
+    table.write_text("cycle,phase_error_ps\n0,1.5\n1,-2.25\n")
+    cycles, errors = pllmeas.read_trajectory(table)
+    assert list(cycles) == [0, 1] and list(errors) == [1.5, -2.25]
+    table.write_text("cycle,phase_error_ps\n0,1.5\n1,abc\n")
+    with pytest.raises(pllmeas.MeasureError, match="line 3 is garbled"):
+        pllmeas.read_trajectory(table)
+    table.write_text("cycle,error\n0,1.5\n")
+    with pytest.raises(pllmeas.MeasureError, match="header"):
+        pllmeas.read_trajectory(table)
+    with pytest.raises(pllmeas.MeasureError, match="cannot read"):
+        pllmeas.read_trajectory(tmp_path / "none.csv")

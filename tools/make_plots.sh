@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# Plots for the datasheet from the last tt runs of the loop and tuning benches (make loop, and
-# signoff sim signoff/pll.toml tuning --corner tt), or from the files that LOCK_CSV and TUNING_LOG
-# name (a whole signoff run keeps them under build/signoff/pll/spec). It writes doc/*.png, which are
-# committed.
+# Plots for the datasheet from the last tt runs of the loop and tuning benches (signoff sim
+# signoff/pll.toml loop --corner tt, and the same for tuning), or from the files that LOCK_CSV and
+# TUNING_LOG name (a whole signoff run keeps them under build/signoff/pll/spec). The lock plot is the
+# loop bench's settling run. It writes doc/*.png, which are committed.
 set -euo pipefail
 
 runs=build/signoff
@@ -12,7 +12,8 @@ for input in "$lock_csv" "$tuning_log"; do
     [ -f "$input" ] || { echo "make_plots: $input is missing; run the bench at tt first" >&2; exit 1; }
 done
 
-/usr/bin/python3 tools/plots.py lock "$lock_csv" doc/lock_transient_tt.png
+/usr/bin/python3 tools/plots.py lock "$lock_csv" doc/lock_transient_tt.png --title \
+    "Settling run at tt: ring and divider fitted at the corner, bias, DAC, filter and detector as transistors"
 
 # band, code, f_mhz rows from the tuning bench's figures
 table=$(mktemp)

@@ -168,13 +168,226 @@ def supply_power(time, current, vdd, start, stop):
     return -vdd * mean
 
 
+def rise_time(time, voltage, vdd, near):
+    """10-90% rise time of the rising edge whose vdd/2 crossing is nearest to near."""
+    middle = rising_edges(time, voltage, vdd)
+    if middle.size == 0:
+        raise MeasureError("no rising edge to time")
+    centre = middle[np.argmin(np.abs(middle - near))]
+    low = _crossings(time, voltage, 0.1 * vdd)
+    high = _crossings(time, voltage, 0.9 * vdd)
+    low, high = low[low <= centre], high[high >= centre]
+    if not low.size or not high.size:
+        raise MeasureError(f"the edge at {centre:.6e} s does not swing from 10% to 90% of the supply")
+    return float(high[0] - low[-1])
+
+
+def _crossings(time, voltage, level):
+    index = np.flatnonzero((voltage[:-1] < level) & (voltage[1:] >= level))
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_level(time, voltage, vdd, at):
+    """Logic level (0 or 1) of a node at the given times; a level between 20% and 80% of vdd fails."""
+    at = np.atleast_1d(at)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("a sample time lies outside the run")
+    level = np.interp(at, time, voltage)
+    unclear = np.flatnonzero((level > 0.2 * vdd) & (level < 0.8 * vdd))
+    if unclear.size:
+        raise MeasureError(f"no clean logic level at {at[unclear[0]]:.6e} s ({level[unclear[0]]:.3f} V)")
+    return (level >= 0.8 * vdd).astype(int)
+
+
+def sample_code(time, bits, vdd, at):
+    """Codes from bit waveforms, most significant first, at the given times."""
+    if not bits:
+        raise MeasureError("no code bits")
+    code = np.zeros(np.atleast_1d(at).size, dtype=int)
+    for column in bits:
+        code = 2 * code + sample_level(time, column, vdd, at)
+    return code
+
+
+# Ten-cycle transistor run
+
+def ring_counts(ref_edges, ring_edges):
+    """Ring edges in each reference cycle. The cycle boundaries are moved from the reference edges by
+    one offset that puts them midway between ring edges, so an edge that falls right on a reference
+    edge is not counted in both cycles or in neither."""
+    if ref_edges.size < 2 or ring_edges.size < 3:
+        raise MeasureError("too few reference or ring edges to count")
+    period = float(np.median(np.diff(ring_edges)))
+    following = np.searchsorted(ring_edges, ref_edges)
+    if np.any(following >= ring_edges.size):
+        raise MeasureError("the ring edges end before the last reference edge")
+    offset = float(np.median(ring_edges[following] - ref_edges)) - period / 2
+    bounds = ref_edges + offset
+    if ring_edges[0] > bounds[0] or ring_edges[-1] < bounds[-1]:
+        raise MeasureError("the ring edges do not cover every reference cycle")
+    return np.diff(np.searchsorted(ring_edges, bounds))
+
+
+def logic_codes(decisions, preset, beta, alpha, g_preset, step=0):
+    """Codes of pll_core after each reference edge, bit-true, from the integral preset (8.16) and the
+    detector's decisions (1 for early) taken at edges 1, 2, ...; edge 0 loads the preset. Returns the
+    code of the decision taken and the code of the other one at each edge."""
+    g_inv = 0xFFFF if g_preset <= 256 else (1 << 24) // g_preset
+    alpha_step = (alpha * g_inv >> 12) & 0xFFFFF
+    word_step = alpha_step + ((beta * g_inv >> 12) & 0xFFFFF)
+    mask = {0: 0xFFFF, 2: 0x3FFFF}.get(step, 0x1FFFF)
+    low_bits = 0xFC | (~mask >> 16 & 3)
+    full = (1 << 24) - 1
+
+    def modulate(word, last, before):
+        target = (word + 2 * last - before) % (1 << 28)
+        if target >> 27:
+            code = 0
+        elif target >> 24 & 7:
+            code = 255
+        else:
+            code = target >> 16 & low_bits
+        return code, target & mask
+
+    integral = preset
+    code, remainder = modulate(preset, 0, 0)
+    last, before = remainder, 0
+    taken, other = [code], [code]
+    for early in decisions:
+        if early not in (0, 1):
+            raise MeasureError(f"decision {early!r} is not 0 or 1")
+        outcomes = {}
+        for decision in (0, 1):
+            if decision:
+                word = max(integral - word_step, 0)
+                next_integral = max(integral - alpha_step, 0)
+            else:
+                word = min(integral + word_step, full)
+                next_integral = min(integral + alpha_step, full)
+            outcomes[decision] = (modulate(word, last, before), next_integral)
+        (code, remainder), integral = outcomes[early]
+        taken.append(code)
+        other.append(outcomes[1 - early][0][0])
+        last, before = remainder, last
+    return np.array(taken), np.array(other)
+
+
+def code_sign_errors(decisions, codes, preset, beta, alpha, g_preset, step=0):
+    """Edges whose code is not the one the detector's decision leads to (edge 0 must hold the preset)."""
+    if len(codes) != len(decisions) + 1:
+        raise MeasureError(f"{len(codes)} codes for {len(decisions)} decisions; need one code more")
+    taken, _ = logic_codes(decisions, preset, beta, alpha, g_preset, step)
+    return [edge for edge, (seen, expected) in enumerate(zip(codes, taken)) if seen != expected]
+
+
+def filtered_code(times, load_times, codes, start_code, poles_hz):
+    """The code through the filter's two real poles (unity DC gain), for a DAC that takes each code
+    at its load time and held start_code before."""
+    first, second = 2 * math.pi * poles_hz[0], 2 * math.pi * poles_hz[1]
+    if not (first > 0 and second > 0) or abs(first - second) < 1e-6 * second:
+        raise MeasureError("the filter needs two distinct positive poles")
+    level = np.full(np.size(times), float(start_code))
+    previous = start_code
+    for when, code in zip(load_times, codes):
+        age = np.asarray(times) - when
+        later = age > 0
+        response = np.zeros_like(level)
+        response[later] = 1 - (second * np.exp(-first * age[later]) - first * np.exp(-second * age[later])) / (second - first)
+        level += (code - previous) * response
+        previous = code
+    return level
+
+
+def period_sign_errors(div_edges, load_times, codes, start_code, poles_hz, nkt_s, start, stop, floor_s=3e-12):
+    """Divided periods in [start, stop] that change against the code: the code through the filter's
+    poles predicts each period's change (N*KT a code), and a change predicted at floor_s or more, and
+    at a quarter of the largest at least, must come out with the same sign."""
+    edges = div_edges[(div_edges >= start) & (div_edges <= stop)]
+    if edges.size < 4:
+        raise MeasureError("fewer than four divider edges in the window")
+    if not nkt_s > 0:
+        raise MeasureError("N*KT must be positive")
+    means = []
+    for left, right in zip(edges[:-1], edges[1:]):
+        grid = np.linspace(left, right, 201)
+        means.append(float(np.mean(filtered_code(grid, load_times, codes, start_code, poles_hz))))
+    predicted = -nkt_s * np.diff(means)
+    observed = np.diff(np.diff(edges))
+    bound = max(floor_s, 0.25 * float(np.max(np.abs(predicted))))
+    judged = np.abs(predicted) >= bound
+    return [int(index) for index in np.flatnonzero(judged & (predicted * observed < 0))]
+
+
+# Block figures
+
+def two_poles(time, voltage):
+    """The two real poles (Hz, ascending) of a second-order step response on a uniform grid. The first
+    differences of the response obey d[n] = a1 d[n-1] + a2 d[n-2] whatever its final value."""
+    step = np.diff(time)
+    if time.size < 20 or np.any(np.abs(step - step[0]) > 1e-6 * step[0]):
+        raise MeasureError("the step response needs at least 20 points on a uniform grid")
+    difference = np.diff(voltage)
+    matrix = np.column_stack([difference[1:-1], difference[:-2]])
+    (first, second), *_ = np.linalg.lstsq(matrix, difference[2:], rcond=None)
+    roots = np.roots([1.0, -first, -second])
+    if np.any(np.abs(roots.imag) > 1e-9) or np.any(roots.real <= 0) or np.any(roots.real >= 1):
+        raise MeasureError(f"the response does not have two real decaying poles (roots {roots})")
+    return sorted(float(-math.log(root) / (2 * math.pi * step[0])) for root in roots.real)
+
+
+# Model comparison
+
+def read_trajectory(path):
+    """cycle and phase_error_ps columns of a model CSV."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().strip().split(",")
+            rows = [line.strip() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if header[:2] != ["cycle", "phase_error_ps"]:
+        raise MeasureError(f"{path}: header is {','.join(header)!r}, not cycle,phase_error_ps")
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    cycles, errors = [], []
+    for number, row in enumerate(rows, start=2):
+        fields = row.split(",")
+        try:
+            cycles.append(int(fields[0]))
+            errors.append(float(fields[1]))
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}: line {number} is garbled") from None
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError(f"{path}: non-finite phase error")
+    return np.array(cycles), np.array(errors)
+
+
+def trajectory_difference(cycles, errors, other_cycles, other_errors, from_cycle):
+    """Largest |difference| of two phase-error trajectories over the cycles from from_cycle on; every
+    such cycle of the first must be in the second."""
+    cycles, other_cycles = np.asarray(cycles), np.asarray(other_cycles)
+    if len(set(other_cycles.tolist())) != other_cycles.size:
+        raise MeasureError("a cycle appears twice in the second trajectory")
+    judged = cycles >= from_cycle
+    if not np.any(judged):
+        raise MeasureError(f"no cycle from {from_cycle} on")
+    lookup = dict(zip(other_cycles.tolist(), np.asarray(other_errors, dtype=float).tolist()))
+    missing = [int(cycle) for cycle in cycles[judged] if int(cycle) not in lookup]
+    if missing:
+        raise MeasureError(f"cycle {missing[0]} is missing from the second trajectory")
+    other = np.array([lookup[int(cycle)] for cycle in cycles[judged]])
+    return float(np.max(np.abs(np.asarray(errors, dtype=float)[judged] - other)))
+
+
 # Command line
 
-def write_csv(path, cycles, ref_edges, errors):
+def write_csv(path, cycles, ref_edges, errors, codes=None):
     with open(path, "w") as stream:
-        stream.write("cycle,t_ref_s,error_ps\n")
-        for cycle, edge, error in zip(cycles, ref_edges, errors):
-            stream.write(f"{cycle},{edge:.12e},{error * 1e12:.4f}\n")
+        stream.write("cycle,t_ref_s,error_ps" + (",code" if codes is not None else "") + "\n")
+        for index, (cycle, edge, error) in enumerate(zip(cycles, ref_edges, errors)):
+            code = f",{codes[index]}" if codes is not None else ""
+            stream.write(f"{cycle},{edge:.12e},{error * 1e12:.4f}{code}\n")
 
 
 def parse_args(argv):

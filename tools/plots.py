@@ -50,19 +50,32 @@ def save(figure, path):
     image.save(path, optimize=True)
 
 
-def lock_plot(table, path):
-    data = read_table(table, ["cycle", "error_ps"])
-    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+def lock_plot(table, path, title):
+    with open(table, newline="") as stream:
+        header = stream.readline().strip().split(",")
+    with_code = "code" in header
+    data = read_table(table, ["cycle", "error_ps"] + (["code"] if with_code else []))
+    figure, rows = plt.subplots(2 if with_code else 1, 1, sharex=True, squeeze=False,
+                                figsize=SIZE_INCHES, gridspec_kw={"height_ratios": [3, 2] if with_code else [1]})
+    axes = rows[0][0]
     axes.plot(data["cycle"], data["error_ps"], marker=".", markersize=3, linewidth=0.8)
     axes.axhline(0.0, color="grey", linewidth=0.6)
 
     # Cycle 0 is the first reference edge after the step.
     axes.axvline(-0.5, color="tab:red", linestyle="--", linewidth=0.8, label="phase step")
-    axes.set_xlabel("reference cycle")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title("Phase error after a reference phase step")
+    axes.set_title(title, fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="best")
+    if with_code:
+        lower = rows[1][0]
+        lower.step(data["cycle"], data["code"], where="post", linewidth=0.8, color="tab:purple")
+        lower.axvline(-0.5, color="tab:red", linestyle="--", linewidth=0.8)
+        lower.set_ylabel("DAC code")
+        lower.yaxis.get_major_locator().set_params(integer=True)
+        lower.grid(True, linewidth=0.3)
+        axes = lower
+    axes.set_xlabel("reference cycle")
     save(figure, path)
 
 
@@ -105,8 +118,12 @@ def main(argv=None):
     parser.add_argument("kind", choices=["lock", "tuning"])
     parser.add_argument("table", help="CSV input")
     parser.add_argument("image", help="PNG output")
+    parser.add_argument("--title", default="Phase error after a reference phase step", help="lock plot title")
     args = parser.parse_args(argv)
-    {"lock": lock_plot, "tuning": tuning_plot}[args.kind](args.table, args.image)
+    if args.kind == "lock":
+        lock_plot(args.table, args.image, args.title)
+    else:
+        tuning_plot(args.table, args.image)
     return 0
 
 

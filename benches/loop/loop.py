@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: all analog blocks as transistors, the Verilated logic acting through d_cosim."""
+"""Closed-loop bench: the settling run, ten reference cycles on transistors and the model's comparison,
+or the whole transistor loop with LOOP_RUN=full."""
 
 import argparse
 import concurrent.futures
@@ -21,21 +22,42 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 20
 F_TARGET = N_DIV * F_REF
+REF_EDGE = 50e-12
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bias", "dac", "lpf", "vco", "div", "bpd", "obuf"]
+MODEL = ROOT / "build/model/pll_model"
 
-# Loop settings of the run: beta = 0.12 and alpha = beta/32 as 0.16 fractions, 1-code quantizer step.
+# Loop settings of the runs: beta = 0.12 and alpha = beta/32 as 0.16 fractions, 1-code quantizer step.
 # In a run without noise the detector's gain is set by the loop's own limit cycle rather than by
-# jitter, so g is preset and the estimator stays off. g = 1.0 (4.12) is also the value that 1/g holds
-# from reset until the estimator's divider first refreshes it, so the loop has its final gain as soon
-# as the loop filter's products are loaded, 17 cycles after reset.
+# jitter, so g is preset and the estimator stays off. The loop filter holds the products of these
+# values from reset, so the loop has its final gain from the first edge it acts on.
 BETA = 7864
 ALPHA = 246
 G_PRESET = 4096
 STEP = 0
 
-# open-loop runs at once during the band and code search
-PARALLEL_RUNS = 3
+# Settling run: reset is released on the falling edge of cycle 2 (as in the model), the step comes
+# at STEP_CYCLE, and the run holds HOLD_CYCLES after SETTLE_CYCLES.
+STEP_CYCLE = 15
+SETTLE_CYCLES = 60
+HOLD_CYCLES = 40
+STEP_PS = 100
+
+# The settling run's longest time step. The transistors that the divider edge drives hold the step
+# down around it: a run at 20 ps placed every divider edge within 0.01 ps of one at 200 ps.
+SETTLING_MAX_STEP = 200e-12
+
+# Ten reference cycles on transistors; reset is released before the first edge, and the first
+# reference edge is placed on the probe's first divider edge after PROBE_FROM.
+SHORT_CYCLES = 10
+PROBE_FROM = 16e-9
+
+# settle, periods and lowest expected frequency of the preset pair's open-loop runs and of the others
+PAIR_RUN = (16e-9, 20, 0.95 * F_TARGET)
+SIDE_RUN = (14e-9, 10, 0.85 * F_TARGET)
+
+# open-loop runs at once (one ngspice thread each)
+PARALLEL_RUNS = int(os.environ.get("LOOP_JOBS", "1"))
 
 
 class BenchError(Exception):
@@ -80,31 +102,23 @@ def kit_inverters(folder):
     (folder / "kit_cells.spice").write_text("\n".join(cells) + "\n")
 
 
-def head(title, corner, behavioural):
+def head(title, corner, analog=None, extra=()):
     lines = [f"* {title}", f".include {corner['header']}", f".include {corner['netlist']}",
-             f".include {corner.get('analog', ROOT / 'analog/pll_analog.spice')}", ".include kit_cells.spice"]
-    if behavioural:
-        lines.append(f".include {ROOT / 'benches/loop/behavioural.spice'}")
+             f".include {analog or corner.get('analog', ROOT / 'analog/pll_analog.spice')}",
+             ".include kit_cells.spice"]
+    lines += [f".include {path}" for path in (*corner.get("extra", ()), *extra)]
     lines += [".option method=trap", f"vdda vdda 0 {corner['vdd']}", f"vddd vddd 0 {corner['vdd']}"]
     return lines
 
 
-def analog_instance(behavioural, code_nets, band, n_code=N_DIV):
+def analog_instance(code_nets, band, n_code=N_DIV):
     """pll_analog between the kit drivers; band and N are static levels from the supply rails."""
     band_nets = ["vddd" if band >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0)]
     n_nets = ["vddd" if n_code >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0)]
-    lines = ["xpll vdda 0 vdda ref_clk " + " ".join(code_nets) + " " + " ".join(band_nets) + " "
-             + " ".join(n_nets) + " early clk_out pll_analog",
-             "* clock-tree load",
-             "xtree clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
-    return lines
-
-
-def behavioural_analog(text, behavioural):
-    """A copy of pll_analog whose chosen blocks are the behavioural stand-ins."""
-    for block in behavioural:
-        text = re.sub(rf"(?m)( pll_{block})$", rf"\1_behav", text)
-    return text
+    return ["xpll vdda 0 vdda ref_clk " + " ".join(code_nets) + " " + " ".join(band_nets) + " "
+            + " ".join(n_nets) + " early clk_out pll_analog",
+            "* clock-tree load",
+            "xtree clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
 
 
 def reference_driver(source):
@@ -124,101 +138,174 @@ def code_drivers(levels=None):
     return lines, nets
 
 
-def register_ic(code, vdd):
+def register_ic(code, vdd, dac="xpll.xdac"):
     """The DAC's input register starts holding code, so the operating point is already the filter's
     settled state for it. Each flop's slave node s1 holds the complement of its bit, and the reference
     starts high, which keeps the slave closed until the first falling edge loads the same code."""
-    nodes = [f"v(xpll.xdac.xff{bit}.s1)={0 if code >> bit & 1 else vdd:g}" for bit in range(8)]
+    nodes = [f"v({dac}.xff{bit}.s1)={0 if code >> bit & 1 else vdd:g}" for bit in range(8)]
     return ".ic " + " ".join(nodes)
 
 
-def open_loop_frequency(folder, corner, behavioural, band, code, name, periods, f_floor=380e6):
-    """Ring frequency of the loop's own netlist with the DAC held at one code, and the control voltage.
-    The filter starts settled (register_ic), so only the ring's bias needs the first 25 ns."""
-    settle = 25e-9
+# Open-loop runs of the corner's netlist
+
+def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=False):
+    """Ring frequency and control voltage of the whole netlist with the DAC held at one code.
+    The filter starts settled (register_ic) and the ring starts by itself within a few ns. The
+    reference runs as in the loop, since the DAC's clock moves the ring by about 1e-4."""
     drivers, nets = code_drivers(levels=code)
-    deck = head(f"open loop, band {band}, code {code}", corner, behavioural)
-    deck += reference_driver(f"vref ref_src 0 pulse({corner['vdd']} 0 1n 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})")
-    deck += drivers + analog_instance(behavioural, nets, band)
-    if "dac" not in behavioural:
-        deck.append(register_ic(code, corner["vdd"]))
-    # long enough for the periods down to f_floor
     stop = settle + (periods + 2) / f_floor
+    vdd = corner["vdd"]
+    deck = head(f"open loop, band {band}, code {code}", corner)
+    deck += reference_driver(f"vref ref_src 0 pulse({vdd} 0 1n {REF_EDGE:g} {REF_EDGE:g} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+    deck += drivers + analog_instance(nets, band)
+    deck.append(register_ic(code, corner["vdd"]))
     half = corner["vdd"] / 2
     deck += [f".tran 20p {stop:.4e} 0 20p",
              f".meas tran t_first when v(clk_out)={half} rise=1 td={settle:.4e}",
              f".meas tran t_last when v(clk_out)={half} rise={periods + 1} td={settle:.4e}",
              f".meas tran vctrl avg v(xpll.vctrl) from={settle:.4e} to={stop:.4e}",
-             f".meas tran f_hz param='{periods}/(t_last-t_first)'",
-             ".end"]
+             f".meas tran f_hz param='{periods}/(t_last-t_first)'"]
+    if wave:
+        deck += [".control", "run", "set wr_singlescale", "set wr_vecnames",
+                 f"wrdata {name}_wave.txt v(xpll.ring_out) v(xpll.div_out) v(ref_src) v(ref_clk)", ".endc"]
+    deck.append(".end")
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     text = ngspice(folder, f"{name}.sp")
     return value(text, "f_hz"), value(text, "vctrl")
 
 
-def open_loop_many(folder, corner, behavioural, runs):
-    """Several open-loop runs at once, each ngspice on one thread; runs are (band, code, periods, f_floor)."""
+def open_loop_many(folder, corner, runs):
+    """Several open-loop runs, PARALLEL_RUNS at a time; runs are (band, code, settle, periods, f_floor, wave)."""
     def one(run_args):
-        band, code, periods, f_floor = run_args
-        return open_loop_frequency(folder, corner, behavioural, band, code, f"band{band}_code{code}", periods, f_floor)
+        band, code, settle, periods, f_floor, wave = run_args
+        return open_loop(folder, corner, band, code, f"band{band}_code{code}", settle, periods, f_floor, wave)
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         return list(pool.map(one, runs))
 
 
-def choose_band(folder, corner, behavioural, log):
+def choose_band(folder, corner, log):
     """The band nearest the target at code 128. A higher band is a faster ring (fewer bank capacitors),
-    and the period grows about linearly with the capacitors switched in, so bands 0, 16 and 31 predict
-    the band, and its neighbours are measured to choose among them."""
+    and the period grows about linearly with the capacitors switched in, so bands 16 and 31 predict the
+    band, and one neighbour at a time is measured until two adjacent bands bracket the target."""
     tried = {}
 
     def measure(bands):
         bands = sorted({band for band in bands if 0 <= band <= 31} - set(tried))
-        for band, (f_hz, _) in zip(bands, open_loop_many(folder, corner, behavioural, [(band, 128, 16, 380e6) for band in bands])):
-            tried[band] = f_hz
-            log(f"band {band} at code 128: {f_hz / 1e6:.2f} MHz")
+        runs = [(band, 128, 8e-9, 5, (0.45 if band in (16, 31) else 0.8) * F_TARGET, False) for band in bands]
+        for band, result in zip(bands, open_loop_many(folder, corner, runs)):
+            tried[band] = result
+            log(f"band {band} at code 128: {result[0] / 1e6:.2f} MHz")
 
-    measure([0, 16, 31])
-    if not tried[0] < tried[16] < tried[31]:
-        raise BenchError("bands 0, 16 and 31 are not in order of frequency; the band search expects band 31 fastest")
-    known = sorted(tried)
-    periods = [1 / tried[band] for band in known]
-    predicted = int(round(float(np.interp(-1 / F_TARGET, [-period for period in periods], known))))
-    # three rounds at most; a round measures the predicted band and both its neighbours
-    for _ in range(3):
-        measure([predicted - 1, predicted, predicted + 1])
-        band = min(tried, key=lambda one: abs(tried[one] - F_TARGET))
-        below = [one for one in tried if tried[one] <= F_TARGET]
-        above = [one for one in tried if tried[one] > F_TARGET]
+    measure([16, 31])
+    if not tried[16][0] < tried[31][0]:
+        raise BenchError("band 31 is not faster than band 16; the band search expects band 31 fastest")
+    per_band = (1 / tried[31][0] - 1 / tried[16][0]) / 15
+    predicted = int(round(16 + (1 / F_TARGET - 1 / tried[16][0]) / per_band))
+    predicted = min(max(predicted, 0), 31)
+    for _ in range(4):
+        measure([predicted])
+        below = [one for one in tried if tried[one][0] <= F_TARGET]
+        above = [one for one in tried if tried[one][0] > F_TARGET]
         if below and above and max(below) + 1 == min(above):
+            band = min((max(below), min(above)), key=lambda one: abs(tried[one][0] - F_TARGET))
             return band, tried[band]
-        predicted = band + (1 if tried[band] < F_TARGET else -1)
-    raise BenchError(f"no two adjacent bands bracket {F_TARGET / 1e6:.0f} MHz at code 128 after three rounds")
+        predicted += 1 if tried[predicted][0] < F_TARGET else -1
+        if not 0 <= predicted <= 31:
+            break
+    raise BenchError(f"no two adjacent bands bracket {F_TARGET / 1e6:.0f} MHz at code 128")
 
 
-def preset_code(folder, corner, behavioural, band, f_128, log):
-    """The exact fractional code for the target, from two adjacent codes of the chosen band."""
-    other = 144 if f_128 < F_TARGET else 112
-    (f_other, _), = open_loop_many(folder, corner, behavioural, [(band, other, 16, 380e6)])
-    slope = (f_other - f_128) / (other - 128)
+def preset_code(folder, corner, band, at_128, log):
+    """The exact fractional code for the target, from two adjacent codes of the chosen band. Returns it
+    with the (code, f_hz, vctrl_v) points measured in the band, less the band search's short run."""
+    points = {}
+    other = 144 if at_128[0] < F_TARGET else 112
+    points[other], = open_loop_many(folder, corner, [(band, other, *SIDE_RUN, False)])
+    slope = (points[other][0] - at_128[0]) / (other - 128)
     if slope <= 0:
-        raise BenchError(f"the ring does not speed up with the code in band {band} ({f_128:.4g} Hz at 128, {f_other:.4g} Hz at {other})")
-    guess = 128 + (F_TARGET - f_128) / slope
+        raise BenchError(f"the ring does not speed up with the code in band {band}")
+    guess = 128 + (F_TARGET - at_128[0]) / slope
     # the coarse slope can miss by a few codes, so the pair is measured again around a new estimate, three times at most
     for _ in range(3):
         lower = int(math.floor(guess))
         if not 0 <= lower < 255:
             raise BenchError(f"band {band} needs code {guess:.2f} for {F_TARGET / 1e6:.0f} MHz, outside the DAC")
-        pair = open_loop_many(folder, corner, behavioural, [(band, code, 60, 0.9 * F_TARGET) for code in (lower, lower + 1)])
+        pair = open_loop_many(folder, corner, [(band, code, *PAIR_RUN, True) for code in (lower, lower + 1)])
         (f_a, v_a), (f_b, v_b) = pair
+        points[lower], points[lower + 1] = pair[0], pair[1]
         if f_b <= f_a:
             raise BenchError(f"codes {lower} and {lower + 1} of band {band} give {f_a:.6g} and {f_b:.6g} Hz")
         guess = lower + (F_TARGET - f_a) / (f_b - f_a)
         log(f"codes {lower}, {lower + 1}: {f_a / 1e6:.4f}, {f_b / 1e6:.4f} MHz; preset {guess:.4f}")
-        if lower - 0.5 <= guess <= lower + 1.5:
-            return guess, v_a + (v_b - v_a) * (guess - lower), f_b - f_a
+        if lower - 1 <= guess <= lower + 2:
+            return guess, lower, points
     raise BenchError(f"no pair of codes in band {band} brackets {F_TARGET / 1e6:.0f} MHz after three tries")
 
+
+def fit_ring(folder, corner, band, exact, lower, points, log):
+    """Cubic of the ring frequency against vctrl through the preset pair and one code 3 to 10 codes
+    either side of the lock code, measured where the preset search left none."""
+    for side in (-1, 1):
+        reach = [code for code in points if 3 <= side * (code - exact) <= 10]
+        if not reach:
+            code = int(round(exact + 6 * side))
+            points[code], = open_loop_many(folder, corner, [(band, code, *SIDE_RUN, False)])
+    pair = [lower, lower + 1]
+    others = sorted((code for code in points if code not in pair and 3 <= abs(code - exact) <= 10),
+                    key=lambda code: abs(code - exact))
+    below = [code for code in others if code < exact][:1]
+    above = [code for code in others if code > exact][:1]
+    codes = sorted(pair + below + above)
+    v_lock = points[lower][1] + (points[lower + 1][1] - points[lower][1]) * (exact - lower)
+    volts = np.array([points[code][1] for code in codes]) - v_lock
+    hertz = np.array([points[code][0] for code in codes])
+    if np.any(np.diff(volts) <= 0):
+        raise BenchError(f"vctrl does not rise with the code over codes {codes}")
+    coefficients = np.polyfit(volts, hertz, len(codes) - 1)[::-1]
+    grid = np.linspace(volts[0], volts[-1], 200)
+    if np.any(np.polyval(np.polyder(coefficients[::-1]), grid) <= 0):
+        raise BenchError(f"the fitted ring frequency is not monotonic over codes {codes}")
+    log(f"ring fit through codes {codes}: {coefficients[0] / 1e6:.4f} MHz at vctrl {v_lock:.5f} V, "
+        f"{coefficients[1] / 1e9:.4f} MHz/mV")
+    return {"codes": codes, "v_lock": v_lock, "coefficients": list(coefficients) + [0.0] * (4 - len(coefficients)),
+            "volts": list(volts + v_lock), "hertz": list(hertz)}
+
+
+def edge_delays(folder, name, vdd):
+    """Divider delay (ring_out rise to div_out rise), reference driver delay and the 10-90% rise time
+    of div_out, from an open-loop run's wave file."""
+    names = ["v(xpll.ring_out)", "v(xpll.div_out)", "v(ref_src)", "v(ref_clk)"]
+    times, columns = pllmeas.read_wave(folder / f"{name}_wave.txt", names)
+    ring = pllmeas.rising_edges(times, columns[names[0]], vdd)
+    divider = pllmeas.rising_edges(times, columns[names[1]], vdd)
+    divider = divider[divider > times[-1] / 2]
+    delays = [edge - ring[ring < edge][-1] for edge in divider if np.any(ring < edge)]
+    if not delays:
+        raise BenchError(f"no divider edge after a ring edge in {name}")
+    ref_src = pllmeas.rising_edges(times, columns[names[2]], vdd)
+    ref_clk = pllmeas.rising_edges(times, columns[names[3]], vdd)
+    if not ref_src.size or not ref_clk.size:
+        raise BenchError(f"no reference edge in {name}")
+    driver = ref_clk[ref_clk > ref_src[0]][0] - ref_src[0]
+    rise = pllmeas.rise_time(times, columns[names[1]], vdd, divider[0])
+    return float(np.mean(delays)), float(driver), rise
+
+
+def vi_load(folder, corner, band, v_lock):
+    """Capacitance that the V-to-I puts on vctrl, from an AC run of the bias and VCO at the lock voltage."""
+    band_nets = " ".join("vdda" if band >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    deck = head("V-to-I input capacitance", corner)
+    deck += ["xbias vdda 0 vdda ibias_dac ibias_vi ibias_ring pll_bias",
+             f"xvco vdda 0 vctrl ibias_vi ibias_ring {band_nets} ring_out pll_vco",
+             f"vctl vctrl 0 dc {v_lock:.6f} ac 1",
+             ".ac lin 1 10meg 10meg",
+             ".control", "run", "let cvi = abs(imag(i(vctl)))/(2*pi*10e6)", "print cvi", ".endc", ".end"]
+    (folder / "vi_load.sp").write_text("\n".join(deck) + "\n")
+    return value(ngspice(folder, "vi_load.sp"), "cvi")
+
+
+# Logic
 
 def build_logic(folder, integral, band):
     """Verilates pll_core behind its d_cosim wrapper with the presets as parameters."""
@@ -233,23 +320,8 @@ def build_logic(folder, integral, band):
         raise BenchError(f"vlnggen made no pll_cosim.so, see {folder / 'vlnggen.log'}")
 
 
-def reference_edges(t_first, cycles, step_cycle, step_s, vdd):
-    """PWL of the reference source: high at first, falling at 1 ns so the DAC takes the preset code,
-    then rising edges at t_first + k*T_REF, all later by step_s from step_cycle on."""
-    edge = 50e-12
-    points = [(0, vdd), (1e-9, vdd), (1e-9 + edge, 0)]
-    for k in range(cycles):
-        rise = t_first + k * T_REF + (step_s if k >= step_cycle else 0)
-        points += [(rise, 0), (rise + edge, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + edge, 0)]
-    return "vref ref_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
-
-
-def loop_deck(corner, behavioural, band, start_code, ref_source, release_s, stop_s, name):
-    deck = head("closed loop", corner, behavioural)
-    deck += reference_driver(ref_source)
-    drivers, nets = code_drivers()
-    deck += drivers + analog_instance(behavioural, nets, band)
-    deck += [
+def logic_lines(corner, release_s):
+    return [
         "* reset released on a falling reference edge",
         f"vrst rst_src 0 pwl(0 0 {release_s:.6e} 0 {release_s + 50e-12:.6e} {corner['vdd']})",
         "rrst rst_src rst_n 1k",
@@ -262,71 +334,310 @@ def loop_deck(corner, behavioural, band, start_code, ref_source, release_s, stop
         "abridge_in [ref_clk early rst_n] [d_ref d_early d_rst] logic_in",
         "alogic [d_ref d_early d_rst] [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_b4 d_b3 d_b2 d_b1 d_b0] core",
         "abridge_out [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] "
-        "[logic_c7 logic_c6 logic_c5 logic_c4 logic_c3 logic_c2 logic_c1 logic_c0] logic_out",
-        *([register_ic(start_code, corner["vdd"])] if "dac" not in behavioural else []),
-        f".tran 20p {stop_s:.6e} 0 20p",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}_wave.txt v(ref_clk) v(xpll.div_out) v(clk_out) i(vdda)",
-        ".endc",
-        ".end"]
+        "[logic_c7 logic_c6 logic_c5 logic_c4 logic_c3 logic_c2 logic_c1 logic_c0] logic_out"]
+
+
+def reference_edges(t_first, cycles, step_cycle, step_s, vdd):
+    """PWL of the reference source: high at first, falling at 1 ns so the DAC takes the preset code,
+    then rising edges starting at t_first + k*T_REF (crossing vdd/2 REF_EDGE/2 later), all later by
+    step_s from step_cycle on."""
+    edge = REF_EDGE
+    points = [(0, vdd), (1e-9, vdd), (1e-9 + edge, 0)]
+    for k in range(cycles):
+        rise = t_first + k * T_REF + (step_s if k >= step_cycle else 0)
+        points += [(rise, 0), (rise + edge, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + edge, 0)]
+    return "vref ref_src 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+CODE_COLUMNS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+
+
+def loop_deck(corner, band, start_code, ref_source, release_s, stop_s, name, probes, analog=None, extra=(),
+              ics=(), max_step="20p"):
+    deck = head("closed loop", corner, analog, extra)
+    deck += reference_driver(ref_source)
+    drivers, nets = code_drivers()
+    deck += drivers + analog_instance(nets, band)
+    deck += logic_lines(corner, release_s)
+    deck += [register_ic(start_code, corner["vdd"]), *ics,
+             f".tran 20p {stop_s:.6e} 0 {max_step}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {name}_wave.txt {' '.join(probes)}", ".endc", ".end"]
     return deck
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run as behavioural stand-ins")
-    parser.add_argument("--settle-cycles", type=int, default=70)
-    parser.add_argument("--hold-cycles", type=int, default=40)
-    parser.add_argument("--step-ps", type=float, default=100)
-    parser.add_argument("--any-corner", action="store_true", help="run the whole transistor loop at a corner other than tt")
-    args = parser.parse_args()
+# Run 1: the settling run
 
+def standin_analog(folder, parameters):
+    """A copy of pll_analog with the ring and divider replaced by the fitted stand-in."""
+    text = (ROOT / "analog/pll_analog.spice").read_text()
+    text, ring = re.subn(r"(?m)^xvco vdd vss vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out pll_vco$",
+                         "xring vdd vss vctrl ibias_vi ibias_ring ring_out div_out pll_ring_standin "
+                         + " ".join(f"{key}={val:.10g}" for key, val in parameters.items()), text)
+    text, divider = re.subn(r"(?m)^xdiv vdd vss ring_out n4 n3 n2 n1 n0 div_out pll_div$", "", text)
+    if ring != 1 or divider != 1:
+        raise BenchError("pll_analog no longer has the xvco and xdiv lines that the settling run replaces")
+    path = folder / "pll_analog_standin.spice"
+    path.write_text(text)
+    return path
+
+
+def settling_run(folder, corner, band, exact, fit, delays, cvi, log):
+    divider_delay, driver_delay, rise = delays
+    vdd = corner["vdd"]
+    t_first = 11e-9
+    divided = F_TARGET / N_DIV
+    # tanh(x/width) goes from 10% to 90% over x = 2.197 width, and sin moves 2 pi f0/n a second
+    width = rise * 2 * math.pi * divided / 2.197
+    c0, c1, c2, c3 = fit["coefficients"]
+    parameters = {"f0": F_TARGET, "n": N_DIV, "v0": fit["v_lock"], "c0": c0, "c1": c1, "c2": c2, "c3": c3,
+                  "delay": t_first + REF_EDGE / 2 + driver_delay, "width": width, "cvi": cvi}
+    analog = standin_analog(folder, parameters)
+    cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
+    release = t_first + 2 * T_REF + T_REF / 2
+    stop = t_first + (cycles - 0.5) * T_REF
+    source = reference_edges(t_first, cycles, STEP_CYCLE, STEP_PS * 1e-12, vdd)
+    probes = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.vctrl)", "v(early)", *CODE_COLUMNS]
+    deck = loop_deck(corner, band, int(exact), source, release, stop, "settling", probes, analog,
+                     [ROOT / "benches/loop/ring_standin.spice"], [".ic v(xpll.xring.excess)=0"],
+                     max_step=f"{SETTLING_MAX_STEP:g}")
+    (folder / "settling.sp").write_text("\n".join(deck) + "\n")
+    ngspice(folder, "settling.sp")
+
+    times, columns = pllmeas.read_wave(folder / "settling_wave.txt", probes)
+    ref_edges = pllmeas.rising_edges(times, columns["v(ref_clk)"], vdd)
+    if ref_edges.size != cycles:
+        raise BenchError(f"the settling run has {ref_edges.size} reference edges, not {cycles}")
+    errors = pllmeas.phase_errors(ref_edges, pllmeas.rising_edges(times, columns["v(xpll.div_out)"], vdd), F_REF)
+    # A reference edge with no divider edge within half a period is a slipping loop; it counts as
+    # half a period of error, the most that can be told apart.
+    missing = int(np.count_nonzero(np.isnan(errors)))
+    errors = np.where(np.isnan(errors), T_REF / 2, errors)
+    codes = pllmeas.sample_code(times, [columns[name] for name in CODE_COLUMNS], vdd, ref_edges + T_REF / 2 - 1e-9)
+    cycle = np.arange(cycles) - STEP_CYCLE
+    pllmeas.write_csv(folder / "phase_error.csv", cycle, ref_edges, errors, codes)
+    after = errors[STEP_CYCLE:]
+    lock_error = pllmeas.lock_error(after, HOLD_CYCLES)
+    return {"errors_ps": errors * 1e12, "codes": codes, "lock_error_ps": lock_error * 1e12, "missing": missing,
+            "settle_cycles": pllmeas.settle_cycles(after, lock_error),
+            "settle_cycles_10ps": pllmeas.settle_cycles(after, 10e-12)}
+
+
+# Run 2: ten reference cycles on transistors alone
+
+def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
+    vdd = corner["vdd"]
+    start_code = int(exact)
+    release = 1.5e-9
+
+    # the probe is this run's own deck up to the first rising reference edge
+    hold_low = f"vref ref_src 0 pwl(0 {vdd} 1n {vdd} {1e-9 + REF_EDGE:.6e} 0)"
+    probe = loop_deck(corner, band, start_code, hold_low, release, PROBE_FROM + T_REF + 2e-9, "probe",
+                      ["v(xpll.ring_out)", "v(xpll.div_out)"])
+    (folder / "probe.sp").write_text("\n".join(probe) + "\n")
+    ngspice(folder, "probe.sp")
+    names = ["v(xpll.ring_out)", "v(xpll.div_out)"]
+    times, columns = pllmeas.read_wave(folder / "probe_wave.txt", names)
+    probe_ring = pllmeas.rising_edges(times, columns[names[0]], vdd)
+    edges = pllmeas.rising_edges(times, columns[names[1]], vdd)
+    edges = edges[edges > PROBE_FROM]
+    if not edges.size:
+        raise BenchError(f"the divider gave no rising edge after {PROBE_FROM * 1e9:g} ns in the open-loop probe")
+    t_first = edges[0] - driver_delay - REF_EDGE / 2
+    log(f"probe: first divider edge at {edges[0] * 1e9:.4f} ns")
+
+    stop = t_first + SHORT_CYCLES * T_REF + 3e-9
+    source = reference_edges(t_first, SHORT_CYCLES + 1, SHORT_CYCLES + 1, 0, vdd)
+    probes = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.ring_out)", "v(clk_out)", "v(early)", "i(vdda)",
+              *CODE_COLUMNS]
+    deck = loop_deck(corner, band, start_code, source, release, stop, "short", probes)
+    (folder / "short.sp").write_text("\n".join(deck) + "\n")
+    ngspice(folder, "short.sp")
+
+    times, columns = pllmeas.read_wave(folder / "short_wave.txt", probes)
+    ref_edges = pllmeas.rising_edges(times, columns["v(ref_clk)"], vdd)
+    if ref_edges.size != SHORT_CYCLES + 1:
+        raise BenchError(f"the short run has {ref_edges.size} reference edges, not {SHORT_CYCLES + 1}")
+    ring_edges = pllmeas.rising_edges(times, columns["v(xpll.ring_out)"], vdd)
+    early_run = ring_edges[ring_edges < t_first - 0.5e-9]
+    early_probe = probe_ring[probe_ring < t_first - 0.5e-9]
+    if early_run.size != early_probe.size or early_run.size < 5:
+        raise BenchError(f"{early_run.size} ring edges before the first reference edge against the probe's "
+                         f"{early_probe.size}: the run did not start as its probe")
+    probe_mismatch = float(np.max(np.abs(early_run - early_probe)[early_run > 10e-9]))
+    div_edges = pllmeas.rising_edges(times, columns["v(xpll.div_out)"], vdd)
+    counts = pllmeas.ring_counts(ref_edges, ring_edges)
+    decisions = pllmeas.sample_level(times, columns["v(early)"], vdd, ref_edges[1:SHORT_CYCLES] - 1e-9)
+    codes = pllmeas.sample_code(times, [columns[name] for name in CODE_COLUMNS], vdd,
+                                ref_edges[:SHORT_CYCLES] + T_REF / 2 - 1e-9)
+    code_errors = pllmeas.code_sign_errors(decisions, codes, round(exact * 65536), BETA, ALPHA, G_PRESET, STEP)
+    errors = pllmeas.phase_errors(ref_edges, div_edges, F_REF)
+    period_errors = pllmeas.period_sign_errors(div_edges, ref_edges[:SHORT_CYCLES] + T_REF / 2, codes,
+                                               start_code, poles_hz, nkt_s, ref_edges[0], ref_edges[-1])
+    window = (ref_edges[2], ref_edges[SHORT_CYCLES])
+    spur = pllmeas.spur_dbc(pllmeas.rising_edges(times, columns["v(clk_out)"], vdd), F_REF, *window)
+    power = pllmeas.supply_power(times, columns["i(vdda)"], vdd, *window)
+    with open(folder / "short_cycles.csv", "w") as stream:
+        stream.write("cycle,t_ref_s,error_ps,ring_edges,early,code\n")
+        for k in range(SHORT_CYCLES):
+            early = decisions[k - 1] if k >= 1 else -1
+            stream.write(f"{k},{ref_edges[k]:.12e},{errors[k] * 1e12:.4f},{counts[k]},{early},{codes[k]}\n")
+    return {"count_errors": int(np.count_nonzero(counts != N_DIV)), "code_sign_errors": len(code_errors),
+            "period_sign_errors": len(period_errors), "spur_dbc": spur, "analog_power_mw": power * 1e3,
+            "counts": counts, "errors_ps": errors * 1e12, "codes": codes, "decisions": decisions,
+            "probe_mismatch_ps": probe_mismatch * 1e12}
+
+
+# Block figures for the model
+
+def dac_levels(folder, corner):
+    """vctrl at code 0, each bit alone and 255: one copy of bias, DAC and filter for each code in one
+    operating point, each register started holding its code."""
+    codes = [0] + [1 << bit for bit in range(8)] + [255]
+    deck = head("DAC levels", corner)
+    ics = []
+    for index, code in enumerate(codes):
+        bits = " ".join("vdda" if code >> bit & 1 else "0" for bit in range(7, -1, -1))
+        deck += [f"xbias{index} vdda 0 vdda ibias_dac{index} ibias_vi{index} ibias_ring{index} pll_bias",
+                 f"xdac{index} vdda 0 vdda {bits} ibias_dac{index} iout{index} pll_dac",
+                 f"xlpf{index} 0 iout{index} vctrl{index} pll_lpf"]
+        ics.append(register_ic(code, corner["vdd"], f"xdac{index}"))
+    deck += ics + [".tran 1p 2p"]
+    deck += [f".meas tran level{index} find v(vctrl{index}) at=1p" for index in range(len(codes))]
+    deck.append(".end")
+    (folder / "dac_levels.sp").write_text("\n".join(deck) + "\n")
+    text = ngspice(folder, "dac_levels.sp")
+    levels = [value(text, f"level{index}") for index in range(len(codes))]
+    return {"dac_zero_v": levels[0], "dac_bit_v": [level - levels[0] for level in levels[1:9]],
+            "dac_full_v": levels[9]}
+
+
+def filter_poles(folder, corner, cvi):
+    """The filter's two poles from vctrl's response to a 16-code DAC step at the lock voltage's load."""
+    vdd = corner["vdd"]
+    before, after = 120, 136
+    deck = head("filter step", corner)
+    for bit in range(8):
+        level_before = vdd if before >> bit & 1 else 0
+        level_after = vdd if after >> bit & 1 else 0
+        deck.append(f"vcode{bit} code{bit} 0 pwl(0 {level_before} 5n {level_before} 5.1n {level_after})")
+    bits = " ".join(f"code{bit}" for bit in range(7, -1, -1))
+    deck += [f"vclk ck 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)",
+             "xbias vdda 0 vdda ibias_dac ibias_vi ibias_ring pll_bias",
+             f"xdac vdda 0 ck {bits} ibias_dac iout pll_dac",
+             "xlpf 0 iout vctrl pll_lpf",
+             f"cvi vctrl 0 {cvi:.6e}",
+             register_ic(before, vdd, "xdac"),
+             ".option reltol=1e-6",
+             ".tran 0.1n 410n 0 0.2n",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata filter_wave.txt v(vctrl)", ".endc",
+             ".end"]
+    (folder / "filter.sp").write_text("\n".join(deck) + "\n")
+    ngspice(folder, "filter.sp")
+    times, columns = pllmeas.read_wave(folder / "filter_wave.txt", ["v(vctrl)"])
+    grid = np.arange(14e-9, 400e-9, 1e-9)
+    return pllmeas.two_poles(grid, np.interp(grid, times, columns["v(vctrl)"]))
+
+
+def detector_offset(folder, corner):
+    """Input time difference at which the detector's decision flips (divider later is +), by bisection."""
+    vdd = corner["vdd"]
+
+    def early(lead_s):
+        deck = [f"* detector offset, div_in leads by {lead_s:g} s", f".include {corner['header']}",
+                f".include {corner['netlist']}", ".include kit_cells.spice", ".option method=trap reltol=1e-4 trtol=1",
+                f"vdd vdd 0 {vdd}",
+                f"vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
+                f"vdiv div_src 0 pulse(0 {vdd} {5e-9 - lead_s:.6e} 50p 50p 9.95n 20n)",
+                "xr1 ref_src 0 0 vdd vdd ref_mid sky130_fd_sc_hd__inv_2",
+                "xr2 ref_mid 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2",
+                "xd1 div_src 0 0 vdd vdd div_mid sky130_fd_sc_hd__inv_2",
+                "xd2 div_mid 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_2",
+                "xdut vdd 0 ref_clk div_in early pll_bpd",
+                "cearly early 0 3f",
+                ".tran 20p 45n",
+                ".meas tran decision find v(early) at=44.5n",
+                ".meas tran ref_edge when v(ref_clk)={0} rise=2".format(vdd / 2),
+                ".meas tran div_edge when v(div_in)={0} rise=2".format(vdd / 2),
+                ".meas tran skew param='ref_edge-div_edge'",
+                ".end"]
+        (folder / "bpd.sp").write_text("\n".join(deck) + "\n")
+        text = ngspice(folder, "bpd.sp")
+        return value(text, "decision") > vdd / 2, value(text, "skew")
+
+    low, high = -10e-12, 10e-12
+    if early(low)[0] or not early(high)[0]:
+        raise BenchError("the detector does not decide early for a 10 ps lead and late for a 10 ps lag")
+    for _ in range(7):
+        middle = (low + high) / 2
+        if early(middle)[0]:
+            high = middle
+        else:
+            low = middle
+    # skew at the pins for the source lead at the flip
+    _, skew = early((low + high) / 2)
+    return -skew
+
+
+def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, divider_delay):
+    """The model's block file. The ring's grid is the DAC's static level at each fitted code, not the
+    vctrl read in the open-loop run, which sits 0.1 mV lower at tt under the DAC's clock; so the
+    model's code-to-frequency map goes through the measured points exactly."""
+    volts = [dac["dac_zero_v"] + sum(step for bit, step in enumerate(dac["dac_bit_v"]) if code >> bit & 1)
+             for code in fit["codes"]]
+    if np.any(np.diff(volts) <= 0):
+        raise BenchError(f"the DAC's levels do not rise over codes {fit['codes']}")
+    lines = ["# written by the loop bench (signoff sim, bench loop) from this corner's netlist",
+             f"corner = {corner['name']}", f"vdd_v = {corner['vdd']:g}", f"temp_c = {corner['temp']:g}",
+             "source = schematic", f"run = bench loop, signoff sim, corner {corner['name']}",
+             f"dac_zero_v = {dac['dac_zero_v']:.6f}",
+             "dac_bit_v = " + " ".join(f"{step:.6e}" for step in dac["dac_bit_v"]),
+             f"dac_full_v = {dac['dac_full_v']:.6f}",
+             f"lpf_pole1_mhz = {poles_hz[0] / 1e6:.4f}", f"lpf_pole2_mhz = {poles_hz[1] / 1e6:.4f}",
+             "ring_vctrl_v = " + " ".join(f"{volt:.6f}" for volt in volts),
+             f"ring_mhz_band_{band} = " + " ".join(f"{hertz / 1e6:.5f}" for hertz in fit["hertz"]),
+             f"lock_band_n20 = {band}", f"lock_code_n20 = {exact:.4f}", f"nkt_ps_n20 = {nkt_s * 1e12:.4f}",
+             f"bpd_offset_ps = {offset_s * 1e12:.3f}", f"div_delay_ps = {divider_delay * 1e12:.2f}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Run 3: the model in the settling run's condition
+
+def model_run(folder, blocks, band, exact):
+    run(["make", "-s", "model"], ROOT, folder / "make_model.log")
+    if not MODEL.is_file():
+        raise BenchError(f"make model made no {MODEL}")
+    cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
+    command = [str(MODEL), "step", "--blocks", str(blocks), "--band", str(band), "--preset", f"{exact:.6f}",
+               "--n", str(N_DIV), "--step-ps", str(STEP_PS), "--step-cycle", str(STEP_CYCLE), "--cycles", str(cycles),
+               "--beta", str(BETA), "--alpha", str(ALPHA), "--g-preset", str(G_PRESET), "--quantizer", str(STEP),
+               "--csv", "model.csv"]
+    run(command, folder, "model.log")
+    return pllmeas.read_trajectory(folder / "model.csv")
+
+
+def main_full(folder, corner, args, log):
+    """The whole transistor loop (make loop): 25 cycles, the step, then settle and hold. --behavioural
+    swaps chosen blocks for the stand-ins of benches/loop/behavioural.spice, to find which block breaks
+    a run."""
     behavioural = [block for block in args.behavioural.split(",") if block]
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         raise BenchError(f"no such block: {', '.join(sorted(unknown))}")
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run it through signoff (missing {', '.join(missing)})")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-              "vdd": float(os.environ["SIGNOFF_VDD"]), "name": os.environ.get("SIGNOFF_CORNER", "?")}
-    started = time.time()
-    if corner["name"] != "tt" and not args.any_corner:
-        raise BenchError(f"at {corner['name']} the transistor loop would take over an hour and a half, and the "
-                         "specification's two-run method for such corners is not built yet; the loop runs at tt only")
-    # The whole transistor loop takes longer than a CI run may last, so it runs only when asked for
-    # (make loop sets LOOP_RUN=full).
-    if os.environ.get("LOOP_RUN") != "full":
-        raise BenchError("the all-transistor loop takes over 95 minutes at tt on this machine, more than a CI run may "
-                         "last; run it with make loop (LOOP_RUN=full)")
-
-    def log(message):
-        print(f"# {message}", flush=True)
-
-    kit_inverters(folder)
     if behavioural:
-        analog = behavioural_analog((ROOT / "analog/pll_analog.spice").read_text(), behavioural)
-        (folder / "pll_analog_mixed.spice").write_text(analog)
+        text = (ROOT / "analog/pll_analog.spice").read_text()
+        for block in behavioural:
+            text = re.sub(rf"(?m)( pll_{block})$", r"\1_behav", text)
+        (folder / "pll_analog_mixed.spice").write_text(text)
         corner["analog"] = folder / "pll_analog_mixed.spice"
-
-    band, f_128 = choose_band(folder, corner, behavioural, log)
-    exact, vctrl, slope = preset_code(folder, corner, behavioural, band, f_128, log)
+        corner["extra"] = [ROOT / "benches/loop/behavioural.spice"]
+    band, at_128 = choose_band(folder, corner, log)
+    exact, lower, points = preset_code(folder, corner, band, at_128, log)
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
-
-    # Open-loop run of the whole deck with the logic held in reset, for the divider's edge times.
-    # the loop filter's products are loaded 17 cycles after reset, so the loop runs for 23 cycles before the step
-    cycles_before = 25
-    stop_probe = 80e-9
-    # the logic holds the preset's integer part on the DAC until reset is released
     start_code = integral >> 16
-    probe = loop_deck(corner, behavioural, band, start_code,
-                      f"vref ref_src 0 pwl(0 {corner['vdd']} 1n {corner['vdd']} 1.05n 0)", stop_probe * 2, stop_probe, "probe")
+    probe = loop_deck(corner, band, start_code, f"vref ref_src 0 pwl(0 {corner['vdd']} 1n {corner['vdd']} 1.05n 0)",
+                      160e-9, 80e-9, "probe", ["v(xpll.div_out)"])
     (folder / "probe.sp").write_text("\n".join(probe) + "\n")
     ngspice(folder, "probe.sp")
     wave_time, columns = pllmeas.read_wave(folder / "probe_wave.txt", ["v(xpll.div_out)"])
@@ -335,21 +646,18 @@ def main():
     if not div_edges:
         raise BenchError("the divider gave no rising edge in the open-loop probe")
     t_first = div_edges[0]
-
+    cycles_before = STEP_CYCLE
     total = cycles_before + args.settle_cycles + args.hold_cycles
     release = t_first + 2 * T_REF + T_REF / 2
     t_step = t_first + cycles_before * T_REF
     stop = t_first + (total - 0.5) * T_REF
     source = reference_edges(t_first, total, cycles_before, args.step_ps * 1e-12, corner["vdd"])
-    deck = loop_deck(corner, behavioural, band, start_code, source, release, stop, "loop")
+    deck = loop_deck(corner, band, start_code, source, release, stop, "loop",
+                     ["v(ref_clk)", "v(xpll.div_out)", "v(clk_out)", "i(vdda)"])
     (folder / "loop.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "loop.sp")
-
     print(f"band = {band}")
     print(f"preset_code = {exact:.4f}")
-    print(f"code_step_mhz = {slope / 1e6:.4f}")
-    print(f"vctrl_v = {vctrl:.4f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}", flush=True)
     measured = subprocess.run(
         ["/usr/bin/python3", str(ROOT / "tools/pllmeas.py"), "--wave", "loop_wave.txt", "--ref", "v(ref_clk)",
          "--div", "v(xpll.div_out)", "--out", "v(clk_out)", "--current", "i(vdda)", "--vdd", str(corner["vdd"]),
@@ -357,6 +665,114 @@ def main():
          "--fref", str(F_REF), "--csv", "phase_error.csv"], cwd=folder)
     if measured.returncode != 0:
         raise BenchError("the measurement of the loop run failed")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", default="", help="whole transistor loop only: comma-separated blocks "
+                        "to run as behavioural stand-ins")
+    parser.add_argument("--settle-cycles", type=int, default=70, help="whole transistor loop only")
+    parser.add_argument("--hold-cycles", type=int, default=40, help="whole transistor loop only")
+    parser.add_argument("--step-ps", type=float, default=100, help="whole transistor loop only")
+    args = parser.parse_args()
+
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run it through signoff (missing {', '.join(missing)})")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    corner = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+              "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+              "name": os.environ["SIGNOFF_CORNER"]}
+    started = time.time()
+    minutes = {}
+
+    def log(message):
+        print(f"# {message}", flush=True)
+
+    kit_inverters(folder)
+    if os.environ.get("LOOP_RUN") == "full":
+        main_full(folder, corner, args, log)
+        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        return
+
+    # block runs: band, exact preset, ring fit, divider delay and the other block figures
+    band, at_128 = choose_band(folder, corner, log)
+    exact, lower, points = preset_code(folder, corner, band, at_128, log)
+    fit = fit_ring(folder, corner, band, exact, lower, points, log)
+    delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
+    cvi = vi_load(folder, corner, band, fit["v_lock"])
+    nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
+    dac = dac_levels(folder, corner)
+    poles_hz = filter_poles(folder, corner, cvi)
+    offset_s = detector_offset(folder, corner)
+    blocks = folder / "blocks.txt"
+    write_blocks(blocks, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, delays[0])
+    integral = round(exact * 65536)
+    build_logic(folder, integral, band)
+    minutes["block_runs"] = (time.time() - started) / 60
+
+    print("# block figures from open-loop and block runs of this corner's netlist (schematic)")
+    print(f"band = {band}")
+    print(f"preset_code = {exact:.4f}")
+    print(f"nkt_ps = {nkt_s * 1e12:.3f}")
+    print(f"vctrl_lock_v = {fit['v_lock']:.5f}")
+    print(f"div_delay_ps = {delays[0] * 1e12:.2f}")
+    print(f"ref_driver_delay_ps = {delays[1] * 1e12:.2f}")
+    print(f"div_rise_ps = {delays[2] * 1e12:.2f}")
+    print(f"vi_load_ff = {cvi * 1e15:.2f}")
+    print(f"lpf_pole1_mhz = {poles_hz[0] / 1e6:.3f}")
+    print(f"lpf_pole2_mhz = {poles_hz[1] / 1e6:.3f}")
+    print(f"bpd_offset_ps = {offset_s * 1e12:.3f}")
+    print(f"block_minutes = {minutes['block_runs']:.2f}", flush=True)
+
+    mark = time.time()
+    settling = settling_run(folder, corner, band, exact, fit, delays, cvi, log)
+    minutes["settling"] = (time.time() - mark) / 60
+    print("# lock_error_ps from the settling run (ring and divider as a behavioural stand-in fitted at the corner, "
+          "bias/DAC/filter/detector as transistors, logic Verilated; schematic)")
+    print(f"lock_error_ps = {settling['lock_error_ps']:.3f}")
+    print(f"settle_cycles = {settling['settle_cycles']}")
+    print(f"settle_cycles_10ps = {settling['settle_cycles_10ps']}")
+    print(f"settling_missing_divider_edges = {settling['missing']}")
+    print(f"settling_minutes = {minutes['settling']:.2f}", flush=True)
+
+    mark = time.time()
+    short = short_run(folder, corner, band, exact, nkt_s, poles_hz, delays[1], log)
+    minutes["short"] = (time.time() - mark) / 60
+    print(f"# count_errors, sign_errors, spur_dbc, analog_power_mw from ten reference cycles on transistors alone "
+          "(whole netlist, started in lock, logic acting from reset; schematic)")
+    print(f"count_errors = {short['count_errors']}")
+    print(f"sign_errors = {short['code_sign_errors'] + short['period_sign_errors']}")
+    print(f"code_sign_errors = {short['code_sign_errors']}")
+    print(f"period_sign_errors = {short['period_sign_errors']}")
+    print(f"short_first_error_ps = {short['errors_ps'][0]:.2f}")
+    print(f"short_worst_error_ps = {np.max(np.abs(short['errors_ps'])):.2f}")
+    print(f"probe_mismatch_ps = {short['probe_mismatch_ps']:.3f}")
+    print(f"spur_dbc = {short['spur_dbc']:.2f}")
+    print(f"analog_power_mw = {short['analog_power_mw']:.3f}")
+    print(f"short_minutes = {minutes['short']:.2f}", flush=True)
+
+    mark = time.time()
+    failure = None
+    try:
+        model = model_run(folder, blocks, band, exact)
+        cycles = np.arange(len(settling["errors_ps"]))
+        difference = pllmeas.trajectory_difference(cycles, settling["errors_ps"], model[0], model[1], STEP_CYCLE)
+        settle = cycles < STEP_CYCLE + SETTLE_CYCLES
+        transient = pllmeas.trajectory_difference(cycles[settle], settling["errors_ps"][settle], model[0], model[1],
+                                                  STEP_CYCLE)
+        print("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run")
+        print(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
+        print(f"model_error_settle_pct = {100 * transient / STEP_PS:.2f}")
+        print(f"model_lock_error_ps = {np.max(np.abs(model[1][-HOLD_CYCLES:])):.3f}")
+    except (BenchError, pllmeas.MeasureError) as error:
+        failure = error
+    minutes["model"] = (time.time() - mark) / 60
+    print(f"model_minutes = {minutes['model']:.2f}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+    if failure:
+        raise failure
 
 
 if __name__ == "__main__":

@@ -1,0 +1,86 @@
+"""Tests of the loop bench's own fitting and netlist edits (no simulation)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/loop"))
+import loop  # noqa: E402
+
+
+def cubic_points(codes, slope_mhz_per_v=1500.0, bend=-400.0):
+    """(f_hz, vctrl_v) for each code: 1.2 mV a code, a gently bending ring curve."""
+    points = {}
+    for code in codes:
+        volts = 0.76 + 1.2e-3 * code
+        offset = volts - 0.9268
+        points[code] = ((1000.0 + slope_mhz_per_v * offset + bend * offset ** 2) * 1e6, volts)
+    return points
+
+
+def test_fit_ring_passes_through_points(tmp_path):
+    points = cubic_points([133, 139, 140, 146])
+    exact = 139.25
+    fit = loop.fit_ring(tmp_path, {}, 27, exact, 139, points, lambda message: None)
+    assert fit["codes"] == [133, 139, 140, 146]
+    v_lock = 0.76 + 1.2e-3 * 139.25
+    assert fit["v_lock"] == pytest.approx(v_lock, abs=1e-9)
+    coefficients = np.array(fit["coefficients"])
+    for code, (hertz, volts) in points.items():
+        assert np.polyval(coefficients[::-1], volts - v_lock) == pytest.approx(hertz, rel=1e-9)
+    # slope at the lock point, 1500 MHz/V less the bend
+    assert coefficients[1] == pytest.approx((1500.0 - 800.0 * (v_lock - 0.9268)) * 1e6, rel=1e-6)
+
+
+def test_fit_ring_rejects_falling_curve(tmp_path):
+    points = cubic_points([133, 139, 140, 146], bend=-150000.0)
+    with pytest.raises(loop.BenchError, match="not monotonic"):
+        loop.fit_ring(tmp_path, {}, 27, 139.25, 139, points, lambda message: None)
+
+
+def test_fit_ring_rejects_control_voltage_out_of_order(tmp_path):
+    points = cubic_points([133, 139, 140, 146])
+    points[146] = (points[146][0], 0.5)
+    with pytest.raises(loop.BenchError, match="does not rise"):
+        loop.fit_ring(tmp_path, {}, 27, 139.25, 139, points, lambda message: None)
+
+
+def test_standin_replaces_ring_and_divider(tmp_path):
+    path = loop.standin_analog(tmp_path, {"f0": 1e9, "n": 20})
+    text = path.read_text()
+    assert " pll_ring_standin f0=1000000000 n=20" in text
+    assert "pll_vco" not in text and " pll_div" not in text
+    assert "xbias vdd vss en ibias_dac ibias_vi ibias_ring pll_bias" in text
+
+
+def test_standin_needs_the_lines_it_replaces(tmp_path, monkeypatch):
+    fake = tmp_path / "analog/pll_analog.spice"
+    fake.parent.mkdir()
+    fake.write_text((ROOT / "analog/pll_analog.spice").read_text().replace("xdiv ", "xdivider "))
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError, match="xvco and xdiv"):
+        loop.standin_analog(tmp_path, {"f0": 1e9})
+
+
+def test_blocks_file_grid_is_the_dac_level(tmp_path):
+    dac = {"dac_zero_v": 0.76, "dac_bit_v": [0.001 * 2 ** bit for bit in range(8)], "dac_full_v": 1.015}
+    fit = {"codes": [133, 139, 140, 146], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
+    path = tmp_path / "blocks.txt"
+    loop.write_blocks(path, {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 139.17, 23.6e-12, dac,
+                      (7.9e6, 15.4e6), 0.04e-12, 294e-12)
+    keys = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if not line.startswith("#"))
+    assert keys["ring_vctrl_v"].split() == ["0.893000", "0.899000", "0.900000", "0.906000"]
+    assert keys["ring_mhz_band_27"].split() == ["993.00000", "999.80000", "1000.90000", "1007.00000"]
+    assert keys["lock_code_n20"] == "139.1700" and keys["nkt_ps_n20"] == "23.6000"
+    assert keys["lpf_pole1_mhz"] == "7.9000" and keys["lpf_pole2_mhz"] == "15.4000"
+
+
+def test_blocks_file_needs_rising_dac(tmp_path):
+    dac = {"dac_zero_v": 0.76, "dac_bit_v": [0.001] * 7 + [-0.2], "dac_full_v": 0.6}
+    fit = {"codes": [120, 127, 128, 134], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
+    with pytest.raises(loop.BenchError, match="do not rise"):
+        loop.write_blocks(tmp_path / "blocks.txt", {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 127.5,
+                          23.6e-12, dac, (7.9e6, 15.4e6), 0.0, 294e-12)
