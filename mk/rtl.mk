@@ -33,6 +33,8 @@ RTL_BENCH_SOURCES_pll_ctrl    := $(RTL_SOURCES)
 rtl-units: $(RTL_UNIT_BENCHES:%=$(RTL_BUILD)/%.log)
 	@for bench in $(RTL_UNIT_BENCHES); do \
 	  printf '%-12s %s\n' $$bench "$$(grep -E '^[0-9]+ passed' $(RTL_BUILD)/$$bench.log)"; done
+	@cat $(RTL_UNIT_BENCHES:%=$(RTL_BUILD)/%.log) | awk '/^[0-9]+ passed, [0-9]+ failed$$/ \
+	  { passed += $$1; failed += $$3 } END { print passed " passed, " failed " failed" }'
 	@failed=0; for bench in $(RTL_UNIT_BENCHES); do \
 	  grep -Eq '^[0-9]+ passed, 0 failed$$' $(RTL_BUILD)/$$bench.log || failed=1; done; exit $$failed
 

@@ -33,7 +33,10 @@ class Logic {
   virtual double integral_codes() const = 0;
   virtual double remainder_codes() const = 0;        // modulator's newest remainder
   virtual bool converged() const = 0;
+  virtual bool failed() const = 0;
   virtual int state() const = 0;                     // sequencer state code
+  virtual uint32_t word_step() const = 0;            // (beta + alpha)/g after the gear, 8.16 codes
+  virtual uint16_t g_inverse() const = 0;            // 4.12
 };
 
 // pll_core alone: presets on pins, the register block stood in for by a few fields.

@@ -73,7 +73,12 @@ class ControlLogic : public Logic {
     return top_->rootp->pll_ctrl__DOT__core__DOT__modulator__DOT__remainder_1 / 65536.0;
   }
   bool converged() const override { return top_->rootp->pll_ctrl__DOT__converged; }
+  bool failed() const override { return top_->rootp->pll_ctrl__DOT__failed; }
   int state() const override { return top_->rootp->pll_ctrl__DOT__state; }
+  uint32_t word_step() const override {
+    return top_->rootp->pll_ctrl__DOT__core__DOT__filter__DOT__word_geared;
+  }
+  uint16_t g_inverse() const override { return top_->rootp->pll_ctrl__DOT__core__DOT__g_inv; }
 
  private:
   std::unique_ptr<VerilatedContext> context_;

@@ -97,7 +97,10 @@ class CoreLogic : public Logic {
     return core_->rootp->pll_core__DOT__modulator__DOT__remainder_1 / 65536.0;
   }
   bool converged() const override { return core_->converged; }
+  bool failed() const override { return core_->failed; }
   int state() const override { return 4; }
+  uint32_t word_step() const override { return core_->rootp->pll_core__DOT__filter__DOT__word_geared; }
+  uint16_t g_inverse() const override { return core_->rootp->pll_core__DOT__g_inv; }
 
  private:
   std::unique_ptr<VerilatedContext> context_;

@@ -1,14 +1,16 @@
 #!/usr/bin/env bash
 # Plots for the datasheet from the last tt runs of the loop and tuning benches (signoff sim
 # signoff/pll.toml loop --corner tt, and the same for tuning), or from the files that LOCK_CSV and
-# TUNING_LOG name (a whole signoff run keeps them under build/signoff/pll/spec). The lock plot is the
-# loop bench's settling run. It writes doc/*.png, which are committed.
+# TUNING_LOG name (a whole signoff run keeps them under build/signoff/pll/spec), and the model
+# bench's phase_noise.csv at tt (PHASE_NOISE_CSV). The lock plot is the loop bench's settling run.
+# It writes doc/*.png, which are committed.
 set -euo pipefail
 
 runs=build/signoff
 lock_csv=${LOCK_CSV:-$runs/pll.sim.loop/spec/loop/tt/phase_error.csv}
 tuning_log=${TUNING_LOG:-$runs/pll.sim.tuning/spec/tuning/tt/run.log}
-for input in "$lock_csv" "$tuning_log"; do
+noise_csv=${PHASE_NOISE_CSV:-$runs/pll.sim.model/spec/model/tt/phase_noise.csv}
+for input in "$lock_csv" "$tuning_log" "$noise_csv"; do
     [ -f "$input" ] || { echo "make_plots: $input is missing; run the bench at tt first" >&2; exit 1; }
 done
 
@@ -23,3 +25,5 @@ rows=$(($(wc -l < "$table") - 1))
 [ "$rows" -eq 64 ] || { echo "make_plots: $tuning_log gave $rows band figures, not 64" >&2; exit 1; }
 /usr/bin/python3 tools/plots.py tuning "$table" doc/tuning_tt.png
 rm -f "$table"
+
+/usr/bin/python3 tools/phase_noise_plot.py "$noise_csv" doc/phase_noise_tt.png

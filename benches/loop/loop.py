@@ -617,7 +617,7 @@ def model_run(folder, blocks, band, exact):
 
 
 def main_full(folder, corner, args, log):
-    """The whole transistor loop (make loop): 25 cycles, the step, then settle and hold. --behavioural
+    """The whole transistor loop (make loop-full): 25 cycles, the step, then settle and hold. --behavioural
     swaps chosen blocks for the stand-ins of benches/loop/behavioural.spice, to find which block breaks
     a run."""
     behavioural = [block for block in args.behavioural.split(",") if block]

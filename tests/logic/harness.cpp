@@ -27,9 +27,7 @@ Loop::Loop(const paced::Blocks& blocks, uint64_t seed) : blocks_(blocks) {
   options.seed = seed;
   options.reference_jitter_ps = 2;
   options.device_noise = true;
-  Probed probed = make_probed_logic();
-  logic_ = probed.view;
-  pll_ = std::make_unique<paced::Pll>(blocks_, std::move(probed.logic), options);
+  pll_ = std::make_unique<paced::Pll>(blocks_, paced::make_control_logic(8), options);
   pll_->on_cycle = [this](const paced::CycleView& view) {
     if (recording_) {
       detector_ps_.push_back(view.detector_input_s * 1e12);

@@ -1,4 +1,4 @@
-// The loop as software sees it: the model with the probed pll_ctrl, the register bus and the flags
+// The loop as software sees it: the model with pll_ctrl, the register bus and the flags
 #pragma once
 
 #include <cstdarg>
@@ -9,7 +9,7 @@
 
 #include "blocks.h"
 #include "pll.h"
-#include "probed_logic.h"
+#include "logic.h"
 
 namespace logicbench {
 
@@ -36,7 +36,7 @@ class Loop {
   explicit Loop(const paced::Blocks& blocks, uint64_t seed = 1);
 
   paced::Pll& pll() { return *pll_; }
-  ProbedLogic& logic() { return *logic_; }
+  paced::Logic& logic() { return pll_->logic(); }
   const paced::Blocks& blocks() const { return blocks_; }
 
   // reset released on a falling edge; cycles and times count from here
@@ -48,7 +48,7 @@ class Loop {
   uint16_t read(int address) { return pll_->bus_read(address); }
   uint16_t control(uint16_t bits) const { return uint16_t(bits | step_ << 5); }
 
-  bool locked() const { return logic_->locked(); }
+  bool locked() const { return pll_->logic().locked(); }
   void run(long cycles) { pll_->run(cycles); }
 
   // cycles until the condition holds, -1 when it still does not after limit cycles
@@ -67,7 +67,6 @@ class Loop {
 
  private:
   paced::Blocks blocks_;
-  ProbedLogic* logic_;
   std::unique_ptr<paced::Pll> pll_;
   long release_cycle_ = 0;
   int step_ = 0;

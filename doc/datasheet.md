@@ -2,7 +2,7 @@
 
 paced-core generates the core clock of a many-core accelerator on SKY130. An integer-N bang-bang digital PLL multiplies a 50 MHz reference by N = 12 to 20, giving 600 to 1000 MHz from a 1.8 V supply (plus or minus 5%) between -40 and 125 °C. The logic runs on the reference clock. It turns the detector's early/late decisions into an 8-bit DAC code through a PI filter and a second-order delta-sigma modulator, and normalises the loop gain by g, the sum of an eight-tap LMS estimate of the loop gain G. The analog path is a current-steering DAC, a second-order RC filter, a V-to-I and a three-stage current-starved ring with a 5-bit capacitor band bank, a TSPC divider and a TSPC bang-bang detector.
 
-This first cut is all schematic. Every figure below names the run that made it and whether it comes from the schematic, the estimator's discrete-time model or an extracted layout (none yet). Rows of the specification that have no figure yet are in `signoff/pending` with the reason.
+Every block is schematic so far. Every figure below names the run that made it and whether it comes from the schematic, the loop model or an extracted layout (none yet). Rows of the specification that miss or have no figure yet are in `signoff/pending` with the reason.
 
 ## Pins of the analog macro (pll_analog)
 
@@ -17,26 +17,50 @@ This first cut is all schematic. Every figure below names the run that made it a
 | early | out | detector decision, 1 when the divider edge came before the reference edge, stable from the falling edge of ref_clk |
 | clk_out | out | buffered clock into the 200 fF clock tree |
 
-## Pins of the loop logic (pll_core)
+## Pins of the loop logic (pll_ctrl)
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk, rst_n | in | reference clock; asynchronous active-low reset |
+| clk, rst_n | in | reference clock; asynchronous active-low reset, released on a falling reference edge |
 | early | in | from pll_analog |
-| band_preset[4:0] | in | band, passed to the analog macro (band search comes later) |
-| integral_preset[23:0] | in | integral path in codes with 16 fractional bits, loaded during reset |
-| g_preset[15:0] | in | g in 4.12, used until the estimator runs |
-| beta[15:0], alpha[15:0] | in | loop coefficients as 0.16 fractions (0.12 and 0.12/32 are 7864 and 246) |
-| step[1:0] | in | modulator quantizer step of 1, 2 or 4 codes |
-| est_enable, freeze | in | estimator runs; freeze holds taps, g and 1/g while the PI filter keeps tracking |
-| code[7:0] | out | DAC code |
-| band[4:0] | out | band to the analog macro |
-| g[15:0] | out | loop-gain estimate in 4.12 |
-| converged, failed | out | estimator flags |
+| div_clk | in | divider output, for the frequency count only (at most 125 MHz during band search) |
+| bus_en, bus_we, bus_addr[3:0], bus_wdata[15:0] | in | register bus, synchronous to clk |
+| bus_rdata[15:0] | out | read data, registered on the edge that samples a read |
+| code[7:0] | out | DAC code, taken by the DAC on the falling edge |
+| band[4:0] | out | capacitor band |
+| n_div[4:0] | out | division ratio in use, always 12 to 20 |
+| bias_en | out | bias enable |
+| lock, loss_of_lock | out | lock flag, and the sticky loss-of-lock bit |
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | control | [0] enable, [1] estimator enable, [2] freeze, [3] manual band, [4] relock (write 1), [6:5] quantizer step (0: 1 code, 1: 2 codes, 2: 4 codes), [7] reload the taps from g preset (write 1) | 0x0003 |
+| 1 | N | [4:0], 12 to 20; any other value sets the N error bit and the old N stays in use | 16 |
+| 2 | beta | 0.16 | 7864 (0.12) |
+| 3 | alpha | 0.16 | 246 (beta/32) |
+| 4 | status | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] estimator converged, [3] estimator failed, [7:4] sequencer state, [8] N error (sticky, write 1 to clear) | 0 |
+| 5 | band | [4:0]; the written value is used when manual band is set; reads the band in use | 16 |
+| 6 | DAC code | [7:0], read only | |
+| 7 | g | 4.12, read only | |
+| 8 | g preset | 4.12, used before the estimator runs, while it is off and after a failure | 4096 (1.0) |
+
+The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0 with both loop steps shifted up by eight gears (the steps of g = 1.0), halving every 16 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. The estimator starts 2048 cycles after lock when it is enabled. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
 ## Results
 
-The specification's rows, with the run behind each figure, are in the table of the README. The rows of the closed transistor loop (lock error, reference spur, analog power) are not yet measured in CI: the loop runs only by hand (`make loop`), because at tt it takes longer than a CI run may last. Adding up the blocks' own supply figures at tt gives about 8 mW at 1000 MHz (VCO 5.5, buffer 1.1, DAC 0.6, divider 0.4, bias 0.2), against the specification's 22 mW; that sum is not the loop's measured power.
+The specification's rows, with the run behind each figure, are in the table of the README. The loop's rows come from bench `loop` (a settling run with the ring and divider fitted at the corner, then ten reference cycles on transistors alone). At tt the loop takes up a 100 ps step with 16.6 ps of lock error, draws 8.03 mW of analog power at 1000 MHz into 200 fF, and shows a reference spur of -64.4 dBc. The model's rows come from bench `model`, which measures the blocks at the corner and runs the event-driven model on them.
+
+| Model figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth at 1 and 2 ps reference jitter | 0, 0 | 1.67, 1.94 MHz | 1.38, 1.42 MHz |
+| g against G, worst of 1 and 2 ps | 2171% | 17.2% | 32.1% |
+| one-tap g over G, and its control run without the RC filter | 21.2, 19.9 | 0.45, 0.35 | 0.34, 0.37 |
+| cold start, worst of N = 12, 16, 20 | 66 us | 13.7 us | 12.5 us |
+| freeze: bandwidth after the restore against before | 100% | 7.7% | 1.2% |
+
+At tt the model includes the ring's and the tuning path's device noise, and the loop cannot follow the tuning path's flicker noise, so none of its rows there is met (design review A1; see `doc/notes/model-lock-loss-under-noise.md`). At ss_hot and ff_cold the model has no device noise, and g reads 17 to 32% above G because the estimator then learns the detector's gain for the modulator's dither (`doc/notes/model-estimator-dither-bias.md`). Integrated jitter at tt is an estimate from .noise and the ring's impulse sensitivity function; by hand from the same noise behind an ideal 2 MHz loop it is 40 ps (first-order high-pass) or 17 ps (second-order), against the specification's 15 ps, and the bias and V-to-I mirrors give 98% of it (`doc/notes/noise-tuning-path.md`).
 
 ## Blocks
 
@@ -67,10 +91,10 @@ The blocks were also run once at the two crossings that the specification's rang
 
 ## Loop settings
 
-The loop runs at beta = 0.12 and alpha = beta/32. The bandwidth of a bang-bang loop depends on the jitter at its detector, which the estimator tracks through g, so these coefficients set a closed-loop bandwidth near 2 MHz once g has converged. In the transistor loop bench, which has no noise, g is preset to 1.0 and the estimator is off, because the detector's gain there is set by the loop's own limit cycle rather than by jitter.
+The loop runs at beta = 0.12 and alpha = beta/32. The bandwidth of a bang-bang loop depends on the jitter at its detector, which the estimator tracks through g, so these coefficients set a closed-loop bandwidth near 2 MHz once g has converged. In the loop bench, which has no noise, g is preset to 1.0 and the estimator is off, because the detector's gain there is set by the loop's own limit cycle rather than by jitter.
 
-The modulator's quantizer step is 1 code for training and tracking alike. A g learnt with a larger step is wrong once the step is reduced, because G depends on the modulator's share of the jitter at the detector.
+The modulator's quantizer step is 1 code for training and tracking alike, the reset value of the step field. The model compared 1 and 2 codes: at 2 codes g converges faster but reads further above G, because the dither is then most of the detector's input, and the bandwidth rows miss (`doc/notes/model-quantizer-step.md`).
 
 ## Open items
 
-See `signoff/pending`. In short: the event-driven loop model and every row it carries, the band search, sequencer, lock detection and register block, the drawn VCO and the duty-cycle bench, the logic bench and the flow, and the transistor loop in CI and at the slow and fast corners.
+See `signoff/pending`. In short: the repair of the tuning path's noise (A1), the DAC's carry (A2) and the ring's temperature drift (A3), the drawn VCO and the duty-cycle bench, the flow, and the bring-up code.

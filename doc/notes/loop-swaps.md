@@ -22,4 +22,4 @@ A run with the divider swapped in alone showed that the behavioural ring's band 
 
 The first all-transistor run found band 28 at 1020.7 MHz but read nearly the same frequency at code 112, and so asked for code -249. Its open-loop runs started the filter from an initial condition, while the DAC's input register came out of the operating point holding an arbitrary code, so the filter spent the whole run relaxing. The register's slave nodes now start holding the code (and the reference starts high, so the slave stays closed until the first falling edge loads the same code), which makes the operating point the settled state.
 
-The whole transistor loop costs about 3.5 ms of device evaluation a Newton iteration and about 400 iterations a nanosecond, so 145 reference cycles take well over an hour. Three changes keep it near one: the open-loop band search runs three decks at a time and predicts the band from the periods of bands 0, 16 and 31; g is preset to 1.0, which is also the value 1/g holds from reset, so the loop has its gain 17 cycles after reset and the step can come at cycle 25; and the other two corners do not run the whole transistor loop. Even so, two runs at tt had not finished after 95 minutes, so CI does not run the loop at all: the bench runs it only when LOOP_RUN=full is set, which `make loop` does.
+The whole transistor loop costs about 3.5 ms of device evaluation a Newton iteration and about 400 iterations a nanosecond, so 145 reference cycles take well over an hour. Three changes keep it near one: the open-loop band search runs three decks at a time and predicts the band from the periods of bands 0, 16 and 31; g is preset to 1.0, which is also the value 1/g holds from reset, so the loop has its gain 17 cycles after reset and the step can come at cycle 25; and the other two corners do not run the whole transistor loop. Even so, two runs at tt had not finished after 95 minutes, so CI does not run the loop at all: the bench runs it only when LOOP_RUN=full is set, which `make loop-full` does (until the two-run bench, `make loop` did).

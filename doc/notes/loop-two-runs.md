@@ -2,7 +2,7 @@
 
 The whole transistor loop takes over two hours at tt, so the loop bench judges the loop at every corner
 with the specification's two runs instead, and compares the model with the first of them. The whole
-loop stays available as `make loop` (LOOP_RUN=full). This note describes the stand-in that the
+loop stays available as `make loop-full` (LOOP_RUN=full). This note describes the stand-in that the
 settling run uses and the failures met while building the bench.
 
 ## Block runs
@@ -68,7 +68,7 @@ doc/lock_transient_tt.png.
 
 ## Ten cycles on transistors
 
-The second run is the whole netlist as `make loop` runs it. A probe, which is the same deck with the
+The second run is the whole netlist as `make loop-full` runs it. A probe, which is the same deck with the
 reference held low after its first falling edge, gives the first divider edge after 16 ns, and the
 reference's first rising edge is placed so that it reaches the detector's pin with that edge. Reset is
 released before the first edge, which loads the preset, so the logic acts from the second. The bench
