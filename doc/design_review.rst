@@ -191,4 +191,4 @@ Review of the updated plan
      - The loop's CI budget was counted twice, and a fifth fault was ordered.
      - serious
      - The whole loop bench stays within 15 minutes a corner, and the one DAC fault entry is aimed at the model row cold_start, so the project keeps its three faults and the layout fault to come.
-     - CI wall time in ``README.md``; fault ``dac_msb_swap`` with ``fails = "spec:cold_start"``.
+     - CI wall time in ``README.md`` (57 minutes on 8 cores, 203 CPU minutes, so the loop and model benches still miss their budget); fault ``dac_msb_swap`` with ``fails = "spec:cold_start"``. With the swap the model's cold start never locks at ss_hot and ff_cold, but cold_start misses at tt without the fault (A1), so signoff cannot count the catch yet and the fault stands in ``signoff/pending``.

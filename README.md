@@ -18,7 +18,7 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 ## Results
 
-Every analog figure is from the schematic: no block is drawn yet, so nothing is from an extracted layout. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C). The figures come from one whole run of `signoff run signoff/pll.toml` in a clean clone (`.ci/run`, commit f9fb433). Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner. At tt the model includes the device noise of the ring and of the tuning path, estimated from .noise and the ring's impulse sensitivity function; at ss_hot and ff_cold the noise bench is not run, so the model there has reference jitter, the detector's noise and the modulator only.
+Every analog figure is from the schematic: no block is drawn yet, so nothing is from an extracted layout. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C). The figures come from one whole run of `signoff run signoff/pll.toml` in a clean clone (`.ci/run`, commit f9fb433, 57 minutes on 8 cores). Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner. At tt the model includes the device noise of the ring and of the tuning path, estimated from .noise and the ring's impulse sensitivity function; at ss_hot and ff_cold the noise bench is not run, so the model there has reference jitter, the detector's noise and the modulator only.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Run |
 |---|---|---|---|---|---|---|
@@ -28,13 +28,13 @@ Every analog figure is from the schematic: no block is drawn yet, so nothing is 
 | loop_count (the project's own): cycles without N ring edges | 0 | 0 | 1 | 0 | schematic, all blocks | loop, ten cycles |
 | loop_sign (the project's own): corrections of the wrong sign | 0 | 0 | 1 | 0 | schematic, all blocks | loop, ten cycles |
 | model_agreement | at most 20% | 17.8% | 10996% | 30.6% | model against the settling run | loop |
-| bandwidth_ref1ps | 1.6 to 2.4 MHz | 0 | 1.67 MHz | 1.38 MHz | model | model |
-| bandwidth_ref2ps | 1.6 to 2.4 MHz | 0 | 1.94 MHz | 1.42 MHz | model | model |
-| gain_estimate | at most 10% | 2171% | 17.2% | 32.1% | model | model |
+| bandwidth_ref1ps | 1.6 to 2.4 MHz | 0 | 1.98 MHz | 1.57 MHz | model | model |
+| bandwidth_ref2ps | 1.6 to 2.4 MHz | 0 | 2.00 MHz | 1.44 MHz | model | model |
+| gain_estimate | at most 10% | 2171% | 10.6% | 25.7% | model | model |
 | gain_settling | at most 400 us | never | never | never | model | model |
-| single_tap_bias | at most 0.8 | 21.2 | 0.45 | 0.34 | model | model |
-| freeze_return | at most 10% | 100% | 7.7% | 1.2% | model | model |
-| cold_start, worst of N = 12, 16, 20 | at most 20 us | 66 us | 13.7 us | 12.5 us | model | model |
+| single_tap_bias | at most 0.8 | 21.2 | 0.44 | 0.35 | model | model |
+| freeze_return | at most 10% | 100% | 0.9% | 8.7% | model | model |
+| cold_start, worst of N = 12, 16, 20 | at most 20 us | 66 us | 15.0 us | 12.5 us | model | model |
 | jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps | 1258 ps (estimate) | | | model, noise from .noise and the ring's ISF | model |
 | band_low, lowest band at code 0 | at most 600 MHz | 366.8 MHz | 341.8 MHz | 426.7 MHz | schematic (the row asks for the extracted ring) | tuning |
 | band_high, highest band at code 255 | at least 1000 MHz | 1333.4 MHz | 1193.8 MHz | 1641.8 MHz | schematic (as above) | tuning |
@@ -46,7 +46,7 @@ Every analog figure is from the schematic: no block is drawn yet, so nothing is 
 | div_ratio (the project's own) | 0 wrong ratios | 0 | 0 | 0 | schematic | div |
 | bpd_offset (the project's own) | at most 5 ps | 0.17 ps | 1.44 ps | 0.27 ps | schematic | bpd |
 
-What misses, and why, is in `signoff/pending`, which CI prints. In short, two analog weaknesses found in the design review of the first closed loop set most of the misses, and both are repaired in the next piece of work. The bias and V-to-I mirrors put so much flicker noise on the ring's current (-75.5 dBc/Hz at 1 MHz at 800 MHz) that at tt the integral path cannot follow the ring's frequency, so the model's loop slews and every model row at tt misses. The DAC loses charge at its major carry, and at ss_hot the lock code for 1000 MHz sits on the 127/128 carry, so the settling run slips there. Without device noise (ss_hot and ff_cold) the estimator reads g 17 to 32% above G, because the detector's input is then mostly the modulator's own dither. The flow, the drawn VCO, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. In short, two analog weaknesses found in the design review of the first closed loop set most of the misses, and both are repaired in the next piece of work. The bias and V-to-I mirrors put so much flicker noise on the ring's current (-75.5 dBc/Hz at 1 MHz at 800 MHz) that at tt the integral path cannot follow the ring's frequency, so the model's loop slews and every model row at tt misses. The DAC loses charge at its major carry, and at ss_hot the lock code for 1000 MHz sits on the 127/128 carry, so the settling run slips there. Without device noise (ss_hot and ff_cold) the estimator reads g 11 to 26% above G, because the detector's input is then mostly the modulator's own dither. The flow, the drawn VCO, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
 
 ### Lock transient at tt
 

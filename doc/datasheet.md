@@ -50,17 +50,17 @@ The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acqui
 
 ## Results
 
-The specification's rows, with the run behind each figure, are in the table of the README. The loop's rows come from bench `loop` (a settling run with the ring and divider fitted at the corner, then ten reference cycles on transistors alone). At tt the loop takes up a 100 ps step with 16.6 ps of lock error, draws 8.03 mW of analog power at 1000 MHz into 200 fF, and shows a reference spur of -64.4 dBc. The model's rows come from bench `model`, which measures the blocks at the corner and runs the event-driven model on them.
+The specification's rows, with the run behind each figure, are in the table of the README. The loop's rows come from bench `loop` (a settling run with the ring and divider fitted at the corner, then ten reference cycles on transistors alone). At tt the loop takes up a 100 ps step with 16.6 ps of lock error, draws 8.03 mW of analog power at 1000 MHz into 200 fF, and shows a reference spur of -64.4 dBc. The model's rows come from bench `model`, which measures the blocks at the corner and runs the event-driven model on them. Both are from the CI run on commit f9fb433.
 
 | Model figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth at 1 and 2 ps reference jitter | 0, 0 | 1.67, 1.94 MHz | 1.38, 1.42 MHz |
-| g against G, worst of 1 and 2 ps | 2171% | 17.2% | 32.1% |
-| one-tap g over G, and its control run without the RC filter | 21.2, 19.9 | 0.45, 0.35 | 0.34, 0.37 |
-| cold start, worst of N = 12, 16, 20 | 66 us | 13.7 us | 12.5 us |
-| freeze: bandwidth after the restore against before | 100% | 7.7% | 1.2% |
+| bandwidth at 1 and 2 ps reference jitter | 0, 0 | 1.98, 2.00 MHz | 1.57, 1.44 MHz |
+| g against G, worst of 1 and 2 ps | 2171% | 10.6% | 25.7% |
+| one-tap g over G | 21.2 | 0.44 | 0.35 |
+| cold start, worst of N = 12, 16, 20 | 66 us | 15.0 us | 12.5 us |
+| freeze: bandwidth after the restore against before | 100% | 0.9% | 8.7% |
 
-At tt the model includes the ring's and the tuning path's device noise, and the loop cannot follow the tuning path's flicker noise, so none of its rows there is met (design review A1; see `doc/notes/model-lock-loss-under-noise.md`). At ss_hot and ff_cold the model has no device noise, and g reads 17 to 32% above G because the estimator then learns the detector's gain for the modulator's dither (`doc/notes/model-estimator-dither-bias.md`). Integrated jitter at tt is an estimate from .noise and the ring's impulse sensitivity function; by hand from the same noise behind an ideal 2 MHz loop it is 40 ps (first-order high-pass) or 17 ps (second-order), against the specification's 15 ps, and the bias and V-to-I mirrors give 98% of it (`doc/notes/noise-tuning-path.md`).
+At tt the model includes the ring's and the tuning path's device noise, and the loop cannot follow the tuning path's flicker noise, so none of its rows there is met (design review A1; see `doc/notes/model-lock-loss-under-noise.md`). At ss_hot and ff_cold the model has no device noise, and g reads 11 to 26% above G because the estimator then learns the detector's gain for the modulator's dither (`doc/notes/model-estimator-dither-bias.md`). Integrated jitter at tt is an estimate from .noise and the ring's impulse sensitivity function; by hand from the same noise behind an ideal 2 MHz loop it is 40 ps (first-order high-pass) or 17 ps (second-order), against the specification's 15 ps, and the bias and V-to-I mirrors give 98% of it (`doc/notes/noise-tuning-path.md`).
 
 ## Blocks
 
