@@ -10,21 +10,22 @@ setup:
 	bash tools/setup.sh
 
 # every suite of the project's own tests, with one closing tally
-test: setup
+test: setup layout
 	bash tools/run_tests.sh $(SUITES)
 
 # the main job: the two-run loop and the model at the typical corner, with a table of results
-loop: setup
+loop: setup layout
 	bash tools/main_job.sh
 
 # the whole transistor loop at the typical corner, over two hours on one core
-loop-full: setup
+loop-full: setup layout
 	LOOP_RUN=full signoff sim signoff/pll.toml loop --corner tt -j 1 --out build/loop-full
 
-signoff: setup
+signoff: setup layout
 	signoff run signoff/pll.toml
+	signoff run signoff/vco.toml
 
-plots: setup
+plots: setup layout
 	bash tools/make_plots.sh
 
 clean:

@@ -3,39 +3,49 @@
 .subckt pll_vco vdd vss vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out
 
 * bias inputs
-* lvt diodes keep both pins above vdd - 1 V
-XMpr ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpv ibias_vi ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt diodes keep both pins above vdd - 1 V; long channels for flicker
+XMpr ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMpv ibias_vi ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* fixed share of the starving current, 80 uA
-XMpf nfix ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnf2 vbp nfix vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
+* fixed share of the starving current, 160 uA
+* Unit nmos mirror at 8 um: the diode carries the whole share, so its noise
+* is not multiplied into the ring. Wide pmos and nmos keep XMpf in saturation
+* at the fast hot crossing.
+XMpf nfix ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMnf2 vbp nfix vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* V-to-I reference, 20 uA into 45 kohm
+* V-to-I reference, 40 uA into 22.5 kohm
 * vref and the filter's R0 are the same resistor type fed from the same
 * bias, so vctrl - vref scales with the sheet resistance and the V-to-I
 * gain does not.
-XMpvr vref ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xrref vref vss vss sky130_fd_pr__res_high_po w=1.41 l=194
+XMpvr vref ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+Xrref vref vss vss sky130_fd_pr__res_high_po w=2.82 l=194
+* vref filter, about 400 kHz with Rref
+* vref is a reference and not part of the tuning path, so its mirror's white
+* noise can be filtered without slowing the loop.
+Xcref vss vref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=6 m=6
 
-* tails, 100 uA each
-XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMnt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
-XMnt1 s1 ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
-XMnt2 s2 ntail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
+* tails, 200 uA each
+XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* 4 um at the old current density: same headroom, far less flicker
+XMnt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMnt1 s1 ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMnt2 s2 ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 
 * degenerated pair
 * lvt: tail headroom at ff_cold, code 0
-XMi1 vbp vctrl s1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMi2 vdd vref s2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-* degeneration, 2.4 kohm
-Xrs s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=9.6
+XMi1 vbp vctrl s1 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+XMi2 vdd vref s2 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* degeneration, 1.2 kohm
+Xrs s1 s2 vss sky130_fd_pr__res_high_po w=2.82 l=9.6
 
-* starving bias, 14:1 into the ring
-XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* starving bias, 7:1 into the ring's pmos and 1.75:1 into its nmos
+* The V-to-I runs at twice and the nmos diode at eight times the current of
+* a plain 14:1 mirror, because these diodes' noise reaches the ring unfiltered.
+XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * decoupling
 Xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -64,101 +74,89 @@ XMbe0p enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * stage 1
 * starving devices at lvt's 0.35 um minimum and 2x Lmin: flicker
-XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 XMpw1 p1 p3 a1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw1 p1 p3 b1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
-* fixed load
-Xcf1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* wire estimate
-Cw_p1 p1 vss 5f
+XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * bank 1
 * The switch grounds the bottom plate. While it is open, the small gate
 * ties the plate to the ring node, so the plate never swings below vss
 * and the switch stays off. A series switch instead adds loss that lets
 * the ring collapse into a small swing at mid-supply.
-Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=16 m=16
+Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=16 m=16
 XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=3 ad=2.475 as=2.475 pd=18.23 ps=18.23
 XMkn1_4 c1_4 enb4 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_4 c1_4 en4 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=8 m=8
+Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=8 m=8
 XMsw1_3 c1_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XMkn1_3 c1_3 enb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_3 c1_3 en3 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=4 m=4
+Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=4 m=4
 XMsw1_2 c1_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMkn1_2 c1_2 enb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_2 c1_2 en2 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=2 m=2
+Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=2 m=2
 XMsw1_1 c1_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_1 c1_1 enb1 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_1 c1_1 en1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsw1_0 c1_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMkn1_0 c1_0 enb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_0 c1_0 en0 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 XMpw2 p2 p1 a2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw2 p2 p1 b2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
-* fixed load
-Xcf2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* wire estimate
-Cw_p2 p2 vss 5f
+XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * bank 2
-Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=16 m=16
+Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=16 m=16
 XMsw2_4 c2_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=3 ad=2.475 as=2.475 pd=18.23 ps=18.23
 XMkn2_4 c2_4 enb4 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_4 c2_4 en4 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=8 m=8
+Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=8 m=8
 XMsw2_3 c2_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XMkn2_3 c2_3 enb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_3 c2_3 en3 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=4 m=4
+Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=4 m=4
 XMsw2_2 c2_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMkn2_2 c2_2 enb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_2 c2_2 en2 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=2 m=2
+Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=2 m=2
 XMsw2_1 c2_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_1 c2_1 enb1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_1 c2_1 en1 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsw2_0 c2_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMkn2_0 c2_0 enb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_0 c2_0 en0 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 3
-XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=0.35 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 XMpw3 p3 p2 a3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMnw3 p3 p2 b3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7
-* fixed load
-Xcf3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* wire estimate
-Cw_p3 p3 vss 5f
+XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.3 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
 
 * bank 3
-Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=16 m=16
+Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=16 m=16
 XMsw3_4 c3_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=3 ad=2.475 as=2.475 pd=18.23 ps=18.23
 XMkn3_4 c3_4 enb4 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_4 c3_4 en4 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=8 m=8
+Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=8 m=8
 XMsw3_3 c3_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 XMkn3_3 c3_3 enb3 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_3 c3_3 en3 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=4 m=4
+Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=4 m=4
 XMsw3_2 c3_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMkn3_2 c3_2 enb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_2 c3_2 en2 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 mult=2 m=2
+Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 mult=2 m=2
 XMsw3_1 c3_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_1 c3_1 enb1 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_1 c3_1 en1 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMsw3_0 c3_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMkn3_0 c3_0 enb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_0 c3_0 en0 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

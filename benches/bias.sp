@@ -5,13 +5,16 @@ Vdd vdd 0 pwl(0 0 200n {vdd})
 
 Xbias vdd 0 vdd ibias_dac ibias_vi ibias_ring pll_bias
 
-* receiving pmos diodes
+* receiving pmos diodes, as drawn in the DAC and the VCO
+* The sinks carry their most current when cold, so regular-threshold diodes
+* here would take the sinks out of saturation at the slow cold crossing,
+* where the lvt diodes of the DAC and the VCO do not.
 Vm_dac vdd src_dac 0
-Xl_dac ibias_dac ibias_dac src_dac src_dac sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xl_dac ibias_dac ibias_dac src_dac src_dac sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=448 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vi vdd src_vi 0
-Xl_vi ibias_vi ibias_vi src_vi src_vi sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xl_vi ibias_vi ibias_vi src_vi src_vi sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Vm_ring vdd src_ring 0
-Xl_ring ibias_ring ibias_ring src_ring src_ring sky130_fd_pr__pfet_01v8 w=8 l=2 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xl_ring ibias_ring ibias_ring src_ring src_ring sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .option method=trap
 

@@ -1,6 +1,7 @@
 tuning: ring frequency of every band at DAC codes 0 and 255
-* The bias, DAC, filter and VCO run together with the divider and the output
-* buffer on ring_out. Code and band bits are static levels from kit inverters.
+* The bias, DAC, filter and VCO run together with the output buffer and the
+* divider's input load on ring_out. Code and band bits are static levels from
+* kit inverters.
 
 .param code=0 band=31 kick=0.8
 
@@ -50,9 +51,11 @@ Xdac vdd 0 ref_clk code7 code6 code5 code4 code3 code2 code1 code0 ibias_dac iou
 Xlpf 0 iout vctrl pll_lpf
 Xvco vdd_vco 0 vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out pll_vco
 
-* ring_out loads: divider at N = 20, output buffer into the tree
-Xdiv vdd 0 ring_out vdd 0 vdd 0 0 div_out pll_div
-Xdiv_load div_out 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_2
+* ring_out loads: divider input, output buffer into the tree
+* A capacitor stands in for the divider, sized by the charge its clock input
+* draws on a full swing (2.85 fF at tt, 2.87 at ss_hot, 2.88 at ff_cold). Its
+* 217 devices took 30% of the run time and moved the frequency by under 0.02%.
+Cdiv ring_out 0 2.85f
 Xobuf vdd 0 ring_out clk_out pll_obuf
 Ctree clk_out 0 200f
 
@@ -60,7 +63,11 @@ Ctree clk_out 0 200f
 Cw_iout iout 0 4f
 Cw_vctrl vctrl 0 4f
 Cw_ring ring_out 0 6f
-Cw_div div_out 0 4f
+
+* measurement check, a rising crossing of 0.9 V every 2 ns
+* A behavioural source sets no breakpoints, so time steps fall across its
+* edges as they do across the ring's.
+Bcheck check 0 v = 0.9 + 0.9*tanh(8*sin(2*pi*500e6*time))
 
 * start-up state
 * The DAC register's slave latches start at the code, so the initial operating
@@ -98,6 +105,7 @@ let fb = vector(32)*0 - 1
 let vset = vector(2)*0
 let kicks = vector(2)*0
 let drift_mv = 0
+let check_mhz = 0
 
 * band table
 * Bands run upwards, so the band below bounds a band's frequency from under.
@@ -152,11 +160,37 @@ foreach cd 0 255
     alter vb2 dc = $&bit2
     alter vb1 dc = $&bit1
     alter vb0 dc = $&bit0
-    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco)
+    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco) v(check)
     tran 10p $&t_stop 0 $&t_max
-    let half = v(vdd)[0]/2
-    meas tran t1 when v(ring_out)=$&half rise=1 td=$&t_from
-    meas tran t2 when v(ring_out)=$&half rise=2 td=$&t_from
+
+    * period
+    * A crossing inside the first step after td comes out early by up to a
+    * step (1.2% at ff_cold in band 0), so t1 is found again from half a
+    * period before it. The first run also measures the check source from one
+    * maximum step before its crossing at 4 ns, where the fault usually shows.
+    set probes = ( ring_out )
+    let levels = vector(2)*0 + v(vdd)[0]/2
+    let delays = vector(2)*0 + t_from
+    if side = 0 & b = 0
+      set probes = ( check ring_out )
+      let levels[0] = 0.9
+      let delays[0] = 4e-9 - t_max
+    end
+    let k = 0
+    foreach probe $probes
+      let level_k = levels[k]
+      let delay_k = delays[k]
+      meas tran t_first when v($probe)=$&level_k rise=1 td=$&delay_k
+      meas tran t2 when v($probe)=$&level_k rise=2 td=$&delay_k
+      let t_back = t2 - 1.5*(t2 - t_first)
+      meas tran t1 when v($probe)=$&level_k rise=1 td=$&t_back
+      let fr = 1/(t2 - t1)/1e6
+      if k = 0
+        let fr_first = fr
+      end
+      let k = k + 1
+    end
+    set s_check = "$&fr_first"
     meas tran vc_max max v(vctrl) from=0 to=$&t2
     meas tran vc_min min v(vctrl) from=0 to=$&t2
     let fr = 1/(t2 - t1)/1e6
@@ -169,6 +203,9 @@ foreach cd 0 255
     destroy all
     if $s_dv > drift_mv
       let drift_mv = $s_dv
+    end
+    if side = 0 & b = 0
+      let check_mhz = $s_check
     end
     if side = 0
       let fa[b] = $s_fr
@@ -257,6 +294,8 @@ foreach pass 1 2 3 4
     let failures = failures + (bad ne 1)
   end
 end
+let failures = failures + (abs(check_mhz - 500) gt 0.5)
+echo "check_period_mhz = $&check_mhz"
 echo "figure_selftest_failures = $&failures"
 echo "invalid_bands = $&bad"
 
@@ -289,8 +328,10 @@ if failures = 0 & bad = 0
     save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco)
     tran 10p $&t_stop 0 $&t_max
     let half = v(vdd)[0]/2
-    meas tran t1 when v(ring_out)=$&half rise=1 td=$&t_from
+    meas tran t_first when v(ring_out)=$&half rise=1 td=$&t_from
     meas tran t2 when v(ring_out)=$&half rise=2 td=$&t_from
+    let t_back = t2 - 1.5*(t2 - t_first)
+    meas tran t1 when v(ring_out)=$&half rise=1 td=$&t_back
     meas tran iv avg i(vvco) from=$&t1 to=$&t2
     let fr = 1/(t2 - t1)/1e6
     let ima = -iv*1000

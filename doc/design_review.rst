@@ -88,7 +88,7 @@ The reviewers also checked and found sound: the loop's sign from detector to rin
 Review of the first closed loop
 -------------------------------
 
-The first closed loop was reviewed after it landed, by reading its netlists, benches, logic, estimator test and CI output, with hand estimates, small scripts and five simulations (the whole transistor loop at tt, a whole CI run, the DAC's carry, the tuning path's noise and the ring at the crossings). A1 to A3 change the analog blocks and are still open.
+The first closed loop was reviewed after it landed, by reading its netlists, benches, logic, estimator test and CI output, with hand estimates, small scripts and five simulations (the whole transistor loop at tt, a whole CI run, the DAC's carry, the tuning path's noise and the ring at the crossings). A1 to A3 changed the bias, the DAC and the V-to-I, and the VCO has been drawn since.
 
 .. list-table::
    :header-rows: 1
@@ -142,18 +142,18 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
    * - A1
      - The noise of the bias and V-to-I mirrors alone is over the jitter limit (21 to 40 ps rms behind a 2 MHz loop).
      - serious
-     - Open. One mirror for the DAC's reference and vref, filtered bias lines, larger reference currents.
-     - .noise of the tuning path in bench ``model`` at tt feeds the model's jitter row. It confirms the finding (bias and V-to-I mirrors 98% of the tuning path's noise, -75.5 dBc/Hz at 1 MHz), and with this noise the model's loop cannot hold lock at tt (``doc/notes/model-lock-loss-under-noise.md``).
+     - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (``doc/notes/bias-gate-filter.md``). The V-to-I runs at twice its current with mirrors of 4 to 8 um length, its nmos starving diode at eight times its current, and vref is filtered near 400 kHz.
+     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). The jitter row still misses 15 ps; the V-to-I's nmos starving diode leads what is left.
    * - A2
      - The DAC loses charge at every major carry (2.3 codes at the 127/128 toggle).
      - serious
-     - Open.
-     - Open (``signoff/pending``).
+     - An amplifier holds the dump at iout through a pmos follower, and each cell's output and dump switches are driven by equal inverters from the two outputs of its flop, so steering moves no drain node (``doc/notes/dac-carry-servo.md``).
+     - Row ``dac_carry`` of the DAC bench at every corner and both crossings: the 127/128 toggle reads -0.10 LSB at tt and -0.01 LSB at ss_hot, against -2.27 and -7.22 before, worst 0.17 LSB over all points (schematic). The loop case is the settling run at ss_hot, whose lock code sits at 127.3: with the repaired DAC and the committed ring it no longer slips (count and sign errors 0, 30.2 ps against 30).
    * - A3
      - A die that warms or cools 35 to 45 K after lock rails the DAC, and the ring misses the range at both crossings.
      - serious
-     - Open.
-     - Open (``signoff/pending``).
+     - pll_bias adds a branch whose current falls with temperature (a weak-inversion gate voltage across a diffusion resistor) to the core's in a ratio of fifteen to one, ahead of the output diode, so every output gets it and the DAC's span still tracks vctrl - vref. The ring at a fixed band and code moves -0.004 %/K at tt, against +0.43 %/K before (``doc/notes/bias-temperature.md``).
+     - Crossing rows of the project's own (``cross_*``: tuning, bias start-up, divider, detector and DAC at ss with -40 C and 1.71 V and at ff with 125 C and 1.71 V); model row ``temp_hold`` (lock temperature plus and minus 40 K over 10 ms at tt and ss_hot, ``doc/notes/model-temperature-drift.md``).
 
 Review of the updated plan
 --------------------------
@@ -175,8 +175,8 @@ Review of the updated plan
    * - P2
      - A 100 kHz filter on the bias lines breaks start-up.
      - serious
-     - Open, with A1.
-     - Bias bench row bias_startup and model row cold_start stay as they are until the bias is changed.
+     - A transmission gate shorts the filter resistor until about 3 us after the output diode conducts, and the filter sits behind the output diode so the core never charges its capacitor.
+     - Bias bench row bias_startup at three corners and row ``cross_bias_startup`` at both crossings (0.26 to 0.39 us, limit 1 us, schematic); model row cold_start.
    * - P3
      - The flow would constrain the wrong half-cycle path.
      - serious

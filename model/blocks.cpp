@@ -143,6 +143,7 @@ Blocks read_blocks(const std::string& path) {
 
   blocks.nominal = read_tables(file, "", "ring_mhz_band_");
   blocks.nominal.supply_v = blocks.vdd_v;
+  blocks.nominal.temp_c = blocks.temp_c;
   if (file.has("dac_full_v")) blocks.dac_full_v = file.value("dac_full_v");
   blocks.pole1_hz = file.value("lpf_pole1_mhz") * 1e6;
   blocks.pole2_hz = file.value("lpf_pole2_mhz") * 1e6;
@@ -159,6 +160,19 @@ Blocks read_blocks(const std::string& path) {
     blocks.has_supply2 = true;
     blocks.supply2 = read_tables(file, "_s2", "ring_mhz_s2_band_");
     blocks.supply2.supply_v = file.value("supply2_v");
+    blocks.supply2.temp_c = blocks.temp_c;
+  }
+  if (file.has("drift_n")) {
+    blocks.has_drift = true;
+    blocks.drift_n = file.integer("drift_n");
+    if (blocks.drift_n < 12 || blocks.drift_n > 20) throw BlocksError("blocks file " + path + ": drift_n must be 12 to 20");
+    for (auto [name, tables] : {std::pair{"warm", &blocks.warm}, std::pair{"cool", &blocks.cool}}) {
+      // a side that ngspice could not run has its temperature alone, and no tables
+      const std::string suffix = name;
+      if (file.has("ring_vctrl_v_" + suffix)) *tables = read_tables(file, "_" + suffix, "ring_mhz_" + suffix + "_band_");
+      tables->supply_v = blocks.vdd_v;
+      tables->temp_c = file.value(suffix + "_temp_c");
+    }
   }
   for (int n : {12, 16, 20}) {
     const std::string suffix = "_n" + std::to_string(n);

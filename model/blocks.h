@@ -12,9 +12,10 @@ struct BlocksError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// DAC and ring at one supply
+// DAC and ring at one supply and temperature
 struct SupplyTables {
   double supply_v = 0;
+  double temp_c = 0;
   double dac_zero_v = 0;
   std::vector<double> dac_bit_v;           // b0 .. b7
   std::vector<double> ring_vctrl_v;        // ascending
@@ -41,6 +42,12 @@ struct Blocks {
   SupplyTables nominal;
   bool has_supply2 = false;
   SupplyTables supply2;
+
+  // the tuning path at the lock temperature plus and minus 40 K, in the band of N = drift_n; no
+  // ring tables on a side that was not simulated
+  bool has_drift = false;
+  int drift_n = 0;
+  SupplyTables warm, cool;
 
   double dac_full_v = 0;
   double pole1_hz = 0, pole2_hz = 0;

@@ -51,7 +51,26 @@ double BandCurve::hz(double vctrl, double* slope) const {
 }
 
 Ring::Ring(const Blocks& blocks, int band) : band_(band), nominal_(blocks.nominal, band) {
-  if (blocks.has_supply2) supply2_.emplace_back(blocks.supply2, band);
+  if (!blocks.has_supply2) return;
+  const auto& measured = blocks.supply2.ring_mhz;
+  if (measured.size() == 1 && !measured.count(band)) {
+    const int only = measured.begin()->first;
+    supply2_.emplace_back(blocks.supply2, only);
+    measured_nominal_.emplace_back(blocks.nominal, only);
+  } else {
+    supply2_.emplace_back(blocks.supply2, band);
+  }
+}
+
+double Ring::supply2_hz(double vctrl, double* slope) const {
+  const double f2 = supply2_[0].hz(vctrl, slope);
+  if (measured_nominal_.empty()) return f2;
+  double own_slope = 0, reference_slope = 0;
+  const double own = nominal_.hz(vctrl, &own_slope);
+  const double reference = measured_nominal_[0].hz(vctrl, &reference_slope);
+  const double ratio = f2 / reference;
+  *slope = own_slope * ratio + own * (*slope * reference - f2 * reference_slope) / (reference * reference);
+  return own * ratio;
 }
 
 double Ring::hz(double vctrl, double* slope) const {
@@ -59,7 +78,7 @@ double Ring::hz(double vctrl, double* slope) const {
   double slope1 = 0, slope2 = 0, unused = 0;
   if (!slope) slope = &unused;
   const double f1 = nominal_.hz(vctrl, &slope1);
-  const double f2 = supply2_[0].hz(vctrl, &slope2);
+  const double f2 = supply2_hz(vctrl, &slope2);
   *slope = slope1 + fraction_ * (slope2 - slope1);
   return f1 + fraction_ * (f2 - f1);
 }

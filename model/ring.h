@@ -32,9 +32,14 @@ class Ring {
   int band() const { return band_; }
 
  private:
+  double supply2_hz(double vctrl, double* slope) const;
+
   int band_;
   BandCurve nominal_;
+  // The second supply's curve. Tables that hold one band alone give every other band as the
+  // nominal curve times the ratio of the two tables in that band, at each vctrl.
   std::vector<BandCurve> supply2_;
+  std::vector<BandCurve> measured_nominal_;
   double fraction_ = 0;
 };
 

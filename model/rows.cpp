@@ -26,6 +26,11 @@ constexpr long kFreezeRamp = 100000;     // 2 ms
 constexpr long kReturnWait = 20000;      // freeze cleared to the return window (400 us)
 constexpr double kLockLimitUs = 2000;
 constexpr long kColdHold = 1280;        // 25.6 us past the lock flag
+// A 40 K drift over 1 ms (12% of the first cut's ring) lost lock in tracking with the code well inside
+// its range, so the drift runs over 10 ms and measures the tuning range.
+constexpr long kDriftRamp = 500000;      // 10 ms
+constexpr long kDriftHold = 50000;       // 1 ms at the end temperature
+constexpr double kRangeLowC = -40, kRangeHighC = 125;
 
 long cycles_run = 0;
 
@@ -330,7 +335,108 @@ void jitter_row(const Blocks& blocks, int quantizer, const std::string& plots) {
   if (!csv) throw std::runtime_error("cannot write " + path);
 }
 
+// Both drifts from the lock temperature, each run's end code under its own name
+void temperature_row(const Blocks& blocks, int quantizer) {
+  if (!blocks.has_drift) throw std::runtime_error("the blocks file has no warm and cool tables (drift_n)");
+  if (!blocks.lock.count(blocks.drift_n)) throw std::runtime_error("no lock point at drift_n");
+  const int band = blocks.lock.at(blocks.drift_n).band;
+  for (const SupplyTables* tables : {&blocks.warm, &blocks.cool})
+    if (!tables->ring_mhz.empty() && !tables->ring_mhz.count(band))
+      throw std::runtime_error("the warm or cool table does not hold band " + std::to_string(band) + " of N = drift_n");
+  int lost = 0;
+  uint64_t seed = 701;
+  for (const auto& [name, tables] : {std::pair{"warm", &blocks.warm}, std::pair{"cool", &blocks.cool}}) {
+    // counted as lost, since nothing shows that it holds
+    if (tables->ring_mhz.empty()) {
+      std::printf("# temp_%s: the bench could not simulate the tuning path at %.0f C, outside the specification's "
+                  "range; counted as lost\n", name, tables->temp_c);
+      lost++;
+      seed++;
+      continue;
+    }
+    const DriftRun run = temperature_drift(blocks, *tables, quantizer, seed++, kDriftRamp, kDriftHold);
+    cycles_run += run.cycles;
+    lost += run.lost();
+    const bool outside = tables->temp_c < kRangeLowC || tables->temp_c > kRangeHighC;
+    std::printf("# temp_%s: N = %d, band %d, %.0f C to %.0f C over %.0f us, then held %.0f us, estimator on%s\n",
+                name, blocks.drift_n, band,
+                blocks.temp_c, tables->temp_c, kDriftRamp * kCycleUs, kDriftHold * kCycleUs,
+                outside ? "; the end temperature is outside the specification's -40 to 125 C, run all the same" : "");
+    const std::string prefix = std::string("temp_") + name;
+    print((prefix + "_end_code").c_str(), run.end_code, "%.2f");
+    print((prefix + "_start_code").c_str(), run.start_code, "%.2f");
+    print((prefix + "_lowest_code").c_str(), run.lowest_code, "%.0f");
+    print((prefix + "_highest_code").c_str(), run.highest_code, "%.0f");
+    print((prefix + "_lock_losses").c_str(), run.losses, "%.0f");
+    print((prefix + "_g_start").c_str(), run.g_start);
+    print((prefix + "_g_end").c_str(), run.g_end);
+    print((prefix + "_to_c").c_str(), tables->temp_c, "%.0f");
+    if (!run.locked_before) std::printf("# temp_%s: no lock before the drift started\n", name);
+
+    // the same drift without device noise, which tells the tuning range from the noise
+    const DriftRun quiet = temperature_drift(blocks, *tables, quantizer, seed - 1, kDriftRamp, kDriftHold, false);
+    cycles_run += quiet.cycles;
+    print((prefix + "_end_code_without_device_noise").c_str(), quiet.end_code, "%.2f");
+    print((prefix + "_lost_without_device_noise").c_str(), quiet.lost(), "%.0f");
+    std::printf("# temp_%s without device noise: codes %d to %d from the ramp on, %ld lock losses, band %d at the end\n",
+                name, quiet.lowest_code, quiet.highest_code, quiet.losses, quiet.band);
+  }
+  print("temp_hold_lost", lost, "%.0f");
+}
+
 }  // namespace
+
+DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, int quantizer, uint64_t seed, long ramp,
+                           long hold, bool device_noise) {
+  // the drifted tables stand in for the second supply, which the run does not use
+  Blocks moved = blocks;
+  moved.supply2 = drifted;
+  moved.has_supply2 = true;
+  RunSettings settings;
+  settings.quantizer = quantizer;
+  settings.seed = seed;
+  settings.divide_ratio = blocks.drift_n;
+  settings.device_noise = device_noise;
+  Experiment experiment(moved, settings);
+  DriftRun result;
+  experiment.start(kLockLimitUs);
+  result.locked_before = experiment.start_locked();
+  enable_after_lock(experiment);
+  experiment.run(kConverge - 1000, false);
+
+  // codes: mean over 1000 cycles before the ramp, extremes from the ramp on, mean over the last 1000
+  Pll& pll = experiment.pll();
+  const auto recorded = pll.on_cycle;
+  double sum = 0;
+  long count = 0;
+  bool extremes = false;
+  pll.on_cycle = [&](const CycleView& view) {
+    recorded(view);
+    sum += view.code;
+    count++;
+    if (!extremes) return;
+    result.lowest_code = std::min<int>(result.lowest_code, view.code);
+    result.highest_code = std::max<int>(result.highest_code, view.code);
+  };
+  experiment.run(1000, false);
+  result.start_code = sum / double(count);
+  result.g_start = pll.logic().g() / 4096.0;
+  const long losses = experiment.lock_events().losses();
+
+  extremes = true;
+  pll.ramp_supply(1, double(ramp) * kCycleUs * 1e-6);
+  experiment.run(ramp + hold - 1000, false);
+  sum = 0;
+  count = 0;
+  experiment.run(1000, false);
+  result.end_code = sum / double(count);
+  result.g_end = pll.logic().g() / 4096.0;
+  result.losses = experiment.lock_events().losses() - losses;
+  result.cycles = pll.cycle();
+  result.band = pll.logic().band();
+  pll.on_cycle = recorded;
+  return result;
+}
 
 int run_rows(const Blocks& blocks, const RowSettings& settings) {
   blocks.require_rows();
@@ -494,6 +600,13 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     freeze_test(blocks, quantizer);
   } catch (const std::exception& error) {
     failed("freeze_return_pct, freeze_drift_pct", error);
+  }
+
+  // temperature drift after lock
+  try {
+    temperature_row(blocks, quantizer);
+  } catch (const std::exception& error) {
+    failed("temp_hold_lost", error);
   }
 
   if (settings.jitter) {

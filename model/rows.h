@@ -17,4 +17,19 @@ struct RowSettings {
 // prints every row as "name = value"; non-zero when a row could not be measured
 int run_rows(const Blocks& blocks, const RowSettings& settings);
 
+// A locked, calibrated loop at N = drift_n whose DAC and ring move linearly from the nominal tables to
+// drifted ones over ramp cycles, then hold there for hold cycles.
+struct DriftRun {
+  bool locked_before = false;
+  long losses = 0;           // from the start of the ramp
+  int lowest_code = 255, highest_code = 0;
+  double start_code = 0, end_code = 0;  // mean code over the 1000 cycles before the ramp and at the end
+  double g_start = 0, g_end = 0;
+  long cycles = 0;
+  int band = 0;              // at the end
+  bool lost() const { return !locked_before || losses > 0 || lowest_code == 0 || highest_code == 255; }
+};
+DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, int quantizer, uint64_t seed, long ramp,
+                           long hold, bool device_noise = true);
+
 }  // namespace paced

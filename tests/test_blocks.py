@@ -312,6 +312,15 @@ def test_nearest_band_to_a_target():
     assert frequency == pytest.approx(1 / (1.15e-9 + (31 - band) * 30e-12))
 
 
+def test_nearest_band_takes_a_measured_probe():
+    grid = [0.76, 0.91, 1.06]
+    # 806.5 MHz predicted in band 28, 787.4 MHz in band 27, 826.4 MHz in band 29
+    assert ring.nearest_band(LINEAR, grid, 0.91, 800e6)[0] == 28
+    band, frequency = ring.nearest_band(LINEAR, grid, 0.91, 800e6, {28: 700e6})
+    assert band == 27 and frequency == pytest.approx(1 / (1.15e-9 + 4 * 30e-12))
+    assert ring.nearest_band(LINEAR, grid, 0.91, 800e6, {12: 801e6}) == (12, 801e6)
+
+
 def test_fractional_code_and_nkt():
     assert ring.fractional_code(139, 999.777e6, 1000.936e6, 1e9) == pytest.approx(139 + 0.223 / 1.159, rel=1e-9)
     # a target above the upper code is reached beyond it
@@ -392,15 +401,17 @@ def test_block_file_unparsed_line(tmp_path):
 
 # noise keys
 
-def test_noise_only_at_tt_and_only_when_there(tmp_path):
-    messages = []
-    tt = blocks.Corner("tt", "", "", VDD, 27, tmp_path)
-    assert model.noise_entries(tt, messages.append, tmp_path / "noise.py") is None
-    assert "without --jitter" in messages[0]
-    write(tmp_path / "noise.py", "def noise_keys(corner, folder):\n    return {'noise_fosc_mhz': 800}\n")
-    assert model.noise_entries(tt, messages.append, tmp_path / "noise.py") == {"noise_fosc_mhz": 800}
+def test_noise_at_every_corner(tmp_path):
+    write(tmp_path / "noise.py", "def noise_keys(corner, folder):\n    return {'noise_fosc_mhz': corner.name}\n")
+    for name, vdd, temp in (("tt", VDD, 27), ("ss_hot", 1.71, 125), ("ff_cold", 1.89, -40)):
+        corner = blocks.Corner(name, "", "", vdd, temp, tmp_path)
+        assert model.noise_entries(corner, print, tmp_path / "noise.py") == {"noise_fosc_mhz": name}
+
+
+def test_noise_missing_fails(tmp_path):
     hot = blocks.Corner("ss_hot", "", "", 1.71, 125, tmp_path)
-    assert model.noise_entries(hot, messages.append, tmp_path / "noise.py") is None
+    with pytest.raises(MeasureError):
+        model.noise_entries(hot, print, tmp_path / "noise.py")
 
 
 @pytest.mark.parametrize("text", [
@@ -493,3 +504,30 @@ def test_lock_point_outside_the_dac():
     workers = FakeWorkers(lambda code: 500e6 + 1e6 * code)
     with pytest.raises(MeasureError):
         model.lock_point(workers, blocks.Corner("tt", "", "", VDD, 27, None), table, grid, dac, 27, 20, 0)
+
+
+# temperature drift
+
+def test_corner_at_moves_only_the_temperature(tmp_path):
+    header = write(tmp_path / "header.spice", "* ss_hot\n.include models.spice\n.temp 125\n.param vdd=1.71\n")
+    hot = blocks.Corner("ss_hot", str(header), "cells.spice", 1.71, 125, tmp_path)
+    warm = model.corner_at(hot, 165, "warm")
+    assert warm.temp == 165 and warm.vdd == 1.71 and warm.netlist == "cells.spice"
+    assert pathlib.Path(warm.header).read_text() == "* ss_hot\n.include models.spice\n.temp 165\n.param vdd=1.71\n"
+    cool = model.corner_at(hot, 85, "cool")
+    assert ".temp 85\n" in pathlib.Path(cool.header).read_text()
+    assert header.read_text().count(".temp 125") == 1
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=1.8\n", "* tt\n.temp 27\n.temp 27\n"])
+def test_corner_at_needs_one_temperature_line(tmp_path, text):
+    corner = blocks.Corner("tt", str(write(tmp_path / "header.spice", text)), "", VDD, 27, tmp_path)
+    with pytest.raises(MeasureError):
+        model.corner_at(corner, 67, "warm")
+
+
+def test_drift_n_farthest_from_mid_scale():
+    assert model.drift_n_of({12: 122.9, 16: 118.0, 20: 139.5}) == 20
+    assert model.drift_n_of({12: 139.5, 16: 118.0, 20: 122.9}) == 12
+    assert model.drift_n_of({12: 109.1, 16: 105.8, 20: 127.9}) == 16
+    assert model.drift_n_of({12: 120.0, 16: 135.0, 20: 127.5}) == 16

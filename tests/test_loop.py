@@ -66,7 +66,7 @@ def test_standin_needs_the_lines_it_replaces(tmp_path, monkeypatch):
 
 
 def test_blocks_file_grid_is_the_dac_level(tmp_path):
-    dac = {"dac_zero_v": 0.76, "dac_bit_v": [0.001 * 2 ** bit for bit in range(8)], "dac_full_v": 1.015}
+    dac = loop.blocks.DacTransfer(0.76, [0.001 * 2 ** bit for bit in range(8)], 1.015)
     fit = {"codes": [133, 139, 140, 146], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
     path = tmp_path / "blocks.txt"
     loop.write_blocks(path, {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 139.17, 23.6e-12, dac,
@@ -79,8 +79,62 @@ def test_blocks_file_grid_is_the_dac_level(tmp_path):
 
 
 def test_blocks_file_needs_rising_dac(tmp_path):
-    dac = {"dac_zero_v": 0.76, "dac_bit_v": [0.001] * 7 + [-0.2], "dac_full_v": 0.6}
+    dac = loop.blocks.DacTransfer(0.76, [0.001] * 7 + [-0.2], 0.6)
     fit = {"codes": [120, 127, 128, 134], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
     with pytest.raises(loop.BenchError, match="do not rise"):
         loop.write_blocks(tmp_path / "blocks.txt", {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 127.5,
                           23.6e-12, dac, (7.9e6, 15.4e6), 0.0, 294e-12)
+
+
+def test_loop_deck_saves_only_its_probes():
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    probes = ["v(ref_clk)", "i(vdda)"]
+    deck = loop.loop_deck(corner, 27, 139, "vref ref_src 0 0", 1.5e-9, 40e-9, "probe", probes,
+                          run_lines=["stop when v(x) > 1", "run"])
+    assert deck.count(".save v(ref_clk) i(vdda)") == 1
+    assert not [line for line in deck if line.startswith(".save") and line != ".save v(ref_clk) i(vdda)"]
+    control = deck[deck.index(".control"):]
+    assert control.index("set xtrtol=7") < control.index("stop when v(x) > 1") < control.index("run") < control.index(
+        "wrdata probe_wave.txt v(ref_clk) i(vdda)")
+
+
+def test_only_the_standin_deck_keeps_the_xspice_trtol():
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    standin = loop.loop_deck(corner, 27, 139, "vref ref_src 0 0", 1.5e-9, 40e-9, "settling", ["v(early)"],
+                             open_loop_trtol=False)
+    assert not [line for line in standin if "xtrtol" in line]
+
+
+def fake_ring(monkeypatch, hertz_at):
+    runs = []
+
+    def measure(folder, corner, requests):
+        runs.extend(request[1] for request in requests)
+        return [(hertz_at(request[1]), 0.76 + 1.2e-3 * request[1]) for request in requests]
+
+    monkeypatch.setattr(loop, "open_loop_many", measure)
+    return runs
+
+
+def test_preset_code_finds_the_exact_code(monkeypatch):
+    runs = fake_ring(monkeypatch, lambda code: 1e9 + 1.2e6 * (code - 139.3))
+    exact, lower, points = loop.preset_code(None, {}, 27, (1e9 - 1.2e6 * 11.3, 0.9), lambda message: None)
+    assert exact == pytest.approx(139.3, abs=1e-9)
+    assert lower == 139 and runs == [144, 139, 140]
+
+
+def test_preset_code_retry_keeps_a_measured_code(monkeypatch):
+    # the ring bends, so the coarse slope from codes 128 and 112 puts the first pair two codes low
+    def hertz_at(code):
+        return 1e9 + 1.25e6 * (code - 104.2) - 1e4 * (code - 104.2) ** 2
+
+    runs = fake_ring(monkeypatch, hertz_at)
+    exact, lower, points = loop.preset_code(None, {}, 28, (hertz_at(128) + 0.44e6, 0.9), lambda message: None)
+    assert runs == [112, 102, 103, 104]
+    assert lower == 103 and exact == pytest.approx(104.2, abs=0.01)
+
+
+def test_preset_code_rejects_a_falling_ring(monkeypatch):
+    fake_ring(monkeypatch, lambda code: 1e9 - 1.2e6 * (code - 139.3))
+    with pytest.raises(loop.BenchError, match="does not speed up"):
+        loop.preset_code(None, {}, 27, (1e9 + 1.2e6 * 11.3, 0.9), lambda message: None)

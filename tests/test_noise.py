@@ -73,12 +73,16 @@ def test_device_names_skip_parts_and_totals():
     assert noise.device_of("onoise_r.xlpf.xr0.rbody") == "xlpf.xr0"
     assert noise.device_of("onoise_r.xlpf.xr0.rhead") == "xlpf.xr0"
     assert noise.device_of("onoise_r.xlpf.xr0.rbody_thermal") is None
+    assert noise.device_of("onoise_r.xbias.xrf.rend1") == "xbias.xrf"
+    assert noise.device_of("onoise_r.xbias.xrf.rend1_1overf") is None
+    assert noise.device_of("onoise.m.xvco.xcref.msky130_fd_pr__nfet_01v8_lvt") == "xvco.xcref"
     assert noise.device_of("onoise_spectrum") is None
     assert noise.device_of("onoise_rin") is None
 
 
 @pytest.mark.parametrize("device, source", [
-    ("xbias.xo_dac", "bias"), ("xdac.xmped", "dac"), ("xlpf.xr2", "filter"),
+    ("xbias.xo_dac", "bias"), ("xbias.xrf", "bias"), ("xbias.xbyp_p", "bias"), ("xdac.xmped", "dac"), ("xlpf.xr2", "filter"),
+    ("xvco.xcref", "vi_mirror"), ("xvco.xmpn", "vi_mirror"),
     ("xvco.xmpd", "vi_mirror"), ("xvco.xmi1", "vi_mirror"), ("xvco.xrref", "vi_mirror"), ("xvco.xmnf2", "vi_mirror"),
     ("xvco.xmps1", "ring"), ("xvco.xmnw3", "ring"), ("xvco.xmsw2_4", "ring"), ("xvco.xmkp1_0", "ring"),
     ("xvco.xmt3bn", "ring"), ("xvco.xmdl2p", "ring"), ("xobuf.x3n", "other"), ("xvco.xsub.xm1", "other")])

@@ -470,21 +470,6 @@ def test_period_sign_wrong_way():
     assert len(pllmeas.period_sign_errors(edges, loads, SWING, 139, POLES, 30e-12, 0.0, 1.0)) >= 4
 
 
-def test_two_poles_known_answer():
-    time = np.arange(0.0, 400e-9, 1e-9)
-    first, second = 2 * math.pi * 7.5e6, 2 * math.pi * 17e6
-    response = 0.9 + 0.02 * (1 - (second * np.exp(-first * time) - first * np.exp(-second * time)) / (second - first))
-    assert pllmeas.two_poles(time, response) == pytest.approx([7.5e6, 17e6], rel=1e-3)
-
-
-def test_two_poles_one_pole_fails():
-    time = np.arange(0.0, 400e-9, 1e-9)
-    noise = 1e-9 * np.sin(1.7e9 * time)
-    with pytest.raises(pllmeas.MeasureError, match="real decaying"):
-        pllmeas.two_poles(time, 0.9 + 0.02 * np.exp(-2 * math.pi * 8e6 * time) * np.cos(2 * math.pi * 20e6 * time)
-                          + noise)
-
-
 # Model trajectory
 
 def test_trajectory_difference_both_orders():

@@ -319,23 +319,6 @@ def period_sign_errors(div_edges, load_times, codes, start_code, poles_hz, nkt_s
     return [int(index) for index in np.flatnonzero(judged & (predicted * observed < 0))]
 
 
-# Block figures
-
-def two_poles(time, voltage):
-    """The two real poles (Hz, ascending) of a second-order step response on a uniform grid. The first
-    differences of the response obey d[n] = a1 d[n-1] + a2 d[n-2] whatever its final value."""
-    step = np.diff(time)
-    if time.size < 20 or np.any(np.abs(step - step[0]) > 1e-6 * step[0]):
-        raise MeasureError("the step response needs at least 20 points on a uniform grid")
-    difference = np.diff(voltage)
-    matrix = np.column_stack([difference[1:-1], difference[:-2]])
-    (first, second), *_ = np.linalg.lstsq(matrix, difference[2:], rcond=None)
-    roots = np.roots([1.0, -first, -second])
-    if np.any(np.abs(roots.imag) > 1e-9) or np.any(roots.real <= 0) or np.any(roots.real >= 1):
-        raise MeasureError(f"the response does not have two real decaying poles (roots {roots})")
-    return sorted(float(-math.log(root) / (2 * math.pi * step[0])) for root in roots.real)
-
-
 # Model comparison
 
 def read_trajectory(path):

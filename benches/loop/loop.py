@@ -16,6 +16,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches/model"))
+import blocks  # noqa: E402
 import pllmeas  # noqa: E402
 
 F_REF = 50e6
@@ -23,7 +25,6 @@ T_REF = 1 / F_REF
 N_DIV = 20
 F_TARGET = N_DIV * F_REF
 REF_EDGE = 50e-12
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bias", "dac", "lpf", "vco", "div", "bpd", "obuf"]
 MODEL = ROOT / "build/model/pll_model"
 
@@ -52,9 +53,12 @@ SETTLING_MAX_STEP = 200e-12
 SHORT_CYCLES = 10
 PROBE_FROM = 16e-9
 
-# settle, periods and lowest expected frequency of the preset pair's open-loop runs and of the others
+# Settle, periods and lowest expected frequency of the preset pair's open-loop runs and of the others.
+# The band search's runs read about 0.3% low, still settling, and shorter ones would read lower:
+# at tt two bands sat 2.4% and 2.8% from the target, and 6 ns with three periods swapped them.
 PAIR_RUN = (16e-9, 20, 0.95 * F_TARGET)
 SIDE_RUN = (14e-9, 10, 0.85 * F_TARGET)
+BAND_RUN = (8e-9, 5)
 
 # open-loop runs at once (one ngspice thread each)
 PARALLEL_RUNS = int(os.environ.get("LOOP_JOBS", "1"))
@@ -62,6 +66,9 @@ PARALLEL_RUNS = int(os.environ.get("LOOP_JOBS", "1"))
 
 class BenchError(Exception):
     pass
+
+
+MEASURE_ERRORS = (BenchError, pllmeas.MeasureError, blocks.MeasureError)
 
 
 def run(command, folder, log):
@@ -88,18 +95,6 @@ def value(text, name):
     if not found:
         raise BenchError(f"no value of {name} in the ngspice output")
     return float(found[-1])
-
-
-def kit_inverters(folder):
-    """Copies the kit's inverter and buffer cells into the run folder (never into the repository)."""
-    text = KIT_CELLS.read_text()
-    cells = []
-    for name in ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2"):
-        body = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not body:
-            raise BenchError(f"{name} is missing from {KIT_CELLS}")
-        cells.append(body.group(0))
-    (folder / "kit_cells.spice").write_text("\n".join(cells) + "\n")
 
 
 def head(title, corner, analog=None, extra=()):
@@ -148,6 +143,9 @@ def register_ic(code, vdd, dac="xpll.xdac"):
 
 # Open-loop runs of the corner's netlist
 
+WAVE_PROBES = ["v(xpll.ring_out)", "v(xpll.div_out)", "v(ref_src)", "v(ref_clk)"]
+
+
 def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=False):
     """Ring frequency and control voltage of the whole netlist with the DAC held at one code.
     The filter starts settled (register_ic) and the ring starts by itself within a few ns. The
@@ -160,14 +158,17 @@ def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=F
     deck += drivers + analog_instance(nets, band)
     deck.append(register_ic(code, corner["vdd"]))
     half = corner["vdd"] / 2
-    deck += [f".tran 20p {stop:.4e} 0 20p",
-             f".meas tran t_first when v(clk_out)={half} rise=1 td={settle:.4e}",
-             f".meas tran t_last when v(clk_out)={half} rise={periods + 1} td={settle:.4e}",
-             f".meas tran vctrl avg v(xpll.vctrl) from={settle:.4e} to={stop:.4e}",
-             f".meas tran f_hz param='{periods}/(t_last-t_first)'"]
+    saved = ["v(clk_out)", "v(xpll.vctrl)"] + (WAVE_PROBES if wave else [])
+    # Measures go in the control section: with .meas lines beside one, batch mode ran the
+    # transient a second time after it.
+    deck += [".save " + " ".join(saved), f".tran 20p {stop:.4e} 0 20p", ".control", "run",
+             f"meas tran t_first when v(clk_out)={half} rise=1 td={settle:.4e}",
+             f"meas tran t_last when v(clk_out)={half} rise={periods + 1} td={settle:.4e}",
+             f"meas tran vctrl avg v(xpll.vctrl) from={settle:.4e} to={stop:.4e}",
+             f"let f_hz = {periods}/(t_last-t_first)", "print f_hz"]
     if wave:
-        deck += [".control", "run", "set wr_singlescale", "set wr_vecnames",
-                 f"wrdata {name}_wave.txt v(xpll.ring_out) v(xpll.div_out) v(ref_src) v(ref_clk)", ".endc"]
+        deck += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_wave.txt {' '.join(WAVE_PROBES)}"]
+    deck.append(".endc")
     deck.append(".end")
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     text = ngspice(folder, f"{name}.sp")
@@ -192,7 +193,7 @@ def choose_band(folder, corner, log):
 
     def measure(bands):
         bands = sorted({band for band in bands if 0 <= band <= 31} - set(tried))
-        runs = [(band, 128, 8e-9, 5, (0.45 if band in (16, 31) else 0.8) * F_TARGET, False) for band in bands]
+        runs = [(band, 128, *BAND_RUN, (0.3 if band in (16, 31) else 0.8) * F_TARGET, False) for band in bands]
         for band, result in zip(bands, open_loop_many(folder, corner, runs)):
             tried[band] = result
             log(f"band {band} at code 128: {result[0] / 1e6:.2f} MHz")
@@ -210,6 +211,10 @@ def choose_band(folder, corner, log):
         if below and above and max(below) + 1 == min(above):
             band = min((max(below), min(above)), key=lambda one: abs(tried[one][0] - F_TARGET))
             return band, tried[band]
+        # the target past an end band's code 128: that band, with the preset away from 128
+        if 31 in below or 0 in above:
+            band = 31 if 31 in below else 0
+            return band, tried[band]
         predicted += 1 if tried[predicted][0] < F_TARGET else -1
         if not 0 <= predicted <= 31:
             break
@@ -226,14 +231,25 @@ def preset_code(folder, corner, band, at_128, log):
     if slope <= 0:
         raise BenchError(f"the ring does not speed up with the code in band {band}")
     guess = 128 + (F_TARGET - at_128[0]) / slope
-    # the coarse slope can miss by a few codes, so the pair is measured again around a new estimate, three times at most
+    # The coarse slope can miss by a few codes, so the pair is measured again around a new estimate,
+    # three times at most. A pair may reach one code past the estimate, so a retry keeps a code the
+    # last pair measured where it can and runs only the other.
+    paired = set()
     for _ in range(3):
         lower = int(math.floor(guess))
+        if lower not in paired and lower + 1 not in paired:
+            if lower - 1 in paired:
+                lower -= 1
+            elif lower + 2 in paired:
+                lower += 1
         if not 0 <= lower < 255:
             raise BenchError(f"band {band} needs code {guess:.2f} for {F_TARGET / 1e6:.0f} MHz, outside the DAC")
-        pair = open_loop_many(folder, corner, [(band, code, *PAIR_RUN, True) for code in (lower, lower + 1)])
-        (f_a, v_a), (f_b, v_b) = pair
-        points[lower], points[lower + 1] = pair[0], pair[1]
+        missing = [code for code in (lower, lower + 1) if code not in paired]
+        for code, result in zip(missing, open_loop_many(folder, corner, [(band, code, *PAIR_RUN, True)
+                                                                          for code in missing])):
+            points[code] = result
+            paired.add(code)
+        (f_a, v_a), (f_b, v_b) = points[lower], points[lower + 1]
         if f_b <= f_a:
             raise BenchError(f"codes {lower} and {lower + 1} of band {band} give {f_a:.6g} and {f_b:.6g} Hz")
         guess = lower + (F_TARGET - f_a) / (f_b - f_a)
@@ -275,7 +291,7 @@ def fit_ring(folder, corner, band, exact, lower, points, log):
 def edge_delays(folder, name, vdd):
     """Divider delay (ring_out rise to div_out rise), reference driver delay and the 10-90% rise time
     of div_out, from an open-loop run's wave file."""
-    names = ["v(xpll.ring_out)", "v(xpll.div_out)", "v(ref_src)", "v(ref_clk)"]
+    names = WAVE_PROBES
     times, columns = pllmeas.read_wave(folder / f"{name}_wave.txt", names)
     ring = pllmeas.rising_edges(times, columns[names[0]], vdd)
     divider = pllmeas.rising_edges(times, columns[names[1]], vdd)
@@ -350,19 +366,25 @@ def reference_edges(t_first, cycles, step_cycle, step_s, vdd):
 
 
 CODE_COLUMNS = [f"v(code{bit})" for bit in range(7, -1, -1)]
+SETTLING_PROBES = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.vctrl)", "v(early)", *CODE_COLUMNS]
+SHORT_PROBES = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.ring_out)", "v(clk_out)", "v(early)", "i(vdda)", *CODE_COLUMNS]
 
 
 def loop_deck(corner, band, start_code, ref_source, release_s, stop_s, name, probes, analog=None, extra=(),
-              ics=(), max_step="20p"):
+              ics=(), max_step="20p", run_lines=("run",), open_loop_trtol=True):
+    """The closed loop with the logic. ngspice lowers trtol from 7 to 1 in any deck with an XSPICE
+    instance, where the transistor ring ran 2.7e-4 faster (tt) than in the open-loop runs that set
+    its preset, so decks with the transistor ring set xtrtol back to 7. The settling run keeps
+    trtol 1: at 7 the stand-in's divider edge came out up to 18 ps late."""
     deck = head("closed loop", corner, analog, extra)
     deck += reference_driver(ref_source)
     drivers, nets = code_drivers()
     deck += drivers + analog_instance(nets, band)
     deck += logic_lines(corner, release_s)
-    deck += [register_ic(start_code, corner["vdd"]), *ics,
+    deck += [register_ic(start_code, corner["vdd"]), *ics, ".save " + " ".join(probes),
              f".tran 20p {stop_s:.6e} 0 {max_step}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {name}_wave.txt {' '.join(probes)}", ".endc", ".end"]
+             ".control", "set wr_singlescale", "set wr_vecnames", *(["set xtrtol=7"] if open_loop_trtol else []),
+             *run_lines, f"wrdata {name}_wave.txt {' '.join(probes)}", ".endc", ".end"]
     return deck
 
 
@@ -397,14 +419,18 @@ def settling_run(folder, corner, band, exact, fit, delays, cvi, log):
     release = t_first + 2 * T_REF + T_REF / 2
     stop = t_first + (cycles - 0.5) * T_REF
     source = reference_edges(t_first, cycles, STEP_CYCLE, STEP_PS * 1e-12, vdd)
-    probes = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.vctrl)", "v(early)", *CODE_COLUMNS]
-    deck = loop_deck(corner, band, int(exact), source, release, stop, "settling", probes, analog,
+    deck = loop_deck(corner, band, int(exact), source, release, stop, "settling", SETTLING_PROBES, analog,
                      [ROOT / "benches/loop/ring_standin.spice"], [".ic v(xpll.xring.excess)=0"],
-                     max_step=f"{SETTLING_MAX_STEP:g}")
+                     max_step=f"{SETTLING_MAX_STEP:g}", open_loop_trtol=False)
     (folder / "settling.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "settling.sp")
+    return measure_settling(folder / "settling_wave.txt", vdd)
 
-    times, columns = pllmeas.read_wave(folder / "settling_wave.txt", probes)
+
+def measure_settling(wave, vdd):
+    """Phase errors and lock error of the settling run's wave file; also writes phase_error.csv beside it."""
+    cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
+    times, columns = pllmeas.read_wave(wave, SETTLING_PROBES)
     ref_edges = pllmeas.rising_edges(times, columns["v(ref_clk)"], vdd)
     if ref_edges.size != cycles:
         raise BenchError(f"the settling run has {ref_edges.size} reference edges, not {cycles}")
@@ -415,7 +441,7 @@ def settling_run(folder, corner, band, exact, fit, delays, cvi, log):
     errors = np.where(np.isnan(errors), T_REF / 2, errors)
     codes = pllmeas.sample_code(times, [columns[name] for name in CODE_COLUMNS], vdd, ref_edges + T_REF / 2 - 1e-9)
     cycle = np.arange(cycles) - STEP_CYCLE
-    pllmeas.write_csv(folder / "phase_error.csv", cycle, ref_edges, errors, codes)
+    pllmeas.write_csv(pathlib.Path(wave).parent / "phase_error.csv", cycle, ref_edges, errors, codes)
     after = errors[STEP_CYCLE:]
     lock_error = pllmeas.lock_error(after, HOLD_CYCLES)
     return {"errors_ps": errors * 1e12, "codes": codes, "lock_error_ps": lock_error * 1e12, "missing": missing,
@@ -430,10 +456,13 @@ def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
     start_code = int(exact)
     release = 1.5e-9
 
-    # the probe is this run's own deck up to the first rising reference edge
+    # The probe is this run's own deck up to the first rising reference edge. It stops once the
+    # divider has been low after PROBE_FROM and then risen past 80%, since nothing later is used.
     hold_low = f"vref ref_src 0 pwl(0 {vdd} 1n {vdd} {1e-9 + REF_EDGE:.6e} 0)"
+    stops = [f"stop when time > {PROBE_FROM:.6e} when v(xpll.div_out) < {0.2 * vdd:.4f}", "run", "delete all",
+             f"stop when v(xpll.div_out) > {0.8 * vdd:.4f}", "resume"]
     probe = loop_deck(corner, band, start_code, hold_low, release, PROBE_FROM + T_REF + 2e-9, "probe",
-                      ["v(xpll.ring_out)", "v(xpll.div_out)"])
+                      ["v(xpll.ring_out)", "v(xpll.div_out)"], run_lines=stops)
     (folder / "probe.sp").write_text("\n".join(probe) + "\n")
     ngspice(folder, "probe.sp")
     names = ["v(xpll.ring_out)", "v(xpll.div_out)"]
@@ -448,13 +477,16 @@ def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
 
     stop = t_first + SHORT_CYCLES * T_REF + 3e-9
     source = reference_edges(t_first, SHORT_CYCLES + 1, SHORT_CYCLES + 1, 0, vdd)
-    probes = ["v(ref_clk)", "v(xpll.div_out)", "v(xpll.ring_out)", "v(clk_out)", "v(early)", "i(vdda)",
-              *CODE_COLUMNS]
-    deck = loop_deck(corner, band, start_code, source, release, stop, "short", probes)
+    deck = loop_deck(corner, band, start_code, source, release, stop, "short", SHORT_PROBES)
     (folder / "short.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "short.sp")
+    return measure_short(folder / "short_wave.txt", vdd, t_first, probe_ring, exact, nkt_s, poles_hz)
 
-    times, columns = pllmeas.read_wave(folder / "short_wave.txt", probes)
+
+def measure_short(wave, vdd, t_first, probe_ring, exact, nkt_s, poles_hz):
+    """Counts, signs, spur and power of the ten-cycle run's wave file; also writes short_cycles.csv beside it."""
+    start_code = int(exact)
+    times, columns = pllmeas.read_wave(wave, SHORT_PROBES)
     ref_edges = pllmeas.rising_edges(times, columns["v(ref_clk)"], vdd)
     if ref_edges.size != SHORT_CYCLES + 1:
         raise BenchError(f"the short run has {ref_edges.size} reference edges, not {SHORT_CYCLES + 1}")
@@ -477,7 +509,7 @@ def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
     window = (ref_edges[2], ref_edges[SHORT_CYCLES])
     spur = pllmeas.spur_dbc(pllmeas.rising_edges(times, columns["v(clk_out)"], vdd), F_REF, *window)
     power = pllmeas.supply_power(times, columns["i(vdda)"], vdd, *window)
-    with open(folder / "short_cycles.csv", "w") as stream:
+    with open(pathlib.Path(wave).parent / "short_cycles.csv", "w") as stream:
         stream.write("cycle,t_ref_s,error_ps,ring_edges,early,code\n")
         for k in range(SHORT_CYCLES):
             early = decisions[k - 1] if k >= 1 else -1
@@ -490,109 +522,19 @@ def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
 
 # Block figures for the model
 
-def dac_levels(folder, corner):
-    """vctrl at code 0, each bit alone and 255: one copy of bias, DAC and filter for each code in one
-    operating point, each register started holding its code."""
-    codes = [0] + [1 << bit for bit in range(8)] + [255]
-    deck = head("DAC levels", corner)
-    ics = []
-    for index, code in enumerate(codes):
-        bits = " ".join("vdda" if code >> bit & 1 else "0" for bit in range(7, -1, -1))
-        deck += [f"xbias{index} vdda 0 vdda ibias_dac{index} ibias_vi{index} ibias_ring{index} pll_bias",
-                 f"xdac{index} vdda 0 vdda {bits} ibias_dac{index} iout{index} pll_dac",
-                 f"xlpf{index} 0 iout{index} vctrl{index} pll_lpf"]
-        ics.append(register_ic(code, corner["vdd"], f"xdac{index}"))
-    deck += ics + [".tran 1p 2p"]
-    deck += [f".meas tran level{index} find v(vctrl{index}) at=1p" for index in range(len(codes))]
-    deck.append(".end")
-    (folder / "dac_levels.sp").write_text("\n".join(deck) + "\n")
-    text = ngspice(folder, "dac_levels.sp")
-    levels = [value(text, f"level{index}") for index in range(len(codes))]
-    return {"dac_zero_v": levels[0], "dac_bit_v": [level - levels[0] for level in levels[1:9]],
-            "dac_full_v": levels[9]}
-
-
-def filter_poles(folder, corner, cvi):
-    """The filter's two poles from vctrl's response to a 16-code DAC step at the lock voltage's load."""
-    vdd = corner["vdd"]
-    before, after = 120, 136
-    deck = head("filter step", corner)
-    for bit in range(8):
-        level_before = vdd if before >> bit & 1 else 0
-        level_after = vdd if after >> bit & 1 else 0
-        deck.append(f"vcode{bit} code{bit} 0 pwl(0 {level_before} 5n {level_before} 5.1n {level_after})")
-    bits = " ".join(f"code{bit}" for bit in range(7, -1, -1))
-    deck += [f"vclk ck 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)",
-             "xbias vdda 0 vdda ibias_dac ibias_vi ibias_ring pll_bias",
-             f"xdac vdda 0 ck {bits} ibias_dac iout pll_dac",
-             "xlpf 0 iout vctrl pll_lpf",
-             f"cvi vctrl 0 {cvi:.6e}",
-             register_ic(before, vdd, "xdac"),
-             ".option reltol=1e-6",
-             ".tran 0.1n 410n 0 0.2n",
-             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata filter_wave.txt v(vctrl)", ".endc",
-             ".end"]
-    (folder / "filter.sp").write_text("\n".join(deck) + "\n")
-    ngspice(folder, "filter.sp")
-    times, columns = pllmeas.read_wave(folder / "filter_wave.txt", ["v(vctrl)"])
-    grid = np.arange(14e-9, 400e-9, 1e-9)
-    return pllmeas.two_poles(grid, np.interp(grid, times, columns["v(vctrl)"]))
-
-
-def detector_offset(folder, corner):
-    """Input time difference at which the detector's decision flips (divider later is +), by bisection."""
-    vdd = corner["vdd"]
-
-    def early(lead_s):
-        deck = [f"* detector offset, div_in leads by {lead_s:g} s", f".include {corner['header']}",
-                f".include {corner['netlist']}", ".include kit_cells.spice", ".option method=trap reltol=1e-4 trtol=1",
-                f"vdd vdd 0 {vdd}",
-                f"vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)",
-                f"vdiv div_src 0 pulse(0 {vdd} {5e-9 - lead_s:.6e} 50p 50p 9.95n 20n)",
-                "xr1 ref_src 0 0 vdd vdd ref_mid sky130_fd_sc_hd__inv_2",
-                "xr2 ref_mid 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2",
-                "xd1 div_src 0 0 vdd vdd div_mid sky130_fd_sc_hd__inv_2",
-                "xd2 div_mid 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_2",
-                "xdut vdd 0 ref_clk div_in early pll_bpd",
-                "cearly early 0 3f",
-                ".tran 20p 45n",
-                ".meas tran decision find v(early) at=44.5n",
-                ".meas tran ref_edge when v(ref_clk)={0} rise=2".format(vdd / 2),
-                ".meas tran div_edge when v(div_in)={0} rise=2".format(vdd / 2),
-                ".meas tran skew param='ref_edge-div_edge'",
-                ".end"]
-        (folder / "bpd.sp").write_text("\n".join(deck) + "\n")
-        text = ngspice(folder, "bpd.sp")
-        return value(text, "decision") > vdd / 2, value(text, "skew")
-
-    low, high = -10e-12, 10e-12
-    if early(low)[0] or not early(high)[0]:
-        raise BenchError("the detector does not decide early for a 10 ps lead and late for a 10 ps lag")
-    for _ in range(7):
-        middle = (low + high) / 2
-        if early(middle)[0]:
-            high = middle
-        else:
-            low = middle
-    # skew at the pins for the source lead at the flip
-    _, skew = early((low + high) / 2)
-    return -skew
-
-
 def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, divider_delay):
     """The model's block file. The ring's grid is the DAC's static level at each fitted code, not the
     vctrl read in the open-loop run, which sits 0.1 mV lower at tt under the DAC's clock; so the
     model's code-to-frequency map goes through the measured points exactly."""
-    volts = [dac["dac_zero_v"] + sum(step for bit, step in enumerate(dac["dac_bit_v"]) if code >> bit & 1)
-             for code in fit["codes"]]
+    volts = [dac.vctrl(code) for code in fit["codes"]]
     if np.any(np.diff(volts) <= 0):
         raise BenchError(f"the DAC's levels do not rise over codes {fit['codes']}")
     lines = ["# written by the loop bench (signoff sim, bench loop) from this corner's netlist",
              f"corner = {corner['name']}", f"vdd_v = {corner['vdd']:g}", f"temp_c = {corner['temp']:g}",
              "source = schematic", f"run = bench loop, signoff sim, corner {corner['name']}",
-             f"dac_zero_v = {dac['dac_zero_v']:.6f}",
-             "dac_bit_v = " + " ".join(f"{step:.6e}" for step in dac["dac_bit_v"]),
-             f"dac_full_v = {dac['dac_full_v']:.6f}",
+             f"dac_zero_v = {dac.zero_v:.6f}",
+             "dac_bit_v = " + " ".join(f"{step:.6e}" for step in dac.bit_v),
+             f"dac_full_v = {dac.full_v:.6f}",
              f"lpf_pole1_mhz = {poles_hz[0] / 1e6:.4f}", f"lpf_pole2_mhz = {poles_hz[1] / 1e6:.4f}",
              "ring_vctrl_v = " + " ".join(f"{volt:.6f}" for volt in volts),
              f"ring_mhz_band_{band} = " + " ".join(f"{hertz / 1e6:.5f}" for hertz in fit["hertz"]),
@@ -603,12 +545,12 @@ def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s,
 
 # Run 3: the model in the settling run's condition
 
-def model_run(folder, blocks, band, exact):
+def model_run(folder, block_file, band, exact):
     run(["make", "-s", "model"], ROOT, folder / "make_model.log")
     if not MODEL.is_file():
         raise BenchError(f"make model made no {MODEL}")
     cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
-    command = [str(MODEL), "step", "--blocks", str(blocks), "--band", str(band), "--preset", f"{exact:.6f}",
+    command = [str(MODEL), "step", "--blocks", str(block_file), "--band", str(band), "--preset", f"{exact:.6f}",
                "--n", str(N_DIV), "--step-ps", str(STEP_PS), "--step-cycle", str(STEP_CYCLE), "--cycles", str(cycles),
                "--beta", str(BETA), "--alpha", str(ALPHA), "--g-preset", str(G_PRESET), "--quantizer", str(STEP),
                "--csv", "model.csv"]
@@ -690,7 +632,7 @@ def main():
     def log(message):
         print(f"# {message}", flush=True)
 
-    kit_inverters(folder)
+    blocks.kit_cells(folder)
     if os.environ.get("LOOP_RUN") == "full":
         main_full(folder, corner, args, log)
         print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
@@ -703,11 +645,12 @@ def main():
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
     cvi = vi_load(folder, corner, band, fit["v_lock"])
     nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
-    dac = dac_levels(folder, corner)
-    poles_hz = filter_poles(folder, corner, cvi)
-    offset_s = detector_offset(folder, corner)
-    blocks = folder / "blocks.txt"
-    write_blocks(blocks, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, delays[0])
+    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+    dac = blocks.measure_dac(site)
+    poles_hz = blocks.measure_filter(site)[:2]
+    offset_s = blocks.measure_bpd_offset(site) * 1e-12
+    block_file = folder / "blocks.txt"
+    write_blocks(block_file, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, delays[0])
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
     minutes["block_runs"] = (time.time() - started) / 60
@@ -756,7 +699,7 @@ def main():
     mark = time.time()
     failure = None
     try:
-        model = model_run(folder, blocks, band, exact)
+        model = model_run(folder, block_file, band, exact)
         cycles = np.arange(len(settling["errors_ps"]))
         difference = pllmeas.trajectory_difference(cycles, settling["errors_ps"], model[0], model[1], STEP_CYCLE)
         settle = cycles < STEP_CYCLE + SETTLE_CYCLES
@@ -766,7 +709,7 @@ def main():
         print(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
         print(f"model_error_settle_pct = {100 * transient / STEP_PS:.2f}")
         print(f"model_lock_error_ps = {np.max(np.abs(model[1][-HOLD_CYCLES:])):.3f}")
-    except (BenchError, pllmeas.MeasureError) as error:
+    except MEASURE_ERRORS as error:
         failure = error
     minutes["model"] = (time.time() - mark) / 60
     print(f"model_minutes = {minutes['model']:.2f}")
@@ -778,6 +721,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, pllmeas.MeasureError) as error:
+    except MEASURE_ERRORS as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,18 +6,17 @@ import os
 import pathlib
 import re
 import subprocess
-import warnings
+import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tools"))
+from pllmeas import MeasureError, read_wave  # noqa: E402,F401
+
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_NAMES = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__buf_2")
 REF_PERIOD = 20e-9
-
-
-class MeasureError(Exception):
-    pass
 
 
 @dataclasses.dataclass
@@ -103,33 +102,6 @@ def read_values(text, names):
             raise MeasureError(f"{name} is {word}")
         values[name] = number
     return values
-
-
-def read_wave(path, names):
-    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            if not header or header[0].lower() != "time":
-                raise MeasureError(f"{path}: no time column first")
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore", UserWarning)
-                data = np.loadtxt(stream, dtype=float, ndmin=2)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    except ValueError as error:
-        raise MeasureError(f"{path}: garbled data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: non-finite values or time running backwards")
-    lowered = [word.lower() for word in header]
-    columns = {}
-    for name in names:
-        if lowered.count(name.lower()) != 1:
-            raise MeasureError(f"{path}: no single column {name!r}")
-        columns[name] = data[:, lowered.index(name.lower())]
-    return data[:, 0], columns
 
 
 def crossings(time, voltage, level, rising=True):

@@ -3,12 +3,15 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import datetime
 import importlib.util
 import itertools
 import math
 import pathlib
 import queue
+import re
+import resource
 import subprocess
 import sys
 import threading
@@ -34,10 +37,23 @@ LOCK_PERIODS = 10
 LOAD_LIMIT_PCT = 0.5
 
 # First guesses for bands 0 and 31 (Hz at codes 0 and 255, the schematic at tt). The corners move
-# them by -10 to +25%, which the runs' margins cover; a run that misses is taken again.
-PRIOR = {0: (370e6, 510e6), 31: (1000e6, 1340e6)}
-PRIOR_SLOWER = 1.15
+# them by -31 to +14%, which the runs' margins cover; a run that misses is taken again.
+PRIOR = {0: (465e6, 641e6), 31: (2768e6, 3383e6)}
+PRIOR_SLOWER = 1.5
 PRIOR_FASTER = 1.25
+
+# The freeze test runs at N = 16, so the other supply is measured in that lock band alone.
+FREEZE_N = 16
+
+# Temperature drift after lock: the tuning path at the lock temperature plus and minus DRIFT_K, in
+# the band of the lock point nearest a rail. The runs' margin covers the first cut's 12% over 40 K.
+DRIFT_K = 40
+DRIFT_MARGIN = 1.2
+RANGE_C = (-40, 125)
+
+
+def drift_temp(corner, name):
+    return corner.temp + (DRIFT_K if name == "warm" else -DRIFT_K)
 
 
 def supply2_of(corner):
@@ -131,9 +147,10 @@ def vctrl_grid(results, bands, codes):
     return grid, spread
 
 
-def nearest_bands(table, grid):
-    """Band nearest N*fref at code 128 for each N, from the table and the prediction between its bands."""
-    return {n: ring.nearest_band(table, grid, grid[CODES.index(128)], n * F_REF)[0] for n in LOCK_N}
+def nearest_bands(table, grid, probes=None):
+    """Band nearest N*fref at code 128 for each N, from the table, the prediction between its bands
+    and the bands measured at code 128 alone ({band: Hz})."""
+    return {n: ring.nearest_band(table, grid, grid[CODES.index(128)], n * F_REF, probes)[0] for n in LOCK_N}
 
 
 def lock_guess(table, grid, dac, band, n):
@@ -189,12 +206,9 @@ def netlist_source(corner):
 
 
 def noise_entries(corner, log, path=pathlib.Path(__file__).resolve().parent / "noise.py"):
-    """The noise keys at tt from benches/model/noise.py, or None while it does not exist."""
-    if corner.name != "tt":
-        return None
+    """The noise keys at the corner from benches/model/noise.py."""
     if not path.exists():
-        log("benches/model/noise.py does not exist yet, so the model runs without --jitter")
-        return None
+        raise MeasureError(f"{path} does not exist, so the model has no device noise")
     spec = importlib.util.spec_from_file_location("noise", path)
     module = importlib.util.module_from_spec(spec)
     try:
@@ -212,11 +226,42 @@ def noise_entries(corner, log, path=pathlib.Path(__file__).resolve().parent / "n
     return keys
 
 
+def corner_at(corner, temp, name):
+    """The corner with its header's temperature line set to temp, in a header file of its own."""
+    text = pathlib.Path(corner.header).read_text()
+    pattern = re.compile(r"(?mi)^\.temp\s+\S+[ \t]*$")
+    if len(pattern.findall(text)) != 1:
+        raise MeasureError(f"{corner.header} has no single .temp line to move")
+    header = corner.folder / f"header_{name}.spice"
+    header.write_text(pattern.sub(f".temp {temp:g}", text))
+    return dataclasses.replace(corner, header=str(header), temp=temp)
+
+
+def drift_n_of(codes):
+    """The N whose lock code lies farthest from mid-scale, the higher N on a tie."""
+    return max(codes, key=lambda n: (abs(codes[n] - 127.5), n))
+
+
+def measure_drift(workers, corner, band, frequencies, name, delta):
+    """The DAC and the band's ring on the code grid with the tuning path at the corner's temperature
+    plus delta; returns the futures of the DAC and of the ring sessions."""
+    shifted = corner_at(corner, corner.temp + delta, name)
+    dac = workers.submit(1, blocks.measure_dac, shifted, corner.vdd, f"dac_{name}")
+    runs = [ring.RingRun(band, code, frequency, TABLE_PERIODS, DRIFT_MARGIN, DRIFT_MARGIN)
+            for code, frequency in zip(CODES, frequencies)]
+    return dac, ring_sessions(workers, shifted, corner.vdd, runs, f"ring_{name}_", 2)
+
+
 def measure(corner, log):
     """Every block at the corner; returns the block file's entries and the printed figures."""
+    # read before the runs, since analog/ may change while they go on
+    source = netlist_source(corner)
     supply2 = supply2_of(corner)
     workers = Workers(WORKERS)
     try:
+        # device noise takes one worker from the start, beside the ring runs
+        noise = workers.submit(0, noise_entries, corner, log)
+
         # bands 0, 16 and 31 from first guesses
         prior = {band: [low + (high - low) * code / 255 for code in CODES] for band, (low, high) in PRIOR.items()}
         first = [ring.RingRun(band, code, ring.predict_band(prior, band)[CODES.index(code)], TABLE_PERIODS,
@@ -234,22 +279,34 @@ def measure(corner, log):
         results = gather(stage1)
         bands = list(FIRST_BANDS)
 
-        # the lock bands join the table, until the nearest band at code 128 is a measured one
-        for round_ in range(3):
+        # The lock bands join the table, until the nearest band at code 128 is a measured one. A band
+        # picked after the first round is run at code 128 alone first, because it often turns out no
+        # nearer than its neighbour in the table.
+        probes = {}
+        for round_ in range(5):
             table = table_of(results, bands, CODES)
             grid, _ = vctrl_grid(results, bands, CODES)
-            lock_bands = nearest_bands(table, grid)
-            log(f"lock bands from the table of bands {', '.join(map(str, bands))}: "
+            lock_bands = nearest_bands(table, grid, {band: result.hz for band, result in probes.items()})
+            log(f"lock bands from the table of bands {', '.join(map(str, bands))}"
+                + (f" and code 128 of bands {', '.join(map(str, sorted(probes)))}" if probes else "") + ": "
                 + ", ".join(f"N = {n} band {band}" for n, band in lock_bands.items()))
             new = sorted(set(lock_bands.values()) - set(bands))
             if not new:
                 break
+            unprobed = [band for band in new if band not in probes] if round_ else []
+            if unprobed:
+                runs = [ring.RingRun(band, 128, ring.predict_band(table, band)[CODES.index(128)], TABLE_PERIODS, 1.06, 1.05)
+                        for band in unprobed]
+                found = gather(ring_sessions(workers, corner, corner.vdd, runs, f"ring_p{round_}_", 0))
+                probes.update({band: found[(band, 128)] for band in unprobed})
+                continue
+            results.update({(band, 128): probes[band] for band in new if band in probes})
             runs = [ring.RingRun(band, code, ring.predict_band(table, band)[CODES.index(code)], TABLE_PERIODS, 1.06, 1.05)
-                    for band in new for code in CODES]
+                    for band in new for code in CODES if (band, code) not in results]
             results.update(gather(ring_sessions(workers, corner, corner.vdd, runs, f"ring_b{round_}_", 0)))
             bands = sorted(bands + new)
         else:
-            raise MeasureError("the nearest band at code 128 keeps moving after three rounds of measured bands")
+            raise MeasureError("the nearest band at code 128 keeps moving after five rounds")
 
         table = table_of(results, bands, CODES)
         grid, spread = vctrl_grid(results, bands, CODES)
@@ -260,11 +317,17 @@ def measure(corner, log):
         check_runs = [ring.RingRun(check_band, code, ring.predict_band(table, check_band)[CODES.index(code)],
                                    TABLE_PERIODS, 1.06, 1.05) for code in CHECK_CODES]
         check = workers.submit(1, ring.measure_rings, corner, corner.vdd, check_runs, "ring_check")
-        lock_set = sorted(set(lock_bands.values()))
+        freeze_band = lock_bands[FREEZE_N]
         ratio = supply2 / corner.vdd
-        second = [ring.RingRun(band, code, table[band][CODES.index(code)] * ratio, TABLE_PERIODS, 1.08, 1.08)
-                  for band in lock_set for code in CODES]
+        second = [ring.RingRun(freeze_band, code, table[freeze_band][CODES.index(code)] * ratio, TABLE_PERIODS, 1.08, 1.08)
+                  for code in CODES]
         stage2 = ring_sessions(workers, corner, supply2, second, "ring_s2_", 1)
+        guesses = {n: lock_guess(table, grid, dac_nominal, band, n) for n, band in lock_bands.items()}
+        drift_n = drift_n_of(guesses)
+        drift_band = lock_bands[drift_n]
+        log(f"temperature drift at N = {drift_n}, band {drift_band}, code about {guesses[drift_n]:.1f}")
+        drifts = {name: measure_drift(workers, corner, drift_band, table[drift_band], name, delta)
+                  for name, delta in (("warm", DRIFT_K), ("cool", -DRIFT_K))}
         load_point = (lock_bands[20], 128)
         load = workers.submit(2, ring.measure_rings, corner, corner.vdd,
                               [ring.RingRun(*load_point, table[lock_bands[20]][CODES.index(128)], TABLE_PERIODS, 1.06, 1.05)],
@@ -279,8 +342,21 @@ def measure(corner, log):
         reduced = {band: [table[band][CODES.index(code)] for code in CHECK_CODES] for band in bands}
         check_error = ring.prediction_error_pct(reduced, check_band, [measured_check[(check_band, code)].hz for code in CHECK_CODES])
         results2 = gather(stage2)
-        table2 = table_of(results2, lock_set, CODES)
-        grid2, _ = vctrl_grid(results2, lock_set, CODES)
+        table2 = table_of(results2, [freeze_band], CODES)
+        grid2, _ = vctrl_grid(results2, [freeze_band], CODES)
+        drifted = {}
+        for name, (dac_future, sessions) in drifts.items():
+            # A side past the specification's range that ngspice cannot run is written as not simulated,
+            # which the model counts as lost, so that it does not void the corner's other rows.
+            try:
+                results_t = gather(sessions)
+                grid_t, _ = vctrl_grid(results_t, [drift_band], CODES)
+                drifted[name] = (dac_future.result(), grid_t, table_of(results_t, [drift_band], CODES)[drift_band])
+            except MeasureError as error:
+                if RANGE_C[0] <= drift_temp(corner, name) <= RANGE_C[1]:
+                    raise
+                log(f"{name} drift at {drift_temp(corner, name):g} C not simulated: {error}")
+                drifted[name] = None
 
         joined = load.result()[load_point]
         load_error = 100 * (results[load_point].hz / joined.hz - 1)
@@ -291,10 +367,14 @@ def measure(corner, log):
         pole1, pole2, filter_vctrl = poles.result()
         filter_code = dac_nominal.code_at(filter_vctrl)
         bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), startup.result()
+        try:
+            noise_keys = noise.result()
+        except MeasureError as error:
+            noise_keys = error
     finally:
         workers.close()
 
-    entries = [("corner", corner.name), ("vdd_v", corner.vdd), ("temp_c", corner.temp), ("source", netlist_source(corner)),
+    entries = [("corner", corner.name), ("vdd_v", corner.vdd), ("temp_c", corner.temp), ("source", source),
                ("run", f"bench model, corner {corner.name}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"),
                ("dac_zero_v", dac_nominal.zero_v), ("dac_bit_v", dac_nominal.bit_v), ("dac_full_v", dac_nominal.full_v),
                ("lpf_pole1_mhz", pole1 / 1e6), ("lpf_pole2_mhz", pole2 / 1e6), ("ring_vctrl_v", grid)]
@@ -302,7 +382,14 @@ def measure(corner, log):
     entries += [("ring_check_band", check_band), ("ring_check_error_pct", check_error),
                 ("supply2_v", supply2), ("dac_zero_v_s2", dac_supply2.zero_v), ("dac_bit_v_s2", dac_supply2.bit_v),
                 ("ring_vctrl_v_s2", grid2)]
-    entries += [(f"ring_mhz_s2_band_{band}", [f / 1e6 for f in table2[band]]) for band in lock_set]
+    entries += [(f"ring_mhz_s2_band_{freeze_band}", [f / 1e6 for f in table2[freeze_band]])]
+    entries += [("drift_n", drift_n)]
+    for name, measured in drifted.items():
+        entries += [(f"{name}_temp_c", drift_temp(corner, name))]
+        if measured:
+            dac_t, grid_t, frequencies = measured
+            entries += [(f"dac_zero_v_{name}", dac_t.zero_v), (f"dac_bit_v_{name}", dac_t.bit_v),
+                        (f"ring_vctrl_v_{name}", grid_t), (f"ring_mhz_{name}_band_{drift_band}", [f / 1e6 for f in frequencies])]
     for n in LOCK_N:
         code, nkt, _, _ = locks[n]
         entries += [(f"lock_band_n{n}", lock_bands[n]), (f"lock_code_n{n}", code), (f"nkt_ps_n{n}", nkt)]
@@ -320,8 +407,14 @@ def measure(corner, log):
                 ("dac_s2_superposition_error_lsb", dac_supply2.superposition_error_lsb),
                 ("lpf_pole1_mhz", pole1 / 1e6), ("lpf_pole2_mhz", pole2 / 1e6), ("lpf_code", filter_code),
                 ("bpd_offset_ps", bpd_offset),
-                ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup), ("supply2_v", supply2)]
-    return entries, figures
+                ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup), ("supply2_v", supply2),
+                ("drift_n", drift_n), ("drift_band", drift_band)]
+    for name, (dac_t, grid_t, frequencies) in ((name, measured) for name, measured in drifted.items() if measured):
+        middle = CODES.index(128)
+        figures += [(f"drift_{name}_dac_full_v", dac_t.full_v),
+                    (f"drift_{name}_ring_mhz_code_128", frequencies[middle] / 1e6),
+                    (f"drift_{name}_ring_change_pct", 100 * (frequencies[middle] / table[drift_band][middle] - 1))]
+    return entries, figures, noise_keys
 
 
 def run_model(corner, blocks_file, jitter, log):
@@ -354,7 +447,12 @@ def main():
 
     corner = blocks.Corner.from_environment()
     blocks.kit_cells(corner.folder)
-    entries, figures = measure(corner, log)
+    entries, figures, noise = measure(corner, log)
+    if isinstance(noise, MeasureError):
+        # the rows still run and print without device noise, and the bench fails after them
+        log(f"no device noise: {noise}")
+    else:
+        entries += list(noise.items())
     blocks_file = corner.folder / "blocks.txt"
     comments = ["generated by benches/model/model.py", f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C"]
     blocks_file.write_text(blocks.format_block_file(entries, comments))
@@ -362,14 +460,13 @@ def main():
         print(f"{name} = {blocks.format_number(value)}")
     print(f"bench_minutes = {(time.time() - started) / 60:.2f}", flush=True)
 
-    # the noise keys join the file at tt
-    noise = noise_entries(corner, log)
-    if noise:
-        blocks_file.write_text(blocks.format_block_file(entries + list(noise.items()), comments))
-        print(f"bench_minutes_with_noise = {(time.time() - started) / 60:.2f}", flush=True)
     if not args.blocks_only:
-        run_model(corner, blocks_file, bool(noise), log)
+        run_model(corner, blocks_file, not isinstance(noise, MeasureError), log)
         print(f"bench_minutes_with_model = {(time.time() - started) / 60:.2f}", flush=True)
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_minutes = {sum(one.ru_utime + one.ru_stime for one in used) / 60:.2f}", flush=True)
+    if isinstance(noise, MeasureError):
+        raise noise
 
 
 if __name__ == "__main__":

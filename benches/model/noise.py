@@ -390,10 +390,13 @@ def band_levels(band, vdd):
 
 
 def code_map(folder, corner):
-    """vctrl at a few DAC codes, from operating points of the whole tuning path."""
+    """vctrl at a few DAC codes, 0.5 ns into runs whose register starts at the code. An operating
+    point alone may leave the register's latches in either state, and at ff_cold it read one level
+    for every code."""
     lines = head("vctrl against code", corner, "path.spice", {"band": 31, "code": 0}) + [".control", "set num_threads=1"]
     for code in CODE_MAP:
-        lines += [f"alterparam code = {code}", "reset", "op", f"let v_{code} = v(vctrl)", f"echo \"vctrl_{code} = $&v_{code}\""]
+        lines += [f"alterparam code = {code}", "reset", "save v(vctrl)", "tran 10p 0.5n 0 10p",
+                  f"meas tran v_{code} find v(vctrl) at=0.5n", f"echo \"vctrl_{code} = $&v_{code}\"", "destroy all"]
     lines += [".endc", ".end"]
     text = ngspice(folder, "code_map", lines)
     table = np.array([value(text, f"vctrl_{code}") for code in CODE_MAP])

@@ -176,11 +176,15 @@ def interpolate(grid, values, at):
     return values[lower] + slope * (at - grid[lower])
 
 
-def nearest_band(table, vctrl_grid, vctrl, target_hz):
-    """The band whose frequency at vctrl is nearest the target, over all 32, and its frequency."""
+def nearest_band(table, vctrl_grid, vctrl, target_hz, known=None):
+    """The band whose frequency at vctrl is nearest the target, over all 32, and its frequency.
+    known holds bands measured at that vctrl alone ({band: Hz}), which replace their prediction."""
     best = None
     for band in range(32):
-        frequency = interpolate(vctrl_grid, predict_band(table, band), vctrl)
+        if known and band in known:
+            frequency = known[band]
+        else:
+            frequency = interpolate(vctrl_grid, predict_band(table, band), vctrl)
         if best is None or abs(frequency - target_hz) < abs(best[1] - target_hz):
             best = (band, frequency)
     return best

@@ -51,3 +51,24 @@ cw_ring ring_out 0 6f
 .nodeset v(xdac.xff2.s1)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
 .nodeset v(xdac.xff1.s1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
 .nodeset v(xdac.xff0.s1)={vdd*(1 - (code - 2*floor(code/2)))}
+
+* register holds
+* An operating point can leave a slave latch at its metastable level (it did at ff_cold, where .nodeset
+* was not enough), so each slave node is tied to its level through a noiseless 1 kohm conductance,
+* which carries no current once the latch holds that level.
+vhold7 hold7 0 {vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
+ghold7 xdac.xff7.s1 hold7 xdac.xff7.s1 hold7 1m
+vhold6 hold6 0 {vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+ghold6 xdac.xff6.s1 hold6 xdac.xff6.s1 hold6 1m
+vhold5 hold5 0 {vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
+ghold5 xdac.xff5.s1 hold5 xdac.xff5.s1 hold5 1m
+vhold4 hold4 0 {vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
+ghold4 xdac.xff4.s1 hold4 xdac.xff4.s1 hold4 1m
+vhold3 hold3 0 {vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
+ghold3 xdac.xff3.s1 hold3 xdac.xff3.s1 hold3 1m
+vhold2 hold2 0 {vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
+ghold2 xdac.xff2.s1 hold2 xdac.xff2.s1 hold2 1m
+vhold1 hold1 0 {vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
+ghold1 xdac.xff1.s1 hold1 xdac.xff1.s1 hold1 1m
+vhold0 hold0 0 {vdd*(1 - (code - 2*floor(code/2)))}
+ghold0 xdac.xff0.s1 hold0 xdac.xff0.s1 hold0 1m

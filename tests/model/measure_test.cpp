@@ -14,6 +14,7 @@
 #include "rc_filter.h"
 #include "logic.h"
 #include "ring.h"
+#include "rows.h"
 #include "step.h"
 
 using namespace paced;
@@ -65,6 +66,14 @@ const char* kBlocks =
     "ring_mhz_band_20 = 800 1000 1200\n"
     "ring_mhz_band_30 = 1000 1250 1500\n"
     "bpd_offset_ps = 0\ndiv_delay_ps = 400\n";
+
+// the same tuning path 1% faster at 67 C, measured in band 30 alone
+const char* kWarm =
+    "drift_n = 16\nwarm_temp_c = 67\ncool_temp_c = -13\n"
+    "dac_zero_v_warm = 0.55\ndac_bit_v_warm = 0.0025 0.005 0.01 0.02 0.04 0.08 0.16 0.32\n"
+    "ring_vctrl_v_warm = 0.4 0.8 1.2\nring_mhz_warm_band_30 = 1010 1262.5 1515\n"
+    "dac_zero_v_cool = 0.55\ndac_bit_v_cool = 0.0025 0.005 0.01 0.02 0.04 0.08 0.16 0.32\n"
+    "ring_vctrl_v_cool = 0.4 0.8 1.2\nring_mhz_cool_band_30 = 990 1237.5 1485\n";
 
 std::string scratch = "build/model";
 
@@ -225,6 +234,37 @@ int main(int argc, char** argv) {
     check("ring_interpolation", std::fabs(Ring(blocks, 20).hz(0.6, &slope) - 900e6) < 1 && std::fabs(slope - 500e6) < 1);
   }
 
+  // warm and cool tables, and a second table of one band scaling every other band by its ratio
+  {
+    Blocks blocks;
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_warm.txt", std::string(kBlocks) + kWarm)); });
+    check("blocks_drift_read", read && blocks.has_drift && blocks.drift_n == 16 && blocks.warm.temp_c == 67 &&
+                                   blocks.cool.temp_c == -13 && blocks.warm.ring_mhz.count(30) == 1);
+    std::string missing = std::string(kBlocks) + kWarm;
+    missing.replace(missing.find("cool_temp_c"), 11, "# cool_temp");
+    check("blocks_drift_missing_key_fails", throws([&] { read_blocks(write_blocks("test_warm_missing.txt", missing)); }));
+    std::string unsimulated = std::string(kBlocks) + kWarm;
+    unsimulated.replace(unsimulated.find("ring_vctrl_v_warm"), 17, "# ring_vctrl_v_warm");
+    unsimulated.replace(unsimulated.find("ring_mhz_warm_band_30"), 21, "# ring_mhz_warm_band_30");
+    Blocks partial;
+    const bool partial_read = !throws([&] { partial = read_blocks(write_blocks("test_warm_partial.txt", unsimulated)); });
+    check("blocks_drift_side_not_simulated", partial_read && partial.warm.ring_mhz.empty() && partial.warm.temp_c == 67 &&
+                                                 partial.cool.ring_mhz.count(30) == 1);
+
+    blocks.supply2 = blocks.warm;
+    blocks.has_supply2 = true;
+    for (int band : {20, 30}) {
+      Ring ring(blocks, band);
+      double nominal_slope = 0, slope = 0;
+      const double nominal = ring.hz(0.6, &nominal_slope);
+      ring.set_supply_fraction(1);
+      const double warm = ring.hz(0.6, &slope);
+      check("ring_one_band_ratio_" + std::to_string(band),
+            std::fabs(warm / nominal - 1.01) < 1e-9 && std::fabs(slope / nominal_slope - 1.01) < 1e-9,
+            text("%.6f and %.6f against 1.01", warm / nominal, slope / nominal_slope));
+    }
+  }
+
   // RC filter: a unit step held long has area h - 1/w1 - 1/w2 and ends at the input
   {
     RcFilter filter(8.2e6, 16.4e6);
@@ -287,6 +327,28 @@ int main(int argc, char** argv) {
     check("hook_temperature_scale", std::fabs(warm - 100.08) < 0.02, text("integral %.3f codes against 100.080", warm));
     const double drift = integral_after([](Pll& pll) { pll.drift_lock_code(4, 20e-6); }, 20000);
     check("hook_lock_code_drift", std::fabs(drift - 104) < 0.5, text("integral %.2f codes against 104", drift));
+    // the tables of a ring 1% faster (10 MHz, 8 codes at 1.25 MHz a code) pull the code down
+    Blocks faster = blocks;
+    faster.supply2 = read_blocks(write_blocks("test_warm.txt", std::string(kBlocks) + kWarm)).warm;
+    faster.has_supply2 = true;
+    CoreSettings core;
+    core.band = 20;
+    core.preset_code = 100;
+    PllOptions options;
+    options.device_noise = false;
+    options.band = 20;
+    options.start_code = 100;
+    Pll pll(faster, make_core_logic(core), options);
+    pll.run(2);
+    pll.set_reset(false);
+    pll.run(200);
+    pll.ramp_supply(1, 100e-6);
+    pll.run(2500);
+    const double halfway = pll.logic().integral_codes();
+    pll.run(20000);
+    const double ramped = pll.logic().integral_codes();
+    check("drift_tables_ramp", std::fabs(halfway - 96) < 0.3 && std::fabs(ramped - 92) < 0.3,
+          text("integral %.2f codes halfway against 96, %.2f at the end against 92", halfway, ramped));
     const double forced = integral_after([](Pll& pll) { pll.force_detector(1); }, 1000);
     const double expected = 100 - 1000 * 246 / 65536.0;
     check("hook_forced_detector", std::fabs(forced - expected) < 0.1,
@@ -306,6 +368,25 @@ int main(int argc, char** argv) {
     check("cold_start_without_lock_reads_limit", ran && us == 100 && !held.start_locked() &&
                                                      held.lock_events().losses() == 0,
           text("%.1f us against 100", us));
+  }
+
+  // temperature drift runs: 1% faster holds lock and moves the code by its share; 30% faster loses it
+  {
+    const Blocks blocks = read_blocks(write_blocks("test_warm.txt", std::string(kBlocks) + kWarm));
+    const DriftRun small = temperature_drift(blocks, blocks.warm, 0, 3, 20000, 20000);
+    Ring ring(blocks, small.band);
+    double slope = 0;
+    const double lsb = Dac(blocks.nominal).lsb_v();
+    const double f = ring.hz(Dac(blocks.nominal).volts(uint8_t(std::lround(small.start_code))), &slope);
+    const double expected = -0.01 * f / (slope * lsb);
+    check("drift_small_held", !small.lost() && small.losses == 0 &&
+                                  std::fabs((small.end_code - small.start_code) / expected - 1) < 0.15,
+          text("code moved %.2f against %.2f", small.end_code - small.start_code, expected));
+    Blocks far = blocks;
+    for (auto& [band, table] : far.warm.ring_mhz)
+      for (double& mhz : table) mhz *= 1.3 / 1.01;
+    const DriftRun large = temperature_drift(far, far.warm, 0, 3, 20000, 20000);
+    check("drift_large_lost", large.lost(), text("lowest code %.0f, %.0f losses", large.lowest_code, large.losses));
   }
 
   std::printf("%d passed, %d failed\n", passed, failed);

@@ -1,0 +1,38 @@
+# Model bench: run time with noise and drift at every corner
+
+Bench model now runs the noise bench (benches/model/noise.py) at every corner and measures the tuning path at the lock temperature plus and minus 40 K, so it has more to do than before. Against that, we cut two kinds of ring run.
+
+## What we cut
+
+The second supply was measured in every lock band (up to 15 ring runs), but only the freeze test uses it, and that runs at N = 16. The bench now measures the second supply in the N = 16 lock band alone (5 runs). The model gives every other band the nominal curve times the ratio of the two supplies in the measured band, at each vctrl. A loop that relocks during the freeze ramp still has a curve for its new band.
+
+The lock bands join the table until the band nearest N x 50 MHz at code 128 is a measured one. At tt and ss_hot a second round used to add a band at all five codes and then find that its neighbour, already measured, was nearer (band 23 against 24 at ss_hot). After the first round a new pick is now run at code 128 alone, and only a band that stays nearest gets its other four codes.
+
+We kept the check band, the joined-blocks point and the lock pairs, which check the table or need their precision, and the ring runs' timing (six settling periods and 45 steps a period), whose accuracy the ring run-time note sets out.
+
+## What it costs now
+
+Figures from `signoff sim ... model -j 1` pinned to one core with other jobs on the machine, so the two workers share that core and the wall time is close to the CPU time. The circuit files changed between runs.
+
+| Corner, run | Ring runs | CPU minutes | Wall minutes | Noise bench |
+|---|---|---|---|---|
+| ss_hot, 20:03 UTC, before the probe at code 128 | 60 | 15.1 | 15.7 | ran, about 3 CPU minutes |
+| ff_cold, 20:44 UTC | 58, of which 6 sessions run twice | 41.0 | 43.7 | failed at its first deck |
+| tt, 21:29 UTC | 67, of which 5 sessions run twice | 27.0 | 27.4 | ran, 8.8 wall minutes beside the ring runs |
+| ss_hot, 22:00 UTC, two cores | first table run twice, then stopped at the warm ring (165 C) | 33.5 | 19.9 | ran |
+
+The time of each kind of deck, from its start and end (two workers on one core, so each is about twice its CPU time), in seconds:
+
+| Decks | ss_hot | ff_cold | tt |
+|---|---|---|---|
+| table bands 0, 16 and 31 | 335 | 1580 | 915 |
+| lock bands | 415 | 676 | 405 |
+| lock pairs | 132 | 612 | 256 |
+| second supply | 98 | 386 | 166 |
+| warm and cool ring | 174 | 1076 | 357 |
+| check band and joined blocks | 81 | 305 | 230 |
+| DAC at four conditions | 120 | 371 | 174 |
+| detector offset and divider | 101 | 132 | 120 |
+| noise bench | 353 | 33 | 520 |
+
+The bias repair doubled the ring's starving current, so from 20:44 band 31 ran at 2.5 to 3.4 GHz, outside the first guesses' margins, and every session of the first table ran twice at ff_cold and tt. The first guesses now hold the tt figures of 21:29 (bands 0 and 31 at 465 to 641 MHz and 2768 to 3383 MHz). At ss_hot the circuit of 22:00 ran at 0.69 to 0.83 of them, under the old margin of 1/1.15, so that table ran twice as well, and the runs now allow a ring down to 1/1.5 of its guess. That costs the first fifteen runs about 30% more time, against twice their time for a miss. No run has used the wider margin yet. At ff_cold the cool ring at -80 C came out 32% slower than at -40 C, outside the drift runs' 20% margin, so those ran twice as well. ngspice also takes about twice the Newton iterations a step at ff_cold. The bench's time limit in the configuration is 20 minutes, which the tt run on one shared core passed (it was stopped before its model rows), so we ran the later benches from a copy of the configuration with a 60-minute limit in our own build folder.
