@@ -190,5 +190,5 @@ Review of the updated plan
    * - P5
      - The loop's CI budget was counted twice, and a fifth fault was ordered.
      - serious
-     - The whole loop bench stays within 15 minutes a corner, and the one DAC fault entry is aimed at the model row cold_start, so the project keeps its three faults and the layout fault to come.
-     - CI wall time in ``README.md`` (57 minutes on 8 cores, 203 CPU minutes, so the loop and model benches still miss their budget); fault ``dac_msb_swap`` with ``fails = "spec:cold_start"``. With the swap the model's cold start never locks at ss_hot and ff_cold, but cold_start misses at tt without the fault (A1), so signoff cannot count the catch yet and the fault stands in ``signoff/pending``.
+     - The whole loop bench stays within 15 minutes a corner, and the project keeps one DAC fault entry, so it has three faults and the layout fault. The DAC fault swaps the two top bits' weights and was aimed at the model row cold_start. With pll_vco extracted the model bench takes about 40 minutes a corner, and that fault's three reruns of it, which run after every other check, would have doubled CI's longest path, so the entry is now aimed at row dac_dnl of the DAC bench, and a fault that moves a model row stays on the open list.
+     - CI wall time in the closing note of each change; fault ``dac_msb_swap`` with ``fails = "spec:dac_dnl"``; the open item ``fault_model_row``.

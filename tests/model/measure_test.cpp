@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <random>
 #include <string>
 #include <vector>
@@ -304,7 +305,8 @@ int main(int argc, char** argv) {
   // test conditions of the library, on pll_core started in lock at 1000 MHz (band 20, 1.25 MHz a code)
   {
     const Blocks blocks = read_blocks(write_blocks("test_blocks.txt", kBlocks));
-    auto integral_after = [&](const std::function<void(Pll&)>& condition, long cycles) {
+    // the loop at band 20 and code 100, out of reset and 200 cycles on
+    auto started = [](const Blocks& parameters) {
       CoreSettings core;
       core.band = 20;
       core.preset_code = 100;
@@ -312,13 +314,17 @@ int main(int argc, char** argv) {
       options.device_noise = false;
       options.band = 20;
       options.start_code = 100;
-      Pll pll(blocks, make_core_logic(core), options);
-      pll.run(2);
-      pll.set_reset(false);
-      pll.run(200);
-      condition(pll);
-      pll.run(cycles);
-      return pll.logic().integral_codes();
+      auto pll = std::make_unique<Pll>(parameters, make_core_logic(core), options);
+      pll->run(2);
+      pll->set_reset(false);
+      pll->run(200);
+      return pll;
+    };
+    auto integral_after = [&](const std::function<void(Pll&)>& condition, long cycles) {
+      auto pll = started(blocks);
+      condition(*pll);
+      pll->run(cycles);
+      return pll->logic().integral_codes();
     };
     // 100 ppm is 0.08 codes, small enough for the loop to track without slipping a cycle
     const double offset = integral_after([](Pll& pll) { pll.set_frequency_offset(1e-4); }, 5000);
@@ -331,22 +337,12 @@ int main(int argc, char** argv) {
     Blocks faster = blocks;
     faster.supply2 = read_blocks(write_blocks("test_warm.txt", std::string(kBlocks) + kWarm)).warm;
     faster.has_supply2 = true;
-    CoreSettings core;
-    core.band = 20;
-    core.preset_code = 100;
-    PllOptions options;
-    options.device_noise = false;
-    options.band = 20;
-    options.start_code = 100;
-    Pll pll(faster, make_core_logic(core), options);
-    pll.run(2);
-    pll.set_reset(false);
-    pll.run(200);
-    pll.ramp_supply(1, 100e-6);
-    pll.run(2500);
-    const double halfway = pll.logic().integral_codes();
-    pll.run(20000);
-    const double ramped = pll.logic().integral_codes();
+    auto pll = started(faster);
+    pll->ramp_supply(1, 100e-6);
+    pll->run(2500);
+    const double halfway = pll->logic().integral_codes();
+    pll->run(20000);
+    const double ramped = pll->logic().integral_codes();
     check("drift_tables_ramp", std::fabs(halfway - 96) < 0.3 && std::fabs(ramped - 92) < 0.3,
           text("integral %.2f codes halfway against 96, %.2f at the end against 92", halfway, ramped));
     const double forced = integral_after([](Pll& pll) { pll.force_detector(1); }, 1000);

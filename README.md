@@ -18,35 +18,17 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 ## Results
 
-Every analog figure is from the schematic: no block is drawn yet, so nothing is from an extracted layout. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C). The figures come from one whole run of `signoff run signoff/pll.toml` in a clean clone (`.ci/run`, commit f9fb433, 57 minutes on 8 cores). Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner. At tt the model includes the device noise of the ring and of the tuning path, estimated from .noise and the ring's impulse sensitivity function; at ss_hot and ff_cold the noise bench is not run, so the model there has reference jitter, the detector's noise and the modulator only.
+pll_vco, the ring with its band bank and V-to-I, is drawn in Magic and every bench simulates its capacitance-only extraction; the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C), and the crossings are ss at -40 °C and ff at 125 °C, both at 1.71 V. Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner, with the device noise of the ring and the tuning path at every corner, estimated from .noise and the ring's impulse sensitivity function.
 
-| Row | Limit | tt | ss_hot | ff_cold | Source | Run |
-|---|---|---|---|---|---|---|
-| lock_typical, lock_corners: lock error after a 100 ps step | at most 30 ps | 16.6 ps | slips | 22.2 ps | schematic (bias, DAC, filter, detector), ring and divider fitted at the corner, logic Verilated | loop, settling run |
-| reference_spur | at most -35 dBc | -64.4 dBc | -42.5 dBc | -56.8 dBc | schematic, all blocks | loop, ten cycles |
-| analog_power at 1000 MHz | at most 22 mW | 8.03 mW | | | schematic, all blocks | loop, ten cycles |
-| loop_count (the project's own): cycles without N ring edges | 0 | 0 | 1 | 0 | schematic, all blocks | loop, ten cycles |
-| loop_sign (the project's own): corrections of the wrong sign | 0 | 0 | 1 | 0 | schematic, all blocks | loop, ten cycles |
-| model_agreement | at most 20% | 17.8% | 10996% | 30.6% | model against the settling run | loop |
-| bandwidth_ref1ps | 1.6 to 2.4 MHz | 0 | 1.98 MHz | 1.57 MHz | model | model |
-| bandwidth_ref2ps | 1.6 to 2.4 MHz | 0 | 2.00 MHz | 1.44 MHz | model | model |
-| gain_estimate | at most 10% | 2171% | 10.6% | 25.7% | model | model |
-| gain_settling | at most 400 us | never | never | never | model | model |
-| single_tap_bias | at most 0.8 | 21.2 | 0.44 | 0.35 | model | model |
-| freeze_return | at most 10% | 100% | 0.9% | 8.7% | model | model |
-| cold_start, worst of N = 12, 16, 20 | at most 20 us | 66 us | 15.0 us | 12.5 us | model | model |
-| jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps | 1258 ps (estimate) | | | model, noise from .noise and the ring's ISF | model |
-| band_low, lowest band at code 0 | at most 600 MHz | 366.8 MHz | 341.8 MHz | 426.7 MHz | schematic (the row asks for the extracted ring) | tuning |
-| band_high, highest band at code 255 | at least 1000 MHz | 1333.4 MHz | 1193.8 MHz | 1641.8 MHz | schematic (as above) | tuning |
-| band_overlap | at least 10% | 84.7% | 80.0% | 88.9% | schematic (as above) | tuning |
-| logic_bench, failed checks | 0 | 9 | | | logic around the model, each corner's block parameters | logic |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | Icarus, pll_ctrl | reset |
-| bias_startup (the project's own) | at most 1 us | 0.19 us | 0.28 us | 0.11 us | schematic | bias |
-| dac_dnl (the project's own) | at most 0.5 LSB | 0.03 LSB | 0.33 LSB | 0.08 LSB | schematic | dac |
-| div_ratio (the project's own) | 0 wrong ratios | 0 | 0 | 0 | schematic | div |
-| bpd_offset (the project's own) | at most 5 ps | 0.17 ps | 1.44 ps | 0.27 ps | schematic | bpd |
+RESULTS_TABLE
 
-What misses, and why, is in `signoff/pending`, which CI prints. In short, two analog weaknesses found in the design review of the first closed loop set most of the misses, and both are repaired in the next piece of work. The bias and V-to-I mirrors put so much flicker noise on the ring's current (-75.5 dBc/Hz at 1 MHz at 800 MHz) that at tt the integral path cannot follow the ring's frequency, so the model's loop slews and every model row at tt misses. The DAC loses charge at its major carry, and at ss_hot the lock code for 1000 MHz sits on the 127/128 carry, so the settling run slips there. Without device noise (ss_hot and ff_cold) the estimator reads g 11 to 26% above G, because the detector's input is then mostly the modulator's own dither. The flow, the drawn VCO, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. The tuning path's noise is about five times lower than in the first cut, so the model's loop now holds lock and calibrates at tt, but the jitter estimate is still above 15 ps and the model's bandwidth measurement cannot see 1 to 2 ps of reference jitter under the loop's own noise. The DAC no longer loses charge at its major carries, and the ring's frequency at a fixed code is flat over temperature. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
+
+### Layout of pll_vco
+
+![pll_vco as drawn](doc/layout_vco.png)
+
+One row of devices under a channel of metal3 tracks, with the bank's MIM capacitors above it (1703 by 121 um, `layout/pll_vco.tcl`). DRC and LVS are clean, and `signoff/vco.toml` judges the drawn cell alone.
 
 ### Lock transient at tt
 
@@ -58,7 +40,7 @@ The settling run at tt from the same run: bias, DAC, filter and detector as tran
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-Each band's line joins its two measured ends, codes 0 and 255 (tuning bench, schematic).
+Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at tt on the extracted pll_vco, `signoff sim signoff/pll.toml tuning --corner tt --at temp=27 --at vdd=1.8`).
 
 ### Phase noise at tt
 
@@ -79,7 +61,7 @@ Both install the Debian packages they need (`tools/setup.sh`). The EDA tools (ng
 
 The whole transistor loop (every block as transistors for about 130 reference cycles) is `make loop-full`. It takes over two hours at tt on one core, so CI does not run it. Its runs are recorded in `doc/notes/loop-whole-transistor.md`.
 
-The project needs `signoff`, the sign-off command installed on the machine. `make signoff` runs `signoff run signoff/pll.toml`, which simulates every bench at the typical, slow-hot and fast-cold corners and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items, `signoff/pending`, which CI prints. CI (`.ci/run`) runs the tests and the whole sign-off.
+The project needs `signoff`, the sign-off command installed on the machine. `make signoff` draws pll_vco (`make layout`) and runs `signoff run signoff/pll.toml`, which simulates every bench at the typical, slow-hot and fast-cold corners and at the crossings and holds each figure to the specification, then `signoff run signoff/vco.toml`, which checks the drawn cell (DRC, LVS, extraction and its own row). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items, `signoff/pending`, which CI prints. CI (`.ci/run`) runs the tests and the whole sign-off.
 
 ## How the loop is judged
 

@@ -2,7 +2,7 @@
 
 paced-core generates the core clock of a many-core accelerator on SKY130. An integer-N bang-bang digital PLL multiplies a 50 MHz reference by N = 12 to 20, giving 600 to 1000 MHz from a 1.8 V supply (plus or minus 5%) between -40 and 125 °C. The logic runs on the reference clock. It turns the detector's early/late decisions into an 8-bit DAC code through a PI filter and a second-order delta-sigma modulator, and normalises the loop gain by g, the sum of an eight-tap LMS estimate of the loop gain G. The analog path is a current-steering DAC, a second-order RC filter, a V-to-I and a three-stage current-starved ring with a 5-bit capacitor band bank, a TSPC divider and a TSPC bang-bang detector.
 
-Every block is schematic so far. Every figure below names the run that made it and whether it comes from the schematic, the loop model or an extracted layout (none yet). Rows of the specification that miss or have no figure yet are in `signoff/pending` with the reason.
+pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_vco.tcl`, 1703 x 121 um), and every bench simulates its capacitance-only extraction. The other blocks are schematic. Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the loop model. Rows of the specification that miss or have no figure yet are in `signoff/pending` with the reason.
 
 ## Pins of the analog macro (pll_analog)
 
@@ -64,30 +64,29 @@ At tt the model includes the ring's and the tuning path's device noise, and the 
 
 ## Blocks
 
-Every figure here is from the schematic, from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs made while the blocks were designed, unless the row says otherwise. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low).
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release. pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
-| Block | Figure | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| pll_bias | start-up after a 200 ns supply ramp | 0.19 us | 0.28 us | 0.11 us | bias |
-| pll_bias | ibias_dac, ibias_vi, ibias_ring | 9.8, 9.8, 19.7 uA | 10.2, 10.2, 20.5 uA | 10.0, 10.0, 19.9 uA | bias |
-| pll_dac | worst DNL, INL (end points) | 0.03, 0.64 LSB | 0.33, 4.0 LSB | 0.08, 0.70 LSB | dac |
-| pll_dac | LSB, full scale, pedestal | 0.35, 89.6, 231 uA | 0.35, 88.9, 238 uA | 0.36, 91.7, 237 uA | dac |
-| pll_lpf | poles with the V-to-I gate attached | 8.2, 16.4 MHz | 6.2, 12.2 MHz | 10.8, 22 MHz | private .ac run |
-| pll_vco | range over 32 bands, code 0 to 255 | 367 to 1333 MHz | 342 to 1194 MHz | 426 to 1642 MHz | tuning |
-| pll_vco | least overlap of adjacent bands | 84.7% | 80.0% | 88.9% | tuning |
-| pll_vco | DAC span of a band, least to most | 34 to 39% | 26 to 31% | 46 to 51% | tuning |
-| pll_vco | N*KT at N = 20 in the band nearest 1000 MHz | 23.8 ps | 19.6 ps | 32.9 ps | tuning |
-| pll_vco | band and code for 1000 MHz | 28, 107 | 29, 131 | 23, 123 | tuning |
-| pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | div |
-| pll_div | output high time at 1 GHz over N | 6.0 to 10.0 ns | 6.1 to 10.1 ns | 6.0 to 10.0 ns | div |
-| pll_div | power at N = 20, 1 GHz | 0.42 mW | 0.39 mW | 0.45 mW | div |
-| pll_bpd | decision offset (positive: div_in must lead) | -0.17 ps | +1.44 ps | -0.27 ps | bpd |
-| pll_bpd | aperture, bounded by the 0.05 ps search step | under 0.05 ps | under 0.05 ps | under 0.05 ps | bpd |
-| pll_obuf | output duty at 1 GHz from a 50% input, into 200 fF | 50.7% | 50.1% | 51.0% | private run |
+| Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
+|---|---|---|---|---|---|---|
+| pll_bias | start-up after a 200 ns supply ramp | 0.30 us | 0.39 us | 0.26 us | 0.39, 0.32 us | bias |
+| pll_bias | ibias_dac, ibias_vi, ibias_ring (operating point, bias alone) | 157.8, 9.85, 19.7 uA | | | | private deck |
+| pll_bias | power | 0.81 mW | 0.63 mW | 1.02 mW | | bias |
+| pll_dac | worst DNL | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | dac |
+| pll_dac | mean error toggling 63/64, 127/128, 191/192 | -0.07, -0.10, -0.05 LSB | 0.03, -0.01, 0.07 LSB | 0.01, -0.08, 0.01 LSB | worst 0.17, 0.10 LSB | dac |
+| pll_dac | power | 0.94 mW | 0.92 mW | 1.01 mW | 0.59, 0.81 mW | dac |
+| pll_vco | range over 32 bands, code 0 to 255 (extracted) | 346.9 to 1374.5 MHz | 249.0 to 1077.2 MHz | from 506.1 MHz (run stopped) | 243.2 to 1076.1 MHz (ss) | tuning |
+| pll_vco | least overlap of adjacent bands (extracted) | 66.8% | 63.0% | | 70.9% (ss) | tuning |
+| pll_vco | band for 1000 MHz at code 128 (extracted) | 26 | 31 | | 31 (ss) | tuning |
+| pll_vco | band 31 and band 0 at mid-code vctrl, ideal bias (extracted) | 1248.7, 425.2 MHz | 1136.8, 373.1 MHz | 1493.6, 523.1 MHz | | vco (signoff/vco.toml) |
+| pll_vco | ring at band 15, code 128 against temperature (schematic) | -0.004 %/K over -40 to 125 °C | | | | private deck |
+| pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | 0, 0 | div |
+| pll_bpd | decision offset | | | | 0.02, 2.56 ps | bpd |
 
-The VCO draws 3.08 mA at 991 MHz at tt (ring, V-to-I and tap buffers). Ten fixed mismatch seeds of the output buffer alone at ss_hot gave 49.6 to 50.5% duty (private run); the duty row itself needs the drawn ring.
+pll_vco measures 1703 by 121 um. Its devices sit in one row under a channel of metal3 tracks, with the bank's MIM capacitors above the channel, and the three stages and their ring tracks are alike. DRC (KLayout deck and Magic's full rules) is clean, LVS matches, and the capacitance-only extraction adds 5705 fF of wiring. The drawn wiring, about 200 fF on each ring node, takes the place of the schematic's fixed loads, so the schematic alone now runs about 2.5 times faster than the drawn cell (3.4 GHz at band 31 at tt) and is not used in any bench.
 
-The blocks were also run once at the two crossings that the specification's ranges allow, ss at 1.71 V and -40 °C, and ff at 1.71 V and 125 °C (`--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`). The bias, divider and detector work there. The bias current drifts by about +0.29% a kelvin, so it is 36% low at the slow cold crossing and 60% high at the fast hot one, and the ring follows it: it covers only 133 to 680 MHz at the first and 778 to 2069 MHz at the second, where the DAC also runs out of headroom. Both cases are on the open list.
+![pll_vco as drawn](layout_vco.png)
+
+The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node.
 
 ## Loop settings
 

@@ -20,3 +20,7 @@ Model rows from the bench model's blocks files (schematic, tt 15:51, ss_hot 15:5
 At tt every row already fails without the fault, because the tuning path's noise keeps the loop from staying locked (the note on cold start). With the tt file less its noise keys, onetap_ratio moves from 0.381 to 363.8 and bw_2ps_mhz from 1.814 to 0.
 
 single_tap_bias is met at every corner where the loop stays locked and fails under the fault at all three, so it is the row for the fault entry. Its one-tap and eight-tap runs are at N = 16, the estimator never starts in a loop that never locks, and the taps that follow g preset are divided by a G of 0.003 to 0.005 from a beating loop. cold_start moves to its limit at every corner and is the more direct target once it is met without the fault. The freeze test at ss_hot passes under the fault because its run, which starts at 1.80 V, locked and kept lock through the ramp, where the clean run lost lock (the note on the freeze test); that row cannot serve the fault.
+
+## Aimed at dac_dnl since the VCO is drawn
+
+With pll_vco extracted, bench model takes about 40 minutes a corner, and signoff plants faults after every other check, so this fault's three reruns of bench model would have doubled CI's longest path. The entry in signoff/pll.toml now names row dac_dnl, which the same swap fails at once (the DNL at code 64 is about 63 LSB), and a fault that moves a model row is on the open list until bench model is fast enough.
