@@ -315,3 +315,37 @@ def test_corner_as_dict_or_object(tmp_path):
         noise.corner_fields({**given, "header": str(tmp_path / "none.spice")})
     with pytest.raises(noise.NoiseError):
         noise.corner_fields({key: val for key, val in given.items() if key != "vdd"})
+
+
+EXTRACTED_VCO = """* pll_vco, extracted
+.subckt pll_vco vdd vss vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out
+X0 vdd vbp a3 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+X1 c3_1 en1 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+X4 vdd vbp vbn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+X5 s2 ntail vss vss sky130_fd_pr__nfet_01v8
++ w=8 l=4
+X3 net_1 net_2 vss sky130_fd_pr__res_high_po_1p41 l=9.7
+C0 p1 vss 1f
+.ends pll_vco
+"""
+
+
+def test_extracted_vco_devices_split_by_their_nets():
+    ring = noise.extracted_ring_devices(EXTRACTED_VCO)
+    assert ring == {"x0", "x1"}
+    noise.extracted_ring = ring
+    try:
+        assert noise.source_of("xvco.x1") == "ring"
+        assert noise.source_of("xvco.x4") == "vi_mirror"
+        assert noise.source_of("xvco.x3.x0") == "vi_mirror"
+        assert noise.source_of("xbias.xmo") == "bias"
+    finally:
+        noise.extracted_ring = None
+
+
+def test_schematic_vco_keeps_the_names():
+    schematic = EXTRACTED_VCO.replace("X0 vdd", "XMps1 a1").replace("X1 ", "XMkp1_4 ")
+    assert noise.extracted_ring_devices(schematic) is None
+    assert noise.extracted_ring_devices("* no pll_vco here\n") is None
+    assert noise.source_of("xvco.xmps1") == "ring"
+    assert noise.source_of("xvco.xmpd") == "vi_mirror"

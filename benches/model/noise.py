@@ -177,6 +177,42 @@ def device_of(vector):
 RING_DEVICE = re.compile(r"x(mp[sw]|mn[sw])\d+$|x(msw|mkn|mkp)\d+_\d+$|xmt\d[ab][np]$|xmdl\d[np]$|xmb[de]\d[np]$")
 
 
+# ring nets of pll_vco: stage, bank, decode and tap-buffer nodes
+RING_NET = re.compile(r"[abp][123]|c[123]_\d|t[123]|u[123]|z[12]|ring_out|enb?\d")
+
+# devices of an extracted pll_vco that touch a ring net, or None for the schematic
+extracted_ring = None
+
+
+def extracted_ring_devices(netlist_text):
+    """Names (lower case) of the devices of an extracted pll_vco whose drain, source or ends touch a ring
+    net, or None when pll_vco is the schematic. Magic numbers the devices, so the schematic's names
+    cannot tell the ring from the V-to-I there."""
+    inside, devices, found = False, set(), False
+    lines = netlist_text.replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == "pll_vco":
+            inside = True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0] in "xX":
+            if words[0].lower().startswith("xm"):
+                return None
+            found = True
+            model = next((k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                continue
+            nets = words[1:model]
+            ends = [nets[0], nets[2]] if "fet" in words[model] and len(nets) == 4 else nets[:2]
+            if any(RING_NET.fullmatch(net) for net in ends):
+                devices.add(words[0].lower())
+    return devices if found else None
+
+
 def source_of(device):
     """Noise source a device belongs to; the VCO holds both the ring and the V-to-I."""
     parts = device.split(".")
@@ -186,6 +222,8 @@ def source_of(device):
         return "dac"
     if parts[0] == "xlpf":
         return "filter"
+    if parts[0] == "xvco" and extracted_ring is not None and len(parts) >= 2:
+        return "ring" if parts[1] in extracted_ring else "vi_mirror"
     if parts[0] == "xvco" and len(parts) == 2:
         return "ring" if RING_DEVICE.fullmatch(parts[1]) else "vi_mirror"
     return "other"
@@ -561,7 +599,9 @@ def corner_fields(corner):
 def noise_keys(corner, folder):
     """Noise keys of the block parameter file at the corner, as strings, from ngspice runs in a folder
     of their own under folder."""
+    global extracted_ring
     corner = corner_fields(corner)
+    extracted_ring = extracted_ring_devices(pathlib.Path(corner["netlist"]).read_text(errors="replace"))
     folder = pathlib.Path(folder) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()

@@ -20,7 +20,24 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 pll_vco, the ring with its band bank and V-to-I, is drawn in Magic and every bench simulates its capacitance-only extraction; the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C), and the crossings are ss at -40 °C and ff at 125 °C, both at 1.71 V. Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner, with the device noise of the ring and the tuning path at every corner, estimated from .noise and the ring's impulse sensitivity function.
 
-RESULTS_TABLE
+The whole of CI on this release (commit d548b53, clean clone) was stopped before its end, so the table takes each figure from the run it names: "CI" for the benches that finished in that run, otherwise a design run (`signoff sim`, one bench at one corner) on the same circuits. Figures of the earlier release, with the schematic VCO, are in the notes and in git's history.
+
+| Row | Limit | tt | ss_hot | ff_cold | Crossings (ss -40 °C, ff 125 °C, 1.71 V) | Source | Run |
+|---|---|---|---|---|---|---|---|
+| band_low | at most 600 MHz | 346.9 | 249.0 | 506.1 | 243.2 (ss) | extracted pll_vco | CI (tt, ss_hot); design runs (ff_cold from its log, ss crossing) |
+| band_high | at least 1000 MHz | 1374.5 | 1077.2 | over 1240 | 1076.1 (ss) | extracted pll_vco | as above; ff_cold band 31 at code 0 |
+| band_overlap | at least 10% | 66.8% | 63.0% | | 70.9% (ss) | extracted pll_vco | as above |
+| vco_band_cover (signoff/vco.toml) | at least 5% | 24.9% | 13.7% | 12.8% | | extracted pll_vco alone | signoff run signoff/vco.toml (SIGNOFF PASS) |
+| jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps | 19.1 ps (estimate) | | | | model, schematic VCO | design run of bench model |
+| model rows (bandwidth, g, settling, one tap, freeze, cold start, drift) | | see `signoff/pending` | | | | model | CI at tt without device noise; design runs |
+| lock_corners, reference_spur, power, loop_count, loop_sign, model_agreement | | see `signoff/pending` | | | | transistors, extracted pll_vco | CI |
+| bias_startup | at most 1 us | 0.30 us | 0.39 us | 0.26 us | 0.39, 0.32 us | schematic | CI (corners); design runs (crossings) |
+| dac_dnl | at most 0.5 LSB | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | schematic | CI (tt); design runs |
+| dac_carry | at most 0.5 LSB | 0.10 LSB | 0.07 LSB | 0.08 LSB | 0.17, 0.10 LSB | schematic | CI (tt); design runs |
+| div_ratio | 0 | 0 | 0 | 0 | 0, 0 | schematic | CI (corners); design runs (crossings) |
+| bpd_offset | at most 5 ps | | | | 0.02, 2.56 ps | schematic | design runs |
+| logic_bench, failed checks | 0 | 9 | | | | logic around the model | CI |
+| logic_reset | 0 | 0 | | | | Icarus, pll_ctrl | CI |
 
 What misses, and why, is in `signoff/pending`, which CI prints. The tuning path's noise is about five times lower than in the first cut, so the model's loop now holds lock and calibrates at tt, but the jitter estimate is still above 15 ps and the model's bandwidth measurement cannot see 1 to 2 ps of reference jitter under the loop's own noise. The DAC no longer loses charge at its major carries, and the ring's frequency at a fixed code is flat over temperature. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
 

@@ -50,17 +50,9 @@ The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acqui
 
 ## Results
 
-The specification's rows, with the run behind each figure, are in the table of the README. The loop's rows come from bench `loop` (a settling run with the ring and divider fitted at the corner, then ten reference cycles on transistors alone). At tt the loop takes up a 100 ps step with 16.6 ps of lock error, draws 8.03 mW of analog power at 1000 MHz into 200 fF, and shows a reference spur of -64.4 dBc. The model's rows come from bench `model`, which measures the blocks at the corner and runs the event-driven model on them. Both are from the CI run on commit f9fb433.
+The specification's rows, each with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, are in the table of the README. The whole of CI on this release was stopped before its end, so that table names for each figure whether it comes from that CI run or from a design run of one bench at one corner on the same circuits.
 
-| Model figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| bandwidth at 1 and 2 ps reference jitter | 0, 0 | 1.98, 2.00 MHz | 1.57, 1.44 MHz |
-| g against G, worst of 1 and 2 ps | 2171% | 10.6% | 25.7% |
-| one-tap g over G | 21.2 | 0.44 | 0.35 |
-| cold start, worst of N = 12, 16, 20 | 66 us | 15.0 us | 12.5 us |
-| freeze: bandwidth after the restore against before | 100% | 0.9% | 8.7% |
-
-At tt the model includes the ring's and the tuning path's device noise, and the loop cannot follow the tuning path's flicker noise, so none of its rows there is met (design review A1; see `doc/notes/model-lock-loss-under-noise.md`). At ss_hot and ff_cold the model has no device noise, and g reads 11 to 26% above G because the estimator then learns the detector's gain for the modulator's dither (`doc/notes/model-estimator-dither-bias.md`). Integrated jitter at tt is an estimate from .noise and the ring's impulse sensitivity function; by hand from the same noise behind an ideal 2 MHz loop it is 40 ps (first-order high-pass) or 17 ps (second-order), against the specification's 15 ps, and the bias and V-to-I mirrors give 98% of it (`doc/notes/noise-tuning-path.md`).
+The model's rows have no figure yet on the extracted VCO with device noise. In CI the noise bench failed at tt on the extracted cell (its split of the VCO's devices into ring and V-to-I read the schematic's names, which the extraction does not keep; mended since), and the model bench ran over its time-out at ss_hot and ff_cold. Without device noise the model at tt printed bandwidths of 1.90 and 2.10 MHz at 1 and 2 ps of reference jitter, g within 1.45% of G, a one-tap ratio of 0.44, 6.4% after the freeze, a 12.5 us cold start and lock held through 40 K of drift either way, with g's settling still at the run's 1200 us. On the schematic VCO with the repaired tuning path's noise the model's jitter estimate at tt was 19.1 ps (V-to-I 13.5, ring 5.3, bias 5.1, filter 4.5, modulator 3.0, DAC 2.5 ps), against 1258 ps before the repair.
 
 ## Blocks
 
@@ -96,4 +88,4 @@ The modulator's quantizer step is 1 code for training and tracking alike, the re
 
 ## Open items
 
-See `signoff/pending`. In short: the repair of the tuning path's noise (A1), the DAC's carry (A2) and the ring's temperature drift (A3), the drawn VCO and the duty-cycle bench, the flow, and the bring-up code.
+See `signoff/pending`. In short: the model's rows on the extracted VCO with device noise, the jitter estimate (19.1 ps against 15 ps on the schematic VCO), the benches' time on the extracted VCO, the duty-cycle bench, the flow and the bring-up code.
