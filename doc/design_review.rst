@@ -143,12 +143,12 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - The noise of the bias and V-to-I mirrors alone is over the jitter limit (21 to 40 ps rms behind a 2 MHz loop).
      - serious
      - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (``doc/notes/bias-gate-filter.md``). The V-to-I runs at twice its current with mirrors of 4 to 8 um length, its nmos starving diode at eight times its current, and vref is filtered near 400 kHz.
-     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). The jitter row still misses 15 ps; the V-to-I's nmos starving diode leads what is left.
+     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). The jitter row still misses 15 ps; the V-to-I's nmos starving diode leads what is left. On the extracted VCO the row has no figure yet (``signoff/pending``).
    * - A2
      - The DAC loses charge at every major carry (2.3 codes at the 127/128 toggle).
      - serious
      - An amplifier holds the dump at iout through a pmos follower, and each cell's output and dump switches are driven by equal inverters from the two outputs of its flop, so steering moves no drain node (``doc/notes/dac-carry-servo.md``).
-     - Row ``dac_carry`` of the DAC bench at every corner and both crossings: the 127/128 toggle reads -0.10 LSB at tt and -0.01 LSB at ss_hot, against -2.27 and -7.22 before, worst 0.17 LSB over all points (schematic). The loop case is the settling run at ss_hot, whose lock code sits at 127.3: with the repaired DAC and the committed ring it no longer slips (count and sign errors 0, 30.2 ps against 30).
+     - Row ``dac_carry`` of the DAC bench at every corner and both crossings: the 127/128 toggle reads -0.10 LSB at tt and -0.01 LSB at ss_hot, against -2.27 and -7.22 before, worst 0.17 LSB over all points (schematic). The loop case is the settling run at ss_hot, whose lock code sits at 127.3: with the repaired DAC and the committed ring it no longer slips (count and sign errors 0, 30.2 ps against 30). With the drawn VCO the lock point at ss_hot moved to band 31, code 156.8, away from the carry, and the loop bench's count and sign errors there are 0 (CI run of d548b53).
    * - A3
      - A die that warms or cools 35 to 45 K after lock rails the DAC, and the ring misses the range at both crossings.
      - serious
