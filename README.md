@@ -71,7 +71,7 @@ Phase noise by source at 800 MHz, from the model with generators sized by .noise
 
 ## Using it
 
-Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results in about 30 minutes. The second builds everything from source and runs the project's tests.
+Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. With the drawn VCO it takes over an hour on two cores, since both benches simulate the extracted ring. The second builds everything from source and runs the project's tests.
 
 ```
 make loop
