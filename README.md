@@ -31,10 +31,10 @@ The whole of CI on this release (commit d548b53, clean clone) was stopped before
 | jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps | 19.1 ps (estimate) | | | | model, schematic VCO | design run of bench model |
 | model rows (bandwidth, g, settling, one tap, freeze, cold start, drift) | | see `signoff/pending` | | | | model | CI at tt without device noise; design runs |
 | lock_typical, lock_corners: lock error after a 100 ps step | at most 30 ps | 18.9 ps | 269.4 ps | 14.1 ps | | settling run: bias, DAC, filter, detector as transistors, ring and divider fitted to the extracted pll_vco | CI |
-| reference_spur | at most -35 dBc | -62.3 dBc | -63.1 dBc | | | ten cycles on transistors, extracted pll_vco | CI |
+| reference_spur | at most -35 dBc | -62.3 dBc | -63.1 dBc | -66.5 dBc | | ten cycles on transistors, extracted pll_vco | CI |
 | analog_power at 1000 MHz | at most 22 mW | 13.7 mW | | | | as above | CI |
-| loop_count, loop_sign | 0 | 0, 0 | 0, 0 | | | as above | CI |
-| model_agreement | at most 20% | 69.8% | 273.7% | | | model against the settling run | CI |
+| loop_count, loop_sign | 0 | 0, 0 | 0, 0 | 0, 0 | | as above | CI |
+| model_agreement | at most 20% | 69.8% | 273.7% | 77.1% | | model against the settling run | CI |
 | bias_startup | at most 1 us | 0.30 us | 0.39 us | 0.26 us | 0.39, 0.32 us | schematic | CI (corners); design runs (crossings) |
 | dac_dnl | at most 0.5 LSB | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | schematic | CI (tt); design runs |
 | dac_carry | at most 0.5 LSB | 0.10 LSB | 0.07 LSB | 0.08 LSB | 0.17, 0.10 LSB | schematic | CI (tt); design runs |
