@@ -36,9 +36,10 @@ LOCK_PERIODS = 10
 # the tuning path against the joined blocks with the divider running, at code 128 of the N = 20 band
 LOAD_LIMIT_PCT = 0.5
 
-# First guesses for bands 0 and 31 (Hz at codes 0 and 255, the schematic at tt). The corners move
-# them by -31 to +14%, which the runs' margins cover; a run that misses is taken again.
-PRIOR = {0: (465e6, 641e6), 31: (2768e6, 3383e6)}
+# First guesses for bands 0 and 31 (Hz at codes 0 and 255, the extracted pll_vco at tt in the tuning
+# bench). The corners move them by about -28 to +46%, more than the runs' margins cover at ff_cold; a run
+# that misses is taken again.
+PRIOR = {0: (347e6, 480e6), 31: (1064e6, 1374e6)}
 PRIOR_SLOWER = 1.5
 PRIOR_FASTER = 1.25
 
