@@ -531,3 +531,39 @@ def test_drift_n_farthest_from_mid_scale():
     assert model.drift_n_of({12: 139.5, 16: 118.0, 20: 122.9}) == 12
     assert model.drift_n_of({12: 109.1, 16: 105.8, 20: 127.9}) == 16
     assert model.drift_n_of({12: 120.0, 16: 135.0, 20: 127.5}) == 16
+
+
+# ring decks
+
+def test_tuning_path_ring_holds_vctrl_at_each_level():
+    corner = blocks.Corner("tt", "header.spice", "cells.spice", VDD, 27, pathlib.Path("/tmp"))
+    runs = [ring.RingRun(0, 0, 400e6, vctrl_v=0.75), ring.RingRun(31, 0, 1e9, vctrl_v=0.75),
+            ring.RingRun(16, 128, 700e6, vctrl_v=0.89)]
+    deck = ring.ring_deck(corner, VDD, runs, "t")
+    assert "vctl vctrl 0 {vc}" in deck
+    assert "xdac " not in deck and "xlpf " not in deck
+    # no net left on a capacitor alone, which gives ngspice a singular operating point
+    assert "ref_clk" not in deck and "iout" not in deck
+    assert deck.count("alterparam vc = ") == 2
+    assert "alterparam vc = 0.75\n" in deck and "alterparam vc = 0.89\n" in deck
+    assert ".ic v(xdac" not in deck
+
+
+def test_tuning_path_ring_without_vctrl_fails():
+    corner = blocks.Corner("tt", "header.spice", "cells.spice", VDD, 27, pathlib.Path("/tmp"))
+    with pytest.raises(MeasureError):
+        ring.ring_deck(corner, VDD, [ring.RingRun(0, 0, 400e6)], "t")
+
+
+def test_joined_ring_keeps_the_dac_and_its_register():
+    corner = blocks.Corner("tt", "header.spice", "cells.spice", VDD, 27, pathlib.Path("/tmp"))
+    deck = ring.ring_deck(corner, VDD, [ring.RingRun(26, 128, 1e9)], "t", joined=True)
+    assert "alterparam code = 128" in deck and ".ic v(xpll.xdac.xff0.s1)" in deck
+
+
+def test_table_runs_take_the_dac_level_of_each_code():
+    dac = blocks.DacTransfer(0.75, [1e-3 * 2 ** bit for bit in range(8)], 1.005)
+    runs = model.table_runs({21: [700e6, 750e6, 800e6, 850e6, 900e6]}, dac)
+    assert [run.code for run in runs] == list(model.CODES)
+    assert [run.vctrl_v for run in runs] == pytest.approx([0.75, 0.814, 0.878, 0.942, 1.005])
+    assert runs[2].guess_hz == 800e6 and runs[2].settle == model.TABLE_SETTLE

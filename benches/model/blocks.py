@@ -233,6 +233,15 @@ def tuning_path(band_nets=None):
             "cw_ring ring_out 0 6f"]
 
 
+def ring_path(band_nets=None):
+    """Bias and VCO of the tuning path with vctrl held by a source at the parameter vc. The DAC's
+    current reference stays as the bias output's load, and ring_out carries the tuning path's loads."""
+    lines = [line for line in tuning_path(band_nets) if not line.startswith(("xdac ", "xlpf ", "cw_iout ", "cw_ref "))]
+    return lines + ["* the DAC's reference as the bias output's load",
+                    "xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                    "vctl vctrl 0 {vc}"]
+
+
 def dac_deck(corner, supply, codes):
     """vctrl of the tuning path at each code, 0.5 ns into a run whose register starts at the code.
     An operating point alone may leave the register's latches in either state (it did at ff_cold)."""

@@ -32,6 +32,7 @@ FIRST_BANDS = (0, 16, 31)
 CODES = (0, 64, 128, 192, 255)
 CHECK_CODES = (0, 128, 255)
 TABLE_PERIODS = 4
+TABLE_SETTLE = 4
 LOCK_PERIODS = 10
 # the tuning path against the joined blocks with the divider running, at code 128 of the N = 20 band
 LOAD_LIMIT_PCT = 0.5
@@ -175,7 +176,7 @@ def lock_point(workers, corner, table, grid, dac, band, n, priority):
     guess = lock_guess(table, grid, dac, band, n)
     for _ in range(3):
         lower = min(max(int(math.floor(guess)), 0), 254)
-        runs = [ring.RingRun(band, code, target, LOCK_PERIODS) for code in (lower, lower + 1)]
+        runs = [ring.RingRun(band, code, target, LOCK_PERIODS, vctrl_v=dac.vctrl(code)) for code in (lower, lower + 1)]
         results = workers.submit(priority, ring.measure_rings, corner, corner.vdd, runs, f"lock_n{n}_{lower}").result()
         f_lower, f_upper = results[(band, lower)].hz, results[(band, lower + 1)].hz
         code = ring.fractional_code(lower, f_lower, f_upper, target)
@@ -243,14 +244,19 @@ def drift_n_of(codes):
     return max(codes, key=lambda n: (abs(codes[n] - 127.5), n))
 
 
-def measure_drift(workers, corner, band, frequencies, name, delta):
-    """The DAC and the band's ring on the code grid with the tuning path at the corner's temperature
-    plus delta; returns the futures of the DAC and of the ring sessions."""
-    shifted = corner_at(corner, corner.temp + delta, name)
-    dac = workers.submit(1, blocks.measure_dac, shifted, corner.vdd, f"dac_{name}")
-    runs = [ring.RingRun(band, code, frequency, TABLE_PERIODS, DRIFT_MARGIN, DRIFT_MARGIN)
-            for code, frequency in zip(CODES, frequencies)]
-    return dac, ring_sessions(workers, shifted, corner.vdd, runs, f"ring_{name}_", 2)
+def table_runs(bands_and_guesses, dac, slower=1.06, faster=1.05):
+    """Ring runs of a table on the code grid, vctrl at the DAC's level for each code; takes
+    {band: [guess Hz on the grid]}."""
+    return [ring.RingRun(band, code, guesses[CODES.index(code)], TABLE_PERIODS, slower, faster,
+                         vctrl_v=dac.vctrl(code), settle=TABLE_SETTLE)
+            for band, guesses in bands_and_guesses.items() for code in CODES]
+
+
+def measure_drift(workers, shifted, dac, band, frequencies, name):
+    """The band's ring on the code grid with the tuning path at another temperature (the corner
+    shifted) and the DAC's levels there; returns the futures of the ring sessions."""
+    runs = table_runs({band: frequencies}, dac, DRIFT_MARGIN, DRIFT_MARGIN)
+    return ring_sessions(workers, shifted, shifted.vdd, runs, f"ring_{name}_", 2)
 
 
 def measure(corner, log):
@@ -260,18 +266,21 @@ def measure(corner, log):
     supply2 = supply2_of(corner)
     workers = Workers(WORKERS)
     try:
-        # device noise takes one worker from the start, beside the ring runs
+        # The DAC's levels come first: the ring runs hold vctrl at them. Device noise takes the
+        # other worker from the start.
+        dac = workers.submit(0, blocks.measure_dac, corner, corner.vdd, "dac")
         noise = workers.submit(0, noise_entries, corner, log)
+        shifted = {name: corner_at(corner, corner.temp + delta, name) for name, delta in (("warm", DRIFT_K), ("cool", -DRIFT_K))}
+        drift_dacs = {name: workers.submit(1, blocks.measure_dac, one, corner.vdd, f"dac_{name}") for name, one in shifted.items()}
+        dac2 = workers.submit(1, blocks.measure_dac, corner, supply2, "dac_s2")
+        dac_nominal = dac.result()
 
         # bands 0, 16 and 31 from first guesses
         prior = {band: [low + (high - low) * code / 255 for code in CODES] for band, (low, high) in PRIOR.items()}
-        first = [ring.RingRun(band, code, ring.predict_band(prior, band)[CODES.index(code)], TABLE_PERIODS,
-                              PRIOR_SLOWER, PRIOR_FASTER) for band in FIRST_BANDS for code in CODES]
+        first = table_runs({band: ring.predict_band(prior, band) for band in FIRST_BANDS}, dac_nominal, PRIOR_SLOWER, PRIOR_FASTER)
         stage1 = ring_sessions(workers, corner, corner.vdd, first, "ring_a", 0)
 
         # small benches fill the gaps
-        dac = workers.submit(1, blocks.measure_dac, corner, corner.vdd, "dac")
-        dac2 = workers.submit(3, blocks.measure_dac, corner, supply2, "dac_s2")
         poles = workers.submit(3, blocks.measure_filter, corner)
         offset = workers.submit(3, blocks.measure_bpd_offset, corner)
         delay = workers.submit(3, blocks.measure_div_delay, corner)
@@ -281,10 +290,10 @@ def measure(corner, log):
         bands = list(FIRST_BANDS)
 
         # The lock bands join the table, until the nearest band at code 128 is a measured one. A band
-        # picked after the first round is run at code 128 alone first, because it often turns out no
-        # nearer than its neighbour in the table.
+        # picked is run at code 128 alone first, because it often turns out no nearer than its
+        # neighbour once measured.
         probes = {}
-        for round_ in range(5):
+        for round_ in range(6):
             table = table_of(results, bands, CODES)
             grid, _ = vctrl_grid(results, bands, CODES)
             lock_bands = nearest_bands(table, grid, {band: result.hz for band, result in probes.items()})
@@ -294,44 +303,50 @@ def measure(corner, log):
             new = sorted(set(lock_bands.values()) - set(bands))
             if not new:
                 break
-            unprobed = [band for band in new if band not in probes] if round_ else []
+            unprobed = [band for band in new if band not in probes]
             if unprobed:
-                runs = [ring.RingRun(band, 128, ring.predict_band(table, band)[CODES.index(128)], TABLE_PERIODS, 1.06, 1.05)
-                        for band in unprobed]
+                runs = [ring.RingRun(band, 128, ring.predict_band(table, band)[CODES.index(128)], TABLE_PERIODS, 1.06, 1.05,
+                                     vctrl_v=dac_nominal.vctrl(128), settle=TABLE_SETTLE) for band in unprobed]
                 found = gather(ring_sessions(workers, corner, corner.vdd, runs, f"ring_p{round_}_", 0))
                 probes.update({band: found[(band, 128)] for band in unprobed})
                 continue
             results.update({(band, 128): probes[band] for band in new if band in probes})
-            runs = [ring.RingRun(band, code, ring.predict_band(table, band)[CODES.index(code)], TABLE_PERIODS, 1.06, 1.05)
-                    for band in new for code in CODES if (band, code) not in results]
+            runs = [run for run in table_runs({band: ring.predict_band(table, band) for band in new}, dac_nominal)
+                    if (run.band, run.code) not in results]
             results.update(gather(ring_sessions(workers, corner, corner.vdd, runs, f"ring_b{round_}_", 0)))
             bands = sorted(bands + new)
         else:
-            raise MeasureError("the nearest band at code 128 keeps moving after five rounds")
+            raise MeasureError("the nearest band at code 128 keeps moving after six rounds")
 
         table = table_of(results, bands, CODES)
-        grid, spread = vctrl_grid(results, bands, CODES)
-        dac_nominal = dac.result()
+        grid, _ = vctrl_grid(results, bands, CODES)
 
         # check band, the other supply, the joined blocks and the lock points at once
         check_band = check_band_of(bands)
-        check_runs = [ring.RingRun(check_band, code, ring.predict_band(table, check_band)[CODES.index(code)],
-                                   TABLE_PERIODS, 1.06, 1.05) for code in CHECK_CODES]
+        check_runs = [run for run in table_runs({check_band: ring.predict_band(table, check_band)}, dac_nominal)
+                      if run.code in CHECK_CODES]
         check = workers.submit(1, ring.measure_rings, corner, corner.vdd, check_runs, "ring_check")
         freeze_band = lock_bands[FREEZE_N]
         ratio = supply2 / corner.vdd
-        second = [ring.RingRun(freeze_band, code, table[freeze_band][CODES.index(code)] * ratio, TABLE_PERIODS, 1.08, 1.08)
-                  for code in CODES]
+        dac_supply2 = dac2.result()
+        second = table_runs({freeze_band: [f * ratio for f in table[freeze_band]]}, dac_supply2, 1.08, 1.08)
         stage2 = ring_sessions(workers, corner, supply2, second, "ring_s2_", 1)
         guesses = {n: lock_guess(table, grid, dac_nominal, band, n) for n, band in lock_bands.items()}
         drift_n = drift_n_of(guesses)
         drift_band = lock_bands[drift_n]
         log(f"temperature drift at N = {drift_n}, band {drift_band}, code about {guesses[drift_n]:.1f}")
-        drifts = {name: measure_drift(workers, corner, drift_band, table[drift_band], name, delta)
-                  for name, delta in (("warm", DRIFT_K), ("cool", -DRIFT_K))}
+        drifts = {}
+        for name, one in shifted.items():
+            try:
+                dac_t = drift_dacs[name].result()
+            except MeasureError as error:
+                drifts[name] = error
+                continue
+            drifts[name] = (dac_t, measure_drift(workers, one, dac_t, drift_band, table[drift_band], name))
         load_point = (lock_bands[20], 128)
         load = workers.submit(2, ring.measure_rings, corner, corner.vdd,
-                              [ring.RingRun(*load_point, table[lock_bands[20]][CODES.index(128)], TABLE_PERIODS, 1.06, 1.05)],
+                              [ring.RingRun(*load_point, table[lock_bands[20]][CODES.index(128)], TABLE_PERIODS, 1.06, 1.05,
+                                            settle=TABLE_SETTLE)],
                               "ring_joined", True)
         lock_threads = concurrent.futures.ThreadPoolExecutor(len(LOCK_N))
         locks = {n: lock_threads.submit(lock_point, workers, corner, table, grid, dac_nominal, lock_bands[n], n, 0)
@@ -346,13 +361,16 @@ def measure(corner, log):
         table2 = table_of(results2, [freeze_band], CODES)
         grid2, _ = vctrl_grid(results2, [freeze_band], CODES)
         drifted = {}
-        for name, (dac_future, sessions) in drifts.items():
+        for name, measured in drifts.items():
             # A side past the specification's range that ngspice cannot run is written as not simulated,
             # which the model counts as lost, so that it does not void the corner's other rows.
             try:
+                if isinstance(measured, MeasureError):
+                    raise measured
+                dac_t, sessions = measured
                 results_t = gather(sessions)
                 grid_t, _ = vctrl_grid(results_t, [drift_band], CODES)
-                drifted[name] = (dac_future.result(), grid_t, table_of(results_t, [drift_band], CODES)[drift_band])
+                drifted[name] = (dac_t, grid_t, table_of(results_t, [drift_band], CODES)[drift_band])
             except MeasureError as error:
                 if RANGE_C[0] <= drift_temp(corner, name) <= RANGE_C[1]:
                     raise
@@ -362,9 +380,8 @@ def measure(corner, log):
         joined = load.result()[load_point]
         load_error = 100 * (results[load_point].hz / joined.hz - 1)
         if abs(load_error) > LOAD_LIMIT_PCT:
-            raise MeasureError(f"the tuning path runs {load_error:+.3f}% off the joined blocks at band {load_point[0]}, "
-                               f"code {load_point[1]}, so its ring is not the loop's")
-        dac_supply2 = dac2.result()
+            raise MeasureError(f"the ring with vctrl held at the DAC's level runs {load_error:+.3f}% off the joined blocks "
+                               f"at band {load_point[0]}, code {load_point[1]}, so its ring is not the loop's")
         pole1, pole2, filter_vctrl = poles.result()
         filter_code = dac_nominal.code_at(filter_vctrl)
         bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), startup.result()
@@ -396,8 +413,7 @@ def measure(corner, log):
         entries += [(f"lock_band_n{n}", lock_bands[n]), (f"lock_code_n{n}", code), (f"nkt_ps_n{n}", nkt)]
     entries += [("bpd_offset_ps", bpd_offset), ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup)]
 
-    figures = [("ring_check_band", check_band), ("ring_check_error_pct", check_error), ("ring_vctrl_spread_mv", spread * 1e3),
-               ("ring_load_error_pct", load_error)]
+    figures = [("ring_check_band", check_band), ("ring_check_error_pct", check_error), ("ring_load_error_pct", load_error)]
     for n in LOCK_N:
         code, nkt, f_lower, f_upper = locks[n]
         figures += [(f"lock_band_n{n}", lock_bands[n]), (f"lock_code_n{n}", code), (f"nkt_ps_n{n}", nkt),

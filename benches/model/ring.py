@@ -4,11 +4,13 @@ import dataclasses
 
 import numpy as np
 
-from blocks import MeasureError, code_drivers, crossings, head, ngspice, read_wave, reference, register_state, tuning_path
+from blocks import MeasureError, code_drivers, crossings, head, ngspice, read_wave, reference, register_state, ring_path
 
 # The ring starts from p1 held KICK volts under its metastable level. Its period then settles within
-# about 0.03% after six periods (the starving bias lines move while the swing builds up), so every
-# run counts its periods from the sixth rising edge on. The edges are taken on p1 rather than on
+# about 0.03% after six periods (the starving bias lines move while the swing builds up), so the lock
+# points count their periods from the sixth rising edge on. The table runs start counting at the
+# fourth, where the extracted ring at tt sat within 0.02% of the sixth, well inside the table's own
+# prediction error. The edges are taken on p1 rather than on
 # ring_out: the starved node's slow edge spans many time steps, where ring_out's buffered edge spans
 # one or two, and its crossings scatter five times less. The time step is set for about 50 steps a
 # period once ngspice's own breakpoints at the edges are added.
@@ -29,6 +31,9 @@ class RingRun:
     slower: float = 1.08
     # and still has STEPS_PER_PERIOD steps a period if it is this much faster
     faster: float = 1.03
+    # vctrl that the DAC gives at the code (V); None only in the joined run, where the DAC drives it
+    vctrl_v: float = None
+    settle: int = SETTLE_PERIODS
 
     @property
     def name(self):
@@ -40,7 +45,7 @@ class RingRun:
 
     @property
     def stop(self):
-        return (SETTLE_PERIODS + self.periods + 1.5) * self.slower / self.guess_hz
+        return (self.settle + self.periods + 1.5) * self.slower / self.guess_hz
 
 
 @dataclasses.dataclass
@@ -55,44 +60,49 @@ def band_levels(band, supply):
 
 
 def ring_deck(corner, supply, runs, tag, joined=False):
-    """One ngspice session for several runs: each code gets its own operating point and kick,
-    and the bands of a code change by alter, which needs no reset of the netlist. joined runs the
-    joined blocks with the divider at N = 20 and the detector in place of the tuning path."""
+    """One ngspice session for several runs. Each vctrl level gets its own operating point and kick,
+    and the bands at a level change by alter, which needs no reset of the netlist. The tuning path's
+    ring runs hold vctrl with a source at the DAC's level for the code, which halves the devices that
+    every time step evaluates; joined runs the joined blocks with the DAC at the code, the divider at
+    N = 20 and the detector in place of the tuning path."""
     lines = head(corner, f"ring frequency at {supply:.4g} V", supply, joined)
-    lines += [".param code=0 kick=0.8"] + reference(supply) + code_drivers(supply)
-    lines += [f"vb{bit} band{bit} 0 dc 0" for bit in (4, 3, 2, 1, 0)]
     bands = " ".join(f"band{bit}" for bit in (4, 3, 2, 1, 0))
+    lines += [f"vb{bit} band{bit} 0 dc 0" for bit in (4, 3, 2, 1, 0)]
     if joined:
+        lines += [".param code=0 kick=0.8"] + reference(supply) + code_drivers(supply)
         n_levels = " ".join("vdd" if 20 >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0))
         lines += [f"xpll vdd 0 vdd ref_clk code7 code6 code5 code4 code3 code2 code1 code0 {bands} {n_levels} early clk_out pll_analog",
                   "xtree clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
                   "xlogic early 0 0 vdd vdd early_b sky130_fd_sc_hd__inv_1"]
+        lines += register_state("xpll.", supply)
+        level_of, setting = (lambda run: run.code), "code"
     else:
-        lines += tuning_path(bands.split())
+        if any(run.vctrl_v is None for run in runs):
+            raise MeasureError(f"session {tag}: a ring run of the tuning path has no vctrl")
+        lines += [".param vc=0 kick=0.8"] + ring_path(bands.split())
+        level_of, setting = (lambda run: round(run.vctrl_v, 7)), "vc"
     path = "xpll." if joined else ""
-    lines += register_state(path, supply)
     lines += [f".ic v({path}xvco.p1)={{kick}}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit"]
-    codes = list(dict.fromkeys(run.code for run in runs))
-    for code in codes:
-        lines += [f"alterparam code = {code}", "reset", "op", f"let kick_level = v({path}xvco.p1) - {KICK}",
+    for level in dict.fromkeys(level_of(run) for run in runs):
+        lines += [f"alterparam {setting} = {level}", "reset", "op", f"let kick_level = v({path}xvco.p1) - {KICK}",
                   'set kick_text = "$&kick_level"', "destroy all", "alterparam kick = $kick_text", "reset"]
-        for run in (run for run in runs if run.code == code):
-            for bit, level in zip((4, 3, 2, 1, 0), band_levels(run.band, supply)):
-                lines.append(f"alter vb{bit} dc = {level}")
+        for run in (run for run in runs if level_of(run) == level):
+            for bit, band_level in zip((4, 3, 2, 1, 0), band_levels(run.band, supply)):
+                lines.append(f"alter vb{bit} dc = {band_level}")
             lines += [f"save v({path}xvco.p1) v({path}vctrl)", f"tran {run.step:.4e} {run.stop:.4e} 0 {run.step:.4e}",
                       f"wrdata {tag}_{run.name}.txt v({path}xvco.p1) v({path}vctrl)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ring_result(time, node, vctrl, supply, periods):
+def ring_result(time, node, vctrl, supply, periods, settle=SETTLE_PERIODS):
     """Frequency over the counted periods after the settling ones, the mean vctrl over them, and
     the steps a period. None when the run has too few periods."""
     edges = crossings(time, node, supply / 2)
-    if len(edges) < SETTLE_PERIODS + periods + 1:
+    if len(edges) < settle + periods + 1:
         return None
-    start, end = edges[SETTLE_PERIODS], edges[SETTLE_PERIODS + periods]
+    start, end = edges[settle], edges[settle + periods]
     inside = (time >= start) & (time <= end)
     grid = np.concatenate(([start], time[inside], [end]))
     level = np.interp(grid, time, vctrl)
@@ -114,7 +124,7 @@ def measure_rings(corner, supply, runs, tag, joined=False):
         again = []
         for run in pending:
             time, columns = read_wave(corner.folder / f"{session}_{run.name}.txt", names)
-            result = ring_result(time, columns[names[0]], columns[names[1]], supply, run.periods)
+            result = ring_result(time, columns[names[0]], columns[names[1]], supply, run.periods, run.settle)
             if result and result.steps_per_period >= FEWEST_STEPS:
                 results[(run.band, run.code)] = result
                 continue

@@ -36,3 +36,27 @@ The time of each kind of deck, from its start and end (two workers on one core, 
 | noise bench | 353 | 33 | 520 |
 
 The bias repair doubled the ring's starving current, so from 20:44 band 31 ran at 2.5 to 3.4 GHz, outside the first guesses' margins, and every session of the first table ran twice at ff_cold and tt. The first guesses now hold the tt figures of 21:29 (bands 0 and 31 at 465 to 641 MHz and 2768 to 3383 MHz). At ss_hot the circuit of 22:00 ran at 0.69 to 0.83 of them, under the old margin of 1/1.15, so that table ran twice as well, and the runs now allow a ring down to 1/1.5 of its guess. That costs the first fifteen runs about 30% more time, against twice their time for a miss. No run has used the wider margin yet. At ff_cold the cool ring at -80 C came out 32% slower than at -40 C, outside the drift runs' 20% margin, so those ran twice as well. ngspice also takes about twice the Newton iterations a step at ff_cold. The bench's time limit in the configuration is 20 minutes, which the tt run on one shared core passed (it was stopped before its model rows), so we ran the later benches from a copy of the configuration with a 60-minute limit in our own build folder.
+
+## Ring runs at a held vctrl (21 December)
+
+On the drawn VCO the bench took 57 minutes at tt in CI. Two changes bring it to 15.5 CPU minutes (8.4 minutes on
+two workers, `signoff sim` at tt of 03:22 UTC, 21 December, against 27.4 CPU minutes at 02:21 on the same
+circuits with the merged extraction alone, see extraction-merged-fingers.md).
+
+- The ring runs of the tuning path hold vctrl with a source at the DAC's level for each code
+  (`blocks.ring_path`), where they used to simulate the DAC, its register and the filter. The DAC is measured
+  first at the nominal supply, the second supply and both drift temperatures, and the table's vctrl grid is its
+  level at each code, as the model maps codes. That halves the devices each time step evaluates (a session of
+  three runs took 31 s against 75 s). The joined run keeps the DAC, so ring_load_error_pct now also checks the
+  held vctrl against the DAC and filter driving it (-0.03% at tt, limit 0.5%).
+- Table runs count from the fourth period instead of the sixth. On the extracted ring at tt the fourth sat
+  within 0.02% of the sixth over fifteen table runs, against the table's own 1% prediction error. Lock pairs keep
+  six settling periods.
+- Every band that the table picks is run at code 128 alone first, in the first round as well, and only a band
+  that stays nearest gets its other four codes. At tt this took 17 table runs where 26 ran before.
+
+A coarser time step (30 steps a period) read 0.11% low and saved only 15%, so the step stays at 45.
+The figures moved within their run-to-run spread: lock codes by 0.05 codes or less, N times KT by 0.6 to 1.8%,
+the check band's prediction error 1.07 to 1.06%. The model's cold start at N = 16 went from 12.5 to 74 us at tt
+in the same pair of runs. Both runs carry device noise, and lock under the tuning path's flicker comes by chance
+(see the open list).
