@@ -137,6 +137,131 @@ BandwidthFigure bandwidth_figure(const Spectra& spectra) {
   }
 }
 
+namespace {
+
+// correlation of a record with exp(-j 2 pi bin k / L); the phasor is renewed exactly every 4096
+// samples so that its rounding does not pile up over millions of steps
+std::complex<double> correlate(const std::vector<double>& record, long bin) {
+  const double length = double(record.size());
+  const std::complex<double> turn = std::polar(1.0, -2 * M_PI * double(bin) / length);
+  std::complex<double> sum = 0, phasor = 1;
+  for (size_t k = 0; k < record.size(); k++) {
+    if (k % 4096 == 0) phasor = std::polar(1.0, -2 * M_PI * std::fmod(double(bin) * double(k), length) / length);
+    sum += record[k] * phasor;
+    phasor *= turn;
+  }
+  return sum;
+}
+
+constexpr size_t kNoiseSegment = 1024;
+
+}  // namespace
+
+std::vector<TonePoint> tone_transfer(const std::vector<double>& stimulus, const std::vector<double>& output,
+                                     double sample_hz, const std::vector<double>& tone_hz) {
+  if (stimulus.size() != output.size()) throw MeasureError("stimulus and output differ in length");
+  if (stimulus.size() < 8 * kNoiseSegment) throw MeasureError("record shorter than 8192 samples for a lock-in");
+  if (tone_hz.empty()) throw MeasureError("no tones to read");
+  if (!(sample_hz > 0)) throw MeasureError("sample rate must be positive");
+  for (size_t k = 0; k < stimulus.size(); k++)
+    if (!std::isfinite(stimulus[k]) || !std::isfinite(output[k])) throw MeasureError("record holds a value that is not finite");
+
+  // each tone on an exact bin, and far enough from DC, the Nyquist frequency and the next tone that
+  // the noise beside it is read without it
+  const double length = double(stimulus.size());
+  const double noise_bin_hz = sample_hz / double(kNoiseSegment);
+  std::vector<long> bins;
+  for (double hz : tone_hz) {
+    const double exact = hz * length / sample_hz;
+    const long bin = std::lround(exact);
+    if (!(std::fabs(exact - double(bin)) < 1e-6 * exact))
+      throw MeasureError("tone at " + std::to_string(hz) + " Hz is not on a bin of the record");
+    if (!(hz >= 2 * noise_bin_hz && hz <= sample_hz / 2 - 2 * noise_bin_hz))
+      throw MeasureError("tone at " + std::to_string(hz) + " Hz too near DC or the Nyquist frequency");
+    bins.push_back(bin);
+  }
+  for (size_t i = 0; i < tone_hz.size(); i++)
+    for (size_t j = i + 1; j < tone_hz.size(); j++)
+      if (std::fabs(tone_hz[i] - tone_hz[j]) < 4 * noise_bin_hz) throw MeasureError("two tones closer than four noise bins");
+
+  std::vector<std::complex<double>> inputs;
+  double strongest = 0;
+  for (long bin : bins) {
+    inputs.push_back(correlate(stimulus, bin));
+    strongest = std::max(strongest, std::abs(inputs.back()));
+  }
+
+  // The output's noise density at a tone is what the stimulus does not explain there, Syy - |Sxy|^2 / Sxx
+  // over the three short-segment bins nearest the tone, which thousands of segments make precise.
+  const Spectra spectra = welch(stimulus, output, sample_hz, kNoiseSegment);
+  std::vector<TonePoint> points;
+  for (size_t i = 0; i < bins.size(); i++) {
+    // a tone missing from the stimulus means it is not the record that the tones describe
+    if (!(strongest > 0) || std::abs(inputs[i]) < 1e-2 * strongest)
+      throw MeasureError("no stimulus at " + std::to_string(tone_hz[i]) + " Hz");
+    const std::complex<double> transfer = correlate(output, bins[i]) / inputs[i];
+
+    const long nearest = std::lround(tone_hz[i] / noise_bin_hz);
+    double density = 0;
+    for (long k = nearest - 1; k <= nearest + 1; k++) {
+      const double explained = spectra.xx[k] > 0 ? std::norm(spectra.xy[k]) / spectra.xx[k] : 0;
+      density += std::max(spectra.yy[k] - explained, 0.0) / 3;
+    }
+    // a one-sided density S gives the correlation sum a noise of L S fs / 2, half of it along H
+    const double error = std::sqrt(length * density * sample_hz / 4) / std::abs(inputs[i]);
+    points.push_back({tone_hz[i], transfer, error});
+  }
+  return points;
+}
+
+ToneBandwidth tone_bandwidth(std::vector<TonePoint> points) {
+  if (points.size() < 3) throw MeasureError("fewer than three tones for a bandwidth");
+  std::sort(points.begin(), points.end(), [](const TonePoint& a, const TonePoint& b) { return a.hz < b.hz; });
+  for (const TonePoint& point : points)
+    if (!std::isfinite(point.transfer.real()) || !std::isfinite(point.transfer.imag()) || !(point.hz > 0) ||
+        !(point.error >= 0))
+      throw MeasureError("tone reading that is not finite");
+
+  const std::complex<double> low = points.front().transfer;
+  if (!(low.real() > 0.7 && low.real() < 1.3))
+    throw NoTracking("the transfer at the lowest tone (" + std::to_string(points.front().hz / 1e6) + " MHz) is " +
+                     std::to_string(low.real()) + ", not near +1 (no tracking or a swapped sign)");
+
+  // in dB against log frequency, which follows a loop's roll-off with or without peaking within about
+  // 1.5% at tones a factor of 1.41 apart, where |H|^2 itself is 3% off at a 2 dB peak
+  const double half = std::log(0.5);
+  for (size_t k = 1; k < points.size(); k++) {
+    if (!(std::norm(points[k].transfer) < 0.5)) continue;
+    const TonePoint& a = points[k - 1];
+    const TonePoint& b = points[k];
+    const double above = std::log(std::norm(a.transfer));
+    const double below = std::log(std::max(std::norm(b.transfer), 1e-12));
+    const double span = std::log(b.hz / a.hz);
+    const double fraction = (above - half) / (above - below);
+    const double hz = a.hz * std::exp(fraction * span);
+    // d fraction / d ln|H|^2 at each tone, and d ln|H|^2 = 2 d|H| / |H|
+    const double slope_a = (half - below) / ((above - below) * (above - below));
+    const double slope_b = (above - half) / ((above - below) * (above - below));
+    const double spread_a = slope_a * 2 * a.error / std::abs(a.transfer);
+    const double spread_b = slope_b * 2 * b.error / std::max(std::abs(b.transfer), 1e-6);
+    return {hz, hz * span * std::hypot(spread_a, spread_b)};
+  }
+  throw NoCrossing("the transfer never falls 3 dB below its low-frequency value up to the highest tone");
+}
+
+BandwidthFigure tone_bandwidth_figure(const std::vector<TonePoint>& points) {
+  try {
+    const ToneBandwidth bandwidth = tone_bandwidth(points);
+    return {bandwidth.hz, "", bandwidth.error_hz};
+  } catch (const NoTracking& error) {
+    return {0, std::string(error.what()) + ", printed as 0"};
+  } catch (const NoCrossing& error) {
+    double highest = 0;
+    for (const TonePoint& point : points) highest = std::max(highest, point.hz);
+    return {highest, std::string(error.what()) + ", printed as the highest tone's frequency"};
+  }
+}
+
 size_t settled_index(const std::vector<double>& trace, double target, double tolerance) {
   if (trace.empty()) throw MeasureError("empty trace");
   if (!(target > 0) || !(tolerance > 0)) throw MeasureError("settling target and tolerance must be positive");

@@ -42,8 +42,33 @@ double bandwidth_hz(const Spectra& spectra);
 struct BandwidthFigure {
   double hz;
   std::string note;
+  double error_hz = 0;
 };
 BandwidthFigure bandwidth_figure(const Spectra& spectra);
+
+// Transfer from a stimulus of sine tones to an output, read at each tone by correlation with it over
+// the whole record (a lock-in). Every tone must sit on an exact bin of the record, so the tones and the
+// output's mean do not leak into one another. The error is the standard deviation of |transfer| from
+// the output's noise density at the tone.
+struct TonePoint {
+  double hz;
+  std::complex<double> transfer;
+  double error;
+};
+std::vector<TonePoint> tone_transfer(const std::vector<double>& stimulus, const std::vector<double>& output,
+                                     double sample_hz, const std::vector<double>& tone_hz);
+
+// -3 dB frequency from the tones: where |H|^2 first falls under one half going up, linear in dB and
+// log frequency between the two tones either side. The lowest tone must read H near +1, else NoTracking;
+// no tone under one half is NoCrossing. error_hz carries the two tones' errors through.
+struct ToneBandwidth {
+  double hz, error_hz;
+};
+ToneBandwidth tone_bandwidth(std::vector<TonePoint> points);
+
+// The row's figure from the tones, printed as bandwidth_figure prints it: 0 without tracking, the
+// highest tone's frequency without a crossing
+BandwidthFigure tone_bandwidth_figure(const std::vector<TonePoint>& points);
 
 // Index from which every later sample stays within tolerance of target (relative), trace.size()
 // when the last one is outside; fails on an empty trace or a target that is not positive.

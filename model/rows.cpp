@@ -6,11 +6,14 @@
 #include <cstdio>
 #include <ctime>
 #include <fstream>
+#include <functional>
+#include <memory>
 #include <stdexcept>
 #include <tuple>
 
 #include "experiment.h"
 #include "measure.h"
+#include "reference.h"
 
 namespace paced {
 
@@ -18,8 +21,9 @@ namespace {
 
 constexpr double kCycleUs = 0.02;
 constexpr long kConverge = 50000;        // estimator enable to the first bandwidth window (1 ms)
-constexpr long kWindow = 1L << 18;       // bandwidth window (5.2 ms)
-constexpr size_t kSegment = 1024;        // 48.8 kHz bins
+constexpr long kChunk = 1L << 20;        // recorded and measured at a time (21 ms)
+constexpr int kWindowChunks = 4;         // bandwidth window (84 ms)
+constexpr int kFreezeChunks = 8;         // each freeze window (168 ms)
 constexpr long kSettleRun = 60000;       // enable to the end of a settling run (1.2 ms)
 constexpr long kSettleTail = 20000;      // G of a settling run from its last 400 us
 constexpr long kFreezeRamp = 100000;     // 2 ms
@@ -34,6 +38,48 @@ constexpr double kRangeLowC = -40, kRangeHighC = 125;
 
 long cycles_run = 0;
 
+// Moves the reference edges by the tones from now on, through the loop's reference-step hook set
+// anew every cycle, and keeps each recorded cycle's shift. The reference returns to its own edges
+// when this goes out of scope.
+class Modulation {
+ public:
+  Modulation(Pll& pll, const PhaseTones& tones) : pll_(pll), tones_(tones), chained_(pll.on_cycle) {
+    shift_ = tones_.ps(pll_.cycle());
+    pll_.set_reference_step(0, shift_);
+    pll_.on_cycle = [this](const CycleView& view) {
+      chained_(view);
+      if (keep_) applied_.push_back(shift_);
+      shift_ = tones_.ps(view.cycle + 1);
+      pll_.set_reference_step(0, shift_);
+    };
+  }
+  ~Modulation() {
+    pll_.on_cycle = chained_;
+    pll_.set_reference_step(0, 0);
+  }
+  Modulation(const Modulation&) = delete;
+  Modulation& operator=(const Modulation&) = delete;
+
+  // one recorded chunk, the experiment's record and this shift trace cleared first
+  void record(Experiment& experiment, long cycles) {
+    experiment.record().clear();
+    applied_.clear();
+    keep_ = true;
+    experiment.run(cycles, true);
+    keep_ = false;
+  }
+  const std::vector<double>& applied() const { return applied_; }
+  const PhaseTones& tones() const { return tones_; }
+
+ private:
+  Pll& pll_;
+  PhaseTones tones_;
+  std::function<void(const CycleView&)> chained_;
+  std::vector<double> applied_;
+  double shift_ = 0;
+  bool keep_ = false;
+};
+
 void print(const char* name, double value, const char* format = "%.3f") {
   std::printf("%s = ", name);
   std::printf(format, value);
@@ -44,6 +90,9 @@ void print(const char* name, double value, const char* format = "%.3f") {
 struct Calibrated {
   std::string bandwidth_note;
   double bandwidth_mhz, g, loop_gain, kbpd, kbpd_gaussian, kbpd_dither_slope, sigma_ps, nkt_model_ps;
+  double bandwidth_error_mhz = 0;
+  double stimulus_at_detector_ps = 0;  // rms of the tones through 1 - H
+  std::vector<TonePoint> tones;
 };
 
 // Lock losses and relocks over a row's runs, from reset to the end of each run, and the cycles of its
@@ -73,17 +122,88 @@ struct LockTally {
   }
 };
 
-Calibrated measure_window(Experiment& experiment, LockTally& tally) {
-  Record& record = experiment.record();
-  tally.window(record);
-  const Spectra spectra = welch(record.reference_ps, record.output_ps, 50e6, kSegment);
-  double g = 0;
-  for (double value : record.g) g += value;
-  g /= double(record.g.size());
-  const BandwidthFigure bandwidth = bandwidth_figure(spectra);
-  return {bandwidth.note, bandwidth.hz / 1e6, g, experiment.loop_gain(), experiment.kbpd_per_ps(),
-          experiment.kbpd_gaussian_per_ps(), experiment.kbpd_dither_slope_per_ps(), rms(record.detector_ps),
-          experiment.pll().nkt_ps()};
+// A window of whole chunks: its gains, and its bandwidth from the tones when the reference is
+// modulated. Each chunk is recorded and measured on its own, which bounds the records' memory; the
+// tones repeat exactly every chunk, so the mean of the chunks' transfers is the whole window's. The
+// output record is taken against the modulated reference edges, so the shift is added back to read
+// the output against the reference's own.
+Calibrated measure_window(Experiment& experiment, Modulation* modulation, int chunks, LockTally& tally) {
+  Calibrated result{"", NAN, 0, 0, 0, 0, 0, 0, 0};
+  std::vector<double> hz;
+  if (modulation)
+    for (const Tone& tone : modulation->tones().tones()) hz.push_back(tone.hz);
+  std::vector<double> variances(hz.size(), 0);
+  double sigma2 = 0;
+  for (int chunk = 0; chunk < chunks; chunk++) {
+    if (modulation) {
+      modulation->record(experiment, kChunk);
+    } else {
+      experiment.record().clear();
+      experiment.run(kChunk, true);
+    }
+    const Record& record = experiment.record();
+    tally.window(record);
+    double g = 0;
+    for (double value : record.g) g += value;
+    result.g += g / double(record.g.size()) / chunks;
+    result.loop_gain += experiment.loop_gain() / chunks;
+    result.kbpd += experiment.kbpd_per_ps() / chunks;
+    result.kbpd_gaussian += experiment.kbpd_gaussian_per_ps() / chunks;
+    result.kbpd_dither_slope += experiment.kbpd_dither_slope_per_ps() / chunks;
+    sigma2 += std::pow(rms(record.detector_ps), 2) / chunks;
+    result.nkt_model_ps = experiment.pll().nkt_ps();
+    if (!modulation) continue;
+
+    const std::vector<double>& stimulus = modulation->applied();
+    if (stimulus.size() != record.output_ps.size()) throw MeasureError("the stimulus trace does not match the chunk");
+    std::vector<double> output = record.output_ps;
+    for (size_t k = 0; k < output.size(); k++) output[k] += stimulus[k];
+    const std::vector<TonePoint> points = tone_transfer(stimulus, output, 50e6, hz);
+    if (result.tones.empty()) result.tones.assign(points.size(), TonePoint{0, 0, 0});
+    for (size_t i = 0; i < points.size(); i++) {
+      result.tones[i].hz = points[i].hz;
+      result.tones[i].transfer += points[i].transfer / double(chunks);
+      variances[i] += points[i].error * points[i].error;
+    }
+  }
+  result.sigma_ps = std::sqrt(sigma2);
+  if (!modulation) return result;
+
+  for (size_t i = 0; i < result.tones.size(); i++) result.tones[i].error = std::sqrt(variances[i]) / chunks;
+  const BandwidthFigure bandwidth = tone_bandwidth_figure(result.tones);
+  result.bandwidth_note = bandwidth.note;
+  result.bandwidth_mhz = bandwidth.hz / 1e6;
+  result.bandwidth_error_mhz = bandwidth.error_hz / 1e6;
+  double variance = 0;
+  for (size_t i = 0; i < result.tones.size(); i++) {
+    const double amplitude = modulation->tones().tones()[i].amplitude_ps;
+    variance += amplitude * amplitude / 2 * std::norm(1.0 - result.tones[i].transfer);
+  }
+  result.stimulus_at_detector_ps = std::sqrt(variance);
+  return result;
+}
+
+std::string tone_list() {
+  std::string text;
+  const PhaseTones tones = bandwidth_stimulus(kChunk);
+  for (const Tone& tone : tones.tones()) {
+    char item[64];
+    std::snprintf(item, sizeof item, "%s%.3f MHz %.1f ps", text.empty() ? "" : ", ", tone.hz / 1e6, tone.amplitude_ps);
+    text += item;
+  }
+  return text;
+}
+
+// one line of the tones' readings: MHz, |H|, phase in degrees and the error of |H|
+std::string tone_text(const std::vector<TonePoint>& points) {
+  std::string text;
+  for (const TonePoint& point : points) {
+    char item[96];
+    std::snprintf(item, sizeof item, "%s%.3f %.3f %.0f %.3f", text.empty() ? "" : ", ", point.hz / 1e6,
+                  std::abs(point.transfer), std::arg(point.transfer) * 180 / M_PI, point.error);
+    text += item;
+  }
+  return text;
 }
 
 std::unique_ptr<Experiment> locked(const Blocks& blocks, RunSettings settings) {
@@ -104,17 +224,20 @@ void enable_after_lock(Experiment& experiment) {
   experiment.enable_estimator(true);
 }
 
-// Calibrated loop at N = 16: enable, converge, one window
-Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, uint64_t seed, LockTally& tally) {
+// Calibrated loop at N = 16: enable, converge, one window; the tones from lock on, unless the run
+// shows the gains without them
+Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, uint64_t seed, bool modulated,
+                      LockTally& tally) {
   RunSettings settings;
   settings.reference_jitter_ps = reference_ps;
   settings.quantizer = quantizer;
   settings.seed = seed;
   auto experiment = locked(blocks, settings);
+  std::unique_ptr<Modulation> modulation;
+  if (modulated) modulation = std::make_unique<Modulation>(experiment->pll(), bandwidth_stimulus(kChunk));
   enable_after_lock(*experiment);
   experiment->run(kConverge, false);
-  experiment->run(kWindow, true);
-  const Calibrated result = measure_window(*experiment, tally);
+  const Calibrated result = measure_window(*experiment, modulation.get(), kWindowChunks, tally);
   finish(*experiment, tally);
   return result;
 }
@@ -221,10 +344,10 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   Experiment experiment(blocks, settings);
   experiment.pll().ramp_supply(from, 1e-12);
   experiment.start(kLockLimitUs);
+  Modulation modulation(experiment.pll(), bandwidth_stimulus(kChunk));
   enable_after_lock(experiment);
   experiment.run(kConverge, false);
-  experiment.run(kWindow, true);
-  const Calibrated before = measure_window(experiment, tally);
+  const Calibrated before = measure_window(experiment, &modulation, kFreezeChunks, tally);
   experiment.record().clear();
   const LockEvents at_freeze = experiment.lock_events();
 
@@ -232,15 +355,13 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   experiment.pll().ramp_supply(to, kFreezeRamp * kCycleUs * 1e-6);
   experiment.run(kFreezeRamp, false);
   const LockEvents after_ramp = experiment.lock_events();
-  experiment.run(kWindow, true);
-  const Calibrated frozen = measure_window(experiment, tally);
+  const Calibrated frozen = measure_window(experiment, &modulation, kFreezeChunks, tally);
   experiment.record().clear();
   const LockEvents at_clear = experiment.lock_events();
 
   experiment.set_freeze(false);
   experiment.run(kReturnWait, false);
-  experiment.run(kWindow, true);
-  const Calibrated restored = measure_window(experiment, tally);
+  const Calibrated restored = measure_window(experiment, &modulation, kFreezeChunks, tally);
   finish(experiment, tally);
 
   // With no bandwidth before the freeze there is nothing to return to, so both print 100%.
@@ -248,8 +369,11 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   print("freeze_return_pct", reference ? 100 * std::fabs(restored.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%.2f");
   print("freeze_drift_pct", reference ? 100 * (frozen.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%+.2f");
   if (!reference) std::printf("# freeze_return_pct, freeze_drift_pct: no bandwidth before the freeze, printed as 100\n");
-  for (const auto& [name, run] : {std::pair{"before", &before}, std::pair{"frozen", &frozen}, std::pair{"restored", &restored}})
+  for (const auto& [name, run] : {std::pair{"before", &before}, std::pair{"frozen", &frozen}, std::pair{"restored", &restored}}) {
     if (!run->bandwidth_note.empty()) std::printf("# freeze bandwidth %s: %s\n", name, run->bandwidth_note.c_str());
+    std::printf("# freeze bandwidth %s: standard error %.3f MHz; tones (MHz, |H|, degrees, error of |H|): %s\n", name,
+                run->bandwidth_error_mhz, tone_text(run->tones).c_str());
+  }
   print("freeze_bw_before_mhz", before.bandwidth_mhz);
   print("freeze_bw_frozen_mhz", frozen.bandwidth_mhz);
   print("freeze_bw_restored_mhz", restored.bandwidth_mhz);
@@ -260,7 +384,7 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   print("freeze_supply_to_v", nominal_higher ? blocks.supply2.supply_v : blocks.vdd_v, "%.3f");
   std::printf("# freeze times: calibrated %.0f us after enable, window %.0f us; ramp %.0f us, then frozen window; "
               "freeze cleared, return window from %.0f us after the clear\n",
-              kConverge * kCycleUs, kWindow * kCycleUs, kFreezeRamp * kCycleUs, kReturnWait * kCycleUs);
+              kConverge * kCycleUs, kFreezeChunks * kChunk * kCycleUs, kFreezeRamp * kCycleUs, kReturnWait * kCycleUs);
   print("freeze_return_after_us", kReturnWait * kCycleUs, "%.0f");
   tally.print("freeze");
   const LockEvents& end = experiment.lock_events();
@@ -499,13 +623,26 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   double corner_gain = NAN;
   try {
     LockTally tally;
-    const Calibrated one = calibrated(blocks, 1, quantizer, 101, tally);
-    const Calibrated two = calibrated(blocks, 2, quantizer, 102, tally);
+    const Calibrated one = calibrated(blocks, 1, quantizer, 101, true, tally);
+    const Calibrated two = calibrated(blocks, 2, quantizer, 102, true, tally);
+    const Calibrated plain = calibrated(blocks, 2, quantizer, 102, false, tally);
     corner_gain = two.loop_gain;
     print("bw_1ps_mhz", one.bandwidth_mhz);
     print("bw_2ps_mhz", two.bandwidth_mhz);
-    for (const auto& [name, run] : {std::pair{"bw_1ps_mhz", &one}, std::pair{"bw_2ps_mhz", &two}})
+    for (const auto& [name, run] : {std::pair{"bw_1ps_mhz", &one}, std::pair{"bw_2ps_mhz", &two}}) {
       if (!run->bandwidth_note.empty()) std::printf("# %s: %s\n", name, run->bandwidth_note.c_str());
+      std::printf("# %s: standard error %.3f MHz; tones (MHz, |H|, degrees, error of |H|): %s\n", name,
+                  run->bandwidth_error_mhz, tone_text(run->tones).c_str());
+    }
+    print("bw_1ps_mhz_error", one.bandwidth_error_mhz);
+    print("bw_2ps_mhz_error", two.bandwidth_error_mhz);
+    print("bw_stimulus_at_detector_ps", std::max(one.stimulus_at_detector_ps, two.stimulus_at_detector_ps));
+    print("kbpd_without_stimulus_per_ps", plain.kbpd, "%.4f");
+    print("g_without_stimulus", plain.g);
+    print("stimulus_kbpd_shift_pct", 100 * (two.kbpd / plain.kbpd - 1), "%+.2f");
+    print("stimulus_g_shift_pct", 100 * (two.g / plain.g - 1), "%+.2f");
+    std::printf("# bandwidth stimulus: tones of %s on the reference; the gains without it come from the 2 ps run's "
+                "seed with the tones off\n", tone_list().c_str());
     const double error_1 = 100 * (one.g / one.loop_gain - 1), error_2 = 100 * (two.g / two.loop_gain - 1);
     print("g_error_pct", std::fabs(worst_magnitude({error_1, error_2})), "%.2f");
     print("g_error_pct_1ps", error_1, "%+.2f");

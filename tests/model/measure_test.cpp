@@ -1,5 +1,6 @@
 // Known-answer tests of the model's measurements, its blocks-file reader and its parts
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -13,6 +14,7 @@
 #include "measure.h"
 #include "pll.h"
 #include "rc_filter.h"
+#include "reference.h"
 #include "logic.h"
 #include "ring.h"
 #include "rows.h"
@@ -56,6 +58,93 @@ void lowpass_pair(double a, double sign, double noise, std::vector<double>& x, s
     x[k] = gaussian(random);
     state = a * state + (1 - a) * x[k];
     y[k] = sign * state + noise * gaussian(random);
+  }
+}
+
+// A recursive filter y[k] = sum b[i] x[k-i] - sum a[i] y[k-i] (a[0] = 1), its response at hz and its
+// first -3 dB point going up, by bisection between bins of 1 kHz
+struct Filter {
+  std::vector<double> b, a;
+
+  std::vector<double> apply(const std::vector<double>& x) const {
+    std::vector<double> y(x.size(), 0);
+    for (size_t k = 0; k < x.size(); k++) {
+      double sum = 0;
+      for (size_t i = 0; i < b.size() && i <= k; i++) sum += b[i] * x[k - i];
+      for (size_t i = 1; i < a.size() && i <= k; i++) sum -= a[i] * y[k - i];
+      y[k] = sum;
+    }
+    return y;
+  }
+  double gain2(double hz, double sample_hz) const {
+    const std::complex<double> z = std::polar(1.0, -2 * M_PI * hz / sample_hz);
+    std::complex<double> top = 0, bottom = 0, power = 1;
+    for (size_t i = 0; i < std::max(a.size(), b.size()); i++) {
+      if (i < b.size()) top += b[i] * power;
+      if (i < a.size()) bottom += a[i] * power;
+      power *= z;
+    }
+    return std::norm(top / bottom);
+  }
+  double corner_hz(double sample_hz) const {
+    double low = 1e3;
+    while (gain2(low + 1e3, sample_hz) >= 0.5) low += 1e3;
+    double high = low + 1e3;
+    for (int i = 0; i < 60; i++) {
+      const double middle = (low + high) / 2;
+      (gain2(middle, sample_hz) >= 0.5 ? low : high) = middle;
+    }
+    return low;
+  }
+};
+
+// first-order low-pass with |H|^2 = 1/2 at hz
+Filter first_order(double hz, double sample_hz) {
+  const double c = std::cos(2 * M_PI * hz / sample_hz);
+  const double a = (2 - c) - std::sqrt((2 - c) * (2 - c) - 1);
+  return {{1 - a}, {1, -a}};
+}
+
+// a loop's closed-loop response (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2), peaking about
+// 2.1 dB at zeta = 0.7, by the bilinear transform
+Filter second_order(double natural_hz, double zeta, double sample_hz) {
+  const double w = 2 * M_PI * natural_hz, k = 2 * sample_hz;
+  const double b1 = 2 * zeta * w, b0 = w * w;
+  const double a0 = k * k + b1 * k + b0;
+  return {{(b1 * k + b0) / a0, 2 * b0 / a0, (b0 - b1 * k) / a0},
+          {1, (2 * b0 - 2 * k * k) / a0, (k * k - b1 * k + b0) / a0}};
+}
+
+// the bandwidth stimulus over 2^20 samples, and its response through a filter with a sign, plus
+// white noise of 8 rms and slow wander of 10 rms (20 kHz corner), both far above any tone
+constexpr long kToneRecord = 1L << 20;
+
+struct ToneCase {
+  std::vector<double> stimulus, output, hz;
+};
+
+ToneCase tone_case(const Filter& filter, double sign, const PhaseTones& tones = bandwidth_stimulus(kToneRecord)) {
+  ToneCase out;
+  out.stimulus.resize(kToneRecord);
+  for (long k = 0; k < kToneRecord; k++) out.stimulus[k] = tones.ps(k);
+  for (const Tone& tone : tones.tones()) out.hz.push_back(tone.hz);
+  out.output = filter.apply(out.stimulus);
+  std::mt19937_64 random(11);
+  std::normal_distribution<double> gaussian(0, 1);
+  const double decay = std::exp(-2 * M_PI * 20e3 / 50e6);
+  double wander = 0;
+  for (long k = 0; k < kToneRecord; k++) {
+    wander = decay * wander + 10 * std::sqrt(1 - decay * decay) * gaussian(random);
+    out.output[k] = sign * out.output[k] + 8 * gaussian(random) + wander;
+  }
+  return out;
+}
+
+double tone_bandwidth_or_nan(const ToneCase& data) {
+  try {
+    return tone_bandwidth(tone_transfer(data.stimulus, data.output, 50e6, data.hz)).hz;
+  } catch (const std::exception&) {
+    return NAN;
   }
 }
 
@@ -130,6 +219,138 @@ int main(int argc, char** argv) {
     check("welch_garbled_input_fails", throws([&] { welch(garbled, y, fs, 1024); }));
     check("welch_unequal_lengths_fail", throws([&] { welch(std::vector<double>(x.begin(), x.end() - 1), y, fs, 1024); }));
     check("welch_short_record_fails", throws([&] { welch(std::vector<double>(100, 1), std::vector<double>(100, 1), fs, 1024); }));
+  }
+
+  // the bandwidth stimulus: each tone on an exact bin of its window, and a sine of known value
+  {
+    const PhaseTones plan = bandwidth_stimulus(1L << 22);
+    bool on_bins = plan.tones().size() >= 3;
+    for (const Tone& tone : plan.tones()) {
+      const double bin = tone.hz * double(1L << 22) / 50e6;
+      on_bins = on_bins && std::fabs(bin - std::round(bin)) < 1e-9 && bin > 0;
+    }
+    check("stimulus_tones_on_bins", on_bins);
+    const PhaseTones single({{50e6 / 8, 2.0, 0.0}}, 50e6);
+    check("stimulus_sine", std::fabs(single.ps(2) - 2) < 1e-12 && std::fabs(single.ps(6) + 2) < 1e-12 &&
+                               std::fabs(single.ps(4)) < 1e-12,
+          text("%.6f at cycle 2 against 2, %.6f at cycle 6 against -2", single.ps(2), single.ps(6)));
+  }
+
+  // lock-in bandwidth of known transfers under noise far above the tones: a first-order low-pass at
+  // 2 MHz, the same at half and twice that, and a second-order loop response with peaking
+  {
+    // the tones at 4 and 5.66 MHz are weak, so twice the bandwidth is read within 10%
+    struct Known {
+      const char* name;
+      Filter filter;
+      double tolerance;
+    };
+    const Known cases[] = {{"lockin_first_order", first_order(2e6, fs), 0.03},
+                           {"lockin_second_order", second_order(1.1e6, 0.7, fs), 0.03},
+                           {"lockin_second_order_peaking", second_order(0.9e6, 0.5, fs), 0.03},
+                           {"lockin_half_bandwidth", first_order(1.1e6, fs), 0.03},
+                           {"lockin_twice_bandwidth", first_order(4.4e6, fs), 0.1}};
+    for (const Known& known : cases) {
+      const double expected = known.filter.corner_hz(fs);
+      const double measured = tone_bandwidth_or_nan(tone_case(known.filter, 1));
+      check(known.name, std::fabs(measured / expected - 1) < known.tolerance,
+            text("%.4f MHz against %.4f MHz", measured / 1e6, expected / 1e6));
+    }
+
+    // the error of |H| that the lock-in gives against the white noise's own: sqrt(2 sigma^2 / L) / A
+    const Filter flat = first_order(2e6, fs);
+    const ToneCase data = tone_case(flat, 1);
+    const std::vector<TonePoint> points = tone_transfer(data.stimulus, data.output, 50e6, data.hz);
+    const PhaseTones plan = bandwidth_stimulus(kToneRecord);
+    const double expected = std::sqrt(2 * 64.0 / double(kToneRecord)) / plan.tones()[3].amplitude_ps;
+    check("lockin_error_estimate", std::fabs(points[3].error / expected - 1) < 0.2,
+          text("%.5f against %.5f at 2 MHz", points[3].error, expected));
+    const double gain = std::sqrt(flat.gain2(points[3].hz, fs));
+    check("lockin_tone_reading", std::fabs(std::abs(points[3].transfer) - gain) < 4 * expected,
+          text("|H| %.4f against %.4f", std::abs(points[3].transfer), gain));
+
+    // tones that repeat every quarter of the record: the mean of the quarters' transfers is the whole
+    // record's, which lets the rows measure a long window a chunk at a time
+    {
+      const ToneCase whole = tone_case(flat, 1, bandwidth_stimulus(kToneRecord / 4));
+      const std::vector<TonePoint> all = tone_transfer(whole.stimulus, whole.output, 50e6, whole.hz);
+      std::vector<std::complex<double>> mean(all.size(), 0);
+      for (long quarter = 0; quarter < 4; quarter++) {
+        const auto from = quarter * (kToneRecord / 4), to = from + kToneRecord / 4;
+        const std::vector<double> stimulus(whole.stimulus.begin() + from, whole.stimulus.begin() + to);
+        const std::vector<double> output(whole.output.begin() + from, whole.output.begin() + to);
+        const std::vector<TonePoint> part = tone_transfer(stimulus, output, 50e6, whole.hz);
+        for (size_t i = 0; i < part.size(); i++) mean[i] += part[i].transfer / 4.0;
+      }
+      double worst = 0;
+      for (size_t i = 0; i < all.size(); i++) worst = std::max(worst, std::abs(mean[i] - all[i].transfer));
+      check("lockin_chunks_match_whole", worst < 1e-9, text("largest difference %.2e", worst));
+    }
+
+    // the same points in the opposite order give the same answer
+    std::vector<TonePoint> reversed(points.rbegin(), points.rend());
+    check("lockin_order", tone_bandwidth(points).hz == tone_bandwidth(reversed).hz);
+
+    // a swapped sign, an output read against the modulated reference (H - 1) and an output that does
+    // not track at all each fail, and their figure reads 0
+    ToneCase swapped = tone_case(flat, -1);
+    ToneCase against_modulated = data;
+    for (long k = 0; k < kToneRecord; k++) against_modulated.output[k] -= against_modulated.stimulus[k];
+    ToneCase untracked = data;
+    const std::vector<double> response = flat.apply(data.stimulus);
+    for (long k = 0; k < kToneRecord; k++) untracked.output[k] -= response[k];
+    for (const auto& [name, bad] : {std::pair{"lockin_swapped_sign_fails", &swapped},
+                                    std::pair{"lockin_modulated_reference_fails", &against_modulated},
+                                    std::pair{"lockin_no_tracking_fails", &untracked}}) {
+      const std::vector<TonePoint> read = tone_transfer(bad->stimulus, bad->output, 50e6, bad->hz);
+      bool tracking_error = false;
+      try {
+        tone_bandwidth(read);
+      } catch (const NoTracking&) {
+        tracking_error = true;
+      } catch (const std::exception&) {
+      }
+      const BandwidthFigure figure = tone_bandwidth_figure(read);
+      check(name, tracking_error && figure.hz == 0 && !figure.note.empty(),
+            text("lowest tone %.3f, figure %.3f MHz", read.front().transfer.real(), figure.hz / 1e6));
+    }
+
+    // an all-pass never falls 3 dB: the figure is the highest tone, over the specification's range
+    const std::vector<TonePoint> all_pass = tone_transfer(data.stimulus, data.stimulus, 50e6, data.hz);
+    const BandwidthFigure top = tone_bandwidth_figure(all_pass);
+    check("lockin_no_crossing_reads_top", std::fabs(top.hz - data.hz.back()) < 1 && !top.note.empty(),
+          text("%.4f MHz", top.hz / 1e6));
+
+    // a garbled or mismatched record fails
+    ToneCase garbled = data;
+    garbled.output[5000] = NAN;
+    check("lockin_garbled_fails", throws([&] { tone_transfer(garbled.stimulus, garbled.output, 50e6, garbled.hz); }));
+    check("lockin_unequal_lengths_fail", throws([&] {
+            tone_transfer(data.stimulus, std::vector<double>(data.output.begin(), data.output.end() - 1), 50e6, data.hz);
+          }));
+    const std::vector<double> cut_stimulus(data.stimulus.begin(), data.stimulus.end() - 1000);
+    const std::vector<double> cut_output(data.output.begin(), data.output.end() - 1000);
+    check("lockin_tone_off_bin_fails", throws([&] { tone_transfer(cut_stimulus, cut_output, 50e6, data.hz); }));
+    std::vector<Tone> fewer = plan.tones();
+    fewer.erase(fewer.begin() + 3);
+    const ToneCase missing = tone_case(flat, 1, PhaseTones(fewer, 50e6));
+    check("lockin_missing_tone_fails", throws([&] { tone_transfer(missing.stimulus, missing.output, 50e6, data.hz); }));
+    check("lockin_no_tones_fails", throws([&] { tone_transfer(data.stimulus, data.output, 50e6, {}); }));
+    check("lockin_short_record_fails",
+          throws([&] { tone_transfer(std::vector<double>(100, 1), std::vector<double>(100, 1), 50e6, {1e6}); }));
+  }
+
+  // -3 dB between tones, linear in dB and log frequency: |H|^2 of 1/sqrt(2) at 2 MHz and 1/(4 sqrt(2)) at
+  // 4 MHz cross at 2 * 2^0.25 MHz
+  {
+    const std::vector<TonePoint> points{
+        {1e6, 0.95, 0.01}, {2e6, std::pow(0.5, 0.25), 0.01}, {4e6, std::sqrt(0.25 * std::sqrt(0.5)), 0.01}};
+    const ToneBandwidth crossing = tone_bandwidth(points);
+    check("tone_interpolation", std::fabs(crossing.hz - 2e6 * std::pow(2, 0.25)) < 1,
+          text("%.6f MHz against %.6f MHz", crossing.hz / 1e6, 2 * std::pow(2, 0.25)));
+    check("tone_interpolation_error", crossing.error_hz > 0 && crossing.error_hz < 0.1 * crossing.hz,
+          text("%.4f MHz", crossing.error_hz / 1e6));
+    check("tone_bandwidth_two_tones_fail", throws([&] { tone_bandwidth({points[0], points[1]}); }));
   }
 
   // density of white noise of 2 rms at 50 MHz: 8/50e6 a Hz one-sided, 2 rms over the whole band

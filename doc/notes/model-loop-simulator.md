@@ -14,11 +14,11 @@ Each block is one short file in `model/`.
 | ring.cpp | frequency from band and vctrl on the measured grid; an unmeasured band from the two nearest measured bands with the period linear in the switched capacitance; the second supply's tables blended in by the supply's fraction |
 | divider.h | one output edge every N ring edges, later by div_delay_ps; a swallowed edge every M cycles as a test condition |
 | detector.h | divider edge against the reference edge with the offset and white input noise |
-| reference.h | rising edges at k T with white jitter and an optional later step |
+| reference.h | rising edges at k T with white jitter and an optional later step, and the sine tones of the bandwidth stimulus |
 | noise.h | seeded frequency noise, white plus flicker from first-order sections two a decade |
 | logic_core.cpp, logic_control.cpp | Verilated pll_core (step command) and pll_ctrl with eight taps or one |
 | pll.cpp | the event loop and the test conditions |
-| measure.cpp | Welch spectra, bandwidth, settling, density at zero, integrated jitter, worst of |
+| measure.cpp | Welch spectra, the lock-in on the bandwidth tones and its -3 dB point, settling, density at zero, integrated jitter, worst of |
 | experiment.cpp, rows.cpp, step.cpp, main.cpp | the row experiments and the command line |
 
 ## Events
