@@ -78,6 +78,9 @@ def test_device_names_skip_parts_and_totals():
     assert noise.device_of("onoise.m.xvco.xcref.msky130_fd_pr__nfet_01v8_lvt") == "xvco.xcref"
     assert noise.device_of("onoise_spectrum") is None
     assert noise.device_of("onoise_rin") is None
+    assert noise.device_of("onoise_d.xbias.xc_res.xd0.dsky130_fd_pr__diode_pw2nd_05v5") == "xbias.xc_res.xd0"
+    assert noise.device_of("onoise_d.xbias.xc_res.xd0.dsky130_fd_pr__diode_pw2nd_05v5_1overf") is None
+    assert noise.device_of("onoise_d.xbias.xc_res.xd0.dsky130_fd_pr__diode_pw2nd_05v5_id") is None
 
 
 @pytest.mark.parametrize("device, source", [

@@ -164,13 +164,18 @@ def read_raw(path):
 def device_of(vector):
     """Instance path of a device's own total in a .noise spectrum, or None for totals, parts and others.
     ngspice names a MOS total onoise.m.<path>.<model instance> and its parts with one more field; a
-    resistor's halves are onoise_r.<path>.<part> with _thermal and _1overf under them."""
+    resistor's halves are onoise_r.<path>.<part> with _thermal and _1overf under them, and a diode's
+    total onoise_d.<path>.d<model> with _id, _rs and _1overf under it."""
     mos = re.fullmatch(r"onoise\.m\.(.+)\.(m[^.]+)", vector)
     if mos:
         return mos.group(1)
     resistor = re.fullmatch(r"onoise_r\.(.+)\.(r[a-z0-9]+)", vector)
     if resistor and not re.search(r"_(thermal|1overf)$", vector):
         return resistor.group(1)
+    # a diode's total is onoise_d.<path>.d<model>, its parts end in _id, _rs and _1overf
+    diode = re.fullmatch(r"onoise_d\.(.+)\.(d[^.]+)", vector)
+    if diode and not re.search(r"_(id|rs|1overf)$", vector):
+        return diode.group(1)
     return None
 
 
