@@ -567,3 +567,30 @@ def test_table_runs_take_the_dac_level_of_each_code():
     assert [run.code for run in runs] == list(model.CODES)
     assert [run.vctrl_v for run in runs] == pytest.approx([0.75, 0.814, 0.878, 0.942, 1.005])
     assert runs[2].guess_hz == 800e6 and runs[2].settle == model.TABLE_SETTLE
+
+
+def sizes(line):
+    return sorted(word for word in line.split() if "=" in word and not word.startswith("mult"))
+
+
+def analog_line(cell, device):
+    text = (blocks.ROOT / "analog" / f"{cell}.spice").read_text()
+    return next(line for line in text.splitlines() if line.split()[:1] == [device])
+
+
+def test_replica_loads_match_the_devices_they_stand_for():
+    dac = {line.split()[0]: line for line in blocks.dac_path() if line.startswith("xload_")}
+    assert sizes(dac["xload_vi"]) == sizes(analog_line("pll_vco", "XMpv"))
+    assert sizes(dac["xload_ring"]) == sizes(analog_line("pll_vco", "XMpr"))
+    ring_load = next(line for line in blocks.ring_path() if line.startswith("xload_dac"))
+    assert sizes(ring_load) == sizes(analog_line("pll_dac", "XMref"))
+
+
+def test_dac_path_has_no_vco():
+    assert not any(line.startswith("xvco ") for line in blocks.dac_path())
+    assert any(line.startswith("xlpf ") for line in blocks.dac_path())
+
+
+def test_dac_path_leaves_no_net_on_a_capacitor_alone():
+    text = "\n".join(blocks.dac_path())
+    assert "ring_out" not in text and "div_ck" not in text

@@ -242,11 +242,20 @@ def ring_path(band_nets=None):
                     "vctl vctrl 0 {vc}"]
 
 
+def dac_path():
+    """Bias, DAC and filter of the tuning path. The V-to-I draws no current from vctrl, so the VCO is
+    left out, and the bias outputs that feed it get its two input diodes as loads."""
+    lines = [line for line in tuning_path() if line.startswith(("xbias ", "xdac ", "xlpf ", "cw_ref ", "cw_iout ", "cw_vctrl "))]
+    return lines + ["* the VCO's input diodes on the bias outputs that feed it",
+                    "xload_vi ibias_vi ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74",
+                    "xload_ring ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16"]
+
+
 def dac_deck(corner, supply, codes):
-    """vctrl of the tuning path at each code, 0.5 ns into a run whose register starts at the code.
-    An operating point alone may leave the register's latches in either state (it did at ff_cold)."""
+    """vctrl at each code, 0.5 ns into a run whose register starts at the code. An operating point
+    alone may leave the register's latches in either state (it did at ff_cold)."""
     lines = head(corner, "DAC transfer into the filter", supply)
-    lines += [".param code=0"] + reference(supply) + code_drivers(supply) + tuning_path()
+    lines += [".param code=0"] + reference(supply) + code_drivers(supply) + dac_path()
     lines += register_state("", supply)
     lines += [".control", "set noaskquit"]
     for code in codes:

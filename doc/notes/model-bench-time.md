@@ -60,3 +60,16 @@ The figures moved within their run-to-run spread: lock codes by 0.05 codes or le
 the check band's prediction error 1.07 to 1.06%. The model's cold start at N = 16 went from 12.5 to 74 us at tt
 in the same pair of runs. Both runs carry device noise, and lock under the tuning path's flicker comes by chance
 (see the open list).
+
+Two more cuts, from a run at ff_cold (03:49 UTC, 22.2 CPU minutes) where the DAC decks took 302 s and the
+impulse sensitivity run 162 s:
+
+- The DAC decks leave the VCO out (`blocks.dac_path`). The V-to-I draws no current from vctrl, and the bias
+  outputs that fed it get its two input diodes as loads, so every level came out the same to seven digits at
+  ff_cold, in 23 s where the deck with the VCO took 113 s.
+- The impulse sensitivity run kicks the ring 20 times, three periods apart (30 times, four apart, before).
+  At tt Gamma_rms read 1.951 against 1.929 and the edge fit's residual 7.6 fs against 17.6 fs; the run took
+  105 s instead of 167 s.
+
+At tt the bench then took 13.0 CPU minutes, 7.8 minutes on its two workers, with the model's longer bandwidth
+windows included (run of 04:06 UTC).
