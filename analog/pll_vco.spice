@@ -7,13 +7,13 @@
 XMpr ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMpv ibias_vi ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
-* fixed share of the starving current, 160 uA
+* fixed share of the starving current, 470 uA
 * Unit nmos mirror at 8 um: the diode carries the whole share, so its noise
 * is not multiplied into the ring. Wide pmos and nmos keep XMpf in saturation
 * at the fast hot crossing.
-XMpf nfix ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-XMnf2 vbp nfix vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XMpf nfix ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=40 ad=55.68 as=58.46 pd=395.6 ps=415.38
+XMnf nfix nfix vss vss sky130_fd_pr__nfet_01v8 w=192 l=8 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+XMnf2 vbp nfix vss vss sky130_fd_pr__nfet_01v8 w=192 l=8 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 
 * V-to-I reference, 40 uA into 22.5 kohm
 * vref and the filter's R0 are the same resistor type fed from the same
@@ -26,26 +26,32 @@ Xrref vref vss vss sky130_fd_pr__res_high_po w=2.82 l=194
 * noise can be filtered without slowing the loop.
 Xcref vss vref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=6 m=6
 
-* tails, 200 uA each
-XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* tails, 600 uA each
+XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=4 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.4
 * 4 um at the old current density: same headroom, far less flicker
-XMnt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMnt1 s1 ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XMnt2 s2 ntail vss vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+XMnt ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=384 l=4 nf=40 ad=55.68 as=58.46 pd=395.6 ps=415.38
+XMnt1 s1 ntail vss vss sky130_fd_pr__nfet_01v8 w=384 l=4 nf=40 ad=55.68 as=58.46 pd=395.6 ps=415.38
+XMnt2 s2 ntail vss vss sky130_fd_pr__nfet_01v8 w=384 l=4 nf=40 ad=55.68 as=58.46 pd=395.6 ps=415.38
 
 * degenerated pair
 * lvt: tail headroom at ff_cold, code 0
-XMi1 vbp vctrl s1 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-XMi2 vdd vref s2 vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-* degeneration, 1.2 kohm
-Xrs s1 s2 vss sky130_fd_pr__res_high_po w=2.82 l=9.6
+* Short channels keep the gate load on vctrl near 0.1 pF, which sets the
+* filter's second pole, at three times the first cut's current.
+XMi1 vbp vctrl s1 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XMi2 vdd vref s2 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.18 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+* degeneration, 400 ohm
+Xrs s1 s2 vss sky130_fd_pr__res_high_po w=8.46 l=9.6
 
-* starving bias, 7:1 into the ring's pmos and 1.75:1 into its nmos
-* The V-to-I runs at twice and the nmos diode at eight times the current of
-* a plain 14:1 mirror, because these diodes' noise reaches the ring unfiltered.
-XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-XMpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* starving bias, about 1050 uA in XMpd and 1620 uA in XMnd at mid-code
+* These diodes' noise reaches the ring unfiltered. The V-to-I runs at three
+* times its first current, so its white noise is a third of that relative to
+* the ring current. The diodes are longer than the ring's starving devices and
+* sized for the same gate voltages at tt: the pmos at 0.5 um has the higher
+* gm/Id, which scales the V-to-I's noise on vbp down, and the nmos at 1 um has
+* seven times the area of a 0.3 um diode for the same flicker.
+XMpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XMpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=450 l=0.5 nf=45 ad=63.8 as=66.7 pd=452.8 ps=473.4
+XMnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=164 l=1 nf=16 ad=23.78 as=26.75 pd=168.64 ps=189.72
 * decoupling
 Xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

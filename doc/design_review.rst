@@ -142,8 +142,8 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
    * - A1
      - The noise of the bias and V-to-I mirrors alone is over the jitter limit (21 to 40 ps rms behind a 2 MHz loop).
      - serious
-     - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (``doc/notes/bias-gate-filter.md``). The V-to-I runs at twice its current with mirrors of 4 to 8 um length, its nmos starving diode at eight times its current, and vref is filtered near 400 kHz.
-     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). The jitter row still misses 15 ps; the V-to-I's nmos starving diode leads what is left. On the extracted VCO the row has no figure yet (``signoff/pending``).
+     - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (``doc/notes/bias-gate-filter.md``). The V-to-I runs at three times its first current with mirrors of 4 to 8 um length, its starving diodes are longer and wider (nmos 164/1, pmos 320/0.5), and vref is filtered near 400 kHz (``doc/notes/vi-flicker.md``).
+     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). On the extracted VCO the row read 20.2 ps, and 15.75 ps after the starving diodes and the V-to-I were resized. It still misses 15 ps (``signoff/pending``).
    * - A2
      - The DAC loses charge at every major carry (2.3 codes at the 127/128 toggle).
      - serious

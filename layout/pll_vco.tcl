@@ -256,31 +256,35 @@ foreach k {1 2 3} {
 set bias_p {
     {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
     {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
-    {Mpf pfet_01v8_lvt 128 4 16 vdd nfix ibias_ring vdd}
+    {Mpf pfet_01v8_lvt 384 4 40 vdd nfix ibias_ring vdd}
     {Mpvr pfet_01v8_lvt 128 8 16 vdd vref ibias_vi vdd}
-    {Mpvt pfet_01v8_lvt 320 4 32 vdd ntail ibias_vi vdd}
-    {Mpd pfet_01v8_lvt 40 0.35 8 vdd vbp vbp vdd}
-    {Mpn pfet_01v8_lvt 160 0.35 32 vdd vbn vbp vdd}
+    {Mpvt pfet_01v8_lvt 960 4 96 vdd ntail ibias_vi vdd}
+    {Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}
+    {Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd}
 }
 # The reference filter is drawn with 10 um fingers in place of the
 # schematic's 40 um devices, to keep the row's height.
 set bias_n {
-    {Mnf nfet_01v8 64 8 8 vss nfix nfix vss}
-    {Mnf2 nfet_01v8 64 8 8 vss vbp nfix vss}
+    {Mnf nfet_01v8 192 8 24 vss nfix nfix vss}
+    {Mnf2 nfet_01v8 192 8 24 vss vbp nfix vss}
     {Mcref nfet_01v8_lvt 240 8 24 vss vss vref vss}
-    {Mnt nfet_01v8 128 4 16 vss ntail ntail vss}
-    {Mnt1 nfet_01v8 128 4 16 vss s1 ntail vss}
-    {Mnt2 nfet_01v8 128 4 16 vss s2 ntail vss}
-    {Mi1 nfet_01v8_lvt 120 0.5 24 s1 vbp vctrl vss}
-    {Mi2 nfet_01v8_lvt 120 0.5 24 s2 vdd vref vss}
-    {Mnd nfet_01v8 80 0.3 16 vss vbn vbn vss}
+    {Mnt nfet_01v8 384 4 40 vss ntail ntail vss}
+    {Mnt1 nfet_01v8 384 4 40 vss s1 ntail vss}
+    {Mnt2 nfet_01v8 384 4 40 vss s2 ntail vss}
+    {Mi1 nfet_01v8_lvt 200 0.18 40 s1 vbp vctrl vss}
+    {Mi2 nfet_01v8_lvt 200 0.18 40 s2 vdd vref vss}
+    {Mnd nfet_01v8 164 1 16 vss vbn vbn vss}
 }
-# Resistors of 2.82 um are two chains of 1.41 um side by side.
+# Resistors wider than 1.41 um are chains of 1.41 um side by side.
 set bias_r {
     {Rref_a res_high_po 1.41 194 20 vref vss vss}
     {Rref_b res_high_po 1.41 194 20 vref vss vss}
     {Rs_a res_high_po 1.41 9.6 2 s1 s2 vss}
     {Rs_b res_high_po 1.41 9.6 2 s1 s2 vss}
+    {Rs_c res_high_po 1.41 9.6 2 s1 s2 vss}
+    {Rs_d res_high_po 1.41 9.6 2 s1 s2 vss}
+    {Rs_e res_high_po 1.41 9.6 2 s1 s2 vss}
+    {Rs_f res_high_po 1.41 9.6 2 s1 s2 vss}
 }
 
 place $decode
