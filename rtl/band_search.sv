@@ -3,7 +3,9 @@
 // window has reference cycles (band 31 is the fastest ring), on windows of 16 to 32 cycles. A
 // short count can take a band up to one count fast for a slow one, so the result is then counted
 // over 64 cycles and we walk one band at a time towards the target, keeping the nearest band seen.
-// A search usually takes 272 cycles (5.4 us), and at most 340.
+// A search usually takes 272 cycles (5.4 us), and at most 340. A search that ends on band 31
+// still counting slow, or on band 0 still counting fast, says so, because the lock code then lies
+// far from 128 (at ss_hot, 125 C, N = 20 needs code 205 of band 31).
 module band_search #(
   parameter int WIDTH = 10
 ) (
@@ -11,7 +13,8 @@ module band_search #(
   input  logic             start,
   input  logic [WIDTH-1:0] count,
   output logic [4:0]       band,
-  output logic             done
+  output logic             done,
+  output logic             slow_end, fast_end
 );
 
   // Four cycles after a band change pass before a window opens, which covers the
@@ -65,15 +68,19 @@ module band_search #(
       best_band   <= 5'd16;
       best_miss   <= '0;
       done        <= 1'b0;
+      slow_end    <= 1'b0;
+      fast_end    <= 1'b0;
     end else begin
       done <= 1'b0;
 
       // a start restarts a search under way
       if (start) begin
-        band  <= 5'b10000;
-        step  <= '0;
-        timer <= '0;
-        phase <= Settle;
+        band     <= 5'b10000;
+        step     <= '0;
+        timer    <= '0;
+        phase    <= Settle;
+        slow_end <= 1'b0;
+        fast_end <= 1'b0;
       end else case (phase)
         Idle: ;
 
@@ -105,8 +112,10 @@ module band_search #(
               best_miss <= miss;
               walk_down <= too_fast;
               if (!too_fast && !too_slow || (too_fast && band == 5'd0) || (too_slow && band == 5'd31)) begin
-                phase <= Idle;
-                done  <= 1'b1;
+                phase    <= Idle;
+                done     <= 1'b1;
+                slow_end <= too_slow && band == 5'd31;
+                fast_end <= too_fast && band == 5'd0;
               end else
                 band <= too_fast ? band - 5'd1 : band + 5'd1;
 
@@ -119,9 +128,11 @@ module band_search #(
               if (nearer && more_ahead && !walk_last)
                 band <= walk_down ? band - 5'd1 : band + 5'd1;
               else begin
-                band  <= nearer ? band : best_band;
-                phase <= Idle;
-                done  <= 1'b1;
+                band     <= nearer ? band : best_band;
+                phase    <= Idle;
+                done     <= 1'b1;
+                slow_end <= nearer && too_slow && band == 5'd31;
+                fast_end <= nearer && too_fast && band == 5'd0;
               end
             end
           end

@@ -31,6 +31,9 @@ module pll_ctrl #(
   localparam logic [4:0]  BandReset    = 5'd16;
   localparam logic [15:0] GPresetReset = 16'd4096;
   localparam logic [23:0] IntegralMid  = 24'h80_0000;
+  // acquisition starts here after a search that ended on an end band short of the target
+  localparam logic [23:0] IntegralHigh = 24'hC0_0000;
+  localparam logic [23:0] IntegralLow  = 24'h40_0000;
 
   localparam logic [3:0] AddrControl = 4'd0, AddrN = 4'd1, AddrBeta = 4'd2, AddrAlpha = 4'd3,
                          AddrStatus = 4'd4, AddrBand = 4'd5, AddrCode = 4'd6, AddrG = 4'd7,
@@ -130,7 +133,7 @@ module pll_ctrl #(
   // frequency count, band search, lock and sequence
   logic [9:0] count;
   logic [4:0] band_searched;
-  logic       search_start, search_done;
+  logic       search_start, search_done, slow_end, fast_end;
   logic       integral_load, lock_enable, estimating;
   logic [3:0] gear;
 
@@ -144,7 +147,9 @@ module pll_ctrl #(
     .start  (search_start),
     .count,
     .band   (band_searched),
-    .done   (search_done)
+    .done   (search_done),
+    .slow_end,
+    .fast_end
   );
 
   lock_detect #(.WIDTH(10)) detector (
@@ -195,7 +200,7 @@ module pll_ctrl #(
     .est_enable      (estimator_enable && estimating),
     .freeze,
     .integral_load,
-    .integral_value  (IntegralMid),
+    .integral_value  (slow_end && !manual_band ? IntegralHigh : fast_end && !manual_band ? IntegralLow : IntegralMid),
     .gear,
     .reload          (reload_request || !estimator_enable),
     .code,

@@ -24,12 +24,13 @@ module sequencer (
   localparam int BiasCycles = 64;
 
   // Acquisition gears: both loop steps start shifted left by TopGear and halve every GearCycles
-  // until gear 0, the tracking values. At gear 8 the proportional step is 31 codes at g = 1,
-  // enough to pull in the 4% (about 30 codes) that band search can leave. With 16 cycles a gear the
-  // integral could end the ladder 5 codes short of a lock code 10 codes from 128, and the bang-bang
-  // loop then slipped cycles for up to 150 us (18 of 64 model seeds at N = 16), so each gear gets 32
-  // cycles (3.8 us in all). TopGear must be 3 to 15 and GearCycles 1 to 128.
-  localparam int TopGear    = 8;
+  // until gear 0, the tracking values. At gear 9 the proportional step is 62 codes at g = 1, and the
+  // integral can travel about 120 codes before the gears run out. With 16 cycles a gear from gear 8
+  // the integral could end the ladder 5 codes short of a lock code 10 codes from 128, and the
+  // bang-bang loop then slipped cycles for up to 150 us (18 of 64 model seeds at N = 16, tt); from
+  // gear 8 with 32 cycles a gear a lock code 32 codes away still slipped for up to 580 us at ss_hot.
+  // The ladder takes 4.5 us. TopGear must be 3 to 11 and GearCycles 1 to 128.
+  localparam int TopGear    = 9;
   localparam int GearCycles = 32;
 
   // Tracking starts at gear 2 and drops to gear 0 when lock asserts. Straight to gear 0, the

@@ -12,7 +12,7 @@ module band_search_tb;
   logic       start = 1'b0;
   logic [9:0] count;
   logic [4:0] band;
-  logic       done;
+  logic       done, slow_end, fast_end;
 
   // ring frequency of each band (MHz) and the divider ratio
   real ring_mhz [32];
@@ -28,7 +28,15 @@ module band_search_tb;
   end
 
   freq_count #(.WIDTH(10)) counter (.clk, .rst_n, .div_clk, .count);
-  band_search #(.WIDTH(10)) search (.clk, .rst_n, .start, .count, .band, .done);
+  band_search #(.WIDTH(10)) search (.clk, .rst_n, .start, .count, .band, .done, .slow_end, .fast_end);
+
+  // the end flags as they stand in the cycle that done is high
+  logic slow_at_done, fast_at_done;
+  always @(posedge clk)
+    if (done) begin
+      slow_at_done <= slow_end;
+      fast_at_done <= fast_end;
+    end
 
   // geometric bands from a lowest frequency with a set ratio between neighbours
   task automatic geometric(input real lowest, input real band_ratio);
@@ -86,6 +94,7 @@ module band_search_tb;
     // bands 3.7% apart from 450 MHz
     for (int n = 12; n <= 20; n++)
       search_case($sformatf("3.7%% bands, N = %0d", n), n);
+    check("a target inside the range raises no end flag", !slow_at_done && !fast_at_done && !slow_end && !fast_end);
 
     // 7% apart: the band edges fall between the targets
     geometric(420.0, 1.07);
@@ -97,9 +106,22 @@ module band_search_tb;
     geometric(700.0, 1.01);
     search_case("all bands fast, N = 12", 12);
     check("all bands fast gives band 0", band == 5'd0);
+    check("all bands fast: fast end flagged with done, slow not", fast_at_done && !slow_at_done);
+    check("fast end held after the search", fast_end && !slow_end);
     geometric(300.0, 1.02);
     search_case("all bands slow, N = 20", 20);
     check("all bands slow gives band 31", band == 5'd31);
+    check("all bands slow: slow end flagged with done, fast not", slow_at_done && !fast_at_done);
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    check("a new search clears the end flags", !slow_end && !fast_end);
+
+    // band 31 just faster than the target: an end band, but not short of it
+    geometric(300.0, 1.02);
+    ring_mhz[31] = 1004.0;
+    ring_mhz[30] = 985.0;
+    search_case("band 31 just over 1000 MHz", 20);
+    check("band 31 just over the target raises no end flag", band == 5'd31 && !slow_at_done && !fast_at_done);
 
     // an unequal pair on each side of 800 MHz: 770 and 812 (nearer above), then 788 and 830
     geometric(450.0, 1.037);

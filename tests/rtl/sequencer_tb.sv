@@ -61,7 +61,7 @@ module sequencer_tb;
     // the start is taken one edge after it is set and done is registered, so 102 cycles here
     check($sformatf("acquire the cycle after the search reports done (%0d cycles)", cycles), cycles == 102);
 
-    // gear ladder: 8 down to 3, 32 cycles each, then track at gear 2 until lock
+    // gear ladder: 9 down to 3, 32 cycles each, then track at gear 2 until lock
     for (int i = 0; i < 16; i++) gear_cycles[i] = 0;
     wrong = 0;
     while (state == 4'd3) begin
@@ -70,9 +70,9 @@ module sequencer_tb;
       @(negedge clk);
     end
     check("acquire: no integral load, no lock detection", wrong == 0);
-    check("gears 8 to 3, 32 cycles each",
-          gear_cycles[8] == 32 && gear_cycles[7] == 32 && gear_cycles[3] == 32 && gear_cycles[2] == 0 &&
-          gear_cycles[0] == 0 && gear_cycles[9] == 0);
+    check("gears 9 to 3, 32 cycles each",
+          gear_cycles[9] == 32 && gear_cycles[8] == 32 && gear_cycles[3] == 32 && gear_cycles[2] == 0 &&
+          gear_cycles[0] == 0 && gear_cycles[10] == 0);
     check("track at gear 2, lock detection on", state == 4'd4 && gear == 4'd2 && lock_enable);
 
     // estimator only once lock is seen

@@ -46,7 +46,7 @@ pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_
 | 7 | g | 4.12, read only | |
 | 8 | g preset | 4.12, used before the estimator runs, while it is off and after a failure | 4096 (1.0) |
 
-The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0 with both loop steps shifted up by eight gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. The estimator starts 2048 cycles after lock when it is enabled. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
+The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. The estimator starts 2048 cycles after lock when it is enabled. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
 ## Results
 
