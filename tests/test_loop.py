@@ -105,36 +105,161 @@ def test_only_the_standin_deck_keeps_the_xspice_trtol():
     assert not [line for line in standin if "xtrtol" in line]
 
 
-def fake_ring(monkeypatch, hertz_at):
-    runs = []
+def fake_ring(monkeypatch, hertz_at, alone_at):
+    """Whole-netlist runs at hertz_at(code) and runs of the ring alone at alone_at(code); returns the
+    codes of the whole-netlist runs and of the ring-alone runs, in order."""
+    runs, alone = [], []
 
     def measure(folder, corner, requests):
         runs.extend(request[1] for request in requests)
         return [(hertz_at(request[1]), 0.76 + 1.2e-3 * request[1]) for request in requests]
 
+    def ring(folder, corner, code, vctrl, requests):
+        alone.append(code)
+        assert vctrl == pytest.approx(0.76 + 1e-3 * code)
+        return {band: alone_at(code) for band, _ in requests}
+
     monkeypatch.setattr(loop, "open_loop_many", measure)
-    return runs
+    monkeypatch.setattr(loop, "ring_alone", ring)
+    return runs, alone
+
+
+LINEAR_DAC = loop.blocks.DacTransfer(0.76, [1e-3 * 2 ** bit for bit in range(8)], 1.015)
 
 
 def test_preset_code_finds_the_exact_code(monkeypatch):
-    runs = fake_ring(monkeypatch, lambda code: 1e9 + 1.2e6 * (code - 139.3))
-    exact, lower, points = loop.preset_code(None, {}, 27, (1e9 - 1.2e6 * 11.3, 0.9), lambda message: None)
+    # the ring alone reads 2e-4 fast, as at tt
+    def hertz_at(code):
+        return 1e9 + 1.2e6 * (code - 139.3)
+
+    runs, alone = fake_ring(monkeypatch, hertz_at, lambda code: hertz_at(code) * 1.0002)
+    exact, lower, points = loop.preset_code(None, {}, 27, hertz_at(128) * 1.0002, LINEAR_DAC, lambda message: None)
     assert exact == pytest.approx(139.3, abs=1e-9)
-    assert lower == 139 and runs == [144, 139, 140]
+    assert lower == 139 and alone == [144] and runs == [133, 139, 140]
+    assert sorted(points) == [133, 139, 140]
+
+
+def test_preset_code_below_128_runs_its_side_below(monkeypatch):
+    def hertz_at(code):
+        return 1e9 + 1.1e6 * (code - 118.11)
+
+    runs, alone = fake_ring(monkeypatch, hertz_at, lambda code: hertz_at(code) + 0.2e6)
+    exact, lower, points = loop.preset_code(None, {}, 26, hertz_at(128) + 0.2e6, LINEAR_DAC, lambda message: None)
+    assert exact == pytest.approx(118.11, abs=1e-9)
+    assert alone == [112] and runs == [112, 118, 119]
 
 
 def test_preset_code_retry_keeps_a_measured_code(monkeypatch):
-    # the ring bends, so the coarse slope from codes 128 and 112 puts the first pair two codes low
+    # the ring alone is 1.5 times steeper than the whole netlist, so the first pair lands two codes low
     def hertz_at(code):
-        return 1e9 + 1.25e6 * (code - 104.2) - 1e4 * (code - 104.2) ** 2
+        return 1e9 + 1.2e6 * (code - 104.2)
 
-    runs = fake_ring(monkeypatch, hertz_at)
-    exact, lower, points = loop.preset_code(None, {}, 28, (hertz_at(128) + 0.44e6, 0.9), lambda message: None)
-    assert runs == [112, 102, 103, 104]
-    assert lower == 103 and exact == pytest.approx(104.2, abs=0.01)
+    def alone_at(code):
+        return 1e9 + 1.8e6 * (code - 104.2) + 0.2e6
+
+    runs, alone = fake_ring(monkeypatch, hertz_at, alone_at)
+    exact, lower, points = loop.preset_code(None, {}, 28, alone_at(128), LINEAR_DAC, lambda message: None)
+    assert runs == [98, 102, 103, 104]
+    assert lower == 103 and exact == pytest.approx(104.2, abs=1e-9)
 
 
 def test_preset_code_rejects_a_falling_ring(monkeypatch):
-    fake_ring(monkeypatch, lambda code: 1e9 - 1.2e6 * (code - 139.3))
+    fake_ring(monkeypatch, lambda code: 1e9 - 1.2e6 * (code - 139.3), lambda code: 1e9 - 1.2e6 * (code - 139.3))
     with pytest.raises(loop.BenchError, match="does not speed up"):
-        loop.preset_code(None, {}, 27, (1e9 + 1.2e6 * 11.3, 0.9), lambda message: None)
+        loop.preset_code(None, {}, 27, 1e9 + 1.2e6 * 11.3, LINEAR_DAC, lambda message: None)
+
+
+def test_preset_code_rejects_a_code_outside_the_dac(monkeypatch):
+    fake_ring(monkeypatch, lambda code: 1e9 + 1e5 * (code - 400), lambda code: 1e9 + 1e5 * (code - 400))
+    with pytest.raises(loop.BenchError, match="outside the DAC"):
+        loop.preset_code(None, {}, 27, 1e9 - 1e5 * 272, LINEAR_DAC, lambda message: None)
+
+
+def band_ring(monkeypatch, hertz_of_band):
+    asked = []
+
+    def ring(folder, corner, code, vctrl, requests):
+        assert code == 128
+        asked.append([band for band, _ in requests])
+        return {band: hertz_of_band(band) for band, _ in requests}
+
+    monkeypatch.setattr(loop, "ring_alone", ring)
+    return asked
+
+
+def test_choose_band_takes_the_nearer_of_two_bracketing_bands(monkeypatch):
+    # the ring alone at tt: bands 16 and 31 predict band 27, and the search walks down to 26 and 25
+    def hertz_of_band(band):
+        return {25: 965.10e6, 26: 1010.98e6}.get(band, 1 / (1.4794e-9 - (band - 16) * 0.04458e-9))
+
+    asked = band_ring(monkeypatch, hertz_of_band)
+    band, hertz = loop.choose_band(None, {}, LINEAR_DAC, lambda message: None)
+    assert band == 26 and hertz == pytest.approx(1010.98e6)
+    assert asked == [[16, 31], [27], [26], [25]]
+
+
+def test_choose_band_picks_the_nearer_band_in_either_order(monkeypatch):
+    # 2.4% below at band 27 and 2.8% above at band 28, then the same distances swapped
+    for below, above, chosen in ((0.976e9, 1.028e9, 27), (0.972e9, 1.024e9, 28)):
+        def hertz_of_band(band, below=below, above=above):
+            return {16: 0.7e9, 31: 1.2e9}.get(band, below if band <= 27 else above)
+
+        band_ring(monkeypatch, hertz_of_band)
+        band, _ = loop.choose_band(None, {}, LINEAR_DAC, lambda message: None)
+        assert band == chosen
+
+
+def test_choose_band_needs_band_31_fastest(monkeypatch):
+    band_ring(monkeypatch, lambda band: 1.2e9 if band == 16 else 0.7e9)
+    with pytest.raises(loop.BenchError, match="band 31 is not faster"):
+        loop.choose_band(None, {}, LINEAR_DAC, lambda message: None)
+
+
+def test_ring_frequency_of_a_known_clock():
+    times = np.arange(0, 30e-9, 5e-12)
+    node = 0.9 + 0.8 * np.sin(2 * np.pi * 812.5e6 * times)
+    assert loop.ring_frequency(times, node, 1.8) == pytest.approx(812.5e6, rel=1e-5)
+    assert loop.ring_frequency(times[:1200], node[:1200], 1.8) is None
+
+
+def fake_ring_session(monkeypatch, text_of_band):
+    """Stands in for ngspice: writes each band's wave file named in the deck."""
+    def session(folder, deck):
+        for line in (folder / deck).read_text().splitlines():
+            if line.startswith("wrdata "):
+                name = line.split()[1]
+                band = int(name.rsplit("band", 1)[1].split(".")[0])
+                (folder / name).write_text(text_of_band(band))
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", session)
+
+
+def sine_wave(hertz, stop):
+    times = np.arange(0, stop, 5e-12)
+    rows = [" time v(xvco.p1)"] + [f" {t:.10e} {0.9 + 0.8 * np.sin(2 * np.pi * hertz * t):.10e}" for t in times]
+    return "\n".join(rows) + "\n"
+
+
+def test_ring_alone_reads_each_band_of_the_session(tmp_path, monkeypatch):
+    fake_ring_session(monkeypatch, lambda band: sine_wave(600e6 + 20e6 * band, 30e-9))
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    found = loop.ring_alone(tmp_path, corner, 128, 0.893, [(31, 3e8), (16, 3e8)])
+    assert found[16] == pytest.approx(920e6, rel=1e-5) and found[31] == pytest.approx(1220e6, rel=1e-5)
+    deck = (tmp_path / "ring_code128_31_16.sp").read_text()
+    assert ".param vc=0.8930000" in deck and "cw_ref" not in deck
+    assert deck.index("alter vb4 dc = 1.8") < deck.index("ring_code128_31_16_band31.txt")
+
+
+def test_ring_alone_fails_on_too_few_periods(tmp_path, monkeypatch):
+    fake_ring_session(monkeypatch, lambda band: sine_wave(300e6, 30e-9))
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    with pytest.raises(loop.BenchError, match="too few periods in band 26"):
+        loop.ring_alone(tmp_path, corner, 128, 0.893, [(26, 8e8)])
+
+
+def test_ring_alone_fails_on_a_garbled_wave(tmp_path, monkeypatch):
+    fake_ring_session(monkeypatch, lambda band: " time v(other)\n 0 1\n")
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    with pytest.raises(loop.MEASURE_ERRORS):
+        loop.ring_alone(tmp_path, corner, 128, 0.893, [(26, 8e8)])

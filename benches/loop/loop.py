@@ -53,12 +53,17 @@ SETTLING_MAX_STEP = 200e-12
 SHORT_CYCLES = 10
 PROBE_FROM = 16e-9
 
-# Settle, periods and lowest expected frequency of the preset pair's open-loop runs and of the others.
-# The band search's runs read about 0.3% low, still settling, and shorter ones would read lower:
-# at tt two bands sat 2.4% and 2.8% from the target, and 6 ns with three periods swapped them.
+# Settle, periods and lowest expected frequency of the preset pair's open-loop runs and of the fit's
+# side runs.
 PAIR_RUN = (16e-9, 20, 0.95 * F_TARGET)
 SIDE_RUN = (14e-9, 10, 0.85 * F_TARGET)
-BAND_RUN = (8e-9, 5)
+
+# The band search and the pair's first guess run bias and VCO alone, with vctrl held at the DAC's
+# static level for the code. The ring starts from p1 held RING_KICK under its metastable level, and
+# its period settles within about 0.03% after RING_SETTLE periods.
+RING_KICK = 0.05
+RING_SETTLE = 6
+RING_PERIODS = 6
 
 # open-loop runs at once (one ngspice thread each)
 PARALLEL_RUNS = int(os.environ.get("LOOP_JOBS", "1"))
@@ -147,9 +152,11 @@ WAVE_PROBES = ["v(xpll.ring_out)", "v(xpll.div_out)", "v(ref_src)", "v(ref_clk)"
 
 
 def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=False):
-    """Ring frequency and control voltage of the whole netlist with the DAC held at one code.
-    The filter starts settled (register_ic) and the ring starts by itself within a few ns. The
-    reference runs as in the loop, since the DAC's clock moves the ring by about 1e-4."""
+    """Ring frequency of the whole netlist with the DAC held at one code, and vctrl at the operating
+    point, before the ring starts. The filter starts settled (register_ic) and the ring starts by
+    itself within a few ns. The reference runs as in the loop, since the DAC's clock moves the ring by
+    about 1e-4. The running ring kicks vctrl 0.1 to 0.3 mV lower, which the settling run's stand-in
+    does not, so the stand-in is fitted against the level without the ring, the one it sees itself."""
     drivers, nets = code_drivers(levels=code)
     stop = settle + (periods + 2) / f_floor
     vdd = corner["vdd"]
@@ -164,7 +171,7 @@ def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=F
     deck += [".save " + " ".join(saved), f".tran 20p {stop:.4e} 0 20p", ".control", "run",
              f"meas tran t_first when v(clk_out)={half} rise=1 td={settle:.4e}",
              f"meas tran t_last when v(clk_out)={half} rise={periods + 1} td={settle:.4e}",
-             f"meas tran vctrl avg v(xpll.vctrl) from={settle:.4e} to={stop:.4e}",
+             "let vctrl = v(xpll.vctrl)[0]", "print vctrl",
              f"let f_hz = {periods}/(t_last-t_first)", "print f_hz"]
     if wave:
         deck += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}_wave.txt {' '.join(WAVE_PROBES)}"]
@@ -185,52 +192,102 @@ def open_loop_many(folder, corner, runs):
         return list(pool.map(one, runs))
 
 
-def choose_band(folder, corner, log):
-    """The band nearest the target at code 128. A higher band is a faster ring (fewer bank capacitors),
-    and the period grows about linearly with the capacitors switched in, so bands 16 and 31 predict the
-    band, and one neighbour at a time is measured until two adjacent bands bracket the target."""
+def ring_alone(folder, corner, code, vctrl, runs):
+    """Ring frequency of bias and VCO alone with vctrl held at vctrl, for each (band, f_floor) of runs,
+    in one ngspice session: one operating point and kick, and the bands changed by alter."""
+    vdd = corner["vdd"]
+    bits = (4, 3, 2, 1, 0)
+    name = f"ring_code{code}_" + "_".join(str(band) for band, _ in runs)
+    deck = [f"* ring alone, code {code}", f".include {corner['header']}", f".include {corner['netlist']}",
+            ".option method=trap", f"vdd vdd 0 {vdd}", f".param vc={vctrl:.7f} kick=0.8"]
+    deck += [f"vb{bit} band{bit} 0 dc 0" for bit in bits]
+    # the DAC is not here, so nothing drives its clock net
+    deck += [line for line in blocks.ring_path([f"band{bit}" for bit in bits]) if not line.startswith("cw_ref ")]
+    deck += [".ic v(xvco.p1)={kick}", ".control", "set wr_singlescale", "set wr_vecnames", "op",
+             f"let kick_level = v(xvco.p1) - {RING_KICK}", 'set kick_text = "$&kick_level"', "destroy all",
+             "alterparam kick = $kick_text", "reset"]
+    for band, f_floor in runs:
+        stop = (RING_SETTLE + RING_PERIODS + 1.5) / f_floor
+        deck += [f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0:g}" for bit in bits]
+        deck += ["save v(xvco.p1)", f"tran 20p {stop:.4e} 0 20p", f"wrdata {name}_band{band}.txt v(xvco.p1)",
+                 "destroy all"]
+    deck += [".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    ngspice(folder, f"{name}.sp")
+    found = {}
+    for band, _ in runs:
+        times, columns = pllmeas.read_wave(folder / f"{name}_band{band}.txt", ["v(xvco.p1)"])
+        found[band] = ring_frequency(times, columns["v(xvco.p1)"], vdd)
+        if found[band] is None:
+            raise BenchError(f"the ring alone gave too few periods in band {band} at code {code}")
+    return found
+
+
+def ring_frequency(times, node, vdd):
+    """Frequency over RING_PERIODS periods after RING_SETTLE, or None with too few edges."""
+    edges = blocks.crossings(times, node, vdd / 2)
+    if edges.size < RING_SETTLE + RING_PERIODS + 1:
+        return None
+    return RING_PERIODS / (edges[RING_SETTLE + RING_PERIODS] - edges[RING_SETTLE])
+
+
+def choose_band(folder, corner, dac, log):
+    """The band nearest the target at code 128, on the ring alone. A higher band is a faster ring
+    (fewer bank capacitors), and the period grows about linearly with the capacitors switched in, so
+    bands 16 and 31 predict the band, and one neighbour at a time is measured until two adjacent bands
+    bracket the target."""
     tried = {}
 
     def measure(bands):
         bands = sorted({band for band in bands if 0 <= band <= 31} - set(tried))
-        runs = [(band, 128, *BAND_RUN, (0.3 if band in (16, 31) else 0.8) * F_TARGET, False) for band in bands]
-        for band, result in zip(bands, open_loop_many(folder, corner, runs)):
-            tried[band] = result
-            log(f"band {band} at code 128: {result[0] / 1e6:.2f} MHz")
+        runs = [(band, (0.3 if band in (16, 31) else 0.8) * F_TARGET) for band in bands]
+        for band, hertz in ring_alone(folder, corner, 128, dac.vctrl(128), runs).items():
+            tried[band] = hertz
+            log(f"band {band} at code 128, ring alone: {hertz / 1e6:.2f} MHz")
 
     measure([16, 31])
-    if not tried[16][0] < tried[31][0]:
+    if not tried[16] < tried[31]:
         raise BenchError("band 31 is not faster than band 16; the band search expects band 31 fastest")
-    per_band = (1 / tried[31][0] - 1 / tried[16][0]) / 15
-    predicted = int(round(16 + (1 / F_TARGET - 1 / tried[16][0]) / per_band))
+    per_band = (1 / tried[31] - 1 / tried[16]) / 15
+    predicted = int(round(16 + (1 / F_TARGET - 1 / tried[16]) / per_band))
     predicted = min(max(predicted, 0), 31)
     for _ in range(4):
         measure([predicted])
-        below = [one for one in tried if tried[one][0] <= F_TARGET]
-        above = [one for one in tried if tried[one][0] > F_TARGET]
+        below = [one for one in tried if tried[one] <= F_TARGET]
+        above = [one for one in tried if tried[one] > F_TARGET]
         if below and above and max(below) + 1 == min(above):
-            band = min((max(below), min(above)), key=lambda one: abs(tried[one][0] - F_TARGET))
+            band = min((max(below), min(above)), key=lambda one: abs(tried[one] - F_TARGET))
             return band, tried[band]
         # the target past an end band's code 128: that band, with the preset away from 128
         if 31 in below or 0 in above:
             band = 31 if 31 in below else 0
             return band, tried[band]
-        predicted += 1 if tried[predicted][0] < F_TARGET else -1
+        predicted += 1 if tried[predicted] < F_TARGET else -1
         if not 0 <= predicted <= 31:
             break
     raise BenchError(f"no two adjacent bands bracket {F_TARGET / 1e6:.0f} MHz at code 128")
 
 
-def preset_code(folder, corner, band, at_128, log):
-    """The exact fractional code for the target, from two adjacent codes of the chosen band. Returns it
-    with the (code, f_hz, vctrl_v) points measured in the band, less the band search's short run."""
+def preset_code(folder, corner, band, at_128, dac, log):
+    """The exact fractional code for the target, from two adjacent codes of the chosen band on the
+    whole netlist. Returns it with the pair's lower code and the (code, f_hz, vctrl_v) points measured.
+    The ring alone at code 128 (at_128) and 16 codes towards the target gives the slope and a rough
+    code. It reads about 2e-4 fast at tt, since the DAC's clock holds vctrl a little under its static
+    level in the whole netlist, so the first pair is placed from a run of the whole netlist 6 codes
+    below the rough code (above it near code 0), which the ring fit needs as a side point anyway."""
     points = {}
-    other = 144 if at_128[0] < F_TARGET else 112
-    points[other], = open_loop_many(folder, corner, [(band, other, *SIDE_RUN, False)])
-    slope = (points[other][0] - at_128[0]) / (other - 128)
+    other = 144 if at_128 < F_TARGET else 112
+    at_other = ring_alone(folder, corner, other, dac.vctrl(other), [(band, 0.8 * F_TARGET)])[band]
+    log(f"band {band} at code {other}, ring alone: {at_other / 1e6:.2f} MHz")
+    slope = (at_other - at_128) / (other - 128)
     if slope <= 0:
         raise BenchError(f"the ring does not speed up with the code in band {band}")
-    guess = 128 + (F_TARGET - at_128[0]) / slope
+    rough = 128 + (F_TARGET - at_128) / slope
+    side = int(round(rough)) + (6 if rough < 6 else -6)
+    if not 0 <= side <= 255:
+        raise BenchError(f"band {band} needs code {rough:.2f} for {F_TARGET / 1e6:.0f} MHz, outside the DAC")
+    points[side], = open_loop_many(folder, corner, [(band, side, *SIDE_RUN, False)])
+    guess = side + (F_TARGET - points[side][0]) / slope
     # The coarse slope can miss by a few codes, so the pair is measured again around a new estimate,
     # three times at most. A pair may reach one code past the estimate, so a retry keeps a code the
     # last pair measured where it can and runs only the other.
@@ -573,8 +630,10 @@ def main_full(folder, corner, args, log):
         (folder / "pll_analog_mixed.spice").write_text(text)
         corner["analog"] = folder / "pll_analog_mixed.spice"
         corner["extra"] = [ROOT / "benches/loop/behavioural.spice"]
-    band, at_128 = choose_band(folder, corner, log)
-    exact, lower, points = preset_code(folder, corner, band, at_128, log)
+    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+    dac = blocks.measure_dac(site)
+    band, at_128 = choose_band(folder, corner, dac, log)
+    exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
     start_code = integral >> 16
@@ -639,14 +698,14 @@ def main():
         return
 
     # block runs: band, exact preset, ring fit, divider delay and the other block figures
-    band, at_128 = choose_band(folder, corner, log)
-    exact, lower, points = preset_code(folder, corner, band, at_128, log)
+    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+    dac = blocks.measure_dac(site)
+    band, at_128 = choose_band(folder, corner, dac, log)
+    exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
     fit = fit_ring(folder, corner, band, exact, lower, points, log)
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
     cvi = vi_load(folder, corner, band, fit["v_lock"])
     nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
-    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
-    dac = blocks.measure_dac(site)
     poles_hz = blocks.measure_filter(site)[:2]
     offset_s = blocks.measure_bpd_offset(site) * 1e-12
     block_file = folder / "blocks.txt"

@@ -14,7 +14,7 @@ apart, and every parasitic capacitor stays as extracted. pll_vco's `extracted` k
 the merged netlist, which signoff matches against the schematic before any bench uses it. signoff/vco.toml
 keeps Magic's own netlist.
 
-The merged netlist has 204 instances. Run on the same deck (bench model's first table session at tt, four
+The merged netlist had 204 instances (213 since the V-to-I was resized, from 1150). Run on the same deck (bench model's first table session at tt, four
 ring runs), both netlists gave the same frequencies to 2 ppm, and the merged one ran about four times faster.
 Bench tuning at tt went from 12.2 to 5.8 minutes with band_low, band_high and band_overlap unchanged
 (346.9 MHz, 1374.5 MHz, 66.76%; `signoff sim` at tt of 02:21 UTC, 21 December).

@@ -132,3 +132,109 @@ The bench did not run on the blocks as they stood from 21:07 on (the VCO of 21:0
 or 21:52): at tt band 12 read faster than band 13 and band 31 ran at 3.1 GHz, and the run at band 11 or
 12 gave too few edges to measure; at ss_hot band 16 gave no edge after 8 ns; at ff_cold the pair run at
 band 2, code 124, gave too few edges. Each run stopped with the failed measure, as it should.
+
+## Band search on the ring alone (2026-12-21)
+
+With pll_vco drawn and its extraction merged, the bench took 25.2 minutes at tt on one core, a quarter
+of it in the band search. The search only has to rank bands, and the first pair guess only has to land
+near the exact code, so both now run bias and VCO alone (`blocks.ring_path`) with vctrl held by a
+source at the DAC's static level for the code. The ring starts from p1 held 50 mV under its
+metastable level and is counted over six periods after six, all bands at one code in one ngspice
+session. The DAC levels are measured first, since the search needs them. The whole netlist still
+gives every figure that the loop uses: the preset pair, the fit's side points and the divider delay.
+
+The ring alone reads a little fast, since the DAC's clock holds vctrl about 0.1 mV under its static
+level in the whole netlist. Its slope is good, so we use it only for the slope and a rough code, and
+place the first pair from a whole-netlist run 6 codes below the rough code. That run is one of the
+fit's two side points, which the bench ran anyway, so the count of whole-netlist runs is four (side,
+pair, side) against eight at tt before (four band runs, slope run, pair, side).
+
+Frequencies at tt on the same netlist (whole netlist as the old band search and pair ran it):
+
+| Band, code | ring alone (MHz) | whole netlist (MHz) |
+|---|---|---|
+| 31, 128 | 1233.69 | 1233.67 (8 ns settle) |
+| 26, 128 | 1010.98 | 1011.05 (8 ns settle) |
+| 25, 128 | 965.10 | 965.05 (8 ns settle) |
+| 16, 128 | 675.97 | 711.23 (8 ns settle) |
+| 26, 118 | 1000.09 | 999.873 (pair run) |
+| 26, 119 | 1001.20 | 1001.014 (pair run) |
+
+Band 16 is only used to predict the band, and at ss_hot the two agree (509.75 and 510.06 MHz). The
+ring alone at codes 118 and 119 puts the exact code at 117.92 against 118.11, which is why it does not
+place the pair by itself.
+
+### Figures before and after
+
+The settling and ten-cycle decks depend only on the band, the pair and the fit's codes. At tt and
+ff_cold the new search picks the same band, pair and side codes as the old one, so those decks are the
+same and every figure is the same. At ss_hot the preset is past band 31's code 128, the old bench's
+slope run at code 144 was too far to be a side point, and the two benches took their lower side point
+at codes 151 (old) and 150 (new). The settling run and the model were run again with the old fit to
+show what that moves.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| band, preset code | 26, 118.1113 | 26, 118.1113 | 31, 156.8282 | 31, 156.8282 | 17, 137.9764 | 17, 137.9764 |
+| fit codes | 112, 118, 119, 124 | 112, 118, 119, 124 | 151, 156, 157, 163 | 150, 156, 157, 163 | 132, 137, 138, 144 | 132, 137, 138, 144 |
+| lock_error_ps | 17.369 | 17.369 | 267.555 | 267.524 | 20.642 | 20.642 |
+| count_errors, sign_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| spur_dbc | -68.77 | -68.77 | -62.97 | -62.97 | -60.73 | -60.73 |
+| analog_power_mw | 13.691 | 13.691 | 10.825 | 10.825 | 17.927 | 17.927 |
+| model_error_pct | 52.45 | 52.45 | 271.75 | 271.71 | 65.20 | 65.20 |
+
+Before at tt is the bench's run of 02:21 UTC on 2026-12-21, and after is `signoff sim
+signoff/pll.toml loop --corner tt -j 1` with these changes. At ss_hot and ff_cold "before" is the old
+band search, pair and fit, run on the same corner's netlist, with the settling run and the model
+repeated where the fit differed. The ten-cycle run does not depend on the fit, so its figures hold
+for both. Every figure is from the schematic blocks with the extracted pll_vco.
+
+### Minutes by part
+
+All on one core, with a load average of 7 to 8 on the eight-core machine, so a part moves by about
+10% from run to run (the settling run took 5.8 and 5.1 minutes on the same deck at tt).
+
+| Part | tt before | tt after | ss_hot after | ff_cold after |
+|---|---|---|---|---|
+| band search | 4.0 | 0.5 | 0.3 | 0.5 |
+| ring-alone slope | | 0.1 | 0.1 | 0.1 |
+| whole-netlist side and pair runs | 4.8 | 4.5 | 4.9 | 6.5 |
+| DAC, V-to-I load, filter, detector | 1.1 | 0.9 | 0.8 | 2.2 |
+| logic build | 0.3 | 0.3 | 0.4 | 0.4 |
+| settling run | 5.8 | 5.1 | 6.2 | 5.8 |
+| probe | 1.1 | 0.8 | 0.7 | 1.0 |
+| ten-cycle run | 8.2 | 8.5 | 7.8 | 7.7 |
+| bench | 25.2 | 20.7 | 21.1 | 24.2 |
+
+The old band search, pair and fit took 7.7 minutes at ss_hot (2.2 for the search) against 5.3 now,
+and 18.6 minutes at ff_cold (6.1 for the search) against 7.2 now. At ff_cold the old search read band
+17 at code 128 as 1008.12 MHz on the whole netlist after 8 ns, where the ring alone reads 987.57 MHz
+and the pair puts it near 988 MHz. Its slope run and first pair (codes 124 and 125) then missed by 13
+codes and the pair was run again. Band 16 at tt above is the same effect. A short whole-netlist run
+from a self-started ring is a poorer reading than the kicked ring alone.
+
+### Tried and not kept
+
+- Longest step of the settling run. At 500 ps and 1 ns (200 ps now) the run took 16,007 and 13,920
+  points instead of 21,860 but still took 5.0 and 4.7 minutes, against 5.1 and 5.8 for the 200 ps
+  deck, and at 1 ns a divider edge came out 49 ps from where the 200 ps run put it (1.0 ps at 500 ps),
+  with the same codes.
+- A 25 ps step in the ten-cycle run and its probe. It took 7.3 minutes instead of about 9, counts and
+  signs held (0, 0), spur -58.8 dBc and power 13.68 mW, but the ring ran about 8e-4 slower than in the
+  20 ps open-loop runs that set the preset, so the phase error grew 15 to 20 ps a cycle (-2.5 to 153.6
+  ps over the ten cycles) and the run was not in lock. The pair would have to move to 25 ps as well,
+  where the ring's own frequency is a worse figure.
+- Folding the probe into the ten-cycle run. ngspice can alter the reference's PWL in a stopped run
+  (`alter @vref[pwl] = vector` after `delete all`), but the first reference edge lies about 95 ps
+  before the divider edge that places it, which the run has already passed.
+- Shorter pair runs. The exact code still moves by about 0.006 code a nanosecond of settle at 16 ns
+  (118.136 from a 10 ns window, 118.111 from 16 ns), so a shorter settle would shift the preset.
+
+### What the settling run's length needs
+
+The step comes at cycle 15, and reset is released at cycle 2.5. At tt the loop holds code 118 until
+cycle 13, so a shorter start would put the step on a different error (-9 ps at cycle 15) and change
+the trajectory that the model is compared with. The error first stays inside its lock error 57
+cycles after the step, against 60 settle cycles, and the limit cycle in the hold is about 20
+cycles long, so 40 hold cycles see it about twice. None of the three can be cut without moving
+lock_error_ps or model_error_pct.
