@@ -48,3 +48,9 @@ def test_garbled_or_missing_input_fails(tmp_path):
         results_table.read_values(tmp_path / "missing.csv")
     with pytest.raises(results_table.TableError):
         results_table.read_rows(tmp_path / "missing.toml")
+
+
+def test_a_bench_with_the_drawn_cell_names_it_extracted():
+    rows = lines()
+    assert rows["lock_corners"].split(" | ")[6] == "extracted pll_vco, other blocks schematic"
+    assert rows["bias_startup"].split(" | ")[6] == "schematic"

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -18,7 +19,7 @@ def read_rows(config):
     """Rows of a configuration and of the files it includes, in their order."""
     config = pathlib.Path(config)
     root = config.parent.parent if config.parent.name == "signoff" else config.parent
-    rows, benches = [], {}
+    rows, benches, drawn = [], {}, []
 
     def load(path):
         try:
@@ -30,10 +31,27 @@ def read_rows(config):
         rows.extend(data.get("spec", []))
         for bench in data.get("bench", []):
             benches[bench["name"]] = bench
+        drawn.extend(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
     load(config)
     if not rows:
         raise TableError(f"{config} has no [[spec]] rows")
+    for bench in benches.values():
+        bench["drawn"] = drawn_cells(root, bench, drawn)
     return rows, benches
+
+
+def drawn_cells(root, bench, drawn):
+    """The drawn cells that a bench simulates: those in its cell list, or those its deck instantiates."""
+    cells = bench.get("cell", [])
+    if isinstance(cells, str):
+        cells = [cells]
+    text = ""
+    if "deck" in bench:
+        try:
+            text = (root / bench["deck"]).read_text()
+        except OSError as error:
+            raise TableError(f"bench {bench['name']}: {error}") from None
+    return [cell for cell in drawn if cell in cells or re.search(rf"\b{cell}\b", text)]
 
 
 def read_values(path):
@@ -74,17 +92,23 @@ def figure_text(value):
     return f"{value:.4g}"
 
 
-def source_text(row, netlists):
+def source_text(row, netlists, benches=None):
+    """signoff calls a run schematic when any block in it is, so a bench that simulates a drawn cell
+    names that cell as extracted."""
     bench = row["figure"].split(".")[0]
     kinds = sorted(set(netlists) - {""})
-    drawn = "extracted pll_vco, other blocks schematic" if "extracted" in kinds else ", ".join(kinds)
+    cells = (benches or {}).get(bench, {}).get("drawn", [])
+    if "extracted" in kinds or ("schematic" in kinds and cells):
+        drawn = f"extracted {', '.join(cells) or 'pll_vco'}, other blocks schematic"
+    else:
+        drawn = ", ".join(kinds)
     if bench == "model":
         return f"model on block parameters measured from the netlists ({drawn})"
     return drawn or "logic"
 
 
 def table(config, values, run):
-    rows, _ = read_rows(config)
+    rows, benches = read_rows(config)
     lines = ["| Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -95,7 +119,7 @@ def table(config, values, run):
         if not found:
             source, where_run = "not measured", ""
         else:
-            source = source_text(row, [netlist for _, _, _, netlist in found])
+            source = source_text(row, [netlist for _, _, _, netlist in found], benches)
             where_run = f"bench {row['figure'].split('.')[0]}, {run}"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {others} | {source} | {where_run} |")
     return "\n".join(lines) + "\n"

@@ -20,58 +20,94 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 pll_vco, the ring with its band bank and V-to-I, is drawn in Magic and every bench simulates its capacitance-only extraction; the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C), and the crossings are ss at -40 °C and ff at 125 °C, both at 1.71 V. Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner, with the device noise of the ring and the tuning path at every corner, estimated from .noise and the ring's impulse sensitivity function.
 
-The whole of CI on this release (commit d548b53, clean clone) was stopped before its end, so the table takes each figure from the run it names: "CI" for the benches that finished in that run, otherwise a design run (`signoff sim`, one bench at one corner) on the same circuits. Figures of the earlier release, with the schematic VCO, are in the notes and in git's history.
+The table below is written by `tools/results_table.py` from the values of the whole CI run on commit 712f0b2 (clean clone, `.ci/run`), one figure a row and corner. Source "schematic" means every block in the run is schematic. pll_vco is the extracted layout in every bench that simulates it (tuning, model and loop). Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity, not a measured figure.
 
-| Row | Limit | tt | ss_hot | ff_cold | Crossings (ss -40 °C, ff 125 °C, 1.71 V) | Source | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 346.9 | 249.0 | 506.1 | 243.2 (ss) | extracted pll_vco | CI (tt, ss_hot); design runs (ff_cold from its log, ss crossing) |
-| band_high | at least 1000 MHz | 1374.5 | 1077.2 | over 1240 | 1076.1 (ss) | extracted pll_vco | as above; ff_cold band 31 at code 0 |
-| band_overlap | at least 10% | 66.8% | 63.0% | | 70.9% (ss) | extracted pll_vco | as above |
-| vco_band_cover (signoff/vco.toml) | at least 5% | 24.9% | 13.7% | 12.8% | | extracted pll_vco alone | signoff run signoff/vco.toml (SIGNOFF PASS) |
-| jitter, 10 kHz to 25 MHz at 800 MHz | at most 15 ps | 19.1 ps (estimate) | | | | model, schematic VCO | design run of bench model |
-| model rows (bandwidth, g, settling, one tap, freeze, cold start, drift) | | see `signoff/pending` | | | | model | CI at tt without device noise; design runs |
-| lock_typical, lock_corners: lock error after a 100 ps step | at most 30 ps | 18.9 ps | 269.4 ps | 14.1 ps | | settling run: bias, DAC, filter, detector as transistors, ring and divider fitted to the extracted pll_vco | CI |
-| reference_spur | at most -35 dBc | -62.3 dBc | -63.1 dBc | -66.5 dBc | | ten cycles on transistors, extracted pll_vco | CI |
-| analog_power at 1000 MHz | at most 22 mW | 13.7 mW | | | | as above | CI |
-| loop_count, loop_sign | 0 | 0, 0 | 0, 0 | 0, 0 | | as above | CI |
-| model_agreement | at most 20% | 69.8% | 273.7% | 77.1% | | model against the settling run | CI |
-| bias_startup | at most 1 us | 0.30 us | 0.39 us | 0.26 us | 0.39, 0.32 us | schematic | CI (corners); design runs (crossings) |
-| dac_dnl | at most 0.5 LSB | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | schematic | CI (tt); design runs |
-| dac_carry | at most 0.5 LSB | 0.10 LSB | 0.07 LSB | 0.08 LSB | 0.17, 0.10 LSB | schematic | CI (tt); design runs |
-| div_ratio | 0 | 0 | 0 | 0 | 0, 0 | schematic | CI (corners); design runs (crossings) |
-| bpd_offset | at most 5 ps | | | | 0.02, 2.56 ps | schematic | design runs |
-| logic_bench, failed checks | 0 | 9 | | | | logic around the model | CI |
-| logic_reset | 0 | 0 | | | | Icarus, pll_ctrl | CI |
+| band_low | at most 600 MHz | 324.1 | 224.7 | 466.2 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| band_high | at least 1000 MHz | 1365 | 1041 | 1872 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| band_overlap | at least 10 % | 73.43 | 69.11 | 77.34 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 2.071 | 2.284 | 1.913 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 2.023 | 2.218 | 1.807 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 2.071 | 2.284 | 1.913 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 2.023 | 2.218 | 1.807 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| gain_estimate | at most 10 % | 7.41 | 8.18 | 19.15 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| gain_settling | at most 400 us | 1200 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| single_tap_bias | at most 0.8 | 0.655 | 0.796 | 0.623 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| freeze_return | at most 10 % | 2.23 | 0.08 | 9.69 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| freeze_drift | no limit (stretch) | -30.66 | -23.14 | -17.88 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| cold_start | at most 20 us | 13.81 | 13.81 | 15.17 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| jitter | at most 15 ps | 15.9 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| jitter_stretch | at most 10 ps (stretch) | 15.9 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| lock_typical | at most 30 ps | 11.4 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| lock_corners | at most 30 ps | 11.4 | 16.42 | 13.15 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| model_agreement | at most 20 % | 25.57 | 9.21 | 26.79 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| reference_spur | at most -35 dBc | -58.9 | -62.82 | -55.49 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| analog_power | at most 22 mW | 16.94 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  |  | not measured |  |
+| logic_bench | at most 0 | 6 |  |  |  | configured | bench logic, CI, commit 712f0b2 |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit 712f0b2 |
+| logic_setup_slack | at least 0 ns |  |  |  |  | not measured |  |
+| logic_hold_slack | at least 0 ns |  |  |  |  | not measured |  |
+| logic_route | at most 0 |  |  |  |  | not measured |  |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit 712f0b2 |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit 712f0b2 |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit 712f0b2 |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit 712f0b2 |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit 712f0b2 |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit 712f0b2 |
+| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit 712f0b2 |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit 712f0b2 |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit 712f0b2 |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit 712f0b2 |
+| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit 712f0b2 |
+| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit 712f0b2 |
+| temp_hold | at most 0 | 0 | 1 |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 220 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1034 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.76 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 431 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1535 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.34 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit 712f0b2 |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit 712f0b2 |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit 712f0b2 |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit 712f0b2 |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit 712f0b2 |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 712f0b2 |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 712f0b2 |
 
-What misses, and why, is in `signoff/pending`, which CI prints. The tuning path's noise is about five times lower than in the first cut, so the model's loop now holds lock and calibrates at tt, but the jitter estimate is still above 15 ps and the model's bandwidth measurement cannot see 1 to 2 ps of reference jitter under the loop's own noise. The DAC no longer loses charge at its major carries, and the ring's frequency at a fixed code is flat over temperature. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. The model now locks every seed within 15.2 us at all three corners and reads the calibrated bandwidth at 1.8 to 2.3 MHz. The jitter estimate at tt is 15.9 ps against 15 ps, with the V-to-I's input current still the largest source. g's settling from a preset 0.6 or 1.5 times G is too slow at every corner, and the estimate reads 19% high at ff_cold. The transistor loop holds its lock error within 16.4 ps at every corner after the settling run's stand-in was fitted against vctrl without the ring's kickback. The model's trajectory agrees within 9.2% at ss_hot but not at tt and ff_cold. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
 
 ### Layout of pll_vco
 
 ![pll_vco as drawn](doc/layout_vco.png)
 
-One row of devices under a channel of metal3 tracks, with the bank's MIM capacitors above it (1703 by 121 um, `layout/pll_vco.tcl`). DRC and LVS are clean, and `signoff/vco.toml` judges the drawn cell alone.
+One row of devices under a channel of metal3 tracks, with the bank's MIM capacitors above it (2730 by 121 um, `layout/pll_vco.tcl`). DRC and LVS are clean, and `signoff/vco.toml` judges the drawn cell alone.
 
 ### Lock transient at tt
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The settling run at tt from the same run: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The 100 ps step is taken up at about 4 ps a cycle, the error crosses zero 28 cycles later, and the loop then holds its bang-bang limit cycle within 17 ps.
+The settling run at tt from the CI run: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The DAC register holds the preset's integer part (121 for 121.82) until the logic acts, so the phase runs up to +125 ps first. The loop has pulled it back to +104 ps when the -100 ps step comes, and then holds its bang-bang limit cycle within 11.4 ps.
 
 ### Tuning curves at tt
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at tt on the extracted pll_vco, `signoff sim signoff/pll.toml tuning --corner tt --at temp=27 --at vdd=1.8`).
+Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at tt on the extracted pll_vco, from the CI run).
 
 ### Phase noise at tt
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
 
-Phase noise by source at 800 MHz, from the model with generators sized by .noise and the ring's impulse sensitivity function (an estimate, not a measurement). With the tuning path's present noise the loop slews, so the total is not the sum of the sources, and the bias and V-to-I mirrors lead every source.
+Phase noise by source at 800 MHz, from the model at tt in the CI run, with generators sized by .noise of the tuning path and the ring's impulse sensitivity function (an estimate, not a measurement). The V-to-I leads inside the loop's bandwidth, and the loop's bang-bang limit cycle shapes the total, so the total is somewhat more than the sum of the sources.
 
 ## Using it
 
-Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. With the drawn VCO it takes over an hour on two cores, since both benches simulate the extracted ring. The second builds everything from source and runs the project's tests.
+Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. It takes about 25 minutes on two cores, most of it the loop bench's settling run and ten transistor cycles. The second builds everything from source and runs the project's tests.
 
 ```
 make loop

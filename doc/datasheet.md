@@ -2,7 +2,7 @@
 
 paced-core generates the core clock of a many-core accelerator on SKY130. An integer-N bang-bang digital PLL multiplies a 50 MHz reference by N = 12 to 20, giving 600 to 1000 MHz from a 1.8 V supply (plus or minus 5%) between -40 and 125 °C. The logic runs on the reference clock. It turns the detector's early/late decisions into an 8-bit DAC code through a PI filter and a second-order delta-sigma modulator, and normalises the loop gain by g, the sum of an eight-tap LMS estimate of the loop gain G. The analog path is a current-steering DAC, a second-order RC filter, a V-to-I and a three-stage current-starved ring with a 5-bit capacitor band bank, a TSPC divider and a TSPC bang-bang detector.
 
-pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_vco.tcl`, 1703 x 121 um), and every bench simulates its capacitance-only extraction. The other blocks are schematic. Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the loop model. Rows of the specification that miss or have no figure yet are in `signoff/pending` with the reason.
+pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_vco.tcl`, 2730 x 121 um), and every bench simulates its capacitance-only extraction. The other blocks are schematic. Every figure below names the run that made it and whether it comes from the schematic, the extracted layout or the loop model. Rows of the specification that miss or have no figure yet are in `signoff/pending` with the reason.
 
 ## Pins of the analog macro (pll_analog)
 
@@ -50,13 +50,11 @@ The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acqui
 
 ## Results
 
-The specification's rows, each with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, are in the table of the README. The whole of CI on this release was stopped before its end, so that table names for each figure whether it comes from that CI run or from a design run of one bench at one corner on the same circuits.
-
-The model's rows have no figure yet on the extracted VCO with device noise. In CI the noise bench failed at tt on the extracted cell (its split of the VCO's devices into ring and V-to-I read the schematic's names, which the extraction does not keep; mended since), and the model bench ran over its time-out at ss_hot and ff_cold. Without device noise the model at tt printed bandwidths of 1.90 and 2.10 MHz at 1 and 2 ps of reference jitter, g within 1.45% of G, a one-tap ratio of 0.44, 6.4% after the freeze, a 12.5 us cold start and lock held through 40 K of drift either way, with g's settling still at the run's 1200 us. On the schematic VCO with the repaired tuning path's noise the model's jitter estimate at tt was 19.1 ps (V-to-I 13.5, ring 5.3, bias 5.1, filter 4.5, modulator 3.0, DAC 2.5 ps), against 1258 ps before the repair.
+The specification's rows, each with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, are in the table of the README, written from the whole CI run on commit 712f0b2. In short: the band rows are met on the extracted VCO at every corner and crossing, and the model locks within 15.2 us, calibrates the bandwidth to 1.8 to 2.3 MHz at 1 and 2 ps of reference jitter and returns within 10% after the freeze test at every corner. The jitter estimate at tt is 15.9 ps against 15 ps (V-to-I 10.0, ring 6.0, bias 4.6, filter 4.0, modulator 2.9, DAC 2.4 ps by source). The transistor loop's lock error is 11.4, 16.4 and 13.2 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a reference spur of -55 to -63 dBc and 16.9 mW of analog power at tt. g settles too slowly from its presets at every corner, and it reads 19% above G at ff_cold.
 
 ## Blocks
 
-The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release. pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the tuning and vco rows from the runs of 21 December after the V-to-I was resized, the lock points from bench model's runs of 04:19 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
 | Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
 |---|---|---|---|---|---|---|
@@ -66,19 +64,19 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_dac | worst DNL | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | dac |
 | pll_dac | mean error toggling 63/64, 127/128, 191/192 | -0.07, -0.10, -0.05 LSB | 0.03, -0.01, 0.07 LSB | 0.01, -0.08, 0.01 LSB | worst 0.17, 0.10 LSB | dac |
 | pll_dac | power | 0.94 mW | 0.92 mW | 1.01 mW | 0.59, 0.81 mW | dac |
-| pll_vco | range over 32 bands, code 0 to 255 (extracted) | 346.9 to 1374.5 MHz | 249.0 to 1077.2 MHz | from 506.1 MHz (run stopped) | 243.2 to 1076.1 MHz (ss) | tuning |
-| pll_vco | least overlap of adjacent bands (extracted) | 66.8% | 63.0% | | 70.9% (ss) | tuning |
-| pll_vco | band for 1000 MHz at code 128 (extracted) | 26 | 31 | | 31 (ss) | tuning |
-| pll_vco | band 31 and band 0 at mid-code vctrl, ideal bias (extracted) | 1248.7, 425.2 MHz | 1136.8, 373.1 MHz | 1493.6, 523.1 MHz | | vco (signoff/vco.toml) |
+| pll_vco | range over 32 bands, code 0 to 255 (extracted) | 324.1 to 1365.3 MHz | 224.7 to 1041.3 MHz | 466.2 to 1871.7 MHz | 220.0 to 1034.5, 431.0 to 1534.7 MHz | tuning |
+| pll_vco | least overlap of adjacent bands (extracted) | 73.4% | 69.1% | 77.3% | 77.8%, 64.3% | tuning |
+| pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 121.7 | 31, 204.5 | 19, 129.4 | | model |
+| pll_vco | least margin of the band span over 600 to 1000 MHz, ideal bias (extracted) | 22.3% | 9.7% | 18.9% | | vco (signoff/vco.toml) |
 | pll_vco | ring at band 15, code 128 against temperature (schematic) | -0.004 %/K over -40 to 125 °C | | | | private deck |
 | pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | 0, 0 | div |
 | pll_bpd | decision offset | | | | 0.02, 2.56 ps | bpd |
 
-pll_vco measures 1703 by 121 um. Its devices sit in one row under a channel of metal3 tracks, with the bank's MIM capacitors above the channel, and the three stages and their ring tracks are alike. DRC (KLayout deck and Magic's full rules) is clean, LVS matches, and the capacitance-only extraction adds 5705 fF of wiring. The drawn wiring, about 200 fF on each ring node, takes the place of the schematic's fixed loads, so the schematic alone now runs about 2.5 times faster than the drawn cell (3.4 GHz at band 31 at tt) and is not used in any bench.
+pll_vco measures 2730 by 121 um (3.31e5 um^2). Its devices sit in one row under a channel of metal3 tracks, with the bank's MIM capacitors above the channel, and the three stages and their ring tracks are alike. DRC (KLayout deck and Magic's full rules) is clean and LVS matches. The drawn wiring, about 200 fF on each ring node, takes the place of the schematic's fixed loads, so the schematic alone runs about 2.5 times faster than the drawn cell and is not used in any bench. The benches simulate Magic's capacitance-only extraction with the fingers of each device merged into one instance (`doc/notes/extraction-merged-fingers.md`).
 
 ![pll_vco as drawn](layout_vco.png)
 
-The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node.
+The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node. The V-to-I runs its degenerated pair from 600 uA tails, and its starving diodes are longer than the ring's starving devices (pmos 320/0.5, nmos 164/1), because their noise reaches the ring unfiltered (`doc/notes/vi-flicker.md`).
 
 ## Loop settings
 
@@ -88,4 +86,4 @@ The modulator's quantizer step is 1 code for training and tracking alike, the re
 
 ## Open items
 
-See `signoff/pending`. In short: the model's rows on the extracted VCO with device noise, the jitter estimate (19.1 ps against 15 ps on the schematic VCO), the benches' time on the extracted VCO, the duty-cycle bench, the flow and the bring-up code.
+See `signoff/pending`. In short: the jitter estimate (15.9 ps against 15 ps), g's settling and its estimate at ff_cold, the model's agreement with the transistor loop at tt and ff_cold, the logic bench's six failed checks, the duty-cycle bench, the flow and the bring-up code.
