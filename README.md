@@ -79,6 +79,8 @@ The table below is written by `tools/results_table.py` from the values of the wh
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 712f0b2 |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 712f0b2 |
 
+In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 22.3%, 9.7% and 18.9% at tt, ss_hot and ff_cold (at least 5%). CI took 50 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
+
 What misses, and why, is in `signoff/pending`, which CI prints. The model now locks every seed within 15.2 us at all three corners and reads the calibrated bandwidth at 1.8 to 2.3 MHz. The jitter estimate at tt is 15.9 ps against 15 ps, with the V-to-I's input current still the largest source. g's settling from a preset 0.6 or 1.5 times G is too slow at every corner, and the estimate reads 19% high at ff_cold. The transistor loop holds its lock error within 16.4 ps at every corner after the settling run's stand-in was fitted against vctrl without the ring's kickback. The model's trajectory agrees within 9.2% at ss_hot but not at tt and ff_cold. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
 
 ### Layout of pll_vco
