@@ -201,8 +201,7 @@ def ring_alone(folder, corner, code, vctrl, runs):
     deck = [f"* ring alone, code {code}", f".include {corner['header']}", f".include {corner['netlist']}",
             ".option method=trap", f"vdd vdd 0 {vdd}", f".param vc={vctrl:.7f} kick=0.8"]
     deck += [f"vb{bit} band{bit} 0 dc 0" for bit in bits]
-    # the DAC is not here, so nothing drives its clock net
-    deck += [line for line in blocks.ring_path([f"band{bit}" for bit in bits]) if not line.startswith("cw_ref ")]
+    deck += blocks.ring_path([f"band{bit}" for bit in bits])
     deck += [".ic v(xvco.p1)={kick}", ".control", "set wr_singlescale", "set wr_vecnames", "op",
              f"let kick_level = v(xvco.p1) - {RING_KICK}", 'set kick_text = "$&kick_level"', "destroy all",
              "alterparam kick = $kick_text", "reset"]
@@ -314,6 +313,16 @@ def preset_code(folder, corner, band, at_128, dac, log):
         if lower - 1 <= guess <= lower + 2:
             return guess, lower, points
     raise BenchError(f"no pair of codes in band {band} brackets {F_TARGET / 1e6:.0f} MHz after three tries")
+
+
+def lock_point(folder, corner, log):
+    """The DAC's static levels, the band and the exact preset code for the target, with the points that
+    the preset search measured."""
+    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+    dac = blocks.measure_dac(site)
+    band, at_128 = choose_band(folder, corner, dac, log)
+    exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
+    return dac, band, exact, lower, points
 
 
 def fit_ring(folder, corner, band, exact, lower, points, log):
@@ -630,10 +639,7 @@ def main_full(folder, corner, args, log):
         (folder / "pll_analog_mixed.spice").write_text(text)
         corner["analog"] = folder / "pll_analog_mixed.spice"
         corner["extra"] = [ROOT / "benches/loop/behavioural.spice"]
-    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
-    dac = blocks.measure_dac(site)
-    band, at_128 = choose_band(folder, corner, dac, log)
-    exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
+    dac, band, exact, lower, points = lock_point(folder, corner, log)
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
     start_code = integral >> 16
@@ -698,10 +704,7 @@ def main():
         return
 
     # block runs: band, exact preset, ring fit, divider delay and the other block figures
-    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
-    dac = blocks.measure_dac(site)
-    band, at_128 = choose_band(folder, corner, dac, log)
-    exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
+    dac, band, exact, lower, points = lock_point(folder, corner, log)
     fit = fit_ring(folder, corner, band, exact, lower, points, log)
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
     cvi = vi_load(folder, corner, band, fit["v_lock"])
