@@ -1,7 +1,7 @@
 PYTHON ?= /usr/bin/python3
 export TMPDIR ?= /tmp
 
-SUITES = rtl-test cosim-smoke synth test-estimator model-test meas-test
+SUITES = rtl-test cosim-smoke synth test-estimator model-test meas-test bringup-test
 
 .PHONY: all setup test loop loop-full signoff plots clean
 all: estimator
