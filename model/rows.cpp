@@ -23,7 +23,10 @@ constexpr double kCycleUs = 0.02;
 constexpr long kConverge = 50000;        // estimator enable to the first bandwidth window (1 ms)
 constexpr long kChunk = 1L << 20;        // recorded and measured at a time (21 ms)
 constexpr int kWindowChunks = 4;         // bandwidth window (84 ms)
-constexpr int kFreezeChunks = 8;         // each freeze window (168 ms)
+// The return is a ratio of two windows' bandwidths, each read to about 3% over 168 ms at ff_cold, which
+// left the figure within its own spread of the 10% limit; the two windows it compares run three times longer.
+constexpr int kFreezeChunks = 24;        // before and restored windows (503 ms)
+constexpr int kFrozenChunks = 8;         // frozen window (168 ms)
 constexpr long kSettleRun = 60000;       // enable to the end of a settling run (1.2 ms)
 constexpr long kSettleTail = 20000;      // G of a settling run from its last 400 us
 constexpr long kFreezeRamp = 100000;     // 2 ms
@@ -355,7 +358,7 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   experiment.pll().ramp_supply(to, kFreezeRamp * kCycleUs * 1e-6);
   experiment.run(kFreezeRamp, false);
   const LockEvents after_ramp = experiment.lock_events();
-  const Calibrated frozen = measure_window(experiment, &modulation, kFreezeChunks, tally);
+  const Calibrated frozen = measure_window(experiment, &modulation, kFrozenChunks, tally);
   experiment.record().clear();
   const LockEvents at_clear = experiment.lock_events();
 
@@ -368,6 +371,11 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   const bool reference = before.bandwidth_mhz > 0;
   print("freeze_return_pct", reference ? 100 * std::fabs(restored.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%.2f");
   print("freeze_drift_pct", reference ? 100 * (frozen.bandwidth_mhz / before.bandwidth_mhz - 1) : 100, "%+.2f");
+  if (reference)
+    print("freeze_return_error_pct",
+          100 * restored.bandwidth_mhz / before.bandwidth_mhz *
+              std::hypot(restored.bandwidth_error_mhz / restored.bandwidth_mhz, before.bandwidth_error_mhz / before.bandwidth_mhz),
+          "%.2f");
   if (!reference) std::printf("# freeze_return_pct, freeze_drift_pct: no bandwidth before the freeze, printed as 100\n");
   for (const auto& [name, run] : {std::pair{"before", &before}, std::pair{"frozen", &frozen}, std::pair{"restored", &restored}}) {
     if (!run->bandwidth_note.empty()) std::printf("# freeze bandwidth %s: %s\n", name, run->bandwidth_note.c_str());
@@ -382,9 +390,10 @@ void freeze_test(const Blocks& blocks, int quantizer) {
   print("freeze_g_over_G_restored", restored.g / (restored.nkt_model_ps * restored.kbpd));
   print("freeze_supply_from_v", nominal_higher ? blocks.vdd_v : blocks.supply2.supply_v, "%.3f");
   print("freeze_supply_to_v", nominal_higher ? blocks.supply2.supply_v : blocks.vdd_v, "%.3f");
-  std::printf("# freeze times: calibrated %.0f us after enable, window %.0f us; ramp %.0f us, then frozen window; "
+  std::printf("# freeze times: calibrated %.0f us after enable, window %.0f us; ramp %.0f us, then frozen window of %.0f us; "
               "freeze cleared, return window from %.0f us after the clear\n",
-              kConverge * kCycleUs, kFreezeChunks * kChunk * kCycleUs, kFreezeRamp * kCycleUs, kReturnWait * kCycleUs);
+              kConverge * kCycleUs, kFreezeChunks * kChunk * kCycleUs, kFreezeRamp * kCycleUs,
+              kFrozenChunks * kChunk * kCycleUs, kReturnWait * kCycleUs);
   print("freeze_return_after_us", kReturnWait * kCycleUs, "%.0f");
   tally.print("freeze");
   const LockEvents& end = experiment.lock_events();
