@@ -190,5 +190,5 @@ Review of the updated plan
    * - P5
      - The loop's CI budget was counted twice, and a fifth fault was ordered.
      - serious
-     - The whole loop bench stays within 15 minutes a corner, and the project keeps one DAC fault entry, so it has three faults and the layout fault. The DAC fault swaps the two top bits' weights and was aimed at the model row cold_start. With pll_vco extracted the model bench takes about 40 minutes a corner, and that fault's three reruns of it, which run after every other check, would have doubled CI's longest path, so the entry is now aimed at row dac_dnl of the DAC bench, and a fault that moves a model row stays on the open list.
-     - CI wall time in the closing note of each change; fault ``dac_msb_swap`` with ``fails = "spec:dac_dnl"``; the open item ``fault_model_row``.
+     - The project keeps four faults: the bias start-up branch, a filter capacitor slip, the estimator's update sign and a missing via in pll_vco. The DAC's bit swap was the circuit fault meant for a model row, but under it bench model stops at its own check that vctrl rises with the code and prints no model row, so the filter slip (ten times the first section's capacitor) took its place (``doc/notes/fault-lpf-cap.md``). The loop bench still takes 21 to 24 minutes a corner, which stays on the open list.
+     - Fault ``lpf_cap_mult`` with ``fails = "spec:cold_start"`` (cold_start 2000 us against 13.8 us at tt, design run); CI wall time in each closing note; the open items ``loop_bench_time`` and ``ci_time``.

@@ -24,3 +24,10 @@ single_tap_bias is met at every corner where the loop stays locked and fails und
 ## Aimed at dac_dnl since the VCO is drawn
 
 With pll_vco extracted, bench model takes about 40 minutes a corner, and signoff plants faults after every other check, so this fault's three reruns of bench model would have doubled CI's longest path. The entry in signoff/pll.toml now names row dac_dnl, which the same swap fails at once (the DNL at code 64 is about 63 LSB), and a fault that moves a model row is on the open list until bench model is fast enough.
+
+## Retired
+
+With bench model at 13 to 18 CPU minutes a corner the swap was aimed at a model row again, and the bench then
+stopped at its own check that vctrl rises with the code, so no model row was printed. The circuit fault that
+moves a model row is now the filter capacitor slip (the note "The circuit fault that moves a model row"), and
+this patch is no longer in the project.

@@ -1,0 +1,22 @@
+# The circuit fault that moves a model row
+
+The DAC's bit swap could not serve as the circuit fault for a model row. Bench model reads the ring's tables
+against vctrl at codes 0, 64, 128, 192 and 255, and under the swap vctrl falls from code 64 to 128, so the bench
+stops at its own check ("vctrl does not rise with the code", design run at tt on a patched copy) and prints no
+model row. A crash is no catch. The tables could be rebuilt around a falling DAC, but the loop has no use for
+such a DAC, and the bench's check is the right answer to one.
+
+The fault is now a slip in pll_lpf: the first section's MIM capacitor with mult 40 where 4 was meant. Bench
+model at tt on a patched copy (design run, extracted pll_vco) measured the filter's poles at 1.26 and 6.26 MHz,
+against 5.44 and 12.40 MHz, and the model then read:
+
+| Row | Without the fault | With it |
+|---|---|---|
+| cold_start | 13.81 us | 2000 us (no lock within the run) |
+| bandwidth_ref1ps | 2.07 MHz | 0 (no tracking) |
+| single_tap_bias | 0.655 | 1.229 |
+| gain_estimate | 7.4% | 37387% |
+| jitter (estimate) | 15.9 ps | 45.9 ps |
+
+The fault entry names cold_start. With it the circuit faults are the bias start-up branch and this capacitor,
+and the DAC's dac_dnl row keeps its own known-answer check in the DAC bench.
