@@ -27,6 +27,13 @@ def test_fingers_of_one_size_become_one_instance_with_m():
     assert got["X0"].split()[1:5] == ["a", "g", "vdd", "vdd"]
 
 
+def test_a_merged_instance_carries_mult_for_its_mismatch():
+    got = instances(merged("fingers.spice"))
+    assert " mult=3 m=3" in got["X0"]
+    assert " mult=2 m=2" in got["X4"]
+    assert "mult=" not in got["X3"]
+
+
 def test_a_finger_of_another_size_stays_apart():
     got = instances(merged("fingers.spice"))
     assert "X3" in got and " m=" not in got["X3"]

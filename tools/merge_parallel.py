@@ -2,7 +2,9 @@
 
 Magic extracts every finger of a wide transistor, every unit of a MIM bank and every resistor segment as its own
 instance. Instances with the same model, the same nets and the same sizes carry the same current and charge, so
-one instance with m = (their count) simulates the same circuit with fewer device evaluations. A transistor whose
+one instance with m = (their count) simulates the same circuit with fewer device evaluations. The kit's models
+draw mismatch once an instance with a spread that falls as 1/sqrt(w*l*mult) and never read m, so the merged
+instance carries mult with m, and its one draw has the spread of the fingers' mean. A transistor whose
 drain and source are swapped (with its drain and source areas) is the same device. Parasitic capacitors between
 the same two nets are summed. Nothing else is changed: a device with a different size, or already with m, stays
 apart.
@@ -27,7 +29,7 @@ def _key(tokens):
         raise ValueError("no nets and model")
     nets, model, params = body[:model_at], body[model_at], body[model_at + 1:]
     values = dict(p.split("=", 1) for p in params)
-    if any(k.lower() == "m" for k in values):
+    if any(k.lower() in ("m", "mult") for k in values):
         return None
     if _is_mos(model) and len(nets) == 4 and nets[2] < nets[0]:
         nets = [nets[2], nets[1], nets[0], nets[3]]
@@ -89,7 +91,7 @@ def _emit(order, devices, caps):
             name, count = devices[key]
             nets, model, params = key
             sizes = " ".join(f"{k}={v}" for k, v in params)
-            lines.append(f"{name} {' '.join(nets)} {model} {sizes}" + (f" m={count}" if count > 1 else ""))
+            lines.append(f"{name} {' '.join(nets)} {model} {sizes}" + (f" mult={count} m={count}" if count > 1 else ""))
         else:
             name, value = caps[key]
             lines.append(f"{name} {key[0]} {key[1]} {value:.6g}")
