@@ -2,17 +2,18 @@
 
 .subckt pll_obuf vdd vss in out
 
-* Every stage has a pmos/nmos ratio of 2.5, which centres the duty at ss_hot.
+* Every stage has a pmos/nmos ratio of 2.5, which moves a 50% input by under
+* 0.3% from tt to ff_cold and takes about 0.6% off at ss_hot.
 * Odd and even stages skew the duty in opposite directions, so changing the
 * ratio of one stage alone moves the output duty by 0.5 to 0.8% per 0.1.
-* The first two stages are twice the size a plain taper of 3 would give,
-* because mismatch in the small first stage otherwise dominates the duty spread.
+* The first stage is larger than a plain taper would give, because its
+* mismatch on the ring tap's edges otherwise rivals the tap's own.
 
-* stage 1, about 4 fF on the ring tap
-X1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78
-X1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* stage 1, about 6 fF on the ring tap
+X1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+X1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* stage 2, taper 3
+* stage 2, taper 2.1
 X2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=13.18 ps=13.18
 X2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 

@@ -227,14 +227,16 @@ foreach k {1 2 3} {
     lappend ring_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
     lappend starve_n [list Mns$k nfet_01v8 180 0.3 36 vss b$k vbn vss]
 }
+# Each tap's four devices sit together to keep t1 to t3 short.
+set taps {}
 set taps_p {}
 set taps_n {}
 foreach k {1 2 3} {
     set u [expr {$k == 3 ? "ring_out" : "u$k"}]
-    lappend taps_p [list Mt${k}ap pfet_01v8 2 0.15 1 vdd t$k p$k vdd]
-    lappend taps_p [list Mt${k}bp pfet_01v8 4 0.15 1 vdd $u t$k vdd]
-    lappend taps_n [list Mt${k}an nfet_01v8 1 0.15 1 vss t$k p$k vss]
-    lappend taps_n [list Mt${k}bn nfet_01v8 2 0.15 1 vss $u t$k vss]
+    lappend taps [list Mt${k}ap pfet_01v8 1.85 0.15 1 vdd t$k p$k vdd]
+    lappend taps [list Mt${k}bp pfet_01v8 2.4 0.15 1 vdd $u t$k vdd]
+    lappend taps [list Mt${k}bn nfet_01v8 1.2 0.15 1 vss $u t$k vss]
+    lappend taps [list Mt${k}an nfet_01v8 1.15 0.15 1 vss t$k p$k vss]
 }
 foreach k {1 2} {
     lappend taps_p [list Mdl${k}p pfet_01v8 4 0.15 1 vdd z$k u$k vdd]
@@ -291,6 +293,7 @@ place $decode
 place $starve_p
 set ring_start $cursor
 place $ring_p
+place $taps
 place $taps_p
 place $taps_n
 place $ring_n
@@ -341,8 +344,10 @@ dict set cap_nets Cbp {vdd vbp}
 dict set cap_nets Cbn {vbn vss}
 
 # tracks
-# Ring nodes come first, next to the devices. vdd and vss are wider.
-set nets {p1 p2 p3}
+# Ring nodes come first, next to the devices, then the taps' inner nodes,
+# whose stubs would otherwise reach far up the channel and double their load.
+# vdd and vss are wider.
+set nets {p1 p2 p3 t1 t2 t3}
 foreach t $terminals {
     set net [lindex $t 0]
     if {[lsearch -exact $nets $net] < 0} {lappend nets $net}

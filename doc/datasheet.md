@@ -48,6 +48,33 @@ pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_
 
 The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. The estimator starts 2048 cycles after lock when it is enabled. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
+## Bring-up code
+
+`firmware/pll_bringup.c` brings the loop up through the register bus alone. The platform supplies a 16-bit bus write and read by address and a wait of a number of reference cycles, and every time-out is a count of those cycles. Each call returns one status. A call that fails puts control and N back as it found them and reads the five writable registers again, so the caller never loses its settings.
+
+| Call | What it does |
+|---|---|
+| pll_power_up(n) | writes N, turns the loop off and on, waits for lock (bias start, band search, acquisition), estimator off |
+| pll_search_band(&band) | clears manual band and relocks, returns the band found |
+| pll_enable_estimator, pll_wait_converged | restarts the estimator from g preset and waits for its converged flag |
+| pll_freeze(frozen) | holds or releases taps, g and 1/g; release restarts the step-size ladder |
+| pll_change_n(n) | writes a new N, which starts a relock, and waits for lock; an illegal N leaves the old one in use |
+| pll_recover | waits for the sequencer's own relock after a loss of lock, requests one more if it does not come, then clears the loss bit |
+
+| Status | Meaning |
+|---|---|
+| PLL_OK | done |
+| PLL_ERROR_N | N outside 12 to 20, refused by the logic |
+| PLL_ERROR_DISABLED | the loop, or the estimator for its waits, is off |
+| PLL_ERROR_NOT_LOCKED | the call needs a locked loop |
+| PLL_ERROR_SEQUENCER | the sequencer did not answer a request |
+| PLL_ERROR_LOCK_TIMEOUT | no lock within the lock limit |
+| PLL_ERROR_CALIBRATION_FAILED | the estimator's failed flag |
+| PLL_ERROR_CONVERGE_TIMEOUT | no converged flag within the convergence limit |
+| PLL_ERROR_REGISTER | a register read back other than written or than found |
+
+The default limits are 5000 cycles for lock (five times the specification's cold start), 200000 for convergence and 8 for the sequencer to answer a request. `make bringup-test` runs 21 cases against the model at tt, among them an illegal N (11, 21 and 31), a calibration that fails (400 ps of reference jitter drives g under its rail), a lock that never comes (a blocks file whose ring cannot reach the target) and bus writes that are lost.
+
 ## Results
 
 The specification's rows, each with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, are in the table of the README, written from the whole CI run on commit 712f0b2. In short: the band rows are met on the extracted VCO at every corner and crossing, and the model locks within 15.2 us, calibrates the bandwidth to 1.8 to 2.3 MHz at 1 and 2 ps of reference jitter and returns within 10% after the freeze test at every corner. The jitter estimate at tt is 15.9 ps against 15 ps (V-to-I 10.0, ring 6.0, bias 4.6, filter 4.0, modulator 2.9, DAC 2.4 ps by source). The transistor loop's lock error is 11.4, 16.4 and 13.2 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a reference spur of -55 to -63 dBc and 16.9 mW of analog power at tt. g settles too slowly from its presets at every corner, and it reads 19% above G at ff_cold.
