@@ -293,7 +293,7 @@ def measure(corner, log):
         # picked is run at code 128 alone first, because it often turns out no nearer than its
         # neighbour once measured.
         probes = {}
-        for round_ in range(6):
+        for round_ in range(12):
             table = table_of(results, bands, CODES)
             grid, _ = vctrl_grid(results, bands, CODES)
             lock_bands = nearest_bands(table, grid, {band: result.hz for band, result in probes.items()})
@@ -316,7 +316,7 @@ def measure(corner, log):
             results.update(gather(ring_sessions(workers, corner, corner.vdd, runs, f"ring_b{round_}_", 0)))
             bands = sorted(bands + new)
         else:
-            raise MeasureError("the nearest band at code 128 keeps moving after six rounds")
+            raise MeasureError("the nearest band at code 128 keeps moving after twelve rounds")
 
         table = table_of(results, bands, CODES)
         grid, _ = vctrl_grid(results, bands, CODES)

@@ -7,3 +7,11 @@ The period is not linear in (31 - band) because the bank's bits are not exactly 
 We now measure the lock bands themselves. The bench starts from bands 0, 16 and 31, picks the band nearest N x 50 MHz at code 128 for N = 12, 16 and 20 from that table, measures those bands at every code, and picks again until the nearest band is a measured one. At tt the first pick for N = 12 was band 12 and the second band 13, so both are in the table. The check band is then the unmeasured band farthest from every measured one (band 6 at tt), and its prediction error is printed as ring_check_error_pct (0.42% at tt, bench model through `signoff sim`).
 
 Bands that the loop does not lock in are still predicted, so the model's band search sees errors of up to about 1.5% near band 31.
+
+## Six rounds were too few at ff_cold
+
+With the tap buffers redrawn for the output duty, bench model at ff_cold (design run, extracted pll_vco) stopped with
+"the nearest band at code 128 keeps moving after six rounds". The table of bands 0, 16 and 31 put N = 16 one band
+too low each time: it picked band 11, and bands 11, 12 and 13 each measured below 800 MHz at code 128 in turn, while
+band 14 reads 817.5 MHz there. Each round probes one band, so the search ran out of rounds one band short. The limit is
+twelve rounds now. A corner that settled within six takes the same path as before.
