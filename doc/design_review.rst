@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - beta*fr/2pi is the unity-gain frequency, not the -3 dB bandwidth. With beta = 0.25 the -3 dB bandwidth is 3.7 to 4.5 MHz and the phase margin 26 to 38 degrees with the RC poles 30% either side.
      - serious
      - beta = 0.12 and alpha = beta/32, set from the closed loop at the real 1.5-cycle latency. The half-cycle path from the code register to the DAC's falling-edge register must be constrained in the flow.
-     - Model rows bandwidth_ref1ps and bandwidth_ref2ps at three corners, and the estimator test's bandwidth cases. The flow slack row needs the flow, which is pending.
+     - Model rows bandwidth_ref1ps and bandwidth_ref2ps at three corners, and the estimator test's bandwidth cases. The flow slack rows stay pending until a routed run of the flow finishes.
    * - 2
      - Freezing the integral path loses lock. With the integral held and the supply moving from 1.80 to 1.71 V, the proportional path corrects about 50 ppm against a 4 to 5% move and the loop slips within 50 cycles.
      - serious
@@ -180,8 +180,8 @@ Review of the updated plan
    * - P3
      - The flow would constrain the wrong half-cycle path.
      - serious
-     - Open: the flow is not built yet.
-     - Flow rows (``signoff/pending``).
+     - The flow (``flow/config.mk``, ``flow/pll_ctrl.sdc``) constrains early with an input delay and the code with an output delay, both against the falling reference edge, so each has half a period, and ``benches/flow/flow.py`` prints the slack of each path by name at both corners (``doc/notes/flow-timing.md``). Open: the detailed routing takes hours on one core, so no routed slack has been read.
+     - ``make flow`` (early_setup_slack_ns, code_setup_slack_ns and the three flow rows); its report parsing in ``tests/test_flow.py``; the flow rows stay in ``signoff/pending`` until a routed run finishes.
    * - P4
      - freeze_return cannot fail when the restore is broken.
      - serious

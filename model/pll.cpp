@@ -110,7 +110,7 @@ void Pll::advance(double until) {
     if (cycles < remaining_) {
       if (options_.rc_filter) filter_ = ahead;
       else filter_.settle(input_v_);
-      follow_dither(slope, span);
+      follow_dither(span);
       remaining_ -= cycles;
       time_ = until;
       continue;
@@ -127,17 +127,19 @@ void Pll::advance(double until) {
     }
     if (options_.rc_filter) filter_.hold(input_v_, tau);
     else filter_.settle(input_v_);
-    follow_dither(slope, tau);
+    follow_dither(tau);
     time_ += tau;
     divider_edge(time_);
   }
 }
 
-void Pll::follow_dither(double slope, double span) {
+// The modulator's share is followed as the area of its vctrl (V s), which telescopes to a bounded sum,
+// and turned into ring phase with the ring's slope where it runs now. Summing slope times area each
+// step instead, with a slope that moves with vctrl, adds a random walk that swamps the share over a long
+// window once the ring's slope is continuous.
+void Pll::follow_dither(double span) {
   if (!options_.track_dither) return;
-  const double area = options_.rc_filter ? dither_filter_.hold(dither_input_v_, span) : dither_input_v_ * span;
-  dither_cycles_ += slope * area;
-  dither_hz_ = slope;
+  dither_area_vs_ += options_.rc_filter ? dither_filter_.hold(dither_input_v_, span) : dither_input_v_ * span;
 }
 
 void Pll::divider_edge(double ring_edge) {
@@ -237,7 +239,7 @@ double Pll::nkt_ps() const {
 double Pll::dither_shift_s() const {
   double slope = 0;
   const double f = ring_hz(filter_.output(), &slope);
-  return -dither_cycles_ / f;
+  return -slope * dither_area_vs_ / f;
 }
 
 void Pll::run(long cycles) {

@@ -90,7 +90,7 @@ class Pll {
   void step_cycle();
   void advance(double until);
   void divider_edge(double ring_edge);
-  void follow_dither(double slope, double span);
+  void follow_dither(double span);
   double dither_shift_s() const;
   void update_conditions();
   double ring_hz(double vctrl, double* slope) const;
@@ -120,7 +120,7 @@ class Pll {
   bool bias_seen_ = false;
   std::deque<double> edges_;  // divider output edges
   RcFilter dither_filter_;    // code less word, as vctrl, and the ring phase it alone has added
-  double dither_input_v_ = 0, dither_cycles_ = 0, dither_hz_ = 0;
+  double dither_input_v_ = 0, dither_area_vs_ = 0;
   double remainders_[3] = {0, 0, 0};
   double noise_hz_ = 0;       // ring frequency noise over this cycle, at noise_fosc
   bool reset_asserted_ = false;

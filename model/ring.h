@@ -13,11 +13,12 @@ class BandCurve {
  public:
   BandCurve(const SupplyTables& tables, int band);
 
-  // frequency (Hz) and its slope (Hz/V) at vctrl; linear beyond the grid's ends
+  // frequency (Hz) and its slope (Hz/V) at vctrl: a shape-preserving cubic through the grid, whose
+  // slope is continuous; linear beyond the grid's ends
   double hz(double vctrl, double* slope = nullptr) const;
 
  private:
-  std::vector<double> vctrl_, hz_;
+  std::vector<double> vctrl_, hz_, slope_;
 };
 
 class Ring {

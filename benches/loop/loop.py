@@ -316,13 +316,13 @@ def preset_code(folder, corner, band, at_128, dac, log):
 
 
 def lock_point(folder, corner, log):
-    """The DAC's static levels, the band and the exact preset code for the target, with the points that
-    the preset search measured."""
+    """The corner's block site, the DAC's static levels, the band and the exact preset code for the
+    target, with the points that the preset search measured."""
     site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
     dac = blocks.measure_dac(site)
     band, at_128 = choose_band(folder, corner, dac, log)
     exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
-    return dac, band, exact, lower, points
+    return site, dac, band, exact, lower, points
 
 
 def fit_ring(folder, corner, band, exact, lower, points, log):
@@ -639,7 +639,7 @@ def main_full(folder, corner, args, log):
         (folder / "pll_analog_mixed.spice").write_text(text)
         corner["analog"] = folder / "pll_analog_mixed.spice"
         corner["extra"] = [ROOT / "benches/loop/behavioural.spice"]
-    dac, band, exact, lower, points = lock_point(folder, corner, log)
+    _, dac, band, exact, lower, points = lock_point(folder, corner, log)
     integral = round(exact * 65536)
     build_logic(folder, integral, band)
     start_code = integral >> 16
@@ -704,7 +704,7 @@ def main():
         return
 
     # block runs: band, exact preset, ring fit, divider delay and the other block figures
-    dac, band, exact, lower, points = lock_point(folder, corner, log)
+    site, dac, band, exact, lower, points = lock_point(folder, corner, log)
     fit = fit_ring(folder, corner, band, exact, lower, points, log)
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
     cvi = vi_load(folder, corner, band, fit["v_lock"])

@@ -456,6 +456,31 @@ int main(int argc, char** argv) {
     check("ring_interpolation", std::fabs(Ring(blocks, 20).hz(0.6, &slope) - 900e6) < 1 && std::fabs(slope - 500e6) < 1);
   }
 
+  // a bent table: secants 500 and 250 MHz/V, knot slope their harmonic mean, 333.3 MHz/V, the same on
+  // both sides of the knot; the start slope (3 x 500 - 250) / 2 = 625 MHz/V; halfway between the first
+  // two knots 900 MHz + 0.05 V x (625 - 333.3) MHz/V = 914.58 MHz, above the chord's 900
+  {
+    std::string bent = kBlocks;
+    bent.replace(bent.find("800 1000 1200"), 13, "800 1000 1100");
+    Blocks blocks;
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_bent.txt", bent)); });
+    double at_knot = 0, below = 0, above = 0, start = 0, mid_slope = 0;
+    const Ring ring(blocks, 20);
+    const double knot = read ? ring.hz(0.8, &at_knot) : 0;
+    if (read) {
+      ring.hz(0.8 - 1e-9, &below);
+      ring.hz(0.8 + 1e-9, &above);
+      ring.hz(0.4, &start);
+    }
+    const double mid = read ? ring.hz(0.6, &mid_slope) : 0;
+    check("ring_knot_slope", read && std::fabs(knot - 1000e6) < 1 && std::fabs(at_knot - 1e9 / 3) < 1e3 &&
+                                 std::fabs(below - above) < 1e3 && std::fabs(start - 625e6) < 1e3,
+          text("slope %.3f MHz/V at the knot, %.3f MHz/V at the start", at_knot / 1e6, start / 1e6) +
+              text(" (%.3f below, %.3f above)", below / 1e6, above / 1e6));
+    check("ring_bent_midpoint", read && std::fabs(mid - 914.5833e6) < 1e3 && mid_slope > 333e6 && mid_slope < 625e6,
+          text("%.4f MHz, slope %.3f MHz/V", mid / 1e6, mid_slope / 1e6));
+  }
+
   // warm and cool tables, and a second table of one band scaling every other band by its ratio
   {
     Blocks blocks;

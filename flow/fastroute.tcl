@@ -1,0 +1,6 @@
+# Less of met1 and met2 for the global router, so that wires leave the pins' layers for met3 and met4
+set_global_routing_layer_adjustment met1 0.5
+set_global_routing_layer_adjustment met2 0.35
+set_global_routing_layer_adjustment met3-$::env(MAX_ROUTING_LAYER) 0.2
+set_routing_layers -clock $::env(MIN_CLK_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
