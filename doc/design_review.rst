@@ -180,8 +180,8 @@ Review of the updated plan
    * - P3
      - The flow would constrain the wrong half-cycle path.
      - serious
-     - The flow (``flow/config.mk``, ``flow/pll_ctrl.sdc``) constrains early with an input delay and the code with an output delay, both against the falling reference edge, so each has half a period, and ``benches/flow/flow.py`` prints the slack of each path by name at both corners (``doc/notes/flow-timing.md``). Open: the detailed routing takes hours on one core, so no routed slack has been read.
-     - ``make flow`` (early_setup_slack_ns, code_setup_slack_ns and the three flow rows); its report parsing in ``tests/test_flow.py``; the flow rows stay in ``signoff/pending`` until a routed run finishes.
+     - The flow (``flow/config.mk``, ``flow/pll_ctrl.sdc``) constrains early with an input delay and the code with an output delay, both against the falling reference edge, so each has half a period, and ``benches/flow/flow.py`` prints the slack of each path by name at both corners (``doc/notes/flow-timing.md``). In the routed run of 21 December (135 minutes on one core) early had +1.660 ns of setup slack at the slow corner, the worst path of the logic, and the code +4.067 ns.
+     - ``make flow`` (early_setup_slack_ns, code_setup_slack_ns and the three flow rows); its report parsing in ``tests/test_flow.py``; the flow rows stay in ``signoff/pending`` because the flow is too long for CI.
    * - P4
      - freeze_return cannot fail when the restore is broken.
      - serious
@@ -191,4 +191,4 @@ Review of the updated plan
      - The loop's CI budget was counted twice, and a fifth fault was ordered.
      - serious
      - The project keeps four faults: the bias start-up branch, a filter capacitor slip, the estimator's update sign and a missing via in pll_vco. The DAC's bit swap was the circuit fault meant for a model row, but under it bench model stops at its own check that vctrl rises with the code and prints no model row, so the filter slip (ten times the first section's capacitor) took its place (``doc/notes/fault-lpf-cap.md``). The loop bench still takes 21 to 24 minutes a corner, which stays on the open list.
-     - Fault ``lpf_cap_mult`` with ``fails = "spec:cold_start"`` (cold_start 2000 us against 13.8 us at tt, design run); CI wall time in each closing note; the open items ``loop_bench_time`` and ``ci_time``.
+     - Fault ``lpf_cap_mult`` with ``fails = "spec:cold_start"`` (cold_start 961 us against 13.8 us at tt in the CI run on commit 17ef19a; not counted, since at ss_hot bench model stops at its two-pole check of the filter, so the fault stands in ``signoff/pending``); CI wall time in each closing note; the open items ``loop_bench_time`` and ``ci_time``.

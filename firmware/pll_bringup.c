@@ -129,6 +129,14 @@ static pll_status wait_lock(struct pll_device *pll)
   }
 }
 
+/* After a request that leaves tracking: the sequencer must leave it, then lock must come back. */
+static pll_status wait_relock(struct pll_device *pll)
+{
+  if (!wait_state(pll, PLL_STATE_TRACK, true))
+    return PLL_ERROR_SEQUENCER;
+  return wait_lock(pll);
+}
+
 static pll_status wait_estimator(struct pll_device *pll)
 {
   const uint32_t start = pll->elapsed;
@@ -201,9 +209,7 @@ pll_status pll_search_band(struct pll_device *pll, uint8_t *band)
   bus_write(pll, PLL_CONTROL, target.control | PLL_CONTROL_RELOCK);
   if ((bus_read(pll, PLL_CONTROL) & PLL_CONTROL_HELD) != target.control)
     return restore(pll, &found, PLL_ERROR_REGISTER);
-  if (!wait_state(pll, PLL_STATE_TRACK, true))
-    return restore(pll, &found, PLL_ERROR_SEQUENCER);
-  outcome = wait_lock(pll);
+  outcome = wait_relock(pll);
   if (outcome != PLL_OK)
     return restore(pll, &found, outcome);
 
@@ -293,9 +299,7 @@ pll_status pll_change_n(struct pll_device *pll, uint16_t n)
   target = found;
   target.n = n;
 
-  if (!wait_state(pll, PLL_STATE_TRACK, true))
-    return restore(pll, &found, PLL_ERROR_SEQUENCER);
-  outcome = wait_lock(pll);
+  outcome = wait_relock(pll);
   if (outcome != PLL_OK)
     return restore(pll, &found, outcome);
   return check(pll, &target, PLL_OK);
@@ -320,9 +324,7 @@ pll_status pll_recover(struct pll_device *pll)
   outcome = wait_lock(pll);
   if (outcome != PLL_OK) {
     bus_write(pll, PLL_CONTROL, (found.control & PLL_CONTROL_HELD) | PLL_CONTROL_RELOCK);
-    if (!wait_state(pll, PLL_STATE_TRACK, true))
-      return restore(pll, &found, PLL_ERROR_SEQUENCER);
-    outcome = wait_lock(pll);
+    outcome = wait_relock(pll);
     if (outcome != PLL_OK)
       return restore(pll, &found, outcome);
   }

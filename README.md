@@ -20,68 +20,69 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 pll_vco, the ring with its band bank and V-to-I, is drawn in Magic and every bench simulates its capacitance-only extraction; the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C), and the crossings are ss at -40 °C and ff at 125 °C, both at 1.71 V. Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner, with the device noise of the ring and the tuning path at every corner, estimated from .noise and the ring's impulse sensitivity function.
 
-The table below is written by `tools/results_table.py` from the values of the whole CI run on commit 712f0b2 (clean clone, `.ci/run`), one figure a row and corner. Source "schematic" means every block in the run is schematic. pll_vco is the extracted layout in every bench that simulates it (tuning, model and loop). Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity, not a measured figure.
+The table below is written by `tools/results_table.py` from the values of the whole CI run on commit 17ef19a (clean clone, `.ci/run`), one figure a row and corner. Source "schematic" means every block in the run is schematic. pll_vco is the extracted layout in every bench that simulates it (tuning, model and loop). Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity, not a measured figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 324.1 | 224.7 | 466.2 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| band_high | at least 1000 MHz | 1365 | 1041 | 1872 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| band_overlap | at least 10 % | 73.43 | 69.11 | 77.34 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 2.071 | 2.284 | 1.913 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 2.023 | 2.218 | 1.807 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 2.071 | 2.284 | 1.913 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 2.023 | 2.218 | 1.807 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| gain_estimate | at most 10 % | 7.41 | 8.18 | 19.15 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| gain_settling | at most 400 us | 1200 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| single_tap_bias | at most 0.8 | 0.655 | 0.796 | 0.623 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| freeze_return | at most 10 % | 2.23 | 0.08 | 9.69 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| freeze_drift | no limit (stretch) | -30.66 | -23.14 | -17.88 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| cold_start | at most 20 us | 13.81 | 13.81 | 15.17 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| jitter | at most 15 ps | 15.9 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| jitter_stretch | at most 10 ps (stretch) | 15.9 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| lock_typical | at most 30 ps | 11.4 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| lock_corners | at most 30 ps | 11.4 | 16.42 | 13.15 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| model_agreement | at most 20 % | 25.57 | 9.21 | 26.79 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| reference_spur | at most -35 dBc | -58.9 | -62.82 | -55.49 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| analog_power | at most 22 mW | 16.94 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| duty_cycle | at least 45 %, at most 55 % |  |  |  |  | not measured |  |
-| logic_bench | at most 0 | 6 |  |  |  | configured | bench logic, CI, commit 712f0b2 |
-| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit 712f0b2 |
+| band_low | at most 600 MHz | 323.9 | 224.5 | 465.8 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| band_overlap | at least 10 % | 73.52 | 69.16 | 77.07 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.469 | 2.267 | 1.932 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.446 | 2.239 | 1.806 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.469 | 2.267 | 1.932 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.446 | 2.239 | 1.806 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| gain_estimate | at most 10 % | 11.99 | 11.09 | 6.67 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| gain_settling | at most 400 us | 1200 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| single_tap_bias | at most 0.8 | 0.646 | 0.808 | 0.586 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| freeze_return | at most 10 % | 45.47 | 0.21 | 2.85 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| freeze_drift | no limit (stretch) | -21.64 | -18.11 | -13.8 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| jitter | at most 15 ps | 19.71 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| jitter_stretch | at most 10 ps (stretch) | 19.71 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| lock_typical | at most 30 ps | 18.44 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| lock_corners | at most 30 ps | 18.44 | 12.32 | 20.95 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| model_agreement | at most 20 % | 12.61 | 7.26 | 32.35 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| reference_spur | at most -35 dBc | -59.85 | -66.7 | -58.84 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| analog_power | at most 22 mW | 16.77 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 17ef19a |
+| logic_bench | at most 0 | 9 |  |  |  | configured | bench logic, CI, commit 17ef19a |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit 17ef19a |
 | logic_setup_slack | at least 0 ns |  |  |  |  | not measured |  |
 | logic_hold_slack | at least 0 ns |  |  |  |  | not measured |  |
 | logic_route | at most 0 |  |  |  |  | not measured |  |
-| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit 712f0b2 |
-| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit 712f0b2 |
-| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit 712f0b2 |
-| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit 712f0b2 |
-| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit 712f0b2 |
-| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit 712f0b2 |
-| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit 712f0b2 |
-| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit 712f0b2 |
-| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit 712f0b2 |
-| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit 712f0b2 |
-| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit 712f0b2 |
-| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit 712f0b2 |
-| temp_hold | at most 0 | 0 | 1 |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 712f0b2 |
-| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 712f0b2 |
-| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 220 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1034 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.76 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 431 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1535 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.34 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 712f0b2 |
-| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit 712f0b2 |
-| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit 712f0b2 |
-| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit 712f0b2 |
-| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit 712f0b2 |
-| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit 712f0b2 |
-| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 712f0b2 |
-| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 712f0b2 |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit 17ef19a |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit 17ef19a |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit 17ef19a |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit 17ef19a |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit 17ef19a |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit 17ef19a |
+| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit 17ef19a |
+| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 17ef19a |
+| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit 17ef19a |
+| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit 17ef19a |
+| temp_hold | at most 0 | 0 | 1 |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.78 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.4 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.37 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit 17ef19a |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit 17ef19a |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit 17ef19a |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit 17ef19a |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit 17ef19a |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 17ef19a |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 17ef19a |
 
-In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 22.3%, 9.7% and 18.9% at tt, ss_hot and ff_cold (at least 5%). CI took 50 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
+In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 21.4%, 8.9% and 19.0% at tt, ss_hot and ff_cold (at least 5%). `signoff run signoff/pll.toml` ended SIGNOFF FAIL in that run: every failure of the specification's rows was on the open list, but the planted filter slip, aimed at cold_start, was not counted as caught, because under it bench model stops at ss_hot at its own check of the filter (it reads cold_start 961 us at tt); that fault now stands in `signoff/pending`. CI took 80 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
 
-What misses, and why, is in `signoff/pending`, which CI prints. The model now locks every seed within 15.2 us at all three corners and reads the calibrated bandwidth at 1.8 to 2.3 MHz. The jitter estimate at tt is 15.9 ps against 15 ps, with the V-to-I's input current still the largest source. g's settling from a preset 0.6 or 1.5 times G is too slow at every corner, and the estimate reads 19% high at ff_cold. The transistor loop holds its lock error within 16.4 ps at every corner after the settling run's stand-in was fitted against vctrl without the ring's kickback. The model's trajectory agrees within 9.2% at ss_hot but not at tt and ff_cold. The flow, the duty-cycle bench and the bring-up code are not built yet. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. The band rows are met on the extracted VCO at every corner and crossing, though at ss_hot 1000 MHz needs the top band (band_high 1032 MHz, 3.2% margin). The output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The model locks every seed within 13.8 us at all three corners. At ss_hot and ff_cold the calibrated bandwidth is 1.8 to 2.3 MHz and the freeze test returns within 3%; at tt the estimator holds g about 16% above G for the half second after calibration, so the bandwidth reads 1.45 to 1.47 MHz, freeze_return 45% and the jitter estimate 19.7 ps, while the same run reads 2.10 MHz with g at 0.98 G after the freeze is lifted (`doc/notes/estimator-two-states.md`). g's settling from a preset 0.6 or 1.5 times G is too slow at every corner, and one tap holds 0.81 G at ss_hot. The transistor loop holds its lock error within 21 ps at every corner with no count or sign error, and its trajectory agrees with the model's within 12.6% at tt and 7.3% at ss_hot but not at ff_cold (32%). The logic's flow (`make flow`) met its three rows in its own run of 135 minutes, too long for CI. No limit has been eased.
 
 ### Layout of pll_vco
 
@@ -93,7 +94,7 @@ One row of devices under a channel of metal3 tracks, with the bank's MIM capacit
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The settling run at tt from the CI run: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The DAC register holds the preset's integer part (121 for 121.82) until the logic acts, so the phase runs up to +125 ps first. The loop has pulled it back to +104 ps when the -100 ps step comes, and then holds its bang-bang limit cycle within 11.4 ps.
+The settling run at tt from the CI run: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The DAC register holds the preset's integer part (126 for 126.58) until the logic acts, so the phase runs up to +93 ps first. The loop has pulled it back to +74 ps when the -100 ps step comes, and then holds its bang-bang limit cycle within 18.4 ps.
 
 ### Tuning curves at tt
 
@@ -105,7 +106,7 @@ Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at t
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
 
-Phase noise by source at 800 MHz, from the model at tt in the CI run, with generators sized by .noise of the tuning path and the ring's impulse sensitivity function (an estimate, not a measurement). The V-to-I leads inside the loop's bandwidth, and the loop's bang-bang limit cycle shapes the total, so the total is somewhat more than the sum of the sources.
+Phase noise by source at 800 MHz, from the model at tt in the CI run, with generators sized by .noise of the tuning path and the ring's impulse sensitivity function (an estimate, not a measurement). The V-to-I leads inside the loop's bandwidth, and the loop's bang-bang limit cycle shapes the total, so the total is somewhat more than the sum of the sources. The run's loop sits at about 1.45 MHz, in the estimator's low state, which is why the sources inside 2 MHz stand higher than a 2 MHz loop would leave them.
 
 ## Using it
 
@@ -117,6 +118,8 @@ make test
 ```
 
 Both install the Debian packages they need (`tools/setup.sh`). The EDA tools (ngspice, Verilator, Icarus Verilog, Yosys) and the SKY130 kit under `$PDK_ROOT` come with the machine.
+
+The logic's flow is `make flow`: pll_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/pll_ctrl.sdc`), with both half-cycle paths of the loop constrained against the falling reference edge, printing the worst setup and hold slack at the slow and fast corners and the router's violations. Its run of 21 December took 135 minutes on one core and met the three flow rows (setup slack +1.66 ns, hold slack +0.11 ns, no violations); a run that long does not fit in CI, so its rows stand in `signoff/pending` with those figures.
 
 The whole transistor loop (every block as transistors for about 130 reference cycles) is `make loop-full`. It takes over two hours at tt on one core, so CI does not run it. Its runs are recorded in `doc/notes/loop-whole-transistor.md`.
 
@@ -134,8 +137,12 @@ The model (`model/`) is an event-driven C++ loop simulator around the Verilated 
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block, and pll_analog, which joins them |
 | rtl/ | SystemVerilog of the loop logic (pll_ctrl and its blocks) and the d_cosim wrapper of the loop datapath |
+| flow/ | the stock OpenROAD flow's configuration and constraints for pll_ctrl, and its report script |
+| firmware/ | the C bring-up code on the register bus |
+| layout/ | the Magic script that draws pll_vco |
+| mk/ | the Makefile's parts, one a suite or target group |
 | model/ | the event-driven loop model in C++ and the discrete-time loop of the estimator test |
-| benches/ | ngspice decks for the block benches, the loop bench (benches/loop), the model bench and its noise decks |
+| benches/ | ngspice decks for the block benches, the loop bench (benches/loop), the model bench and its noise decks, the duty bench and the flow script |
 | tests/ | the project's own tests, cases it wrote (tests/cases) and planted faults (tests/faults) |
 | tools/ | the loop's measurement code, plot scripts, the main job and set-up |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |

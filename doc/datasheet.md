@@ -77,11 +77,71 @@ The default limits are 5000 cycles for lock (five times the specification's cold
 
 ## Results
 
-The specification's rows, each with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, are in the table of the README, written from the whole CI run on commit 712f0b2. In short: the band rows are met on the extracted VCO at every corner and crossing, and the model locks within 15.2 us, calibrates the bandwidth to 1.8 to 2.3 MHz at 1 and 2 ps of reference jitter and returns within 10% after the freeze test at every corner. The jitter estimate at tt is 15.9 ps against 15 ps (V-to-I 10.0, ring 6.0, bias 4.6, filter 4.0, modulator 2.9, DAC 2.4 ps by source). The transistor loop's lock error is 11.4, 16.4 and 13.2 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a reference spur of -55 to -63 dBc and 16.9 mW of analog power at tt. g settles too slowly from its presets at every corner, and it reads 19% above G at ff_cold.
+Every row of the specification, with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, from the whole CI run on commit 17ef19a (clean clone, `.ci/run`), written by `tools/results_table.py`; the README's table is the same. Rows with no figure are not measured, and `signoff/pending` says why. Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity function, not a measured figure.
+
+| Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
+|---|---|---|---|---|---|---|---|
+| band_low | at most 600 MHz | 323.9 | 224.5 | 465.8 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| band_overlap | at least 10 % | 73.52 | 69.16 | 77.07 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.469 | 2.267 | 1.932 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.446 | 2.239 | 1.806 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.469 | 2.267 | 1.932 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.446 | 2.239 | 1.806 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| gain_estimate | at most 10 % | 11.99 | 11.09 | 6.67 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| gain_settling | at most 400 us | 1200 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| single_tap_bias | at most 0.8 | 0.646 | 0.808 | 0.586 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| freeze_return | at most 10 % | 45.47 | 0.21 | 2.85 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| freeze_drift | no limit (stretch) | -21.64 | -18.11 | -13.8 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| jitter | at most 15 ps | 19.71 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| jitter_stretch | at most 10 ps (stretch) | 19.71 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| lock_typical | at most 30 ps | 18.44 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| lock_corners | at most 30 ps | 18.44 | 12.32 | 20.95 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| model_agreement | at most 20 % | 12.61 | 7.26 | 32.35 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| reference_spur | at most -35 dBc | -59.85 | -66.7 | -58.84 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| analog_power | at most 22 mW | 16.77 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 17ef19a |
+| logic_bench | at most 0 | 9 |  |  |  | configured | bench logic, CI, commit 17ef19a |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit 17ef19a |
+| logic_setup_slack | at least 0 ns |  |  |  |  | not measured |  |
+| logic_hold_slack | at least 0 ns |  |  |  |  | not measured |  |
+| logic_route | at most 0 |  |  |  |  | not measured |  |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit 17ef19a |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit 17ef19a |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit 17ef19a |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit 17ef19a |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit 17ef19a |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit 17ef19a |
+| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit 17ef19a |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit 17ef19a |
+| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 17ef19a |
+| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit 17ef19a |
+| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit 17ef19a |
+| temp_hold | at most 0 | 0 | 1 |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 17ef19a |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 17ef19a |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.78 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.4 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.37 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 17ef19a |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit 17ef19a |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit 17ef19a |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit 17ef19a |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit 17ef19a |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit 17ef19a |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 17ef19a |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 17ef19a |
+
+In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The model locks within 13.8 us at every corner. At ss_hot and ff_cold it calibrates the bandwidth to 1.8 to 2.3 MHz at 1 and 2 ps of reference jitter and returns within 3% after the freeze test; at tt the estimator holds g about 16% above G after calibration, so the bandwidth reads 1.45 to 1.47 MHz, freeze_return 45%, and the jitter estimate 19.7 ps (V-to-I 11.7, ring 7.0, bias 5.7, filter 4.4, modulator 3.1, DAC 2.9 ps by source), where the release before read 15.9 ps at 2.07 MHz. The transistor loop's lock error is 18.4, 12.3 and 20.9 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a reference spur of -59 to -67 dBc and 16.8 mW of analog power at tt. g settles too slowly from its presets at every corner. The logic's flow rows are met in the flow's own run outside CI (see Logic flow).
 
 ## Blocks
 
-The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the tuning and vco rows from the runs of 21 December after the V-to-I was resized, the lock points from bench model's runs of 04:19 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run, the lock points from the bench model runs that wrote the block files in tests/cases, 10:45 and 11:30 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
 | Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
 |---|---|---|---|---|---|---|
@@ -91,9 +151,10 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_dac | worst DNL | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | dac |
 | pll_dac | mean error toggling 63/64, 127/128, 191/192 | -0.07, -0.10, -0.05 LSB | 0.03, -0.01, 0.07 LSB | 0.01, -0.08, 0.01 LSB | worst 0.17, 0.10 LSB | dac |
 | pll_dac | power | 0.94 mW | 0.92 mW | 1.01 mW | 0.59, 0.81 mW | dac |
-| pll_vco | range over 32 bands, code 0 to 255 (extracted) | 324.1 to 1365.3 MHz | 224.7 to 1041.3 MHz | 466.2 to 1871.7 MHz | 220.0 to 1034.5, 431.0 to 1534.7 MHz | tuning |
-| pll_vco | least overlap of adjacent bands (extracted) | 73.4% | 69.1% | 77.3% | 77.8%, 64.3% | tuning |
-| pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 121.7 | 31, 204.5 | 19, 129.4 | | model |
+| pll_vco | range over 32 bands, code 0 to 255 (extracted; CI, commit 17ef19a) | 323.9 to 1353.1 MHz | 224.5 to 1032.0 MHz | 465.8 to 1843.1 MHz | 219.9 to 1027.2, 430.4 to 1515.3 MHz | tuning |
+| pll_vco | least overlap of adjacent bands (extracted; CI, commit 17ef19a) | 73.5% | 69.2% | 77.1% | 77.8%, 64.4% | tuning |
+| pll_vco, pll_obuf | output duty cycle at 1000 MHz into 200 fF, ten mismatch samples, no trim (extracted; CI, commit 17ef19a) | | 47.9 to 51.7% (mean 50.0%) | | | duty |
+| pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 126.4 | 31, 213.6 | 19, 132.4 | | model |
 | pll_vco | least margin of the band span over 600 to 1000 MHz, ideal bias (extracted) | 22.3% | 9.7% | 18.9% | | vco (signoff/vco.toml) |
 | pll_vco | ring at band 15, code 128 against temperature (schematic) | -0.004 %/K over -40 to 125 °C | | | | private deck |
 | pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | 0, 0 | div |
@@ -105,6 +166,12 @@ pll_vco measures 2730 by 121 um (3.31e5 um^2). Its devices sit in one row under 
 
 The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node. The V-to-I runs its degenerated pair from 600 uA tails, and its starving diodes are longer than the ring's starving devices (pmos 320/0.5, nmos 164/1), because their noise reaches the ring unfiltered (`doc/notes/vi-flicker.md`).
 
+## Logic flow
+
+pll_ctrl (eight taps, lag 1) goes through the kit's stock OpenROAD flow on sky130hd with `make flow`: `flow/config.mk` and `flow/pll_ctrl.sdc`, timed and repaired at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, on the 50 MHz reference and the 125 MHz divider count clock. Both half-cycle paths of the loop are constrained against the falling reference edge: early as an input delay (2.0 ns max, 0.25 ns min), which must pass the loop filter and the modulator into the code register by the next rising edge, and the code as an output delay into the DAC's falling-edge register (1.0 ns max, -0.2 ns min). The script prints the worst setup and hold slack over both corners, the slack of each half-cycle path by name and the router's violations (`doc/notes/flow-timing.md`).
+
+In the run of 21 December on one core (`make flow`'s script, 8097 s, 2 hours of it in detailed routing), synthesis with Booth multipliers and carry-save trees mapped into gates (`doc/notes/flow-full-adders.md`) gave 32,389 routed cells with 189,800 um^2 of cell area, and the routed logic on OpenRCX parasitics met all three flow rows: worst setup slack +1.660 ns (the early path at the slow corner; the code's path +4.067 ns), worst hold slack +0.108 ns (fast corner), and 0 routing violations. The flow is not a bench of the sign-off, since CI must finish within 120 minutes, so these rows stand in `signoff/pending` with these figures (`doc/notes/flow-timing.md`).
+
 ## Loop settings
 
 The loop runs at beta = 0.12 and alpha = beta/32. The bandwidth of a bang-bang loop depends on the jitter at its detector, which the estimator tracks through g, so these coefficients set a closed-loop bandwidth near 2 MHz once g has converged. In the loop bench, which has no noise, g is preset to 1.0 and the estimator is off, because the detector's gain there is set by the loop's own limit cycle rather than by jitter.
@@ -113,4 +180,4 @@ The modulator's quantizer step is 1 code for training and tracking alike, the re
 
 ## Open items
 
-See `signoff/pending`. In short: the jitter estimate (15.9 ps against 15 ps), g's settling and its estimate at ff_cold, the model's agreement with the transistor loop at tt and ff_cold, the logic bench's six failed checks, the duty-cycle bench, the flow and the bring-up code.
+See `signoff/pending`. In short: at tt the estimator holds g about 16% above G after calibration, so the bandwidth (1.45 to 1.47 MHz), freeze_return (45%) and the jitter estimate (19.7 ps against 15 ps) miss there; g's settling at every corner; g's estimate at tt and ss_hot (12.0 and 11.1%); one tap at ss_hot (0.808 against 0.8); temp_hold at ss_hot, whose warm side runs past the specification's range; the model's agreement with the transistor loop at ff_cold (32%); the logic bench's nine failed checks; and the flow rows, met in the flow's own run but not measured in CI, whose limit the flow's two hours exceed.

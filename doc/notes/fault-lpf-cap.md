@@ -20,3 +20,14 @@ against 5.44 and 12.40 MHz, and the model then read:
 
 The fault entry names cold_start. With it the circuit faults are the bias start-up branch and this capacitor,
 and the DAC's dac_dnl row keeps its own known-answer check in the DAC bench.
+
+## The fault at ss_hot
+
+Only tt had been run under the fault. In the CI run on commit 17ef19a the fault's bench model read cold_start
+961 us at tt (the model's ring now read through its smooth table; 13.8 us without the fault) and 15.1 us at
+ff_cold, where the first pole falls to 1.65 MHz. At ss_hot the bench stopped at its check that the filter's
+response is two real poles within 2% of its DC gain: the fit missed by 3.1%. A run that gives no value leaves
+the row without a catch, so signoff failed the fault. With five times the capacitor instead of ten (a design
+run at ss_hot on a patched copy) the fit still missed by 2.7%. The two-pole check guards the model against
+a filter it cannot represent, so it stays, and the fault stays planted with its miss in signoff/pending.
+A fault for a model row that every corner's bench can read is still to be found.

@@ -74,13 +74,30 @@ the count, so those paths are false.
 
 ## Run time
 
-In the run of 21 December on one core, synthesis to global routing took 12 minutes, and after global
-routing and its repair the worst setup slack at the slow corner read +0.058 ns on the global router's
-parasitics, with no hold violation at either corner. The detailed router then left 12,427 violations after
-its first pass (about 35 minutes), 6,261 after its second (about 73 minutes) and 5,632 after its third,
-where the run was stopped. The global router had used met1 and met2 to 40 and 47% and met3 to 6%. With
-half of met1 and 35% of met2 taken from the global router (`flow/fastroute.tcl`), met3 and met4 carried 18
-and 24%, and the detailed router's first pass left 7,916 violations; that run was still routing when this
-was written. A flow that runs for hours
-cannot be a bench of the sign-off within CI's limit, so the script is `make flow` only and the three rows of
-the logic's flow stand in signoff/pending.
+In the run of 21 December on one core with the platform's layer adjustment, synthesis to global routing
+took 12 minutes, and after global routing and its repair the worst setup slack at the slow corner read
++0.058 ns on the global router's parasitics, with no hold violation at either corner. The detailed router
+then left 12,427 violations after its first pass (about 35 minutes), 6,261 after its second (about 73
+minutes) and 5,632 after its third, where the run was stopped. The global router had used met1 and met2 to
+40 and 47% and met3 to 6%.
+
+With half of met1 and 35% of met2 taken from the global router (`flow/fastroute.tcl`), met3 and met4
+carried 18 and 24%, and the detailed router's passes left 7,916, 2,811, 2,486, 210 and 0 violations, and
+412, 69, 65 and 0 in the reroute after antenna repair. That run (`make flow`'s script, started 12:08 UTC
+beside other simulations) finished in 8097 s, 2 hours of it in detailed routing, and printed:
+
+| Figure | Worst of both corners | slow | fast |
+|---|---|---|---|
+| setup slack | +1.660 ns | +1.660 ns | +5.962 ns |
+| hold slack | +0.108 ns | +0.415 ns | +0.108 ns |
+| early, setup | +1.660 ns | +1.660 ns | +5.962 ns |
+| early, hold | +9.724 ns | +9.724 ns | +9.919 ns |
+| code, setup | +4.067 ns | +4.067 ns | +7.097 ns |
+| code, hold | +10.92 ns | +12.87 ns | +10.92 ns |
+| route violations | 0 | | |
+
+The worst setup path is the half-cycle path of early, from the falling edge through the loop filter and
+the modulator into the code register, with 1.66 ns to spare at the slow corner. The routed logic has
+32,389 cells and 189,800 um^2 of cell area. A flow of over two hours cannot be a bench of the sign-off
+within CI's limit of 120 minutes, so the script is `make flow` only and the three rows of the logic's
+flow stand in signoff/pending with these figures.
