@@ -180,4 +180,4 @@ The modulator's quantizer step is 1 code for training and tracking alike, the re
 
 ## Open items
 
-See `signoff/pending`. In short: at tt the estimator holds g about 16% above G after calibration, so the bandwidth (1.45 to 1.47 MHz), freeze_return (45%) and the jitter estimate (19.7 ps against 15 ps) miss there; g's settling at every corner; g's estimate at tt and ss_hot (12.0 and 11.1%); one tap at ss_hot (0.808 against 0.8); temp_hold at ss_hot, whose warm side runs past the specification's range; the model's agreement with the transistor loop at ff_cold (32%); the logic bench's nine failed checks; and the flow rows, met in the flow's own run but not measured in CI, whose limit the flow's two hours exceed.
+See `signoff/pending`. In short: at tt the estimator holds g about 16% above G after calibration, so the bandwidth (1.45 to 1.47 MHz), freeze_return (45%) and the jitter estimate (19.7 ps against 15 ps) miss there; g's settling at every corner; g's estimate at tt and ss_hot (12.0 and 11.1%); one tap at ss_hot (0.808 against 0.8); temp_hold at ss_hot, whose warm side runs past the specification's range; the model's agreement with the transistor loop at ff_cold (32%); the logic bench's nine failed checks; the flow rows, met in the flow's own run but not measured in CI, whose limit the flow's two hours exceed; and the planted filter slip, which bench model reads at tt (cold_start 961 us) but not at ss_hot, where it stops at its check of the filter.

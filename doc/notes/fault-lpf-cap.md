@@ -27,7 +27,8 @@ Only tt had been run under the fault. In the CI run on commit 17ef19a the fault'
 961 us at tt (the model's ring now read through its smooth table; 13.8 us without the fault) and 15.1 us at
 ff_cold, where the first pole falls to 1.65 MHz. At ss_hot the bench stopped at its check that the filter's
 response is two real poles within 2% of its DC gain: the fit missed by 3.1%. A run that gives no value leaves
-the row without a catch, so signoff failed the fault. With five times the capacitor instead of ten (a design
-run at ss_hot on a patched copy) the fit still missed by 2.7%. The two-pole check guards the model against
+the row without a catch, so signoff failed the fault. With five times the capacitor instead of ten (design runs
+on a patched copy) the fit still missed by 2.7% at ss_hot, and cold_start was met anyway: 13.8 us at tt and
+15.1 us at ff_cold, with the bandwidth at 2.21 and 2.65 MHz. The two-pole check guards the model against
 a filter it cannot represent, so it stays, and the fault stays planted with its miss in signoff/pending.
 A fault for a model row that every corner's bench can read is still to be found.
