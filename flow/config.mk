@@ -20,6 +20,9 @@ export ADDER_MAP_FILE :=
 export SYNTH_ARGS = -booth -arith_tree
 export ABC_AREA = 1
 
+# hierarchy kept through synthesis for the count of cells by module; the flow places it flat
+export SYNTH_HIERARCHICAL = 1
+
 # slow and fast corners, each repaired
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -42,6 +45,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # (doc/notes/flow-timing.md).
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-export NUM_CORES = 1
+# NUM_CORES is left to the flow, which takes every core of the machine
 export SKIP_REPORT_METRICS = 1
 export SKIP_LAST_GASP = 1

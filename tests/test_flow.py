@@ -95,3 +95,22 @@ def test_garbled_drc_report_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="no report"):
         flow.read_report(tmp_path / "5_route_drc.rpt")
+
+
+def test_cells_by_module_known_answer():
+    cells = flow.parse_cells_by_module((CASES / "synth_stat_known.txt").read_text())
+    assert cells == {"counter": 12, "filter": 610, "top": 5}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("synth_stat_flat.txt", "not hierarchical"),
+    ("synth_stat_short.txt", "add up to 618 cells, the hierarchy to 627"),
+])
+def test_bad_synthesis_statistics_fail(name, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.parse_cells_by_module((CASES / name).read_text())
+
+
+def test_empty_synthesis_statistics_fail():
+    with pytest.raises(flow.FlowError, match="no module"):
+        flow.parse_cells_by_module("")

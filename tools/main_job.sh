@@ -1,21 +1,42 @@
 #!/usr/bin/env bash
-# The two-run loop and the model at the typical corner, then the table of results.
+# The two-run loop and the model at the typical corner, side by side, then the table of results.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp
 start=$(date +%s)
 
+stamp() { echo "== $(date -u +%H:%M:%S) +$(( ($(date +%s) - start) / 60 )) min: $*"; }
+
 make -s model || exit 1
-signoff sim signoff/pll.toml model loop --corner tt -j 2 --out build/main
-status=$?
+rm -rf build/main
+mkdir -p build/main
+
+for bench in model loop; do
+    stamp "start: bench $bench at tt"
+    ( signoff sim signoff/pll.toml "$bench" --corner tt -j 1 --out "build/main/$bench" > "build/main/$bench.log" 2>&1
+      echo $? > "build/main/$bench.status"
+      stamp "end: bench $bench at tt (exit $(cat "build/main/$bench.status"))" ) &
+done
+wait
+
+status=0
+for bench in model loop; do
+    echo
+    echo "== bench $bench at tt"
+    cat "build/main/$bench.log"
+    [ "$(cat "build/main/$bench.status" 2>/dev/null)" = 0 ] || status=1
+done
 
 echo
 echo "== results at tt (bench model: the loop model on this run's block parameters; bench loop: the settling run and ten transistor cycles)"
-if [ -f build/main/spec/table.md ]; then
-    cat build/main/spec/table.md
-else
-    echo "no table: the run left no build/main/spec/table.md"
-    status=1
-fi
-echo "== $(( ($(date +%s) - start) / 60 )) minutes"
+for bench in model loop; do
+    table="build/main/$bench/spec/table.md"
+    if [ -f "$table" ]; then
+        cat "$table"
+    else
+        echo "no table: bench $bench left no $table"
+        status=1
+    fi
+done
+stamp "done"
 exit $status

@@ -81,6 +81,41 @@ def count_violations(text):
     return count
 
 
+MODULE_HEADING = re.compile(r"=== (.+) ===")
+CELL_LINE = re.compile(r"\s*(\d+)\s+\S+\s+cells")
+HIERARCHY = "design hierarchy"
+
+
+def parse_cells_by_module(text):
+    """Cells by module from Yosys's stat of a hierarchical synthesis: each module's own cells (the first
+    count under its heading), whose sum must equal the design hierarchy's total."""
+    cells = {}
+    total = None
+    heading = None
+    for line in text.splitlines():
+        found = MODULE_HEADING.fullmatch(line.strip())
+        if found:
+            heading = found.group(1)
+            continue
+        count = CELL_LINE.match(line)
+        if not count or heading is None:
+            continue
+        if heading == HIERARCHY:
+            total = int(count.group(1))
+        else:
+            # an instance's copy is named module$path: count it under its module
+            module = heading.split("$")[0]
+            cells[module] = cells.get(module, 0) + int(count.group(1))
+        heading = None
+    if not cells:
+        raise FlowError("synthesis statistics name no module")
+    if total is None:
+        raise FlowError("synthesis statistics have no design hierarchy total, so synthesis was not hierarchical")
+    if sum(cells.values()) != total:
+        raise FlowError(f"synthesis statistics: modules add up to {sum(cells.values())} cells, the hierarchy to {total}")
+    return cells
+
+
 def figures(size, slack, violations):
     """Printed figures: the worst of both corners for each check, each corner's own, and the size."""
     result = {
@@ -133,7 +168,10 @@ def run(work):
     warnings = read_report(reports / "flow_check_setup.txt").strip()
     if warnings:
         raise FlowError("the constraints leave paths unchecked:\n" + warnings)
-    return figures(size, slack, violations)
+    result = figures(size, slack, violations)
+    for module, cells in parse_cells_by_module(read_report(reports / "synth_stat.txt")).items():
+        result[f"synth_cells_{module}"] = cells
+    return result
 
 
 def main():
