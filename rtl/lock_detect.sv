@@ -1,8 +1,9 @@
 // Lock detector over 64-cycle windows of the detector's sign. Lock asserts after two windows in a
 // row whose sign sum stays small and in which the divider made exactly 64 edges, since a loop that
 // beats at a few percent can still give a small sum. Once locked, a count other than 64 or a DAC
-// code held at a rail for a whole window drops lock and reports a loss. A code held at
-// a rail before lock also reports a loss, because that loop cannot lock in this band.
+// code held at a rail for a whole window drops lock and reports a loss. Before lock, a code held at
+// a rail for a window or four windows in a row with a count other than 64 also report a loss, so
+// that a loop which cannot lock in this band goes back to band search rather than tracking on.
 module lock_detect #(
   parameter int WIDTH = 10
 ) (
@@ -22,6 +23,7 @@ module lock_detect #(
   localparam int Window        = 64;
   localparam int LockSumLimit  = 16;
   localparam int WindowsToLock = 2;
+  localparam int WindowsToGiveUp = 4;
 
   logic             early_held;
   logic [5:0]       timer;
@@ -29,8 +31,8 @@ module lock_detect #(
   logic [7:0]       magnitude;
   logic [WIDTH-1:0] start_count, edges;
   logic             railed, railed_total, at_rail;
-  logic [1:0]       good_windows;
-  logic             window_end, good, bad;
+  logic [1:0]       good_windows, miscounted_windows;
+  logic             window_end, good, bad, miscounted, given_up;
   logic             locked;
 
   // cleared with enable at once, so lock never shows outside tracking
@@ -46,6 +48,9 @@ module lock_detect #(
   assign good = magnitude <= 8'(LockSumLimit) && edges == WIDTH'(Window) && !railed_total;
   assign bad  = edges != WIDTH'(Window) || railed_total;
 
+  assign miscounted = edges != WIDTH'(Window);
+  assign given_up   = miscounted && miscounted_windows == 2'(WindowsToGiveUp - 1);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       early_held <= 1'b0;
@@ -54,21 +59,23 @@ module lock_detect #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      timer        <= '0;
-      sum          <= '0;
-      railed       <= 1'b1;
-      start_count  <= '0;
-      good_windows <= '0;
-      locked       <= 1'b0;
-      loss         <= 1'b0;
+      timer              <= '0;
+      sum                <= '0;
+      railed             <= 1'b1;
+      start_count        <= '0;
+      good_windows       <= '0;
+      miscounted_windows <= '0;
+      locked             <= 1'b0;
+      loss               <= 1'b0;
     end else if (!enable) begin
-      timer        <= '0;
-      sum          <= '0;
-      railed       <= 1'b1;
-      start_count  <= count;
-      good_windows <= '0;
-      locked       <= 1'b0;
-      loss         <= 1'b0;
+      timer              <= '0;
+      sum                <= '0;
+      railed             <= 1'b1;
+      start_count        <= count;
+      good_windows       <= '0;
+      miscounted_windows <= '0;
+      locked             <= 1'b0;
+      loss               <= 1'b0;
     end else begin
       timer <= timer + 6'd1;
       loss  <= 1'b0;
@@ -80,11 +87,18 @@ module lock_detect #(
         railed      <= 1'b1;
         start_count <= count;
 
-        // lost lock, or railed while waiting for it
-        if ((locked && bad) || (!locked && railed_total)) begin
-          locked       <= 1'b0;
-          loss         <= 1'b1;
-          good_windows <= '0;
+        // count run before lock
+        if (locked || !miscounted)
+          miscounted_windows <= '0;
+        else if (!given_up)
+          miscounted_windows <= miscounted_windows + 2'd1;
+
+        // lost lock, or given up waiting for it
+        if ((locked && bad) || (!locked && (railed_total || given_up))) begin
+          locked             <= 1'b0;
+          loss               <= 1'b1;
+          good_windows       <= '0;
+          miscounted_windows <= '0;
         end else if (!locked) begin
           if (!good)
             good_windows <= '0;

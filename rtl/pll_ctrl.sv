@@ -54,6 +54,8 @@ module pll_ctrl #(
   logic [15:0] g;
   logic        converged, failed;
   logic [4:0]  band_in_use;
+  logic        estimator_running, converged_shown;
+  logic        searched_slow_end, searched_fast_end;
 
   assign write   = bus_en && bus_we;
   assign n_legal = bus_wdata[4:0] >= 5'd12 && bus_wdata[4:0] <= 5'd20 && bus_wdata[15:5] == '0;
@@ -122,7 +124,8 @@ module pll_ctrl #(
         AddrN:       bus_rdata <= {11'd0, n_div};
         AddrBeta:    bus_rdata <= beta;
         AddrAlpha:   bus_rdata <= alpha;
-        AddrStatus:  bus_rdata <= {7'd0, n_error, state, failed, converged, loss_of_lock, lock};
+        AddrStatus:  bus_rdata <= {5'd0, searched_fast_end && !manual_band, searched_slow_end && !manual_band,
+                                   n_error, state, failed, converged_shown, loss_of_lock, lock};
         AddrBand:    bus_rdata <= {11'd0, band_in_use};
         AddrCode:    bus_rdata <= {8'd0, code};
         AddrG:       bus_rdata <= g;
@@ -181,6 +184,22 @@ module pll_ctrl #(
 
   assign band_in_use = manual_band ? band_written : band_searched;
 
+  // End of the last band search, kept from its done to the next done. band_search clears its own
+  // flags at a start, and the integral's load value must follow those.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      searched_slow_end <= 1'b0;
+      searched_fast_end <= 1'b0;
+    end else if (search_done) begin
+      searched_slow_end <= slow_end;
+      searched_fast_end <= fast_end;
+    end
+
+  // The estimator keeps its converged flag while its enable is low, which is the case through a
+  // relock and for 2048 cycles after the new lock, so status shows it only while it runs.
+  assign estimator_running = estimator_enable && estimating;
+  assign converged_shown   = converged && estimator_running && !failed;
+
   // Loop datapath. The estimator runs once lock is seen with its enable bit set, and while that
   // bit is clear the taps follow g preset.
   pll_core #(
@@ -197,7 +216,7 @@ module pll_ctrl #(
     .g_preset,
     .beta, .alpha,
     .step,
-    .est_enable      (estimator_enable && estimating),
+    .est_enable      (estimator_running),
     .freeze,
     .integral_load,
     .integral_value  (slow_end && !manual_band ? IntegralHigh : fast_end && !manual_band ? IntegralLow : IntegralMid),

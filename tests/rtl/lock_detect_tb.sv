@@ -1,4 +1,4 @@
-// Unit checks of lock_detect: lock, loss and the count condition, with windows aligned to enable
+// Unit checks of lock_detect: lock, loss, the count condition and giving up before lock, with windows aligned to enable
 `timescale 1ns/1ps
 
 module lock_detect_tb;
@@ -89,17 +89,59 @@ module lock_detect_tb;
     check("then 64 again: lock", lock === 1'b1);
     restart();
     repeat (3) window(0, 63, 8'd128);
-    check("63 edges in every window: no lock", lock === 1'b0 && losses == 0);
+    repeat (2) @(posedge clk);
+    #1 check("63 edges in three windows: no lock, no loss", lock === 1'b0 && losses == 0);
+    window(0, 63, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("63 edges in a fourth window: loss, no lock", lock === 1'b0 && losses == 1);
+    repeat (3) window(0, 63, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("three more windows of 63 after the loss: no second loss yet", losses == 1);
+    window(0, 63, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("and a fourth: a second loss", losses == 2);
 
     // a beat: a small sum but 66 edges in every window (the divider 3% fast)
     restart();
-    repeat (4) window(2, 66, 8'd128);
-    check("beat at 3%: sum 0 but 66 edges, no lock", lock === 1'b0 && losses == 0);
+    repeat (3) window(2, 66, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("beat at 3% for three windows: sum 0 but 66 edges, no lock, no loss", lock === 1'b0 && losses == 0);
+    window(2, 66, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("beat at 3% for a fourth window: loss", lock === 1'b0 && losses == 1);
+
+    // the run must be unbroken: three miscounts, one window of 64, three more
+    restart();
+    repeat (3) window(2, 66, 8'd128);
+    window(1, 64, 8'd128);
+    repeat (3) window(0, 62, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("66, 66, 66, 64 with a large sum, then 62 three times: no loss", lock === 1'b0 && losses == 0);
+    window(0, 62, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("then a fourth 62: loss", losses == 1);
+
+    // slow and fast windows mixed still count as one run
+    restart();
+    window(0, 63, 8'd128);
+    window(0, 65, 8'd128);
+    window(0, 63, 8'd128);
+    window(0, 66, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("63, 65, 63, 66: loss", losses == 1);
+
+    // a disable clears the run
+    restart();
+    repeat (3) window(0, 63, 8'd128);
+    restart();
+    window(0, 63, 8'd128);
+    repeat (2) @(posedge clk);
+    #1 check("three miscounts, disable, one more: no loss", losses == 0);
 
     // a large sum while waiting, then while locked
     restart();
-    repeat (3) window(1, 64, 8'd128);
-    check("detector stuck early: no lock", lock === 1'b0 && losses == 0);
+    repeat (6) window(1, 64, 8'd128);
+    check("detector stuck early for six windows, count exact: no lock, no loss", lock === 1'b0 && losses == 0);
     restart();
     repeat (2) window(0, 64, 8'd128);
     window(1, 64, 8'd128);

@@ -1,7 +1,7 @@
 // Checks of pll_ctrl in a behavioural loop: register map, cold start, relock, N errors, freeze,
-// loss of lock, manual band and the estimator's enable and reload. The ring here is an ideal
-// current-controlled oscillator with geometric bands and no noise, so the loop figures it gives
-// are only for the logic; the model judges the loop.
+// loss of lock, a lock that never comes, band search's end flags, manual band and the estimator's
+// enable and reload. The ring here is an ideal current-controlled oscillator with geometric
+// bands and no noise, so the loop figures it gives are only for the logic; the model judges the loop.
 `timescale 1ns/1ps
 
 module pll_ctrl_tb;
@@ -343,8 +343,99 @@ module pll_ctrl_tb;
             lock === 1'b1 && wrong == 0 && ctrl.core.g != 16'd4096);
     end
 
+    // converged as status shows it: never with failed, never while the estimator is held off
+    force ctrl.converged = 1'b1;
+    force ctrl.failed = 1'b0;
+    bus_read(4'd4, data);
+    check("converged shown while the estimator runs", data[2] && !data[3] && ctrl.core.est_enable);
+    force ctrl.failed = 1'b1;
+    bus_read(4'd4, data);
+    check("converged with failed: status converged 0, failed 1", !data[2] && data[3]);
+    force ctrl.failed = 1'b0;
+    bus_write(4'd0, 16'h0033);
+    bus_read(4'd4, data);
+    check("converged held by the estimator through a relock: status converged 0",
+          !data[2] && !ctrl.core.est_enable && ctrl.state == 4'd2);
+    release ctrl.converged;
+    release ctrl.failed;
+    wait_for_lock(2000, cycles);
+    bus_write(4'd4, 16'h0002);
+
+    // lock that never comes: the ring at half speed cannot reach N = 20's 1000 MHz on band 31
+    scale = 0.5;
+    bus_write(4'd0, 16'h0033);
+    until_state_is(4'd2, 10);
+    cycles = 0;
+    while (ctrl.state != 4'd4 && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    bus_read(4'd4, data);
+    check($sformatf("slow ring: search ends on band %0d, status 0x%04h with the slow end (bit 9) set", band, data),
+          band == 5'd31 && data[9] && !data[10] && ctrl.state == 4'd4);
+    cycles = 0;
+    while (loss_of_lock !== 1'b1 && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    $display("  slow ring: loss of lock %0d cycles into tracking", cycles);
+    check("slow ring: loss of lock within four windows of tracking (256 cycles)",
+          loss_of_lock === 1'b1 && cycles <= 256 && lock === 1'b0);
+    @(negedge clk);
+    check("slow ring: the loss starts a band search", ctrl.state == 4'd2);
+    relocks = 0;
+    wrong = 0;
+    repeat (5000) begin
+      @(negedge clk);
+      if (ctrl.detector.loss) relocks++;
+      if (lock !== 1'b0) wrong++;
+    end
+    bus_read(4'd4, data);
+    $display("  slow ring: %0d more losses in 5000 cycles", relocks);
+    check("slow ring: relock after relock for 100 us, never a lock, end flag and loss still set",
+          relocks >= 4 && wrong == 0 && data[9] && data[1]);
+
+    // a ring three times too fast ends on band 0
+    scale = 3.0;
+    until_state_is(4'd3, 2000);
+    until_state_is(4'd2, 2000);
+    until_state_is(4'd3, 2000);
+    check($sformatf("fast ring: acquisition starts from the low integral (%0d codes one cycle in)",
+                    ctrl.core.filter.integral[23:16]),
+          ctrl.core.filter.integral[23:16] >= 8'd60 && ctrl.core.filter.integral[23:16] <= 8'd68);
+    bus_read(4'd4, data);
+    check($sformatf("fast ring: search ends on band %0d, status 0x%04h with the fast end (bit 10) set", band, data),
+          band == 5'd0 && data[10] && !data[9]);
+
+    // both flags follow the next search; manual band hides them
+    scale = 1.0;
+    wait_for_lock(5000, cycles);
+    bus_read(4'd4, data);
+    check("ring back: lock, both end flags clear", lock === 1'b1 && !data[9] && !data[10]);
+    scale = 0.5;
+    bus_write(4'd0, 16'h0033);
+    until_state_is(4'd2, 10);
+    until_state_is(4'd4, 2000);
+    bus_write(4'd0, 16'h002B);
+    bus_read(4'd4, data);
+    check("manual band: end flags read 0", !data[9] && !data[10]);
+    bus_write(4'd0, 16'h0023);
+    bus_read(4'd4, data);
+    check("manual band cleared: slow end shown again", data[9]);
+    scale = 1.0;
+    wait_for_lock(5000, cycles);
+    check("ring back again: lock", lock === 1'b1);
+
     tally();
     $finish;
   end
+
+  task automatic until_state_is(input logic [3:0] wanted, input int limit);
+    int waited = 0;
+    while (ctrl.state != wanted && waited < limit) begin
+      @(negedge clk);
+      waited++;
+    end
+  endtask
 
 endmodule

@@ -118,6 +118,26 @@ module sequencer_tb;
     check("loss in track: band search", state == 4'd2 && !estimating);
     until_state(4'd4, cycles);
 
+    // the estimator starts again after the relock's own lock
+    lock = 1'b1;
+    repeat (2040) @(negedge clk);
+    check("after a relock: estimator still off 2040 cycles after the new lock", !estimating);
+    repeat (12) @(negedge clk);
+    check("after a relock: estimator on 2052 cycles after the new lock", estimating);
+
+    // a loss before any lock, as lock_detect gives when lock never comes
+    relock = 1'b1;
+    @(negedge clk) relock = 1'b0;
+    lock = 1'b0;
+    until_state(4'd4, cycles);
+    repeat (300) @(negedge clk);
+    loss = 1'b1;
+    @(negedge clk) loss = 1'b0;
+    check("loss in track before lock: band search, a new search started, estimator off",
+          state == 4'd2 && search_start && !estimating && integral_load);
+    until_state(4'd4, cycles);
+    check("loss before lock: tracking again after the search and the gears", state == 4'd4 && gear == 4'd2);
+
     // manual band: no search
     manual_band = 1'b1;
     relock = 1'b1;
