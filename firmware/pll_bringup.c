@@ -111,6 +111,18 @@ static bool wait_state(struct pll_device *pll, unsigned state, bool leave)
   return false;
 }
 
+/* A search that ended on an end band short of the target says why lock did not come. The logic
+   gives up on its own after four windows with a wrong count and searches again, so the flag
+   describes a search of this wait. */
+static pll_status lock_missed(uint16_t status)
+{
+  if (status & PLL_STATUS_TOP_BAND_SLOW)
+    return PLL_ERROR_ABOVE_RANGE;
+  if (status & PLL_STATUS_BOTTOM_BAND_FAST)
+    return PLL_ERROR_BELOW_RANGE;
+  return PLL_ERROR_LOCK_TIMEOUT;
+}
+
 static pll_status wait_lock(struct pll_device *pll)
 {
   const uint32_t start = pll->elapsed;
@@ -123,7 +135,7 @@ static pll_status wait_lock(struct pll_device *pll)
       return PLL_OK;
     used = pll->elapsed - start;
     if (used >= pll->limits.lock_cycles)
-      return PLL_ERROR_LOCK_TIMEOUT;
+      return lock_missed(status);
     step = pll->limits.lock_cycles - used;
     pause(pll, step < pll->limits.poll_cycles ? step : pll->limits.poll_cycles);
   }
@@ -319,8 +331,9 @@ pll_status pll_recover(struct pll_device *pll)
   if ((status & PLL_STATUS_LOCK) && !(status & PLL_STATUS_LOSS))
     return check(pll, &found, PLL_OK);
 
-  /* The sequencer relocks by itself after a loss. A loop left beating in tracking never sees
-     a loss, so it gets a relock request once the lock limit has passed. */
+  /* The sequencer relocks by itself after a loss, and before lock after four windows with a
+     wrong count. A loop whose count is right but whose phase never settles gets no loss, so it
+     gets a relock request once the lock limit has passed. */
   outcome = wait_lock(pll);
   if (outcome != PLL_OK) {
     bus_write(pll, PLL_CONTROL, (found.control & PLL_CONTROL_HELD) | PLL_CONTROL_RELOCK);
@@ -353,6 +366,10 @@ const char *pll_status_name(pll_status status)
     return "sequencer did not answer";
   case PLL_ERROR_LOCK_TIMEOUT:
     return "lock time-out";
+  case PLL_ERROR_ABOVE_RANGE:
+    return "target above the top band";
+  case PLL_ERROR_BELOW_RANGE:
+    return "target below the bottom band";
   case PLL_ERROR_CALIBRATION_FAILED:
     return "calibration failed";
   case PLL_ERROR_CONVERGE_TIMEOUT:

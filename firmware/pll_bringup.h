@@ -40,6 +40,8 @@ enum pll_address {
 #define PLL_STATUS_CONVERGED 0x0004u
 #define PLL_STATUS_FAILED 0x0008u
 #define PLL_STATUS_N_ERROR 0x0100u
+#define PLL_STATUS_TOP_BAND_SLOW 0x0200u    /* last search ended on band 31 still counting slow */
+#define PLL_STATUS_BOTTOM_BAND_FAST 0x0400u /* last search ended on band 0 still counting fast */
 #define PLL_SEQUENCER_STATE(status) (((status) >> 4) & 0xFu)
 
 enum pll_sequencer_state {
@@ -57,6 +59,8 @@ typedef enum {
   PLL_ERROR_NOT_LOCKED,         /* the operation needs a locked loop */
   PLL_ERROR_SEQUENCER,          /* the sequencer did not answer a request */
   PLL_ERROR_LOCK_TIMEOUT,       /* no lock within limits.lock_cycles */
+  PLL_ERROR_ABOVE_RANGE,        /* no lock, and the search ended on band 31 still slow */
+  PLL_ERROR_BELOW_RANGE,        /* no lock, and the search ended on band 0 still fast */
   PLL_ERROR_CALIBRATION_FAILED, /* the estimator's failed flag */
   PLL_ERROR_CONVERGE_TIMEOUT,   /* no converged flag within limits.converge_cycles */
   PLL_ERROR_REGISTER            /* a register read back other than written or than found */

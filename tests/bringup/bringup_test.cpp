@@ -22,6 +22,7 @@ constexpr long kHold = 1280;          // 25.6 us of lock held after an operation
 constexpr long kLossLimit = 1000;     // 20 us from a forced step to the loss flag
 constexpr long kFrozen = 10000;       // 200 us with freeze set
 constexpr long kCountSlack = 64;      // a time-out's own bus accesses beyond its limit
+constexpr uint16_t kEndFlags = PLL_STATUS_TOP_BAND_SLOW | PLL_STATUS_BOTTOM_BAND_FAST;
 
 std::string format(const char* pattern, ...) {
   char text[768];
@@ -140,10 +141,10 @@ void power_up(Tally& tally, const paced::Blocks& blocks) {
   tally.check("power_up_n16",
               status == PLL_OK && bench.count_right() && (flags & PLL_STATUS_LOCK) &&
                   PLL_SEQUENCER_STATE(flags) == PLL_STATE_TRACK && band > 0 && band < 31 && !at_rail(code) &&
-                  same(after, expected) && unlocked == 0 && !(held & PLL_STATUS_LOSS),
-              format("from reset: %s after %.2f us, state %u, band %d (blocks file %d), code %d, %s%s; then %ld "
+                  !(flags & kEndFlags) && same(after, expected) && unlocked == 0 && !(held & PLL_STATUS_LOSS),
+              format("from reset: %s after %.2f us, status 0x%03x, band %d (blocks file %d), code %d, %s%s; then %ld "
                      "cycles unlocked in %.1f us, loss of lock %d",
-                     name_of(status), us(cycles), PLL_SEQUENCER_STATE(flags), band, blocks.lock.at(16).band, code,
+                     name_of(status), us(cycles), flags, band, blocks.lock.at(16).band, code,
                      registers_note(after, expected).c_str(), count_note(bench).c_str(), unlocked, us(kHold),
                      (held & PLL_STATUS_LOSS) != 0));
 }
@@ -424,35 +425,108 @@ void calibration_fails(Tally& tally, const paced::Blocks& blocks) {
                      unlocked));
 }
 
+// band searches begun and cycles from tracking to a loss, seen from the model's side of the bus
+struct Searches {
+  long searches = 0, losses = 0, first_track = -1, first_loss = -1, cycle = 0;
+  int last_state = -1;
+  bool locked = false;
+
+  void watch(Bench& bench) {
+    const int state = bench.logic().state();
+    if (state == PLL_STATE_BAND_SEARCH && last_state != PLL_STATE_BAND_SEARCH) searches++;
+    if (state == PLL_STATE_TRACK && first_track < 0) first_track = cycle;
+    if (bench.logic().loss_of_lock() && first_loss < 0) first_loss = cycle;
+    locked = locked || bench.logic().locked();
+    last_state = state;
+    cycle++;
+  }
+};
+
 void lock_never(Tally& tally, const paced::Blocks& slow) {
   Bench bench(slow);
   bench.release();
   const pll_registers found = bench.registers();
   const uint32_t limit = bench.device()->limits.lock_cycles;
 
+  Searches seen;
+  bench.watch = [&] { seen.watch(bench); };
   const pll_status status = bench.call([](pll_device* device) { return pll_power_up(device, 16); });
+  bench.watch = nullptr;
   const uint32_t elapsed = bench.device()->elapsed;
   const uint16_t flags = bench.read(PLL_STATUS);
   const int band = bench.read(PLL_BAND), code = bench.read(PLL_CODE);
   const pll_registers after = bench.registers();
+  const long to_loss = seen.first_loss - seen.first_track;
   tally.check("lock_never_comes",
-              status == PLL_ERROR_LOCK_TIMEOUT && bench.count_right() && elapsed >= limit &&
-                  elapsed <= limit + kCountSlack && same(after, found) && !(flags & PLL_STATUS_LOCK),
+              status == PLL_ERROR_ABOVE_RANGE && bench.count_right() && elapsed >= limit &&
+                  elapsed <= limit + kCountSlack && same(after, found) && !(flags & PLL_STATUS_LOCK) &&
+                  (flags & PLL_STATUS_LOSS) && (flags & PLL_STATUS_TOP_BAND_SLOW) &&
+                  !(flags & PLL_STATUS_BOTTOM_BAND_FAST) && seen.first_track >= 0 && seen.first_loss >= 0 &&
+                  to_loss <= 4 * 64 + 4 && seen.searches >= 4 && !seen.locked,
               format("ring tables halved (band 31 reaches %.0f MHz at code 255, 800 needed): %s after %u cycles "
-                     "(limit %u, model %ld), band %d, code %d, status 0x%03x, %s",
+                     "(limit %u, model %ld), band %d, code %d, status 0x%03x; loss of lock %ld cycles into the first "
+                     "tracking, %ld band searches begun, %s",
                      slow.nominal.ring_mhz.at(31).back(), name_of(status), elapsed, limit, bench.model_cycles(), band,
-                     code, flags, registers_note(after, found).c_str()));
+                     code, flags, to_loss, seen.searches, registers_note(after, found).c_str()));
 
   const pll_status recovered = bench.call(pll_recover);
   const uint32_t recover_elapsed = bench.device()->elapsed;
   const pll_registers recover_after = bench.registers();
   tally.check("lock_never_recover",
-              recovered == PLL_ERROR_LOCK_TIMEOUT && bench.count_right() && recover_elapsed >= 2 * limit &&
+              recovered == PLL_ERROR_ABOVE_RANGE && bench.count_right() && recover_elapsed >= 2 * limit &&
                   recover_elapsed <= 2 * limit + kCountSlack && same(recover_after, found),
               format("recovery with a relock request after the first limit: %s after %u cycles (two limits of %u, "
                      "model %ld), %s",
                      name_of(recovered), recover_elapsed, limit, bench.model_cycles(),
                      registers_note(recover_after, found).c_str()));
+}
+
+// The ring is scaled so that band 0 runs 10% over 800 MHz at code 0, and the search ends there.
+void lock_never_fast(Tally& tally, const paced::Blocks& blocks) {
+  const double offset = 1.1 * 800 / blocks.nominal.ring_mhz.at(0).front() - 1;
+  Bench bench(blocks);
+  bench.pll().set_frequency_offset(offset);
+  bench.release();
+  const pll_registers found = bench.registers();
+  const uint32_t limit = bench.device()->limits.lock_cycles;
+
+  Searches seen;
+  bench.watch = [&] { seen.watch(bench); };
+  const pll_status status = bench.call([](pll_device* device) { return pll_power_up(device, 16); });
+  bench.watch = nullptr;
+  const uint16_t flags = bench.read(PLL_STATUS);
+  const int band = bench.read(PLL_BAND);
+  const pll_registers after = bench.registers();
+  tally.check("lock_never_comes_fast",
+              status == PLL_ERROR_BELOW_RANGE && bench.count_right() && same(after, found) && band == 0 &&
+                  !(flags & PLL_STATUS_LOCK) && (flags & PLL_STATUS_LOSS) && (flags & PLL_STATUS_BOTTOM_BAND_FAST) &&
+                  !(flags & PLL_STATUS_TOP_BAND_SLOW) && seen.searches >= 4 && !seen.locked,
+              format("ring %+.0f%% (band 0 at %.0f MHz at code 0): %s after %u cycles (limit %u), band %d, status "
+                     "0x%03x, %ld band searches begun, %s",
+                     offset * 100, (1 + offset) * blocks.nominal.ring_mhz.at(0).front(), name_of(status),
+                     bench.device()->elapsed, limit, band, flags, seen.searches, registers_note(after, found).c_str()));
+}
+
+// A ring 5% short of 800 MHz on band 31 at code 128 still locks higher up the DAC, with the flag set.
+void search_end_locked(Tally& tally, const paced::Blocks& blocks) {
+  const paced::Ring ring(blocks, 31);
+  const paced::Dac dac(blocks.nominal);
+  double slope = 0;
+  const double offset = 800e6 / 1.05 / ring.hz(dac.volts(128), &slope) - 1;
+  Bench bench(blocks);
+  bench.pll().set_frequency_offset(offset);
+  bench.release();
+  const pll_status status = bench.call([](pll_device* device) { return pll_power_up(device, 16); });
+  const uint16_t flags = bench.read(PLL_STATUS);
+  const int band = bench.read(PLL_BAND), code = bench.read(PLL_CODE);
+  const long unlocked = hold(bench);
+  tally.check("search_end_flag_locked",
+              status == PLL_OK && bench.count_right() && band == 31 && (flags & PLL_STATUS_LOCK) &&
+                  (flags & PLL_STATUS_TOP_BAND_SLOW) && !(flags & PLL_STATUS_BOTTOM_BAND_FAST) && !at_rail(code) &&
+                  unlocked == 0,
+              format("ring %+.1f%% (band 31 at 762 MHz at code 128): %s after %.2f us, band %d, code %d, status "
+                     "0x%03x; then %ld cycles unlocked",
+                     offset * 100, name_of(status), us(bench.model_cycles()), band, code, flags, unlocked));
 }
 
 // operations that need a locked or an enabled loop refuse without a write
@@ -547,6 +621,8 @@ int main(int argc, char** argv) {
     illegal_n(tally, blocks);
     calibration_fails(tally, blocks);
     lock_never(tally, slow);
+    lock_never_fast(tally, blocks);
+    search_end_locked(tally, blocks);
     refused(tally, slow);
     lost_write(tally, blocks);
     std::printf("# %.1f s of CPU\n", double(std::clock() - begun) / CLOCKS_PER_SEC);
