@@ -6,6 +6,7 @@
 #include "bench_measure.h"
 #include "dac.h"
 #include "ring.h"
+#include "pll.h"
 
 namespace logicbench {
 
@@ -507,6 +508,216 @@ void freeze_step(Tally& tally, const paced::Blocks& blocks) {
                      "its frozen value, %.2f of G's move (more than half needed); %ld cycles unlocked",
                      kJitterPs, kSeeds, gain_move * 100, kLeastMove * 100, kFreezeReturn / 2 * kCycleUs,
                      kFreezeReturn * kCycleUs, g_move * 100, share, unlocked));
+}
+
+namespace {
+
+// what a run from reset on a ring out of reach left behind
+struct Unreached {
+  long first_track = -1, first_loss = -1, searches = 0, locked = 0, search_cycles = 0;
+  std::vector<long> search_starts;
+};
+
+Unreached run_unreached(Loop& loop, long cycles) {
+  Unreached run;
+  int last_state = -1;
+  loop.watch = [&](const paced::CycleView&) {
+    const long k = loop.cycle();
+    const int state = loop.logic().state();
+    if (state == 4 && run.first_track < 0) run.first_track = k;
+    if (loop.logic().loss_of_lock() && run.first_loss < 0) run.first_loss = k;
+    if (state == 2 && last_state != 2) run.search_starts.push_back(k);
+    run.locked += loop.locked();
+    last_state = state;
+  };
+  loop.run(cycles);
+  loop.watch = nullptr;
+  run.searches = long(run.search_starts.size());
+  if (run.searches >= 3) run.search_cycles = (run.search_starts.back() - run.search_starts[1]) / (run.searches - 2);
+  return run;
+}
+
+}  // namespace
+
+void lock_never_comes(Tally& tally, const paced::Blocks& blocks, bool slow) {
+  // Slow: band 31 runs 15% under 800 MHz at code 255. Fast: band 0 runs 10% over it at code 0.
+  const std::string name = name_of(slow ? "lock_never_comes_slow" : "lock_never_comes_fast", blocks);
+  constexpr long kRun = 10000;
+  constexpr long kGiveUp = 4 * 64;
+  const double offset = slow ? 0.85 * 800 / blocks.nominal.ring_mhz.at(31).back() - 1
+                             : 1.1 * 800 / blocks.nominal.ring_mhz.at(0).front() - 1;
+  Loop loop(blocks);
+  loop.pll().set_frequency_offset(offset);
+  loop.release();
+  const Unreached run = run_unreached(loop, kRun);
+  const uint16_t status = loop.read(kStatus);
+  const int band = loop.read(kBand);
+
+  const long to_loss = run.first_loss >= 0 && run.first_track >= 0 ? run.first_loss - run.first_track : -1;
+  const uint16_t end_flag = slow ? kTopBandSlow : kBottomBandFast;
+  const uint16_t other_flag = slow ? kBottomBandFast : kTopBandSlow;
+  tally.check(name,
+              to_loss >= 0 && to_loss <= kGiveUp + 2 && run.searches >= 6 && run.locked == 0 && (status & kLoss) &&
+                  (status & end_flag) && !(status & other_flag) && band == (slow ? 31 : 0),
+              format("ring %+.1f%%, N = 16, %.0f us from reset: loss of lock %ld cycles into the first tracking "
+                     "(four windows %ld), %ld band searches begun, one every %ld cycles (%.1f us) after the first "
+                     "relock, lock flag set in %ld cycles, band %d, status 0x%03x",
+                     offset * 100, kRun * kCycleUs, to_loss, kGiveUp, run.searches, run.search_cycles,
+                     run.search_cycles * kCycleUs, run.locked, band, status));
+}
+
+void search_end_locked(Tally& tally, const paced::Blocks& blocks) {
+  // band 31 runs 5% under 800 MHz at code 128, so the search ends there counting slow and the
+  // loop locks higher up the DAC, from the integral's high start
+  const std::string name = name_of("search_end_flag_locked", blocks);
+  const paced::Ring ring(blocks, 31);
+  const paced::Dac dac(blocks.nominal);
+  double slope = 0;
+  const double offset = 800e6 / 1.05 / ring.hz(dac.volts(128), &slope) - 1;
+  Loop loop(blocks);
+  loop.pll().set_frequency_offset(offset);
+  const Start started = start(loop, 16, kColdLimit);
+  const uint16_t status = loop.read(kStatus);
+  const int band = loop.read(kBand), code = loop.read(kCode);
+  const long unlocked = started.lock_cycle >= 0 ? loop.run_counting_unlocked(kHold) : 0;
+  tally.check(name,
+              started.lock_cycle >= 0 && started.lock_cycle <= kLockLimitCycles && band == 31 && !code_at_rail(code) &&
+                  (status & kTopBandSlow) && !(status & kBottomBandFast) && unlocked == 0,
+              format("ring %+.1f%%: lock %s, band %d, code %d, status 0x%03x, then %ld cycles unlocked in %.1f us",
+                     offset * 100,
+                     started.lock_cycle >= 0 ? format("%.2f us (limit 20)", started.lock_cycle * kCycleUs).c_str()
+                                             : "not within 1 ms",
+                     band, code, status, unlocked, kHold * kCycleUs));
+}
+
+void converged_with_failed(Tally& tally, const paced::Blocks& blocks) {
+  // calibrated, then 400 ps of reference jitter drives g to its rail; status is read every cycle
+  // At the final step size g takes several milliseconds to fall to its rail.
+  constexpr double kJitterPs = 400;
+  constexpr long kFailLimit = 500000;
+  const std::string name = name_of("converged_cleared_when_failed", blocks);
+  Loop loop(blocks);
+  if (start(loop, 16, kColdLimit).lock_cycle < 0) {
+    tally.check(name, false, "no lock flag within 1 ms of reset release");
+    return;
+  }
+  const long to_converge = loop.wait([&] { return loop.logic().converged(); }, kConvergeLimit);
+  const uint16_t before = loop.read(kStatus);
+
+  loop.pll().set_reference_jitter_ps(kJitterPs);
+  long reads = 0, failed_reads = 0, both_shown = 0, both_inside = 0, after_fail = -1;
+  for (long k = 0; k < kFailLimit + kGainWindow && (after_fail < 0 || k < after_fail + kGainWindow); k++) {
+    const uint16_t status = loop.read(kStatus);
+    reads++;
+    both_inside += loop.logic().converged() && loop.logic().failed();
+    if (status & kFailed) {
+      failed_reads++;
+      if (after_fail < 0) after_fail = k;
+    }
+    both_shown += (status & kFailed) && (status & kConverged);
+  }
+  tally.check(name, to_converge >= 0 && (before & kConverged) && failed_reads > 0 && both_shown == 0,
+              format("converged %s (status 0x%03x), then %.0f ps of reference jitter: failed shown in %ld of %ld "
+                     "status reads, %ld of them with converged (the estimator's own flags both set in %ld cycles)",
+                     to_converge >= 0 ? format("after %.0f us", to_converge * kCycleUs).c_str() : "never within 3 ms",
+                     before, kJitterPs, failed_reads, reads, both_shown, both_inside) +
+                  (after_fail >= 0 ? format(", failed first shown %.0f us after the jitter rose", after_fail * kCycleUs)
+                                   : ""));
+}
+
+namespace {
+
+// one relock to a new N with calibration on: its time, converged through it, and g/G after it
+struct NewN {
+  long to_lock = -1;
+  bool searched = false;
+  long converged_shown = 0;    // status reads with converged between the write and the lock
+  double g_kept = 0;           // g at the new lock, before the estimator restarts
+  double gain_block = 0, gain_model = 0, g_late = 0;
+  long unlocked = 0;
+};
+
+NewN relock_to(Loop& loop, int n, long window_start, long window_end) {
+  NewN result;
+  loop.watch = [&](const paced::CycleView&) { result.searched = result.searched || loop.logic().state() == 2; };
+  loop.write(kN, uint16_t(n));
+  const long start = loop.cycle();
+  if (loop.wait([&] { return !loop.locked(); }, 4) < 0) return result;
+  while (!loop.locked() && loop.cycle() - start < kColdLimit)
+    result.converged_shown += (loop.read(kStatus) & kConverged) != 0;
+  loop.watch = nullptr;
+  if (!loop.locked()) return result;
+  result.to_lock = loop.cycle() - start;
+  result.g_kept = loop.logic().g() / 4096.0;
+
+  double g_sum = 0;
+  long g_samples = 0;
+  loop.watch = [&](const paced::CycleView&) {
+    if (loop.cycle() - start - result.to_lock >= window_end - 1000) {
+      g_sum += loop.logic().g() / 4096.0;
+      g_samples++;
+    }
+  };
+  result.unlocked = loop.run_counting_unlocked(window_start);
+  loop.record(true);
+  result.unlocked += loop.run_counting_unlocked(window_end - window_start);
+  loop.record(false);
+  loop.watch = nullptr;
+  result.gain_block = loop.gain_at(loop.blocks().lock.at(n).nkt_ps);
+  result.gain_model = loop.gain();
+  result.g_late = g_sum / std::max(1L, g_samples);
+  return result;
+}
+
+}  // namespace
+
+void relock_new_n(Tally& tally, const paced::Blocks& blocks) {
+  // The loop's bandwidth goes as G/g and is 2.0 MHz at g = G, so 1.6 to 2.4 MHz is G/g from 0.8
+  // to 1.2. G at the new N is the blocks file's N*KT there times Kbpd over 200 to 400 us after
+  // the lock flag, and g is its mean over the last 20 us of that window.
+  constexpr long kWindowStart = 10000, kWindowEnd = 20000;
+  constexpr double kLowBandwidthMhz = 1.6, kHighBandwidthMhz = 2.4, kBandwidthMhz = 2.0;
+  const std::string first_name = name_of("relock_new_n_16_to_20", blocks);
+  const std::string second_name = name_of("relock_new_n_20_to_16", blocks);
+  Loop loop(blocks);
+  if (start(loop, 16, kColdLimit).lock_cycle < 0) {
+    for (const std::string& name : {first_name, second_name})
+      tally.check(name, false, "no lock flag within 1 ms of reset release");
+    return;
+  }
+  loop.run(kTrainFinal);
+  loop.record(true);
+  loop.run(kFreezeWindow);
+  loop.record(false);
+  const double trained_ratio = loop.read(kG) / 4096.0 / loop.gain_at(blocks.lock.at(16).nkt_ps);
+  const uint16_t trained_status = loop.read(kStatus);
+
+  int from = 16;
+  for (int n : {20, 16}) {
+    const std::string& name = n == 20 ? first_name : second_name;
+    const NewN run = relock_to(loop, n, kWindowStart, kWindowEnd);
+    if (run.to_lock < 0) {
+      tally.check(name, false, format("N %d to %d: no lock flag within 1 ms of the write", from, n));
+      from = n;
+      continue;
+    }
+    const double bandwidth = kBandwidthMhz * run.gain_block / run.g_late;
+    const double kept_bandwidth = kBandwidthMhz * run.gain_block / run.g_kept;
+    tally.check(name,
+                run.searched && run.converged_shown == 0 && run.unlocked == 0 && bandwidth >= kLowBandwidthMhz &&
+                    bandwidth <= kHighBandwidthMhz,
+                format("N %d to %d after %.1f ms of training (g/G %.3f, status 0x%03x before the first change): band "
+                       "search %s, lock after %.2f us, converged shown in %ld status reads before it; g kept %.3f, "
+                       "G %.3f from the blocks file's N*KT %.2f ps (%.3f from the model's), so %.2f MHz if g stayed; "
+                       "g %.3f at 380 to 400 us, %.0f%% of the way from g kept to G, g/G %.3f, %.2f MHz (1.6 to 2.4); "
+                       "%ld cycles unlocked",
+                       from, n, (kTrainFinal + kFreezeWindow) * kCycleUs / 1000, trained_ratio, trained_status,
+                       run.searched ? "ran" : "did not run", run.to_lock * kCycleUs, run.converged_shown, run.g_kept,
+                       run.gain_block, blocks.lock.at(n).nkt_ps, run.gain_model, kept_bandwidth, run.g_late,
+                       100 * (run.g_late - run.g_kept) / (run.gain_block - run.g_kept), run.g_late / run.gain_block,
+                       bandwidth, run.unlocked));
+    from = n;
+  }
 }
 
 }  // namespace logicbench

@@ -19,5 +19,9 @@ void illegal_n(Tally& tally, const paced::Blocks& blocks);
 void loss_and_recovery(Tally& tally, const paced::Blocks& blocks);
 void converged_flag(Tally& tally, const paced::Blocks& blocks, double preset_ratio);
 void freeze_step(Tally& tally, const paced::Blocks& blocks);
+void lock_never_comes(Tally& tally, const paced::Blocks& blocks, bool slow);
+void search_end_locked(Tally& tally, const paced::Blocks& blocks);
+void converged_with_failed(Tally& tally, const paced::Blocks& blocks);
+void relock_new_n(Tally& tally, const paced::Blocks& blocks);
 
 }  // namespace logicbench

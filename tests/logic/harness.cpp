@@ -77,4 +77,9 @@ double Loop::gain() const {
   return loop_gain(detector_ps_, nkt_sum_ / detector_ps_.size());
 }
 
+double Loop::gain_at(double nkt_ps) const {
+  if (detector_ps_.empty()) throw std::runtime_error("G asked for with nothing recorded");
+  return loop_gain(detector_ps_, nkt_ps);
+}
+
 }  // namespace logicbench

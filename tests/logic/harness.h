@@ -15,7 +15,9 @@ namespace logicbench {
 
 // register map
 enum Address { kControl = 0, kN = 1, kBeta = 2, kAlpha = 3, kStatus = 4, kBand = 5, kCode = 6, kG = 7, kGPreset = 8 };
-enum Status : uint16_t { kLock = 1, kLoss = 2, kConverged = 4, kFailed = 8, kNError = 256 };
+enum Status : uint16_t {
+  kLock = 1, kLoss = 2, kConverged = 4, kFailed = 8, kNError = 256, kTopBandSlow = 512, kBottomBandFast = 1024
+};
 enum Control : uint16_t { kEnable = 1, kEstimator = 2, kFreeze = 4, kManualBand = 8, kRelock = 16, kReload = 128 };
 inline int sequencer_state(uint16_t status) { return status >> 4 & 15; }
 
@@ -61,6 +63,8 @@ class Loop {
   // detector inputs and N*KT over a window, for G
   void record(bool on);
   double gain() const;
+  // G with a given N*KT, such as a blocks file's lock point, and Kbpd from the same window
+  double gain_at(double nkt_ps) const;
 
   // every cycle, after the model's own step
   std::function<void(const paced::CycleView&)> watch;

@@ -47,6 +47,10 @@ void typical_cases(Tally& tally, const paced::Blocks& blocks) {
   guarded(tally, "beat_3pct_fast", blocks, [&] { beat(tally, blocks, false); });
   guarded(tally, "illegal_n", blocks, [&] { illegal_n(tally, blocks); });
   guarded(tally, "loss_and_recovery", blocks, [&] { loss_and_recovery(tally, blocks); });
+  guarded(tally, "lock_never_comes_slow", blocks, [&] { lock_never_comes(tally, blocks, true); });
+  guarded(tally, "lock_never_comes_fast", blocks, [&] { lock_never_comes(tally, blocks, false); });
+  guarded(tally, "search_end_flag_locked", blocks, [&] { search_end_locked(tally, blocks); });
+  guarded(tally, "converged_cleared_when_failed", blocks, [&] { converged_with_failed(tally, blocks); });
 }
 
 }  // namespace
@@ -78,6 +82,8 @@ int main(int argc, char** argv) {
                   blocks.source.c_str(), blocks.run.c_str());
       if (blocks.corner == "tt") typical_cases(tally, blocks);
       corner_cases(tally, blocks);
+      if (blocks.corner == "ss_hot")
+        guarded(tally, "relock_new_n", blocks, [&] { relock_new_n(tally, blocks); });
     }
   } catch (const std::exception& error) {
     std::fprintf(stderr, "logic_bench: %s\n", error.what());
