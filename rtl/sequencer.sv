@@ -1,7 +1,9 @@
 // Start-up and relock sequencer. After reset it starts the bias, searches the band with the code
-// held at 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and
-// waits for lock. The estimator may run from 2048 cycles after lock. A relock request or a loss of lock goes back
-// to band search without a reset, so the estimator's taps, g and 1/g are kept.
+// held at 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and waits
+// for lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
+// does not come) goes back to band search without a reset. The estimator runs from 2048 cycles
+// after each lock, so every relock restarts its step-size ladder from the kept taps, and freeze
+// still holds taps, g and 1/g.
 module sequencer (
   input  logic       clk, rst_n,
   input  logic       enable,

@@ -76,9 +76,9 @@ void cold_start(Tally& tally, const paced::Blocks& blocks, int n) {
   const bool pass = started.lock_cycle <= kLockLimitCycles && !(status & kNError) && n_read == n && band > 0 &&
                     band < 31 && !code_at_rail(code) && unlocked == 0 && slips == 0 && !(after & kLoss);
   tally.check(name, pass,
-              format("lock %.2f us (limit 20), N reads %d, N error %d, band %d (blocks file %d), code %d, then "
+              format("lock %.2f us (limit 20), N reads %d, status 0x%03x, band %d (blocks file %d), code %d, then "
                      "%.1f us with %ld cycles unlocked, %ld count errors, worst phase error %.1f ps, loss of lock %d",
-                     lock_us, n_read, (status & kNError) != 0, band, blocks.lock.at(n).band, code,
+                     lock_us, n_read, status, band, blocks.lock.at(n).band, code,
                      kHold * kCycleUs, unlocked, slips, worst_phase_ps, (after & kLoss) != 0));
 }
 
@@ -631,7 +631,7 @@ namespace {
 struct NewN {
   long to_lock = -1;
   bool searched = false;
-  long converged_shown = 0;    // status reads with converged between the write and the lock
+  long converged_shown = 0;    // status reads with converged from the write to 2100 cycles after lock
   double g_kept = 0;           // g at the new lock, before the estimator restarts
   double gain_block = 0, gain_model = 0, g_late = 0;
   long unlocked = 0;
@@ -658,7 +658,13 @@ NewN relock_to(Loop& loop, int n, long window_start, long window_end) {
       g_samples++;
     }
   };
-  result.unlocked = loop.run_counting_unlocked(window_start);
+  // the estimator is held off for 2048 cycles after lock, and converged must stay hidden there too
+  constexpr long kHeldOff = 2100;
+  for (long k = 0; k < kHeldOff; k++) {
+    result.converged_shown += (loop.read(kStatus) & kConverged) != 0;
+    result.unlocked += !loop.locked();
+  }
+  result.unlocked += loop.run_counting_unlocked(window_start - kHeldOff);
   loop.record(true);
   result.unlocked += loop.run_counting_unlocked(window_end - window_start);
   loop.record(false);
@@ -686,9 +692,12 @@ void relock_new_n(Tally& tally, const paced::Blocks& blocks) {
     return;
   }
   loop.run(kTrainFinal);
+  const long to_converge = loop.wait([&] { return loop.logic().converged() && !loop.logic().failed(); },
+                                     kConvergeLimit);
   loop.record(true);
   loop.run(kFreezeWindow);
   loop.record(false);
+  const long trained = kTrainFinal + (to_converge >= 0 ? to_converge : kConvergeLimit) + kFreezeWindow;
   const double trained_ratio = loop.read(kG) / 4096.0 / loop.gain_at(blocks.lock.at(16).nkt_ps);
   const uint16_t trained_status = loop.read(kStatus);
 
@@ -707,11 +716,12 @@ void relock_new_n(Tally& tally, const paced::Blocks& blocks) {
                 run.searched && run.converged_shown == 0 && run.unlocked == 0 && bandwidth >= kLowBandwidthMhz &&
                     bandwidth <= kHighBandwidthMhz,
                 format("N %d to %d after %.1f ms of training (g/G %.3f, status 0x%03x before the first change): band "
-                       "search %s, lock after %.2f us, converged shown in %ld status reads before it; g kept %.3f, "
+                       "search %s, lock after %.2f us, converged shown in %ld status reads up to 42 us after it; g "
+                       "kept %.3f, "
                        "G %.3f from the blocks file's N*KT %.2f ps (%.3f from the model's), so %.2f MHz if g stayed; "
                        "g %.3f at 380 to 400 us, %.0f%% of the way from g kept to G, g/G %.3f, %.2f MHz (1.6 to 2.4); "
                        "%ld cycles unlocked",
-                       from, n, (kTrainFinal + kFreezeWindow) * kCycleUs / 1000, trained_ratio, trained_status,
+                       from, n, trained * kCycleUs / 1000, trained_ratio, trained_status,
                        run.searched ? "ran" : "did not run", run.to_lock * kCycleUs, run.converged_shown, run.g_kept,
                        run.gain_block, blocks.lock.at(n).nkt_ps, run.gain_model, kept_bandwidth, run.g_late,
                        100 * (run.g_late - run.g_kept) / (run.gain_block - run.g_kept), run.g_late / run.gain_block,

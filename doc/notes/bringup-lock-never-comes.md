@@ -21,4 +21,6 @@ With the ring 15% slow the divider slips a reference period every few cycles, an
 
 ## Fix
 
-The bring-up code does not wait for the logic to give up. Every wait for lock is a count of reference cycles (5000 by default, five times the specification's cold start), and a time-out returns `PLL_ERROR_LOCK_TIMEOUT` with control and N put back as found. `pll_recover` requests one relock of its own when the sequencer's relock has not locked within that count, which is also the way out for a loop left beating near its lock point (no case here exercises that one). A status bit for a band search that ended on band 31 still counting slow (or on band 0 still counting fast) would let software report the cause at once, but the logic does not have one.
+The bring-up code does not wait for the logic to give up. Every wait for lock is a count of reference cycles (5000 by default, five times the specification's cold start), and a time-out returns with control and N put back as found. `pll_recover` requests one relock of its own when the sequencer's relock has not locked within that count, which is also the way out for a loop whose count is right but whose phase never settles.
+
+The logic now gives up by itself as well (see "Lock detection waited forever for a lock out of reach"). In the same bring-up case the loss of lock comes 257 cycles into the first tracking, the sequencer searches again eight times within the 5,000 cycles, and the time-out reads status 0x222 (band search, loss of lock, band 31 still slow). The code reports that flag as `PLL_ERROR_ABOVE_RANGE`, and band 0 still fast as `PLL_ERROR_BELOW_RANGE`, in place of `PLL_ERROR_LOCK_TIMEOUT`.
