@@ -1,6 +1,6 @@
 # Logic bench cases
 
-The logic bench runs pll_ctrl, Verilated with eight taps, inside the event-driven loop model and drives it as bring-up software would: through the register bus and the lock and loss-of-lock flags. Each corner's DAC, filter, ring, divider, detector and noise come from that corner's blocks file, `tests/cases/blocks_<corner>.txt`. The bench uses every such file that exists and stops with an error when `blocks_tt.txt` is missing. Every case runs at tt, and the cases that depend on the corner's blocks (cold start, drift, converged flag, freeze step) run at every corner.
+The logic bench runs pll_ctrl, Verilated with eight taps, inside the event-driven loop model and drives it as bring-up software would: through the register bus and the lock and loss-of-lock flags. Each corner's DAC, filter, ring, divider, detector and noise come from that corner's blocks file, `tests/cases/blocks_<corner>.txt`. The bench uses every such file that exists and stops with an error when `blocks_tt.txt` is missing. Every case runs at tt, the cases that depend on the corner's blocks (cold start, drift, converged flag, freeze step) run at every corner, and the relock with a new N runs at ss_hot alone.
 
 ```
 make logic-bench
@@ -16,7 +16,7 @@ A case that needs a locked loop first waits up to 1 ms for the lock flag. The sp
 
 G is the model's own view of the loop gain, N*KT*Kbpd, as the model's rows define it: N*KT is the model ring's slope where it runs, averaged over the window, and Kbpd is twice the density at zero of the detector's input, counted in a window of 0.2 of its rms. G windows are 500 us long (300 us in the freeze step).
 
-The proportional step, 1/g, the failed flag, the taps and the sequencer state are read through the Verilated root by the bench's own wrapper of pll_ctrl (`tests/logic/probed_logic.cpp`), because the model's logic interface does not carry them. Everything else goes through the bus or the flag pins.
+Status bits 9 and 10 are band search's end flags (the last search ended on band 31 still counting slow, or on band 0 still counting fast). The proportional step, 1/g, the failed flag, the taps and the sequencer state are read through the Verilated root by the bench's own wrapper of pll_ctrl (`tests/logic/probed_logic.cpp`), because the model's logic interface does not carry them. Everything else goes through the bus or the flag pins.
 
 ## Cases
 
@@ -33,10 +33,16 @@ The proportional step, 1/g, the failed flag, the taps and the sequencer state ar
 | 9 loss and recovery | `loss_and_recovery` | after lock the ring frequency steps up 5% | lock drops, returns by itself within 20 us (a relock runs the same band search, gears and lock detection as a cold start), loss of lock reads set, and writing 1 clears it with lock still set |
 | 10 converged flag (E2) | `converged_flag_from_0.6`, `_from_1.5` | estimator held off through lock, G measured on g preset 1.0, g preset written as 0.6 or 1.5 times that G, estimator enabled for 2.5 ms | converged is never set in a cycle where abs(g/G - 1) > 0.1, with G over the last 500 us, and converged does set within the 2.5 ms |
 | 11 freeze step (P4) | `freeze_step_10pct` | for seeds 1 to 16, with 10 ps of reference jitter: 1.4 ms of training (past the final step size), G over 300 us, freeze, N*KT scaled by 0.9, G over 300 us, unfreeze | averaged over the seeds, G moved by at least 5%, and g's mean from 100 to 200 us after unfreeze moved from its frozen value by more than half of G's move; no unlocked cycle |
+| 12 lock that never comes (D3) | `lock_never_comes_slow`, `_fast` | the ring scaled so that band 31 runs 15% under 800 MHz at code 255 (slow), or band 0 10% over it at code 0 (fast), N = 16, 200 us from reset | loss of lock at most 258 cycles after the sequencer first reaches tracking, at least six band searches begun, the lock flag never set, band 31 (or 0) in use, and status with loss of lock and the matching end flag alone |
+| 13 end flag with lock | `search_end_flag_locked` | the ring scaled so that band 31 runs 5% under 800 MHz at code 128 | lock flag within 20 us on band 31 with the code off the rails, status bit 9 set and bit 10 clear, then 25.6 us locked |
+| 14 converged against failed (D3) | `converged_cleared_when_failed` | converged awaited for up to 3 ms, then 400 ps rms of reference jitter drives g to its rail, with status read every cycle until 500 us after failed shows (10 ms at most) | converged shown before the jitter, failed shown, and no status read with both |
+| 15 relock with a new N (Q3) | `relock_new_n_16_to_20`, `_20_to_16` | at N = 16, 1.4 ms of training and up to 3 ms more for converged, then N = 20 written, then N = 16 once the first window is over | band search runs, no status read shows converged from the write until 2100 cycles after the lock flag, no unlocked cycle from the lock flag on, and 2.0 MHz times G/g within 1.6 to 2.4 MHz, with G the blocks file's N*KT at the new N times Kbpd over 200 to 400 us after the lock flag, and g its mean over 380 to 400 us |
 
-Case 6 cuts the ring off from the DAC because a loop that can still tune simply follows a 3% offset with its gears and locks correctly. A beat held at the DAC's rail instead starts 14 to 19% away from the target in the provisional tt tables, since the DAC spans far more than 3%, and the loop never gets near the rail in 100 us.
+Case 6 cuts the ring off from the DAC because a loop that can still tune simply follows a 3% offset with its gears and locks correctly. A beat held at the DAC's rail instead starts 14 to 19% away from the target in the provisional tt tables, since the DAC spans far more than 3%, and the loop never gets near the rail in 100 us. Each pass through tracking now ends in a loss of lock after four windows, since the count is never 64, and the case still checks only that lock never shows.
 
 Case 11 runs with 10 ps of reference jitter. With 2 ps the detector's input is mostly the loop's own dither, which scales with KT, so G hardly follows N*KT: in the provisional blocks file without device noise a 10% step in N*KT moved G by +1% to +2%. At 10 ps it moves G by 8.8 to 9.8% on average. g's move is taken against its own frozen value rather than against the old G, so that the estimator's standing bias against G (see the note "Loop model: g against G at a coarse quantizer step") does not decide which G g is nearer.
+
+Case 15 reads the bandwidth as 2.0 MHz times G/g, since a 200 us window is too short for the model's cross-spectrum and the loop's bandwidth goes as G/g about its value at g = G. It also prints the bandwidth that the g kept from the old N would give. At ss_hot G moves with N by less than N*KT does (0.84 at N = 20 against 1.06 at N = 16, a ratio of 0.79 where N*KT gives 0.71), so a kept g lands near the edge of the window, and the case does not by itself show that the ladder restarted. The sequencer's Icarus bench checks the restart.
 
 ## Time of the freeze-step check
 
@@ -74,34 +80,31 @@ A garbled blocks file given to the bench itself stops it with the reader's messa
 
 ## Results
 
-The run: `make -s logic-bench` on the working tree at 16:32 UTC on 2026-12-20, with the logic as it stood at 16:27 and the blocks files that bench model wrote at 15:51 (tt), 15:59 (ss_hot) and 16:23 (ff_cold). All three are from the schematic, and every figure here is from the model. The quantizer step is the logic's reset value, 1 code. The run took 37 s of wall time on one core, about 25 s of it the compile, and the bench itself 13.9 s of CPU.
+The run: `make -s logic-bench` on commit 9812e7e at 18:56 UTC on 2026-12-21, with the blocks files that bench model wrote at 10:45 (tt), 10:44 (ss_hot) and 11:22 (ff_cold) that day. All three are from the extracted VCO with the other blocks as schematics, and every figure here is from the model. The quantizer step is the logic's reset value, 1 code. The bench took 10.8 s of CPU on one core after its compile.
 
 | Corner | Checks | Passed | Failed |
 |---|---|---|---|
 | self-test | 14 | 14 | 0 |
-| tt | 22 | 16 | 6 |
-| ss_hot | 7 | 5 | 2 |
-| ff_cold | 7 | 4 | 3 |
-| all | 50 | 39 | 11 (`failures = 11`) |
+| tt | 26 | 21 | 5 |
+| ss_hot | 9 | 3 | 6 |
+| ff_cold | 7 | 7 | 0 |
+| all | 56 | 45 | 11 (`failures = 11`) |
 
-Cold start passes at every corner: 18.9, 11.2 and 11.2 us at N = 12, 16 and 20 at tt, 12.5, 12.5 and 9.9 us at ss_hot, 11.2, 12.5 and 11.2 us at ff_cold, with no count error in the 25.6 us after lock. At tt the phase wanders by up to 1.2 ns in that time under the file's device noise. The W1 step is right in all 100 cycles (0.1237 codes). The failed flag rises 77 us after the jitter is raised, and the loop then holds lock on g preset with 1/g at 4096. Both 1/64 slips flag loss of lock within 1.3 us, the frozen relock to N = 20 runs band search, locks in 15.1 us and keeps taps, g and 1/g exactly, neither 3% beat ever shows the lock flag, and every illegal N is refused with lock held. The freeze step passes at ss_hot (1.25 of G's move) and ff_cold (0.79).
+Cold start passes at every corner but ss_hot at N = 20, locking in 12.4 to 13.8 us everywhere with no count error in the 25.6 us after lock. The W1 step is right in all 100 cycles (0.1237 codes). Both 1/64 slips flag loss of lock within 1.3 us, the frozen relock to N = 20 locks in 11.2 us with taps, g and 1/g unchanged, the 5% step relocks in 12.5 us, and every illegal N is refused with lock held.
+
+With the ring out of reach the loss of lock comes 257 cycles into the first tracking on either side, and the sequencer then searches again every 687 cycles (13.7 us), so 15 searches begin in 200 us and status reads 0x232 (slow) or 0x432 (fast). A ring 5% short on band 31 at code 128 locks in 12.4 us at code 174 with status 0x241. In the converged case failed first showed 5.9 ms after the jitter rose, and none of the 317,874 status reads showed it beside converged. The estimator's own flags were never both set in that run either, because g's drift cleared converged before g reached its rail, so the pll_ctrl Icarus bench forces the flags to check the masking.
 
 ### Misses
 
 | Check | What was seen | Where the fault lies |
 |---|---|---|
-| `failed_calibration_recover_tt` | failed cleared on the new enable, but converged did not set within 3 ms; g/G 18.2 afterwards | the tt blocks file: its noise keys (bias and V-to-I mirrors at about 5600 and 8000 Hz^2/Hz white, the design review's finding A1) put the detector's input at nanoseconds, so G is 0.02 to 0.08, at or under g's lower rail of 0.0625, even with the jitter back at 2 ps |
-| `drift_16_codes_tt` | lock held through the ramp, but g/G 13.0 throughout, G 0.077 at rest | the same: g stayed on g preset (1.0) because G sits near the rail |
-| `converged_flag_from_0.6_tt`, `_from_1.5_tt` | G 0.066 on g preset, so the presets were 0.040 and 0.099; converged never set within 2.5 ms | the same |
-| `freeze_step_10pct_tt` | G moved -33% on average, g -1.5%, 0.05 of G's move | the same: g cannot learn a G under its rail, and G measured from nanoseconds of noise moves erratically |
-| `loss_and_recovery_tt` | lock dropped 1.2 us after the 5% step and returned 22.7 us later on band 20, against the 20 us we hold a relock to | the logic's relock time, or our limit: a relock runs band search, the gears and lock detection as a cold start does, and cold start meets 20 us. The provisional tt file without noise took 38.1 us |
-| `drift_16_codes_ss_hot` | lock held, g/G 0.890 to 1.020 against G 5.75 at rest | the estimator: g dipped 11% under G during the ramp |
-| `converged_flag_from_0.6_ss_hot` | converged set at 1638 us (the earliest the flag can rise) with g/G 1.096, then set in 39,782 cycles with g/G over 1.10 | the logic: the flag judges only how still g is (finding E2), and g sits about 10% over the model's G |
-| `drift_16_codes_ff_cold` | lock held, g/G 1.061 to 1.224 against G 4.39 at rest | the estimator's standing bias against the model's G (see "Loop model: g against G at a coarse quantizer step", which found 1.10 to 1.22 at 1 code); the ramp itself did not make g run away |
-| `converged_flag_from_0.6_ff_cold`, `_from_1.5_ff_cold` | converged set at 1638 us with g/G 1.263 and 1.332, and left set for the remaining 43,078 cycles | the logic: as at ss_hot, with a larger bias |
+| `failed_calibration_recover_tt` | failed cleared on the new enable and converged set after 2294 us, then g/G 1.180 | the estimator's standing bias against the model's G |
+| `drift_16_codes_tt` | lock held through the ramp, g/G 1.103 to 1.214 against G 1.393 at rest | the same bias |
+| `converged_flag_from_0.6_tt`, `_from_1.5_tt` | converged set at 1638 and 1720 us with g/G 1.229 and 1.145 | the flag judges only how still g is (finding E2), and g sits over G |
+| `freeze_step_10pct_tt` | G moved -14.1% on average, g -6.0%, 0.42 of G's move | the estimator's speed at its first step sizes |
+| `cold_start_n20_ss_hot` | locked in 12.4 us on band 31 at code 212 with status 0x241 | the check asks for a band under 31, but the blocks file's own lock point for N = 20 is band 31 at code 213.6, so the VCO's top band at ss_hot, not the logic |
+| `drift_16_codes_ss_hot` | lock held, g/G 0.804 to 0.865 against G 1.229 at rest | the estimator's standing bias |
+| `converged_flag_from_0.6_ss_hot`, `_from_1.5_ss_hot` | converged never set within 2.5 ms, g/G 0.955 and 0.799 at the end | the estimator: g does not hold still within g/64 for four windows |
+| `relock_new_n_16_to_20_ss_hot`, `_20_to_16_ss_hot` | lock after 11.2 and 12.5 us, converged hidden throughout, then g/G 0.605 and 0.735 at 400 us (3.3 and 2.7 MHz) | the estimator's wander after the restart (note "Relock with a new N: g wanders off once the ladder restarts") |
 
-The first four rows (five checks) come from the tt blocks file's noise and say nothing about the logic. To see the logic at tt itself, we also ran the same bench binary on the tt file with its noise lines removed (a design-time run, not the bench's figure). It gave 32 passed and 4 failed: `relock_frozen_search` (lock 20.2 us after N = 20 was written, with g frozen at 5.61, see the note "Relock left beating after the acquisition gears"), `drift_16_codes` (g/G 0.978 to 1.152) and both converged-flag cases (converged set with g/G 1.115 and 1.112).
-
-In the files without device noise (ss_hot, ff_cold and tt without its noise lines), G depends on g itself: at ss_hot G read 2.2 with the taps on g preset 1.0 and 5.5 to 5.7 once g had converged near 6, because a larger g makes the loop's own steps, and so the detector's spread, smaller. The converged-flag cases therefore judge g against G from their last 500 us, not against the G measured before the estimator ran.
-
-The logic changed while the bench was being built. With the logic of about 16:00 (lock dropped on a large sign sum as well as on the count), the tt file's noise made every lock-dependent case at tt miss, ss_hot's drift lost lock (the sum reached the loss limit while the integral slewed at g = 5.9), and the freeze step missed at ff_cold (0.42 of G's move, against 0.06 for the copy without restart).
+The first nine checks failed in the same way on the logic before the changes for a lock that never comes (commit ba8df83, same blocks files), so those changes moved no existing result.
