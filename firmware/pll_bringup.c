@@ -111,9 +111,9 @@ static bool wait_state(struct pll_device *pll, unsigned state, bool leave)
   return false;
 }
 
-/* A search that ended on an end band short of the target says why lock did not come. The logic
-   gives up on its own after four windows with a wrong count and searches again, so the flag
-   describes a search of this wait. */
+/* A time-out after a search that ended on an end band short of the target is reported as such.
+   The logic searches again after four windows with a wrong count, so within a wait of the default
+   length the flags belong to a search of the wait's own. */
 static pll_status lock_missed(uint16_t status)
 {
   if (status & PLL_STATUS_TOP_BAND_SLOW)

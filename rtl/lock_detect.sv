@@ -20,9 +20,9 @@ module lock_detect #(
   // on one side for many windows while the count stays exact (the integral slewing through a
   // supply ramp or the tuning path's flicker noise), and a relock there would throw away a good
   // lock. A slip always shows in the count.
-  localparam int Window        = 64;
-  localparam int LockSumLimit  = 16;
-  localparam int WindowsToLock = 2;
+  localparam int Window          = 64;
+  localparam int LockSumLimit    = 16;
+  localparam int WindowsToLock   = 2;
   localparam int WindowsToGiveUp = 4;
 
   logic             early_held;
