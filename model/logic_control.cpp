@@ -10,7 +10,7 @@ namespace paced {
 
 namespace {
 
-constexpr int kTapFraction = 22, kTapWidth = 27;
+constexpr int kTapFraction = 18, kTapWidth = 23;
 
 template <class Model>
 class ControlLogic : public Logic {

@@ -596,7 +596,7 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   print("quantizer_step_codes", 1 << quantizer, "%.0f");
 
   // cold start, each run held 25.6 us past its lock flag to count early losses
-  try {
+  if (settings.runs("lock")) try {
     LockTally tally;
     std::vector<double> worst;
     std::string missed;
@@ -630,7 +630,7 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
 
   // bandwidth and gain estimate
   double corner_gain = NAN;
-  try {
+  if (settings.runs("bandwidth") || settings.runs("settling")) try {
     LockTally tally;
     const Calibrated one = calibrated(blocks, 1, quantizer, 101, true, tally);
     const Calibrated two = calibrated(blocks, 2, quantizer, 102, true, tally);
@@ -676,7 +676,7 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   }
 
   // gain settling from the register's default preset, and from 0.6 and 1.5 G
-  try {
+  if (settings.runs("settling")) try {
     if (!std::isfinite(corner_gain)) throw std::runtime_error("no G from the bandwidth runs");
     struct Start {
       const char* name;
@@ -716,7 +716,7 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   }
 
   // one tap with the RC filter, and its control run without
-  try {
+  if (settings.runs("onetap")) try {
     LockTally tally;
     const OneTap with = one_tap(blocks, quantizer, true, tally);
     const OneTap without = one_tap(blocks, quantizer, false, tally);
@@ -742,20 +742,20 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   }
 
   // freeze test
-  try {
+  if (settings.runs("freeze")) try {
     freeze_test(blocks, quantizer);
   } catch (const std::exception& error) {
     failed("freeze_return_pct, freeze_drift_pct", error);
   }
 
   // temperature drift after lock
-  try {
+  if (settings.runs("temperature")) try {
     temperature_row(blocks, quantizer);
   } catch (const std::exception& error) {
     failed("temp_hold_lost", error);
   }
 
-  if (settings.jitter) {
+  if (settings.jitter && settings.runs("jitter")) {
     try {
       jitter_row(blocks, quantizer, settings.plots);
     } catch (const std::exception& error) {

@@ -1,6 +1,7 @@
 // The model's rows at the blocks file's corner
 #pragma once
 
+#include <set>
 #include <string>
 
 #include "blocks.h"
@@ -12,6 +13,9 @@ struct RowSettings {
   int quantizer = -1;  // the control register's step field, -1 for its reset value
   bool jitter = false;
   std::string plots;
+  // row groups to run, all when empty: lock, bandwidth, settling, onetap, freeze, temperature, jitter
+  std::set<std::string> only;
+  bool runs(const std::string& group) const { return only.empty() || only.count(group) != 0; }
 };
 
 // prints every row as "name = value"; non-zero when a row could not be measured

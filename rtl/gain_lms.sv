@@ -1,10 +1,8 @@
 // Loop-gain estimator in instrumental-variable form. X, the running sum of code - integral, and
 // the detector sign e pass through the same second-order high-pass, an adaptive FIR on X predicts
-// -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
-// g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
-// halves as the training ages, from 2^-6 down to 2^-10, and freeze holds taps, g and 1/g.
-// Enabling, clearing freeze and a reload restart that ladder. A reload, and a failure, put the
-// taps back on g preset, and 1/g follows within 20 cycles.
+// -e, and each tap is corrected by the prediction error times a five-level copy of the modulator's
+// s at the tap's lag. g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles.
+// The step size falls along a gear ladder from enable, and freeze holds taps, g and 1/g.
 module gain_lms #(
   parameter int          TAPS    = 8,
   parameter int          LAG     = 1,
@@ -25,41 +23,45 @@ module gain_lms #(
   output logic        converged, failed
 );
 
-  // The step size starts at 2^-6 for the first 2^13 cycles and halves each time the training
-  // age doubles. High-pass states carry 16 fraction bits. Taps carry 22, so that p * s with 12
-  // fraction bits lands on the tap's last bit at the final step size.
+  // The step size starts at 2^-MuStartShift for the first 2^FirstGearBits cycles and halves each
+  // time the training age doubles. p carries 6 fraction bits and the instrument 2, so the taps
+  // carry 8 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
   localparam int HighPassShift = 8;
   localparam int MuStartShift  = 6;
   localparam int MuFinalShift  = 10;
-  localparam int TapFraction   = 12 + MuFinalShift;
+  localparam int TapFraction   = 8 + MuFinalShift;
   localparam int FirstGearBits = 13;
   localparam int Gears         = MuFinalShift - MuStartShift;
   localparam int AgeWidth      = FirstGearBits + Gears;
   localparam int TapWidth      = TapFraction + 5;
-  localparam int Depth         = LAG + TAPS + 1;
+  localparam int CoefficientShift = TapFraction - 7;
+  localparam int Depth         = LAG + TAPS + 2;
   localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
 
   // Convergence is judged at the final step size only, over windows of 4096 cycles, longer than
-  // the tap sum's slowest mode at 2^-10: g must move by at most g/64 in four windows in a row.
+  // the tap sum's slowest mode there: g must move by at most g/64 in four windows in a row.
   localparam int WindowBits      = 12;
   localparam int StableWindows   = 4;
   localparam int StableShift     = 6;
 
   localparam logic [15:0] GInvReset = (G_RESET <= 16'd256) ? 16'hFFFF : 16'((32'd1 << 24) / 32'(G_RESET));
 
-  localparam logic signed [TapWidth-1:0] TapMax = {1'b0, {(TapWidth-1){1'b1}}};
+  // The top rail sits one coefficient LSB under the largest value, so that rounding a tap for the FIR
+  // cannot wrap.
+  localparam logic signed [TapWidth-1:0] TapMax = {1'b0, {(TapWidth-1-CoefficientShift){1'b1}}, {CoefficientShift{1'b0}}};
   localparam logic signed [TapWidth-1:0] TapMin = {1'b1, {(TapWidth-1){1'b0}}};
 
-  // Share of g_preset in each tap, in eighths, spread like the nominal response over lags 2 to 4.
-  // Lags outside the FIR fold into its first or last tap, so the shares always add up to one.
-  function automatic int preset_eighths(input int tap);
-    int lag_eighths[5] = '{0, 0, 3, 3, 2};
+  // Share of g_preset in each tap, in sixteenths, spread like the response between the ss_hot and
+  // ff_cold model runs over lags 2 to 7. Lags outside the FIR fold into its first or last tap, so
+  // the shares always add up to one.
+  function automatic int preset_sixteenths(input int tap);
+    int lag_sixteenths[8] = '{0, 0, 4, 5, 3, 2, 1, 1};
     int total = 0;
-    for (int lag = 0; lag < 5; lag++) begin
+    for (int lag = 0; lag < 8; lag++) begin
       int index = lag - LAG;
       if (index < 0) index = 0;
       if (index > TAPS - 1) index = TAPS - 1;
-      if (index == tap) total += lag_eighths[lag];
+      if (index == tap) total += lag_sixteenths[lag];
     end
     return total;
   endfunction
@@ -118,35 +120,35 @@ module gain_lms #(
       sign_last  <= sign_now;
     end
 
-  // Regressor and instrument histories, rounded and saturated: Xf with 8 fraction bits to +-16
-  // codes, s with 6 to +-8 codes. Rounding rather than truncation matters here, because a
-  // truncated s has a mean of half a bit, which meets the mean of p while the lock code drifts
-  // and pulls every tap the same way. Entry j holds the sample from j cycles back, so entry
-  // LAG + i meets tap i in p.
-  function automatic logic signed [12:0] regressor_of(input logic signed [35:0] value);
-    logic signed [27:0] scaled;
-    scaled = 28'((value + 36'sd128) >>> 8);
-    if (scaled > 28'sd4095)
-      return 13'sh0FFF;
-    else if (scaled < -28'sd4096)
-      return 13'sh1000;
+  // Regressor and instrument histories, rounded and saturated: Xf in eighths of a code to +-16
+  // codes, s in quarters of a code to +-2. Rounding rather than truncation matters here, because a
+  // truncated s has a mean of half a bit, which meets the mean of p while the lock code drifts and
+  // pulls every tap the same way. Entry j holds the sample from j cycles back, so entry LAG + i
+  // meets tap i when the products are formed.
+  function automatic logic signed [7:0] regressor_of(input logic signed [35:0] value);
+    logic signed [23:0] scaled;
+    scaled = 24'((value + 36'sd4096) >>> 13);
+    if (scaled > 24'sd127)
+      return 8'sh7F;
+    else if (scaled < -24'sd128)
+      return 8'sh80;
     else
-      return scaled[12:0];
+      return scaled[7:0];
   endfunction
 
-  function automatic logic signed [9:0] instrument_of(input logic signed [23:0] value);
-    logic signed [13:0] scaled;
-    scaled = 14'((25'(value) + 25'sd512) >>> 10);
-    if (scaled > 14'sd511)
-      return 10'sh1FF;
-    else if (scaled < -14'sd512)
-      return 10'sh200;
+  function automatic logic signed [3:0] instrument_of(input logic signed [23:0] value);
+    logic signed [9:0] scaled;
+    scaled = 10'((value + 24'sd8192) >>> 14);
+    if (scaled > 10'sd7)
+      return 4'sh7;
+    else if (scaled < -10'sd8)
+      return 4'sh8;
     else
-      return scaled[9:0];
+      return scaled[3:0];
   endfunction
 
-  logic signed [12:0] regressor [Depth];
-  logic signed [9:0]  instrument [Depth];
+  logic signed [7:0] regressor [Depth];
+  logic signed [3:0] instrument [Depth];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -166,25 +168,43 @@ module gain_lms #(
   // taps
   logic signed [TapWidth-1:0] taps [TAPS];
 
-  // Prediction error p = sum g_i Xf[k-LAG-i] + ef[k] with 6 fraction bits, saturated to +-8.
-  // The FIR uses each tap to 10 fraction bits.
-  logic signed [14:0] coefficient [TAPS];
-  logic signed [27:0] term [TAPS];
-  logic signed [31:0] prediction_sum;
+  // FIR products, registered before their sum. Each tap is used rounded to 7 fraction bits, so each
+  // product carries 10. The high-passed sign waits in the same stage.
+  logic signed [11:0] coefficient [TAPS];
+  logic signed [19:0] term [TAPS];
+  logic signed [19:0] term_held [TAPS];
+  logic signed [21:0] sign_held;
+
+  always_comb
+    for (int i = 0; i < TAPS; i++) begin
+      coefficient[i] = 12'((taps[i] + (TapWidth)'(1 <<< (CoefficientShift - 1))) >>> CoefficientShift);
+      term[i]        = coefficient[i] * regressor[LAG+i];
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < TAPS; i++)
+        term_held[i] <= '0;
+      sign_held <= '0;
+    end else begin
+      for (int i = 0; i < TAPS; i++)
+        term_held[i] <= term[i];
+      sign_held <= 22'((e_filtered + 32'sd32) >>> 6);
+    end
+
+  // Prediction error p = sum g_i Xf[k-LAG-i] + ef[k] with 6 fraction bits, saturated to +-8
+  logic signed [24:0] prediction_sum;
   logic signed [9:0]  prediction_error;
   logic signed [9:0]  prediction_next;
 
   always_comb begin
-    prediction_sum = 32'(e_filtered) <<< 2;
-    for (int i = 0; i < TAPS; i++) begin
-      coefficient[i] = 15'(taps[i] >>> (TapFraction - 10));
-      term[i]        = coefficient[i] * regressor[LAG+i];
-      prediction_sum += 32'(term[i]);
-    end
-    prediction_sum = (prediction_sum + 32'sd2048) >>> 12;
-    if (prediction_sum > 32'sd511)
+    prediction_sum = 25'(sign_held);
+    for (int i = 0; i < TAPS; i++)
+      prediction_sum += 25'(term_held[i]);
+    prediction_sum = (prediction_sum + 25'sd8) >>> 4;
+    if (prediction_sum > 25'sd511)
       prediction_next = 10'sh1FF;
-    else if (prediction_sum < -32'sd512)
+    else if (prediction_sum < -25'sd512)
       prediction_next = 10'sh200;
     else
       prediction_next = 10'(prediction_sum);
@@ -228,17 +248,17 @@ module gain_lms #(
         age <= age + 1'b1;
     end
 
-  // Tap update, one cycle behind p: the instrument entry LAG + i + 1 is the one that was at LAG + i
-  // when p was formed.
+  // Tap update, two cycles behind the products: the instrument entry LAG + i + 2 is the one that was
+  // at LAG + i when they were formed.
   logic signed [TapWidth-1:0] taps_next [TAPS];
   logic                       tap_at_rail;
 
   always_comb begin
     tap_at_rail = 1'b0;
     for (int i = 0; i < TAPS; i++) begin
-      logic signed [19:0]       product;
+      logic signed [13:0]       product;
       logic signed [TapWidth:0] moved;
-      product = prediction_error * instrument[LAG+i+1];
+      product = prediction_error * instrument[LAG+i+2];
       moved   = (TapWidth+1)'(taps[i]) - ((TapWidth+1)'(product) <<< boost);
       if (moved > (TapWidth+1)'(TapMax)) begin
         taps_next[i] = TapMax;
@@ -252,7 +272,7 @@ module gain_lms #(
   end
 
   function automatic logic signed [TapWidth-1:0] preset_tap(input logic [15:0] preset, input int tap);
-    return TapWidth'({1'b0, preset} * 20'(preset_eighths(tap))) <<< (TapFraction - 15);
+    return TapWidth'({1'b0, preset} * 21'(preset_sixteenths(tap))) <<< (TapFraction - 16);
   endfunction
 
   // Reset loads the taps from the reset value of g preset, so g, the divisor and 1/g agree
@@ -342,7 +362,7 @@ module gain_lms #(
     end
 
   // Flags: converged at the final step size only, failed (held until the next restart) when g or
-  // a tap reaches its rail while adapting.
+  // a tap reaches its rail while adapting. A failure clears converged.
   logic [WindowBits-1:0] window;
   logic [15:0]           g_checkpoint;
   logic [2:0]            stable_windows;
@@ -381,9 +401,10 @@ module gain_lms #(
             stable_windows <= '0;
         end
       end
-      converged <= final_gear && stable_windows == 3'(StableWindows);
+      converged <= final_gear && stable_windows == 3'(StableWindows) && !g_at_rail && !tap_at_rail;
       if (g_at_rail || tap_at_rail)
         failed <= 1'b1;
-    end
+    end else if (failed)
+      converged <= 1'b0;
 
 endmodule
