@@ -23,7 +23,8 @@ module estimator_tb;
     random_s    <= $random(seed_s);
   end
 
-  // busy inputs: random sign, code 126..129 about an integral of 127.5, s within 1/8 code
+  // busy inputs: random sign, code 127 or 128 about an integral of 127.5, s a quarter code of either
+  // sign on one cycle in eight, so that the taps move as slowly as a locked loop's
   logic               rst_n = 1'b1;
   logic               quiet = 1'b0;
   logic               early;
@@ -32,8 +33,8 @@ module estimator_tb;
   logic signed [23:0] s;
 
   assign early = random_sign[7];
-  assign code  = 8'd126 + 8'(random_code[9:8]);
-  assign s     = quiet ? 24'sd0 : 24'(signed'(random_s[13:8])) <<< 8;
+  assign code  = 8'd127 + 8'(random_code[8]);
+  assign s     = (quiet || random_s[10:8] != 3'd0) ? 24'sd0 : random_s[20] ? -24'sd16384 : 24'sd16384;
 
   logic        enable = 1'b0, freeze = 1'b0, reload = 1'b0;
   logic [15:0] g_preset = 16'd4096;
@@ -61,12 +62,12 @@ module estimator_tb;
   endfunction
 
   // taps of the eight-tap build as one word, to see whether any moved
-  function automatic logic [8*27-1:0] taps_now();
-    for (int i = 0; i < 8; i++) taps_now[27*i +: 27] = eight.taps[i];
+  function automatic logic [8*23-1:0] taps_now();
+    for (int i = 0; i < 8; i++) taps_now[23*i +: 23] = eight.taps[i];
   endfunction
 
-  function automatic logic [8*27-1:0] preset_taps(input logic [15:0] preset);
-    for (int i = 0; i < 8; i++) preset_taps[27*i +: 27] = eight.preset_tap(preset, i);
+  function automatic logic [8*23-1:0] preset_taps(input logic [15:0] preset);
+    for (int i = 0; i < 8; i++) preset_taps[23*i +: 23] = eight.preset_tap(preset, i);
   endfunction
 
   // cycles until g and 1/g read a preset's value
@@ -80,7 +81,7 @@ module estimator_tb;
 
   task automatic eight_tap_checks();
     int cycles, moved;
-    logic [8*27-1:0] held;
+    logic [8*23-1:0] held;
     logic [15:0] g_held, g_inv_held;
 
     // before the first enable the taps follow g preset
@@ -182,6 +183,22 @@ module estimator_tb;
     repeat (2) @(negedge clk);
     check("freeze cleared: ladder back at 2^-6 and converged cleared",
           one.boost == 3'd4 && one.age < 4 && converged_one === 1'b0);
+
+    // a failure after convergence clears the flag
+    rise = -1;
+    for (int k = 1; k <= 90000 && rise < 0; k++) begin
+      @(negedge clk);
+      if (converged_one) rise = k;
+    end
+    force one.g_at_rail = 1'b1;
+    @(negedge clk) release one.g_at_rail;
+    early_flag = 0;
+    repeat (100) begin
+      @(negedge clk);
+      if (converged_one !== 1'b0 || failed_one !== 1'b1) early_flag++;
+    end
+    check("converged again, then a failure: converged cleared while failed holds for 100 cycles",
+          rise > 0 && early_flag == 0);
     run_one = 1'b0;
   endtask
 
