@@ -10,7 +10,7 @@ namespace paced {
 
 namespace {
 
-constexpr int kTapFraction = 18, kTapWidth = 23;
+constexpr int kTapFraction = 16, kTapWidth = 21;
 
 template <class Model>
 class ControlLogic : public Logic {

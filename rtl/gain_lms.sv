@@ -24,12 +24,12 @@ module gain_lms #(
 );
 
   // The step size starts at 2^-MuStartShift for the first 2^FirstGearBits cycles and halves each
-  // time the training age doubles. p carries 6 fraction bits and the instrument 2, so the taps
-  // carry 8 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
+  // time the training age doubles. p and the instrument carry 3 fraction bits each, so the taps
+  // carry 6 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
   localparam int HighPassShift = 8;
   localparam int MuStartShift  = 6;
   localparam int MuFinalShift  = 10;
-  localparam int TapFraction   = 8 + MuFinalShift;
+  localparam int TapFraction   = 6 + MuFinalShift;
   localparam int FirstGearBits = 13;
   localparam int Gears         = MuFinalShift - MuStartShift;
   localparam int AgeWidth      = FirstGearBits + Gears;
@@ -120,8 +120,8 @@ module gain_lms #(
       sign_last  <= sign_now;
     end
 
-  // Regressor and instrument histories, rounded and saturated: Xf in eighths of a code to +-16
-  // codes, s in quarters of a code to +-2. Rounding rather than truncation matters here, because a
+  // Regressor and instrument histories in eighths of a code, rounded and saturated: Xf to +-16
+  // codes, s to +-31/8 on both sides. Rounding rather than truncation matters here, because a
   // truncated s has a mean of half a bit, which meets the mean of p while the lock code drifts and
   // pulls every tap the same way. Entry j holds the sample from j cycles back, so entry LAG + i
   // meets tap i when the products are formed.
@@ -136,19 +136,19 @@ module gain_lms #(
       return scaled[7:0];
   endfunction
 
-  function automatic logic signed [3:0] instrument_of(input logic signed [23:0] value);
-    logic signed [9:0] scaled;
-    scaled = 10'((value + 24'sd8192) >>> 14);
-    if (scaled > 10'sd7)
-      return 4'sh7;
-    else if (scaled < -10'sd8)
-      return 4'sh8;
+  function automatic logic signed [5:0] instrument_of(input logic signed [23:0] value);
+    logic signed [11:0] scaled;
+    scaled = 12'((value + 24'sd4096) >>> 13);
+    if (scaled > 12'sd31)
+      return 6'sd31;
+    else if (scaled < -12'sd31)
+      return -6'sd31;
     else
-      return scaled[3:0];
+      return scaled[5:0];
   endfunction
 
   logic signed [7:0] regressor [Depth];
-  logic signed [3:0] instrument [Depth];
+  logic signed [5:0] instrument [Depth];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -192,22 +192,22 @@ module gain_lms #(
       sign_held <= 22'((e_filtered + 32'sd32) >>> 6);
     end
 
-  // Prediction error p = sum g_i Xf[k-LAG-i] + ef[k] with 6 fraction bits, saturated to +-8
+  // Prediction error p = sum g_i Xf[k-LAG-i] + ef[k] with 3 fraction bits, saturated to +-8
   logic signed [24:0] prediction_sum;
-  logic signed [9:0]  prediction_error;
-  logic signed [9:0]  prediction_next;
+  logic signed [6:0]  prediction_error;
+  logic signed [6:0]  prediction_next;
 
   always_comb begin
     prediction_sum = 25'(sign_held);
     for (int i = 0; i < TAPS; i++)
       prediction_sum += 25'(term_held[i]);
-    prediction_sum = (prediction_sum + 25'sd8) >>> 4;
-    if (prediction_sum > 25'sd511)
-      prediction_next = 10'sh1FF;
-    else if (prediction_sum < -25'sd512)
-      prediction_next = 10'sh200;
+    prediction_sum = (prediction_sum + 25'sd64) >>> 7;
+    if (prediction_sum > 25'sd63)
+      prediction_next = 7'sd63;
+    else if (prediction_sum < -25'sd64)
+      prediction_next = -7'sd64;
     else
-      prediction_next = 10'(prediction_sum);
+      prediction_next = 7'(prediction_sum);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -256,7 +256,7 @@ module gain_lms #(
   always_comb begin
     tap_at_rail = 1'b0;
     for (int i = 0; i < TAPS; i++) begin
-      logic signed [13:0]       product;
+      logic signed [12:0]       product;
       logic signed [TapWidth:0] moved;
       product = prediction_error * instrument[LAG+i+2];
       moved   = (TapWidth+1)'(taps[i]) - ((TapWidth+1)'(product) <<< boost);
