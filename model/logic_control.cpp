@@ -10,7 +10,7 @@ namespace paced {
 
 namespace {
 
-constexpr int kTapFraction = 16, kTapWidth = 21;
+constexpr int kTapFraction = 19, kTapWidth = 24;
 
 template <class Model>
 class ControlLogic : public Logic {

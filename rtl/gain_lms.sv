@@ -24,12 +24,12 @@ module gain_lms #(
 );
 
   // The step size starts at 2^-MuStartShift for the first 2^FirstGearBits cycles and halves each
-  // time the training age doubles. p and the instrument carry 3 fraction bits each, so the taps
-  // carry 6 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
+  // time the training age doubles. p carries 3 fraction bits and the instrument 6, so the taps
+  // carry 9 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
   localparam int HighPassShift = 8;
   localparam int MuStartShift  = 6;
   localparam int MuFinalShift  = 10;
-  localparam int TapFraction   = 6 + MuFinalShift;
+  localparam int TapFraction   = 9 + MuFinalShift;
   localparam int FirstGearBits = 13;
   localparam int Gears         = MuFinalShift - MuStartShift;
   localparam int AgeWidth      = FirstGearBits + Gears;
@@ -120,11 +120,12 @@ module gain_lms #(
       sign_last  <= sign_now;
     end
 
-  // Regressor and instrument histories in eighths of a code, rounded and saturated: Xf to +-16
-  // codes, s to +-31/8 on both sides. Rounding rather than truncation matters here, because a
-  // truncated s has a mean of half a bit, which meets the mean of p while the lock code drifts and
-  // pulls every tap the same way. Entry j holds the sample from j cycles back, so entry LAG + i
-  // meets tap i when the products are formed.
+  // Regressor and instrument histories, rounded and saturated: Xf in eighths of a code to +-16
+  // codes, s with 6 fraction bits to +-8 codes. s is kept this fine on purpose: cut to eighths it
+  // left g scattering about half as much again about G in the model. Rounding rather than
+  // truncation matters, because a truncated s has a mean of half a bit, which meets the mean of p
+  // while the lock code drifts and pulls every tap the same way. Entry j holds the sample from j
+  // cycles back, so entry LAG + i meets tap i when the products are formed.
   function automatic logic signed [7:0] regressor_of(input logic signed [35:0] value);
     logic signed [23:0] scaled;
     scaled = 24'((value + 36'sd4096) >>> 13);
@@ -136,19 +137,19 @@ module gain_lms #(
       return scaled[7:0];
   endfunction
 
-  function automatic logic signed [5:0] instrument_of(input logic signed [23:0] value);
-    logic signed [11:0] scaled;
-    scaled = 12'((value + 24'sd4096) >>> 13);
-    if (scaled > 12'sd31)
-      return 6'sd31;
-    else if (scaled < -12'sd31)
-      return -6'sd31;
+  function automatic logic signed [9:0] instrument_of(input logic signed [23:0] value);
+    logic signed [13:0] scaled;
+    scaled = 14'((25'(value) + 25'sd512) >>> 10);
+    if (scaled > 14'sd511)
+      return 10'sh1FF;
+    else if (scaled < -14'sd512)
+      return 10'sh200;
     else
-      return scaled[5:0];
+      return scaled[9:0];
   endfunction
 
   logic signed [7:0] regressor [Depth];
-  logic signed [5:0] instrument [Depth];
+  logic signed [9:0] instrument [Depth];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -256,7 +257,7 @@ module gain_lms #(
   always_comb begin
     tap_at_rail = 1'b0;
     for (int i = 0; i < TAPS; i++) begin
-      logic signed [12:0]       product;
+      logic signed [16:0]       product;
       logic signed [TapWidth:0] moved;
       product = prediction_error * instrument[LAG+i+2];
       moved   = (TapWidth+1)'(taps[i]) - ((TapWidth+1)'(product) <<< boost);
