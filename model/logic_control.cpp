@@ -10,7 +10,7 @@ namespace paced {
 
 namespace {
 
-constexpr int kTapFraction = 19, kTapWidth = 24;
+constexpr int kTapFraction = 20, kTapWidth = 25;
 
 template <class Model>
 class ControlLogic : public Logic {

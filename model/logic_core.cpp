@@ -11,7 +11,7 @@ namespace {
 
 // Verilated pll_core with the reset values it was built with
 constexpr uint16_t kBuiltBeta = 7864, kBuiltAlpha = 246, kBuiltG = 4096;
-constexpr int kTapFraction = 19, kTapWidth = 24;
+constexpr int kTapFraction = 20, kTapWidth = 25;
 
 class CoreLogic : public Logic {
  public:

@@ -27,8 +27,8 @@ module gain_lms #(
   // time the training age doubles. p carries 3 fraction bits and the instrument 6, so the taps
   // carry 9 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
   localparam int HighPassShift = 8;
-  localparam int MuStartShift  = 6;
-  localparam int MuFinalShift  = 10;
+  localparam int MuStartShift  = 7;
+  localparam int MuFinalShift  = 11;
   localparam int TapFraction   = 9 + MuFinalShift;
   localparam int FirstGearBits = 13;
   localparam int Gears         = MuFinalShift - MuStartShift;
@@ -38,8 +38,9 @@ module gain_lms #(
   localparam int Depth         = LAG + TAPS + 2;
   localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
 
-  // Convergence is judged at the final step size only, over windows of 4096 cycles, longer than
-  // the tap sum's slowest mode there: g must move by at most g/64 in four windows in a row.
+  // Convergence is judged at the final step size only: g must move by at most g/64 in each of four
+  // windows of 4096 cycles in a row. The tap sum's slowest mode at 2^-11 is about 4 ms, far longer
+  // than these windows, so the flag can rise while g still creeps towards G.
   localparam int WindowBits      = 12;
   localparam int StableWindows   = 4;
   localparam int StableShift     = 6;

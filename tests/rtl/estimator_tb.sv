@@ -62,12 +62,12 @@ module estimator_tb;
   endfunction
 
   // taps of the eight-tap build as one word, to see whether any moved
-  function automatic logic [8*24-1:0] taps_now();
-    for (int i = 0; i < 8; i++) taps_now[24*i +: 24] = eight.taps[i];
+  function automatic logic [8*25-1:0] taps_now();
+    for (int i = 0; i < 8; i++) taps_now[25*i +: 25] = eight.taps[i];
   endfunction
 
-  function automatic logic [8*24-1:0] preset_taps(input logic [15:0] preset);
-    for (int i = 0; i < 8; i++) preset_taps[24*i +: 24] = eight.preset_tap(preset, i);
+  function automatic logic [8*25-1:0] preset_taps(input logic [15:0] preset);
+    for (int i = 0; i < 8; i++) preset_taps[25*i +: 25] = eight.preset_tap(preset, i);
   endfunction
 
   // cycles until g and 1/g read a preset's value
@@ -81,7 +81,7 @@ module estimator_tb;
 
   task automatic eight_tap_checks();
     int cycles, moved;
-    logic [8*24-1:0] held;
+    logic [8*25-1:0] held;
     logic [15:0] g_held, g_inv_held;
 
     // before the first enable the taps follow g preset
@@ -172,7 +172,7 @@ module estimator_tb;
         boost_wrong++;
     end
     $display("  converged rose %0d cycles after enable", rise);
-    check("ladder: step size 2^-6, -7, -8, -9, -10 at ages 100, 8300, 16500, 33000, 65700", boost_wrong == 0);
+    check("ladder: step size 2^-7, -8, -9, -10, -11 at ages 100, 8300, 16500, 33000, 65700", boost_wrong == 0);
     check("converged never set before the final step size", early_flag == 0);
     check("converged set 65536 + 4 x 4096 cycles after enable, within 4", rise >= 81916 && rise <= 81924);
 
@@ -181,7 +181,7 @@ module estimator_tb;
     check("frozen: converged and the age hold", converged_one === 1'b1 && one.final_gear);
     freeze_one = 1'b0;
     repeat (2) @(negedge clk);
-    check("freeze cleared: ladder back at 2^-6 and converged cleared",
+    check("freeze cleared: ladder back at 2^-7 and converged cleared",
           one.boost == 3'd4 && one.age < 4 && converged_one === 1'b0);
 
     // a failure after convergence clears the flag
