@@ -1,8 +1,10 @@
 // Loop-gain estimator in instrumental-variable form. X, the running sum of code - integral, and
 // the detector sign e pass through the same second-order high-pass, an adaptive FIR on X predicts
-// -e, and each tap is corrected by the prediction error times a five-level copy of the modulator's
-// s at the tap's lag. g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles.
-// The step size falls along a gear ladder from enable, and freeze holds taps, g and 1/g.
+// -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
+// g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
+// halves as the training ages, from 2^-7 down to 2^-11, and freeze holds taps, g and 1/g.
+// Enabling, clearing freeze and a reload restart that ladder. A reload, and a failure, put the
+// taps back on g preset, and 1/g follows within 20 cycles.
 module gain_lms #(
   parameter int          TAPS    = 8,
   parameter int          LAG     = 1,
