@@ -25,7 +25,7 @@ A second measure separates the ladders better, because it does not hang on one l
 | 2^-6 to 2^-10 | 12.4%, 3 of 48 | 21.5%, 1 of 48 | 9.9%, 4 of 48 |
 | 2^-7 to 2^-11 | 13.7%, 12 of 48 | 16.1%, 4 of 48 | 9.1%, 20 of 48 |
 
-The mean of g/G - 1 over the same windows was -8.4% at tt, -10.9% at ss_hot and +1.3% at ff_cold with the chosen ladder, so at tt and ss_hot the bias of gain_estimate takes most of the 10% before any scatter.
+In the estimator test's discrete-time loop, which has less noise at the detector, the lower ladder slows the approach from 1.5 G (median 1490 us against 283 us over 8 seeds), so the choice rests on the model's corners. The mean of g/G - 1 over the same windows was -8.4% at tt, -10.9% at ss_hot and +1.3% at ff_cold with the chosen ladder, so at tt and ss_hot the bias of gain_estimate takes most of the 10% before any scatter.
 
 At 2 codes (57.2 ps at tt) the model prints 15.81 ps of jitter at tt with a modulator share of 5.00 ps, and no run settled by 400 us at any corner, because g learns the detector's steeper response to its own dither at a coarse step (the note on g against G at a coarse step).
 
