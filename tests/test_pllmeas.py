@@ -503,3 +503,131 @@ def test_read_trajectory(tmp_path):
         pllmeas.read_trajectory(table)
     with pytest.raises(pllmeas.MeasureError, match="cannot read"):
         pllmeas.read_trajectory(tmp_path / "none.csv")
+
+
+def test_trajectory_difference_window_ends_where_told():
+    cycles = np.arange(60)
+    second = np.zeros(60)
+    second[40] = 30.0
+    assert pllmeas.trajectory_difference(cycles, np.zeros(60), cycles, second, 15, 39) == 0.0
+    assert pllmeas.trajectory_difference(cycles, np.zeros(60), cycles, second, 15, 40) == 30.0
+
+
+def step_response(offset=0.0, scale=1.0, held=10, cycles=80):
+    """100 ps held for held cycles, then a triangle of +-10 ps and 12 cycles."""
+    index = np.arange(cycles)
+    errors = 10.0 * (1 - 4 * np.abs((index / 12.0) % 1 - 0.5))
+    errors[:held] = 100.0
+    return scale * errors + offset
+
+
+def test_identical_runs_agree_exactly():
+    cycles = np.arange(80)
+    first = step_response()
+    assert pllmeas.trajectory_difference(cycles, first, cycles, first.copy(), 0, 30) == 0.0
+
+
+def test_offset_run_gives_its_offset():
+    cycles = np.arange(80)
+    assert pllmeas.trajectory_difference(cycles, step_response(), cycles, step_response(offset=6.5), 0,
+                                         30) == pytest.approx(6.5)
+    assert pllmeas.trajectory_difference(cycles, step_response(offset=6.5), cycles, step_response(), 0,
+                                         30) == pytest.approx(6.5)
+
+
+def test_doubled_step_is_caught():
+    cycles = np.arange(80)
+    difference = pllmeas.trajectory_difference(cycles, step_response(), cycles, step_response(scale=2.0), 0, 30)
+    assert difference == pytest.approx(100.0)
+
+
+def test_settled_at_needs_a_whole_run_inside():
+    errors = np.array([100.0, 50.0, 8.0, 30.0, 9.0, -9.0, 5.0, -10.0, 2.0, 40.0])
+    assert pllmeas.settled_at(errors, 10.0, 3) == 4
+    assert pllmeas.settled_at(errors, 10.0, 4) == 4
+    assert pllmeas.settled_at(errors, 10.0, 5) == 4
+    assert pllmeas.settled_at(errors, 10.0, 6) is None
+    assert pllmeas.settled_at(-errors, 10.0, 3) == 4
+    assert pllmeas.settled_at(errors, 50.0, 3) == 1
+
+
+def test_settled_at_rejects_a_bad_band():
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.settled_at(np.zeros(5), 0.0, 3)
+    with pytest.raises(pllmeas.MeasureError):
+        pllmeas.settled_at(np.zeros(5), 5.0, 0)
+
+
+def test_step_window_takes_the_later_run_in_both_orders():
+    fast, slow = step_response(), step_response(held=13)
+    assert pllmeas.settled_at(fast, 12.0, 8) == 10
+    assert pllmeas.settled_at(slow, 12.0, 8) == 13
+    assert pllmeas.step_window(fast, slow, 12.0, 8, 60) == 13
+    assert pllmeas.step_window(slow, fast, 12.0, 8, 60) == 13
+
+
+def test_step_window_stops_at_its_bound():
+    fast = step_response()
+    never = np.full(80, 50.0)
+    assert pllmeas.step_window(fast, never, 12.0, 8, 60) == 60
+    assert pllmeas.step_window(never, fast, 12.0, 8, 60) == 60
+
+
+def test_step_window_fails_on_short_or_broken_runs():
+    with pytest.raises(pllmeas.MeasureError, match="cycles from the step"):
+        pllmeas.step_window(step_response(cycles=40), step_response(), 12.0, 8, 60)
+    broken = step_response()
+    broken[20] = np.nan
+    with pytest.raises(pllmeas.MeasureError, match="non-finite"):
+        pllmeas.step_window(step_response(), broken, 12.0, 8, 60)
+
+
+def triangle_wave(period, amplitude, cycles=40, phase=0.0, offset=0.0):
+    index = np.arange(cycles) + phase
+    return offset + amplitude * (1 - 4 * np.abs((index / period) % 1 - 0.5))
+
+
+def test_limit_cycle_of_a_triangle():
+    amplitude, period = pllmeas.limit_cycle(triangle_wave(16.0, 12.0, offset=3.0))
+    assert amplitude == pytest.approx(12.0, abs=1e-9)
+    assert period == pytest.approx(16.0, abs=1e-9)
+    # crossings between cycles are interpolated
+    assert pllmeas.limit_cycle(triangle_wave(12.5, 12.0))[1] == pytest.approx(12.5, abs=1e-9)
+
+
+def test_limit_cycle_of_a_square_wave():
+    # +-20 ps, 8 cycles high and 12 low: a period of 20, not the 16 of two equal halves
+    errors = np.tile(np.r_[np.full(8, 20.0), np.full(12, -20.0)], 3)
+    amplitude, period = pllmeas.limit_cycle(errors)
+    assert amplitude == 20.0
+    assert period == pytest.approx(20.0)
+
+
+def test_limit_cycle_catches_half_and_double_periods():
+    assert pllmeas.limit_cycle(triangle_wave(8.0, 12.0))[1] == pytest.approx(8.0, abs=1e-9)
+    assert pllmeas.limit_cycle(triangle_wave(16.0, 24.0))[0] == pytest.approx(24.0, abs=1e-9)
+
+
+def test_limit_cycle_ignores_a_ripple_at_the_midline():
+    # each rise crosses the midline, dips under it and crosses again
+    errors = np.tile(np.r_[np.full(9, -20.0), 1.0, -1.0, np.full(9, 20.0)], 3)
+    assert pllmeas.limit_cycle(errors) == pytest.approx((20.0, 20.0), abs=1e-9)
+
+
+def test_limit_cycle_fails_without_two_periods():
+    with pytest.raises(pllmeas.MeasureError, match="need two"):
+        pllmeas.limit_cycle(triangle_wave(45.0, 12.0))
+    with pytest.raises(pllmeas.MeasureError, match="does not move"):
+        pllmeas.limit_cycle(np.full(40, 5.0))
+    broken = triangle_wave(16.0, 12.0)
+    broken[7] = np.inf
+    with pytest.raises(pllmeas.MeasureError, match="finite"):
+        pllmeas.limit_cycle(broken)
+
+
+def test_aligned_trajectory():
+    assert list(pllmeas.aligned_trajectory([2, 0], [0, 1, 2], [5.0, 6.0, 7.0])) == [7.0, 5.0]
+    with pytest.raises(pllmeas.MeasureError, match="appears twice"):
+        pllmeas.aligned_trajectory([0], [0, 0], [1.0, 2.0])
+    with pytest.raises(pllmeas.MeasureError, match="cycle 3 is missing"):
+        pllmeas.aligned_trajectory([3], [0, 1], [1.0, 2.0])

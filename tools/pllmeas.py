@@ -346,21 +346,85 @@ def read_trajectory(path):
     return np.array(cycles), np.array(errors)
 
 
-def trajectory_difference(cycles, errors, other_cycles, other_errors, from_cycle):
-    """Largest |difference| of two phase-error trajectories over the cycles from from_cycle on; every
-    such cycle of the first must be in the second."""
-    cycles, other_cycles = np.asarray(cycles), np.asarray(other_cycles)
+def trajectory_difference(cycles, errors, other_cycles, other_errors, from_cycle, to_cycle=None):
+    """Largest |difference| of two phase-error trajectories over the cycles from from_cycle to
+    to_cycle (both included, to the end without to_cycle); every such cycle of the first must be in
+    the second."""
+    cycles = np.asarray(cycles)
+    judged = cycles >= from_cycle
+    if to_cycle is not None:
+        judged &= cycles <= to_cycle
+    if not np.any(judged):
+        raise MeasureError(f"no cycle from {from_cycle} to {to_cycle}")
+    other = aligned_trajectory(cycles[judged], other_cycles, other_errors)
+    return float(np.max(np.abs(np.asarray(errors, dtype=float)[judged] - other)))
+
+
+def aligned_trajectory(cycles, other_cycles, other_errors):
+    """The second trajectory's errors at the given cycles, each of which it must hold once."""
+    other_cycles = np.asarray(other_cycles)
     if len(set(other_cycles.tolist())) != other_cycles.size:
         raise MeasureError("a cycle appears twice in the second trajectory")
-    judged = cycles >= from_cycle
-    if not np.any(judged):
-        raise MeasureError(f"no cycle from {from_cycle} on")
     lookup = dict(zip(other_cycles.tolist(), np.asarray(other_errors, dtype=float).tolist()))
-    missing = [int(cycle) for cycle in cycles[judged] if int(cycle) not in lookup]
+    missing = [int(cycle) for cycle in np.asarray(cycles) if int(cycle) not in lookup]
     if missing:
         raise MeasureError(f"cycle {missing[0]} is missing from the second trajectory")
-    other = np.array([lookup[int(cycle)] for cycle in cycles[judged]])
-    return float(np.max(np.abs(np.asarray(errors, dtype=float)[judged] - other)))
+    return np.array([lookup[int(cycle)] for cycle in np.asarray(cycles)])
+
+
+def settled_at(errors, band, stay):
+    """First index from which |error| stays within band for stay entries in a row, or None."""
+    errors = np.asarray(errors, dtype=float)
+    if stay < 1 or not band > 0:
+        raise MeasureError("the settling test needs a positive band and run length")
+    inside = np.abs(errors) <= band
+    run = 0
+    for index, ok in enumerate(inside):
+        run = run + 1 if ok else 0
+        if run == stay:
+            return index - stay + 1
+    return None
+
+
+def step_window(errors, other_errors, band, stay, longest):
+    """Last index (from the step at index 0) of the step's response: the later of the two runs'
+    settled_at, or longest where either has not settled by then."""
+    ends = []
+    for trajectory in (errors, other_errors):
+        trajectory = np.asarray(trajectory, dtype=float)
+        if trajectory.size < longest + 1:
+            raise MeasureError(f"{trajectory.size} cycles from the step, the window may need {longest + 1}")
+        if not np.all(np.isfinite(trajectory[:longest + 1])):
+            raise MeasureError("non-finite phase error in the step's window")
+        settled = settled_at(trajectory[:longest + stay], band, stay)
+        ends.append(longest if settled is None else min(settled, longest))
+    return max(ends)
+
+
+def limit_cycle(errors):
+    """Amplitude (half the peak-to-peak) and period in cycles of a phase-error limit cycle. The
+    period is the mean spacing of its rising crossings of the midline, interpolated between cycles;
+    a crossing counts once the error has been a quarter of the swing under the midline since the
+    last, so a ripple at the midline does not split a period."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise MeasureError("the limit cycle needs four finite cycles at least")
+    top, bottom = float(np.max(errors)), float(np.min(errors))
+    amplitude = (top - bottom) / 2
+    if not amplitude > 0:
+        raise MeasureError("the phase error does not move, so it has no limit cycle")
+    middle = (top + bottom) / 2
+    rearm = middle - amplitude / 2
+    crossings, armed = [], False
+    for index in range(1, errors.size):
+        armed = armed or errors[index - 1] <= rearm
+        if armed and errors[index - 1] < middle <= errors[index]:
+            crossings.append(index - 1 + (middle - errors[index - 1]) / (errors[index] - errors[index - 1]))
+            armed = False
+    if len(crossings) < 2:
+        raise MeasureError(f"{len(crossings)} rising crossings of the midline in {errors.size} cycles, "
+                           "need two for a period")
+    return amplitude, (crossings[-1] - crossings[0]) / (len(crossings) - 1)
 
 
 # Command line

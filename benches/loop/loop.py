@@ -4,12 +4,14 @@ or the whole transistor loop with LOOP_RUN=full."""
 
 import argparse
 import concurrent.futures
+import contextlib
 import math
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -65,8 +67,13 @@ RING_KICK = 0.05
 RING_SETTLE = 6
 RING_PERIODS = 6
 
-# open-loop runs at once (one ngspice thread each)
-PARALLEL_RUNS = int(os.environ.get("LOOP_JOBS", "1"))
+# The model's step response is judged from the step until both runs have stayed within the
+# limit cycle's band for SETTLED_STAY cycles, and never past SETTLE_CYCLES after the step. The band
+# is the larger of the two runs' peak |error| over the hold.
+SETTLED_STAY = 8
+
+# Simulations at once, one ngspice thread each. signoff exposes no worker count to a command bench.
+WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", min(2, os.cpu_count() or 1))))
 
 
 class BenchError(Exception):
@@ -76,9 +83,39 @@ class BenchError(Exception):
 MEASURE_ERRORS = (BenchError, pllmeas.MeasureError, blocks.MeasureError)
 
 
+# The model bench's block functions call blocks.ngspice, so it takes a worker slot here as well.
+def blocks_ngspice(folder, name, deck, unslotted=blocks.ngspice):
+    with slot(name):
+        return unslotted(folder, name, deck)
+
+
+blocks.ngspice = blocks_ngspice
+
+
+SLOTS = threading.BoundedSemaphore(WORKERS)
+PRINTING = threading.Lock()
+
+
+def say(message):
+    with PRINTING:
+        print(f"# {message}", flush=True)
+
+
+@contextlib.contextmanager
+def slot(name):
+    """One of the WORKERS slots around a simulation or build, with a line as it starts and ends."""
+    with SLOTS:
+        started = time.time()
+        say(f"start {name}")
+        try:
+            yield
+        finally:
+            say(f"end {name} after {(time.time() - started) / 60:.2f} min")
+
+
 def run(command, folder, log):
     """Runs a tool in the run folder; any failure ends the bench. The bench's own time limit is signoff's."""
-    with open(folder / log, "w") as out:
+    with slot(pathlib.Path(log).stem), open(folder / log, "w") as out:
         done = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = (folder / log).read_text(errors="replace")
     if done.returncode != 0:
@@ -183,12 +220,12 @@ def open_loop(folder, corner, band, code, name, settle, periods, f_floor, wave=F
 
 
 def open_loop_many(folder, corner, runs):
-    """Several open-loop runs, PARALLEL_RUNS at a time; runs are (band, code, settle, periods, f_floor, wave)."""
+    """Several open-loop runs side by side; runs are (band, code, settle, periods, f_floor, wave)."""
     def one(run_args):
         band, code, settle, periods, f_floor, wave = run_args
         return open_loop(folder, corner, band, code, f"band{band}_code{code}", settle, periods, f_floor, wave)
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(one, runs))
 
 
@@ -315,10 +352,14 @@ def preset_code(folder, corner, band, at_128, dac, log):
     raise BenchError(f"no pair of codes in band {band} brackets {F_TARGET / 1e6:.0f} MHz after three tries")
 
 
-def lock_point(folder, corner, log):
+def block_site(folder, corner):
+    return blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+
+
+def lock_point(folder, corner, log, site=None):
     """The corner's block site, the DAC's static levels, the band and the exact preset code for the
     target, with the points that the preset search measured."""
-    site = blocks.Corner(corner["name"], corner["header"], corner["netlist"], corner["vdd"], corner["temp"], folder)
+    site = site or block_site(folder, corner)
     dac = blocks.measure_dac(site)
     band, at_128 = choose_band(folder, corner, dac, log)
     exact, lower, points = preset_code(folder, corner, band, at_128, dac, log)
@@ -480,17 +521,37 @@ def settling_run(folder, corner, band, exact, fit, delays, cvi, log):
     c0, c1, c2, c3 = fit["coefficients"]
     parameters = {"f0": F_TARGET, "n": N_DIV, "v0": fit["v_lock"], "c0": c0, "c1": c1, "c2": c2, "c3": c3,
                   "delay": t_first + REF_EDGE / 2 + driver_delay, "width": width, "cvi": cvi}
-    analog = standin_analog(folder, parameters)
     cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
     release = t_first + 2 * T_REF + T_REF / 2
-    stop = t_first + (cycles - 0.5) * T_REF
     source = reference_edges(t_first, cycles, STEP_CYCLE, STEP_PS * 1e-12, vdd)
-    deck = loop_deck(corner, band, int(exact), source, release, stop, "settling", SETTLING_PROBES, analog,
-                     [ROOT / "benches/loop/ring_standin.spice"], [".ic v(xpll.xring.excess)=0"],
-                     max_step=f"{SETTLING_MAX_STEP:g}", open_loop_trtol=False)
-    (folder / "settling.sp").write_text("\n".join(deck) + "\n")
-    ngspice(folder, "settling.sp")
-    return measure_settling(folder / "settling_wave.txt", vdd)
+
+    def deck(name, stop, probes):
+        analog = standin_analog(folder, parameters)
+        lines = loop_deck(corner, band, int(exact), source, release, stop, name, probes, analog,
+                          [ROOT / "benches/loop/ring_standin.spice"], [".ic v(xpll.xring.excess)=0"],
+                          max_step=f"{SETTLING_MAX_STEP:g}", open_loop_trtol=False)
+        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        ngspice(folder, f"{name}.sp")
+
+    # The model starts with a divider edge on reference edge 0, while the stand-in's edge reaches the
+    # detector several ps off it, so a run up to that edge moves the stand-in's delay by what it
+    # measures. Both runs then start on one phase.
+    names = ["v(ref_clk)", "v(xpll.div_out)"]
+    deck("settling_start", t_first + T_REF / 2, names)
+    times, columns = pllmeas.read_wave(folder / "settling_start_wave.txt", names)
+    ref_edges = pllmeas.rising_edges(times, columns[names[0]], vdd)
+    if not ref_edges.size:
+        raise BenchError("the settling run's start gave no reference edge")
+    first = pllmeas.phase_errors(ref_edges[:1], pllmeas.rising_edges(times, columns[names[1]], vdd), F_REF)[0]
+    if np.isnan(first):
+        raise BenchError("the stand-in gave no divider edge within half a period of the first reference edge")
+    parameters["delay"] -= first
+    log(f"settling start: first divider edge {first * 1e12:.2f} ps from the reference, delay moved by as much")
+
+    deck("settling", t_first + (cycles - 0.5) * T_REF, SETTLING_PROBES)
+    measured = measure_settling(folder / "settling_wave.txt", vdd)
+    measured["start_offset_ps"] = first * 1e12
+    return measured
 
 
 def measure_settling(wave, vdd):
@@ -517,7 +578,8 @@ def measure_settling(wave, vdd):
 
 # Run 2: ten reference cycles on transistors alone
 
-def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
+def short_run(folder, corner, band, exact, driver_delay, log):
+    """The probe and the ten cycles; returns the first reference edge's time and the probe's ring edges."""
     vdd = corner["vdd"]
     start_code = int(exact)
     release = 1.5e-9
@@ -546,7 +608,7 @@ def short_run(folder, corner, band, exact, nkt_s, poles_hz, driver_delay, log):
     deck = loop_deck(corner, band, start_code, source, release, stop, "short", SHORT_PROBES)
     (folder / "short.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "short.sp")
-    return measure_short(folder / "short_wave.txt", vdd, t_first, probe_ring, exact, nkt_s, poles_hz)
+    return t_first, probe_ring
 
 
 def measure_short(wave, vdd, t_first, probe_ring, exact, nkt_s, poles_hz):
@@ -612,7 +674,6 @@ def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s,
 # Run 3: the model in the settling run's condition
 
 def model_run(folder, block_file, band, exact):
-    run(["make", "-s", "model"], ROOT, folder / "make_model.log")
     if not MODEL.is_file():
         raise BenchError(f"make model made no {MODEL}")
     cycles = STEP_CYCLE + SETTLE_CYCLES + HOLD_CYCLES
@@ -692,30 +753,49 @@ def main():
               "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
               "name": os.environ["SIGNOFF_CORNER"]}
     started = time.time()
-    minutes = {}
-
-    def log(message):
-        print(f"# {message}", flush=True)
 
     blocks.kit_cells(folder)
     if os.environ.get("LOOP_RUN") == "full":
-        main_full(folder, corner, args, log)
+        main_full(folder, corner, args, say)
         print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
         return
 
-    # block runs: band, exact preset, ring fit, divider delay and the other block figures
-    site, dac, band, exact, lower, points = lock_point(folder, corner, log)
-    fit = fit_ring(folder, corner, band, exact, lower, points, log)
+    say(f"{WORKERS} simulations at once")
+    pool = concurrent.futures.ThreadPoolExecutor(4)
+    try:
+        failure = side_by_side(pool, folder, corner, say)
+    finally:
+        # runs already started are waited for, so none outlives the bench
+        pool.shutdown(wait=True, cancel_futures=True)
+        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"bench_cpu_minutes = {sum(os.times()[:4]) / 60:.2f}", flush=True)
+    if failure:
+        raise failure
+
+
+def side_by_side(pool, folder, corner, log):
+    """The bench's runs, each started as soon as what it needs is known; at most WORKERS simulate at
+    once. Returns the first failure, after every run already started has ended."""
+    started = time.time()
+    site = block_site(folder, corner)
+    poles = pool.submit(lambda: blocks.measure_filter(site)[:2])
+    offset = pool.submit(blocks.measure_bpd_offset, site)
+    model_build = pool.submit(run, ["make", "-s", "model"], ROOT, folder / "make_model.log")
+
+    # band, exact preset, logic, then the ten cycles beside the rest
+    _, dac, band, exact, lower, points = lock_point(folder, corner, log, site)
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
-    cvi = vi_load(folder, corner, band, fit["v_lock"])
     nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
-    poles_hz = blocks.measure_filter(site)[:2]
-    offset_s = blocks.measure_bpd_offset(site) * 1e-12
+    build_logic(folder, round(exact * 65536), band)
+    short = pool.submit(short_run, folder, corner, band, exact, delays[1], log)
+
+    # ring fit and block file, then the settling run beside the model
+    fit = fit_ring(folder, corner, band, exact, lower, points, log)
+    cvi = vi_load(folder, corner, band, fit["v_lock"])
     block_file = folder / "blocks.txt"
-    write_blocks(block_file, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, delays[0])
-    integral = round(exact * 65536)
-    build_logic(folder, integral, band)
-    minutes["block_runs"] = (time.time() - started) / 60
+    write_blocks(block_file, corner, band, fit, exact, nkt_s, dac, poles.result(), offset.result() * 1e-12,
+                 delays[0])
+    block_minutes = (time.time() - started) / 60
 
     print("# block figures from open-loop and block runs of this corner's netlist (schematic)")
     print(f"band = {band}")
@@ -726,25 +806,31 @@ def main():
     print(f"ref_driver_delay_ps = {delays[1] * 1e12:.2f}")
     print(f"div_rise_ps = {delays[2] * 1e12:.2f}")
     print(f"vi_load_ff = {cvi * 1e15:.2f}")
-    print(f"lpf_pole1_mhz = {poles_hz[0] / 1e6:.3f}")
-    print(f"lpf_pole2_mhz = {poles_hz[1] / 1e6:.3f}")
-    print(f"bpd_offset_ps = {offset_s * 1e12:.3f}")
-    print(f"block_minutes = {minutes['block_runs']:.2f}", flush=True)
+    print(f"lpf_pole1_mhz = {poles.result()[0] / 1e6:.3f}")
+    print(f"lpf_pole2_mhz = {poles.result()[1] / 1e6:.3f}")
+    print(f"bpd_offset_ps = {offset.result():.3f}")
+    print(f"block_minutes = {block_minutes:.2f}", flush=True)
 
-    mark = time.time()
+    model_build.result()
+    model = pool.submit(model_run, folder, block_file, band, exact)
     settling = settling_run(folder, corner, band, exact, fit, delays, cvi, log)
-    minutes["settling"] = (time.time() - mark) / 60
     print("# lock_error_ps from the settling run (ring and divider as a behavioural stand-in fitted at the corner, "
           "bias/DAC/filter/detector as transistors, logic Verilated; schematic)")
     print(f"lock_error_ps = {settling['lock_error_ps']:.3f}")
     print(f"settle_cycles = {settling['settle_cycles']}")
     print(f"settle_cycles_10ps = {settling['settle_cycles_10ps']}")
     print(f"settling_missing_divider_edges = {settling['missing']}")
-    print(f"settling_minutes = {minutes['settling']:.2f}", flush=True)
+    print(f"settling_start_offset_ps = {settling['start_offset_ps']:.2f}", flush=True)
 
-    mark = time.time()
-    short = short_run(folder, corner, band, exact, nkt_s, poles_hz, delays[1], log)
-    minutes["short"] = (time.time() - mark) / 60
+    failure = None
+    try:
+        compare_model(settling, model.result())
+    except MEASURE_ERRORS as error:
+        failure = error
+
+    t_first, probe_ring = short.result()
+    short = measure_short(folder / "short_wave.txt", corner["vdd"], t_first, probe_ring, exact, nkt_s,
+                          poles.result())
     print(f"# count_errors, sign_errors, spur_dbc, analog_power_mw from ten reference cycles on transistors alone "
           "(whole netlist, started in lock, logic acting from reset; schematic)")
     print(f"count_errors = {short['count_errors']}")
@@ -755,29 +841,43 @@ def main():
     print(f"short_worst_error_ps = {np.max(np.abs(short['errors_ps'])):.2f}")
     print(f"probe_mismatch_ps = {short['probe_mismatch_ps']:.3f}")
     print(f"spur_dbc = {short['spur_dbc']:.2f}")
-    print(f"analog_power_mw = {short['analog_power_mw']:.3f}")
-    print(f"short_minutes = {minutes['short']:.2f}", flush=True)
+    print(f"analog_power_mw = {short['analog_power_mw']:.3f}", flush=True)
+    return failure
 
-    mark = time.time()
-    failure = None
-    try:
-        model = model_run(folder, block_file, band, exact)
-        cycles = np.arange(len(settling["errors_ps"]))
-        difference = pllmeas.trajectory_difference(cycles, settling["errors_ps"], model[0], model[1], STEP_CYCLE)
-        settle = cycles < STEP_CYCLE + SETTLE_CYCLES
-        transient = pllmeas.trajectory_difference(cycles[settle], settling["errors_ps"][settle], model[0], model[1],
-                                                  STEP_CYCLE)
-        print("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run")
-        print(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
-        print(f"model_error_settle_pct = {100 * transient / STEP_PS:.2f}")
-        print(f"model_lock_error_ps = {np.max(np.abs(model[1][-HOLD_CYCLES:])):.3f}")
-    except MEASURE_ERRORS as error:
-        failure = error
-    minutes["model"] = (time.time() - mark) / 60
-    print(f"model_minutes = {minutes['model']:.2f}")
-    print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
-    if failure:
-        raise failure
+
+def compare_model(settling, model):
+    """Prints the model's agreement with the settling run over the step's response, and both runs'
+    limit cycles over the hold."""
+    cycles = np.arange(len(settling["errors_ps"]))
+    model_cycles, model_errors = model
+    model_errors = pllmeas.aligned_trajectory(cycles, model_cycles, model_errors)
+    transistor_errors = settling["errors_ps"]
+    hold = slice(-HOLD_CYCLES, None)
+    band = max(np.max(np.abs(transistor_errors[hold])), np.max(np.abs(model_errors[hold])))
+    end = STEP_CYCLE + pllmeas.step_window(transistor_errors[STEP_CYCLE:], model_errors[STEP_CYCLE:], band,
+                                           SETTLED_STAY, SETTLE_CYCLES)
+    difference = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE, end)
+    worst = STEP_CYCLE + int(np.argmax(np.abs(transistor_errors - model_errors)[STEP_CYCLE:end + 1]))
+    whole = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE)
+    print("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run, "
+          f"from the step until both stay within {band:.1f} ps for {SETTLED_STAY} cycles, "
+          f"{SETTLE_CYCLES} cycles at most")
+    print(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
+    print(f"model_window_cycles = {end - STEP_CYCLE}")
+    print(f"model_worst_cycle = {worst - STEP_CYCLE}")
+    print(f"model_first_edge_ps = {transistor_errors[0] - model_errors[0]:.2f}")
+    print(f"model_error_whole_run_pct = {100 * whole / STEP_PS:.2f}")
+    print(f"model_lock_error_ps = {np.max(np.abs(model_errors[hold])):.3f}")
+
+    print(f"# limit cycle over the last {HOLD_CYCLES} cycles: half its peak-to-peak and its period")
+    transistor_amplitude, transistor_period = pllmeas.limit_cycle(transistor_errors[hold])
+    model_amplitude, model_period = pllmeas.limit_cycle(model_errors[hold])
+    print(f"hold_amplitude_ps = {transistor_amplitude:.2f}")
+    print(f"hold_period_cycles = {transistor_period:.2f}")
+    print(f"model_hold_amplitude_ps = {model_amplitude:.2f}")
+    print(f"model_hold_period_cycles = {model_period:.2f}")
+    print(f"hold_amplitude_difference_pct = {100 * abs(model_amplitude - transistor_amplitude) / transistor_amplitude:.1f}")
+    print(f"hold_period_difference_pct = {100 * abs(model_period - transistor_period) / transistor_period:.1f}")
 
 
 if __name__ == "__main__":
