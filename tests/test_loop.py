@@ -1,5 +1,6 @@
 """Tests of the loop bench's own fitting and netlist edits (no simulation)."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -263,3 +264,114 @@ def test_ring_alone_fails_on_a_garbled_wave(tmp_path, monkeypatch):
     corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
     with pytest.raises(loop.MEASURE_ERRORS):
         loop.ring_alone(tmp_path, corner, 128, 0.893, [(26, 8e8)])
+
+
+def settling_trajectory(held, amplitude, period, cycles=loop.STEP_CYCLE + loop.SETTLE_CYCLES + loop.HOLD_CYCLES):
+    """Zero before the step, 100 ps for held cycles after it, then a triangle limit cycle."""
+    index = np.arange(cycles)
+    errors = amplitude * (1 - 4 * np.abs((index / period) % 1 - 0.5))
+    errors[:loop.STEP_CYCLE] = 0.0
+    errors[loop.STEP_CYCLE:loop.STEP_CYCLE + held] = 100.0
+    return errors
+
+
+def printed(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("#"))}
+
+
+def test_compare_model_judges_the_step_until_both_settle(capsys):
+    transistors = settling_trajectory(12, 16.0, 20.0)
+    model = transistors.copy()
+    model[loop.STEP_CYCLE:loop.STEP_CYCLE + 12] -= 7.0
+    # after the window the two limit cycles may part; only the hold figures see it
+    model[loop.STEP_CYCLE + 40:] = settling_trajectory(0, 20.0, 10.0)[loop.STEP_CYCLE + 40:]
+    loop.compare_model({"errors_ps": transistors}, (np.arange(transistors.size), model))
+    figures = printed(capsys.readouterr().out)
+    assert figures["model_error_pct"] == pytest.approx(7.0)
+    assert figures["model_window_cycles"] == 12
+    assert figures["hold_amplitude_ps"] == pytest.approx(16.0)
+    assert figures["hold_period_cycles"] == pytest.approx(20.0)
+    assert figures["model_hold_amplitude_ps"] == pytest.approx(20.0)
+    assert figures["model_hold_period_cycles"] == pytest.approx(10.0)
+    assert figures["hold_amplitude_difference_pct"] == pytest.approx(25.0)
+    assert figures["hold_period_difference_pct"] == pytest.approx(50.0)
+    assert figures["model_error_whole_run_pct"] > 20.0
+
+
+def test_compare_model_waits_for_the_slower_run(capsys):
+    transistors = settling_trajectory(12, 16.0, 20.0)
+    slower = settling_trajectory(30, 16.0, 20.0)
+    for first, second in ((transistors, slower), (slower, transistors)):
+        loop.compare_model({"errors_ps": first}, (np.arange(first.size), second))
+        figures = printed(capsys.readouterr().out)
+        assert figures["model_window_cycles"] == 30
+        # the slower run holds 100 ps while the faster one reaches -16 ps at cycle 40, 25 after the step
+        assert figures["model_error_pct"] == pytest.approx(116.0, abs=1e-9)
+        assert figures["model_worst_cycle"] == 25
+
+
+def test_compare_model_needs_every_cycle():
+    transistors = settling_trajectory(12, 16.0, 20.0)
+    with pytest.raises(loop.MEASURE_ERRORS, match="missing"):
+        loop.compare_model({"errors_ps": transistors}, (np.arange(transistors.size - 1), transistors[:-1]))
+
+
+def edge_wave(path, ref_rise, div_rise, vdd=1.8):
+    times = np.arange(0.0, 32e-9, 5e-12)
+    ref = np.interp(times, [0, ref_rise - 25e-12, ref_rise + 25e-12, 1], [0, 0, vdd, vdd])
+    div = np.interp(times, [0, div_rise - 25e-12, div_rise + 25e-12, 1], [0, 0, vdd, vdd])
+    rows = [" time v(ref_clk) v(xpll.div_out)"] + [f" {t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(times, ref, div)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_settling_run_starts_on_the_reference_edge(tmp_path, monkeypatch):
+    decks = []
+
+    def session(folder, deck):
+        decks.append(deck)
+        if deck == "settling_start.sp":
+            edge_wave(folder / "settling_start_wave.txt", 11.094e-9, 11.1013e-9)
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", session)
+    monkeypatch.setattr(loop, "measure_settling", lambda wave, vdd: {"errors_ps": np.zeros(3)})
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    fit = {"coefficients": [1e9, 1e12, 0.0, 0.0], "v_lock": 0.9}
+    result = loop.settling_run(tmp_path, corner, 27, 139.25, fit, (327e-12, 69e-12, 67e-12), 72e-15,
+                               lambda message: None)
+    assert decks == ["settling_start.sp", "settling.sp"]
+    assert result["start_offset_ps"] == pytest.approx(7.3, abs=0.01)
+    delay = float(re.search(r" delay=(\S+)", (tmp_path / "pll_analog_standin.spice").read_text())[1])
+    assert delay == pytest.approx(11e-9 + 25e-12 + 69e-12 - 7.3e-12, abs=1e-14)
+
+
+def test_settling_run_fails_without_a_divider_edge(tmp_path, monkeypatch):
+    def session(folder, deck):
+        edge_wave(folder / "settling_start_wave.txt", 11.094e-9, 31e-9)
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", session)
+    corner = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    fit = {"coefficients": [1e9, 1e12, 0.0, 0.0], "v_lock": 0.9}
+    with pytest.raises(loop.BenchError, match="no divider edge"):
+        loop.settling_run(tmp_path, corner, 27, 139.25, fit, (327e-12, 69e-12, 67e-12), 72e-15, lambda message: None)
+
+
+def test_slots_hold_the_worker_count(monkeypatch):
+    monkeypatch.setattr(loop, "SLOTS", loop.threading.BoundedSemaphore(2))
+    running, most = [], []
+    lock = loop.threading.Lock()
+
+    def one(name):
+        with loop.slot(name):
+            with lock:
+                running.append(name)
+                most.append(len(running))
+            loop.time.sleep(0.05)
+            with lock:
+                running.remove(name)
+
+    with loop.concurrent.futures.ThreadPoolExecutor(5) as pool:
+        list(pool.map(one, [f"run{index}" for index in range(6)]))
+    assert max(most) == 2
