@@ -96,9 +96,13 @@ SLOTS = threading.BoundedSemaphore(WORKERS)
 PRINTING = threading.Lock()
 
 
-def say(message):
+def show(line):
     with PRINTING:
-        print(f"# {message}", flush=True)
+        print(line, flush=True)
+
+
+def say(message):
+    show(f"# {message}")
 
 
 @contextlib.contextmanager
@@ -767,8 +771,8 @@ def main():
     finally:
         # runs already started are waited for, so none outlives the bench
         pool.shutdown(wait=True, cancel_futures=True)
-        print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
-        print(f"bench_cpu_minutes = {sum(os.times()[:4]) / 60:.2f}", flush=True)
+        show(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        show(f"bench_cpu_minutes = {sum(os.times()[:4]) / 60:.2f}")
     if failure:
         raise failure
 
@@ -787,7 +791,7 @@ def side_by_side(pool, folder, corner, log):
     delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
     nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
     build_logic(folder, round(exact * 65536), band)
-    short = pool.submit(short_run, folder, corner, band, exact, delays[1], log)
+    ten_cycles = pool.submit(short_run, folder, corner, band, exact, delays[1], log)
 
     # ring fit and block file, then the settling run beside the model
     fit = fit_ring(folder, corner, band, exact, lower, points, log)
@@ -797,30 +801,30 @@ def side_by_side(pool, folder, corner, log):
                  delays[0])
     block_minutes = (time.time() - started) / 60
 
-    print("# block figures from open-loop and block runs of this corner's netlist (schematic)")
-    print(f"band = {band}")
-    print(f"preset_code = {exact:.4f}")
-    print(f"nkt_ps = {nkt_s * 1e12:.3f}")
-    print(f"vctrl_lock_v = {fit['v_lock']:.5f}")
-    print(f"div_delay_ps = {delays[0] * 1e12:.2f}")
-    print(f"ref_driver_delay_ps = {delays[1] * 1e12:.2f}")
-    print(f"div_rise_ps = {delays[2] * 1e12:.2f}")
-    print(f"vi_load_ff = {cvi * 1e15:.2f}")
-    print(f"lpf_pole1_mhz = {poles.result()[0] / 1e6:.3f}")
-    print(f"lpf_pole2_mhz = {poles.result()[1] / 1e6:.3f}")
-    print(f"bpd_offset_ps = {offset.result():.3f}")
-    print(f"block_minutes = {block_minutes:.2f}", flush=True)
+    show("# block figures from open-loop and block runs of this corner's netlist (schematic)")
+    show(f"band = {band}")
+    show(f"preset_code = {exact:.4f}")
+    show(f"nkt_ps = {nkt_s * 1e12:.3f}")
+    show(f"vctrl_lock_v = {fit['v_lock']:.5f}")
+    show(f"div_delay_ps = {delays[0] * 1e12:.2f}")
+    show(f"ref_driver_delay_ps = {delays[1] * 1e12:.2f}")
+    show(f"div_rise_ps = {delays[2] * 1e12:.2f}")
+    show(f"vi_load_ff = {cvi * 1e15:.2f}")
+    show(f"lpf_pole1_mhz = {poles.result()[0] / 1e6:.3f}")
+    show(f"lpf_pole2_mhz = {poles.result()[1] / 1e6:.3f}")
+    show(f"bpd_offset_ps = {offset.result():.3f}")
+    show(f"block_minutes = {block_minutes:.2f}")
 
     model_build.result()
     model = pool.submit(model_run, folder, block_file, band, exact)
     settling = settling_run(folder, corner, band, exact, fit, delays, cvi, log)
-    print("# lock_error_ps from the settling run (ring and divider as a behavioural stand-in fitted at the corner, "
+    show("# lock_error_ps from the settling run (ring and divider as a behavioural stand-in fitted at the corner, "
           "bias/DAC/filter/detector as transistors, logic Verilated; schematic)")
-    print(f"lock_error_ps = {settling['lock_error_ps']:.3f}")
-    print(f"settle_cycles = {settling['settle_cycles']}")
-    print(f"settle_cycles_10ps = {settling['settle_cycles_10ps']}")
-    print(f"settling_missing_divider_edges = {settling['missing']}")
-    print(f"settling_start_offset_ps = {settling['start_offset_ps']:.2f}", flush=True)
+    show(f"lock_error_ps = {settling['lock_error_ps']:.3f}")
+    show(f"settle_cycles = {settling['settle_cycles']}")
+    show(f"settle_cycles_10ps = {settling['settle_cycles_10ps']}")
+    show(f"settling_missing_divider_edges = {settling['missing']}")
+    show(f"settling_start_offset_ps = {settling['start_offset_ps']:.2f}")
 
     failure = None
     try:
@@ -828,20 +832,20 @@ def side_by_side(pool, folder, corner, log):
     except MEASURE_ERRORS as error:
         failure = error
 
-    t_first, probe_ring = short.result()
+    t_first, probe_ring = ten_cycles.result()
     short = measure_short(folder / "short_wave.txt", corner["vdd"], t_first, probe_ring, exact, nkt_s,
                           poles.result())
-    print(f"# count_errors, sign_errors, spur_dbc, analog_power_mw from ten reference cycles on transistors alone "
+    show(f"# count_errors, sign_errors, spur_dbc, analog_power_mw from ten reference cycles on transistors alone "
           "(whole netlist, started in lock, logic acting from reset; schematic)")
-    print(f"count_errors = {short['count_errors']}")
-    print(f"sign_errors = {short['code_sign_errors'] + short['period_sign_errors']}")
-    print(f"code_sign_errors = {short['code_sign_errors']}")
-    print(f"period_sign_errors = {short['period_sign_errors']}")
-    print(f"short_first_error_ps = {short['errors_ps'][0]:.2f}")
-    print(f"short_worst_error_ps = {np.max(np.abs(short['errors_ps'])):.2f}")
-    print(f"probe_mismatch_ps = {short['probe_mismatch_ps']:.3f}")
-    print(f"spur_dbc = {short['spur_dbc']:.2f}")
-    print(f"analog_power_mw = {short['analog_power_mw']:.3f}", flush=True)
+    show(f"count_errors = {short['count_errors']}")
+    show(f"sign_errors = {short['code_sign_errors'] + short['period_sign_errors']}")
+    show(f"code_sign_errors = {short['code_sign_errors']}")
+    show(f"period_sign_errors = {short['period_sign_errors']}")
+    show(f"short_first_error_ps = {short['errors_ps'][0]:.2f}")
+    show(f"short_worst_error_ps = {np.max(np.abs(short['errors_ps'])):.2f}")
+    show(f"probe_mismatch_ps = {short['probe_mismatch_ps']:.3f}")
+    show(f"spur_dbc = {short['spur_dbc']:.2f}")
+    show(f"analog_power_mw = {short['analog_power_mw']:.3f}")
     return failure
 
 
@@ -859,25 +863,25 @@ def compare_model(settling, model):
     difference = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE, end)
     worst = STEP_CYCLE + int(np.argmax(np.abs(transistor_errors - model_errors)[STEP_CYCLE:end + 1]))
     whole = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE)
-    print("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run, "
+    show("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run, "
           f"from the step until both stay within {band:.1f} ps for {SETTLED_STAY} cycles, "
           f"{SETTLE_CYCLES} cycles at most")
-    print(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
-    print(f"model_window_cycles = {end - STEP_CYCLE}")
-    print(f"model_worst_cycle = {worst - STEP_CYCLE}")
-    print(f"model_first_edge_ps = {transistor_errors[0] - model_errors[0]:.2f}")
-    print(f"model_error_whole_run_pct = {100 * whole / STEP_PS:.2f}")
-    print(f"model_lock_error_ps = {np.max(np.abs(model_errors[hold])):.3f}")
+    show(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
+    show(f"model_window_cycles = {end - STEP_CYCLE}")
+    show(f"model_worst_cycle = {worst - STEP_CYCLE}")
+    show(f"model_first_edge_ps = {transistor_errors[0] - model_errors[0]:.2f}")
+    show(f"model_error_whole_run_pct = {100 * whole / STEP_PS:.2f}")
+    show(f"model_lock_error_ps = {np.max(np.abs(model_errors[hold])):.3f}")
 
-    print(f"# limit cycle over the last {HOLD_CYCLES} cycles: half its peak-to-peak and its period")
+    show(f"# limit cycle over the last {HOLD_CYCLES} cycles: half its peak-to-peak and its period")
     transistor_amplitude, transistor_period = pllmeas.limit_cycle(transistor_errors[hold])
     model_amplitude, model_period = pllmeas.limit_cycle(model_errors[hold])
-    print(f"hold_amplitude_ps = {transistor_amplitude:.2f}")
-    print(f"hold_period_cycles = {transistor_period:.2f}")
-    print(f"model_hold_amplitude_ps = {model_amplitude:.2f}")
-    print(f"model_hold_period_cycles = {model_period:.2f}")
-    print(f"hold_amplitude_difference_pct = {100 * abs(model_amplitude - transistor_amplitude) / transistor_amplitude:.1f}")
-    print(f"hold_period_difference_pct = {100 * abs(model_period - transistor_period) / transistor_period:.1f}")
+    show(f"hold_amplitude_ps = {transistor_amplitude:.2f}")
+    show(f"hold_period_cycles = {transistor_period:.2f}")
+    show(f"model_hold_amplitude_ps = {model_amplitude:.2f}")
+    show(f"model_hold_period_cycles = {model_period:.2f}")
+    show(f"hold_amplitude_difference_pct = {100 * abs(model_amplitude - transistor_amplitude) / transistor_amplitude:.1f}")
+    show(f"hold_period_difference_pct = {100 * abs(model_period - transistor_period) / transistor_period:.1f}")
 
 
 if __name__ == "__main__":
