@@ -285,7 +285,7 @@ def test_compare_model_judges_the_step_until_both_settle(capsys):
     model = transistors.copy()
     model[loop.STEP_CYCLE:loop.STEP_CYCLE + 12] -= 7.0
     # after the window the two limit cycles may part; only the hold figures see it
-    model[loop.STEP_CYCLE + 40:] = settling_trajectory(0, 20.0, 10.0)[loop.STEP_CYCLE + 40:]
+    model[loop.STEP_CYCLE + 12:] = settling_trajectory(0, 20.0, 10.0)[loop.STEP_CYCLE + 12:]
     loop.compare_model({"errors_ps": transistors}, (np.arange(transistors.size), model))
     figures = printed(capsys.readouterr().out)
     assert figures["model_error_pct"] == pytest.approx(7.0)

@@ -615,7 +615,7 @@ def test_limit_cycle_ignores_a_ripple_at_the_midline():
 
 
 def test_limit_cycle_fails_without_two_periods():
-    with pytest.raises(pllmeas.MeasureError, match="need two"):
+    with pytest.raises(pllmeas.MeasureError, match="too few for a period"):
         pllmeas.limit_cycle(triangle_wave(45.0, 12.0))
     with pytest.raises(pllmeas.MeasureError, match="does not move"):
         pllmeas.limit_cycle(np.full(40, 5.0))
@@ -631,3 +631,9 @@ def test_aligned_trajectory():
         pllmeas.aligned_trajectory([0], [0, 0], [1.0, 2.0])
     with pytest.raises(pllmeas.MeasureError, match="cycle 3 is missing"):
         pllmeas.aligned_trajectory([3], [0, 1], [1.0, 2.0])
+
+
+def test_limit_cycle_from_falling_crossings_alone():
+    # 32 cycles of a 20-cycle triangle hold one rising crossing (18) and two falling ones (8, 28)
+    assert pllmeas.limit_cycle(triangle_wave(20.0, 12.0, cycles=32, phase=7.0)) == pytest.approx((12.0, 20.0),
+                                                                                                   abs=1e-9)

@@ -403,9 +403,10 @@ def step_window(errors, other_errors, band, stay, longest):
 
 def limit_cycle(errors):
     """Amplitude (half the peak-to-peak) and period in cycles of a phase-error limit cycle. The
-    period is the mean spacing of its rising crossings of the midline, interpolated between cycles;
-    a crossing counts once the error has been a quarter of the swing under the midline since the
-    last, so a ripple at the midline does not split a period."""
+    period is the mean spacing of its crossings of the midline, rising to rising and falling to
+    falling, interpolated between cycles, so an uneven duty does not bias it. A crossing counts once
+    the error has been a quarter of the swing on the other side since the last one, so a ripple at
+    the midline does not split a period."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 4 or not np.all(np.isfinite(errors)):
         raise MeasureError("the limit cycle needs four finite cycles at least")
@@ -414,17 +415,24 @@ def limit_cycle(errors):
     if not amplitude > 0:
         raise MeasureError("the phase error does not move, so it has no limit cycle")
     middle = (top + bottom) / 2
-    rearm = middle - amplitude / 2
-    crossings, armed = [], False
+
+    # crossings, each side armed by the error passing the other side's quarter level
+    crossings = {1: [], -1: []}
+    armed = {1: False, -1: False}
     for index in range(1, errors.size):
-        armed = armed or errors[index - 1] <= rearm
-        if armed and errors[index - 1] < middle <= errors[index]:
-            crossings.append(index - 1 + (middle - errors[index - 1]) / (errors[index] - errors[index - 1]))
-            armed = False
-    if len(crossings) < 2:
-        raise MeasureError(f"{len(crossings)} rising crossings of the midline in {errors.size} cycles, "
-                           "need two for a period")
-    return amplitude, (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+        before, after = errors[index - 1], errors[index]
+        armed[1] = armed[1] or before <= middle - amplitude / 2
+        armed[-1] = armed[-1] or before >= middle + amplitude / 2
+        for sign in (1, -1):
+            if armed[sign] and sign * before < sign * middle <= sign * after:
+                crossings[sign].append(index - 1 + (middle - before) / (after - before))
+                armed[sign] = False
+    spacings = [float(np.diff(times).sum()) for times in crossings.values() if len(times) > 1]
+    pairs = sum(len(times) - 1 for times in crossings.values() if len(times) > 1)
+    if not pairs:
+        raise MeasureError(f"{len(crossings[1])} rising and {len(crossings[-1])} falling crossings of the "
+                           f"midline in {errors.size} cycles, too few for a period")
+    return amplitude, sum(spacings) / pairs
 
 
 # Command line

@@ -851,7 +851,7 @@ def side_by_side(pool, folder, corner, log):
 
 def compare_model(settling, model):
     """Prints the model's agreement with the settling run over the step's response, and both runs'
-    limit cycles over the hold."""
+    limit cycles after it."""
     cycles = np.arange(len(settling["errors_ps"]))
     model_cycles, model_errors = model
     model_errors = pllmeas.aligned_trajectory(cycles, model_cycles, model_errors)
@@ -864,8 +864,8 @@ def compare_model(settling, model):
     worst = STEP_CYCLE + int(np.argmax(np.abs(transistor_errors - model_errors)[STEP_CYCLE:end + 1]))
     whole = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE)
     show("# model_error_pct: the model (blocks.txt from this bench's runs, no noise) against the settling run, "
-          f"from the step until both stay within {band:.1f} ps for {SETTLED_STAY} cycles, "
-          f"{SETTLE_CYCLES} cycles at most")
+         f"from the step until both stay within {band:.1f} ps for {SETTLED_STAY} cycles, "
+         f"{SETTLE_CYCLES} cycles at most")
     show(f"model_error_pct = {100 * difference / STEP_PS:.2f}")
     show(f"model_window_cycles = {end - STEP_CYCLE}")
     show(f"model_worst_cycle = {worst - STEP_CYCLE}")
@@ -873,9 +873,13 @@ def compare_model(settling, model):
     show(f"model_error_whole_run_pct = {100 * whole / STEP_PS:.2f}")
     show(f"model_lock_error_ps = {np.max(np.abs(model_errors[hold])):.3f}")
 
-    show(f"# limit cycle over the last {HOLD_CYCLES} cycles: half its peak-to-peak and its period")
-    transistor_amplitude, transistor_period = pllmeas.limit_cycle(transistor_errors[hold])
-    model_amplitude, model_period = pllmeas.limit_cycle(model_errors[hold])
+    # The model's limit cycle wanders with the modulator's pattern, and 40 cycles often hold one period
+    # of it, so both limit cycles are read over every cycle after the step's window.
+    after = slice(end, None)
+    show(f"# limit cycle from the window's end to the run's end ({cycles.size - end} cycles): "
+         "half its peak-to-peak and its period")
+    transistor_amplitude, transistor_period = pllmeas.limit_cycle(transistor_errors[after])
+    model_amplitude, model_period = pllmeas.limit_cycle(model_errors[after])
     show(f"hold_amplitude_ps = {transistor_amplitude:.2f}")
     show(f"hold_period_cycles = {transistor_period:.2f}")
     show(f"model_hold_amplitude_ps = {model_amplitude:.2f}")
