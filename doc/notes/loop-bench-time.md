@@ -238,3 +238,40 @@ the trajectory that the model is compared with. The error first stays inside its
 cycles after the step, against 60 settle cycles, and the limit cycle in the hold is about 20
 cycles long, so 40 hold cycles see it about twice. None of the three can be cut without moving
 lock_error_ps or model_error_pct.
+
+## Runs side by side
+
+Most of the bench's runs need only part of what comes before them, so the bench now starts each run
+as soon as its inputs are known and keeps up to LOOP_WORKERS simulations going at once, each with one
+ngspice thread. signoff gives a command bench no worker count of its own (it sets the corner's values,
+SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER), so LOOP_WORKERS defaults to the machine's core count
+capped at 2. Every simulation and build prints a line as it starts and as it ends, with its minutes,
+and the bench ends with bench_minutes and bench_cpu_minutes (its own and its children's CPU time).
+
+| Run | Needs | Runs beside |
+|---|---|---|
+| filter poles, detector offset, model build | the corner | DAC levels, band search, preset pair |
+| preset pair | the band | the other code of the pair |
+| probe and ten cycles | band, preset, logic, reference driver delay | fit side run, V-to-I load, settling run |
+| model | the block file | settling start and settling run |
+
+The runs share one run folder, since every deck, log and wave file already has a name of its own.
+The pair of the preset runs its two codes together as well.
+
+Minutes of the bench at tt, from `signoff sim signoff/pll.toml loop --corner tt -j 1`. The two runs had
+other helpers' jobs beside them (a load average of 2 to 5 before, 5 to 6.5 after), so the split
+between the parts moves by 10 to 20% from run to run.
+
+| Part | before (one at a time) | after (two at once) |
+|---|---|---|
+| block runs to the block file | 2.95 | 2.05 |
+| settling run | 2.37 | 1.88, beside the ten cycles |
+| probe and ten cycles | 3.32 | 0.32 and 2.43, from the preset on |
+| model | 0.20 | under 0.01, beside the settling run |
+| bench, wall | 8.84 | 4.46 |
+| bench, CPU | 8.62 | 7.42 |
+
+At ff_cold the bench took FFB_WALL minutes (FFB_CPU CPU) before and 5.80 minutes (9.46 CPU) after.
+The after runs include the few seconds of the settling run's start (see the note on model agreement
+over the step's response). The critical path is now the block runs up to the preset, then the longer
+of the ten cycles and the rest of the block runs with the settling run.

@@ -107,7 +107,9 @@ detector and the DAC register. ff_cold needs about twice the Newton iterations o
 At ss_hot the count and sign errors and the slipping settling run have one cause, the DAC's carry
 (below). model_error_pct at ff_cold is set by the two bang-bang limit cycles, which settle to the same
 size (about 20 ps either side) but not in step: during the recovery the two trajectories stay within
-15 ps of each other, and in the hold they differ by up to 30 ps.
+15 ps of each other, and in the hold they differ by up to 30 ps. The bench now judges the step's
+response alone and reads the limit cycles as figures of their own (note "Model agreement over the
+step's response").
 
 In the ten-cycle run at tt and ff_cold the detector decides early in every cycle and the error drifts
 3.5 ps (tt) and 8 ps (ff_cold) a cycle: the ring runs about 2e-4 faster in the closed-loop deck than
