@@ -83,15 +83,6 @@ class BenchError(Exception):
 MEASURE_ERRORS = (BenchError, pllmeas.MeasureError, blocks.MeasureError)
 
 
-# The model bench's block functions call blocks.ngspice, so it takes a worker slot here as well.
-def blocks_ngspice(folder, name, deck, unslotted=blocks.ngspice):
-    with slot(name):
-        return unslotted(folder, name, deck)
-
-
-blocks.ngspice = blocks_ngspice
-
-
 SLOTS = threading.BoundedSemaphore(WORKERS)
 PRINTING = threading.Lock()
 
@@ -115,6 +106,15 @@ def slot(name):
             yield
         finally:
             say(f"end {name} after {(time.time() - started) / 60:.2f} min")
+
+
+# The model bench's block functions call blocks.ngspice, so it takes a worker slot here as well.
+def blocks_ngspice(folder, name, deck, unslotted=blocks.ngspice):
+    with slot(name):
+        return unslotted(folder, name, deck)
+
+
+blocks.ngspice = blocks_ngspice
 
 
 def run(command, folder, log):
