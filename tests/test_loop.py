@@ -295,8 +295,17 @@ def test_compare_model_judges_the_step_until_both_settle(capsys):
     assert figures["model_hold_amplitude_ps"] == pytest.approx(20.0)
     assert figures["model_hold_period_cycles"] == pytest.approx(10.0)
     assert figures["hold_amplitude_difference_pct"] == pytest.approx(25.0)
-    assert figures["hold_period_difference_pct"] == pytest.approx(50.0)
+    assert figures["hold_period_difference_pct"] == pytest.approx(100.0)
     assert figures["model_error_whole_run_pct"] > 20.0
+
+    # the same two runs the other way round
+    loop.compare_model({"errors_ps": model}, (np.arange(model.size), transistors))
+    figures = printed(capsys.readouterr().out)
+    assert figures["model_error_pct"] == pytest.approx(7.0)
+    assert figures["hold_amplitude_ps"] == pytest.approx(20.0)
+    assert figures["model_hold_period_cycles"] == pytest.approx(20.0)
+    assert figures["hold_amplitude_difference_pct"] == pytest.approx(25.0)
+    assert figures["hold_period_difference_pct"] == pytest.approx(100.0)
 
 
 def test_compare_model_waits_for_the_slower_run(capsys):

@@ -884,8 +884,13 @@ def compare_model(settling, model):
     show(f"hold_period_cycles = {transistor_period:.2f}")
     show(f"model_hold_amplitude_ps = {model_amplitude:.2f}")
     show(f"model_hold_period_cycles = {model_period:.2f}")
-    show(f"hold_amplitude_difference_pct = {100 * abs(model_amplitude - transistor_amplitude) / transistor_amplitude:.1f}")
-    show(f"hold_period_difference_pct = {100 * abs(model_period - transistor_period) / transistor_period:.1f}")
+    show(f"hold_amplitude_difference_pct = {apart_pct(model_amplitude, transistor_amplitude):.1f}")
+    show(f"hold_period_difference_pct = {apart_pct(model_period, transistor_period):.1f}")
+
+
+def apart_pct(first, second):
+    """How far apart two positive figures are, over the smaller, so a factor of 2 reads 100% either way."""
+    return 100 * abs(first - second) / min(first, second)
 
 
 if __name__ == "__main__":
