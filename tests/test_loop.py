@@ -320,6 +320,18 @@ def test_compare_model_waits_for_the_slower_run(capsys):
         assert figures["model_worst_cycle"] == 25
 
 
+def test_compare_model_judges_a_slipping_loop_over_the_whole_window(capsys):
+    transistors = settling_trajectory(12, 16.0, 20.0)
+    slipping = transistors.copy()
+    slipping[loop.STEP_CYCLE:] = 10000.0
+    # a loop that slips has no limit cycle to read, so the hold figures fail
+    with pytest.raises(loop.MEASURE_ERRORS, match="does not move"):
+        loop.compare_model({"errors_ps": slipping}, (np.arange(transistors.size), transistors))
+    figures = printed(capsys.readouterr().out)
+    assert figures["model_window_cycles"] == loop.SETTLE_CYCLES
+    assert figures["model_error_pct"] == pytest.approx(10016.0)
+
+
 def test_compare_model_needs_every_cycle():
     transistors = settling_trajectory(12, 16.0, 20.0)
     with pytest.raises(loop.MEASURE_ERRORS, match="missing"):

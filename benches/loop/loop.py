@@ -69,8 +69,10 @@ RING_PERIODS = 6
 
 # The model's step response is judged from the step until both runs have stayed within the
 # limit cycle's band for SETTLED_STAY cycles, and never past SETTLE_CYCLES after the step. The band
-# is the larger of the two runs' peak |error| over the hold.
+# is the larger of the two runs' peak |error| over the hold, and at most BAND_MOST_PS: a slipping
+# loop fills its hold with half-period errors, which would make every cycle look settled.
 SETTLED_STAY = 8
+BAND_MOST_PS = 30
 
 # Simulations at once, one ngspice thread each. signoff exposes no worker count to a command bench.
 WORKERS = max(1, int(os.environ.get("LOOP_WORKERS", min(2, os.cpu_count() or 1))))
@@ -857,7 +859,7 @@ def compare_model(settling, model):
     model_errors = pllmeas.aligned_trajectory(cycles, model_cycles, model_errors)
     transistor_errors = settling["errors_ps"]
     hold = slice(-HOLD_CYCLES, None)
-    band = max(np.max(np.abs(transistor_errors[hold])), np.max(np.abs(model_errors[hold])))
+    band = min(max(np.max(np.abs(transistor_errors[hold])), np.max(np.abs(model_errors[hold]))), BAND_MOST_PS)
     end = STEP_CYCLE + pllmeas.step_window(transistor_errors[STEP_CYCLE:], model_errors[STEP_CYCLE:], band,
                                            SETTLED_STAY, SETTLE_CYCLES)
     difference = pllmeas.trajectory_difference(cycles, transistor_errors, cycles, model_errors, STEP_CYCLE, end)

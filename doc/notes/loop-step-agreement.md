@@ -21,12 +21,13 @@ reads the phase error there and moves the stand-in's delay by it. The two runs t
 | Quantity | Rule |
 |---|---|
 | start | the step (cycle 15 of the run) |
-| band | the larger of the two runs' peak \|error\| over the 40 hold cycles |
+| band | the larger of the two runs' peak \|error\| over the 40 hold cycles, 30 ps at most |
 | settled | the first cycle after the step from which \|error\| stays within the band for 8 cycles |
 | end | the later of the two runs' settled cycles, and 60 cycles after the step at most |
 
 model_error_pct is the largest \|difference\| from start to end, both included, over 100 ps. A loop
-that never settles, such as one that slips, is judged over all 60 cycles. We ask for 8 cycles inside
+that never settles is judged over all 60 cycles. The band is capped at the lock limit because a loop
+that slips fills its hold with half-period errors, which would otherwise make every cycle look settled. We ask for 8 cycles inside
 the band because the limit cycles' half periods are 8 to 14 cycles, so a swing that only passes
 through the band does not count as settled. A test for good would not work either, because the
 limit cycle during the settle cycles now and then pokes a picosecond past the hold's peak and would
