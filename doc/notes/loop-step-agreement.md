@@ -56,7 +56,7 @@ for that.
 | model_error_whole_run_pct | the same difference from the step to the run's end (the old figure) |
 | hold_amplitude_ps, hold_period_cycles | the settling run's limit cycle |
 | model_hold_amplitude_ps, model_hold_period_cycles | the model's limit cycle |
-| hold_amplitude_difference_pct, hold_period_difference_pct | \|model - settling run\| over the settling run |
+| hold_amplitude_difference_pct, hold_period_difference_pct | \|model - settling run\| over the smaller of the two, so a factor of 2 reads 100% either way |
 
 ## Results
 
