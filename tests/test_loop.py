@@ -308,6 +308,17 @@ def test_compare_model_judges_the_step_until_both_settle(capsys):
     assert figures["hold_period_difference_pct"] == pytest.approx(100.0)
 
 
+def test_hold_figures_start_after_the_settled_stretch(capsys):
+    # a fast ripple inside the band for the 8 cycles after the window would halve the period
+    transistors = settling_trajectory(12, 16.0, 20.0)
+    transistors[loop.STEP_CYCLE + 12:loop.STEP_CYCLE + 20] = [15.0, -15.0] * 4
+    loop.compare_model({"errors_ps": transistors}, (np.arange(transistors.size), settling_trajectory(12, 16.0, 20.0)))
+    figures = printed(capsys.readouterr().out)
+    assert figures["model_window_cycles"] == 12
+    assert figures["hold_period_cycles"] == pytest.approx(20.0)
+    assert figures["hold_amplitude_ps"] == pytest.approx(16.0)
+
+
 def test_compare_model_waits_for_the_slower_run(capsys):
     transistors = settling_trajectory(12, 16.0, 20.0)
     slower = settling_trajectory(30, 16.0, 20.0)

@@ -876,10 +876,11 @@ def compare_model(settling, model):
     show(f"model_lock_error_ps = {np.max(np.abs(model_errors[hold])):.3f}")
 
     # The model's limit cycle wanders with the modulator's pattern, and 40 cycles often hold one period
-    # of it, so both limit cycles are read over every cycle after the step's window.
-    after = slice(end, None)
-    show(f"# limit cycle from the window's end to the run's end ({cycles.size - end} cycles): "
-         "half its peak-to-peak and its period")
+    # of it, so both limit cycles are read from SETTLED_STAY cycles after the window to the run's end.
+    # Starting right at the window's end let the last of the step's swing set the amplitude.
+    start = min(end + SETTLED_STAY, cycles.size - HOLD_CYCLES)
+    after = slice(start, None)
+    show(f"# limit cycle over the last {cycles.size - start} cycles: half its peak-to-peak and its period")
     transistor_amplitude, transistor_period = pllmeas.limit_cycle(transistor_errors[after])
     model_amplitude, model_period = pllmeas.limit_cycle(model_errors[after])
     show(f"hold_amplitude_ps = {transistor_amplitude:.2f}")
