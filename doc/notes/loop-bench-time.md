@@ -259,19 +259,21 @@ The runs share one run folder, since every deck, log and wave file already has a
 The pair of the preset runs its two codes together as well.
 
 Minutes of the bench at tt, from `signoff sim signoff/pll.toml loop --corner tt -j 1`. The two runs had
-other helpers' jobs beside them (a load average of 2 to 5 before, 5 to 6.5 after), so the split
+other helpers' jobs beside them (a load average of 2 to 5 before, 6 to 7 after), so the split
 between the parts moves by 10 to 20% from run to run.
 
 | Part | before (one at a time) | after (two at once) |
 |---|---|---|
-| block runs to the block file | 2.95 | 2.05 |
-| settling run | 2.37 | 1.88, beside the ten cycles |
-| probe and ten cycles | 3.32 | 0.32 and 2.43, from the preset on |
+| block runs to the block file | 2.95 | 1.75 |
+| settling run | 2.37 | 1.77, beside the ten cycles |
+| probe and ten cycles | 3.32 | 0.28 and 2.40, from the preset on |
 | model | 0.20 | under 0.01, beside the settling run |
-| bench, wall | 8.84 | 4.46 |
-| bench, CPU | 8.62 | 7.42 |
+| bench, wall | 8.84 | 4.11 |
+| bench, CPU | 8.62 | 6.87 |
 
-At ff_cold the bench took FFB_WALL minutes (FFB_CPU CPU) before and 5.80 minutes (9.46 CPU) after.
-The after runs include the few seconds of the settling run's start (see the note on model agreement
-over the step's response). The critical path is now the block runs up to the preset, then the longer
-of the ten cycles and the rest of the block runs with the settling run.
+At ff_cold the bench took 11.07 minutes (11.06 CPU) before and 5.28 minutes (8.67 CPU) after. The
+before figures of CPU come from sampling the bench process's own and reaped children's time, the
+after figures from bench_cpu_minutes. The after runs include the few seconds of the settling run's
+start (see the note on model agreement over the step's response). The critical path is now the
+block runs up to the preset, then the longer of the ten cycles and the rest of the block runs with
+the settling run.
