@@ -3,8 +3,9 @@
 model_agreement is the largest difference between the model's phase-error trajectory and the settling
 run's, as a share of the 100 ps step. The loop bench used to take that difference from the step to the
 end of the run, so the 40 hold cycles set it. Two noiseless bang-bang limit cycles settle to the same
-size but drift out of step, and at ff_cold the old figure read 32.4% at a cycle 87 after the step,
-while the recovery itself agreed within 8.8 ps. The bench now judges the step's response alone, with
+size but drift out of step. At ff_cold (the run "ff_cold before" below) the old figure read 32.35% at
+the cycle 87 after the step, while over the first 60 cycles after the step the two differed by
+8.8 ps at most. The bench now judges the step's response alone, with
 both runs started on one phase, and compares the two limit cycles by amplitude and period as figures
 of their own.
 
@@ -28,7 +29,7 @@ reads the phase error there and moves the stand-in's delay by it. The two runs t
 model_error_pct is the largest \|difference\| from start to end, both included, over 100 ps. A loop
 that never settles is judged over all 60 cycles. The band is capped at the lock limit because a loop
 that slips fills its hold with half-period errors, which would otherwise make every cycle look
-settled. We ask for 8 cycles inside the band because the limit cycles' half periods are 8 to 14
+settled. We ask for 8 cycles inside the band because the limit cycles' half periods are 7 to 14
 cycles, so a swing that only passes through the band does not count as settled. A test for good
 would not work either, because the limit cycle during the settle cycles now and then pokes a
 picosecond past the hold's peak and would push the end into the hold.
@@ -41,8 +42,8 @@ last of the step's swing set the amplitude (at ff_cold before the change, the mo
 the window's end and 15.7 ps from four cycles later). The amplitude is half the peak-to-peak. The
 period is the mean spacing of crossings of the midline, rising to rising and falling to falling, with
 a crossing counted only after the error has been a quarter of the swing on the other side. Over the
-40 hold cycles alone the model's limit cycle at tt crossed its midline once each way, which is too
-few for a period.
+40 hold cycles alone, one of the model runs at tt below crossed its midline once each way, which is
+too few for a period.
 
 Note that a noiseless limit cycle hangs on details that the loop does not care about. We ran the
 model at tt a second time with the preset rounded to six decimals (126.578400 against the bench's
