@@ -355,7 +355,7 @@ def trajectory_difference(cycles, errors, other_cycles, other_errors, from_cycle
     if to_cycle is not None:
         judged &= cycles <= to_cycle
     if not np.any(judged):
-        raise MeasureError(f"no cycle from {from_cycle} to {to_cycle}")
+        raise MeasureError(f"no cycle from {from_cycle}" + (f" to {to_cycle}" if to_cycle is not None else " on"))
     other = aligned_trajectory(cycles[judged], other_cycles, other_errors)
     return float(np.max(np.abs(np.asarray(errors, dtype=float)[judged] - other)))
 
