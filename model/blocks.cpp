@@ -7,6 +7,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace paced {
 
@@ -113,6 +114,12 @@ SupplyTables read_tables(KeyFile& file, const std::string& suffix, const std::st
   SupplyTables tables;
   tables.dac_zero_v = file.value("dac_zero_v" + suffix);
   tables.dac_bit_v = file.numbers("dac_bit_v" + suffix, 8);
+  if (file.has("dac_table_v" + suffix)) {
+    tables.dac_table_v = file.numbers("dac_table_v" + suffix, 256);
+    for (size_t code = 1; code < tables.dac_table_v.size(); code++)
+      if (!(tables.dac_table_v[code] > tables.dac_table_v[code - 1]))
+        throw BlocksError("blocks file: dac_table_v" + suffix + " does not rise at code " + std::to_string(code));
+  }
   tables.ring_vctrl_v = file.numbers("ring_vctrl_v" + suffix);
   if (tables.ring_vctrl_v.size() < 2)
     throw BlocksError("blocks file: ring_vctrl_v" + suffix + " needs at least two points");
@@ -166,13 +173,19 @@ Blocks read_blocks(const std::string& path) {
     blocks.has_drift = true;
     blocks.drift_n = file.integer("drift_n");
     if (blocks.drift_n < 12 || blocks.drift_n > 20) throw BlocksError("blocks file " + path + ": drift_n must be 12 to 20");
-    for (auto [name, tables] : {std::pair{"warm", &blocks.warm}, std::pair{"cool", &blocks.cool}}) {
-      // a side that ngspice could not run has its temperature alone, and no tables
+    // A side outside the specification's range has no keys. A side that ngspice could not run has its
+    // temperature alone, and no tables.
+    for (auto [name, tables, present] : {std::tuple{"warm", &blocks.warm, &blocks.has_warm},
+                                         std::tuple{"cool", &blocks.cool, &blocks.has_cool}}) {
       const std::string suffix = name;
+      if (!file.has(suffix + "_temp_c")) continue;
+      *present = true;
       if (file.has("ring_vctrl_v_" + suffix)) *tables = read_tables(file, "_" + suffix, "ring_mhz_" + suffix + "_band_");
       tables->supply_v = blocks.vdd_v;
       tables->temp_c = file.value(suffix + "_temp_c");
     }
+    if (!blocks.has_warm && !blocks.has_cool)
+      throw BlocksError("blocks file " + path + ": drift_n is given without a warm or cool side");
   }
   for (int n : {12, 16, 20}) {
     const std::string suffix = "_n" + std::to_string(n);
@@ -216,6 +229,11 @@ void Blocks::require_rows() const {
     if (!lock.count(n)) missing.push_back("lock_band_n" + std::to_string(n) + ", lock_code_n" + std::to_string(n) +
                                           ", nkt_ps_n" + std::to_string(n));
   if (!has_bias_startup) missing.push_back("bias_startup_us");
+  if (nominal.dac_table_v.empty()) missing.push_back("dac_table_v");
+  if (has_supply2 && supply2.dac_table_v.empty()) missing.push_back("dac_table_v_s2");
+  for (const auto& [name, tables] : {std::pair{"warm", &warm}, std::pair{"cool", &cool}})
+    if (has_drift && !tables->ring_mhz.empty() && tables->dac_table_v.empty())
+      missing.push_back(std::string("dac_table_v_") + name);
   if (missing.empty()) return;
   std::string text = "blocks file " + path + ": the rows need";
   for (size_t i = 0; i < missing.size(); i++) text += (i ? ", " : " ") + missing[i];

@@ -17,7 +17,8 @@ struct SupplyTables {
   double supply_v = 0;
   double temp_c = 0;
   double dac_zero_v = 0;
-  std::vector<double> dac_bit_v;           // b0 .. b7
+  std::vector<double> dac_bit_v;           // b0 .. b7, static, not used where a table is given
+  std::vector<double> dac_table_v;         // vctrl at codes 0 .. 255
   std::vector<double> ring_vctrl_v;        // ascending
   std::map<int, std::vector<double>> ring_mhz;  // band -> frequency on the grid
 };
@@ -43,10 +44,11 @@ struct Blocks {
   bool has_supply2 = false;
   SupplyTables supply2;
 
-  // the tuning path at the lock temperature plus and minus 40 K, in the band of N = drift_n; no
-  // ring tables on a side that was not simulated
+  // the tuning path 40 K warmer and cooler than the corner, in the band of N = drift_n, on the sides
+  // inside the specification's range; no ring tables on a side that was not simulated
   bool has_drift = false;
   int drift_n = 0;
+  bool has_warm = false, has_cool = false;
   SupplyTables warm, cool;
 
   double dac_full_v = 0;

@@ -1,7 +1,10 @@
-// Tuning DAC: vctrl at the filter's input from the code, by superposition of the bits
+// Tuning DAC: vctrl at the filter's input from the code, read from the table that bench model measured
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <cstdint>
+#include <vector>
 
 #include "blocks.h"
 
@@ -9,27 +12,39 @@ namespace paced {
 
 class Dac {
  public:
-  explicit Dac(const SupplyTables& tables) : zero_v_(tables.dac_zero_v) {
-    for (int bit = 0; bit < 8; bit++) bit_v_[bit] = tables.dac_bit_v[bit];
+  // A file without a table (the loop bench's step file) gives its levels by superposing the bits;
+  // the rows refuse such a file.
+  explicit Dac(const SupplyTables& tables) : volts_(tables.dac_table_v) {
+    if (!volts_.empty()) return;
+    for (int code = 0; code < 256; code++) {
+      double v = tables.dac_zero_v;
+      for (int bit = 0; bit < 8; bit++)
+        if (code >> bit & 1) v += tables.dac_bit_v[bit];
+      volts_.push_back(v);
+    }
   }
 
-  double volts(uint8_t code) const {
-    double v = zero_v_;
-    for (int bit = 0; bit < 8; bit++)
-      if (code >> bit & 1) v += bit_v_[bit];
-    return v;
-  }
+  double volts(uint8_t code) const { return volts_[code]; }
 
   // mean vctrl step of one code
-  double lsb_v() const {
-    double full = 0;
-    for (double step : bit_v_) full += step;
-    return full / 255;
+  double lsb_v() const { return (volts_[255] - volts_[0]) / 255; }
+
+  // fractional code at a vctrl, linear between codes and clamped to the table
+  double code_at(double vctrl) const {
+    if (vctrl <= volts_.front()) return 0;
+    if (vctrl >= volts_.back()) return 255;
+    const size_t upper = std::upper_bound(volts_.begin(), volts_.end(), vctrl) - volts_.begin();
+    return double(upper - 1) + (vctrl - volts_[upper - 1]) / (volts_[upper] - volts_[upper - 1]);
+  }
+
+  // step from the code below a fractional code to the one above it (V)
+  double step_v(double code) const {
+    const int lower = std::clamp(int(std::floor(code)), 0, 254);
+    return volts_[lower + 1] - volts_[lower];
   }
 
  private:
-  double zero_v_;
-  double bit_v_[8];
+  std::vector<double> volts_;
 };
 
 }  // namespace paced

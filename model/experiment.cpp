@@ -28,6 +28,8 @@ Experiment::Experiment(const Blocks& blocks, const RunSettings& settings) : bloc
     record_.g.push_back(pll_->logic().g() / 4096.0);
     if (!pll_->logic().locked()) record_.unlocked++;
     record_.s_codes.push_back(pll_->logic().s_codes());
+    record_.nkt_ps.push_back(pll_->nkt_ps());
+    record_.code.push_back(view.code);
     if (record_.sources_hz.size() != pll_->noise_sources()) record_.sources_hz.resize(pll_->noise_sources());
     for (size_t i = 0; i < pll_->noise_sources(); i++) record_.sources_hz[i].push_back(pll_->noise_share_hz(i));
   };
@@ -99,7 +101,16 @@ double Experiment::kbpd_dither_slope_per_ps() const {
 
 double Experiment::kbpd_gaussian_per_ps() const { return std::sqrt(2 / M_PI) / rms(record_.detector_ps); }
 
-double Experiment::loop_gain() const {
+double Experiment::nkt_ps() const {
+  if (record_.nkt_ps.empty()) throw MeasureError("no recorded cycles for N*KT");
+  double sum = 0;
+  for (double value : record_.nkt_ps) sum += value;
+  return sum / double(record_.nkt_ps.size());
+}
+
+double Experiment::loop_gain() const { return nkt_ps() * kbpd_per_ps(); }
+
+double Experiment::loop_gain_at_target() const {
   auto point = blocks_.lock.find(settings_.divide_ratio);
   if (point == blocks_.lock.end())
     throw std::runtime_error("no lock point for N = " + std::to_string(settings_.divide_ratio));

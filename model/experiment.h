@@ -24,7 +24,7 @@ struct RunSettings {
 
 // what a recording window holds, one entry a reference cycle
 struct Record {
-  std::vector<double> reference_ps, output_ps, detector_ps, dither_ps, detector_noise_ps, g, s_codes;
+  std::vector<double> reference_ps, output_ps, detector_ps, dither_ps, detector_noise_ps, g, s_codes, nkt_ps, code;
   long unlocked = 0;  // cycles without the lock flag
   std::vector<std::vector<double>> sources_hz;
   void clear() { *this = Record(); }
@@ -52,10 +52,14 @@ class Experiment {
   Record& record() { return record_; }
   const RunSettings& settings() const { return settings_; }
 
-  // G = N*KT * 2 p(0) over the recorded detector inputs, and the Gaussian form sqrt(2/pi)/sigma
+  // G = N*KT * 2 p(0) over the recorded detector inputs, with N*KT the mean over the record of the
+  // model's ring where it runs; and the Gaussian form sqrt(2/pi)/sigma
   double kbpd_per_ps() const;
   double kbpd_gaussian_per_ps() const;
+  double nkt_ps() const;
   double loop_gain() const;
+  // G with N*KT of the blocks file's lock point, which the rows used before
+  double loop_gain_at_target() const;
   // slope of the detector's sign against the modulator's own share of its input
   double kbpd_dither_slope_per_ps() const;
 

@@ -233,7 +233,7 @@ void Pll::step_cycle() {
 double Pll::nkt_ps() const {
   double slope = 0;
   const double f = ring_hz(filter_.output(), &slope);
-  return divider_.ratio() * slope * dac_.lsb_v() / (f * f) * 1e12;
+  return divider_.ratio() * slope * dac_.step_v(dac_.code_at(filter_.output())) / (f * f) * 1e12;
 }
 
 double Pll::dither_shift_s() const {

@@ -84,7 +84,8 @@ class Pll {
   double supply_fraction() const { return supply_fraction_; }
   double noise_share_hz(size_t source) const { return source_hz_[source]; }
   size_t noise_sources() const { return sources_.size(); }
-  double nkt_ps() const;  // N*KT of the ring where it runs now, ps of divided period a code
+  double nkt_ps() const;  // N*KT of the ring where it runs now, ps of divided period for the DAC's local step
+  const Dac& dac() const { return dac_; }
 
  private:
   void step_cycle();

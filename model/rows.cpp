@@ -13,6 +13,8 @@
 
 #include "experiment.h"
 #include "measure.h"
+#include "dac.h"
+#include "rc_filter.h"
 #include "reference.h"
 
 namespace paced {
@@ -95,6 +97,8 @@ struct Calibrated {
   double bandwidth_mhz, g, loop_gain, kbpd, kbpd_gaussian, kbpd_dither_slope, sigma_ps, nkt_model_ps;
   double bandwidth_error_mhz = 0;
   double stimulus_at_detector_ps = 0;  // rms of the tones through 1 - H
+  double loop_gain_at_target = 0;      // G with the blocks file's N*KT at the target
+  double mean_code = 0;
   std::vector<TonePoint> tones;
 };
 
@@ -154,7 +158,11 @@ Calibrated measure_window(Experiment& experiment, Modulation* modulation, int ch
     result.kbpd_gaussian += experiment.kbpd_gaussian_per_ps() / chunks;
     result.kbpd_dither_slope += experiment.kbpd_dither_slope_per_ps() / chunks;
     sigma2 += std::pow(rms(record.detector_ps), 2) / chunks;
-    result.nkt_model_ps = experiment.pll().nkt_ps();
+    result.nkt_model_ps += experiment.nkt_ps() / chunks;
+    result.loop_gain_at_target += experiment.loop_gain_at_target() / chunks;
+    double codes = 0;
+    for (double code : record.code) codes += code;
+    result.mean_code += codes / double(record.code.size()) / chunks;
     if (!modulation) continue;
 
     const std::vector<double>& stimulus = modulation->applied();
@@ -241,6 +249,23 @@ Calibrated calibrated(const Blocks& blocks, double reference_ps, int quantizer, 
   enable_after_lock(*experiment);
   experiment->run(kConverge, false);
   const Calibrated result = measure_window(*experiment, modulation.get(), kWindowChunks, tally);
+  finish(*experiment, tally);
+  return result;
+}
+
+// Fixed g with the estimator off, as a preset: the bandwidth with 2 ps of reference jitter
+constexpr int kFixedChunks = 2;
+
+Calibrated fixed_gain(const Blocks& blocks, int quantizer, double g, LockTally& tally) {
+  RunSettings settings;
+  settings.reference_jitter_ps = 2;
+  settings.quantizer = quantizer;
+  settings.seed = 103;
+  auto experiment = locked(blocks, settings);
+  experiment->set_g_preset(g);
+  Modulation modulation(experiment->pll(), bandwidth_stimulus(kChunk));
+  experiment->run(12000, false);
+  const Calibrated result = measure_window(*experiment, &modulation, kFixedChunks, tally);
   finish(*experiment, tally);
   return result;
 }
@@ -468,7 +493,8 @@ void jitter_row(const Blocks& blocks, int quantizer, const std::string& plots) {
   if (!csv) throw std::runtime_error("cannot write " + path);
 }
 
-// Both drifts from the lock temperature, each run's end code under its own name
+// Drifts of 40 K from the corner's temperature to each side inside the specification's range, and back
+// from a side where the other lies outside it (ss_hot and ff_cold), so every corner runs two.
 void temperature_row(const Blocks& blocks, int quantizer) {
   if (!blocks.has_drift) throw std::runtime_error("the blocks file has no warm and cool tables (drift_n)");
   if (!blocks.lock.count(blocks.drift_n)) throw std::runtime_error("no lock point at drift_n");
@@ -476,25 +502,36 @@ void temperature_row(const Blocks& blocks, int quantizer) {
   for (const SupplyTables* tables : {&blocks.warm, &blocks.cool})
     if (!tables->ring_mhz.empty() && !tables->ring_mhz.count(band))
       throw std::runtime_error("the warm or cool table does not hold band " + std::to_string(band) + " of N = drift_n");
+  struct Side {
+    std::string name;
+    const SupplyTables* tables;
+    bool back;
+  };
+  std::vector<Side> sides;
+  if (blocks.has_warm) sides.push_back({"warm", &blocks.warm, false});
+  if (blocks.has_cool) sides.push_back({"cool", &blocks.cool, false});
+  if (sides.size() == 1) sides.push_back({sides[0].name + "_back", sides[0].tables, true});
   int lost = 0;
   uint64_t seed = 701;
-  for (const auto& [name, tables] : {std::pair{"warm", &blocks.warm}, std::pair{"cool", &blocks.cool}}) {
+  for (const Side& side : sides) {
+    const char* name = side.name.c_str();
+    const SupplyTables* tables = side.tables;
     // counted as lost, since nothing shows that it holds
     if (tables->ring_mhz.empty()) {
-      std::printf("# temp_%s: the bench could not simulate the tuning path at %.0f C, outside the specification's "
-                  "range; counted as lost\n", name, tables->temp_c);
+      std::printf("# temp_%s: the bench could not simulate the tuning path at %.0f C; counted as lost\n", name,
+                  tables->temp_c);
       lost++;
       seed++;
       continue;
     }
-    const DriftRun run = temperature_drift(blocks, *tables, quantizer, seed++, kDriftRamp, kDriftHold);
+    const DriftRun run = temperature_drift(blocks, *tables, quantizer, seed++, kDriftRamp, kDriftHold, true, side.back);
     cycles_run += run.cycles;
     lost += run.lost();
+    const double from_c = side.back ? tables->temp_c : blocks.temp_c, to_c = side.back ? blocks.temp_c : tables->temp_c;
     const bool outside = tables->temp_c < kRangeLowC || tables->temp_c > kRangeHighC;
     std::printf("# temp_%s: N = %d, band %d, %.0f C to %.0f C over %.0f us, then held %.0f us, estimator on%s\n",
-                name, blocks.drift_n, band,
-                blocks.temp_c, tables->temp_c, kDriftRamp * kCycleUs, kDriftHold * kCycleUs,
-                outside ? "; the end temperature is outside the specification's -40 to 125 C, run all the same" : "");
+                name, blocks.drift_n, band, from_c, to_c, kDriftRamp * kCycleUs, kDriftHold * kCycleUs,
+                outside ? "; the drifted side is outside the specification's -40 to 125 C" : "");
     const std::string prefix = std::string("temp_") + name;
     print((prefix + "_end_code").c_str(), run.end_code, "%.2f");
     print((prefix + "_start_code").c_str(), run.start_code, "%.2f");
@@ -503,11 +540,11 @@ void temperature_row(const Blocks& blocks, int quantizer) {
     print((prefix + "_lock_losses").c_str(), run.losses, "%.0f");
     print((prefix + "_g_start").c_str(), run.g_start);
     print((prefix + "_g_end").c_str(), run.g_end);
-    print((prefix + "_to_c").c_str(), tables->temp_c, "%.0f");
+    print((prefix + "_to_c").c_str(), to_c, "%.0f");
     if (!run.locked_before) std::printf("# temp_%s: no lock before the drift started\n", name);
 
     // the same drift without device noise, which tells the tuning range from the noise
-    const DriftRun quiet = temperature_drift(blocks, *tables, quantizer, seed - 1, kDriftRamp, kDriftHold, false);
+    const DriftRun quiet = temperature_drift(blocks, *tables, quantizer, seed - 1, kDriftRamp, kDriftHold, false, side.back);
     cycles_run += quiet.cycles;
     print((prefix + "_end_code_without_device_noise").c_str(), quiet.end_code, "%.2f");
     print((prefix + "_lost_without_device_noise").c_str(), quiet.lost(), "%.0f");
@@ -520,7 +557,7 @@ void temperature_row(const Blocks& blocks, int quantizer) {
 }  // namespace
 
 DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, int quantizer, uint64_t seed, long ramp,
-                           long hold, bool device_noise) {
+                           long hold, bool device_noise, bool back) {
   // the drifted tables stand in for the second supply, which the run does not use
   Blocks moved = blocks;
   moved.supply2 = drifted;
@@ -532,6 +569,7 @@ DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, in
   settings.device_noise = device_noise;
   Experiment experiment(moved, settings);
   DriftRun result;
+  if (back) experiment.pll().ramp_supply(1, 1e-12);
   experiment.start(kLockLimitUs);
   result.locked_before = experiment.start_locked();
   enable_after_lock(experiment);
@@ -557,7 +595,7 @@ DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, in
   const long losses = experiment.lock_events().losses();
 
   extremes = true;
-  pll.ramp_supply(1, double(ramp) * kCycleUs * 1e-6);
+  pll.ramp_supply(back ? 0 : 1, double(ramp) * kCycleUs * 1e-6);
   experiment.run(ramp + hold - 1000, false);
   sum = 0;
   count = 0;
@@ -569,6 +607,22 @@ DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, in
   result.band = pll.logic().band();
   pll.on_cycle = recorded;
   return result;
+}
+
+// The code formed at a rising edge reaches the filter at the falling edge and holds for one period;
+// lag j is the ring phase it adds between rising edges j - 1 and j after it, so lag 1 is the first
+// that it reaches.
+double response_share(const Blocks& blocks, int first_lag, int lags) {
+  const double period = 1 / 50e6;
+  RcFilter filter(blocks.pole1_hz, blocks.pole2_hz);
+  filter.settle(0);
+  std::vector<double> area(first_lag + lags + 1, 0);
+  area[1] = filter.hold(1, period / 2);
+  area[2] = filter.hold(1, period / 2) + filter.hold(0, period / 2);
+  for (size_t lag = 3; lag < area.size(); lag++) area[lag] = filter.hold(0, period);
+  double inside = 0;
+  for (int lag = first_lag; lag < first_lag + lags; lag++) inside += area[lag];
+  return inside / period;
 }
 
 int run_rows(const Blocks& blocks, const RowSettings& settings) {
@@ -594,6 +648,9 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     quantizer = experiment.pll().bus_read(0) >> 5 & 3;
   }
   print("quantizer_step_codes", 1 << quantizer, "%.0f");
+  print("lpf_pole1_mhz", blocks.pole1_hz / 1e6);
+  print("lpf_pole2_mhz", blocks.pole2_hz / 1e6);
+  print("response_share_8lags", response_share(blocks, 1, 8), "%.4f");
 
   // cold start, each run held 25.6 us past its lock flag to count early losses
   try {
@@ -670,9 +727,38 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     print("detector_sigma_ps_1ps", one.sigma_ps);
     print("nkt_ps_n16", blocks.lock.at(16).nkt_ps);
     print("nkt_ps_model_lock_point", two.nkt_model_ps);
+    print("G_at_target", two.loop_gain_at_target);
+    print("g_error_pct_against_target", 100 * (two.g / two.loop_gain_at_target - 1), "%+.2f");
+    const Dac& dac = Dac(blocks.nominal);
+    print("lock_code_model_n16", two.mean_code, "%.2f");
+    print("dac_step_lsb_at_lock", dac.step_v(two.mean_code) / dac.lsb_v(), "%.4f");
+    std::printf("# dac_step_lsb_at_lock: the table's step from code %d to %d over its mean step, at the mean code of "
+                "the 2 ps window\n", int(std::floor(two.mean_code)), int(std::floor(two.mean_code)) + 1);
     tally.print("bw");
   } catch (const std::exception& error) {
     failed("bw_1ps_mhz, bw_2ps_mhz, g_error_pct", error);
+  }
+
+  // The g held fixed that gives 2.0 MHz, as a ratio to the G of its own runs: two runs, the second at the
+  // ratio that the first's bandwidth points to, joined as a power law.
+  try {
+    if (!std::isfinite(corner_gain)) throw std::runtime_error("no G from the bandwidth runs");
+    LockTally tally;
+    const Calibrated first = fixed_gain(blocks, quantizer, corner_gain, tally);
+    double scale = std::clamp(first.bandwidth_mhz / 2.0, 0.5, 2.0);
+    if (std::fabs(scale - 1) < 0.05) scale = scale < 1 ? 0.9 : 1.1;
+    const Calibrated second = fixed_gain(blocks, quantizer, scale * corner_gain, tally);
+    const double ratio1 = first.g / first.loop_gain, ratio2 = second.g / second.loop_gain;
+    const double exponent = std::log(second.bandwidth_mhz / first.bandwidth_mhz) / std::log(ratio2 / ratio1);
+    if (!std::isfinite(exponent) || exponent >= 0)
+      throw std::runtime_error("the bandwidth does not fall as the fixed g rises");
+    print("g_for_2mhz_ratio", ratio1 * std::pow(2.0 / first.bandwidth_mhz, 1 / exponent));
+    std::printf("# g_for_2mhz_ratio: g fixed at %.4f (%.3f of its run's G) gave %.3f MHz, at %.4f (%.3f) %.3f MHz; "
+                "estimator off, 2 ps reference jitter, %d chunks a run\n",
+                first.g, ratio1, first.bandwidth_mhz, second.g, ratio2, second.bandwidth_mhz, kFixedChunks);
+    tally.print("g_for_2mhz");
+  } catch (const std::exception& error) {
+    failed("g_for_2mhz_ratio", error);
   }
 
   // gain settling from the register's default preset, and from 0.6 and 1.5 G

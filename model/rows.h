@@ -18,7 +18,8 @@ struct RowSettings {
 int run_rows(const Blocks& blocks, const RowSettings& settings);
 
 // A locked, calibrated loop at N = drift_n whose DAC and ring move linearly from the nominal tables to
-// drifted ones over ramp cycles, then hold there for hold cycles.
+// drifted ones over ramp cycles, then hold there for hold cycles; with back set, it locks on the
+// drifted tables and moves to the nominal ones.
 struct DriftRun {
   bool locked_before = false;
   long losses = 0;           // from the start of the ramp
@@ -30,6 +31,11 @@ struct DriftRun {
   bool lost() const { return !locked_before || losses > 0 || lowest_code == 0 || highest_code == 255; }
 };
 DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, int quantizer, uint64_t seed, long ramp,
-                           long hold, bool device_noise = true);
+                           long hold, bool device_noise = true, bool back = false);
+
+// Share of the loop's response from the accumulated code to the phase that falls within the
+// estimator's lags first_lag to first_lag + lags - 1, from the DAC's half-cycle register and the
+// block file's two poles.
+double response_share(const Blocks& blocks, int first_lag, int lags);
 
 }  // namespace paced

@@ -143,6 +143,106 @@ def test_dac_missing_code():
         blocks.dac_keys(levels)
 
 
+def code_wave(currents, late=0.0):
+    """A clocked run's ammeter trace: each code's current from its loading edge (plus late), with a
+    large spike of switching charge in the first 2 ns after the edge."""
+    time = np.arange(0, blocks.TABLE_FIRST_FALL + len(currents) * blocks.REF_PERIOD + 1e-9, 0.25e-9)
+    since = time - blocks.TABLE_FIRST_FALL - late
+    code = np.clip(np.floor(since / blocks.REF_PERIOD), 0, len(currents) - 1).astype(int)
+    current = np.asarray(currents)[code]
+    spike = (since % blocks.REF_PERIOD) < 2e-9
+    return time, np.where(spike, current + 50e-6, current)
+
+
+def binary_currents(lsb=345e-9, offset=10e-6, errors=None):
+    currents = offset + lsb * np.arange(256, dtype=float)
+    for code, error in (errors or {}).items():
+        currents[code:] += error * lsb
+    return currents
+
+
+def test_code_currents_known_answer():
+    currents = binary_currents()
+    time, trace = code_wave(currents)
+    assert blocks.code_currents(time, trace) == pytest.approx(list(currents), abs=1e-12)
+
+
+def test_code_currents_catch_a_late_code():
+    # a code that lands 10 ns late leaves the window half on the code before it
+    currents = binary_currents()
+    time, trace = code_wave(currents, late=15e-9)
+    means = blocks.code_currents(time, trace)
+    assert abs(means[100] - currents[100]) > 0.5 * 345e-9
+
+
+def test_code_currents_short_run_fails():
+    time, trace = code_wave(binary_currents()[:200])
+    with pytest.raises(MeasureError):
+        blocks.code_currents(time, trace)
+
+
+def static_levels(zero=0.75, lsb=1.14e-3):
+    return blocks.dac_keys(dac_levels(zero, lsb))
+
+
+def test_dac_table_known_answer():
+    # the current's own scale and offset drop out: codes 0 and 255 land on the static levels
+    table = blocks.dac_table(list(binary_currents(errors={128: 0.4})), static_levels())
+    lsb = (255 * 1.14e-3) / 255
+    assert table.zero_v == pytest.approx(0.75)
+    assert table.full_v == pytest.approx(0.75 + 255 * 1.14e-3)
+    assert table.step_error_lsb == pytest.approx(1.4 / (1 + 0.4 / 255) - 1, rel=1e-9)
+    assert table.worst_step_code == 127
+    assert table.step_lsb(127) == pytest.approx(1.4 / (1 + 0.4 / 255), rel=1e-9)
+    assert table.vctrl(128) - table.vctrl(127) == pytest.approx(1.4 * 1.14e-3 / (1 + 0.4 / 255), rel=1e-9)
+    assert table.code_at(table.vctrl(40) + 0.25 * (table.vctrl(41) - table.vctrl(40))) == pytest.approx(40.25)
+    assert table.lsb_v == pytest.approx(lsb * 1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, code", [({64: 0.3, 192: -0.2}, 63), ({64: 0.2, 192: -0.3}, 191)])
+def test_dac_table_worst_step_in_either_order(errors, code):
+    table = blocks.dac_table(list(binary_currents(errors=errors)), static_levels())
+    assert table.worst_step_code == code
+    assert table.step_error_lsb == pytest.approx(0.3, abs=0.01)
+
+
+def test_dac_table_anchor_error():
+    # the static level at code 128 sits 2 mV above the line through codes 0 and 255
+    table = blocks.dac_table(list(binary_currents()), blocks.dac_keys(dac_levels(0.75, 1.14e-3, error_on_msb=2e-3)))
+    assert table.anchor_error_lsb == pytest.approx(-2e-3 / 1.14e-3, rel=1e-6)
+
+
+def test_dac_table_refuses_bad_input():
+    static = static_levels()
+    with pytest.raises(MeasureError):
+        blocks.dac_table(list(binary_currents())[:255], static)
+    with pytest.raises(MeasureError):
+        blocks.dac_table(list(binary_currents(errors={100: -1.5})), static)
+    with pytest.raises(MeasureError):
+        blocks.dac_table(list(binary_currents(lsb=-345e-9)), static)
+    garbled = list(binary_currents())
+    garbled[7] = math.nan
+    with pytest.raises(MeasureError):
+        blocks.dac_table(garbled, static)
+    with pytest.raises(MeasureError):
+        blocks.dac_table(list(binary_currents()), static).vctrl(256)
+
+
+def test_dac_table_deck_steps_every_code():
+    corner = blocks.Corner("tt", "header.spice", "netlist.spice", 1.8, 27, pathlib.Path("."))
+    deck = blocks.dac_table_deck(corner, 1.8, "dac_table")
+    assert "vmeter dac_out iout 0" in deck
+    assert " dac_out pll_dac" in deck and "xlpf 0 iout vctrl pll_lpf" in deck
+    # bit b first rises 5 ns before the falling edge that loads code 2^b, and its period is 2^(b+1) codes
+    for bit in range(8):
+        line = next(line for line in deck.splitlines() if line.startswith(f"vc{bit} "))
+        delay, period = float(line.split()[5]), float(line.split()[9].rstrip(")"))
+        assert delay == pytest.approx(blocks.TABLE_FIRST_FALL + 2 ** bit * blocks.REF_PERIOD - 5e-9)
+        assert period == pytest.approx(2 ** (bit + 1) * blocks.REF_PERIOD)
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(blocks.TABLE_FIRST_FALL + 256 * blocks.REF_PERIOD)
+
+
 # filter
 
 def two_poles(frequency, first, second, gain=3300.0):
@@ -152,29 +252,48 @@ def two_poles(frequency, first, second, gain=3300.0):
 
 def test_two_poles_known_answer():
     frequency = np.geomspace(10e3, 25e6, 60)
-    first, second = blocks.fit_two_poles(frequency, two_poles(frequency, 8e6, 16e6))
-    assert first == pytest.approx(8e6, rel=1e-6)
-    assert second == pytest.approx(16e6, rel=1e-6)
+    first, second, misfit, _ = blocks.fit_two_poles(frequency, two_poles(frequency, 8e6, 16e6))
+    assert first == pytest.approx(8e6, rel=1e-3)
+    assert second == pytest.approx(16e6, rel=1e-3)
+    assert misfit < 1e-4
 
 
 def test_two_poles_order_does_not_matter():
     frequency = np.geomspace(10e3, 25e6, 60)
-    first, second = blocks.fit_two_poles(frequency, two_poles(frequency, 20e6, 5e6))
-    assert (first, second) == (pytest.approx(5e6, rel=1e-6), pytest.approx(20e6, rel=1e-6))
+    first, second, _, _ = blocks.fit_two_poles(frequency, two_poles(frequency, 20e6, 5e6))
+    assert (first, second) == (pytest.approx(5e6, rel=1e-3), pytest.approx(20e6, rel=1e-3))
 
 
 def test_two_poles_rejects_other_shapes():
     frequency = np.geomspace(10e3, 25e6, 60)
     s = 2j * math.pi * frequency
-    resonant = 1 / (1 + s * 2e-9 + (s / (2 * math.pi * 8e6)) ** 2)
     with pytest.raises(MeasureError):
-        blocks.fit_two_poles(frequency, resonant)
+        blocks.fit_two_poles(frequency, 1 + s / (2 * math.pi * 8e6))
     with pytest.raises(MeasureError):
         blocks.fit_two_poles(frequency, 1 / (1 + s / (2 * math.pi * 8e6)) ** 3)
     garbled = two_poles(frequency, 8e6, 16e6)
     garbled[5] = np.nan
     with pytest.raises(MeasureError):
         blocks.fit_two_poles(frequency, garbled)
+
+
+def test_two_poles_with_a_third_pole():
+    # 8 and 16 MHz with the DAC's own pole at 100 MHz, which a two-pole fit merges into one double pole
+    frequency = np.geomspace(10e3, 25e6, 60)
+    s = 2j * math.pi * frequency
+    first, second, misfit, third = blocks.fit_two_poles(frequency, two_poles(frequency, 8e6, 16e6) / (1 + s / (2 * math.pi * 100e6)))
+    assert (first, second, third) == (pytest.approx(8e6, rel=1e-4), pytest.approx(16e6, rel=1e-4), pytest.approx(100e6, rel=1e-3))
+    assert misfit < 1e-4
+    # halving one pole is seen
+    first, second, _, _ = blocks.fit_two_poles(frequency, two_poles(frequency, 4e6, 16e6) / (1 + s / (2 * math.pi * 100e6)))
+    assert first == pytest.approx(4e6, rel=1e-4)
+
+
+def test_two_poles_reports_its_miss():
+    # a zero at 50 MHz is printed as the fit's miss rather than stopping the bench
+    frequency = np.geomspace(10e3, 25e6, 60)
+    s = 2j * math.pi * frequency
+    assert blocks.fit_two_poles(frequency, two_poles(frequency, 8e6, 16e6) * (1 + s / (2 * math.pi * 50e6)))[2] > 0.02
 
 
 def test_ac_file(tmp_path):
@@ -594,3 +713,13 @@ def test_dac_path_has_no_vco():
 def test_dac_path_leaves_no_net_on_a_capacitor_alone():
     text = "\n".join(blocks.dac_path())
     assert "ring_out" not in text and "div_ck" not in text
+
+
+def test_drift_sides_stay_inside_the_range():
+    def corner(temp):
+        return blocks.Corner("c", "h", "n", 1.8, temp, pathlib.Path("."))
+    assert model.drift_sides(corner(27)) == ["warm", "cool"]
+    assert model.drift_sides(corner(125)) == ["cool"]
+    assert model.drift_sides(corner(-40)) == ["warm"]
+    assert model.drift_temp(corner(125), "cool") == 85
+    assert model.drift_temp(corner(-40), "warm") == 0

@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 import numpy as np
+import scipy.optimize
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -272,33 +273,181 @@ def measure_dac(corner, supply=None, name="dac"):
     return dac_keys({code: values[f"dac_level_{code}"] for code in DAC_CODES})
 
 
+# DAC table
+
+# Each code is held for one reference cycle, from the falling edge that loads it, and its current is
+# the mean over this window after that edge. The register's switching charge lands before the window.
+TABLE_WINDOW = (10e-9, 18e-9)
+TABLE_FIRST_FALL = 1e-9
+TABLE_CODES = 256
+
+
+def counter_drivers(supply, first_fall=TABLE_FIRST_FALL):
+    """Kit buffers driven by a binary counter that reaches code n 5 ns before the falling edge that
+    loads it, first_fall + n reference periods."""
+    lines = []
+    for bit in range(7, -1, -1):
+        period = REF_PERIOD * 2 ** bit
+        delay = first_fall + period - 5e-9
+        lines.append(f"vc{bit} code_in{bit} 0 pulse(0 {supply:.6g} {delay:.6e} 50p 50p {period - 50e-12:.6e} {2 * period:.6e})")
+        lines.append(f"xc{bit} code_in{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def dac_table_deck(corner, supply, name):
+    """The tuning path's DAC stepping through every code, one a reference cycle, into the filter, with
+    an ammeter between them. The V-to-I's gate draws no current, so the current into the filter fixes
+    vctrl once settled, and the filter's lag does not enter the table."""
+    lines = head(corner, "DAC table over every code at the reference clock", supply)
+    lines += [".param code=0"] + reference(supply, TABLE_FIRST_FALL) + counter_drivers(supply)
+    for line in dac_path():
+        if line.startswith("xdac "):
+            line = line.replace(" iout pll_dac", " dac_out pll_dac")
+        lines.append(line)
+    lines += ["vmeter dac_out iout 0"] + register_state("", supply)
+    # A looser truncation tolerance saves a sixth of the run and moves no code's current by 0.003 LSB,
+    # since the window sits well after the edges.
+    lines += [".option trtol=40"]
+    stop = TABLE_FIRST_FALL + TABLE_CODES * REF_PERIOD
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit", "save i(vmeter) v(iout)",
+              f"tran 0.5n {stop:.6e}", f"wrdata {name}_wave.txt i(vmeter) v(iout)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def code_currents(time, current, first_fall=TABLE_FIRST_FALL, codes=TABLE_CODES):
+    """Mean current of each code over its window, by the trapezoid rule on the run's own points."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or time.size != current.size:
+        raise MeasureError("the DAC table run has no waveform")
+    means = []
+    for code in range(codes):
+        start = first_fall + code * REF_PERIOD + TABLE_WINDOW[0]
+        end = first_fall + code * REF_PERIOD + TABLE_WINDOW[1]
+        if time[0] > start or time[-1] < end:
+            raise MeasureError(f"the DAC table run ends before code {code}'s window")
+        inside = (time > start) & (time < end)
+        grid = np.concatenate(([start], time[inside], [end]))
+        level = np.interp(grid, time, current)
+        means.append(float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (end - start)))
+    return means
+
+
+@dataclasses.dataclass
+class DacTable:
+    """vctrl at every code: the currents of the clocked run scaled onto the static levels at codes 0
+    and 255. static holds the single-bit levels, which are kept for reference only."""
+    volts: list
+    static: DacTransfer
+
+    def __post_init__(self):
+        if len(self.volts) != TABLE_CODES or not all(math.isfinite(v) for v in self.volts):
+            raise MeasureError(f"the DAC table has {len(self.volts)} levels or a non-finite one, needs {TABLE_CODES}")
+        falling = [code for code in range(1, TABLE_CODES) if not self.volts[code] > self.volts[code - 1]]
+        if falling:
+            raise MeasureError(f"the DAC table does not rise at codes {falling[:8]}")
+
+    @property
+    def zero_v(self):
+        return self.volts[0]
+
+    @property
+    def full_v(self):
+        return self.volts[-1]
+
+    @property
+    def bit_v(self):
+        return self.static.bit_v
+
+    @property
+    def lsb_v(self):
+        return (self.volts[-1] - self.volts[0]) / (TABLE_CODES - 1)
+
+    def vctrl(self, code):
+        code = int(code)
+        if not 0 <= code < TABLE_CODES:
+            raise MeasureError(f"code {code} is outside the DAC")
+        return self.volts[code]
+
+    def code_at(self, vctrl):
+        return float(np.interp(vctrl, self.volts, range(TABLE_CODES)))
+
+    def step_lsb(self, code):
+        """The step from code to code + 1 in mean steps."""
+        return (self.volts[code + 1] - self.volts[code]) / self.lsb_v
+
+    @property
+    def step_error_lsb(self):
+        """Worst step's departure from the mean step, in mean steps."""
+        return max(abs(self.step_lsb(code) - 1) for code in range(TABLE_CODES - 1))
+
+    @property
+    def worst_step_code(self):
+        return max(range(TABLE_CODES - 1), key=lambda code: abs(self.step_lsb(code) - 1))
+
+    @property
+    def anchor_error_lsb(self):
+        """The table at code 128 against the static level there."""
+        return (self.volts[128] - (self.static.zero_v + self.static.bit_v[7])) / self.lsb_v
+
+
+def dac_table(currents, static):
+    """DacTable from the clocked run's code currents and the static levels (DacTransfer)."""
+    if len(currents) != TABLE_CODES:
+        raise MeasureError(f"{len(currents)} code currents, needs {TABLE_CODES}")
+    span = currents[-1] - currents[0]
+    if not span > 0:
+        raise MeasureError("the DAC's current does not rise from code 0 to 255")
+    scale = (static.full_v - static.zero_v) / span
+    return DacTable([static.zero_v + (current - currents[0]) * scale for current in currents], static)
+
+
+def measure_dac_table(corner, supply=None, name="dac"):
+    supply = corner.vdd if supply is None else supply
+    static = measure_dac(corner, supply, name)
+    table_name = f"{name}_table"
+    ngspice(corner.folder, table_name, dac_table_deck(corner, supply, table_name))
+    time, columns = read_wave(corner.folder / f"{table_name}_wave.txt", ["i(vmeter)"])
+    return dac_table(code_currents(time, columns["i(vmeter)"]), static)
+
+
 # filter
 
 def fit_two_poles(frequency, response):
-    """The two real poles (Hz, lower first) of an all-pole second-order response K/(1 + a1 s + a2 s^2),
-    fitted by least squares to 1/H(jw) = (1 - a2 w^2 + j a1 w)/K."""
+    """The filter's two real poles (Hz, lower first) and the fit's worst miss as a fraction of its DC
+    gain. Three real poles are fitted by least squares, since the DAC's output capacitance on R0 adds
+    one a few hundred MHz up, and a two-pole fit of 8 and 16 MHz with it merges them into one double
+    pole. The third pole is returned as well. The miss is printed beside the poles, not judged here."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or frequency.size != response.size or not np.all(np.isfinite(response)):
+    if frequency.size < 4 or frequency.size != response.size or not np.all(np.isfinite(response)):
         raise MeasureError("the filter's response has too few or non-finite points")
     if np.any(response == 0):
         raise MeasureError("the filter's response has a zero point")
     omega = 2 * math.pi * frequency
-    inverse = abs(response[0]) / response
-    # real part c0 - c2 w^2, imaginary part c1 w, with w in units of the highest frequency
-    scaled = omega / omega[-1]
-    (c0, c2), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(scaled), -scaled ** 2]), inverse.real, rcond=None)
-    c1 = np.sum(inverse.imag * scaled) / np.sum(scaled ** 2)
-    a1, a2 = c1 / c0 / omega[-1], c2 / c0 / omega[-1] ** 2
-    discriminant = a1 ** 2 - 4 * a2
-    if not (c0 > 0 and a1 > 0 and a2 > 0 and discriminant > 0):
-        raise MeasureError(f"the filter's response is not two real poles (a1 = {a1:.4g} s, a2 = {a2:.4g} s^2)")
-    roots = sorted([(a1 - math.sqrt(discriminant)) / (2 * a2), (a1 + math.sqrt(discriminant)) / (2 * a2)])
-    fitted = 1 / (1 + 1j * omega * a1 - a2 * omega ** 2)
-    misfit = np.max(np.abs(fitted - response * c0 / abs(response[0])))
-    if misfit > 0.02:
-        raise MeasureError(f"the two-pole fit misses the filter's response by {misfit:.3f} of its DC gain")
-    return roots[0] / (2 * math.pi), roots[1] / (2 * math.pi)
+    gain = abs(response[0])
+    # the sum of the time constants from the phase at the lowest frequencies
+    delay = -np.angle(response[1] / gain) / omega[1]
+    if not delay > 0:
+        raise MeasureError(f"the filter's response does not lag like a low-pass (delay {delay:.4g} s)")
+
+    def miss(parameters):
+        taus = np.exp(parameters[:3])
+        shape = np.prod([1 + 1j * omega * tau for tau in taus], axis=0)
+        error = (parameters[3] / shape - response) / gain
+        return np.concatenate([error.real, error.imag])
+
+    start = [math.log(0.6 * delay), math.log(0.35 * delay), math.log(0.05 * delay), gain]
+    fitted = scipy.optimize.least_squares(miss, start, x_scale=[1, 1, 1, gain], xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                                          bounds=([math.log(1e-12)] * 3 + [0], [math.log(1e-4)] * 3 + [np.inf]))
+    taus = sorted(np.exp(fitted.x[:3]), reverse=True)
+    k = fitted.x[3]
+    if not k > 0 or taus[0] / taus[1] < 1.001:
+        raise MeasureError(f"the filter's response has no two distinct real poles (time constants {taus} s)")
+    residual = miss(fitted.x)
+    misfit = float(np.max(np.hypot(residual[:omega.size], residual[omega.size:])) * gain / k)
+    pole1, pole2, pole3 = (1 / (2 * math.pi * tau) for tau in taus)
+    return pole1, pole2, misfit, pole3
 
 
 # The fit stops at the reference's Nyquist frequency: above it a third pole (the DAC's output
@@ -339,7 +488,7 @@ def read_ac(path):
 
 
 def measure_filter(corner):
-    """The two poles (Hz) and the operating point's vctrl (V)."""
+    """The two poles (Hz), the fit's miss, the third pole (Hz) and the operating point's vctrl (V)."""
     text = ngspice(corner.folder, "filter", filter_deck(corner))
     held = read_values(text, ["lpf_op_vctrl"])["lpf_op_vctrl"]
     frequency, response = read_ac(corner.folder / "filter_ac.txt")

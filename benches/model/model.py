@@ -47,8 +47,10 @@ PRIOR_FASTER = 1.25
 # The freeze test runs at N = 16, so the other supply is measured in that lock band alone.
 FREEZE_N = 16
 
-# Temperature drift after lock: the tuning path at the lock temperature plus and minus DRIFT_K, in
-# the band of the lock point nearest a rail. The runs' margin covers the first cut's 12% over 40 K.
+# Temperature drift after lock: the tuning path DRIFT_K warmer and cooler than the corner, in the band
+# of the lock point nearest a rail, on each side that stays inside the specification's range. The
+# model drifts from the corner to a side and, where only one side is inside the range, back from it.
+# The runs' margin covers the first cut's 12% over 40 K.
 DRIFT_K = 40
 DRIFT_MARGIN = 1.2
 RANGE_C = (-40, 125)
@@ -56,6 +58,10 @@ RANGE_C = (-40, 125)
 
 def drift_temp(corner, name):
     return corner.temp + (DRIFT_K if name == "warm" else -DRIFT_K)
+
+
+def drift_sides(corner):
+    return [name for name in ("warm", "cool") if RANGE_C[0] <= drift_temp(corner, name) <= RANGE_C[1]]
 
 
 def supply2_of(corner):
@@ -268,11 +274,12 @@ def measure(corner, log):
     try:
         # The DAC's levels come first: the ring runs hold vctrl at them. Device noise takes the
         # other worker from the start.
-        dac = workers.submit(0, blocks.measure_dac, corner, corner.vdd, "dac")
+        dac = workers.submit(0, blocks.measure_dac_table, corner, corner.vdd, "dac")
         noise = workers.submit(0, noise_entries, corner, log)
-        shifted = {name: corner_at(corner, corner.temp + delta, name) for name, delta in (("warm", DRIFT_K), ("cool", -DRIFT_K))}
-        drift_dacs = {name: workers.submit(1, blocks.measure_dac, one, corner.vdd, f"dac_{name}") for name, one in shifted.items()}
-        dac2 = workers.submit(1, blocks.measure_dac, corner, supply2, "dac_s2")
+        shifted = {name: corner_at(corner, drift_temp(corner, name), name) for name in drift_sides(corner)}
+        drift_dacs = {name: workers.submit(1, blocks.measure_dac_table, one, corner.vdd, f"dac_{name}")
+                      for name, one in shifted.items()}
+        dac2 = workers.submit(1, blocks.measure_dac_table, corner, supply2, "dac_s2")
         dac_nominal = dac.result()
 
         # bands 0, 16 and 31 from first guesses
@@ -337,11 +344,7 @@ def measure(corner, log):
         log(f"temperature drift at N = {drift_n}, band {drift_band}, code about {guesses[drift_n]:.1f}")
         drifts = {}
         for name, one in shifted.items():
-            try:
-                dac_t = drift_dacs[name].result()
-            except MeasureError as error:
-                drifts[name] = error
-                continue
+            dac_t = drift_dacs[name].result()
             drifts[name] = (dac_t, measure_drift(workers, one, dac_t, drift_band, table[drift_band], name))
         load_point = (lock_bands[20], 128)
         load = workers.submit(2, ring.measure_rings, corner, corner.vdd,
@@ -361,28 +364,17 @@ def measure(corner, log):
         table2 = table_of(results2, [freeze_band], CODES)
         grid2, _ = vctrl_grid(results2, [freeze_band], CODES)
         drifted = {}
-        for name, measured in drifts.items():
-            # A side past the specification's range that ngspice cannot run is written as not simulated,
-            # which the model counts as lost, so that it does not void the corner's other rows.
-            try:
-                if isinstance(measured, MeasureError):
-                    raise measured
-                dac_t, sessions = measured
-                results_t = gather(sessions)
-                grid_t, _ = vctrl_grid(results_t, [drift_band], CODES)
-                drifted[name] = (dac_t, grid_t, table_of(results_t, [drift_band], CODES)[drift_band])
-            except MeasureError as error:
-                if RANGE_C[0] <= drift_temp(corner, name) <= RANGE_C[1]:
-                    raise
-                log(f"{name} drift at {drift_temp(corner, name):g} C not simulated: {error}")
-                drifted[name] = None
+        for name, (dac_t, sessions) in drifts.items():
+            results_t = gather(sessions)
+            grid_t, _ = vctrl_grid(results_t, [drift_band], CODES)
+            drifted[name] = (dac_t, grid_t, table_of(results_t, [drift_band], CODES)[drift_band])
 
         joined = load.result()[load_point]
         load_error = 100 * (results[load_point].hz / joined.hz - 1)
         if abs(load_error) > LOAD_LIMIT_PCT:
             raise MeasureError(f"the ring with vctrl held at the DAC's level runs {load_error:+.3f}% off the joined blocks "
                                f"at band {load_point[0]}, code {load_point[1]}, so its ring is not the loop's")
-        pole1, pole2, filter_vctrl = poles.result()
+        pole1, pole2, pole_misfit, pole3, filter_vctrl = poles.result()
         filter_code = dac_nominal.code_at(filter_vctrl)
         bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), startup.result()
         try:
@@ -395,10 +387,12 @@ def measure(corner, log):
     entries = [("corner", corner.name), ("vdd_v", corner.vdd), ("temp_c", corner.temp), ("source", source),
                ("run", f"bench model, corner {corner.name}, {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"),
                ("dac_zero_v", dac_nominal.zero_v), ("dac_bit_v", dac_nominal.bit_v), ("dac_full_v", dac_nominal.full_v),
+               ("dac_table_v", dac_nominal.volts),
                ("lpf_pole1_mhz", pole1 / 1e6), ("lpf_pole2_mhz", pole2 / 1e6), ("ring_vctrl_v", grid)]
     entries += [(f"ring_mhz_band_{band}", [f / 1e6 for f in table[band]]) for band in bands]
     entries += [("ring_check_band", check_band), ("ring_check_error_pct", check_error),
                 ("supply2_v", supply2), ("dac_zero_v_s2", dac_supply2.zero_v), ("dac_bit_v_s2", dac_supply2.bit_v),
+                ("dac_table_v_s2", dac_supply2.volts),
                 ("ring_vctrl_v_s2", grid2)]
     entries += [(f"ring_mhz_s2_band_{freeze_band}", [f / 1e6 for f in table2[freeze_band]])]
     entries += [("drift_n", drift_n)]
@@ -407,6 +401,7 @@ def measure(corner, log):
         if measured:
             dac_t, grid_t, frequencies = measured
             entries += [(f"dac_zero_v_{name}", dac_t.zero_v), (f"dac_bit_v_{name}", dac_t.bit_v),
+                        (f"dac_table_v_{name}", dac_t.volts),
                         (f"ring_vctrl_v_{name}", grid_t), (f"ring_mhz_{name}_band_{drift_band}", [f / 1e6 for f in frequencies])]
     for n in LOCK_N:
         code, nkt, _, _ = locks[n]
@@ -417,18 +412,24 @@ def measure(corner, log):
     for n in LOCK_N:
         code, nkt, f_lower, f_upper = locks[n]
         figures += [(f"lock_band_n{n}", lock_bands[n]), (f"lock_code_n{n}", code), (f"nkt_ps_n{n}", nkt),
-                    (f"code_step_mhz_n{n}", (f_upper - f_lower) / 1e6)]
+                    (f"code_step_mhz_n{n}", (f_upper - f_lower) / 1e6),
+                    (f"dac_step_lsb_n{n}", dac_nominal.step_lsb(min(int(code), 254)))]
     figures += [("dac_zero_v", dac_nominal.zero_v), ("dac_full_v", dac_nominal.full_v),
-                ("dac_superposition_error_lsb", dac_nominal.superposition_error_lsb),
-                ("dac_superposition_error_mv", dac_nominal.superposition_error_mv),
-                ("dac_s2_superposition_error_lsb", dac_supply2.superposition_error_lsb),
-                ("lpf_pole1_mhz", pole1 / 1e6), ("lpf_pole2_mhz", pole2 / 1e6), ("lpf_code", filter_code),
+                ("dac_table_step_error_lsb", dac_nominal.step_error_lsb),
+                ("dac_table_worst_step_code", dac_nominal.worst_step_code),
+                ("dac_table_anchor_error_lsb", dac_nominal.anchor_error_lsb),
+                ("dac_s2_table_step_error_lsb", dac_supply2.step_error_lsb),
+                ("dac_superposition_error_lsb", dac_nominal.static.superposition_error_lsb),
+                ("lpf_pole1_mhz", pole1 / 1e6), ("lpf_pole2_mhz", pole2 / 1e6), ("lpf_fit_misfit", pole_misfit),
+                ("lpf_pole3_mhz", pole3 / 1e6),
+                ("lpf_code", filter_code),
                 ("bpd_offset_ps", bpd_offset),
                 ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup), ("supply2_v", supply2),
                 ("drift_n", drift_n), ("drift_band", drift_band)]
     for name, (dac_t, grid_t, frequencies) in ((name, measured) for name, measured in drifted.items() if measured):
         middle = CODES.index(128)
         figures += [(f"drift_{name}_dac_full_v", dac_t.full_v),
+                    (f"drift_{name}_dac_table_step_error_lsb", dac_t.step_error_lsb),
                     (f"drift_{name}_ring_mhz_code_128", frequencies[middle] / 1e6),
                     (f"drift_{name}_ring_change_pct", 100 * (frequencies[middle] / table[drift_band][middle] - 1))]
     return entries, figures, noise_keys
