@@ -178,7 +178,11 @@ Blocks read_blocks(const std::string& path) {
     for (auto [name, tables, present] : {std::tuple{"warm", &blocks.warm, &blocks.has_warm},
                                          std::tuple{"cool", &blocks.cool, &blocks.has_cool}}) {
       const std::string suffix = name;
-      if (!file.has(suffix + "_temp_c")) continue;
+      if (!file.has(suffix + "_temp_c")) {
+        if (file.has("ring_vctrl_v_" + suffix) || file.has("dac_table_v_" + suffix))
+          throw BlocksError("blocks file " + path + ": " + suffix + " tables without " + suffix + "_temp_c");
+        continue;
+      }
       *present = true;
       if (file.has("ring_vctrl_v_" + suffix)) *tables = read_tables(file, "_" + suffix, "ring_mhz_" + suffix + "_band_");
       tables->supply_v = blocks.vdd_v;

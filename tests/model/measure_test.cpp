@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "blocks.h"
+#include "dac.h"
 #include "experiment.h"
 #include "measure.h"
 #include "pll.h"
@@ -510,6 +511,84 @@ int main(int argc, char** argv) {
             std::fabs(warm / nominal - 1.01) < 1e-9 && std::fabs(slope / nominal_slope - 1.01) < 1e-9,
             text("%.6f and %.6f against 1.01", warm / nominal, slope / nominal_slope));
     }
+  }
+
+  // one side of the drift alone, as at ss_hot and ff_cold
+  {
+    std::string warm_only = std::string(kBlocks) + kWarm;
+    for (const char* key : {"cool_temp_c", "ring_vctrl_v_cool", "ring_mhz_cool_band_30", "dac_zero_v_cool", "dac_bit_v_cool"})
+      warm_only.replace(warm_only.find(key), 0, "# ");
+    Blocks blocks;
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_warm_only.txt", warm_only)); });
+    check("blocks_drift_one_side", read && blocks.has_warm && !blocks.has_cool && blocks.warm.ring_mhz.count(30) == 1);
+  }
+
+  // DAC table: a step of 1.5 LSB at 127/128 is read as it stands, and never rebuilt from the bits
+  {
+    std::string table = "dac_table_v =";
+    for (int code = 0; code < 256; code++) table += text(" %.7f", 0.55 + 0.0025 * (code + (code >= 128 ? 0.5 : 0.0)));
+    Blocks blocks;
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_table.txt", std::string(kBlocks) + table + "\n")); });
+    const Dac dac(blocks.nominal);
+    const double lsb = read ? dac.lsb_v() : 0;
+    check("dac_table_read", read && std::fabs(lsb - 0.0025 * 255.5 / 255) < 1e-9 &&
+                                std::fabs(dac.volts(128) - dac.volts(127) - 0.00375) < 1e-9 &&
+                                std::fabs(dac.step_v(127.4) - 0.00375) < 1e-9 && std::fabs(dac.step_v(126.9) - 0.0025) < 1e-9 &&
+                                std::fabs(dac.code_at(0.55 + 0.0025 * 10.25) - 10.25) < 1e-6 &&
+                                std::fabs(dac.code_at(0.55 + 0.0025 * 130) - 129.5) < 1e-6,
+          text("mean step %.6f V, step at 127 %.6f V", lsb, read ? dac.step_v(127.4) : 0));
+    const Dac bits(read_blocks(write_blocks("test_bits.txt", kBlocks)).nominal);
+    check("dac_bits_without_table", std::fabs(bits.volts(255) - (0.55 + 0.0025 * 255)) < 1e-9 &&
+                                        std::fabs(bits.step_v(127.5) - 0.0025) < 1e-9);
+    std::string short_table = table.substr(0, table.rfind(' '));
+    check("dac_table_short_fails",
+          throws([&] { read_blocks(write_blocks("test_table_short.txt", std::string(kBlocks) + short_table + "\n")); }));
+    std::string falling = table;
+    falling.replace(falling.find(" 0.5525000"), 10, " 0.5400000");
+    check("dac_table_falling_fails",
+          throws([&] { read_blocks(write_blocks("test_table_falling.txt", std::string(kBlocks) + falling + "\n")); }));
+    std::string garbled = table;
+    garbled.replace(garbled.find(" 0.5525000"), 10, " 0.55x5000");
+    check("dac_table_garbled_fails",
+          throws([&] { read_blocks(write_blocks("test_table_garbled.txt", std::string(kBlocks) + garbled + "\n")); }));
+    std::string message;
+    try {
+      blocks.require_rows();
+    } catch (const std::exception& error) {
+      message = error.what();
+    }
+    Blocks untabled = read_blocks(write_blocks("test_bits.txt", kBlocks));
+    std::string untabled_message;
+    try {
+      untabled.require_rows();
+    } catch (const std::exception& error) {
+      untabled_message = error.what();
+    }
+    check("rows_need_dac_table", message.find("dac_table_v") == std::string::npos &&
+                                     untabled_message.find("dac_table_v") != std::string::npos,
+          untabled_message);
+  }
+
+  // Share of the loop's response within the lags. Without the filter the code acts half a period in
+  // lag 1 and half in lag 2; with poles at 8.2 and 16.4 MHz the tail past lag 8 follows from the step
+  // response's integral S(t) = t - (w2/w1 (1 - e^-w1 t) - w1/w2 (1 - e^-w2 t)) / (w2 - w1).
+  {
+    Blocks blocks = read_blocks(write_blocks("test_share.txt", kBlocks));
+    const double share = response_share(blocks, 1, 8);
+    const double period = 20e-9, w1 = 2 * M_PI * 8.2e6, w2 = 2 * M_PI * 16.4e6;
+    auto integral = [&](double t) {
+      return t - (w2 / w1 * (1 - std::exp(-w1 * t)) - w1 / w2 * (1 - std::exp(-w2 * t))) / (w2 - w1);
+    };
+    const double expected = (integral(7.5 * period) - integral(6.5 * period)) / period;
+    check("response_share_known", std::fabs(share - expected) < 1e-9, text("%.6f against %.6f", share, expected));
+    blocks.pole1_hz = 8.2e6 / 2;
+    const double slower = response_share(blocks, 1, 8);
+    blocks.pole1_hz = 8.2e9;
+    blocks.pole2_hz = 16.4e9;
+    const double first_lag = response_share(blocks, 1, 1), two_lags = response_share(blocks, 1, 2);
+    check("response_share_without_filter", std::fabs(first_lag - 0.5) < 3e-3 && std::fabs(two_lags - 1) < 1e-3,
+          text("lag 1 %.4f, lags 1 and 2 %.4f", first_lag, two_lags));
+    check("response_share_slower_pole", slower < share - 0.02, text("%.4f with the first pole halved", slower));
   }
 
   // RC filter: a unit step held long has area h - 1/w1 - 1/w2 and ends at the input
