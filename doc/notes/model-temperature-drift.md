@@ -4,18 +4,19 @@ The model's other rows run at the corner's own temperature. A die that warms or 
 
 ## What the bench measures
 
-Bench model writes the tuning path's transfer a second and a third time into the blocks file, with the header's `.temp` moved by +40 K (keys with `_warm`) and -40 K (`_cool`). The bias, DAC, filter and V-to-I share the deck, so the bias currents drift with the DAC and the ring as they would on the die. Each set holds the DAC's levels at code 0, every single bit and code 255, and the ring in one band at the five codes of the table, which costs two DAC runs and ten ring runs a corner. The band is the lock band of the N whose lock code (as the table predicts it) lies farthest from mid-scale, written as drift_n. At ss_hot it was N = 16 (band 24, code 105.8).
+Bench model writes the tuning path's transfer again into the blocks file, with the header's `.temp` moved by +40 K (keys with `_warm`) and -40 K (`_cool`), on each side that stays inside the specification's range of -40 to 125 C. The bias, DAC, filter and V-to-I share the deck, so the bias currents drift with the DAC and the ring as they would on the die. Each set holds the DAC's table over every code and the ring in one band at the five codes of the table. The band is the lock band of the N whose lock code (as the table predicts it) lies farthest from mid-scale, written as drift_n. At ss_hot it was N = 16 (band 24, code 105.8).
 
 The model moves from the nominal tables to the drifted ones linearly over 10 ms, holds 1 ms, and counts lock losses and codes at a rail from the start of the ramp. A band that the tables do not hold, which the loop reaches only after a relock, is the nominal band scaled by the ratio of the two tables in the measured band. The filter's poles, the detector and the divider stay at the lock temperature.
 
 | Figure | Meaning |
 |---|---|
 | temp_hold_lost | runs of the two in which lock was lost or the code reached 0 or 255 (0 is held) |
+| temp_warm_back_..., temp_cool_back_... | the run back from the one side, where the other is outside the range |
 | temp_warm_end_code, temp_cool_end_code | mean code over the last 1000 cycles |
 | temp_warm_lowest_code, temp_warm_highest_code (and cool) | extremes from the start of the ramp |
 | temp_warm_end_code_without_device_noise (and cool) | the same run without device noise |
 
-At ss_hot the warm run ends at 165 C, outside the specification's range. It runs all the same and its label in the output says so.
+Every corner runs two drifts. At tt they go from 27 C to 67 C and to -13 C. At ss_hot the warm side would be 165 C and at ff_cold the cool side -80 C, outside the range, so those corners measure their one inside side (85 C and 0 C) and run from the corner to it and back: the back run locks on the side's tables and moves to the corner's.
 
 ## Ramp length
 
@@ -39,6 +40,8 @@ temp_hold_lost reads 1 at tt, and the runs without device noise end within 0.1 c
 
 At ff_cold the circuit files of 20:44 UTC, partway through the bias repair, ran band 31 at 2.5 to 3.4 GHz, and the lock point farthest from mid-scale was N = 12 in band 0 at code 51. The ring at code 128 moved +20.2% warm and -32.4% cool, and the loop found no lock at N = 12 before the drift, with or without device noise (cold start at N = 12 also never locked there), so both runs count as lost. Those figures say more about that state of the circuit than about drift.
 
-## A side that will not simulate
+## A side that will not simulate (superseded)
 
 At ss_hot with the circuit files of 22:00 UTC, the warm ring deck at 165 C stopped with "Transient op failed, timestep too small", and the whole bench failed with it, so every model row at ss_hot went unmeasured. A side past the specification's range that ngspice cannot run is now written with its temperature and no tables, and the model counts it as lost, so temp_hold_lost cannot pass on it. A side inside the range that fails still fails the bench. We tested this on the model with the ss_hot blocks file of 20:03 less its warm tables, and have not yet rerun the bench.
+
+Since the bench measures only the sides inside the range, this case no longer arises, and ss_hot's warm side at 165 C, counted as lost in the CI run on commit 17ef19a, is no longer run.
