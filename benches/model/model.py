@@ -277,15 +277,17 @@ def measure(corner, log):
         dac = workers.submit(0, blocks.measure_dac_table, corner, corner.vdd, "dac")
         noise = workers.submit(0, noise_entries, corner, log)
         shifted = {name: corner_at(corner, drift_temp(corner, name), name) for name in drift_sides(corner)}
-        drift_dacs = {name: workers.submit(1, blocks.measure_dac_table, one, corner.vdd, f"dac_{name}")
-                      for name, one in shifted.items()}
-        dac2 = workers.submit(1, blocks.measure_dac_table, corner, supply2, "dac_s2")
         dac_nominal = dac.result()
 
         # bands 0, 16 and 31 from first guesses
         prior = {band: [low + (high - low) * code / 255 for code in CODES] for band, (low, high) in PRIOR.items()}
         first = table_runs({band: ring.predict_band(prior, band) for band in FIRST_BANDS}, dac_nominal, PRIOR_SLOWER, PRIOR_FASTER)
         stage1 = ring_sessions(workers, corner, corner.vdd, first, "ring_a", 0)
+
+        # the other DAC tables queue behind the first ring runs, which the lock bands wait on
+        drift_dacs = {name: workers.submit(1, blocks.measure_dac_table, one, corner.vdd, f"dac_{name}")
+                      for name, one in shifted.items()}
+        dac2 = workers.submit(1, blocks.measure_dac_table, corner, supply2, "dac_s2")
 
         # small benches fill the gaps
         poles = workers.submit(3, blocks.measure_filter, corner)
