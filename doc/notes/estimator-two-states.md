@@ -38,17 +38,18 @@ from the start.
 ## Fix
 
 The model now reads the DAC as the table that bench model measures over every code (model-dac-table.md). On
-the new tt file (design run of bench model at tt on this release's circuits, extracted pll_vco) the step at
-the lock code 128.55 is 1.010 LSB, and the model read:
+the new tt file (design run of bench model at tt on this release's circuits, extracted pll_vco, now in
+tests/cases) the step at the lock code 128.55 is 1.010 LSB, and the model read:
 
 | Row at tt | Before (CI run on 17ef19a) | With the table |
 |---|---|---|
-| bandwidth_ref1ps / ref2ps | 1.469 / 1.446 MHz | 2.048 / 2.056 MHz |
-| gain_estimate | 12.0% | 1.6% |
-| freeze before: bandwidth, g/G | 1.446 MHz, 1.160 | 2.052 MHz, 1.003 |
-| freeze restored (1.71 V): bandwidth, g/G | 2.103 MHz, 0.979 | 2.100 MHz, 0.980 |
-| freeze_return | 45.5% | 2.3% |
-| jitter (estimate) | 19.7 ps | 15.9 ps |
+| bandwidth_ref1ps / ref2ps | 1.469 / 1.446 MHz | 2.054 / 1.977 MHz |
+| gain_estimate | 12.0% | 0.9% |
+| freeze before: bandwidth, g/G | 1.446 MHz, 1.160 | 2.057 MHz, 1.001 |
+| freeze restored (1.71 V): bandwidth, g/G | 2.103 MHz, 0.979 | 2.099 MHz, 0.976 |
+| freeze_return | 45.5% | 2.1% |
+| jitter (estimate) | 19.7 ps | 16.0 ps |
 
-One state is left at tt. The ss_hot and ff_cold figures above are of the old DAC and are superseded by the
-runs named in model-dac-table.md.
+One state is left at tt. At ss_hot the new file gives g at 0.86 G (gain_estimate 13.8%), with the filter's
+poles at 4.06 and 10.02 MHz leaving 0.952 of the response within the eight lags (model-gain-reference.md),
+and at ff_cold 2.5%. The ss_hot and ff_cold figures in the first table are of the old DAC.

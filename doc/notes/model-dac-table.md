@@ -37,13 +37,25 @@ to 0.05 LSB, so we did not keep it.
 
 ## Results
 
-Bench model at tt (signoff sim, design run on the circuits of this release, extracted pll_vco, other blocks
-schematic) read a worst step of 0.020 LSB at 127/128 (0.044 LSB at 1.71 V), an anchor error of -0.03 LSB,
-and a step of 1.010 LSB at the N = 16 lock code 128.55. The model on that file:
+Bench model at each corner (signoff sim, design runs on the circuits of this release, extracted pll_vco,
+other blocks schematic; the block files in tests/cases are these runs). The DAC bench's DNL is from the CI
+run on commit 17ef19a.
 
-| Row at tt | Superposed bits (CI run on 17ef19a) | Table |
+| Corner | dac_table_step_error_lsb (code) | at the other supply | DAC bench dnl_lsb | anchor error | step at the N = 16 lock code |
+|---|---|---|---|---|---|
+| tt | 0.020 (127) | 0.044 | 0.012 | -0.03 LSB | 1.010 at 128.55 |
+| ss_hot | 0.088 (127) | 0.085 | 0.017 | -0.11 LSB | 0.997 at 166.45 |
+| ff_cold | 0.036 (191) | 0.021 | 0.011 | -0.003 LSB | 1.001 at 123.41 |
+
+The table reads larger steps than the DAC bench, most at ss_hot. The DAC bench loads the DAC with R0 alone
+and a lighter bias, so the two are not the same condition, and we did not follow the difference further. Both
+are far below a step that could hold the loop.
+
+The model at tt on the new file, against the CI run on commit 17ef19a with the superposed bits:
+
+| Row at tt | Superposed bits | Table |
 |---|---|---|
-| bandwidth_ref1ps / ref2ps | 1.469 / 1.446 MHz | 2.048 / 2.056 MHz |
-| gain_estimate | 12.0% | 1.6% |
-| freeze_return | 45.5% | 2.3% |
-| jitter (estimate) | 19.7 ps | 15.9 ps |
+| bandwidth_ref1ps / ref2ps | 1.469 / 1.446 MHz | 2.054 / 1.977 MHz |
+| gain_estimate | 12.0% | 0.9% |
+| freeze_return | 45.5% | 2.1% |
+| jitter (estimate) | 19.7 ps | 16.0 ps |

@@ -18,6 +18,23 @@ The model moves from the nominal tables to the drifted ones linearly over 10 ms,
 
 Every corner runs two drifts. At tt they go from 27 C to 67 C and to -13 C. At ss_hot the warm side would be 165 C and at ff_cold the cool side -80 C, outside the range, so those corners measure their one inside side (85 C and 0 C) and run from the corner to it and back: the back run locks on the side's tables and moves to the corner's.
 
+## Results inside the range
+
+Bench model at each corner on the circuits of this release (design runs, extracted pll_vco, other blocks
+schematic), model with the estimator on:
+
+| Corner | N, band | Run | Start code | Codes from the ramp on | Lock losses | End code |
+|---|---|---|---|---|---|---|
+| tt | 12, 15 | 27 to 67 C | 137.9 | 136 to 144 | 0 | 142.5 |
+| tt | 12, 15 | 27 to -13 C | 138.0 | 136 to 144 | 0 | 141.8 |
+| ss_hot | 20, 31 | 125 to 85 C | 212.9 | 204 to 215 | 0 | 205.4 |
+| ss_hot | 20, 31 | 85 to 125 C | 205.4 | 204 to 215 | 0 | 212.9 |
+| ff_cold | 16, 13 | -40 to 0 C | 123.3 | 102 to 125 | 0 | 103.3 |
+| ff_cold | 16, 13 | 0 to -40 C | 124.0 | 122 to 146 | 0 | 144.4 |
+
+temp_hold_lost reads 0 at all three. The bias of this release holds the ring within 0.6% at code 128 over
+40 K at tt, and within 3.1% at ff_cold.
+
 ## Ramp length
 
 We first ramped over 1 ms. At ss_hot (schematic, circuit files of 20:03 UTC) both runs then lost lock, 4 and 1 times with device noise and 9 and 10 times without it, while the codes stayed between 81 and 191. A ring that moves 12% in 1 ms needs the integral to move about 0.002 code a cycle, more than half of its largest step at g = 1 (0.0037 code a cycle), so the detector's signs lean one way through the whole ramp. We take that to be why the lock detector dropped lock, but did not trace it further. A die takes milliseconds or longer to warm by 40 K, so we ramp over 10 ms, where the case measures the DAC's range rather than the loop's slew. Over 10 ms the same blocks file gave:
