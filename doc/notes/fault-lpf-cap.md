@@ -32,3 +32,11 @@ on a patched copy) the fit still missed by 2.7% at ss_hot, and cold_start was me
 15.1 us at ff_cold, with the bandwidth at 2.21 and 2.65 MHz. The two-pole check guards the model against
 a filter it cannot represent, so it stays, and the fault stays planted with its miss in signoff/pending.
 A fault for a model row that every corner's bench can read is still to be found.
+
+## The fit no longer stops the bench
+
+Bench model now fits three real poles and prints the miss (blocks-fit-tolerances.md). We ran the bench's
+filter deck at ss_hot by hand on a copy of that run's netlist with the slip (mult 40), with signoff's
+ngspice start-up lines, and the fit read 0.89 and 5.07 MHz with a miss of 0.00004 of the DC gain (4.06 and
+10.02 MHz without the slip). The whole bench under the fault, and so the model's cold_start at ss_hot, was
+not run.

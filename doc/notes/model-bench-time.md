@@ -73,3 +73,11 @@ impulse sensitivity run 162 s:
 
 At tt the bench then took 13.0 CPU minutes, 7.8 minutes on its two workers, with the model's longer bandwidth
 windows included (run of 04:06 UTC).
+
+## With the DAC table
+
+The DAC table adds one transient of about 100 s of one core for each condition (the corner, the other supply
+and each drift side). ss_hot and ff_cold now measure one drift side instead of two, which saves a DAC table
+and five ring runs there. In design runs on the circuits of this release (signoff sim, two workers) bench
+model took 13.3 CPU minutes at tt (8.2 minutes wall), 14.4 at ss_hot (9.2) and 16.4 at ff_cold (9.9), the
+model's rows included.
