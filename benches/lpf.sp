@@ -45,16 +45,16 @@ Cw_ring ring_out 0 6f
 Iprobe 0 iout dc 0 ac 1
 
 * register state
-* Each slave node s1 holds its bit's complement. An operating point alone
-* can leave the latches either way, so they are set.
-.nodeset v(xdac.xff7.s1)={vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
-.nodeset v(xdac.xff6.s1)={vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
-.nodeset v(xdac.xff5.s1)={vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
-.nodeset v(xdac.xff4.s1)={vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
-.nodeset v(xdac.xff3.s1)={vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
-.nodeset v(xdac.xff2.s1)={vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
-.nodeset v(xdac.xff1.s1)={vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
-.nodeset v(xdac.xff0.s1)={vdd*(1 - (code - 2*floor(code/2)))}
+* Sources hold the slave nodes s1 at the code's complement, because an
+* operating point alone can leave a latch either way (it did at ff_cold).
+Vhold7 xdac.xff7.s1 0 {vdd*(1 - (floor(code/128) - 2*floor(code/256)))}
+Vhold6 xdac.xff6.s1 0 {vdd*(1 - (floor(code/64) - 2*floor(code/128)))}
+Vhold5 xdac.xff5.s1 0 {vdd*(1 - (floor(code/32) - 2*floor(code/64)))}
+Vhold4 xdac.xff4.s1 0 {vdd*(1 - (floor(code/16) - 2*floor(code/32)))}
+Vhold3 xdac.xff3.s1 0 {vdd*(1 - (floor(code/8) - 2*floor(code/16)))}
+Vhold2 xdac.xff2.s1 0 {vdd*(1 - (floor(code/4) - 2*floor(code/8)))}
+Vhold1 xdac.xff1.s1 0 {vdd*(1 - (floor(code/2) - 2*floor(code/4)))}
+Vhold0 xdac.xff0.s1 0 {vdd*(1 - (code - 2*floor(code/2)))}
 
 * known answer
 * Ideal sections behind unity buffers, 6 MHz then 20 MHz and the other way
