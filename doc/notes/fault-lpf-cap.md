@@ -32,3 +32,12 @@ on a patched copy) the fit still missed by 2.7% at ss_hot, and cold_start was me
 15.1 us at ff_cold, with the bandwidth at 2.21 and 2.65 MHz. The two-pole check guards the model against
 a filter it cannot represent, so it stays, and the fault stays planted with its miss in signoff/pending.
 A fault for a model row that every corner's bench can read is still to be found.
+
+## Replaced
+
+The capacitor slip is no longer in the project. The filter has since been resized for poles near 8 and 16 MHz
+(the note "Tuning filter poles"), so the patch no longer applies to pll_lpf, and a slip that stops bench model
+at one corner could never be counted anyway. Now that bench model reads the DAC as a table over every code, a
+weight slip in the DAC reaches the model's rows without tripping a check of the bench, as long as the transfer
+still rises at every code. The circuit fault for a model row is now the DAC's top cell at 256 units (the note
+"The DAC's top cell at 256 units").
