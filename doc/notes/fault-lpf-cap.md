@@ -40,3 +40,12 @@ filter deck at ss_hot by hand on a copy of that run's netlist with the slip (mul
 ngspice start-up lines, and the fit read 0.89 and 5.07 MHz with a miss of 0.00004 of the DC gain (4.06 and
 10.02 MHz without the slip). The whole bench under the fault, and so the model's cold_start at ss_hot, was
 not run.
+
+## Replaced
+
+The capacitor slip is no longer in the project. The filter has since been resized for poles near 8 and 16 MHz
+(the note "Tuning filter poles"), so the patch no longer applies to pll_lpf, and a slip that stops bench model
+at one corner could never be counted anyway. Now that bench model reads the DAC as a table over every code, a
+weight slip in the DAC reaches the model's rows without tripping a check of the bench, as long as the transfer
+still rises at every code. The circuit fault for a model row is now the DAC's top cell at 256 units (the note
+"The DAC's top cell at 256 units").
