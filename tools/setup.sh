@@ -2,7 +2,7 @@
 # Debian packages the tests and benches import; the EDA tools come with the machine.
 set -euo pipefail
 
-packages=(python3-numpy python3-pytest python3-matplotlib python3-pil make g++)
+packages=(python3-numpy python3-scipy python3-pytest python3-matplotlib python3-pil make g++)
 missing=()
 for package in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")
