@@ -6,7 +6,7 @@ None of the forms we ran meets gain_settling. The worst seed never stays within 
 
 ## Candidates
 
-Every figure is from the model (`pll_model rows --only settling`, 8 seeds from g = 1.0, 0.6 G and 1.5 G) on the block files in tests/cases. The tt runs use a copy of blocks_tt.txt whose DAC bits are exactly binary, because the file's single-bit levels put a false step at 127/128 where the tt loop locks. Each cell gives the runs (of 24) that stay within 10% of G from 400 us on, then the runs that never stay within 10% in 1200 us.
+Every figure is from the model (`pll_model rows --only settling`, 8 seeds from g = 1.0, 0.6 G and 1.5 G) on the block files in tests/cases. The tt runs use a copy of blocks_tt.txt whose DAC bits are exactly binary, because the file's single-bit levels put a false step at 127/128 where the tt loop locks. Each cell gives the runs (of 24) that stay within 10% of G from 400 us on, then the runs that never stay within 10% in 1200 us. The rows marked DAC table files come from the later block files, which carry the DAC's measured table, read as they stand at every corner, so they compare with each other and not with the rows above them.
 
 | Form | Step | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -17,6 +17,9 @@ Every figure is from the model (`pll_model rows --only settling`, 8 seeds from g
 | narrow datapath, ladder 2^-8 to 2^-12 | 1 code | 0, 23 never | 1, 21 never | 0, 16 never |
 | narrow datapath, ladder 2^-6 to 2^-10 | 2 codes | 0, 3 never | 0, 14 never | 0, 6 never |
 | two-rate form (below) | 1 code | 0, 24 never | 0, 23 never | 0, 24 never |
+| narrow datapath, ladder 2^-7 to 2^-11 (chosen), DAC table files | 1 code | 6, 7 never | 1, 20 never | 11, 5 never |
+| shaped two-rate form (below), DAC table files | 1 code | 7, 11 never | 0, 24 never | 20, 0 never |
+| shaped two-rate form, tap step 2^-11, DAC table files | 1 code | 7, 6 never | 0, 22 never | 12, 1 never |
 
 A second measure separates the ladders better, because it does not hang on one late excursion. Over 48 runs a corner (16 seeds from each start, a scratch program on the model's library outside the repository) we took the rms of g/G - 1 from 400 to 1200 us and counted the runs that stayed inside 10% throughout:
 
@@ -32,6 +35,46 @@ At 2 codes (57.2 ps at tt) the model prints 15.81 ps of jitter at tt with a modu
 ## The two-rate form
 
 We built a two-rate form in the logic: the taps learnt the response's shape with a mean-free update that leaves g alone, and a common gain scaled every tap by 2^-8 once a block, by the sign of p correlated with s weighted by the preset shape, the block doubling with each gear from 32 cycles. It was built on the first narrow cut, with s in eighths of a code. g settled to its own final value within 326 to 585 us at every corner, against 760 to 1200 us for the eight-tap forms, but it approached G far too slowly: at tt, seed 201 from 1.5 G, g/G read 1.49 at 40 us, 1.24 at 400 us and 1.19 at 1200 us. From the rate of that descent the block's sign came out right in only about 55% of the blocks, so p carries little about the gain however few parameters share it. Its fixed weights also bias the gain until the shape is learnt. The taps over G at ss_hot and ff_cold differ enough (0.013 0.172 0.261 0.214 0.155 0.101 0.061 0.029 against 0.043 0.374 0.372 0.208 0.099 0.035 0.017 0.005 in the one-tap rows) that a gain fitted along a fixed mean shape would be 18 to 25% off at either corner. We estimated this last figure by hand with an idealised instrument correlation, a tridiagonal (2, -1). A fast gain that is blind to the shape needs about 50/60 of the eight-tap form's variance, so it gains little. The form was not kept.
+
+## The shaped two-rate form
+
+The second two-rate form trains the taps fast along two fixed shapes over the eight taps. The first is the mean of the loop's normalised response at tt, ss_hot and ff_cold, in 64ths adding up to one, and also spreads g preset over the taps. The second is the stretch from ss_hot to ff_cold, adding up to zero. Each shape has its own coefficient, corrected by p times s weighted over the taps' lags. We took the weights from the shapes and the inverse of their Gram matrix under an idealised instrument correlation (tridiagonal 2, -1), so that the two coefficients would train apart at the same rate. The fast step runs from 2^-9 down to 2^-13 on the usual age ladder. Every tap also learns on its own at a fixed 2^-14, which is one tap LSB for p times s, so the taps grew to 28 bits with 23 fraction bits. The one-tap build kept the tap-by-tap update on the ladder 2^-7 to 2^-11. We also ran a variant with the tap-by-tap step at 2^-11, the product shifted up by three bits and nothing else changed.
+
+Both variants passed lint, the estimator test (14 passed, the two listed misses, 0 mismatches in the bit-true check) and the RTL benches (273 passed, 0 failed, no unknown output after reset). In the estimator test's discrete-time loop it settled much faster than the chosen form (8 seeds from each preset, settling case of the estimator test):
+
+| Form | From 0.58 G, median and worst | From 1.48 G, median and worst |
+|---|---|---|
+| chosen | 315 us, 451 us | 1490 us, one seed never |
+| shaped | 165 us, 207 us | 231 us, 404 us |
+| shaped, tap step 2^-11 | 205 us, 272 us | 391 us, 694 us |
+
+The model's corners tell a different story. Each form was built with `make model` in its own tree, the chosen form from the committed logic. Every run was `pll_model rows --blocks FILE --seeds 8 --only settling`, single-threaded, on tests/cases/blocks_tt.txt, blocks_ss_hot.txt and blocks_ff_cold.txt as they stand with the DAC table. The settling runs use the rows' own seeds (201 to 208 from each start), and gain_estimate's figure (g_error_pct) comes from the bandwidth runs of the same command. All figures are from the model.
+
+| Corner | Form | Within 10% from 400 us | Never within 10% | Worst settling | gain_estimate |
+|---|---|---|---|---|---|
+| tt | chosen | 6 of 24 | 7 | 1200 us | 0.11% |
+| tt | shaped | 7 of 24 | 11 | 1200 us | 3.68% |
+| tt | shaped, tap step 2^-11 | 7 of 24 | 6 | 1200 us | 1.59% |
+| ss_hot | chosen | 1 of 24 | 20 | 1200 us | 9.26% |
+| ss_hot | shaped | 0 of 24 | 24 | 1200 us | 15.31% |
+| ss_hot | shaped, tap step 2^-11 | 0 of 24 | 22 | 1200 us | 11.70% |
+| ff_cold | chosen | 11 of 24 | 5 | 1200 us | 4.31% |
+| ff_cold | shaped | 20 of 24 | 0 | 922 us | 1.44% |
+| ff_cold | shaped, tap step 2^-11 | 12 of 24 | 1 | 1200 us | 2.76% |
+
+At ff_cold, where the shapes hold the response, the fast path does what it was built for. At ss_hot g ends well below G. The one-tap rows at ss_hot (`--only onetap`, seed 301, last 400 us of 2 ms, RC filter in place) give the eight taps over G as follows:
+
+| Form | Taps 0 to 7 over G | Sum |
+|---|---|---|
+| chosen | 0.011 0.176 0.271 0.212 0.140 0.085 0.036 0.018 | 0.949 |
+| shaped | 0.010 0.174 0.257 0.183 0.096 0.044 0.016 0.003 | 0.783 |
+| shaped, tap step 2^-11 | 0.011 0.169 0.239 0.181 0.109 0.060 0.033 0.014 | 0.816 |
+
+We read this as the two shapes not reaching the slow corner's longer tail (taps 4 to 7), which the taps on their own at 2^-14 barely add within the run. Raising that step to 2^-11 fills part of the tail and brings the bias at ss_hot down to 11.7%, still above the chosen form's. Each cell is one set of 24 runs, so a difference of one run carries little weight.
+
+Yosys (read_slang, then the synth rule's `synth -flatten -noabc`, dfflibmap and single ABC mapping on sky130_fd_sc_hd at tt) maps gain_lms alone, eight taps, to 13,655 cells (108,340 um2) in the chosen form and 19,692 cells (156,111 um2) in the shaped form.
+
+Neither shaped variant was kept, because both are worse than the chosen form at ss_hot and the first also leaves more tt runs outside 10% for good. The logic, the model and the tests stay at the chosen form. We did not run the logic bench, the bring-up test, the cosim smoke deck, the model's other row groups or the 48-run rms measure above on the shaped form, and nothing was run on transistors. A third shape for the slow corner's tail is the next form to try, and we have not built it.
 
 ## What is left
 
