@@ -36,8 +36,8 @@ A fault for a model row that every corner's bench can read is still to be found.
 ## Replaced
 
 The capacitor slip is no longer in the project. The filter has since been resized for poles near 8 and 16 MHz
-(the note "Tuning filter poles"), so the patch no longer applies to pll_lpf, and a slip that stops bench model
-at one corner could never be counted anyway. Now that bench model reads the DAC as a table over every code, a
+(the note "Tuning filter poles"), so the patch no longer applies to pll_lpf. It also never counted, because
+bench model stopped at ss_hot on its own two-pole fit. Now that bench model reads the DAC as a table over every code, a
 weight slip in the DAC reaches the model's rows without tripping a check of the bench, as long as the transfer
-still rises at every code. The circuit fault for a model row is now the DAC's top cell at 256 units (the note
-"The DAC's top cell at 256 units").
+still rises at every code. The circuit fault for a model row is now the DAC's top cell at 160 units (the note
+"The DAC's top cell at 160 units").
