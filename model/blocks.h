@@ -17,7 +17,7 @@ struct SupplyTables {
   double supply_v = 0;
   double temp_c = 0;
   double dac_zero_v = 0;
-  std::vector<double> dac_bit_v;           // b0 .. b7, static, not used where a table is given
+  std::vector<double> dac_bit_v;           // b0 .. b7, static, for reference only
   std::vector<double> dac_table_v;         // vctrl at codes 0 .. 255
   std::vector<double> ring_vctrl_v;        // ascending
   std::map<int, std::vector<double>> ring_mhz;  // band -> frequency on the grid

@@ -12,16 +12,10 @@ namespace paced {
 
 class Dac {
  public:
-  // A file without a table (the loop bench's step file) gives its levels by superposing the bits;
-  // the rows refuse such a file.
+  // The single-bit levels are never summed into a transfer, because bits measured near code 0 put a
+  // false step at 127/128. A file without a table is refused.
   explicit Dac(const SupplyTables& tables) : volts_(tables.dac_table_v) {
-    if (!volts_.empty()) return;
-    for (int code = 0; code < 256; code++) {
-      double v = tables.dac_zero_v;
-      for (int bit = 0; bit < 8; bit++)
-        if (code >> bit & 1) v += tables.dac_bit_v[bit];
-      volts_.push_back(v);
-    }
+    if (volts_.size() != 256) throw BlocksError("the blocks file has no dac_table_v, and the model reads the DAC from it alone");
   }
 
   double volts(uint8_t code) const { return volts_[code]; }

@@ -657,9 +657,10 @@ def measure_short(wave, vdd, t_first, probe_ring, exact, nkt_s, poles_hz):
 # Block figures for the model
 
 def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s, divider_delay):
-    """The model's block file. The ring's grid is the DAC's static level at each fitted code, not the
-    vctrl read in the open-loop run, which sits 0.1 mV lower at tt under the DAC's clock; so the
-    model's code-to-frequency map goes through the measured points exactly."""
+    """The model's block file, with the DAC as bench model measures it (blocks.DacTable). The ring's
+    grid is the table's level at each fitted code, not the vctrl read in the open-loop run, which sits
+    0.1 mV lower at tt under the DAC's clock, so the model's code-to-frequency map goes through the
+    measured points exactly."""
     volts = [dac.vctrl(code) for code in fit["codes"]]
     if np.any(np.diff(volts) <= 0):
         raise BenchError(f"the DAC's levels do not rise over codes {fit['codes']}")
@@ -669,6 +670,7 @@ def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s,
              f"dac_zero_v = {dac.zero_v:.6f}",
              "dac_bit_v = " + " ".join(f"{step:.6e}" for step in dac.bit_v),
              f"dac_full_v = {dac.full_v:.6f}",
+             "dac_table_v = " + " ".join(blocks.format_number(volt) for volt in dac.volts),
              f"lpf_pole1_mhz = {poles_hz[0] / 1e6:.4f}", f"lpf_pole2_mhz = {poles_hz[1] / 1e6:.4f}",
              "ring_vctrl_v = " + " ".join(f"{volt:.6f}" for volt in volts),
              f"ring_mhz_band_{band} = " + " ".join(f"{hertz / 1e6:.5f}" for hertz in fit["hertz"]),
@@ -767,7 +769,7 @@ def main():
         return
 
     say(f"{WORKERS} simulations at once")
-    pool = concurrent.futures.ThreadPoolExecutor(4)
+    pool = concurrent.futures.ThreadPoolExecutor(5)
     try:
         failure = side_by_side(pool, folder, corner, say)
     finally:
@@ -787,6 +789,8 @@ def side_by_side(pool, folder, corner, log):
     poles = pool.submit(lambda: blocks.measure_filter(site)[:2])
     offset = pool.submit(blocks.measure_bpd_offset, site)
     model_build = pool.submit(run, ["make", "-s", "model"], ROOT, folder / "make_model.log")
+    # the static deck is named apart from the lock point's, which runs at the same time in this folder
+    dac_table = pool.submit(blocks.measure_dac_table, site, None, "tuning_dac")
 
     # band, exact preset, logic, then the ten cycles beside the rest
     _, dac, band, exact, lower, points = lock_point(folder, corner, log, site)
@@ -799,7 +803,8 @@ def side_by_side(pool, folder, corner, log):
     fit = fit_ring(folder, corner, band, exact, lower, points, log)
     cvi = vi_load(folder, corner, band, fit["v_lock"])
     block_file = folder / "blocks.txt"
-    write_blocks(block_file, corner, band, fit, exact, nkt_s, dac, poles.result(), offset.result() * 1e-12,
+    table = dac_table.result()
+    write_blocks(block_file, corner, band, fit, exact, nkt_s, table, poles.result(), offset.result() * 1e-12,
                  delays[0])
     block_minutes = (time.time() - started) / 60
 
@@ -815,6 +820,9 @@ def side_by_side(pool, folder, corner, log):
     show(f"lpf_pole1_mhz = {poles.result()[0] / 1e6:.3f}")
     show(f"lpf_pole2_mhz = {poles.result()[1] / 1e6:.3f}")
     show(f"bpd_offset_ps = {offset.result():.3f}")
+    show(f"dac_table_step_error_lsb = {table.step_error_lsb:.4f}")
+    show(f"dac_table_worst_step_code = {table.worst_step_code}")
+    show(f"dac_step_lsb_at_preset = {table.step_lsb(min(int(exact), 254)):.4f}")
     show(f"block_minutes = {block_minutes:.2f}")
 
     model_build.result()
