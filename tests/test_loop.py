@@ -66,25 +66,40 @@ def test_standin_needs_the_lines_it_replaces(tmp_path, monkeypatch):
         loop.standin_analog(tmp_path, {"f0": 1e9})
 
 
-def test_blocks_file_grid_is_the_dac_level(tmp_path):
-    dac = loop.blocks.DacTransfer(0.76, [0.001 * 2 ** bit for bit in range(8)], 1.015)
+def dac_table(step_code=None, extra=0.0):
+    """1 mV a code from 0.76 V, with the codes from step_code up raised by extra volts."""
+    volts = [0.76 + 0.001 * code + (extra if step_code is not None and code >= step_code else 0) for code in range(256)]
+    static = loop.blocks.DacTransfer(volts[0], [0.001 * 2 ** bit for bit in range(8)], volts[-1])
+    return loop.blocks.DacTable(volts, static)
+
+
+def test_blocks_file_grid_is_the_dac_table(tmp_path):
+    dac = dac_table(140, 0.0005)
     fit = {"codes": [133, 139, 140, 146], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
     path = tmp_path / "blocks.txt"
     loop.write_blocks(path, {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 139.17, 23.6e-12, dac,
                       (7.9e6, 15.4e6), 0.04e-12, 294e-12)
     keys = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if not line.startswith("#"))
-    assert keys["ring_vctrl_v"].split() == ["0.893000", "0.899000", "0.900000", "0.906000"]
+    assert keys["ring_vctrl_v"].split() == ["0.893000", "0.899000", "0.900500", "0.906500"]
+    table = [float(volt) for volt in keys["dac_table_v"].split()]
+    assert len(table) == 256 and table[139] == 0.899 and table[140] == 0.9005 and table[255] == 1.0155
     assert keys["ring_mhz_band_27"].split() == ["993.00000", "999.80000", "1000.90000", "1007.00000"]
     assert keys["lock_code_n20"] == "139.1700" and keys["nkt_ps_n20"] == "23.6000"
     assert keys["lpf_pole1_mhz"] == "7.9000" and keys["lpf_pole2_mhz"] == "15.4000"
 
 
-def test_blocks_file_needs_rising_dac(tmp_path):
-    dac = loop.blocks.DacTransfer(0.76, [0.001] * 7 + [-0.2], 0.6)
+def test_blocks_file_needs_the_dac_table(tmp_path):
+    static = loop.blocks.DacTransfer(0.76, [0.001 * 2 ** bit for bit in range(8)], 1.015)
     fit = {"codes": [120, 127, 128, 134], "hertz": [993e6, 999.8e6, 1000.9e6, 1007e6]}
-    with pytest.raises(loop.BenchError, match="do not rise"):
+    with pytest.raises(loop.BenchError, match="table over every code"):
         loop.write_blocks(tmp_path / "blocks.txt", {"name": "tt", "vdd": 1.8, "temp": 27}, 27, fit, 127.5,
-                          23.6e-12, dac, (7.9e6, 15.4e6), 0.0, 294e-12)
+                          23.6e-12, static, (7.9e6, 15.4e6), 0.0, 294e-12)
+    assert not (tmp_path / "blocks.txt").exists()
+
+
+def test_blocks_file_needs_rising_dac():
+    with pytest.raises(loop.blocks.MeasureError, match="does not rise"):
+        dac_table(128, -0.0015)
 
 
 def test_loop_deck_saves_only_its_probes():

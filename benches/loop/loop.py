@@ -661,6 +661,8 @@ def write_blocks(path, corner, band, fit, exact, nkt_s, dac, poles_hz, offset_s,
     grid is the table's level at each fitted code, not the vctrl read in the open-loop run, which sits
     0.1 mV lower at tt under the DAC's clock, so the model's code-to-frequency map goes through the
     measured points exactly."""
+    if not isinstance(dac, blocks.DacTable):
+        raise BenchError("the model's step file needs the DAC's table over every code, not its single-bit levels")
     volts = [dac.vctrl(code) for code in fit["codes"]]
     if np.any(np.diff(volts) <= 0):
         raise BenchError(f"the DAC's levels do not rise over codes {fit['codes']}")

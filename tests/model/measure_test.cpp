@@ -149,7 +149,15 @@ double tone_bandwidth_or_nan(const ToneCase& data) {
   }
 }
 
-const char* kBlocks =
+// vctrl 0.55 V at code 0 and 2.5 mV a code, with the codes below `below` lowered by `extra` codes, so
+// the step from below - 1 to below is 1 + extra codes
+std::string dac_table(const std::string& suffix, int below = 0, double extra = 0) {
+  std::string line = "dac_table_v" + suffix + " =";
+  for (int code = 0; code < 256; code++) line += text(" %.7f", 0.55 + 0.0025 * (code - (code < below ? extra : 0.0)));
+  return line + "\n";
+}
+
+const std::string kBlocksUntabled =
     "corner = tt\nvdd_v = 1.8\ntemp_c = 27\nsource = schematic\nrun = test input\n"
     "dac_zero_v = 0.55\ndac_bit_v = 0.0025 0.005 0.01 0.02 0.04 0.08 0.16 0.32\n"
     "lpf_pole1_mhz = 8.2\nlpf_pole2_mhz = 16.4\n"
@@ -158,13 +166,16 @@ const char* kBlocks =
     "ring_mhz_band_30 = 1000 1250 1500\n"
     "bpd_offset_ps = 0\ndiv_delay_ps = 400\n";
 
+const std::string kBlocks = kBlocksUntabled + dac_table("");
+
 // the same tuning path 1% faster at 67 C, measured in band 30 alone
-const char* kWarm =
+const std::string kWarm =
     "drift_n = 16\nwarm_temp_c = 67\ncool_temp_c = -13\n"
     "dac_zero_v_warm = 0.55\ndac_bit_v_warm = 0.0025 0.005 0.01 0.02 0.04 0.08 0.16 0.32\n"
     "ring_vctrl_v_warm = 0.4 0.8 1.2\nring_mhz_warm_band_30 = 1010 1262.5 1515\n"
     "dac_zero_v_cool = 0.55\ndac_bit_v_cool = 0.0025 0.005 0.01 0.02 0.04 0.08 0.16 0.32\n"
-    "ring_vctrl_v_cool = 0.4 0.8 1.2\nring_mhz_cool_band_30 = 990 1237.5 1485\n";
+    "ring_vctrl_v_cool = 0.4 0.8 1.2\nring_mhz_cool_band_30 = 990 1237.5 1485\n" + dac_table("_warm") +
+    dac_table("_cool");
 
 std::string scratch = "build/model";
 
@@ -516,7 +527,8 @@ int main(int argc, char** argv) {
   // one side of the drift alone, as at ss_hot and ff_cold
   {
     std::string warm_only = std::string(kBlocks) + kWarm;
-    for (const char* key : {"cool_temp_c", "ring_vctrl_v_cool", "ring_mhz_cool_band_30", "dac_zero_v_cool", "dac_bit_v_cool"})
+    for (const char* key : {"cool_temp_c", "ring_vctrl_v_cool", "ring_mhz_cool_band_30", "dac_zero_v_cool", "dac_bit_v_cool",
+                            "dac_table_v_cool"})
       warm_only.replace(warm_only.find(key), 0, "# ");
     Blocks blocks;
     const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_warm_only.txt", warm_only)); });
@@ -528,7 +540,7 @@ int main(int argc, char** argv) {
     std::string table = "dac_table_v =";
     for (int code = 0; code < 256; code++) table += text(" %.7f", 0.55 + 0.0025 * (code + (code >= 128 ? 0.5 : 0.0)));
     Blocks blocks;
-    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_table.txt", std::string(kBlocks) + table + "\n")); });
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_table.txt", kBlocksUntabled + table + "\n")); });
     const Dac dac(blocks.nominal);
     const double lsb = read ? dac.lsb_v() : 0;
     check("dac_table_read", read && std::fabs(lsb - 0.0025 * 255.5 / 255) < 1e-9 &&
@@ -537,27 +549,25 @@ int main(int argc, char** argv) {
                                 std::fabs(dac.code_at(0.55 + 0.0025 * 10.25) - 10.25) < 1e-6 &&
                                 std::fabs(dac.code_at(0.55 + 0.0025 * 130) - 129.5) < 1e-6,
           text("mean step %.6f V, step at 127 %.6f V", lsb, read ? dac.step_v(127.4) : 0));
-    const Dac bits(read_blocks(write_blocks("test_bits.txt", kBlocks)).nominal);
-    check("dac_bits_without_table", std::fabs(bits.volts(255) - (0.55 + 0.0025 * 255)) < 1e-9 &&
-                                        std::fabs(bits.step_v(127.5) - 0.0025) < 1e-9);
+    const Blocks untabled = read_blocks(write_blocks("test_bits.txt", kBlocksUntabled));
+    check("dac_without_table_fails", throws([&] { Dac bits(untabled.nominal); }));
     std::string short_table = table.substr(0, table.rfind(' '));
     check("dac_table_short_fails",
-          throws([&] { read_blocks(write_blocks("test_table_short.txt", std::string(kBlocks) + short_table + "\n")); }));
+          throws([&] { read_blocks(write_blocks("test_table_short.txt", kBlocksUntabled + short_table + "\n")); }));
     std::string falling = table;
     falling.replace(falling.find(" 0.5525000"), 10, " 0.5400000");
     check("dac_table_falling_fails",
-          throws([&] { read_blocks(write_blocks("test_table_falling.txt", std::string(kBlocks) + falling + "\n")); }));
+          throws([&] { read_blocks(write_blocks("test_table_falling.txt", kBlocksUntabled + falling + "\n")); }));
     std::string garbled = table;
     garbled.replace(garbled.find(" 0.5525000"), 10, " 0.55x5000");
     check("dac_table_garbled_fails",
-          throws([&] { read_blocks(write_blocks("test_table_garbled.txt", std::string(kBlocks) + garbled + "\n")); }));
+          throws([&] { read_blocks(write_blocks("test_table_garbled.txt", kBlocksUntabled + garbled + "\n")); }));
     std::string message;
     try {
       blocks.require_rows();
     } catch (const std::exception& error) {
       message = error.what();
     }
-    Blocks untabled = read_blocks(write_blocks("test_bits.txt", kBlocks));
     std::string untabled_message;
     try {
       untabled.require_rows();
@@ -625,6 +635,48 @@ int main(int argc, char** argv) {
     check("step_sign", sized && errors[25] < -80 && errors[25] > -110 && std::fabs(errors[24]) < 20,
           sized ? text("%.1f ps at the step, %.1f ps before", errors[25], errors[24]) : "no trajectory");
     check("step_settles", lock_error < 30, text("lock error %.2f ps over the last 40 cycles", lock_error));
+  }
+
+  // the step command reads the DAC from the table: a step of 2 codes where the loop holds (100/101)
+  // widens the hold's limit cycle, the same step far below it (30/31) leaves the run as it was, and a
+  // file without a table or with a garbled one is refused
+  {
+    struct Trajectory {
+      double lock_error = NAN;
+      std::vector<double> errors;
+    };
+    auto stepped = [](const std::string& body, const std::string& name) {
+      StepSettings settings;
+      settings.band = 20;
+      settings.preset_code = (0.8 - 0.55) / 0.0025;
+      settings.divide_ratio = 20;
+      settings.step_cycle = 25;
+      settings.cycles = 200;
+      Trajectory run;
+      run.lock_error = step_response(read_blocks(write_blocks(name + ".txt", body)), settings, scratch + "/" + name + ".csv");
+      std::ifstream csv(scratch + "/" + name + ".csv");
+      std::string line;
+      std::getline(csv, line);
+      while (std::getline(csv, line)) run.errors.push_back(std::stod(line.substr(line.find(',') + 1)));
+      return run;
+    };
+    Trajectory even, at_lock, far;
+    const bool ran = !throws([&] {
+      even = stepped(kBlocks, "test_step_even");
+      at_lock = stepped(kBlocksUntabled + dac_table("", 101, 1), "test_step_at_lock");
+      far = stepped(kBlocksUntabled + dac_table("", 31, 1), "test_step_far");
+    });
+    double apart = ran ? 0 : INFINITY;
+    for (size_t i = 0; ran && i < even.errors.size() && i < far.errors.size(); i++)
+      apart = std::fmax(apart, std::fabs(far.errors[i] - even.errors[i]));
+    check("step_table_step_at_lock", ran && at_lock.lock_error > 2 * even.lock_error,
+          text("lock error %.2f ps with the step, %.2f ps without", at_lock.lock_error, even.lock_error));
+    check("step_table_step_far", ran && far.errors.size() == 200 && apart < 0.5,
+          text("%.3f ps apart at most", apart));
+    check("step_without_table_fails", throws([&] { stepped(kBlocksUntabled, "test_step_untabled"); }));
+    std::string garbled = kBlocks;
+    garbled.replace(garbled.find(" 0.8000000"), 10, " 0.80OOOOO");
+    check("step_garbled_table_fails", throws([&] { stepped(garbled, "test_step_garbled"); }));
   }
 
   // test conditions of the library, on pll_core started in lock at 1000 MHz (band 20, 1.25 MHz a code)
