@@ -20,8 +20,8 @@ after the falling edge that loads it, after the register's switching charge. The
 current, so once settled vctrl is the current times R0, and the filter's lag does not enter the table. The
 currents are scaled onto the static levels at codes 0 and 255, which the short operating-point deck still
 measures. The model reads the table and never adds single-bit levels. The single-bit levels stay in the file
-for reference only (dac_bit_v), and a file without a table (the loop bench's step file) is refused by the
-rows.
+for reference only (dac_bit_v), and a file without a table is refused by the rows and by the `step`
+command. The loop bench measures the same table for its step file.
 
 | Figure | Meaning |
 |---|---|
