@@ -61,11 +61,11 @@ class VerilatedEstimator : public Estimator {
   bool converged() const { return model_->converged; }
   bool failed() const { return model_->failed; }
 
-  // Taps as signed integers: 25 bits in the logic, 20 of them fraction
+  // Taps as signed integers: 28 bits in the logic, 23 of them fraction
   std::vector<int32_t> taps() const {
     std::vector<int32_t> values;
     const auto& stored = model_->rootp->gain_lms__DOT__taps;
-    for (size_t i = 0; i < stored.size(); i++) values.push_back(int32_t(stored[i] << 7) >> 7);
+    for (size_t i = 0; i < stored.size(); i++) values.push_back(int32_t(stored[i] << 4) >> 4);
     return values;
   }
 

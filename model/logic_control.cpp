@@ -10,7 +10,7 @@ namespace paced {
 
 namespace {
 
-constexpr int kTapFraction = 20, kTapWidth = 25;
+constexpr int kTapFraction = 23, kTapWidth = 28;
 
 template <class Model>
 class ControlLogic : public Logic {

@@ -11,7 +11,7 @@ namespace {
 
 // Verilated pll_core with the reset values it was built with
 constexpr uint16_t kBuiltBeta = 7864, kBuiltAlpha = 246, kBuiltG = 4096;
-constexpr int kTapFraction = 20, kTapWidth = 25;
+constexpr int kTapFraction = 23, kTapWidth = 28;
 
 class CoreLogic : public Logic {
  public:

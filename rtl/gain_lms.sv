@@ -1,10 +1,9 @@
 // Loop-gain estimator in instrumental-variable form. X, the running sum of code - integral, and
 // the detector sign e pass through the same second-order high-pass, an adaptive FIR on X predicts
-// -e, and each tap is corrected by the prediction error times the modulator's s at the tap's lag.
-// g is the sum of the taps, and a serial divider refreshes 1/g every 32 cycles. The step size
-// halves as the training ages, from 2^-7 down to 2^-11, and freeze holds taps, g and 1/g.
-// Enabling, clearing freeze and a reload restart that ladder. A reload, and a failure, put the
-// taps back on g preset, and 1/g follows within 20 cycles.
+// -e, and g is the sum of the FIR's taps. The taps train fast along two fixed shapes, the loop's
+// mean response and its stretch from the slow to the fast corner, and slowly tap by tap, each with
+// the modulator's s at the tap's lag as the instrument. The fast step halves as the training ages,
+// freeze holds taps, g and 1/g, and a serial divider refreshes 1/g every 32 cycles.
 module gain_lms #(
   parameter int          TAPS    = 8,
   parameter int          LAG     = 1,
@@ -25,15 +24,15 @@ module gain_lms #(
   output logic        converged, failed
 );
 
-  // The step size starts at 2^-MuStartShift for the first 2^FirstGearBits cycles and halves each
-  // time the training age doubles. p carries 3 fraction bits and the instrument 6, so the taps
-  // carry 9 + MuFinalShift fraction bits and the last gear moves a tap by one LSB.
+  // The fast step is 2^-9 for the first 2^FirstGearBits cycles and halves each time the training
+  // age doubles, down to 2^-13. The tap-by-tap step is 2^-14 throughout, which is the taps' LSB for
+  // p with 3 fraction bits times s with 6. A build without the fast path (the one-tap build) runs
+  // the tap-by-tap update on the ladder 2^-7 to 2^-11 instead.
+  localparam bit Shaped        = TAPS == 8 && LAG == 1;
   localparam int HighPassShift = 8;
-  localparam int MuStartShift  = 7;
-  localparam int MuFinalShift  = 11;
-  localparam int TapFraction   = 9 + MuFinalShift;
+  localparam int Gears         = 4;
   localparam int FirstGearBits = 13;
-  localparam int Gears         = MuFinalShift - MuStartShift;
+  localparam int TapFraction   = 23;
   localparam int AgeWidth      = FirstGearBits + Gears;
   localparam int TapWidth      = TapFraction + 5;
   localparam int CoefficientShift = TapFraction - 7;
@@ -41,8 +40,8 @@ module gain_lms #(
   localparam int SumWidth      = TapWidth + $clog2(TAPS) + 1;
 
   // Convergence is judged at the final step size only: g must move by at most g/64 in each of four
-  // windows of 4096 cycles in a row. The tap sum's slowest mode at 2^-11 is about 4 ms, far longer
-  // than these windows, so the flag can rise while g still creeps towards G.
+  // windows of 4096 cycles in a row. The taps' own update at 2^-14 is far slower than these windows,
+  // so the flag can rise while g still creeps towards G.
   localparam int WindowBits      = 12;
   localparam int StableWindows   = 4;
   localparam int StableShift     = 6;
@@ -54,9 +53,8 @@ module gain_lms #(
   localparam logic signed [TapWidth-1:0] TapMax = {1'b0, {(TapWidth-1-CoefficientShift){1'b1}}, {CoefficientShift{1'b0}}};
   localparam logic signed [TapWidth-1:0] TapMin = {1'b1, {(TapWidth-1){1'b0}}};
 
-  // Share of g_preset in each tap, in sixteenths, spread like the response between the ss_hot and
-  // ff_cold model runs over lags 2 to 7. Lags outside the FIR fold into its first or last tap, so
-  // the shares always add up to one.
+  // Share of g_preset in each tap without the fast path, in sixteenths, spread over lags 2 to 7.
+  // Lags outside the FIR fold into its first or last tap, so the shares always add up to one.
   function automatic int preset_sixteenths(input int tap);
     int lag_sixteenths[8] = '{0, 0, 4, 5, 3, 2, 1, 1};
     int total = 0;
@@ -67,6 +65,44 @@ module gain_lms #(
       if (index == tap) total += lag_sixteenths[lag];
     end
     return total;
+  endfunction
+
+  // Fast-path shapes over taps 0 to 7, in 64ths: the mean of the loop's normalised response at tt,
+  // ss_hot and ff_cold, which adds up to one and also spreads g preset, and the stretch from
+  // ss_hot to ff_cold, which adds up to zero.
+  function automatic int shape_weight(input int tap);
+    int weights[8] = '{2, 25, 22, 11, 4, 1, 0, -1};
+    int weight = 0;
+    for (int index = 0; index < 8; index++)
+      if (index == tap) weight = weights[index];
+    return weight;
+  endfunction
+
+  function automatic int stretch_weight(input int tap);
+    int weights[8] = '{2, 14, 1, -6, -5, -3, -2, -1};
+    int weight = 0;
+    for (int index = 0; index < 8; index++)
+      if (index == tap) weight = weights[index];
+    return weight;
+  endfunction
+
+  // Instrument weights of the two fast coefficients, in eighths. They are the shapes times the
+  // inverse of the shapes' Gram matrix under the instrument's correlation (tridiagonal 2, -1),
+  // so that each coefficient trains at the same rate and apart from the other.
+  function automatic int shape_instrument_weight(input int tap);
+    int weights[8] = '{0, 16, 32, 26, 14, 6, 3, 0};
+    int weight = 0;
+    for (int index = 0; index < 8; index++)
+      if (index == tap) weight = weights[index];
+    return weight;
+  endfunction
+
+  function automatic int stretch_instrument_weight(input int tap);
+    int weights[8] = '{3, 2, -31, -35, -21, -10, -6, -1};
+    int weight = 0;
+    for (int index = 0; index < 8; index++)
+      if (index == tap) weight = weights[index];
+    return weight;
   endfunction
 
   // Input register. early arrives from the falling-edge retiming flop, half a cycle before this
@@ -220,7 +256,7 @@ module gain_lms #(
     else
       prediction_error <= prediction_next;
 
-  // enable edge, training age and step size mu = 2^(boost - MuFinalShift)
+  // enable edge, training age and gear: the fast step is 2^(boost - 13)
   logic        enable_last, freeze_last, trained, adapting, restart, following_preset;
   logic [AgeWidth-1:0] age;
   logic [2:0]          boost;
@@ -252,8 +288,49 @@ module gain_lms #(
         age <= age + 1'b1;
     end
 
-  // Tap update, two cycles behind the products: the instrument entry LAG + i + 2 is the one that was
-  // at LAG + i when they were formed.
+  // Fast instruments: s weighted over the taps' lags, in the instrument's format. They are formed
+  // from entries LAG + i + 1, which are LAG + i + 2 when they meet p, and their products with p are
+  // registered once more, so the fast path acts one cycle after the tap-by-tap path.
+  function automatic logic signed [9:0] instrument_from_eighths(input logic signed [17:0] value);
+    logic signed [17:0] scaled;
+    scaled = (value + 18'sd4) >>> 3;
+    if (scaled > 18'sd511)
+      return 10'sh1FF;
+    else if (scaled < -18'sd512)
+      return 10'sh200;
+    else
+      return scaled[9:0];
+  endfunction
+
+  logic signed [17:0] shape_sum, stretch_sum;
+  logic signed [9:0]  shape_instrument, stretch_instrument;
+  logic signed [16:0] shape_product, stretch_product;
+
+  always_comb begin
+    shape_sum   = '0;
+    stretch_sum = '0;
+    for (int i = 0; i < TAPS; i++) begin
+      shape_sum   += 18'(32'(instrument[LAG+i+1]) * shape_instrument_weight(i));
+      stretch_sum += 18'(32'(instrument[LAG+i+1]) * stretch_instrument_weight(i));
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      shape_instrument   <= '0;
+      stretch_instrument <= '0;
+      shape_product      <= '0;
+      stretch_product    <= '0;
+    end else if (Shaped) begin
+      shape_instrument   <= instrument_from_eighths(shape_sum);
+      stretch_instrument <= instrument_from_eighths(stretch_sum);
+      shape_product      <= prediction_error * shape_instrument;
+      stretch_product    <= prediction_error * stretch_instrument;
+    end
+
+  // Tap update, two cycles behind the FIR products: the instrument entry LAG + i + 2 is the one that
+  // was at LAG + i when they were formed. The fast term is in 2^-15 and moves by 2^-(18 - boost),
+  // rounded, into the taps' 23 fraction bits.
   logic signed [TapWidth-1:0] taps_next [TAPS];
   logic                       tap_at_rail;
 
@@ -261,9 +338,16 @@ module gain_lms #(
     tap_at_rail = 1'b0;
     for (int i = 0; i < TAPS; i++) begin
       logic signed [16:0]       product;
-      logic signed [TapWidth:0] moved;
+      logic signed [23:0]       fast;
+      logic signed [TapWidth:0] step, moved;
       product = prediction_error * instrument[LAG+i+2];
-      moved   = (TapWidth+1)'(taps[i]) - ((TapWidth+1)'(product) <<< boost);
+      fast    = 24'(32'(shape_product) * shape_weight(i)) + 24'(32'(stretch_product) * stretch_weight(i));
+      fast    = (fast + (24'sd16 >>> boost)) >>> (3'd5 - boost);
+      if (Shaped)
+        step = (TapWidth+1)'(product) + (TapWidth+1)'(fast);
+      else
+        step = (TapWidth+1)'(product) <<< (3'd3 + boost);
+      moved = (TapWidth+1)'(taps[i]) - step;
       if (moved > (TapWidth+1)'(TapMax)) begin
         taps_next[i] = TapMax;
         tap_at_rail  = 1'b1;
@@ -276,6 +360,8 @@ module gain_lms #(
   end
 
   function automatic logic signed [TapWidth-1:0] preset_tap(input logic [15:0] preset, input int tap);
+    if (Shaped)
+      return TapWidth'($signed({1'b0, preset}) * shape_weight(tap)) <<< (TapFraction - 18);
     return TapWidth'({1'b0, preset} * 21'(preset_sixteenths(tap))) <<< (TapFraction - 16);
   endfunction
 

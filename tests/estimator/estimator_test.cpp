@@ -247,7 +247,7 @@ TrackingRun tracking_run(const LoopSettings& settings, double g_preset, bool obs
     loop.cycle();
     // A failure reloads the taps from g preset, so the one-tap estimate is its tap before the failure.
     if (observers && k >= kWarmUp && std::isnan(one_tap_before_failure)) {
-      const double tap = one_tap.taps()[0] / double(1 << 20);
+      const double tap = one_tap.taps()[0] / double(1 << 23);
       if (one_tap.failed()) {
         one_tap_before_failure = one_tap_samples ? one_tap_sum / one_tap_samples : NAN;
       } else if (k >= kWarmUp + window_start) {

@@ -62,12 +62,14 @@ module estimator_tb;
   endfunction
 
   // taps of the eight-tap build as one word, to see whether any moved
-  function automatic logic [8*25-1:0] taps_now();
-    for (int i = 0; i < 8; i++) taps_now[25*i +: 25] = eight.taps[i];
+  localparam int TapBits = $bits(eight.taps[0]);
+
+  function automatic logic [8*TapBits-1:0] taps_now();
+    for (int i = 0; i < 8; i++) taps_now[TapBits*i +: TapBits] = eight.taps[i];
   endfunction
 
-  function automatic logic [8*25-1:0] preset_taps(input logic [15:0] preset);
-    for (int i = 0; i < 8; i++) preset_taps[25*i +: 25] = eight.preset_tap(preset, i);
+  function automatic logic [8*TapBits-1:0] preset_taps(input logic [15:0] preset);
+    for (int i = 0; i < 8; i++) preset_taps[TapBits*i +: TapBits] = eight.preset_tap(preset, i);
   endfunction
 
   // cycles until g and 1/g read a preset's value
@@ -81,7 +83,7 @@ module estimator_tb;
 
   task automatic eight_tap_checks();
     int cycles, moved;
-    logic [8*25-1:0] held;
+    logic [8*TapBits-1:0] held;
     logic [15:0] g_held, g_inv_held;
 
     // before the first enable the taps follow g preset
