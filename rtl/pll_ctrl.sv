@@ -197,8 +197,18 @@ module pll_ctrl #(
 
   // The estimator keeps its converged flag while its enable is low, which is the case through a
   // relock and for 2048 cycles after the new lock, so status shows it only while it runs.
+  // The estimator clears converged on the edge after its enable rises, so status waits that edge
+  // too, or a relock would show the old flag for one cycle.
+  logic estimator_was_running;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      estimator_was_running <= 1'b0;
+    else
+      estimator_was_running <= estimator_running;
+
   assign estimator_running = estimator_enable && estimating;
-  assign converged_shown   = converged && estimator_running && !failed;
+  assign converged_shown   = converged && estimator_running && estimator_was_running && !failed;
 
   // Loop datapath. The estimator runs once lock is seen with its enable bit set, and while that
   // bit is clear the taps follow g preset.
