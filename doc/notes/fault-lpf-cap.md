@@ -41,11 +41,32 @@ ngspice start-up lines, and the fit read 0.89 and 5.07 MHz with a miss of 0.0000
 10.02 MHz without the slip). The whole bench under the fault, and so the model's cold_start at ss_hot, was
 not run.
 
-## Replaced
+## On the resized filter
 
-The capacitor slip is no longer in the project. The filter has since been resized for poles near 8 and 16 MHz
-(the note "Tuning filter poles"), so the patch no longer applies to pll_lpf. It also never counted, because
-bench model stopped at ss_hot on its own two-pole fit. Now that bench model reads the DAC as a table over every code, a
-weight slip in the DAC reaches the model's rows without tripping a check of the bench, as long as the transfer
-still rises at every code. The circuit fault for a model row is now the DAC's top cell at 160 units (the note
-"The DAC's top cell at 160 units").
+The filter has since been resized for poles near 8 and 16 MHz (the note "Tuning filter poles"), so the old patch no
+longer applied. Since bench model reads the DAC as a table over every code, we first tried a weight slip in the DAC:
+its top cell at 256 units, then at 160 units, where 128 were meant. Bench model on a patched copy at all three
+corners (design runs of `signoff sim signoff/pll.toml model` on commit 8d04160 with the 160-unit patch) read the table's
+step error as 27.2 LSB at tt and 27.5 LSB at ff_cold, and the model moved: g 22% under G at tt and 117% over it at
+ff_cold, where the loop no longer tracked. But at every corner the bench's noise deck found vctrl off the value it
+interpolates from the DAC's end points (0.869 V against 0.894 V at code 107 at tt), so the model ran without device
+noise and exited with an error, and at ss_hot the bench stopped there. A run that gives no value is no catch, so the
+DAC slip was dropped.
+
+The planted fault is the capacitor slip again, on the resized filter: the first section's MIM capacitor with mult 40
+where 4 is meant. It is named on response_share, the share of the loop's response within the estimator's eight
+lags, which the filter's poles set. Design runs of bench model on a patched copy of commit 8d04160 read, against the
+runs of the same commit without the patch (the runs that wrote the block files in tests/cases):
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| filter poles (MHz) | 7.63, 17.16 to 1.46, 10.66 | 5.98, 13.27 to 1.09, 8.26 | 9.69, 22.70 to 1.97, 13.33 |
+| response_share (at least 0.98) | 0.998 to 0.679 | 0.990 to 0.557 | 1.000 to 0.793 |
+| bandwidth_ref1ps (MHz) | 1.662 to 1.719 | 2.083 to 1.216 | 1.603 to 2.417 |
+| gain_estimate (%) | 6.05 to 1.59 | 1.59 to 46.53 | 4.12 to 20.57 |
+| single_tap_bias | 0.599 to 1.027 | 0.845 to 1.566 | 0.589 to 0.808 |
+| cold_start (us) | 13.81 to 15.09 | 13.81 to 28.91 | 13.81 to 13.81 |
+| jitter (ps, estimate) | 17.1 to 42.0 | 16.4 to 52.3 | 18.3 to 31.4 |
+
+response_share fails at every corner and every bench run under the slip gave all its values. At tt the estimator
+still finds the gain, so the bandwidth holds, but the response it trains on is no longer the loop's.
