@@ -103,7 +103,7 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - No row of the closed loop could be judged in CI. The whole transistor loop at tt ran over two hours without finishing, so lock, spur, power and model agreement were all unmeasured.
      - serious
      - The specification's two runs at every corner. A settling run keeps bias, DAC, filter and detector as transistors with the logic acting, and replaces the ring and divider by a phase integrator fitted at the corner. Ten reference cycles on transistors alone, started in lock, then show the count and the sign of the correction and give the spur and the power.
-     - Bench ``loop`` at tt, ss_hot and ff_cold: rows lock_typical, lock_corners, reference_spur, analog_power, model_agreement and the project's own loop_count and loop_sign. The whole transistor loop is ``make loop-full``, outside CI; its runs are recorded in ``doc/notes/loop-whole-transistor.md``.
+     - Bench ``loop`` at tt, ss_hot and ff_cold: rows lock_typical, lock_corners, reference_spur, analog_power, model_agreement and the project's own loop_count and loop_sign. The whole transistor loop is ``make loop-full``, outside CI; its runs are recorded in the note "The whole transistor loop at tt".
    * - L2
      - A new user's ``make loop`` ran the whole transistor loop for over two hours.
      - moderate
@@ -113,12 +113,12 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
      - The loop's gain was wrong for 83 cycles after reset. The loop filter's steps read zero for 17 cycles, then were 16 times too large for 32 cycles, because the serial divider's first 1/g came from g = 0. The whole transistor loop at tt rang at 140 ps and missed 30 ps (63.3 ps).
      - serious
      - The taps, the divisor, 1/g and the loop filter's products come out of reset holding the values of the reset values of g preset, beta and alpha, which the registers share.
-     - Icarus benches ``core`` and ``pll_ctrl`` check the proportional step on each of the first 100 cycles after reset; the logic bench's case ``first_step``; the whole transistor loop on the repaired logic (``doc/notes/loop-whole-transistor.md``).
+     - Icarus benches ``core`` and ``pll_ctrl`` check the proportional step on each of the first 100 cycles after reset; the logic bench's case ``first_step``; the whole transistor loop on the repaired logic (the note "The whole transistor loop at tt").
    * - E1
      - gain_settling could not be met at a 1-code step, and a coarse training step was biased (1.19 to 1.20 G at 2 or 4 codes).
      - serious
      - One step for training and tracking, chosen by the model. The bias at 2 codes is the estimator measuring the detector's gain for its own dither while the bandwidth follows the small-signal gain 2p(0); at 2 codes the dither is most of the detector's input. The model chose 1 code, the reset value of the step register.
-     - Model row gain_settling, worst of eight seeds from the register's default g preset, with the same from 0.6 and 1.5 of G printed beside it, at tt, ss_hot and ff_cold. ``doc/notes/model-quantizer-step.md`` and ``model-estimator-dither-bias.md``.
+     - Model row gain_settling, worst of eight seeds from the register's default g preset, with the same from 0.6 and 1.5 of G printed beside it, at tt, ss_hot and ff_cold. the note "Loop model: one quantizer step for training and tracking" and ``model-estimator-dither-bias.md``.
    * - E2
      - The converged flag asserted with g/G at 1.136 and 1.112, just after a gear change slowed g.
      - serious
@@ -142,18 +142,18 @@ The first closed loop was reviewed after it landed, by reading its netlists, ben
    * - A1
      - The noise of the bias and V-to-I mirrors alone is over the jitter limit (21 to 40 ps rms behind a 2 MHz loop).
      - serious
-     - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (``doc/notes/bias-gate-filter.md``). The V-to-I runs at three times its first current with mirrors of 4 to 8 um length, its starving diodes are longer and wider (nmos 164/1, pmos 320/0.5), and vref is filtered near 400 kHz (``doc/notes/vi-flicker.md``).
-     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, ``doc/notes/noise-tuning-path.md``). On the extracted VCO the row read 20.2 ps, and 15.75 ps after the starving diodes and the V-to-I were resized. It still misses 15 ps (``signoff/pending``).
+     - pll_bias feeds its three sinks from one degenerated output diode, so the DAC's reference and the V-to-I's reference share one mirror, and that diode's gate line is filtered at 1.7 kHz (4.7 Mohm and about 25 pF). A pole near 100 kHz would add more kT/C noise than it removes, so the pole sits below the jitter band (the note "Bias gate-line filter and its bypass"). The V-to-I runs at three times its first current with mirrors of 4 to 8 um length, its starving diodes are longer and wider (nmos 164/1, pmos 320/0.5), and vref is filtered near 400 kHz (the note "V-to-I and starving mirror: noise into the ring").
+     - .noise of the tuning path in bench ``model``, now at every corner, feeds the model's jitter row. At tt the tuning path fell from 39.5 to 8.4 ps by hand (first-order 2 MHz high-pass), and the model's jitter row from 1258 to 19.1 ps (schematic, the note "Noise of the tuning path and the ring at 800 MHz"). On the extracted VCO the row read 20.2 ps, and 15.75 ps after the starving diodes and the V-to-I were resized. It still misses 15 ps (``signoff/pending``).
    * - A2
      - The DAC loses charge at every major carry (2.3 codes at the 127/128 toggle).
      - serious
-     - An amplifier holds the dump at iout through a pmos follower, and each cell's output and dump switches are driven by equal inverters from the two outputs of its flop, so steering moves no drain node (``doc/notes/dac-carry-servo.md``).
+     - An amplifier holds the dump at iout through a pmos follower, and each cell's output and dump switches are driven by equal inverters from the two outputs of its flop, so steering moves no drain node (the note "DAC: charge lost at the major carries").
      - Row ``dac_carry`` of the DAC bench at every corner and both crossings: the 127/128 toggle reads -0.10 LSB at tt and -0.01 LSB at ss_hot, against -2.27 and -7.22 before, worst 0.17 LSB over all points (schematic). The loop case is the settling run at ss_hot, whose lock code sits at 127.3: with the repaired DAC and the committed ring it no longer slips (count and sign errors 0, 30.2 ps against 30). With the drawn VCO the lock point at ss_hot moved to band 31, code 156.8, away from the carry, and the loop bench's count and sign errors there are 0 (CI run of d548b53).
    * - A3
      - A die that warms or cools 35 to 45 K after lock rails the DAC, and the ring misses the range at both crossings.
      - serious
-     - pll_bias adds a branch whose current falls with temperature (a weak-inversion gate voltage across a diffusion resistor) to the core's in a ratio of fifteen to one, ahead of the output diode, so every output gets it and the DAC's span still tracks vctrl - vref. The ring at a fixed band and code moves -0.004 %/K at tt, against +0.43 %/K before (``doc/notes/bias-temperature.md``).
-     - Crossing rows of the project's own (``cross_*``: tuning, bias start-up, divider, detector and DAC at ss with -40 C and 1.71 V and at ff with 125 C and 1.71 V); model row ``temp_hold`` (lock temperature plus and minus 40 K over 10 ms at tt and ss_hot, ``doc/notes/model-temperature-drift.md``).
+     - pll_bias adds a branch whose current falls with temperature (a weak-inversion gate voltage across a diffusion resistor) to the core's in a ratio of fifteen to one, ahead of the output diode, so every output gets it and the DAC's span still tracks vctrl - vref. The ring at a fixed band and code moves -0.004 %/K at tt, against +0.43 %/K before (the note "Bias current against temperature").
+     - Crossing rows of the project's own (``cross_*``: tuning, bias start-up, divider, detector and DAC at ss with -40 C and 1.71 V and at ff with 125 C and 1.71 V); model row ``temp_hold`` (lock temperature plus and minus 40 K over 10 ms at tt and ss_hot, the note "Loop model: temperature drift after lock").
 
 Review of the updated plan
 --------------------------
@@ -171,7 +171,7 @@ Review of the updated plan
      - A 1-code step bounds g/G to about 7.4% rms error in 400 us at ss_hot, so the worst of eight seeds rarely stays inside 10%.
      - serious
      - s stays the instrument. The model compared 1 and 2 codes on the real corner files and chose 1 code, because at 2 codes g converges faster but to a value biased by the dither and the bandwidth rows fail.
-     - Model rows gain_settling and gain_estimate at three corners; ``doc/notes/model-quantizer-step.md``.
+     - Model rows gain_settling and gain_estimate at three corners; the note "Loop model: one quantizer step for training and tracking".
    * - P2
      - A 100 kHz filter on the bias lines breaks start-up.
      - serious
@@ -180,8 +180,8 @@ Review of the updated plan
    * - P3
      - The flow would constrain the wrong half-cycle path.
      - serious
-     - The flow (``flow/config.mk``, ``flow/pll_ctrl.sdc``) constrains early with an input delay and the code with an output delay, both against the falling reference edge, so each has half a period, and ``benches/flow/flow.py`` prints the slack of each path by name at both corners (``doc/notes/flow-timing.md``). In the routed run of 21 December (135 minutes on one core) early had +1.660 ns of setup slack at the slow corner, the worst path of the logic, and the code +4.067 ns.
-     - ``make flow`` (early_setup_slack_ns, code_setup_slack_ns and the three flow rows); its report parsing in ``tests/test_flow.py``; the flow rows stay in ``signoff/pending`` because the flow is too long for CI.
+     - The flow (``flow/config.mk``, ``flow/pll_ctrl.sdc``) constrains early with an input delay and the code with an output delay, both against the falling reference edge, so each has half a period, and ``benches/flow/flow.py`` prints the slack of each path by name at both corners (the note "The logic in the stock flow"). In the routed run of 21 December (135 minutes on one core) early had +1.660 ns of setup slack at the slow corner, the worst path of the logic, and the code +4.067 ns.
+     - ``make flow`` (early_setup_slack_ns, code_setup_slack_ns and the three flow rows); its report parsing in ``tests/test_flow.py``; bench flow runs it in CI since the narrower estimator (finding D2).
    * - P4
      - freeze_return cannot fail when the restore is broken.
      - serious
@@ -190,5 +190,108 @@ Review of the updated plan
    * - P5
      - The loop's CI budget was counted twice, and a fifth fault was ordered.
      - serious
-     - The project keeps four faults: the bias start-up branch, a filter capacitor slip, the estimator's update sign and a missing via in pll_vco. The DAC's bit swap was the circuit fault meant for a model row, but under it bench model stops at its own check that vctrl rises with the code and prints no model row, so the filter slip (ten times the first section's capacitor) took its place (``doc/notes/fault-lpf-cap.md``). The loop bench still takes 21 to 24 minutes a corner, which stays on the open list.
-     - Fault ``lpf_cap_mult`` with ``fails = "spec:cold_start"`` (cold_start 961 us against 13.8 us at tt in the CI run on commit 17ef19a; not counted, since at ss_hot bench model stops at its two-pole check of the filter, so the fault stands in ``signoff/pending``); CI wall time in each closing note; the open items ``loop_bench_time`` and ``ci_time``.
+     - The project keeps four faults: the bias start-up branch, a filter capacitor slip, the estimator's update sign and a missing via in pll_vco. The DAC's bit swap, then a DAC weight slip, stopped bench model at its own checks, so the filter slip took their place (note "The circuit fault that moves a model row", and finding K4 below).
+     - Fault ``lpf_cap_mult`` with ``fails = "spec:response_share"``; CI wall time and CPU minutes in each closing note.
+
+Review of the drawn VCO and the model's rows
+--------------------------------------------
+
+The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1, K2 and K5 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 20:32 to 20:34 UTC, and loop figures from design runs of bench loop on the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model added single-bit DAC levels, which put a 0.75-LSB step at 127/128 where the tt loop locked.
+     - serious
+     - Bench model measures the DAC's transfer at every code in the loop's own condition, and the model and the loop bench's model read that table alone (notes "Loop model: the DAC as a table" and "Loop bench: the model's DAC from the table").
+     - Row ``model_dac_step`` at three corners (0.030, 0.109 and 0.042 LSB, beside the DAC bench's dac_dnl); at tt the N = 16 lock point is code 128.55 with a table step of 1.019 LSB there; the step command's test without a table.
+   * - M2
+     - The note on two states at tt mistook the freeze test's 1.71 V window for the same supply.
+     - moderate
+     - The note "At tt the estimator held g 16% above G after calibration" and the open list are corrected, and M1 is fixed.
+     - freeze_return at tt (12.2%, open: the estimator's scatter between two readings, not two states).
+   * - M3
+     - The filter's poles sat at 5.4 and 12.4 MHz at tt, so eight taps missed the loop's tail at ss_hot.
+     - serious
+     - pll_lpf is resized with the DAC's output and the V-to-I's gate counted (note "Tuning filter poles").
+     - Rows ``lpf_pole1`` and ``lpf_pole2`` at tt (7.94 and 16.67 MHz), ``lpf_measure`` on a known pair; row ``response_share`` at three corners (0.998, 0.990, 1.000); bench loop on the new poles meets lock_corners (18.1, 11.2, 19.0 ps).
+   * - M4
+     - g does not settle within 400 us, since a 1-code step gives little training energy.
+     - serious
+     - The estimator trains fast along two fixed shapes of the loop's response and slowly tap by tap, with g the sum of the taps, at a 1-code step (28.9, 21.7 and 29.8 ps at tt, ss_hot and ff_cold). Five forms are compared in the note "Gain estimator: settling within 400 us".
+     - gain_settling at three corners (1183, 1193, 1189 us; 19, 13 and 21 of 24 runs stay within 10% from 400 us on), open after the recorded attempts.
+   * - M5
+     - G in the rows was taken at the target, not at the model's lock point.
+     - moderate
+     - G comes from N·KT at the lock point where the model's ring runs, with Kbpd = 2p(0), and the model prints the fixed g that gives 2.0 MHz (note "Loop model: G where the ring runs, the g for 2 MHz and the eight-lag share").
+     - gain_estimate at three corners (4.53, 1.36, 1.63%); g_for_2mhz_ratio 0.982, 1.015, 0.947.
+   * - D1
+     - The estimator's datapath took 30,314 of 35,431 cells.
+     - serious
+     - A 12x8 FIR with a register between the products and their sum, bit-true with the model. A sign-data update was tried and not kept, because it biased and slowed the taps (note "Gain estimator: a coarse instrument biased and slowed the taps").
+     - Bench flow prints the cells of each module after synthesis (``synth_cells_*``, parsing tested in ``tests/test_flow.py``); the flow rows in CI.
+   * - D2
+     - The flow routed on one thread and did not fit in CI.
+     - serious
+     - The flow takes the machine's cores, runs at 30% utilisation and 0.50 density, and is bench flow of ``signoff/pll.toml``.
+     - Rows logic_setup_slack, logic_hold_slack and logic_route in CI, with the bench's minutes.
+   * - D3
+     - Without lock, the logic tracked forever.
+     - serious
+     - Before lock, four windows in a row with a count other than 64 raise loss of lock; band search's end flags are status bits 9 and 10; converged is hidden while failed is set (note "Lock detection waited forever for a lock out of reach").
+     - Logic-bench cases ``lock_never_comes_slow``, ``lock_never_comes_fast``, ``search_end_flag_locked`` and ``converged_cleared_when_failed`` (the last open, since 400 ps of jitter no longer takes g to its rail at tt); bring-up cases ``lock_never_comes``, ``lock_never_comes_fast``, ``lock_never_recover`` and ``search_end_flag_locked``.
+   * - K3
+     - model_agreement compared two noiseless limit cycles, not the step's response.
+     - moderate
+     - Both runs start on one phase, the step's response is compared from the step until both have settled, and the hold's limit cycle is compared by amplitude and period (note "Model agreement over the step's response").
+     - model_agreement at three corners (5.16, 1.44, 0.91%); ``model_limit_cycle_amplitude`` (2.4, 37.9, 23.3%); the period printed as a stretch row.
+   * - K4
+     - The model-row fault caught nothing and cost a quarter of the sign-off.
+     - serious
+     - A DAC weight slip stopped bench model at its noise check at every corner, so the fault is the first section's capacitor at ten times its value on the resized filter, named on response_share (note "The circuit fault that moves a model row").
+     - Fault ``lpf_cap_mult`` in the faults group; design runs under it read response_share 0.679, 0.557 and 0.793.
+
+Review of the plan after the third review
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The redrawn VCO lowers N·KT and with it the estimator's training.
+     - serious
+     - The quantizer step is stated in picoseconds as well as codes (28.9 ps at tt for 1 code at N = 16), so the redraw can choose the step in codes again.
+     - gain_settling and gain_estimate in the redraw's rows; not built yet.
+   * - Q2
+     - A coarser step with faster poles breaks the jitter budget.
+     - serious
+     - The step stays at 1 code and the settling gain comes from the shaped two-rate form.
+     - jitter at tt with that step: 16.87 ps, modulator 3.65 ps (open).
+   * - Q3
+     - A relock with a new N kept a g that no longer fits.
+     - serious
+     - Unless freeze is set, the estimator restarts its ladder from the kept taps after a relock, and status hides converged through the relock and the restart's first edge.
+     - Logic-bench cases ``relock_new_n_16_to_20`` and ``relock_new_n_20_to_16`` at ss_hot: 2.22 and 2.09 MHz at 380 to 400 us after the lock flag.
+   * - Q4
+     - CI on a 2-core machine could pass 120 minutes.
+     - serious
+     - The benches and tests run side by side, and ``.ci/run`` prints its CPU minutes beside its wall time.
+     - CI's CPU minutes, against 200.
+   * - Q5
+     - The range sized for 40 K cannot hold lock over the whole temperature range.
+     - serious
+     - temp_hold drifts 40 K inside -40 to 125 C at every corner; relock past that is for the redraw.
+     - temp_hold at three corners (0 runs lost); the relock past 40 K is not built yet.

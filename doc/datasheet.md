@@ -40,13 +40,13 @@ pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_
 | 1 | N | [4:0], 12 to 20; any other value sets the N error bit and the old N stays in use | 16 |
 | 2 | beta | 0.16 | 7864 (0.12) |
 | 3 | alpha | 0.16 | 246 (beta/32) |
-| 4 | status | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] estimator converged, [3] estimator failed, [7:4] sequencer state, [8] N error (sticky, write 1 to clear) | 0 |
+| 4 | status | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] estimator converged, shown only while the estimator runs and has not failed, [3] estimator failed, [7:4] sequencer state, [8] N error (sticky, write 1 to clear), [9] the last band search ended on band 31 still counting slow, [10] it ended on band 0 still counting fast (both read 0 under manual band) | 0 |
 | 5 | band | [4:0]; the written value is used when manual band is set; reads the band in use | 16 |
 | 6 | DAC code | [7:0], read only | |
 | 7 | g | 4.12, read only | |
 | 8 | g preset | 4.12, used before the estimator runs, while it is off and after a failure | 4096 (1.0) |
 
-The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. The estimator starts 2048 cycles after lock when it is enabled. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
+The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acquire and 4 track. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. Before lock, four windows in a row with a count other than 64 raise loss of lock as well, so a loop whose lock never comes does not track forever. The estimator starts 2048 cycles after lock when it is enabled, and after every relock without freeze it restarts its step-size ladder from the kept taps. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
 ## Bring-up code
 
@@ -69,11 +69,13 @@ The sequencer states are 0 off, 1 bias start (64 cycles), 2 band search, 3 acqui
 | PLL_ERROR_NOT_LOCKED | the call needs a locked loop |
 | PLL_ERROR_SEQUENCER | the sequencer did not answer a request |
 | PLL_ERROR_LOCK_TIMEOUT | no lock within the lock limit |
+| PLL_ERROR_ABOVE_RANGE | no lock, and band search ended on band 31 still counting slow |
+| PLL_ERROR_BELOW_RANGE | no lock, and band search ended on band 0 still counting fast |
 | PLL_ERROR_CALIBRATION_FAILED | the estimator's failed flag |
 | PLL_ERROR_CONVERGE_TIMEOUT | no converged flag within the convergence limit |
 | PLL_ERROR_REGISTER | a register read back other than written or than found |
 
-The default limits are 5000 cycles for lock (five times the specification's cold start), 200000 for convergence and 8 for the sequencer to answer a request. `make bringup-test` runs 21 cases against the model at tt, among them an illegal N (11, 21 and 31), a calibration that fails (400 ps of reference jitter drives g under its rail), a lock that never comes (a blocks file whose ring cannot reach the target) and bus writes that are lost.
+The default limits are 5000 cycles for lock (five times the specification's cold start), 200000 for convergence and 8 for the sequencer to answer a request. `make bringup-test` runs 23 cases against the model at tt, among them an illegal N (11, 21 and 31), a calibration that fails (400 ps of reference jitter puts G under g's rail), a lock that never comes with the ring too slow or too fast (block files whose ring cannot reach the target) and bus writes that are lost. The calibration case is a listed miss on the current tt block file, because g does not reach its rail within the case's 4000 us.
 
 ## Results
 
@@ -160,23 +162,25 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | 0, 0 | div |
 | pll_bpd | decision offset | | | | 0.02, 2.56 ps | bpd |
 
-pll_vco measures 2730 by 121 um (3.31e5 um^2). Its devices sit in one row under a channel of metal3 tracks, with the bank's MIM capacitors above the channel, and the three stages and their ring tracks are alike. DRC (KLayout deck and Magic's full rules) is clean and LVS matches. The drawn wiring, about 200 fF on each ring node, takes the place of the schematic's fixed loads, so the schematic alone runs about 2.5 times faster than the drawn cell and is not used in any bench. The benches simulate Magic's capacitance-only extraction with the fingers of each device merged into one instance (`doc/notes/extraction-merged-fingers.md`).
+pll_vco measures 2730 by 121 um (3.31e5 um^2). Its devices sit in one row under a channel of metal3 tracks, with the bank's MIM capacitors above the channel, and the three stages and their ring tracks are alike. DRC (KLayout deck and Magic's full rules) is clean and LVS matches. The drawn wiring, about 200 fF on each ring node, takes the place of the schematic's fixed loads, so the schematic alone runs about 2.5 times faster than the drawn cell and is not used in any bench. The benches simulate Magic's capacitance-only extraction with the fingers of each device merged into one instance (the note "Extracted VCO: one instance per device").
 
 ![pll_vco as drawn](layout_vco.png)
 
-The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node. The V-to-I runs its degenerated pair from 600 uA tails, and its starving diodes are longer than the ring's starving devices (pmos 320/0.5, nmos 164/1), because their noise reaches the ring unfiltered (`doc/notes/vi-flicker.md`).
+The bias feeds the DAC, the V-to-I and the ring from one degenerated output diode whose gate line is filtered at 1.7 kHz, with the filter resistor shorted for about 3 us after start-up. A branch whose current falls with temperature is mixed in ahead of that diode, fifteen parts to one of the beta multiplier's, which makes the ring's frequency at a fixed code flat over temperature. The DAC's dump is servoed to iout, and each cell's two switches are driven from the two outputs of its flop, so steering across a carry moves no drain node. The V-to-I runs its degenerated pair from 600 uA tails, and its starving diodes are longer than the ring's starving devices (pmos 320/0.5, nmos 164/1), because their noise reaches the ring unfiltered (the note "V-to-I and starving mirror: noise into the ring").
 
 ## Logic flow
 
-pll_ctrl (eight taps, lag 1) goes through the kit's stock OpenROAD flow on sky130hd with `make flow`: `flow/config.mk` and `flow/pll_ctrl.sdc`, timed and repaired at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, on the 50 MHz reference and the 125 MHz divider count clock. Both half-cycle paths of the loop are constrained against the falling reference edge: early as an input delay (2.0 ns max, 0.25 ns min), which must pass the loop filter and the modulator into the code register by the next rising edge, and the code as an output delay into the DAC's falling-edge register (1.0 ns max, -0.2 ns min). The script prints the worst setup and hold slack over both corners, the slack of each half-cycle path by name and the router's violations (`doc/notes/flow-timing.md`).
+pll_ctrl (eight taps, lag 1) goes through the kit's stock OpenROAD flow on sky130hd with `make flow`: `flow/config.mk` and `flow/pll_ctrl.sdc`, timed and repaired at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, on the 50 MHz reference and the 125 MHz divider count clock. Both half-cycle paths of the loop are constrained against the falling reference edge: early as an input delay (2.0 ns max, 0.25 ns min), which must pass the loop filter and the modulator into the code register by the next rising edge, and the code as an output delay into the DAC's falling-edge register (1.0 ns max, -0.2 ns min). The script prints the worst setup and hold slack over both corners, the slack of each half-cycle path by name and the router's violations (the note "The logic in the stock flow").
 
-In the run of 21 December on one core (`make flow`'s script, 8097 s, 2 hours of it in detailed routing), synthesis with Booth multipliers and carry-save trees mapped into gates (`doc/notes/flow-full-adders.md`) gave 32,389 routed cells with 189,800 um^2 of cell area, and the routed logic on OpenRCX parasitics met all three flow rows: worst setup slack +1.660 ns (the early path at the slow corner; the code's path +4.067 ns), worst hold slack +0.108 ns (fast corner), and 0 routing violations. The flow is not a bench of the sign-off, since CI must finish within 120 minutes, so these rows stand in `signoff/pending` with these figures (`doc/notes/flow-timing.md`).
+In the run of 21 December on one core (`make flow`'s script, 8097 s, 2 hours of it in detailed routing), synthesis with Booth multipliers and carry-save trees mapped into gates (the note "Full adders in the estimator's FIR") gave 32,389 routed cells with 189,800 um^2 of cell area, and the routed logic on OpenRCX parasitics met all three flow rows: worst setup slack +1.660 ns (the early path at the slow corner; the code's path +4.067 ns), worst hold slack +0.108 ns (fast corner), and 0 routing violations. The flow is not a bench of the sign-off, since CI must finish within 120 minutes, so these rows stand in `signoff/pending` with these figures (the note "The logic in the stock flow").
 
 ## Loop settings
 
 The loop runs at beta = 0.12 and alpha = beta/32. The bandwidth of a bang-bang loop depends on the jitter at its detector, which the estimator tracks through g, so these coefficients set a closed-loop bandwidth near 2 MHz once g has converged. In the loop bench, which has no noise, g is preset to 1.0 and the estimator is off, because the detector's gain there is set by the loop's own limit cycle rather than by jitter.
 
-The modulator's quantizer step is 1 code for training and tracking alike, the reset value of the step field. The model compared 1 and 2 codes: at 2 codes g converges faster but reads further above G, because the dither is then most of the detector's input, and the bandwidth rows miss (`doc/notes/model-quantizer-step.md`).
+The modulator's quantizer step is 1 code for training and tracking alike, the reset value of the step field. One code is N·KT at the lock point, 28.9 ps at tt, 21.7 ps at ss_hot and 29.8 ps at ff_cold for N = 16 (bench model's block files of 21 December, 20:32 to 20:34 UTC). The model compared 1 and 2 codes: at 2 codes g converges faster but reads further above G, because the dither is then most of the detector's input, and the modulator's share of the jitter at tt rises from 2.8 to 5.0 ps (the notes "Loop model: one quantizer step for training and tracking" and "Gain estimator: settling within 400 us").
+
+The estimator trains its eight taps at two rates. Along two fixed shapes, the loop's mean normalised response over the three corners and its stretch from ss_hot to ff_cold, the step is 2^-9 for the first 8192 cycles and halves as the training age doubles, down to 2^-13. Every tap also learns on its own at 2^-14. g is the sum of the taps. The shapes follow the tuning filter's poles, so a change to the filter or the ring that lengthens the loop's response must come with new shapes.
 
 ## Open items
 

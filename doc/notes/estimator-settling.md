@@ -98,7 +98,21 @@ On the branch with the resized-filter block files the shaped form passes the est
 
 Yosys (read_slang, then the synth rule's `synth -flatten -noabc`, dfflibmap and single ABC mapping on sky130_fd_sc_hd at tt) maps gain_lms alone, eight taps, to 19,692 cells (156,111 um2) against 13,655 cells (108,340 um2) for the single ladder. The synthesis check maps pll_ctrl to 22,726 cells (184,994 um2) against 16,854 cells (137,472 um2). We did not run the OpenROAD flow on the new form, so its timing at the slow corner is not known.
 
-The shaped form was kept, since on the current block files it is no worse than the single ladder at any corner and better at all three. The variant with the tap step at 2^-11 was not kept. The same commands print the bandwidth at 2 ps of reference jitter as 1.72, 2.05 and 1.73 MHz at tt, ss_hot and ff_cold with the shaped form, against 1.71, 2.06 and 1.65 MHz with the single ladder. We did not run the freeze, temperature or lock rows, the 48-run rms measure above, or anything on transistors.
+The shaped form was kept, since on the current block files it is no worse than the single ladder at any corner and better at all three. The variant with the tap step at 2^-11 was not kept. The same commands print the bandwidth at 2 ps of reference jitter as 1.72, 2.05 and 1.73 MHz at tt, ss_hot and ff_cold with the shaped form, against 1.71, 2.06 and 1.65 MHz with the single ladder. We did not run the 48-run rms measure above on the shaped form.
+
+The whole of the model's rows with the shaped form (`pll_model rows --seeds 8 --jitter` on the same three files, after the merge with the status change for relocks) read:
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth_ref1ps, bandwidth_ref2ps (MHz) | 1.739, 1.721 | 2.095, 2.053 | 1.677, 1.731 |
+| gain_estimate | 4.53% | 1.36% | 1.63% |
+| gain_settling | 1183 us | 1193 us | 1189 us |
+| single_tap_bias | 0.599 | 0.845 | 0.589 |
+| freeze_return | 12.20% | 0.71% | 4.53% |
+| temp_hold | 0 | 0 | 0 |
+| jitter (estimate) | 16.87 ps | 16.32 ps | 17.48 ps |
+
+freeze_return at tt went from 10.46% to 12.20%: g read 1.043 G before the freeze and 0.993 G after the restore, and the bandwidth moves about 2.4 times as much as g over G, so the row rests on two readings of the estimator's scatter.
 
 ## What is left
 

@@ -13,3 +13,14 @@ The estimator, not the relock. A trace of the same run every 10 us showed g held
 None in the relock. The case stays in as a listed miss until the estimator's early step sizes settle g within 400 us.
 
 The case cannot separate a restart from a kept g at this corner. G at ss_hot moves with N by less than N*KT does, because Kbpd changes too, so a g kept from N = 16 would have given 1.52 MHz at N = 20 in this run and 1.75 MHz in the earlier one. The restart itself is checked in the sequencer's Icarus bench.
+
+## With the shaped estimator
+
+Two changes later, both cases pass (design run of `make logic-bench` on commit 939988f with the block files of 21 December, 20:32 to 20:34 UTC). The status read one cycle of converged after the relock, at the edge where the estimator's enable rose and before its restart cleared the flag, so status now waits that edge too. And the shaped two-rate estimator (the note "Gain estimator: settling within 400 us") pulls g to G faster after its restart:
+
+| Case | g kept | G at the new N | g at 380 to 400 us | Bandwidth then | Bandwidth had g stayed |
+|---|---|---|---|---|---|
+| N 16 to 20 | 1.140 | 0.854 | 0.768 (g/G 0.899) | 2.22 MHz | 1.50 MHz |
+| N 20 to 16 | 0.772 | 1.127 | 1.080 (g/G 0.958) | 2.09 MHz | 2.92 MHz |
+
+Both relocks ran band search and locked in 11.2 and 12.5 us, with no unlocked cycle after the lock. This is one noise path (seed 1), so it shows that the restart works at ss_hot, not how often a relock lands inside 1.6 to 2.4 MHz.
