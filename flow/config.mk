@@ -31,8 +31,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan and placement
-# At 40% and 0.60 the first narrow logic routed in 42 CPU minutes on three cores; at 30% and 0.50
-# it took 28 on two, most of the saving in detailed routing.
+# At 40% and 0.60 the logic with the single-ladder estimator routed in 42 CPU minutes on three
+# cores, at 30% and 0.50 in 28 on two, most of the saving in detailed routing.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 export GPL_ROUTABILITY_DRIVEN = 0

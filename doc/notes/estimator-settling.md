@@ -96,7 +96,7 @@ Before the resize the filter's poles at ss_hot sat at 4.1 and 10.0 MHz, and the 
 
 On the branch with the resized-filter block files the shaped form passes the estimator test (14 passed, the two listed misses, 0 mismatches in the bit-true check), the RTL benches with lint (273 passed, no unknown output after reset), the model's measurement test (95 passed), the bring-up test (22 passed, calibration_fails listed), the cosim smoke deck and the synthesis check. In calibration_fails g fell to 0.080 with the shaped form and 0.132 with the single ladder, against a rail of 0.0625. The logic bench fails 6 of 56 checks against 11 with the single ladder, and every check it fails also fails with the single ladder. The planted update-sign fault now flips the whole tap step, and with it the estimator test fails eight_tap_poles_1p0 and eight other cases.
 
-Yosys (read_slang, then the synth rule's `synth -flatten -noabc`, dfflibmap and single ABC mapping on sky130_fd_sc_hd at tt) maps gain_lms alone, eight taps, to 19,692 cells (156,111 um2) against 13,655 cells (108,340 um2) for the single ladder. The synthesis check maps pll_ctrl to 22,726 cells (184,994 um2) against 16,854 cells (137,472 um2). We did not run the OpenROAD flow on the new form, so its timing at the slow corner is not known.
+Yosys (read_slang, then the synth rule's `synth -flatten -noabc`, dfflibmap and single ABC mapping on sky130_fd_sc_hd at tt) maps gain_lms alone, eight taps, to 19,692 cells (156,111 um2) against 13,655 cells (108,340 um2) for the single ladder. The synthesis check maps pll_ctrl to 22,726 cells (184,994 um2) against 16,854 cells (137,472 um2). The OpenROAD flow on the new form (`benches/flow/flow.py` on two cores, commit 939988f) gave gain_lms 31,413 cells after synthesis against 19,508 before, 37,021 routed cells, worst setup slack +1.910 ns at the slow corner, hold slack +0.111 ns and no routing violation, in 1347 s and 41.7 CPU minutes.
 
 The shaped form was kept, since on the current block files it is no worse than the single ladder at any corner and better at all three. The variant with the tap step at 2^-11 was not kept. The same commands print the bandwidth at 2 ps of reference jitter as 1.72, 2.05 and 1.73 MHz at tt, ss_hot and ff_cold with the shaped form, against 1.71, 2.06 and 1.65 MHz with the single ladder. We did not run the 48-run rms measure above on the shaped form.
 
