@@ -47,6 +47,6 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # (doc/notes/flow-timing.md).
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# NUM_CORES is left to the flow, which takes every core of the machine
+# NUM_CORES comes from benches/flow/flow.py, every core the run may use unless it is set
 export SKIP_REPORT_METRICS = 1
 export SKIP_LAST_GASP = 1

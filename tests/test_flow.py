@@ -114,3 +114,23 @@ def test_bad_synthesis_statistics_fail(name, message):
 def test_empty_synthesis_statistics_fail():
     with pytest.raises(flow.FlowError, match="no module"):
         flow.parse_cells_by_module("")
+
+
+def test_cores_given(monkeypatch):
+    monkeypatch.setenv("NUM_CORES", "3")
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert flow.flow_cores() == 3
+
+
+def test_cores_from_affinity_not_omp(monkeypatch):
+    monkeypatch.delenv("NUM_CORES", raising=False)
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    monkeypatch.setattr(flow.os, "sched_getaffinity", lambda pid: {0, 1, 2, 3, 4})
+    assert flow.flow_cores() == 5
+
+
+@pytest.mark.parametrize("given", ["0", "two", "-2"])
+def test_cores_garbled(monkeypatch, given):
+    monkeypatch.setenv("NUM_CORES", given)
+    with pytest.raises(flow.FlowError):
+        flow.flow_cores()

@@ -139,9 +139,20 @@ def read_report(path):
     return path.read_text()
 
 
+def flow_cores():
+    """NUM_CORES if set, else every core this process may run on. The flow's own default asks
+    nproc, which follows OMP_NUM_THREADS, and a bench runner sets that to 1 for its simulators."""
+    given = os.environ.get("NUM_CORES", "").strip()
+    if given:
+        if not given.isdigit() or int(given) < 1:
+            raise FlowError(f"NUM_CORES is {given!r}, not a count of cores")
+        return int(given)
+    return len(os.sched_getaffinity(0))
+
+
 def make(flow_home, work, log, *targets):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", *targets]
-    environment = dict(os.environ, TMPDIR="/tmp")
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(flow_cores()))
     with open(log, "w") as output:
         done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment)
     if done.returncode != 0:
@@ -182,6 +193,7 @@ def main():
 
     start = time.monotonic()
     try:
+        print(f"# flow on {flow_cores()} cores", flush=True)
         result = run(work.resolve())
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
