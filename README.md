@@ -82,7 +82,7 @@ The table below is written by `tools/results_table.py` from the values of the wh
 
 In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 21.4%, 8.9% and 19.0% at tt, ss_hot and ff_cold (at least 5%). `signoff run signoff/pll.toml` ended SIGNOFF FAIL in that run: every failure of the specification's rows was on the open list, but the planted filter slip, aimed at cold_start, was not counted as caught, because under it bench model stops at ss_hot at its own check of the filter (it reads cold_start 961 us at tt); that fault now stands in `signoff/pending`. CI took 80 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
 
-What misses, and why, is in `signoff/pending`, which CI prints. The band rows are met on the extracted VCO at every corner and crossing, though at ss_hot 1000 MHz needs the top band (band_high 1032 MHz, 3.2% margin). The output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The model locks every seed within 13.8 us at all three corners. At ss_hot and ff_cold the calibrated bandwidth is 1.8 to 2.3 MHz and the freeze test returns within 3%; at tt the estimator holds g about 16% above G for the half second after calibration, so the bandwidth reads 1.45 to 1.47 MHz, freeze_return 45% and the jitter estimate 19.7 ps, while the same run reads 2.10 MHz with g at 0.98 G after the freeze is lifted (the note "At tt the estimator held g 16% above G after calibration"). g's settling from a preset 0.6 or 1.5 times G is too slow at every corner, and one tap holds 0.81 G at ss_hot. The transistor loop holds its lock error within 21 ps at every corner with no count or sign error, and its trajectory agrees with the model's within 12.6% at tt and 7.3% at ss_hot but not at ff_cold (32%). The logic's flow (`make flow`) met its three rows in its own run of 135 minutes, too long for CI. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. The band rows are met on the extracted VCO at every corner and crossing, though at ss_hot 1000 MHz needs the top band (band_high 1032 MHz, 3.2% margin). The output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt, and eight lags hold 0.990 to 1.000 of the loop's response at every corner. The model locks every seed within 13.8 us at all three corners, calibrates the bandwidth to 1.68 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift inside -40 to 125 °C. The jitter estimate is 16.9 ps at tt against 15 ps, with the V-to-I's share the largest. g's settling from a preset 0.6 or 1.5 times G still takes over 400 us in some seeds at every corner, the freeze test returns within 12.2% at tt, and one tap holds 0.845 G at ss_hot. The transistor loop holds its lock error within 19 ps at every corner with no count or sign error, and its step response agrees with the model's within 5.2%. The logic's flow runs in CI and meets its three rows. No limit has been eased.
 
 ### Layout of pll_vco
 
@@ -119,7 +119,7 @@ make test
 
 Both install the Debian packages they need (`tools/setup.sh`). The EDA tools (ngspice, Verilator, Icarus Verilog, Yosys) and the SKY130 kit under `$PDK_ROOT` come with the machine.
 
-The logic's flow is `make flow`: pll_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/pll_ctrl.sdc`), with both half-cycle paths of the loop constrained against the falling reference edge, printing the worst setup and hold slack at the slow and fast corners and the router's violations. Its run of 21 December took 135 minutes on one core and met the three flow rows (setup slack +1.66 ns, hold slack +0.11 ns, no violations); a run that long does not fit in CI, so its rows stand in `signoff/pending` with those figures.
+The logic's flow is `make flow`: pll_ctrl through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/pll_ctrl.sdc`), with both half-cycle paths of the loop constrained against the falling reference edge, printing the worst setup and hold slack at the slow and fast corners, the router's violations and the cells of each module after synthesis. It is also bench flow of the sign-off, on every core of the machine. In a design run on two cores it took 22 minutes (42 CPU minutes) and met the three flow rows (setup slack +1.91 ns, hold slack +0.11 ns, no violations).
 
 The whole transistor loop (every block as transistors for about 130 reference cycles) is `make loop-full`. It takes over two hours at tt on one core, so CI does not run it. Its runs are recorded in the note "The whole transistor loop at tt".
 

@@ -139,11 +139,11 @@ Every row of the specification, with its limit, figures by corner, source (model
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit 17ef19a |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit 17ef19a |
 
-In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The model locks within 13.8 us at every corner. At ss_hot and ff_cold it calibrates the bandwidth to 1.8 to 2.3 MHz at 1 and 2 ps of reference jitter and returns within 3% after the freeze test; at tt the estimator holds g about 16% above G after calibration, so the bandwidth reads 1.45 to 1.47 MHz, freeze_return 45%, and the jitter estimate 19.7 ps (V-to-I 11.7, ring 7.0, bias 5.7, filter 4.4, modulator 3.1, DAC 2.9 ps by source), where the release before read 15.9 ps at 2.07 MHz. The transistor loop's lock error is 18.4, 12.3 and 20.9 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a reference spur of -59 to -67 dBc and 16.8 mW of analog power at tt. g settles too slowly from its presets at every corner. The logic's flow rows are met in the flow's own run outside CI (see Logic flow).
+In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 13.8 us at every corner, calibrates the bandwidth to 1.68 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.9 ps (V-to-I 10.1, ring 6.1, bias 5.8, filter 5.0, modulator 3.6, DAC 3.0 ps by source). g settles within 400 us in 13 to 21 of 24 runs a corner but not in the worst seed, freeze_return reads 12.2% at tt, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
 ## Blocks
 
-The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run, the lock points from the bench model runs that wrote the block files in tests/cases, 10:45 and 11:30 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run, the lock points and the filter's poles from the bench model runs that wrote the block files in tests/cases, 20:32 to 20:34 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
 | Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
 |---|---|---|---|---|---|---|
@@ -156,7 +156,9 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_vco | range over 32 bands, code 0 to 255 (extracted; CI, commit 17ef19a) | 323.9 to 1353.1 MHz | 224.5 to 1032.0 MHz | 465.8 to 1843.1 MHz | 219.9 to 1027.2, 430.4 to 1515.3 MHz | tuning |
 | pll_vco | least overlap of adjacent bands (extracted; CI, commit 17ef19a) | 73.5% | 69.2% | 77.1% | 77.8%, 64.4% | tuning |
 | pll_vco, pll_obuf | output duty cycle at 1000 MHz into 200 fF, ten mismatch samples, no trim (extracted; CI, commit 17ef19a) | | 47.9 to 51.7% (mean 50.0%) | | | duty |
-| pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 126.4 | 31, 213.6 | 19, 132.4 | | model |
+| pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 126.65 | 31, 214.40 | 19, 132.41 | | model |
+| pll_lpf | poles from the DAC's output to vctrl, with the DAC and the V-to-I's gate on it (bench model's fit) | 7.63, 17.16 MHz | 5.98, 13.27 MHz | 9.69, 22.70 MHz | | model |
+| pll_lpf | the same poles from bench lpf at code 128 | 7.94, 16.67 MHz | | | | lpf |
 | pll_vco | least margin of the band span over 600 to 1000 MHz, ideal bias (extracted) | 22.3% | 9.7% | 18.9% | | vco (signoff/vco.toml) |
 | pll_vco | ring at band 15, code 128 against temperature (schematic) | -0.004 %/K over -40 to 125 °C | | | | private deck |
 | pll_div | wrong ratios, N = 12 to 20 at 1 and 1.6 GHz | 0 | 0 | 0 | 0, 0 | div |
@@ -198,4 +200,4 @@ The estimator trains its eight taps at two rates. Along two fixed shapes, the lo
 
 ## Open items
 
-See `signoff/pending`. In short: at tt the estimator holds g about 16% above G after calibration, so the bandwidth (1.45 to 1.47 MHz), freeze_return (45%) and the jitter estimate (19.7 ps against 15 ps) miss there; g's settling at every corner; g's estimate at tt and ss_hot (12.0 and 11.1%); one tap at ss_hot (0.808 against 0.8); temp_hold at ss_hot, whose warm side runs past the specification's range; the model's agreement with the transistor loop at ff_cold (32%); the logic bench's nine failed checks; the flow rows, met in the flow's own run but not measured in CI, whose limit the flow's two hours exceed; and the planted filter slip, which bench model reads at tt (cold_start 961 us) but not at ss_hot, where it stops at its check of the filter.
+See `signoff/pending`. In short: g's settling within 400 us at every corner, after five recorded forms of the estimator; the jitter estimate at tt (16.9 ps against 15 ps), after three recorded attempts; freeze_return at tt (12.2%); one tap at ss_hot (0.845 against 0.8); the logic bench's six failed checks; and the redrawn VCO's findings, which are not built yet.
