@@ -117,7 +117,7 @@ Phase noise by source at 800 MHz, from the model at tt in the CI run on commit c
 
 ## Using it
 
-Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. It took 8 minutes on 8 cores (18 CPU minutes), most of it bench model's block measurements in ngspice, and it exits 1 only where a bench failed or left a row unmeasured. The second builds everything from source and runs the project's tests.
+Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. It took 8 minutes on 8 cores (20 CPU minutes, run on commit 87b0020), most of it bench model's block measurements in ngspice, and it exits 1 only where a bench failed or left a row unmeasured. The second builds everything from source and runs the project's tests.
 
 ```
 make loop
