@@ -723,3 +723,22 @@ def test_drift_sides_stay_inside_the_range():
     assert model.drift_sides(corner(-40)) == ["warm"]
     assert model.drift_temp(corner(125), "cool") == 85
     assert model.drift_temp(corner(-40), "warm") == 0
+
+
+def register_levels(code, supply=1.8):
+    """The hold sources' levels with the deck's code substituted, by bit."""
+    levels = {}
+    for line in blocks.register_hold("", supply):
+        name, node, ground, expression = line.split(" ", 3)
+        assert ground == "0" and node == f"xdac.xff{name[-1]}.s1"
+        text = expression.strip("{}").replace("code", str(code)).replace("floor", "math.floor")
+        levels[int(name[-1])] = eval(text, {"math": math})
+    return levels
+
+
+@pytest.mark.parametrize("code", [128, 127, 0, 255, 166])
+def test_register_hold_is_the_complement(code):
+    levels = register_levels(code)
+    assert sorted(levels) == list(range(8))
+    for bit, level in levels.items():
+        assert level == pytest.approx(1.8 * (1 - (code >> bit & 1)))

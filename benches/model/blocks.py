@@ -455,15 +455,24 @@ def fit_two_poles(frequency, response):
 FILTER_TOP = 25e6
 
 
+def register_hold(path, supply):
+    """Sources on the DAC register's slave nodes, at the levels of register_state. A node set alone
+    let the latches settle at code 255 in the operating point at tt and ff_cold."""
+    lines = []
+    for bit in range(8):
+        level = f"{{{supply:.6g}*(1 - floor(code/{2 ** bit}) + 2*floor(code/{2 ** (bit + 1)}))}}"
+        lines.append(f"vhold{bit} {path}xdac.xff{bit}.s1 0 {level}")
+    return lines
+
+
 def filter_deck(corner, code=128):
     """Small-signal current into iout at the tuning path's operating point, the DAC's output
-    resistance and the V-to-I's gate on the filter as in the loop. The register is only nudged
-    towards the code by its node set, and where the operating point needs gmin stepping (ff_cold)
-    the latches settle on their own, so the caller reads back the vctrl that the run held."""
+    resistance and the V-to-I's gate on the filter as in the loop, with the register held at the
+    code. The caller reads back the vctrl of the operating point."""
     supply = corner.vdd
     lines = head(corner, "filter response from the DAC output", supply)
     lines += [f".param code={code}"] + reference(supply) + code_drivers(supply) + tuning_path()
-    lines += register_state("", supply)
+    lines += register_hold("", supply)
     lines += ["iprobe 0 iout dc 0 ac 1"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
               "op", "let lpf_op_vctrl = v(vctrl)", "print lpf_op_vctrl"]

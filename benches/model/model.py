@@ -31,6 +31,7 @@ LOCK_N = (12, 16, 20)
 FIRST_BANDS = (0, 16, 31)
 CODES = (0, 64, 128, 192, 255)
 CHECK_CODES = (0, 128, 255)
+FILTER_CODE = 128
 TABLE_PERIODS = 4
 TABLE_SETTLE = 4
 LOCK_PERIODS = 10
@@ -378,6 +379,9 @@ def measure(corner, log):
                                f"at band {load_point[0]}, code {load_point[1]}, so its ring is not the loop's")
         pole1, pole2, pole_misfit, pole3, filter_vctrl = poles.result()
         filter_code = dac_nominal.code_at(filter_vctrl)
+        if abs(filter_code - FILTER_CODE) > 0.5:
+            raise MeasureError(f"the filter deck held code {filter_code:.2f}, not {FILTER_CODE}, so its poles are not "
+                               f"those near the lock codes")
         bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), startup.result()
         try:
             noise_keys = noise.result()
