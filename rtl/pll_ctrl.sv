@@ -195,10 +195,9 @@ module pll_ctrl #(
       searched_fast_end <= fast_end;
     end
 
-  // The estimator keeps its converged flag while its enable is low, which is the case through a
-  // relock and for 2048 cycles after the new lock, so status shows it only while it runs.
-  // The estimator clears converged on the edge after its enable rises, so status waits that edge
-  // too, or a relock would show the old flag for one cycle.
+  // The estimator keeps its converged flag while its enable is low, through a relock and for 2048
+  // cycles after the new lock, and clears it only on the edge after the enable rises. Status shows
+  // the flag from the second cycle of a run, or a relock would show the old flag for one cycle.
   logic estimator_was_running;
 
   always_ff @(posedge clk or negedge rst_n)

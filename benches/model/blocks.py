@@ -157,11 +157,14 @@ def register_state(path, supply):
     """The DAC register's slave nodes start at the code, so the filter starts settled. Each flop's s1
     holds the complement of its bit; the reference starts high, which keeps the slave closed until
     the first falling edge loads the same code."""
-    nodes = []
-    for bit in range(8):
-        level = f"{{{supply:.6g}*(1 - floor(code/{2 ** bit}) + 2*floor(code/{2 ** (bit + 1)}))}}"
-        nodes.append(f"v({path}xdac.xff{bit}.s1)={level}")
+    nodes = [f"v({node})={level}" for node, level in register_levels(path, supply)]
     return [".ic " + " ".join(nodes), ".nodeset " + " ".join(nodes)]
+
+
+def register_levels(path, supply):
+    """Each slave node s1 of the DAC register with the complement of its bit of the deck's code."""
+    return [(f"{path}xdac.xff{bit}.s1", f"{{{supply:.6g}*(1 - floor(code/{2 ** bit}) + 2*floor(code/{2 ** (bit + 1)}))}}")
+            for bit in range(8)]
 
 
 def code_bits(code):
@@ -458,11 +461,7 @@ FILTER_TOP = 25e6
 def register_hold(path, supply):
     """Sources on the DAC register's slave nodes, at the levels of register_state. A node set alone
     let the latches settle at code 255 in the operating point at tt and ff_cold."""
-    lines = []
-    for bit in range(8):
-        level = f"{{{supply:.6g}*(1 - floor(code/{2 ** bit}) + 2*floor(code/{2 ** (bit + 1)}))}}"
-        lines.append(f"vhold{bit} {path}xdac.xff{bit}.s1 0 {level}")
-    return lines
+    return [f"vhold{bit} {node} 0 {level}" for bit, (node, level) in enumerate(register_levels(path, supply))]
 
 
 def filter_deck(corner, code=128):
