@@ -19,8 +19,8 @@ for bench in model loop; do
 done
 wait
 
-# signoff sim exits 1 for a missed row as well as for a bench that failed, so a bench counts as
-# failed only where a row was not measured or the exit was neither 0 nor 1
+# signoff sim exits 1 for a missed row as well as for a bench that failed; the line after each log
+# tells the two apart
 status=0
 for bench in model loop; do
     echo
@@ -30,10 +30,7 @@ for bench in model loop; do
     exit_status=$(cat "build/main/$bench.status" 2>/dev/null || echo missing)
     unmeasured=$(grep -c "not measured" "$log")
     missed=$(grep -c "^row .*, missed on" "$log")
-    case "$exit_status" in
-        0 | 1) [ "$unmeasured" -eq 0 ] || status=1 ;;
-        *) status=1 ;;
-    esac
+    [ "$exit_status" = 0 ] || status=1
     echo "== bench $bench at tt: exit $exit_status, $unmeasured rows not measured, $missed rows missed, stretch rows among them"
 done
 

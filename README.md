@@ -89,7 +89,7 @@ The table below is written by `tools/results_table.py` from the values of the wh
 
 In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 21.4%, 8.9% and 19.0% at tt, ss_hot and ff_cold (at least 5%). `signoff run signoff/pll.toml` ended SIGNOFF FAIL in that run: every failure of the specification's rows was on the open list, but the planted filter slip, aimed at cold_start, was not counted as caught, because under it bench model stops at ss_hot at its own check of the filter (it reads cold_start 961 us at tt); that fault now stands in `signoff/pending`. CI took 80 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
 
-What misses, and why, is in `signoff/pending`, which CI prints. The band rows are met on the extracted VCO at every corner and crossing, though at ss_hot 1000 MHz needs the top band (band_high 1032 MHz, 3.2% margin). The output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt, and eight lags hold 0.990 to 1.000 of the loop's response at every corner. The model locks every seed within 13.8 us at all three corners, calibrates the bandwidth to 1.68 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift inside -40 to 125 °C. The jitter estimate is 16.9 ps at tt against 15 ps, with the V-to-I's share the largest. g's settling from a preset 0.6 or 1.5 times G still takes over 400 us in some seeds at every corner, the freeze test returns within 12.2% at tt, and one tap holds 0.845 G at ss_hot. The transistor loop holds its lock error within 19 ps at every corner with no count or sign error, and its step response agrees with the model's within 5.2%. The logic's flow runs in CI and meets its three rows. No limit has been eased.
+What misses, and why, is in `signoff/pending`, which CI prints. The band rows are met on the extracted VCO at every corner and crossing, though at ss_hot 1000 MHz needs the top band (band_high 1032 MHz, 3.2% margin). The output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt, and eight lags hold 0.990 to 1.000 of the loop's response at every corner. The model locks every seed within 13.8 us at all three corners, calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift inside -40 to 125 °C. The jitter estimate is 16.8 ps at tt against 15 ps, with the V-to-I's share the largest. g's settling from 1.5 times G still takes over 400 us in some seeds at every corner (from the preset and 0.6 G at ss_hot and ff_cold as well), the freeze test returns within 8% at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop holds its lock error within 19 ps at every corner with no count or sign error, and its step response agrees with the model's within 5.2%. The logic's flow runs in CI and meets its three rows. No limit has been eased.
 
 ### Layout of pll_vco
 
@@ -117,7 +117,7 @@ Phase noise by source at 800 MHz, from the model at tt in the CI run on commit c
 
 ## Using it
 
-Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. It took 8 minutes on 8 cores (20 CPU minutes, run on commit 87b0020), most of it bench model's block measurements in ngspice, and it exits 1 only where a bench failed or left a row unmeasured. The second builds everything from source and runs the project's tests.
+Two commands set up a fresh machine and run everything. The first runs the main job, the two-run loop and the model at the typical corner, and prints the table of results. It took 8 minutes on 8 cores (20 CPU minutes, run on commit 87b0020), most of it bench model's block measurements in ngspice, and it exits 1 while any row misses. After each bench's log it prints how many rows were not measured and how many missed, and `signoff/pending` says why each miss stands. The second builds everything from source and runs the project's tests.
 
 ```
 make loop
