@@ -768,7 +768,9 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
       const char* name;
       double preset;
     };
-    for (const Start& start : {Start{"g_settle_us", 1.0}, Start{"g_settle_us_from_0p6", 0.6 * corner_gain},
+    // The row is the worst start; each start prints under its own name too.
+    double worst = 0;
+    for (const Start& start : {Start{"g_settle_us_from_preset", 1.0}, Start{"g_settle_us_from_0p6", 0.6 * corner_gain},
                                Start{"g_settle_us_from_1p5", 1.5 * corner_gain}}) {
       LockTally tally;
       std::vector<double> times, to_final;
@@ -795,8 +797,10 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
                       (kSettleRun) * kCycleUs);
       }
       std::printf("# %s by seed: %s\n", start.name, each.c_str());
-      tally.print(name == "g_settle_us" ? "g_settle" : name);
+      tally.print(name);
+      worst = std::max(worst, largest(times));
     }
+    print("g_settle_us", worst, "%.1f");
   } catch (const std::exception& error) {
     failed("g_settle_us", error);
   }

@@ -117,3 +117,16 @@ freeze_return at tt went from 10.46% to 12.20%: g read 1.043 G before the freeze
 ## What is left
 
 Settling within 400 us needs more training energy in picoseconds, or a smaller bias, before any form of the update can meet it. A coarser step buys the first at 2.2 ps of modulator jitter at tt and brings its own bias. The converged flag is still judged after the last gear on four windows of 4096 cycles, far shorter than the taps' own update at 2^-14. A flag over windows that long needs a threshold that g's wander at the final gear allows, and we did not choose one.
+
+## The row's figure was the preset's alone
+
+The model printed g_settle_us from the register's preset only, and the starts at 0.6 G and 1.5 G under names of their own, so gain_settling judged one start of the three that the row asks for. On the block files with the filter held at code 128 that figure read 317 us at tt, inside the limit, while the start at 1.5 G read 1191 us. The model now prints each start as g_settle_us_from_preset, _from_0p6 and _from_1p5, and g_settle_us as the worst of the three. On the block files of 21 December, 23:30 to 23:33 UTC (`pll_model rows --seeds 8 --jitter`):
+
+| Start | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset | 317.3 us | 1193.3 us | 1200 us |
+| 0.6 G | 407.0 us | 1200 us | 1139.2 us |
+| 1.5 G | 1191.0 us | 1200 us | 854.3 us |
+| gain_settling, the worst | 1191.0 us | 1200 us | 1200 us |
+
+The figures earlier in this note that give a row value of 1183 to 1200 us were the preset's start, and the counts of runs within 10% from 400 us on cover all three starts.
