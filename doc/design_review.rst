@@ -196,7 +196,7 @@ Review of the updated plan
 Review of the drawn VCO and the model's rows
 --------------------------------------------
 
-The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1, K2 and K5 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 20:32 to 20:34 UTC, and loop figures from design runs of bench loop on the same circuits.
+The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1, K2 and K5 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -216,22 +216,22 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - The note on two states at tt mistook the freeze test's 1.71 V window for the same supply.
      - moderate
      - The note "At tt the estimator held g 16% above G after calibration" and the open list are corrected, and M1 is fixed.
-     - freeze_return at tt (12.2%, open: the estimator's scatter between two readings, not two states).
+     - freeze_return at tt (7.99%).
    * - M3
      - The filter's poles sat at 5.4 and 12.4 MHz at tt, so eight taps missed the loop's tail at ss_hot.
      - serious
      - pll_lpf is resized with the DAC's output and the V-to-I's gate counted (note "Tuning filter poles").
-     - Rows ``lpf_pole1`` and ``lpf_pole2`` at tt (7.94 and 16.67 MHz), ``lpf_measure`` on a known pair; row ``response_share`` at three corners (0.998, 0.990, 1.000); bench loop on the new poles meets lock_corners (18.1, 11.2, 19.0 ps).
+     - Rows ``lpf_pole1`` and ``lpf_pole2`` at tt (7.94 and 16.67 MHz; bench model's three-pole fit reads 7.67 and 17.62 MHz, open as lpf_fit_difference), ``lpf_measure`` on a known pair; row ``response_share`` at three corners (0.998, 0.990, 1.000); bench loop on the new poles meets lock_corners (18.1, 11.2, 19.0 ps).
    * - M4
      - g does not settle within 400 us, since a 1-code step gives little training energy.
      - serious
      - The estimator trains fast along two fixed shapes of the loop's response and slowly tap by tap, with g the sum of the taps, at a 1-code step (28.9, 21.7 and 29.8 ps at tt, ss_hot and ff_cold). Five forms are compared in the note "Gain estimator: settling within 400 us".
-     - gain_settling at three corners (1183, 1193, 1189 us; 19, 13 and 21 of 24 runs stay within 10% from 400 us on), open after the recorded attempts.
+     - gain_settling at three corners, the worst of the preset, 0.6 G and 1.5 G (1191, 1200, 1200 us; from the preset alone tt settles in 317 us), open after the recorded attempts.
    * - M5
      - G in the rows was taken at the target, not at the model's lock point.
      - moderate
      - G comes from N·KT at the lock point where the model's ring runs, with Kbpd = 2p(0), and the model prints the fixed g that gives 2.0 MHz (note "Loop model: G where the ring runs, the g for 2 MHz and the eight-lag share").
-     - gain_estimate at three corners (4.53, 1.36, 1.63%); g_for_2mhz_ratio 0.982, 1.015, 0.947.
+     - gain_estimate at three corners (4.55, 1.36, 2.30%); g_for_2mhz_ratio 0.956, 1.015, 0.937.
    * - D1
      - The estimator's datapath took 30,314 of 35,431 cells.
      - serious
@@ -279,7 +279,7 @@ Review of the plan after the third review
      - A coarser step with faster poles breaks the jitter budget.
      - serious
      - The step stays at 1 code and the settling gain comes from the shaped two-rate form.
-     - jitter at tt with that step: 16.87 ps, modulator 3.65 ps (open).
+     - jitter at tt with that step: 16.81 ps, modulator 3.65 ps (open).
    * - Q3
      - A relock with a new N kept a g that no longer fits.
      - serious

@@ -146,11 +146,11 @@ Every row of the specification, with its limit, figures by corner, source (model
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit c5d3f6a |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit c5d3f6a |
 
-In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 13.8 us at every corner, calibrates the bandwidth to 1.68 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.9 ps (V-to-I 10.1, ring 6.1, bias 5.8, filter 5.0, modulator 3.6, DAC 3.0 ps by source). g settles within 400 us in 13 to 21 of 24 runs a corner but not in the worst seed, freeze_return reads 12.2% at tt, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
+In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 13.8 us at every corner, calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
 ## Blocks
 
-The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run on commit c5d3f6a, the lock points and the filter's poles from the bench model runs that wrote the block files in tests/cases, 20:32 to 20:34 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run on commit c5d3f6a, the lock points and the filter's poles from the bench model runs that wrote the block files in tests/cases, 23:30 to 23:33 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
 | Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
 |---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_vco | least overlap of adjacent bands (extracted; CI, commit c5d3f6a) | 73.5% | 69.1% | 77.0% | 77.8%, 64.4% | tuning |
 | pll_vco, pll_obuf | output duty cycle at 1000 MHz into 200 fF, ten mismatch samples, no trim (extracted; CI, commit c5d3f6a) | | 47.9 to 51.7% (mean 50.0%) | | | duty |
 | pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 126.65 | 31, 214.40 | 19, 132.41 | | model |
-| pll_lpf | poles from the DAC's output to vctrl, with the DAC and the V-to-I's gate on it (bench model's fit) | 7.63, 17.16 MHz | 5.98, 13.27 MHz | 9.69, 22.70 MHz | | model |
+| pll_lpf | poles from the DAC's output to vctrl at code 128, with the DAC and the V-to-I's gate on it (bench model's three-pole fit) | 7.67, 17.62 MHz | 5.98, 13.27 MHz | 9.74, 23.42 MHz | | model |
 | pll_lpf | the same poles from bench lpf at code 128 | 7.94, 16.67 MHz | | | | lpf |
 | pll_vco | least margin of the band span over 600 to 1000 MHz, ideal bias (extracted) | 22.3% | 9.7% | 18.9% | | vco (signoff/vco.toml) |
 | pll_vco | ring at band 15, code 128 against temperature (schematic) | -0.004 %/K over -40 to 125 °C | | | | private deck |
@@ -201,10 +201,10 @@ The estimator's fast path along two fixed shapes takes about 11,900 of gain_lms'
 
 The loop runs at beta = 0.12 and alpha = beta/32. The bandwidth of a bang-bang loop depends on the jitter at its detector, which the estimator tracks through g, so these coefficients set a closed-loop bandwidth near 2 MHz once g has converged. In the loop bench, which has no noise, g is preset to 1.0 and the estimator is off, because the detector's gain there is set by the loop's own limit cycle rather than by jitter.
 
-The modulator's quantizer step is 1 code for training and tracking alike, the reset value of the step field. One code is N·KT at the lock point, 28.9 ps at tt, 21.7 ps at ss_hot and 29.8 ps at ff_cold for N = 16 (bench model's block files of 21 December, 20:32 to 20:34 UTC). The model compared 1 and 2 codes: at 2 codes g converges faster but reads further above G, because the dither is then most of the detector's input, and the modulator's share of the jitter at tt rises from 2.8 to 5.0 ps (the notes "Loop model: one quantizer step for training and tracking" and "Gain estimator: settling within 400 us").
+The modulator's quantizer step is 1 code for training and tracking alike, the reset value of the step field. One code is N·KT at the lock point, 28.9 ps at tt, 21.7 ps at ss_hot and 29.8 ps at ff_cold for N = 16 (bench model's block files of 21 December, 23:30 to 23:33 UTC). The model compared 1 and 2 codes: at 2 codes g converges faster but reads further above G, because the dither is then most of the detector's input, and the modulator's share of the jitter at tt rises from 2.8 to 5.0 ps (the notes "Loop model: one quantizer step for training and tracking" and "Gain estimator: settling within 400 us").
 
 The estimator trains its eight taps at two rates. Along two fixed shapes, the loop's mean normalised response over the three corners and its stretch from ss_hot to ff_cold, the step is 2^-9 for the first 8192 cycles and halves as the training age doubles, down to 2^-13. Every tap also learns on its own at 2^-14. g is the sum of the taps. The shapes follow the tuning filter's poles, so a change to the filter or the ring that lengthens the loop's response must come with new shapes.
 
 ## Open items
 
-See `signoff/pending`. In short: g's settling within 400 us at every corner, after five recorded forms of the estimator; the jitter estimate at tt (16.9 ps against 15 ps), after three recorded attempts; freeze_return at tt (12.2%); one tap at ss_hot (0.845 against 0.8); the logic bench's six failed checks; and the redrawn VCO's findings, which are not built yet.
+See `signoff/pending`. In short: g's settling within 400 us at every corner, after five recorded forms of the estimator; the jitter estimate at tt (16.8 ps against 15 ps), after three recorded attempts; one tap at ss_hot (0.845 against 0.8); the logic bench's seven failed checks; the second pole by bench model's better fit (17.62 MHz against the window's 17.6); and the redrawn VCO's findings, which are not built yet.

@@ -15,3 +15,7 @@ With the tap buffers redrawn for the output duty, bench model at ff_cold (design
 too low each time: it picked band 11, and bands 11, 12 and 13 each measured below 800 MHz at code 128 in turn, while
 band 14 reads 817.5 MHz there. Each round probes one band, so the search ran out of rounds one band short. The limit is
 twelve rounds now. A corner that settled within six takes the same path as before.
+
+## The check band on the drawn VCO
+
+On the block files of 21 December, 20:32 to 20:34 UTC, the check band's prediction misses its measurement by +2.08% at tt (band 7), +1.52% at ss_hot (band 8) and -4.58% at ff_cold (band 25), against 0.42% when this note was first written on the schematic ring. About one band step, so the model's band search can end one band away from the band that the bench measured as the lock band. The logic bench shows it at ff_cold, where cold start locks in bands 2, 14 and 20 against the block file's 1, 13 and 19 for N = 12, 16 and 20. Lock still comes within 13.8 us, and the loop then runs on a predicted band instead of a measured one. A table with more measured bands would cut the error at the cost of bench model's time, which is already over the plan's, so the miss stands in signoff/pending as ring_band_prediction.

@@ -101,3 +101,7 @@ the modulator into the code register, with 1.66 ns to spare at the slow corner. 
 32,389 cells and 189,800 um^2 of cell area. A flow of over two hours cannot be a bench of the sign-off
 within CI's limit of 120 minutes, so the script is `make flow` only and the three rows of the logic's
 flow stand in signoff/pending with these figures.
+
+## The flow in CI
+
+With the narrower estimator the flow became bench flow of the sign-off. The bench passes NUM_CORES from the cores the run may use, because the flow's own default asks nproc, and nproc follows OMP_NUM_THREADS, which the sign-off's runner sets to 1: the first CI run with the bench routed on one thread and was stopped. At 30% utilisation and 0.50 density, on the shaped estimator, the CI run on commit c5d3f6a routed the logic on 8 cores in 844 s, and the one on commit 87b0020 in 863 s: 37,021 cells, worst setup slack +1.910 ns (the early path +2.494 ns, the code's path +4.014 ns, both at the slow corner), hold slack +0.111 ns, and no violation. The three flow rows are met in CI and no longer stand in signoff/pending.

@@ -277,3 +277,7 @@ after figures from bench_cpu_minutes. The after runs include the few seconds of 
 start (see the note on model agreement over the step's response). The critical path is now the
 block runs up to the preset, then the longer of the ten cycles and the rest of the block runs with
 the settling run.
+
+## In CI on the resized filter
+
+In the CI run on commit 87b0020 bench loop took 9.5, 10.0 and 9.1 minutes wall at tt, ss_hot and ff_cold (8.6, 9.0 and 9.9 CPU minutes as it prints them), beside every other bench on 8 cores. That is within the plan's 15 minutes a corner.

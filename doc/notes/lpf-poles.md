@@ -54,3 +54,9 @@ Bench loop at tt on this branch (`signoff sim signoff/pll.toml loop --corner tt 
 | analog_power | 16.78 mW | 16.77 mW |
 
 The loop bench's own fit read the poles at 7.90 and 16.22 MHz. Cycle by cycle, the 100 ps step at cycle 0 takes the phase error to -43 ps, the error crosses zero at cycle 23, and the loop then holds a limit cycle of 10 to 19 ps with the code between 125 and 128. Count and sign errors were 0.
+
+## Bench model's filter deck held the wrong code
+
+The CI run on commit c5d3f6a printed lpf_code = 255 from bench model at tt and ff_cold (128.1 at ss_hot). Its filter deck nudged the register towards code 128 with a node set only, which is the latch trap above, so the model's poles at those corners were the ones at code 255: 7.63 and 17.16 MHz at tt against 7.94 and 16.67 MHz from bench lpf at code 128. The deck now holds the slave nodes with sources, as bench lpf does, and bench model stops if the operating point's code is more than half a code from 128. The block files in tests/cases were written again after the change.
+
+With the register held, bench model reads 7.67 and 17.62 MHz at tt (lpf_code 128.04), and the block files were written again on 21 December at 23:30 to 23:33 UTC. The two benches now run the same circuit at the same code and still differ by 3 to 6%. Bench model fits three real poles to the response and misses it by 0.03% of the DC gain; bench lpf fits two poles to its inverse and misses by 0.57%. By the better fit the second pole sits 10.1% above 16 MHz, just outside the window of lpf_pole2, which judges bench lpf's figure. This stands in signoff/pending as lpf_fit_difference.

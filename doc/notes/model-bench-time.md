@@ -81,3 +81,7 @@ and each drift side). ss_hot and ff_cold now measure one drift side instead of t
 and five ring runs there. In design runs on the circuits of this release (signoff sim, two workers) bench
 model took 13.3 CPU minutes at tt (8.2 minutes wall), 14.4 at ss_hot (9.2) and 16.4 at ff_cold (9.9), the
 model's rows included.
+
+## In CI on the resized filter
+
+In the CI run on commit 87b0020, beside every other bench on 8 cores, bench model printed 12.2 CPU minutes at tt, 9.9 at ss_hot and 12.9 at ff_cold (13.4, 11.8 and 13.8 minutes wall). The model's rows take about 2.4 CPU minutes of that (`pll_model rows --seeds 8 --jitter` alone on the same block files), and the rest is the block measurements in ngspice. tt and ff_cold stay over the plan's 10 minutes. The model-row fault reruns the whole bench at all three corners, which is most of the 783 s that the faults took after the specification's group.
