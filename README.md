@@ -20,72 +20,72 @@ paced-core is the core clock generator of a many-core accelerator on SKY130. It 
 
 pll_vco, the ring with its band bank and V-to-I, is drawn in Magic and every bench simulates its capacitance-only extraction; the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C), and the crossings are ss at -40 °C and ff at 125 °C, both at 1.71 V. Model figures come from the event-driven loop model on the block parameters that the same run measured at that corner, with the device noise of the ring and the tuning path at every corner, estimated from .noise and the ring's impulse sensitivity function.
 
-The table below is written by `tools/results_table.py` from the values of the whole CI run on commit c5d3f6a (clean clone, `.ci/run`), one figure a row and corner. Source "schematic" means every block in the run is schematic. pll_vco is the extracted layout in every bench that simulates it (tuning, model and loop). Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity, not a measured figure.
+The table below is written by `tools/results_table.py` from the values of the whole CI run on commit c63fb21 (clean clone, `.ci/run`), one figure a row and corner. Source "schematic" means every block in the run is schematic. pll_vco is the extracted layout in every bench that simulates it (tuning, model and loop). Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity, not a measured figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 323.9 | 224.5 | 465.7 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| band_overlap | at least 10 % | 73.49 | 69.14 | 77.03 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.739 | 2.095 | 1.677 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.721 | 2.053 | 1.731 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.739 | 2.095 | 1.677 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.721 | 2.053 | 1.731 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| gain_estimate | at most 10 % | 4.53 | 1.36 | 1.63 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| gain_settling | at most 400 us | 1183 | 1193 | 1189 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| single_tap_bias | at most 0.8 | 0.599 | 0.845 | 0.589 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| freeze_return | at most 10 % | 12.2 | 0.71 | 4.53 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| freeze_drift | no limit (stretch) | -35.43 | -43.44 | -20.82 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| jitter | at most 15 ps | 16.86 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| jitter_stretch | at most 10 ps (stretch) | 16.86 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| lock_typical | at most 30 ps | 18.11 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| lock_corners | at most 30 ps | 18.11 | 11.22 | 18.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_agreement | at most 20 % | 5.16 | 1.44 | 0.91 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| reference_spur | at most -35 dBc | -61.34 | -64.93 | -53.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| analog_power | at most 22 mW | 16.78 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c5d3f6a |
-| logic_bench | at most 0 | 6 |  |  |  | configured | bench logic, CI, commit c5d3f6a |
-| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit c5d3f6a |
-| logic_setup_slack | at least 0 ns | 1.91 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| logic_hold_slack | at least 0 ns | 0.1113 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit c5d3f6a |
-| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit c5d3f6a |
-| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c5d3f6a |
-| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit c5d3f6a |
-| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit c5d3f6a |
-| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.937 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.67 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| model_dac_step | at most 0.5 LSB | 0.02967 | 0.1086 | 0.04241 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| response_share | at least 0.98 | 0.9977 | 0.9903 | 0.9996 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_limit_cycle_amplitude | at most 50 % | 2.4 | 37.9 | 23.3 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_limit_cycle_period | at most 50 % (stretch) | 12.1 | 5.9 | 3.9 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.75 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.3 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.35 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit c5d3f6a |
-| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit c5d3f6a |
-| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit c5d3f6a |
-| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit c5d3f6a |
-| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit c5d3f6a |
-| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit c5d3f6a |
-| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit c5d3f6a |
+| band_low | at most 600 MHz | 323.9 | 224.5 | 465.7 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| band_overlap | at least 10 % | 73.49 | 69.14 | 77.03 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.66 | 2.095 | 1.741 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.741 | 2.053 | 1.687 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.66 | 2.095 | 1.741 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.741 | 2.053 | 1.687 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| gain_estimate | at most 10 % | 4.55 | 1.36 | 2.3 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| gain_settling | at most 400 us | 1191 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| single_tap_bias | at most 0.8 | 0.601 | 0.845 | 0.576 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| freeze_return | at most 10 % | 7.99 | 0.71 | 4.25 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| freeze_drift | no limit (stretch) | -45.79 | -43.44 | -37.46 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| jitter | at most 15 ps | 16.81 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| jitter_stretch | at most 10 ps (stretch) | 16.81 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| lock_typical | at most 30 ps | 18.11 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| lock_corners | at most 30 ps | 18.11 | 11.22 | 18.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_agreement | at most 20 % | 5.49 | 1.44 | 1.06 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| reference_spur | at most -35 dBc | -61.34 | -64.93 | -53.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| analog_power | at most 22 mW | 16.78 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c63fb21 |
+| logic_bench | at most 0 | 7 |  |  |  | configured | bench logic, CI, commit c63fb21 |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit c63fb21 |
+| logic_setup_slack | at least 0 ns | 1.91 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| logic_hold_slack | at least 0 ns | 0.1113 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit c63fb21 |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit c63fb21 |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit c63fb21 |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit c63fb21 |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit c63fb21 |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit c63fb21 |
+| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit c63fb21 |
+| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c63fb21 |
+| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit c63fb21 |
+| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit c63fb21 |
+| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.937 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.67 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| model_dac_step | at most 0.5 LSB | 0.02967 | 0.1086 | 0.04241 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| response_share | at least 0.98 | 0.9978 | 0.9903 | 0.9997 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_limit_cycle_amplitude | at most 50 % | 2.6 | 37.9 | 23 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_limit_cycle_period | at most 50 % (stretch) | 12.5 | 5.9 | 3.9 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.75 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.3 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.35 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit c63fb21 |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit c63fb21 |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit c63fb21 |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit c63fb21 |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit c63fb21 |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit c63fb21 |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit c63fb21 |
 
 In the same CI run `signoff run signoff/vco.toml` judged the drawn cell alone and gave SIGNOFF PASS: DRC in the KLayout deck and Magic's full rules, LVS, extraction, the planted layout slip caught by LVS, and vco_band_cover at 21.4%, 8.9% and 19.0% at tt, ss_hot and ff_cold (at least 5%). `signoff run signoff/pll.toml` ended SIGNOFF FAIL in that run: every failure of the specification's rows was on the open list, but the planted filter slip, aimed at cold_start, was not counted as caught, because under it bench model stops at ss_hot at its own check of the filter (it reads cold_start 961 us at tt); that fault now stands in `signoff/pending`. CI took 80 minutes on 8 cores (`signoff/pending`, ci_time, for two cores).
 
@@ -101,19 +101,19 @@ One row of devices under a channel of metal3 tracks, with the bank's MIM capacit
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-The settling run at tt from the CI run on commit c5d3f6a: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The DAC register holds the preset's integer part (126 for 126.56) until the logic acts, so the phase runs up to +78 ps first. The loop has pulled it back to +51 ps when the -100 ps step comes, and then holds its bang-bang limit cycle within 18.1 ps.
+The settling run at tt from the CI run on commit c63fb21: bias, DAC, filter and detector as transistors, the ring and divider as a stand-in fitted at the corner, the logic Verilated. The DAC register holds the preset's integer part (126 for 126.56) until the logic acts, so the phase runs up to +78 ps first. The loop has pulled it back to +51 ps when the -100 ps step comes, and then holds its bang-bang limit cycle within 18.1 ps.
 
 ### Tuning curves at tt
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at tt on the extracted pll_vco, from the CI run on commit c5d3f6a).
+Each band's line joins its two measured ends, codes 0 and 255 (tuning bench at tt on the extracted pll_vco, from the CI run on commit c63fb21).
 
 ### Phase noise at tt
 
 ![Phase noise at tt by source](doc/phase_noise_tt.png)
 
-Phase noise by source at 800 MHz, from the model at tt in the CI run on commit c5d3f6a, with generators sized by .noise of the tuning path and the ring's impulse sensitivity function (an estimate, not a measurement). The V-to-I leads inside the loop's bandwidth, and the loop's bang-bang limit cycle shapes the total, so the total is somewhat more than the sum of the sources. The run's loop sits at about 1.7 MHz.
+Phase noise by source at 800 MHz, from the model at tt in the CI run on commit c63fb21, with generators sized by .noise of the tuning path and the ring's impulse sensitivity function (an estimate, not a measurement). The V-to-I leads inside the loop's bandwidth, and the loop's bang-bang limit cycle shapes the total, so the total is somewhat more than the sum of the sources. The run's loop sits at about 1.7 MHz.
 
 ## Using it
 

@@ -79,78 +79,78 @@ The default limits are 5000 cycles for lock (five times the specification's cold
 
 ## Results
 
-Every row of the specification, with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, from the whole CI run on commit c5d3f6a (clean clone, `.ci/run`), written by `tools/results_table.py`; the README's table is the same. Rows with no figure are not measured, and `signoff/pending` says why. Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity function, not a measured figure.
+Every row of the specification, with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, from the whole CI run on commit c63fb21 (clean clone, `.ci/run`), written by `tools/results_table.py`; the README's table is the same. Rows with no figure are not measured, and `signoff/pending` says why. Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity function, not a measured figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 323.9 | 224.5 | 465.7 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| band_overlap | at least 10 % | 73.49 | 69.14 | 77.03 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.739 | 2.095 | 1.677 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.721 | 2.053 | 1.731 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.739 | 2.095 | 1.677 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.721 | 2.053 | 1.731 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| gain_estimate | at most 10 % | 4.53 | 1.36 | 1.63 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| gain_settling | at most 400 us | 1183 | 1193 | 1189 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| single_tap_bias | at most 0.8 | 0.599 | 0.845 | 0.589 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| freeze_return | at most 10 % | 12.2 | 0.71 | 4.53 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| freeze_drift | no limit (stretch) | -35.43 | -43.44 | -20.82 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| jitter | at most 15 ps | 16.86 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| jitter_stretch | at most 10 ps (stretch) | 16.86 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| lock_typical | at most 30 ps | 18.11 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| lock_corners | at most 30 ps | 18.11 | 11.22 | 18.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_agreement | at most 20 % | 5.16 | 1.44 | 0.91 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| reference_spur | at most -35 dBc | -61.34 | -64.93 | -53.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| analog_power | at most 22 mW | 16.78 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c5d3f6a |
-| logic_bench | at most 0 | 6 |  |  |  | configured | bench logic, CI, commit c5d3f6a |
-| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit c5d3f6a |
-| logic_setup_slack | at least 0 ns | 1.91 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| logic_hold_slack | at least 0 ns | 0.1113 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit c5d3f6a |
-| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit c5d3f6a |
-| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit c5d3f6a |
-| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit c5d3f6a |
-| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit c5d3f6a |
-| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c5d3f6a |
-| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit c5d3f6a |
-| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit c5d3f6a |
-| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.937 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.67 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c5d3f6a |
-| model_dac_step | at most 0.5 LSB | 0.02967 | 0.1086 | 0.04241 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| response_share | at least 0.98 | 0.9977 | 0.9903 | 0.9996 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c5d3f6a |
-| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_limit_cycle_amplitude | at most 50 % | 2.4 | 37.9 | 23.3 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| model_limit_cycle_period | at most 50 % (stretch) | 12.1 | 5.9 | 3.9 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c5d3f6a |
-| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.75 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.3 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.35 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c5d3f6a |
-| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit c5d3f6a |
-| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit c5d3f6a |
-| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit c5d3f6a |
-| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit c5d3f6a |
-| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit c5d3f6a |
-| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit c5d3f6a |
-| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit c5d3f6a |
+| band_low | at most 600 MHz | 323.9 | 224.5 | 465.7 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| band_high | at least 1000 MHz | 1353 | 1032 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| band_overlap | at least 10 % | 73.49 | 69.14 | 77.03 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.66 | 2.095 | 1.741 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.741 | 2.053 | 1.687 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.66 | 2.095 | 1.741 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.741 | 2.053 | 1.687 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| gain_estimate | at most 10 % | 4.55 | 1.36 | 2.3 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| gain_settling | at most 400 us | 1191 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| single_tap_bias | at most 0.8 | 0.601 | 0.845 | 0.576 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| freeze_return | at most 10 % | 7.99 | 0.71 | 4.25 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| freeze_drift | no limit (stretch) | -45.79 | -43.44 | -37.46 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| cold_start | at most 20 us | 13.81 | 13.81 | 13.81 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| jitter | at most 15 ps | 16.81 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| jitter_stretch | at most 10 ps (stretch) | 16.81 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| lock_typical | at most 30 ps | 18.11 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| lock_corners | at most 30 ps | 18.11 | 11.22 | 18.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_agreement | at most 20 % | 5.49 | 1.44 | 1.06 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| reference_spur | at most -35 dBc | -61.34 | -64.93 | -53.99 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| analog_power | at most 22 mW | 16.78 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c63fb21 |
+| logic_bench | at most 0 | 7 |  |  |  | configured | bench logic, CI, commit c63fb21 |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit c63fb21 |
+| logic_setup_slack | at least 0 ns | 1.91 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| logic_hold_slack | at least 0 ns | 0.1113 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit c63fb21 |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit c63fb21 |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit c63fb21 |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit c63fb21 |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit c63fb21 |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit c63fb21 |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit c63fb21 |
+| bpd_offset | at most 5 ps | 0.1709 | 1.44 | 0.2686 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit c63fb21 |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50.16 | 50.12 | 50.04 |  | schematic | bench bpd, CI, commit c63fb21 |
+| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit c63fb21 |
+| dac_dnl | at most 0.5 LSB | 0.01159 | 0.01708 | 0.01069 |  | schematic | bench dac, CI, commit c63fb21 |
+| dac_carry | at most 0.5 LSB | 0.1039 | 0.04721 | 0.04067 |  | schematic | bench dac, CI, commit c63fb21 |
+| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.937 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.67 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit c63fb21 |
+| model_dac_step | at most 0.5 LSB | 0.02967 | 0.1086 | 0.04241 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| response_share | at least 0.98 | 0.9978 | 0.9903 | 0.9997 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit c63fb21 |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_limit_cycle_amplitude | at most 50 % | 2.6 | 37.9 | 23 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| model_limit_cycle_period | at most 50 % (stretch) | 12.5 | 5.9 | 3.9 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit c63fb21 |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.9 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1027 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.75 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 430.3 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1515 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.35 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit c63fb21 |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit c63fb21 |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit c63fb21 |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit c63fb21 |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02441 | schematic | bench bpd, CI, commit c63fb21 |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 2.563 | schematic | bench bpd, CI, commit c63fb21 |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.03255 | schematic | bench dac, CI, commit c63fb21 |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.00778 | schematic | bench dac, CI, commit c63fb21 |
 
 In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 13.8 us at every corner, calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
 ## Blocks
 
-The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run on commit c5d3f6a, the lock points and the filter's poles from the bench model runs that wrote the block files in tests/cases, 23:30 to 23:33 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
+The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while the blocks were designed, one corner a run, on the circuits of this release (the vco row from the run of 21 December after the output duty's tap buffers were placed, the tuning and duty rows from the CI run on commit c63fb21, the lock points and the filter's poles from the bench model runs that wrote the block files in tests/cases, 23:30 to 23:33 UTC that day). pll_vco is the extracted layout in every run below except where a row says schematic, and the other blocks are schematic. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 °C, low). The crossings are ss at -40 °C and 1.71 V, and ff at 125 °C and 1.71 V.
 
 | Block | Figure | tt | ss_hot | ff_cold | Crossings (ss, ff) | Bench |
 |---|---|---|---|---|---|---|
@@ -160,9 +160,9 @@ The figures here come from `signoff sim signoff/pll.toml BENCH` runs made while 
 | pll_dac | worst DNL | 0.012 LSB | 0.081 LSB | 0.006 LSB | 0.012, 0.008 LSB | dac |
 | pll_dac | mean error toggling 63/64, 127/128, 191/192 | -0.07, -0.10, -0.05 LSB | 0.03, -0.01, 0.07 LSB | 0.01, -0.08, 0.01 LSB | worst 0.17, 0.10 LSB | dac |
 | pll_dac | power | 0.94 mW | 0.92 mW | 1.01 mW | 0.59, 0.81 mW | dac |
-| pll_vco | range over 32 bands, code 0 to 255 (extracted; CI, commit c5d3f6a) | 323.9 to 1353.2 MHz | 224.5 to 1032.0 MHz | 465.7 to 1843.4 MHz | 219.9 to 1027.2, 430.3 to 1515.4 MHz | tuning |
-| pll_vco | least overlap of adjacent bands (extracted; CI, commit c5d3f6a) | 73.5% | 69.1% | 77.0% | 77.8%, 64.4% | tuning |
-| pll_vco, pll_obuf | output duty cycle at 1000 MHz into 200 fF, ten mismatch samples, no trim (extracted; CI, commit c5d3f6a) | | 47.9 to 51.7% (mean 50.0%) | | | duty |
+| pll_vco | range over 32 bands, code 0 to 255 (extracted; CI, commit c63fb21) | 323.9 to 1353.2 MHz | 224.5 to 1032.0 MHz | 465.7 to 1843.4 MHz | 219.9 to 1027.2, 430.3 to 1515.4 MHz | tuning |
+| pll_vco | least overlap of adjacent bands (extracted; CI, commit c63fb21) | 73.5% | 69.1% | 77.0% | 77.8%, 64.4% | tuning |
+| pll_vco, pll_obuf | output duty cycle at 1000 MHz into 200 fF, ten mismatch samples, no trim (extracted; CI, commit c63fb21) | | 47.9 to 51.7% (mean 50.0%) | | | duty |
 | pll_vco | lock point for 1000 MHz, band and code (extracted) | 27, 126.65 | 31, 214.40 | 19, 132.41 | | model |
 | pll_lpf | poles from the DAC's output to vctrl at code 128, with the DAC and the V-to-I's gate on it (bench model's three-pole fit) | 7.67, 17.62 MHz | 5.98, 13.27 MHz | 9.74, 23.42 MHz | | model |
 | pll_lpf | the same poles from bench lpf at code 128 | 7.94, 16.67 MHz | | | | lpf |
