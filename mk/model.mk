@@ -9,7 +9,7 @@ MODEL_VERILATOR_INCLUDE = $(shell $(MODEL_VERILATOR) --getenv VERILATOR_ROOT)/in
 MODEL_CORE_RTL := rtl/loop_filter.sv rtl/dsm.sv rtl/gain_lms.sv rtl/pll_core.sv
 MODEL_CONTROL_RTL := $(filter-out rtl/pll_cosim.v,$(wildcard rtl/*.sv))
 
-MODEL_SOURCES := $(filter-out model/loop.cpp model/main.cpp,$(wildcard model/*.cpp))
+MODEL_SOURCES := $(filter-out model/loop.cpp model/main.cpp model/share_main.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.h)
 MODEL_RUNTIME := $(MODEL_DIR)/runtime/verilated.o $(MODEL_DIR)/runtime/verilated_threads.o
 MODEL_VERILATED := $(MODEL_DIR)/core/Vpll_core__ALL.a $(MODEL_DIR)/control8/Vpll_ctrl8__ALL.a \
@@ -60,6 +60,12 @@ $(MODEL_LIBRARY): $(MODEL_OBJECTS)
 
 $(MODEL_DIR)/pll_model: $(MODEL_DIR)/objects/main.o $(MODEL_LIBRARY) $(MODEL_VERILATED) $(MODEL_RUNTIME)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -pthread $^ -o $@
+
+# The filter's response share alone, for bench share: no Verilated logic, so a fault's copy builds it in
+# seconds.
+$(MODEL_DIR)/pll_share: model/share_main.cpp model/response.cpp model/response.h model/rc_filter.h
+	mkdir -p $(@D)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel model/share_main.cpp model/response.cpp -o $@
 
 # measurement tests
 $(MODEL_DIR)/measure_test: tests/model/measure_test.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS) $(MODEL_VERILATED) $(MODEL_RUNTIME)

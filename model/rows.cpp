@@ -14,8 +14,8 @@
 #include "experiment.h"
 #include "measure.h"
 #include "dac.h"
-#include "rc_filter.h"
 #include "reference.h"
+#include "response.h"
 
 namespace paced {
 
@@ -609,20 +609,8 @@ DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, in
   return result;
 }
 
-// The code formed at a rising edge reaches the filter at the falling edge and holds for one period;
-// lag j is the ring phase it adds between rising edges j - 1 and j after it, so lag 1 is the first
-// that it reaches.
 double response_share(const Blocks& blocks, int first_lag, int lags) {
-  const double period = 1 / 50e6;
-  RcFilter filter(blocks.pole1_hz, blocks.pole2_hz);
-  filter.settle(0);
-  std::vector<double> area(first_lag + lags + 1, 0);
-  area[1] = filter.hold(1, period / 2);
-  area[2] = filter.hold(1, period / 2) + filter.hold(0, period / 2);
-  for (size_t lag = 3; lag < area.size(); lag++) area[lag] = filter.hold(0, period);
-  double inside = 0;
-  for (int lag = first_lag; lag < first_lag + lags; lag++) inside += area[lag];
-  return inside / period;
+  return response_share(blocks.pole1_hz, blocks.pole2_hz, first_lag, lags);
 }
 
 int run_rows(const Blocks& blocks, const RowSettings& settings) {

@@ -70,3 +70,9 @@ runs of the same commit without the patch (the runs that wrote the block files i
 
 response_share fails at every corner and every bench run under the slip gave all its values. At tt the estimator
 still finds the gain, so the bandwidth holds, but the response it trains on is no longer the loop's.
+
+Rerunning bench model at three corners cost the faults group about 36 CPU minutes of CI's 200. response_share now
+comes from bench share, which measures the filter with bench model's own deck and fit and runs the model's response
+on its poles (build/model/pll_share, the same function as the model's rows), in about 16 s a corner. Under the slip,
+`signoff run signoff/pll.toml --only faults` on the working tree of 22 December read 0.679, 0.557 and 0.792 at tt,
+ss_hot and ff_cold; bench model still prints its own response_share_8lags beside the rows it runs on those poles.
