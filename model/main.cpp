@@ -16,7 +16,7 @@ namespace {
 
 const char* kUsage =
     "usage: pll_model rows --blocks FILE [--seeds 8] [--jitter] [--plots DIR] [--quantizer STEP]\n"
-    "                      [--only lock,bandwidth,settling,onetap,freeze,temperature,jitter]\n"
+    "                      [--only lock,bandwidth,settling,onetap,freeze,temperature,relock,jitter]\n"
     "       pll_model step --blocks FILE --band B --preset CODE --n 20 --step-ps 100 --step-cycle K --cycles M\n"
     "                      [--beta 7864 --alpha 246 --g-preset 4096 --quantizer 0] --csv OUT\n";
 
@@ -93,7 +93,8 @@ int rows_command(int argc, char** argv) {
   if (settings.quantizer < -1 || settings.quantizer > 2) throw std::invalid_argument("--quantizer must be 0, 1 or 2");
   if (arguments.values.count("plots")) settings.plots = arguments.text("plots");
   if (arguments.values.count("only")) {
-    const std::set<std::string> groups = {"lock", "bandwidth", "settling", "onetap", "freeze", "temperature", "jitter"};
+    const std::set<std::string> groups = {"lock",   "bandwidth", "settling", "onetap", "freeze", "temperature",
+                                          "relock", "jitter"};
     std::string list = arguments.text("only") + ",";
     for (size_t start = 0, comma; (comma = list.find(',', start)) != std::string::npos; start = comma + 1) {
       const std::string group = list.substr(start, comma - start);

@@ -11,6 +11,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "drift_relock.h"
 #include "experiment.h"
 #include "measure.h"
 #include "dac.h"
@@ -554,6 +555,114 @@ void temperature_row(const Blocks& blocks, int quantizer) {
   print("temp_hold_lost", lost, "%.0f");
 }
 
+// The die drifts from the corner's temperature to each end of the specification's range that lies
+// apart from it, at temp_hold's rate, and holds there: first with the drift measured at 40 K, then
+// with that drift steepened to twice the code's headroom, so that every corner shows the relock.
+constexpr int kDriftSeeds = 3, kSteepSeeds = 2;
+constexpr double kSteepHeadroom = 2;
+
+// one run's line: lock before the ramp, each loss and relock, the end
+void print_drift_run(const std::string& name, uint64_t seed, const DriftRelockRun& run) {
+  std::printf("# %s seed %llu: band %d, code %.1f, g %.3f%s before the ramp; ", name.c_str(),
+              (unsigned long long)seed, run.band_start, run.code_start, run.g_start,
+              run.converged_before ? " converged" : "");
+  if (run.held_to_end) std::printf("held to %.0f C; ", run.end_c);
+  for (const Relock& relock : run.relocks) {
+    std::printf("loss at %.1f C in band %d at code %d (loss bit %s, %s), ", relock.loss_c, relock.band_before,
+                relock.code_before, relock.flag ? "set" : "not set",
+                relock.searched ? "band search" : "no band search");
+    if (relock.locked) std::printf("lock in band %d %.2f us later", relock.band_after, relock.us());
+    if (relock.locked && relock.converged_cycle >= 0)
+      std::printf(", estimator converged %.0f us after that; ", relock.converged_us());
+    else if (relock.locked) std::printf(", estimator not converged again; ");
+    else std::printf("no lock again; ");
+  }
+  std::printf("%s at the end, band %d, code %.1f, g %.3f%s%s\n", run.locked_end ? "locked" : "not locked",
+              run.band_end, run.code_end, run.g_end, run.converged_end ? " converged" : "",
+              run.failed_end ? ", estimator failed" : "");
+  if (!run.locked_before)
+    std::printf("# %s seed %llu: no lock before the ramp\n", name.c_str(), (unsigned long long)seed);
+  if (run.hold_losses > 0)
+    std::printf("# %s seed %llu: %ld losses in the hold at %.0f C\n", name.c_str(), (unsigned long long)seed,
+                run.hold_losses, run.end_c);
+}
+
+// every loss flagged, searched and locked again, and the end held
+bool relocked_by_itself(const DriftRelockRun& run) {
+  bool good = run.relocked() && !run.failed_end;
+  for (const Relock& relock : run.relocks) good = good && relock.flag && relock.searched;
+  return good;
+}
+
+void drift_relock_row(const Blocks& blocks, int quantizer, const std::string& plots) {
+  if (!blocks.has_drift) throw std::runtime_error("the blocks file has no warm and cool tables (drift_n)");
+  struct Direction {
+    std::string name;
+    const SupplyTables* tables;
+    double end_c;
+  };
+  std::vector<Direction> directions;
+  if (blocks.temp_c < kRangeHighC) directions.push_back({"warm", &blocks.warm, kRangeHighC});
+  if (blocks.temp_c > kRangeLowC) directions.push_back({"cool", &blocks.cool, kRangeLowC});
+  for (const Direction& direction : directions)
+    if (!(direction.name == "warm" ? blocks.has_warm : blocks.has_cool))
+      throw std::runtime_error("the blocks file has no " + direction.name + " side");
+
+  double held = INFINITY, longest = 0;
+  int not_relocked = 0, relocks = 0;
+  uint64_t seed = 901;
+  for (const Direction& direction : directions) {
+    DriftRelockSettings settings;
+    settings.end_c = direction.end_c;
+    settings.quantizer = quantizer;
+    const double span = std::fabs(direction.end_c - blocks.temp_c);
+    const std::string steepened =
+        ", steepened to ask " + std::to_string(int(kSteepHeadroom)) + " times the code's headroom";
+    for (const bool steep : {false, true}) {
+      const std::string name = std::string("drift_") + (steep ? "steep_" : "") + direction.name;
+      settings.headroom_multiple = steep ? kSteepHeadroom : 0;
+      double least = INFINITY, steepness = 0;
+      long losses = 0;
+      std::printf("# %s: N = %d, %.0f C to %.0f C at %.0f K/ms (%.0f us), then %.0f us there, estimator on; the "
+                  "ring's drift at each code from the %.0f C tables, scaled linearly in temperature%s\n",
+                  name.c_str(), blocks.drift_n, blocks.temp_c, direction.end_c, settings.k_per_ms,
+                  span / settings.k_per_ms * 1000, settings.hold * kCycleUs, direction.tables->temp_c,
+                  steep ? steepened.c_str() : "");
+      for (int run = 0; run < (steep ? kSteepSeeds : kDriftSeeds); run++, seed++) {
+        settings.seed = seed;
+        settings.trace = plots.empty() || run > 0 ? "" : plots + "/" + name + "_" + blocks.corner + ".csv";
+        const DriftRelockRun result = drift_relock(blocks, *direction.tables, settings);
+        cycles_run += result.cycles;
+        print_drift_run(name, seed, result);
+        // A steepened run that keeps its lock has not shown the relock.
+        const bool good = relocked_by_itself(result) && result.locked_before && !(steep && result.relocks.empty());
+        not_relocked += !good;
+        relocks += int(result.relocks.size());
+        losses += long(result.relocks.size());
+        least = std::min(least, result.held_k);
+        longest = std::max(longest, result.longest_relock_us());
+        steepness = result.steepness;
+      }
+      if (steep) {
+        std::printf("# %s: the drift steepened %.1f times, first loss %.1f K from the lock temperature\n", name.c_str(),
+                    steepness, least);
+        print((name + "_losses").c_str(), losses, "%.0f");
+        continue;
+      }
+      print((name + "_held_k").c_str(), least, "%.1f");
+      print((name + "_losses").c_str(), losses, "%.0f");
+      if (losses == 0)
+        std::printf("# %s_held_k: no loss of lock, so the figure is the whole span to %.0f C\n", name.c_str(),
+                    direction.end_c);
+      held = std::min(held, least);
+    }
+  }
+  print("drift_held_k", held, "%.1f");
+  print("drift_relock_ok", not_relocked, "%.0f");
+  if (relocks > 0) print("drift_relock_us", longest, "%.2f");
+  else std::printf("# drift_relock_us: no run lost lock, so no relock was timed\n");
+}
+
 }  // namespace
 
 DriftRun temperature_drift(const Blocks& blocks, const SupplyTables& drifted, int quantizer, uint64_t seed, long ramp,
@@ -843,6 +952,13 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
     temperature_row(blocks, quantizer);
   } catch (const std::exception& error) {
     failed("temp_hold_lost", error);
+  }
+
+  // drift to the range's ends, past what the lock holds
+  if (settings.runs("relock")) try {
+    drift_relock_row(blocks, quantizer, settings.plots);
+  } catch (const std::exception& error) {
+    failed("drift_held_k, drift_relock_ok", error);
   }
 
   if (settings.jitter && settings.runs("jitter")) {

@@ -13,7 +13,7 @@ struct RowSettings {
   int quantizer = -1;  // the control register's step field, -1 for its reset value
   bool jitter = false;
   std::string plots;
-  // row groups to run, all when empty: lock, bandwidth, settling, onetap, freeze, temperature, jitter
+  // row groups to run, all when empty: lock, bandwidth, settling, onetap, freeze, temperature, relock, jitter
   std::set<std::string> only;
   bool runs(const std::string& group) const { return only.empty() || only.count(group) != 0; }
 };

@@ -11,6 +11,7 @@
 
 #include "blocks.h"
 #include "dac.h"
+#include "drift_relock.h"
 #include "experiment.h"
 #include "measure.h"
 #include "pll.h"
@@ -760,6 +761,59 @@ int main(int argc, char** argv) {
       for (double& mhz : table) mhz *= 1.3 / 1.01;
     const DriftRun large = temperature_drift(far, far.warm, 0, 3, 20000, 20000);
     check("drift_large_lost", large.lost(), text("lowest code %.0f, %.0f losses", large.lowest_code, large.losses));
+  }
+
+
+  // drift past the 40 K tables: the share at each code scales with the temperature, on the side's own sign
+  {
+    const Blocks blocks = read_blocks(write_blocks("test_warm.txt", std::string(kBlocks) + kWarm));
+    const SupplyTables hot = drift_tables(blocks, blocks.warm, 107);
+    const SupplyTables cold = drift_tables(blocks, blocks.cool, -53);
+    const double hot20 = hot.ring_mhz.at(20)[1], hot30 = hot.ring_mhz.at(30)[2], cold30 = cold.ring_mhz.at(30)[1];
+    check("drift_tables_scaled", std::fabs(hot20 - 1020) < 0.5 && std::fabs(hot30 - 1530) < 0.5 &&
+                                     std::fabs(cold30 - 1225) < 0.5 && hot.dac_table_v == blocks.nominal.dac_table_v,
+          text("band 20 at 0.8 V %.1f MHz against 1020, band 30 at 0.8 V cold %.1f against 1225", hot20, cold30));
+    Blocks bare = blocks;
+    bare.warm.ring_mhz.clear();
+    check("drift_tables_refuse", throws([&] { drift_tables(blocks, blocks.warm, -40); }) &&
+                                     throws([&] { drift_tables(bare, bare.warm, 107); }) &&
+                                     throws([&] { drift_tables(blocks, blocks.warm, 27); }));
+
+    // 2% faster over 80 K holds, and moves the code twice as far as the 1% of the 40 K table
+    DriftRelockSettings settings;
+    settings.end_c = 107;
+    settings.k_per_ms = 80;
+    settings.hold = 20000;
+    settings.seed = 5;
+    const DriftRelockRun held = drift_relock(blocks, blocks.warm, settings);
+    Ring ring(blocks, held.band_start);
+    double slope = 0;
+    const double lsb = Dac(blocks.nominal).lsb_v();
+    const double f = ring.hz(Dac(blocks.nominal).volts(uint8_t(std::lround(held.code_start))), &slope);
+    const double expected = -0.02 * f / (slope * lsb);
+    check("drift_relock_held", held.held_to_end && held.relocks.empty() && held.held_k == 80 && held.relocked() &&
+                                   std::fabs((held.code_end - held.code_start) / expected - 1) < 0.15,
+          text("code moved %.2f against %.2f", held.code_end - held.code_start, expected));
+
+    // Steepened to twice the headroom, a faster ring rails the code at 0 about halfway and relocks in a
+    // slower band; a slower one rails it at 255 and relocks in a faster band.
+    settings.headroom_multiple = 2;
+    settings.k_per_ms = 8;
+    for (const bool warm : {true, false}) {
+      settings.end_c = warm ? 107 : -53;
+      const DriftRelockRun run = drift_relock(blocks, warm ? blocks.warm : blocks.cool, settings);
+      bool good = !run.relocks.empty() && run.relocked();
+      for (const Relock& relock : run.relocks)
+        good = good && relock.flag && relock.searched && relock.us() > 2 && relock.us() < 40 &&
+               (warm ? relock.band_after < relock.band_before && relock.code_before <= 3
+                     : relock.band_after > relock.band_before && relock.code_before >= 252);
+      const Relock first = run.relocks.empty() ? Relock() : run.relocks.front();
+      check(warm ? "drift_relock_faster" : "drift_relock_slower",
+            good && run.held_k > 0.3 * 80 && run.held_k < 0.7 * 80,
+            text("first loss after %.1f K of 80, code %.0f", run.held_k, first.code_before) +
+                text(", band %.0f to %.0f", first.band_before, first.band_after) +
+                text(", %.2f us, %.0f losses", first.us(), double(run.relocks.size())));
+    }
   }
 
   std::printf("%d passed, %d failed\n", passed, failed);
