@@ -97,7 +97,7 @@ double at_code(const std::vector<double>& values, double code) {
 
 SupplyTables drift_tables(const Blocks& blocks, const SupplyTables& side, double end_c) {
   if (side.ring_mhz.empty() || side.dac_table_v.size() != 256)
-    throw std::runtime_error("the drifted side has no tables at " + std::to_string(side.temp_c) + " C");
+    throw std::runtime_error("the drifted side has no tables at " + std::to_string(std::lround(side.temp_c)) + " C");
   if (side.temp_c == blocks.temp_c) throw std::runtime_error("the drifted side is at the corner's own temperature");
   if ((end_c - blocks.temp_c) * (side.temp_c - blocks.temp_c) <= 0)
     throw std::runtime_error("the end temperature does not lie on the drifted side's side");
