@@ -196,7 +196,7 @@ Review of the updated plan
 Review of the drawn VCO and the model's rows
 --------------------------------------------
 
-The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1, K2 and K5 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
+The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1 and K2 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,11 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - serious
      - A DAC weight slip stopped bench model at its noise check at every corner, so the fault is the first section's capacitor at ten times its value on the resized filter, named on response_share (note "The circuit fault that moves a model row").
      - Fault ``lpf_cap_mult`` in the faults group; design runs under it read response_share 0.679, 0.557 and 0.793.
+   * - K5
+     - Matching was judged only on the duty cycle.
+     - moderate
+     - Benches dac_match and bpd_match draw one fixed-seed mismatch sample a run at tt and measure only near the DAC's major carries (eight codes) and the detector's flip point (ten halvings of a 100 ps window, read at the pins). The script ``benches/match.py`` takes the figures and is tested in ``tests/test_match.py`` (notes "DAC: unit mismatch at the major carries" and "Detector: offset spread from its smallest nmos").
+     - Rows ``dac_match_carry`` and ``bpd_match_offset`` over ten samples at tt, each sample printed. Design runs on the schematic blocks miss both. The DAC reads 1.155 LSB at worst, with 3 of 10 samples over 0.5 LSB, from the spread of its lvt unit cells. The detector reads 9.53 ps at worst, with 3 of 10 over 5 ps, from three minimum-width nmos. Both stand open.
 
 Review of the plan after the third review
 -----------------------------------------
