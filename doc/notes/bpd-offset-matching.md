@@ -2,7 +2,7 @@
 
 ## What failed
 
-Row bpd_match_offset asks for a flip point within 5 ps of zero, read at the detector's pins, in each of ten fixed-seed mismatch samples at tt. Bench bpd_match (`signoff sim signoff/pll.toml bpd_match --corner tt -j 1`, seeds 1 to 10, schematic detector) reads a worst of 9.53 ps, and three samples miss:
+Row bpd_match_offset asks for a flip point within 5 ps of zero, read at the detector's pins, in each of ten fixed-seed mismatch samples at tt. Bench bpd_match (`signoff sim signoff/pll.toml bpd_match --corner tt -j 1` on commit b3ac669, seeds 1 to 10, schematic detector) reads a worst of 9.53 ps, and three samples miss:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## What failed
 
-Row dac_match_carry asks for a DNL of at most 0.5 LSB at the carries 63/64, 127/128 and 191/192 in each of ten fixed-seed mismatch samples at tt. Bench dac_match (`signoff sim signoff/pll.toml dac_match --corner tt -j 1`, seeds 1 to 10, schematic DAC and bias) reads a worst of 1.156 LSB, and three samples miss:
+Row dac_match_carry asks for a DNL of at most 0.5 LSB at the carries 63/64, 127/128 and 191/192 in each of ten fixed-seed mismatch samples at tt. Bench dac_match (`signoff sim signoff/pll.toml dac_match --corner tt -j 1` on commit b3ac669, seeds 1 to 10, schematic DAC and bias) reads a worst of 1.155 LSB, and three samples miss:
 
 | Sample | 63/64 | 127/128 | 191/192 | LSB (uA) |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ Row dac_match_carry asks for a DNL of at most 0.5 LSB at the carries 63/64, 127/
 | 4 | +0.057 | +0.312 | +0.047 | 0.3436 |
 | 5 | +0.213 | +0.023 | +0.206 | 0.3459 |
 | 6 | -0.230 | +0.686 | -0.246 | 0.3561 |
-| 7 | -0.449 | +1.156 | -0.460 | 0.3496 |
+| 7 | -0.449 | +1.155 | -0.460 | 0.3496 |
 | 8 | +0.416 | -0.117 | +0.404 | 0.3475 |
 | 9 | +0.340 | -0.384 | +0.321 | 0.3485 |
 | 10 | -1.137 | +0.057 | -1.138 | 0.3420 |
