@@ -56,6 +56,7 @@ module pll_ctrl #(
   logic [4:0]  band_in_use;
   logic        estimator_running, converged_shown;
   logic        searched_slow_end, searched_fast_end;
+  logic        bias_timed_out;
 
   assign write   = bus_en && bus_we;
   assign n_legal = bus_wdata[4:0] >= 5'd12 && bus_wdata[4:0] <= 5'd20 && bus_wdata[15:5] == '0;
@@ -124,8 +125,9 @@ module pll_ctrl #(
         AddrN:       bus_rdata <= {11'd0, n_div};
         AddrBeta:    bus_rdata <= beta;
         AddrAlpha:   bus_rdata <= alpha;
-        AddrStatus:  bus_rdata <= {5'd0, searched_fast_end && !manual_band, searched_slow_end && !manual_band,
-                                   n_error, state, failed, converged_shown, loss_of_lock, lock};
+        AddrStatus:  bus_rdata <= {4'd0, bias_timed_out, searched_fast_end && !manual_band,
+                                   searched_slow_end && !manual_band, n_error, state, failed, converged_shown,
+                                   loss_of_lock, lock};
         AddrBand:    bus_rdata <= {11'd0, band_in_use};
         AddrCode:    bus_rdata <= {8'd0, code};
         AddrG:       bus_rdata <= g;
@@ -173,7 +175,9 @@ module pll_ctrl #(
     .search_done,
     .lock,
     .loss        (lost),
+    .count,
     .state,
+    .bias_timed_out,
     .bias_en,
     .search_start,
     .integral_load,
@@ -194,6 +198,13 @@ module pll_ctrl #(
       searched_slow_end <= slow_end;
       searched_fast_end <= fast_end;
     end
+
+  // Acquisition starts high or low after a search that ended on an end band short of the target.
+  // Bias start counts the ring at code 128, whatever the last search's end.
+  logic [23:0] integral_start;
+
+  assign integral_start = state != 4'd2 || manual_band ? IntegralMid :
+                          slow_end ? IntegralHigh : fast_end ? IntegralLow : IntegralMid;
 
   // The estimator keeps its converged flag while its enable is low, through a relock and for 2048
   // cycles after the new lock, and clears it only on the edge after the enable rises. Status shows
@@ -228,7 +239,7 @@ module pll_ctrl #(
     .est_enable      (estimator_running),
     .freeze,
     .integral_load,
-    .integral_value  (slow_end && !manual_band ? IntegralHigh : fast_end && !manual_band ? IntegralLow : IntegralMid),
+    .integral_value  (integral_start),
     .gear,
     .reload          (reload_request || !estimator_enable),
     .code,

@@ -1,6 +1,6 @@
-// Start-up and relock sequencer. After reset it starts the bias, searches the band with the code
-// held at 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and waits
-// for lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
+// Start-up and relock sequencer. After reset it starts the bias and waits until two successive
+// counts of the ring at a fixed band and code 128 agree, searches the band with the code held at 128,
+// loads the integral with 128.0 and runs the acquisition gears, then tracks and waits for lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
 // does not come) goes back to band search without a reset. The estimator runs from 2048 cycles
 // after each lock, so every relock restarts its step-size ladder from the kept taps, and freeze
 // still holds taps, g and 1/g.
@@ -11,7 +11,9 @@ module sequencer (
   input  logic       manual_band,
   input  logic       search_done,
   input  logic       lock, loss,
+  input  logic [9:0] count,
   output logic [3:0] state,
+  output logic       bias_timed_out,
   output logic       bias_en,
   output logic       search_start,
   output logic       integral_load,
@@ -22,8 +24,16 @@ module sequencer (
 
   localparam logic [3:0] Off = 4'd0, BiasStart = 4'd1, BandSearch = 4'd2, Acquire = 4'd3, Track = 4'd4;
 
-  // 64 cycles (1.3 us) for the bias to start
-  localparam int BiasCycles = 64;
+  // Bias start counts the ring over windows of 64 cycles and ends on two successive counts within
+  // one edge of each other. A ring at a constant frequency gives counts one apart whenever its edges
+  // per window fall between two integers (52.5 alternates 52 and 53), so equal counts could wait for
+  // ever on a settled ring. Within one passes a ring that moves by less than two edges a window,
+  // 3.8% at 52 edges. A count under MinEdges is a ring that has not started (band 0 at code 128
+  // and N = 20 gives about 20), and after BiasWindows windows band search starts anyway and status
+  // says so.
+  localparam int BiasWindow  = 64;
+  localparam int BiasWindows = 8;
+  localparam int MinEdges    = 16;
 
   // Acquisition gears: both loop steps start shifted left by TopGear and halve every GearCycles
   // until gear 0, the tracking values. At gear 9 the proportional step is 62 codes at g = 1, and the
@@ -48,6 +58,14 @@ module sequencer (
   logic [6:0]  timer;
   logic        locked_once;
   logic [11:0] settle;
+  logic [9:0]  window_start, edges, last_edges, difference;
+  logic [2:0]  windows;
+  logic        agree;
+
+  assign edges      = count - window_start;
+  assign difference = edges - last_edges;
+  assign agree      = windows != '0 && edges >= 10'(MinEdges) && last_edges >= 10'(MinEdges) &&
+                      (difference == 10'd0 || difference == 10'd1 || difference == 10'h3FF);
 
   assign integral_load = state == Off || state == BiasStart || state == BandSearch;
   assign lock_enable   = state == Track;
@@ -61,13 +79,17 @@ module sequencer (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= Off;
-      timer        <= '0;
-      gear         <= '0;
-      search_start <= 1'b0;
-      estimating   <= 1'b0;
-      locked_once  <= 1'b0;
-      settle       <= '0;
+      state          <= Off;
+      timer          <= '0;
+      gear           <= '0;
+      search_start   <= 1'b0;
+      estimating     <= 1'b0;
+      locked_once    <= 1'b0;
+      settle         <= '0;
+      window_start   <= '0;
+      last_edges     <= '0;
+      windows        <= '0;
+      bias_timed_out <= 1'b0;
     end else begin
       search_start <= 1'b0;
       timer        <= timer + 7'd1;
@@ -90,14 +112,24 @@ module sequencer (
 
       end else case (state)
         Off: begin
-          state <= BiasStart;
-          timer <= '0;
+          state          <= BiasStart;
+          timer          <= '0;
+          window_start   <= count;
+          windows        <= '0;
+          bias_timed_out <= 1'b0;
         end
 
         BiasStart:
-          if (timer == 7'(BiasCycles - 1)) begin
-            state        <= BandSearch;
-            search_start <= !manual_band;
+          if (timer == 7'(BiasWindow - 1)) begin
+            timer        <= '0;
+            window_start <= count;
+            last_edges   <= edges;
+            windows      <= windows + 3'd1;
+            if (agree || windows == 3'(BiasWindows - 1)) begin
+              state          <= BandSearch;
+              search_start   <= !manual_band;
+              bias_timed_out <= !agree;
+            end
           end
 
         BandSearch:

@@ -1,6 +1,6 @@
 // Checks of pll_ctrl in a behavioural loop: register map, cold start, relock, N errors, freeze,
-// loss of lock, a lock that never comes, band search's end flags, manual band and the estimator's
-// enable and reload. The ring here is an ideal current-controlled oscillator with geometric
+// loss of lock, a lock that never comes, band search's end flags, manual band, the estimator's
+// enable and reload, and a bias start whose ring never runs. The ring here is an ideal current-controlled oscillator with geometric
 // bands and no noise, so the loop figures it gives are only for the logic; the model judges the loop.
 `timescale 1ns/1ps
 
@@ -32,6 +32,7 @@ module pll_ctrl_tb;
   // DAC's code passes two poles near 8 and 16 MHz, stepped once a reference cycle, as the RC
   // filter does, so the modulator's dither reaches the ring filtered.
   real scale = 1.0;
+  logic ring_held = 1'b0;
   real filter_first = 128.0, filter_second = 128.0;
   always @(negedge clk)
     if (!$isunknown(code)) begin
@@ -44,7 +45,7 @@ module pll_ctrl_tb;
   endfunction
 
   always begin
-    if ($isunknown(band) || $isunknown(n_div) || !bias_en)
+    if ($isunknown(band) || $isunknown(n_div) || !bias_en || ring_held)
       #1;
     else
       #(500.0 * n_div / ring_mhz(band, filter_second)) div_clk = ~div_clk;
@@ -111,7 +112,7 @@ module pll_ctrl_tb;
   endfunction
 
   logic [15:0] data;
-  int cycles, wrong, moved, relocks;
+  int cycles, wrong, moved, relocks, code_sum;
   logic [8*27-1:0] taps_held;
   logic [15:0] g_held, g_inv_held;
 
@@ -187,7 +188,9 @@ module pll_ctrl_tb;
              state_entered[1], state_entered[2], state_entered[3], state_entered[4], cycles + 100, band, code);
     check("cold start: states 1, 2, 3, 4 in order", state_entered[1] > 0 && state_entered[1] < state_entered[2] &&
           state_entered[2] < state_entered[3] && state_entered[3] < state_entered[4]);
-    check("cold start: bias start lasts 64 cycles", state_entered[2] - state_entered[1] == 64);
+    // the first window loses the cycles before the ring starts and its count's delay
+    check($sformatf("cold start: bias start ends on the second and third windows' counts, 192 cycles (%0d)",
+                    state_entered[2] - state_entered[1]), state_entered[2] - state_entered[1] == 192);
     check("cold start: lock within 20 us (1000 cycles)", lock === 1'b1 && cycles + 100 <= 1000);
     check("cold start: band nearest 800 MHz", band == 5'(nearest_band(16)));
     check("cold start: bias on", bias_en === 1'b1);
@@ -425,6 +428,43 @@ module pll_ctrl_tb;
     scale = 1.0;
     wait_for_lock(5000, cycles);
     check("ring back again: lock", lock === 1'b1);
+
+    // A ring that stays stopped through bias start: the time-out starts band search and sets status
+    // bit 11. The search before ended slow, and bias start still counts at code 128.
+    scale = 0.5;
+    bus_write(4'd0, 16'h0033);
+    until_state_is(4'd2, 10);
+    until_state_is(4'd4, 2000);
+    ring_held = 1'b1;
+    bus_write(4'd0, 16'h0022);
+    bus_write(4'd0, 16'h0023);
+    until_state_is(4'd1, 10);
+    cycles = 0;
+    wrong = 0;
+    code_sum = 0;
+    while (ctrl.state == 4'd1 && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+      code_sum += code;
+      if (code < 8'd126 || code > 8'd130) wrong++;
+    end
+    bus_read(4'd4, data);
+    check($sformatf("ring held: bias start times out after %0d cycles, status 0x%04h with bit 11 set", cycles, data),
+          cycles == 512 && data[11] && ctrl.state == 4'd2);
+    // the 2-code step dithers the code around 128.0
+    check($sformatf("ring held: code 128 +-2, mean %.2f, through bias start after a search that ended slow",
+                    real'(code_sum) / cycles), wrong == 0 && code_sum > 127.5 * cycles && code_sum < 128.5 * cycles);
+    ring_held = 1'b0;
+    scale = 1.0;
+    wait_for_lock(5000, cycles);
+    bus_read(4'd4, data);
+    check("ring released: lock, bit 11 kept until the next bias start", lock === 1'b1 && data[11]);
+    bus_write(4'd0, 16'h0022);
+    bus_write(4'd0, 16'h0023);
+    wait_for_lock(5000, cycles);
+    bus_read(4'd4, data);
+    check($sformatf("next cold start: bias start of %0d cycles, bit 11 clear", state_entered[2] - state_entered[1]),
+          lock === 1'b1 && !data[11] && state_entered[2] - state_entered[1] == 192);
 
     tally();
     $finish;
