@@ -1,5 +1,6 @@
 #include "blocks.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -205,6 +206,22 @@ Blocks read_blocks(const std::string& path) {
     blocks.bias_startup_us = file.value("bias_startup_us");
   }
 
+  if (file.has("ring_start_us") || file.has("ring_start_ratio")) {
+    blocks.has_ring_start = true;
+    blocks.ring_start_us = file.numbers("ring_start_us");
+    blocks.ring_start_ratio = file.numbers("ring_start_ratio", blocks.ring_start_us.size());
+    const auto& times = blocks.ring_start_us;
+    const auto& ratios = blocks.ring_start_ratio;
+    if (times.size() < 2) throw BlocksError("blocks file " + path + ": ring_start_us needs at least two times");
+    for (size_t i = 0; i < times.size(); i++) {
+      if (times[i] < 0 || (i > 0 && !(times[i] > times[i - 1])))
+        throw BlocksError("blocks file " + path + ": ring_start_us must rise from 0 or later");
+      if (ratios[i] < 0) throw BlocksError("blocks file " + path + ": ring_start_ratio holds a negative ratio");
+    }
+    if (std::fabs(ratios.back() - 1) > 1e-6)
+      throw BlocksError("blocks file " + path + ": ring_start_ratio must end on the settled ring, at 1");
+  }
+
   if (file.has("noise_sources")) {
     blocks.has_noise = true;
     blocks.noise_fosc_hz = file.value("noise_fosc_mhz") * 1e6;
@@ -233,6 +250,7 @@ void Blocks::require_rows() const {
     if (!lock.count(n)) missing.push_back("lock_band_n" + std::to_string(n) + ", lock_code_n" + std::to_string(n) +
                                           ", nkt_ps_n" + std::to_string(n));
   if (!has_bias_startup) missing.push_back("bias_startup_us");
+  if (!has_ring_start) missing.push_back("ring_start_us and ring_start_ratio");
   if (nominal.dac_table_v.empty()) missing.push_back("dac_table_v");
   if (has_supply2 && supply2.dac_table_v.empty()) missing.push_back("dac_table_v_s2");
   for (const auto& [name, tables] : {std::pair{"warm", &warm}, std::pair{"cool", &cool}})
@@ -242,6 +260,16 @@ void Blocks::require_rows() const {
   std::string text = "blocks file " + path + ": the rows need";
   for (size_t i = 0; i < missing.size(); i++) text += (i ? ", " : " ") + missing[i];
   throw BlocksError(text);
+}
+
+double Blocks::ring_start_at(double us) const {
+  if (!has_ring_start) return 1;
+  if (us <= ring_start_us.front()) return ring_start_ratio.front();
+  if (us >= ring_start_us.back()) return ring_start_ratio.back();
+  const size_t upper = std::upper_bound(ring_start_us.begin(), ring_start_us.end(), us) - ring_start_us.begin();
+  const size_t lower = upper - 1;
+  const double weight = (us - ring_start_us[lower]) / (ring_start_us[upper] - ring_start_us[lower]);
+  return ring_start_ratio[lower] + weight * (ring_start_ratio[upper] - ring_start_ratio[lower]);
 }
 
 void Blocks::require_noise() const {

@@ -62,6 +62,12 @@ struct Blocks {
   double bias_startup_us = 0;
   bool has_bias_startup = false;
 
+  // the ring's frequency over its settled one against time after bias_en, from the tuning path's
+  // start-up at band 16 and code 128; the last entry is the settled point at 1
+  bool has_ring_start = false;
+  std::vector<double> ring_start_us, ring_start_ratio;
+  double ring_start_at(double us) const;  // linear between entries, held beyond them
+
   bool has_noise = false;
   double noise_fosc_hz = 0;
   std::vector<NoiseSource> noise;

@@ -159,7 +159,8 @@ void Pll::update_conditions() {
     const double progress = std::clamp((time_ - drift_start_) / drift_over_, 0.0, 1.0);
     drift_codes_ = drift_from_ + progress * (drift_to_ - drift_from_);
   }
-  frequency_scale_ = (1 + offset_) * temperature_;
+  start_scale_ = bias_on_at_ >= 0 ? blocks_.ring_start_at((time_ - bias_on_at_) * 1e6) : 1;
+  frequency_scale_ = (1 + offset_) * temperature_ * start_scale_;
   if (!sources_.empty()) {
     noise_hz_ = 0;
     for (size_t i = 0; i < sources_.size(); i++) {
@@ -185,11 +186,13 @@ void Pll::step_cycle() {
   if (!bias_seen_ && logic_->bias_enabled() && !options_.bias_ready && options_.start_code < 0) {
     bias_seen_ = true;
     ready_at_ = rise + blocks_.bias_startup_us * 1e-6;
+    bias_on_at_ = rise;
   }
   if (bias_seen_ && !logic_->bias_enabled()) {
     bias_seen_ = false;
     running_ = false;
     ready_at_ = -1;
+    bias_on_at_ = -1;
   }
 
   // falling edge: the detector's decision for this rising edge is retimed, the DAC takes the code

@@ -33,7 +33,7 @@ struct PllOptions {
   bool rc_filter = true;        // false: vctrl follows the DAC at once (control runs)
   int band = -1;                // band of the ring when the logic has no band output of its own (-1: logic's)
   double start_code = -1;       // settled filter and a divider edge on reference edge 0 (-1: from code 0)
-  bool bias_ready = false;      // the ring runs from the start instead of bias_startup_us after bias_en
+  bool bias_ready = false;      // the ring runs settled from the start, not from bias_startup_us after bias_en
   bool separate_sources = false;  // one generator a noise source, for their shares; else one for their sum
   bool track_dither = false;    // follow the modulator's own share of the detector input
 };
@@ -118,6 +118,7 @@ class Pll {
   double remaining_ = 0;      // ring cycles to the next divider edge
   bool running_ = false;
   double ready_at_ = -1;      // ring start time after bias_en
+  double bias_on_at_ = -1;    // bias_en's rise, from which the ring follows the start-up table
   bool bias_seen_ = false;
   std::deque<double> edges_;  // divider output edges
   RcFilter dither_filter_;    // code less word, as vctrl, and the ring phase it alone has added
@@ -131,7 +132,7 @@ class Pll {
   // conditions
   double supply_fraction_ = 0, supply_from_ = 0, supply_to_ = 0, supply_start_ = 0, supply_over_ = 0;
   double nkt_scale_ = 1, pivot_v_ = 0;
-  double frequency_scale_ = 1, offset_ = 0, temperature_ = 1;
+  double frequency_scale_ = 1, offset_ = 0, temperature_ = 1, start_scale_ = 1;
   double drift_codes_ = 0, drift_from_ = 0, drift_to_ = 0, drift_start_ = 0, drift_over_ = 0;
 };
 

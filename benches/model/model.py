@@ -20,6 +20,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import ring  # noqa: E402
+import startup  # noqa: E402
 from blocks import MeasureError  # noqa: E402
 
 ROOT = blocks.ROOT
@@ -37,6 +38,8 @@ TABLE_SETTLE = 4
 LOCK_PERIODS = 10
 # the tuning path against the joined blocks with the divider running, at code 128 of the N = 20 band
 LOAD_LIMIT_PCT = 0.5
+# the start-up's settled ring against the table's at the same band and code
+START_LIMIT_PCT = 1.0
 
 # First guesses for bands 0 and 31 (Hz at codes 0 and 255, the extracted pll_vco at tt in the tuning
 # bench). The corners move them by about -28 to +46%, more than the runs' margins cover at ff_cold; a run
@@ -294,10 +297,11 @@ def measure(corner, log):
         poles = workers.submit(3, blocks.measure_filter, corner)
         offset = workers.submit(3, blocks.measure_bpd_offset, corner)
         delay = workers.submit(3, blocks.measure_div_delay, corner)
-        startup = workers.submit(3, blocks.measure_bias_startup, corner)
+        bias_start = workers.submit(3, blocks.measure_bias_startup, corner)
 
         results = gather(stage1)
         bands = list(FIRST_BANDS)
+        ring_start = workers.submit(3, startup.measure, corner, results[(startup.BAND, startup.CODE)].hz)
 
         # The lock bands join the table, until the nearest band at code 128 is a measured one. A band
         # picked is run at code 128 alone first, because it often turns out no nearer than its
@@ -382,7 +386,12 @@ def measure(corner, log):
         if abs(filter_code - FILTER_CODE) > 0.5:
             raise MeasureError(f"the filter deck held code {filter_code:.2f}, not {FILTER_CODE}, so its poles are not "
                                f"those near the lock codes")
-        bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), startup.result()
+        bpd_offset, div_delay, bias_startup = offset.result(), delay.result(), bias_start.result()
+        start_us, start_ratio, start_hz = ring_start.result()
+        start_error = 100 * (start_hz / results[(startup.BAND, startup.CODE)].hz - 1)
+        if abs(start_error) > START_LIMIT_PCT:
+            raise MeasureError(f"the ring on the start-up run's settled lines runs {start_error:+.2f}% off the table's "
+                               f"band {startup.BAND} at code {startup.CODE}")
         try:
             noise_keys = noise.result()
         except MeasureError as error:
@@ -412,7 +421,8 @@ def measure(corner, log):
     for n in LOCK_N:
         code, nkt, _, _ = locks[n]
         entries += [(f"lock_band_n{n}", lock_bands[n]), (f"lock_code_n{n}", code), (f"nkt_ps_n{n}", nkt)]
-    entries += [("bpd_offset_ps", bpd_offset), ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup)]
+    entries += [("bpd_offset_ps", bpd_offset), ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup),
+                ("ring_start_us", start_us), ("ring_start_ratio", start_ratio)]
 
     figures = [("ring_check_band", check_band), ("ring_check_error_pct", check_error), ("ring_load_error_pct", load_error)]
     for n in LOCK_N:
@@ -430,7 +440,10 @@ def measure(corner, log):
                 ("lpf_pole3_mhz", pole3 / 1e6),
                 ("lpf_code", filter_code),
                 ("bpd_offset_ps", bpd_offset),
-                ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup), ("supply2_v", supply2),
+                ("div_delay_ps", div_delay), ("bias_startup_us", bias_startup),
+                ("ring_start_peak_ratio", max(start_ratio)),
+                ("ring_start_within_1pct_us", startup.settled_after(start_us, start_ratio, 0.01)),
+                ("ring_start_settled_error_pct", start_error), ("supply2_v", supply2),
                 ("drift_n", drift_n), ("drift_band", drift_band)]
     for name, (dac_t, grid_t, frequencies) in ((name, measured) for name, measured in drifted.items() if measured):
         middle = CODES.index(128)

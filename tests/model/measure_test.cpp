@@ -185,6 +185,34 @@ std::string write_blocks(const std::string& name, const std::string& body) {
   return path;
 }
 
+// a logic that holds band 30, code 128 and N = 20 with the bias on, and counts the divider's edges
+class HeldLogic : public Logic {
+ public:
+  long edges = 0;
+  void set_reset(bool) override {}
+  void set_early(bool) override {}
+  void set_bus(bool, bool, int, uint16_t) override {}
+  void clock(bool) override {}
+  void divider_edge() override { edges++; }
+  uint8_t code() const override { return 128; }
+  int band() const override { return 30; }
+  int divide_ratio() const override { return 20; }
+  bool bias_enabled() const override { return true; }
+  bool locked() const override { return false; }
+  bool loss_of_lock() const override { return false; }
+  uint16_t bus_data() const override { return 0; }
+  uint16_t g() const override { return 4096; }
+  std::vector<double> taps() const override { return {}; }
+  double s_codes() const override { return 0; }
+  double integral_codes() const override { return 128; }
+  double remainder_codes() const override { return 0; }
+  bool converged() const override { return false; }
+  bool failed() const override { return false; }
+  int state() const override { return 1; }
+  uint32_t word_step() const override { return 0; }
+  uint16_t g_inverse() const override { return 4096; }
+};
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -760,6 +788,52 @@ int main(int argc, char** argv) {
       for (double& mhz : table) mhz *= 1.3 / 1.01;
     const DriftRun large = temperature_drift(far, far.warm, 0, 3, 20000, 20000);
     check("drift_large_lost", large.lost(), text("lowest code %.0f, %.0f losses", large.lowest_code, large.losses));
+  }
+
+  // ring start-up table: read, interpolated, held beyond its ends, and refused when malformed
+  {
+    const std::string table = "ring_start_us = 0.5 1 2 6\nring_start_ratio = 0 0.8 1.2 1\n";
+    Blocks blocks;
+    const bool read = !throws([&] { blocks = read_blocks(write_blocks("test_start.txt", kBlocks + table)); });
+    check("ring_start_read", read && blocks.has_ring_start && blocks.ring_start_us.size() == 4);
+    check("ring_start_interpolated",
+          read && std::fabs(blocks.ring_start_at(1.5) - 1.0) < 1e-12 && std::fabs(blocks.ring_start_at(0.75) - 0.4) < 1e-12 &&
+              std::fabs(blocks.ring_start_at(4) - 1.1) < 1e-12,
+          read ? text("%.3f at 1.5 us, %.3f at 0.75 us", blocks.ring_start_at(1.5), blocks.ring_start_at(0.75)) : "");
+    check("ring_start_held_beyond", read && blocks.ring_start_at(0.1) == 0 && blocks.ring_start_at(20) == 1);
+    check("ring_start_absent_is_settled", read_blocks(write_blocks("test_blocks.txt", kBlocks)).ring_start_at(0.1) == 1);
+    const std::vector<std::pair<std::string, std::string>> bad = {
+        {"times_alone", "ring_start_us = 0.5 1\n"},
+        {"ratios_alone", "ring_start_ratio = 0.5 1\n"},
+        {"lengths", "ring_start_us = 0.5 1 2\nring_start_ratio = 0.5 1\n"},
+        {"falling_time", "ring_start_us = 1 0.5 2\nring_start_ratio = 0.5 0.8 1\n"},
+        {"negative", "ring_start_us = 0.5 1 2\nring_start_ratio = -0.1 0.8 1\n"},
+        {"unsettled_end", "ring_start_us = 0.5 1 2\nring_start_ratio = 0.5 0.8 1.1\n"},
+        {"garbled", "ring_start_us = 0.5 1 2\nring_start_ratio = 0.5 O.8 1\n"},
+        {"one_time", "ring_start_us = 1\nring_start_ratio = 1\n"}};
+    for (const auto& [name, body] : bad)
+      check("ring_start_" + name + "_fails", throws([&] { read_blocks(write_blocks("test_start_bad.txt", kBlocks + body)); }));
+  }
+
+  // the ring follows the table from bias_en: half speed for 2 us, then settled
+  {
+    const Blocks blocks =
+        read_blocks(write_blocks("test_start.txt", kBlocks + "ring_start_us = 0 1.99 2 10\nring_start_ratio = 0.5 0.5 1 1\n"));
+    auto logic = std::make_unique<HeldLogic>();
+    HeldLogic* held = logic.get();
+    PllOptions options;
+    options.device_noise = false;
+    Pll pll(blocks, std::move(logic), options);
+    std::vector<long> edges;
+    pll.on_cycle = [&](const CycleView&) { edges.push_back(held->edges); };
+    pll.run(200);
+    double slope = 0;
+    const double f = Ring(blocks, 30).hz(Dac(blocks.nominal).volts(128), &slope);
+    const double early = edges[90] - edges[10], late = edges[190] - edges[110];
+    const double expected = f / 20 * 1.6e-6;
+    check("ring_start_follows_table",
+          std::fabs(early - 0.5 * expected) <= 1.5 && std::fabs(late - expected) <= 1.5,
+          text("%.0f and %.0f divider edges", early, late) + text(" against %.1f and %.1f", 0.5 * expected, expected));
   }
 
   std::printf("%d passed, %d failed\n", passed, failed);
