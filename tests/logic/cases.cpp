@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
 
 #include "bench_measure.h"
 #include "dac.h"
@@ -73,7 +74,7 @@ void cold_start(Tally& tally, const paced::Blocks& blocks, int n) {
   for (double phase : phase_ps) worst_phase_ps = std::max(worst_phase_ps, std::fabs(phase));
   const uint16_t after = loop.read(kStatus);
 
-  const bool pass = started.lock_cycle <= kLockLimitCycles && !(status & kNError) && n_read == n && band > 0 &&
+  const bool pass = started.lock_cycle <= kLockLimitCycles && !(status & (kNError | kBiasTimedOut)) && n_read == n && band > 0 &&
                     band < 31 && !code_at_rail(code) && unlocked == 0 && slips == 0 && !(after & kLoss);
   tally.check(name, pass,
               format("lock %.2f us (limit 20), N reads %d, status 0x%03x, band %d (blocks file %d), code %d, then "
@@ -728,6 +729,91 @@ void relock_new_n(Tally& tally, const paced::Blocks& blocks) {
                        bandwidth, run.unlocked));
     from = n;
   }
+}
+
+}  // namespace logicbench
+
+namespace logicbench {
+
+namespace {
+
+// the blocks with the ring's start-up table replaced, sampled every 0.1 us to 30 us
+paced::Blocks with_start(const paced::Blocks& blocks, const std::function<double(double)>& ratio) {
+  paced::Blocks changed = blocks;
+  changed.has_ring_start = true;
+  changed.ring_start_us.clear();
+  changed.ring_start_ratio.clear();
+  for (int k = 0; k <= 300; k++) {
+    changed.ring_start_us.push_back(0.1 * k);
+    changed.ring_start_ratio.push_back(k == 300 ? 1.0 : ratio(0.1 * k));
+  }
+  return changed;
+}
+
+// the cycle from reset release at which the sequencer first leaves bias start, -1 if it has not
+struct BiasStart {
+  long end_cycle = -1;
+  long lock_cycle = -1;
+};
+
+BiasStart cold_start_watched(Loop& loop, int n, long limit) {
+  BiasStart result;
+  loop.release();
+  loop.watch = [&](const paced::CycleView&) {
+    if (result.end_cycle < 0 && loop.logic().state() > 1) result.end_cycle = loop.cycle();
+  };
+  if (n != 16) loop.write(kN, uint16_t(n));
+  result.lock_cycle = loop.wait_lock(limit);
+  if (result.lock_cycle >= 0) result.lock_cycle = loop.cycle();
+  loop.watch = nullptr;
+  return result;
+}
+
+}  // namespace
+
+void slow_bias(Tally& tally, const paced::Blocks& blocks) {
+  // The ring starts 25% fast and settles with a time constant of 2 us, within 1% only 6.4 us after
+  // bias_en. Band search must wait until the ring is within 5% and end on the band of the settled
+  // ring (the blocks file's lock band at code 128); the old 64-cycle bias start left it 13% fast.
+  const std::string name = name_of("slow_bias", blocks);
+  constexpr int kN16 = 16;
+  const paced::Blocks slow = with_start(blocks, [](double us) { return us < 0.3 ? 0.0 : 1 + 0.25 * std::exp(-us / 2); });
+  Loop loop(slow);
+  const BiasStart run = cold_start_watched(loop, kN16, kColdLimit);
+  const double end_us = run.end_cycle * kCycleUs;
+  const double fast_pct = run.end_cycle >= 0 ? 100 * (slow.ring_start_at(end_us) - 1) : NAN;
+  const uint16_t status = loop.read(kStatus);
+  const int band = loop.read(kBand);
+  const long unlocked = run.lock_cycle >= 0 ? loop.run_counting_unlocked(kHold) : -1;
+  tally.check(name,
+              run.end_cycle >= 0 && fast_pct < 5 && run.lock_cycle >= 0 && band == blocks.lock.at(kN16).band &&
+                  unlocked == 0 && !(status & (kBiasTimedOut | kLoss)),
+              format("N = 16, bias start ends %.2f us after reset release with the ring %+.2f%% off settled (at "
+                     "most 5%%), lock %.2f us, band %d (blocks file %d), status 0x%03x, then %ld of %ld cycles "
+                     "unlocked",
+                     end_us, fast_pct, run.lock_cycle * kCycleUs, band, blocks.lock.at(kN16).band, status, unlocked,
+                     kHold));
+}
+
+void bias_never_settles(Tally& tally, const paced::Blocks& blocks) {
+  // The ring swings 6% either way with a period of two count windows until 30 us, so no two
+  // successive counts agree. Bias start must time out after eight windows (512 cycles), set status
+  // bit 11, and go on to band search and a lock once the ring has settled.
+  const std::string name = name_of("bias_never_settles", blocks);
+  constexpr double kSwingUs = 2.56;
+  const paced::Blocks swinging =
+      with_start(blocks, [](double us) { return us < 0.3 ? 0.0 : 1 + 0.06 * std::sin(2 * M_PI * us / kSwingUs); });
+  Loop loop(swinging);
+  const BiasStart run = cold_start_watched(loop, 16, kColdLimit);
+  const uint16_t status = loop.read(kStatus);
+  const int band = loop.read(kBand);
+  tally.check(name,
+              run.end_cycle >= 512 && run.end_cycle <= 520 && (status & kBiasTimedOut) && run.lock_cycle >= 0 &&
+                  band == blocks.lock.at(16).band,
+              format("N = 16, bias start ends %ld cycles after reset release (time-out 512), status 0x%03x with "
+                     "bit 11 %s, lock %.2f us, band %d (blocks file %d)",
+                     run.end_cycle, status, status & kBiasTimedOut ? "set" : "clear", run.lock_cycle * kCycleUs, band,
+                     blocks.lock.at(16).band));
 }
 
 }  // namespace logicbench

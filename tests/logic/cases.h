@@ -23,5 +23,7 @@ void lock_never_comes(Tally& tally, const paced::Blocks& blocks, bool slow);
 void search_end_locked(Tally& tally, const paced::Blocks& blocks);
 void converged_with_failed(Tally& tally, const paced::Blocks& blocks);
 void relock_new_n(Tally& tally, const paced::Blocks& blocks);
+void slow_bias(Tally& tally, const paced::Blocks& blocks);
+void bias_never_settles(Tally& tally, const paced::Blocks& blocks);
 
 }  // namespace logicbench

@@ -16,7 +16,8 @@ namespace logicbench {
 // register map
 enum Address { kControl = 0, kN = 1, kBeta = 2, kAlpha = 3, kStatus = 4, kBand = 5, kCode = 6, kG = 7, kGPreset = 8 };
 enum Status : uint16_t {
-  kLock = 1, kLoss = 2, kConverged = 4, kFailed = 8, kNError = 256, kTopBandSlow = 512, kBottomBandFast = 1024
+  kLock = 1, kLoss = 2, kConverged = 4, kFailed = 8, kNError = 256, kTopBandSlow = 512, kBottomBandFast = 1024,
+  kBiasTimedOut = 2048
 };
 enum Control : uint16_t { kEnable = 1, kEstimator = 2, kFreeze = 4, kManualBand = 8, kRelock = 16, kReload = 128 };
 inline int sequencer_state(uint16_t status) { return status >> 4 & 15; }

@@ -51,6 +51,8 @@ void typical_cases(Tally& tally, const paced::Blocks& blocks) {
   guarded(tally, "lock_never_comes_fast", blocks, [&] { lock_never_comes(tally, blocks, false); });
   guarded(tally, "search_end_flag_locked", blocks, [&] { search_end_locked(tally, blocks); });
   guarded(tally, "converged_cleared_when_failed", blocks, [&] { converged_with_failed(tally, blocks); });
+  guarded(tally, "slow_bias", blocks, [&] { slow_bias(tally, blocks); });
+  guarded(tally, "bias_never_settles", blocks, [&] { bias_never_settles(tally, blocks); });
 }
 
 }  // namespace
