@@ -257,6 +257,11 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - serious
      - A DAC weight slip stopped bench model at its noise check at every corner, so the fault is the first section's capacitor at ten times its value on the resized filter, named on response_share (note "The circuit fault that moves a model row").
      - Fault ``lpf_cap_mult`` in the faults group; design runs under it read response_share 0.679, 0.557 and 0.793.
+   * - V3
+     - Band search runs on a ring 10 to 21% fast. At tt vbp and vbn settle 3.8 us and vref 4.7 us after power-up, while the sequencer's bias start ended at 1.28 us, and band_search.sv emulated on that ring ended N = 15 in band 18 instead of 20.
+     - serious
+     - The sequencer leaves bias start on two successive 64-cycle counts of the ring within one edge, with a time-out of eight windows flagged in status bit 11, and the model's ring follows the start-up that bench model measures (note "Bias start: band search on a ring that still settles"). Bypassing vref's filter during start belongs to the redrawn VCO.
+     - Model row cold_start at three corners with the measured start-up on the present VCO (18.93, 16.37 and 19.01 us at tt, ss_hot and ff_cold, model runs on ``tests/cases``); logic-bench cases ``slow_bias`` and ``bias_never_settles``; ``tests/rtl/sequencer_tb.sv`` and ``pll_ctrl_tb.sv``; the measurement's tests in ``tests/test_startup.py`` and ``tests/model/measure_test.cpp``.
 
 Review of the plan after the third review
 -----------------------------------------
