@@ -199,8 +199,8 @@ module pll_ctrl #(
       searched_fast_end <= fast_end;
     end
 
-  // Acquisition starts high or low after a search that ended on an end band short of the target.
-  // Bias start counts the ring at code 128, whatever the last search's end.
+  // The end flags set the integral's start only in band search (state 2). Bias start must count
+  // the ring at code 128 even after a search that ended on an end band.
   logic [23:0] integral_start;
 
   assign integral_start = state != 4'd2 || manual_band ? IntegralMid :

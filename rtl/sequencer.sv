@@ -1,6 +1,7 @@
 // Start-up and relock sequencer. After reset it starts the bias and waits until two successive
-// counts of the ring at a fixed band and code 128 agree, searches the band with the code held at 128,
-// loads the integral with 128.0 and runs the acquisition gears, then tracks and waits for lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
+// counts of the ring at a fixed band and code 128 agree, searches the band with the code held at
+// 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and waits for
+// lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
 // does not come) goes back to band search without a reset. The estimator runs from 2048 cycles
 // after each lock, so every relock restarts its step-size ladder from the kept taps, and freeze
 // still holds taps, g and 1/g.
@@ -29,8 +30,8 @@ module sequencer (
   // per window fall between two integers (52.5 alternates 52 and 53), so equal counts could wait for
   // ever on a settled ring. Within one passes a ring that moves by less than two edges a window,
   // 3.8% at 52 edges. A count under MinEdges is a ring that has not started (band 0 at code 128
-  // and N = 20 gives about 20), and after BiasWindows windows band search starts anyway and status
-  // says so.
+  // and N = 20 gives 18 at ss_hot), and after BiasWindows windows (10.2 us) band search starts
+  // anyway and status says so.
   localparam int BiasWindow  = 64;
   localparam int BiasWindows = 8;
   localparam int MinEdges    = 16;
