@@ -29,9 +29,9 @@ FEWEST_STEPS = 40
 
 def held_deck(corner, band=BAND, code=CODE):
     """Bias, DAC, filter and VCO from en, with the ring held by a source on p1 and the DAC's register
-    held at the code with the reference stopped high. The ring's state does not reach its starving
-    lines (vbp, vbn), so they move as with the ring running, and the run's time step follows the
-    start-up alone (a clocked register made it three times slower)."""
+    held at the code with the reference stopped high. The ring's state hardly reaches its starving
+    lines (vbp, vbn): the ring on the held run's settled lines runs 0.42% under the table's at tt. The
+    run's time step then follows the start-up alone; a clocked register made it forty times slower."""
     supply = corner.vdd
     bands = [f"band{bit}" for bit in (4, 3, 2, 1, 0)]
     lines = head(corner, "tuning path start-up from en, ring held", supply)
