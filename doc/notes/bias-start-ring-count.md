@@ -18,7 +18,7 @@ At ss_hot the peak is 1.175 at 2.0 us and the ring is within 1% only after 5 us;
 
 The sequencer now leaves bias start on a measured condition. It counts the ring (freq_count) over 64-cycle windows at the band in use and code 128, and moves to band search when two successive counts are within one edge of each other and both hold at least 16 edges. Equal counts are not asked for, because a settled ring whose edges per window fall between two integers alternates between them (52.5 gives 52 and 53) and would never pass. Within one edge passes a ring that moves by less than two edges a window, 3.8% at N = 16 and band 16. After eight windows (10.24 us) band search starts anyway and status bit 11 is set until the next bias start. The integral is now loaded with 128.0 through bias start even when the last search ended on an end band, so the count is always taken at code 128. The first window loses the bias core's own start-up (0.24 to 0.48 us by corner) and the count's delay, so in practice bias start takes at least three windows (3.84 us).
 
-Bench model measures the start-up at each corner (benches/model/startup.py). A transient of bias, DAC, filter and VCO from en holds the ring by a source on p1 and the DAC's register by sources on its latches, which takes about 5 s. The ring does not load its starving lines, so vbp and vbn move as in the loop. The ring is then run for about 13 periods on the lines' levels at 13 times after en and at the run's end (10 us), in one ngspice session of about 30 s. The block file carries the times (ring_start_us) and each frequency over the settled one (ring_start_ratio), and the model scales its ring by that table from bias_en, after bias_startup_us as before.
+Bench model measures the start-up at each corner (benches/model/startup.py). A transient of bias, DAC, filter and VCO from en holds the ring by a source on p1 and the DAC's register by sources on its latches, which takes about 5 s. The held ring hardly moves its starving lines: on the settled lines the ring runs 0.42% under the table's at tt, 0.31% at ss_hot and 0.19% at ff_cold, and bench model stops when that difference passes 1%. The ring is then run for about 13 periods on the lines' levels at 13 times after en and at the run's end (10 us), in one ngspice session of about 30 s. The block file carries the times (ring_start_us) and each frequency over the settled one (ring_start_ratio), and the model scales its ring by that table from bias_en, after bias_startup_us as before.
 
 Two windows can also agree across the ring's peak. At ss_hot the windows either side of 2.56 us average within one edge, and bias start ends at 3.84 us with the ring 3.8% fast. Band search still ends on the settled ring's bands (22, 27 and 31 for N = 12, 16 and 20), since its final walk counts 64 cycles a few microseconds later.
 
