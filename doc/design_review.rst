@@ -262,6 +262,11 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - moderate
      - Benches dac_match and bpd_match draw one fixed-seed mismatch sample a run at tt and measure only near the DAC's major carries (eight codes) and the detector's flip point (ten halvings of a 100 ps window, read at the pins). The script ``benches/match.py`` takes the figures and is tested in ``tests/test_match.py`` (notes "DAC: unit mismatch at the major carries" and "Detector: offset spread from its smallest nmos").
      - Rows ``dac_match_carry`` and ``bpd_match_offset`` over ten samples at tt, each sample printed. Design runs on the schematic blocks miss both. The DAC reads 1.155 LSB at worst, with 3 of 10 samples over 0.5 LSB, from the spread of its lvt unit cells. The detector reads 9.53 ps at worst, with 3 of 10 over 5 ps, from three minimum-width nmos. Both stand open.
+   * - V3
+     - Band search runs on a ring 10 to 21% fast. At tt vbp and vbn settle 3.8 us and vref 4.7 us after power-up, while the sequencer's bias start ended at 1.28 us, and band_search.sv emulated on that ring ended N = 15 in band 18 instead of 20.
+     - serious
+     - The sequencer leaves bias start on two successive 64-cycle counts of the ring within one edge, with a time-out of eight windows flagged in status bit 11, and the model's ring follows the start-up that bench model measures (note "Bias start: band search on a ring that still settles"). Bypassing vref's filter during start belongs to the redrawn VCO.
+     - Model row cold_start at three corners with the measured start-up on the present VCO (18.93, 16.37 and 19.01 us at tt, ss_hot and ff_cold, model runs on ``tests/cases``); logic-bench cases ``slow_bias`` and ``bias_never_settles``; ``tests/rtl/sequencer_tb.sv`` and ``pll_ctrl_tb.sv``; the measurement's tests in ``tests/test_startup.py`` and ``tests/model/measure_test.cpp``.
 
 Review of the plan after the third review
 -----------------------------------------
