@@ -830,17 +830,30 @@ int main(int argc, char** argv) {
     for (const bool warm : {true, false}) {
       settings.end_c = warm ? 107 : -53;
       const DriftRelockRun run = drift_relock(blocks, warm ? blocks.warm : blocks.cool, settings);
-      bool good = !run.relocks.empty() && run.relocked();
-      for (const Relock& relock : run.relocks)
-        good = good && relock.flag && relock.searched && relock.us() > 2 && relock.us() < 40 &&
-               (warm ? relock.band_after < relock.band_before && relock.code_before <= 3
-                     : relock.band_after > relock.band_before && relock.code_before >= 252);
+      // A loss in the end band toward which the drift pushes has no band left to relock in, so it may
+      // stay unlocked; every other loss must relock on the right side.
+      const int end_band = warm ? 0 : 31;
+      bool good = !run.relocks.empty() && run.relocks.front().band_before != end_band;
+      for (const Relock& relock : run.relocks) {
+        const bool rail = warm ? relock.code_before <= 3 : relock.code_before >= 252;
+        const bool exhausted = relock.band_before == end_band && !relock.locked;
+        good = good && relock.flag && rail &&
+               (exhausted || (relock.searched && relock.us() > 2 && relock.us() < 40 &&
+                              (warm ? relock.band_after < relock.band_before : relock.band_after > relock.band_before)));
+      }
       const Relock first = run.relocks.empty() ? Relock() : run.relocks.front();
       check(warm ? "drift_relock_faster" : "drift_relock_slower",
             good && run.held_k > 0.3 * 80 && run.held_k < 0.7 * 80,
             text("first loss after %.1f K of 80, code %.0f", run.held_k, first.code_before) +
                 text(", band %.0f to %.0f", first.band_before, first.band_after) +
-                text(", %.2f us, %.0f losses", first.us(), double(run.relocks.size())));
+                text(", %.2f us, %.0f losses", first.us(), double(run.relocks.size())) + [&] {
+                  std::string all;
+                  for (const Relock& r : run.relocks)
+                    all += text("; loss at %.1f C band %.0f", r.loss_c, r.band_before) +
+                           text(" code %.0f to band %.0f", r.code_before, r.band_after) +
+                           text(" in %.2f us flag ", r.us()) + (r.flag ? "1" : "0") + (r.searched ? " searched" : "");
+                  return all;
+                }());
     }
   }
 
