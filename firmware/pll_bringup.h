@@ -42,6 +42,7 @@ enum pll_address {
 #define PLL_STATUS_N_ERROR 0x0100u
 #define PLL_STATUS_TOP_BAND_SLOW 0x0200u    /* last search ended on band 31 still counting slow */
 #define PLL_STATUS_BOTTOM_BAND_FAST 0x0400u /* last search ended on band 0 still counting fast */
+#define PLL_STATUS_BIAS_TIMED_OUT 0x0800u   /* last bias start ended on its time-out, not on two agreeing counts */
 #define PLL_SEQUENCER_STATE(status) (((status) >> 4) & 0xFu)
 
 enum pll_sequencer_state {
