@@ -422,3 +422,89 @@ def test_slots_hold_the_worker_count(monkeypatch):
     with loop.concurrent.futures.ThreadPoolExecutor(5) as pool:
         list(pool.map(one, [f"run{index}" for index in range(6)]))
     assert max(most) == 2
+
+
+# The ten cycles' figures from a wave file of known edges
+
+SHORT_START = 30e-9
+SHORT_EXACT = 126.5621
+SHORT_ERRORS = np.array([-2.3, 10.4, 21.2, 23.1, 15.3, 12.9, 9.5, -0.1, -3.3, -13.4, -8.0]) * 1e-12
+
+
+def levels(edges_high, times, vdd, ramp=20e-12):
+    """A logic node at the given times from (time, level) changes, each a ramp centred on its time."""
+    points_t, points_v = [0.0], [edges_high[0][1] * vdd]
+    for when, level in edges_high[1:]:
+        points_t += [when - ramp / 2, when + ramp / 2]
+        points_v += [points_v[-1], level * vdd]
+    return np.interp(times, points_t + [1.0], points_v + [points_v[-1]])
+
+
+def clock(rises, high, times, vdd):
+    changes = [(0.0, 0)]
+    for rise in rises:
+        changes += [(rise, 1), (rise + high, 0)]
+    return levels(changes, times, vdd)
+
+
+def short_wave(path, decisions, div_rises=None, vdd=1.8):
+    """The ten-cycle run's probes: a 1 GHz ring, reference edges every 20 ns from SHORT_START, divider
+    edges SHORT_ERRORS after them, the detector's decisions from each falling reference edge, and the
+    codes that the logic gives for those decisions from each edge on."""
+    refs = SHORT_START + loop.T_REF * np.arange(loop.SHORT_CYCLES + 1)
+    div_rises = refs + SHORT_ERRORS if div_rises is None else div_rises
+    ring_rises = 2.3e-9 + 1e-9 * np.arange(235)
+    times = np.arange(0.0, refs[-1] + 3e-9, 5e-12)
+    taken, _ = loop.pllmeas.logic_codes(decisions[:loop.SHORT_CYCLES - 1], round(SHORT_EXACT * 65536), loop.BETA,
+                                        loop.ALPHA, loop.G_PRESET, loop.STEP)
+    columns = {"v(ref_clk)": clock(refs, 10e-9, times, vdd), "v(xpll.div_out)": clock(div_rises, 9e-9, times, vdd),
+               "v(xpll.ring_out)": clock(ring_rises, 0.5e-9, times, vdd),
+               "v(clk_out)": clock(ring_rises + 0.1e-9, 0.5e-9, times, vdd),
+               "v(early)": levels([(0.0, 0)] + [(ref + 10.2e-9, early) for ref, early in zip(refs, decisions)], times, vdd),
+               "i(vdda)": np.full(times.size, -9e-3)}
+    for bit in range(8):
+        changes = [(0.0, taken[0] >> bit & 1)] + [(ref + 2e-9, code >> bit & 1) for ref, code in zip(refs, taken)]
+        columns[f"v(code{bit})"] = levels(changes, times, vdd)
+    names = loop.SHORT_PROBES
+    rows = [" time " + " ".join(names)]
+    rows += [f" {t:.6e} " + " ".join(f"{columns[name][index]:.5e}" for name in names) for index, t in enumerate(times)]
+    path.write_text("\n".join(rows) + "\n")
+    return ring_rises
+
+
+def measure_known_short(tmp_path, decisions, div_rises=None):
+    ring = short_wave(tmp_path / "short_wave.txt", decisions, div_rises)
+    # N*KT this small leaves every divided period below the period check's floor, which its own tests cover
+    return loop.measure_short(tmp_path / "short_wave.txt", 1.8, SHORT_START, ring, SHORT_EXACT, 1e-15, (8e6, 16e6))
+
+
+RIGHT_DECISIONS = [int(error < 0) for error in SHORT_ERRORS[:loop.SHORT_CYCLES]]
+
+
+def test_short_figures_of_a_run_in_lock(tmp_path):
+    short = measure_known_short(tmp_path, RIGHT_DECISIONS)
+    assert short["count_errors"] == 0 and short["divided_periods"] == 10
+    assert (short["decision_sign_errors"], short["code_sign_errors"], short["period_sign_errors"]) == (0, 0, 0)
+    assert short["phase_error_ps"] == pytest.approx(23.1, abs=0.05)
+    assert short["errors_ps"][:loop.SHORT_CYCLES] == pytest.approx(SHORT_ERRORS[:loop.SHORT_CYCLES] * 1e12, abs=0.05)
+    rows = (tmp_path / "short_cycles.csv").read_text().splitlines()
+    assert rows[0] == "cycle,t_ref_s,error_ps,ring_edges,decision_early,code"
+    assert rows[10].split(",")[2:5] == ["-13.4000", "20", "1"]
+
+
+def test_short_figures_of_an_inverted_detector(tmp_path):
+    # the logic follows the inverted decisions, so only their comparison with the phase error can fail
+    short = measure_known_short(tmp_path, [1 - early for early in RIGHT_DECISIONS])
+    assert short["code_sign_errors"] == 0
+    assert short["decision_sign_errors"] == int(np.count_nonzero(np.abs(SHORT_ERRORS[:loop.SHORT_CYCLES]) > 5e-12))
+    assert short["count_errors"] == 0
+
+
+@pytest.mark.parametrize("period, count", [(19e-9, 19), (21e-9, 21)])
+def test_short_figures_of_a_divider_one_off(tmp_path, period, count):
+    rises = SHORT_START - 2.3e-12 + period * np.arange(loop.SHORT_CYCLES + 1)
+    decisions = [int(period < loop.T_REF)] * loop.SHORT_CYCLES
+    short = measure_known_short(tmp_path, decisions, rises)
+    assert short["count_errors"] == short["divided_periods"] >= 9
+    assert set(short["divided_counts"]) == {count}
+    assert short["phase_error_ps"] >= 9000

@@ -383,6 +383,138 @@ def test_ring_counts_short_ring_fails():
         pllmeas.ring_counts(REF, ring)
 
 
+# Ring edges per divided period
+
+RING = 20e-9 + 0.3e-9 + 1e-9 * np.arange(260)
+
+
+def divider(every, delay=0.35e-9, ring=RING):
+    """A rising divider edge delay after every every-th ring edge."""
+    return ring[::every] + delay
+
+
+def test_divided_counts_right_ratio():
+    counts = pllmeas.divided_counts(divider(20), RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [20] * 10
+
+
+def test_divided_counts_one_short():
+    # N - 1: the divided edge walks 1 ns a reference cycle, while every reference cycle still holds 20
+    # ring edges
+    edges = divider(19)
+    assert list(pllmeas.ring_counts(REF, RING)) == [20] * 10
+    counts = pllmeas.divided_counts(edges, RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert counts.size == 11 and set(counts) == {19}
+
+
+def test_divided_counts_half_rate():
+    counts = pllmeas.divided_counts(divider(40), RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [40] * 5
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_divided_counts_one_edge_moved(shift):
+    # one divider edge a ring period late, then early: the periods either side of it are off
+    edges = divider(20)
+    edges[4] += shift * 1e-9
+    counts = pllmeas.divided_counts(edges, RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [20] * 3 + [20 + shift, 20 - shift] + [20] * 5
+
+
+def test_divided_counts_edge_on_a_ring_edge():
+    # no divider delay: each divider edge sits on a ring edge and is counted once
+    ring = 10.3e-9 + 1e-9 * np.arange(270)
+    counts = pllmeas.divided_counts(divider(20, 0.0, ring), ring, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [20] * 10
+
+
+def test_divided_counts_without_divider_edges_fails():
+    with pytest.raises(pllmeas.MeasureError, match="no divider edge"):
+        pllmeas.divided_counts(np.array([]), RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    with pytest.raises(pllmeas.MeasureError, match="no divider edge"):
+        pllmeas.divided_counts(divider(20)[:1], RING, REF[1], REF[-1], 20)
+
+
+def test_divided_counts_run_ending_inside_a_period():
+    # the last period has 14 of its ring edges when the run ends, so its divider edge may still come
+    ring = RING[:195]
+    counts = pllmeas.divided_counts(divider(20, ring=ring), ring, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [20] * 9
+
+
+def test_divided_counts_divider_stopping():
+    # no divider edge after 160.65 ns, while 119 ring edges follow
+    counts = pllmeas.divided_counts(divider(20)[:8], RING, REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+    assert list(counts) == [20] * 7 + [119]
+
+
+def test_divided_counts_only_an_unfinished_period_fails():
+    with pytest.raises(pllmeas.MeasureError, match="no whole divided period"):
+        pllmeas.divided_counts(divider(20)[:1], RING[:15], REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+
+
+def test_divided_counts_short_ring_fails():
+    with pytest.raises(pllmeas.MeasureError, match="end before"):
+        pllmeas.divided_counts(divider(20), RING[:150], REF[0] - PERIOD / 2, REF[-1] - PERIOD / 2, 20)
+
+
+# Phase error bound and the detector's decisions
+
+def test_phase_error_bound_known_answer():
+    errors = np.array([3.0, -12.5, 7.0, 0.0]) * 1e-12
+    assert pllmeas.phase_error_bound(errors, FREF) == pytest.approx(12.5e-12)
+    assert pllmeas.phase_error_bound(2 * errors, FREF) == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("errors, worst", [([31e-12, -2e-12, 5e-12], 31e-12), ([2e-12, 5e-12, -31e-12], 31e-12),
+                                           ([-20e-12, 30e-12], 30e-12), ([20e-12, -30e-12], 30e-12)])
+def test_phase_error_bound_both_orders(errors, worst):
+    assert pllmeas.phase_error_bound(errors, FREF) == pytest.approx(worst)
+
+
+def test_phase_error_bound_missing_divider_edge():
+    assert pllmeas.phase_error_bound([1e-12, np.nan, 2e-12], FREF) == pytest.approx(PERIOD / 2)
+
+
+def test_phase_error_bound_needs_errors():
+    with pytest.raises(pllmeas.MeasureError, match="no phase error"):
+        pllmeas.phase_error_bound([], FREF)
+
+
+# error t_div - t_ref in ps: early (1) where the divider leads, judged beyond 5 ps
+SIGNED = np.array([-10.0, 10.0, -3.0, 3.0, 20.0, -6.0]) * 1e-12
+RIGHT = [1, 0, 0, 1, 0, 1]
+
+
+def test_decision_signs_right_way():
+    assert pllmeas.decision_sign_errors(RIGHT, SIGNED) == []
+
+
+def test_decision_signs_inverted():
+    assert pllmeas.decision_sign_errors([1 - one for one in RIGHT], SIGNED) == [0, 1, 4, 5]
+
+
+def test_decision_signs_swapped_error_sign():
+    assert pllmeas.decision_sign_errors(RIGHT, -SIGNED) == [0, 1, 4, 5]
+
+
+def test_decision_signs_floor():
+    # a wrong decision at 2.5 ps is inside the floor, at twice 5 ps it is not
+    assert pllmeas.decision_sign_errors([1, 1], [2.5e-12, 10e-12]) == [1]
+    assert pllmeas.decision_sign_errors([0, 0], [-2.5e-12, -10e-12]) == [1]
+
+
+def test_decision_signs_missing_divider_edge_is_wrong():
+    assert pllmeas.decision_sign_errors([1, 0], [-10e-12, np.nan]) == [1]
+
+
+@pytest.mark.parametrize("decisions, errors, message", [([1, 0], SIGNED, "need one each"), ([], [], "need one each"),
+                                                       ([1, 2], [-10e-12, 10e-12], "not 0 or 1")])
+def test_decision_signs_bad_input_fails(decisions, errors, message):
+    with pytest.raises(pllmeas.MeasureError, match=message):
+        pllmeas.decision_sign_errors(decisions, errors)
+
+
 # Bit-true codes of the loop logic
 
 # beta/g of half a code and no integral step, from 120.0: worked by hand through the modulator

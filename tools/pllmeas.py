@@ -213,20 +213,72 @@ def sample_code(time, bits, vdd, at):
 # Ten-cycle transistor run
 
 def ring_counts(ref_edges, ring_edges):
-    """Ring edges in each reference cycle. The cycle boundaries are moved from the reference edges by
-    one offset that puts them midway between ring edges, so an edge that falls right on a reference
-    edge is not counted in both cycles or in neither."""
-    if ref_edges.size < 2 or ring_edges.size < 3:
-        raise MeasureError("too few reference or ring edges to count")
+    """Ring edges in each cycle between successive edges of ref_edges (reference or divider edges)."""
+    if ref_edges.size < 2:
+        raise MeasureError("too few cycle edges to count")
+    return np.diff(np.searchsorted(ring_edges, midway_bounds(ref_edges, ring_edges)))
+
+
+def midway_bounds(edges, ring_edges):
+    """The edges moved by one offset that puts them midway between ring edges, so a ring edge that
+    falls right on a cycle edge is not counted in both cycles or in neither."""
+    if edges.size < 1 or ring_edges.size < 3:
+        raise MeasureError("too few cycle or ring edges to count")
     period = float(np.median(np.diff(ring_edges)))
-    following = np.searchsorted(ring_edges, ref_edges)
+    following = np.searchsorted(ring_edges, edges)
     if np.any(following >= ring_edges.size):
-        raise MeasureError("the ring edges end before the last reference edge")
-    offset = float(np.median(ring_edges[following] - ref_edges)) - period / 2
-    bounds = ref_edges + offset
+        raise MeasureError("the ring edges end before the last cycle edge")
+    offset = float(np.median(ring_edges[following] - edges)) - period / 2
+    bounds = edges + offset
     if ring_edges[0] > bounds[0] or ring_edges[-1] < bounds[-1]:
-        raise MeasureError("the ring edges do not cover every reference cycle")
-    return np.diff(np.searchsorted(ring_edges, bounds))
+        raise MeasureError("the ring edges do not cover every cycle")
+    return bounds
+
+
+def divided_counts(div_edges, ring_edges, start, stop, n):
+    """Ring edges in each divided period that starts with a divider edge in [start, stop) and ends on
+    the next divider edge. Where the run ends inside the last period, that period is left out while
+    it holds n ring edges or fewer, since its divider edge may still come, and counted with what it
+    holds once it holds more."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    first, last = np.searchsorted(div_edges, [start, stop])
+    if last <= first:
+        raise MeasureError(f"no divider edge from {start:.6e} to {stop:.6e} s")
+    bounds = midway_bounds(div_edges[first:last + 1], ring_edges)
+    counts = np.diff(np.searchsorted(ring_edges, bounds))
+    if last >= div_edges.size:
+        tail = ring_edges.size - int(np.searchsorted(ring_edges, bounds[-1]))
+        if tail > n:
+            counts = np.append(counts, tail)
+    if not counts.size:
+        raise MeasureError(f"no whole divided period from {start:.6e} s to the run's end")
+    return counts
+
+
+def phase_error_bound(errors, fref):
+    """Largest |error| of the given reference edges. An edge with no divider edge within half a
+    period counts as half a period, the most that can be told apart."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no phase error to bound")
+    return float(np.max(np.where(np.isnan(errors), 0.5 / fref, np.abs(errors))))
+
+
+def decision_sign_errors(decisions, errors, floor_s=5e-12):
+    """Edges whose decision (1 for early) is not the sign of the measured error t_div - t_ref, judged
+    where |error| exceeds floor_s. An edge with no divider edge near it (NaN) cannot be judged and
+    counts as wrong."""
+    decisions = np.asarray(decisions)
+    errors = np.asarray(errors, dtype=float)
+    if decisions.size != errors.size or not decisions.size:
+        raise MeasureError(f"{decisions.size} decisions for {errors.size} phase errors; need one each")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("a decision is not 0 or 1")
+    missing = np.isnan(errors)
+    judged = ~missing & (np.abs(np.where(missing, 0.0, errors)) > floor_s)
+    wrong = judged & ((decisions == 1) != (errors < 0))
+    return [int(edge) for edge in np.flatnonzero(wrong | missing)]
 
 
 def logic_codes(decisions, preset, beta, alpha, g_preset, step=0):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Closed-loop bench: the settling run, ten reference cycles on transistors and the model's comparison,
-or the whole transistor loop with LOOP_RUN=full."""
+the ten cycles alone with LOOP_RUN=short, or the whole transistor loop with LOOP_RUN=full."""
 
 import argparse
 import concurrent.futures
@@ -618,7 +618,8 @@ def short_run(folder, corner, band, exact, driver_delay, log):
 
 
 def measure_short(wave, vdd, t_first, probe_ring, exact, nkt_s, poles_hz):
-    """Counts, signs, spur and power of the ten-cycle run's wave file; also writes short_cycles.csv beside it."""
+    """Counts, signs, phase error, spur and power of the ten-cycle run's wave file; also writes
+    short_cycles.csv and short_divided.csv beside it."""
     start_code = int(exact)
     times, columns = pllmeas.read_wave(wave, SHORT_PROBES)
     ref_edges = pllmeas.rising_edges(times, columns["v(ref_clk)"], vdd)
@@ -632,26 +633,44 @@ def measure_short(wave, vdd, t_first, probe_ring, exact, nkt_s, poles_hz):
                          f"{early_probe.size}: the run did not start as its probe")
     probe_mismatch = float(np.max(np.abs(early_run - early_probe)[early_run > 10e-9]))
     div_edges = pllmeas.rising_edges(times, columns["v(xpll.div_out)"], vdd)
-    counts = pllmeas.ring_counts(ref_edges, ring_edges)
-    decisions = pllmeas.sample_level(times, columns["v(early)"], vdd, ref_edges[1:SHORT_CYCLES] - 1e-9)
+
+    # divided periods starting within half a period of reference edges 0 to 9, against N
+    divided_from = ref_edges[0] - T_REF / 2
+    divided = pllmeas.divided_counts(div_edges, ring_edges, divided_from, ref_edges[SHORT_CYCLES] - T_REF / 2,
+                                     N_DIV)
+    errors = pllmeas.phase_errors(ref_edges, div_edges, F_REF)
+
+    # The detector's output holds the decision on edge k from the falling edge after it until the
+    # next falling edge, so it is read just before edge k + 1, where the logic takes it.
+    decisions = pllmeas.sample_level(times, columns["v(early)"], vdd, ref_edges[1:] - 1e-9)
     codes = pllmeas.sample_code(times, [columns[name] for name in CODE_COLUMNS], vdd,
                                 ref_edges[:SHORT_CYCLES] + T_REF / 2 - 1e-9)
-    code_errors = pllmeas.code_sign_errors(decisions, codes, round(exact * 65536), BETA, ALPHA, G_PRESET, STEP)
-    errors = pllmeas.phase_errors(ref_edges, div_edges, F_REF)
+    decision_errors = pllmeas.decision_sign_errors(decisions, errors[:SHORT_CYCLES])
+    code_errors = pllmeas.code_sign_errors(decisions[:SHORT_CYCLES - 1], codes, round(exact * 65536), BETA, ALPHA,
+                                           G_PRESET, STEP)
     period_errors = pllmeas.period_sign_errors(div_edges, ref_edges[:SHORT_CYCLES] + T_REF / 2, codes,
                                                start_code, poles_hz, nkt_s, ref_edges[0], ref_edges[-1])
     window = (ref_edges[2], ref_edges[SHORT_CYCLES])
     spur = pllmeas.spur_dbc(pllmeas.rising_edges(times, columns["v(clk_out)"], vdd), F_REF, *window)
     power = pllmeas.supply_power(times, columns["i(vdda)"], vdd, *window)
-    with open(pathlib.Path(wave).parent / "short_cycles.csv", "w") as stream:
-        stream.write("cycle,t_ref_s,error_ps,ring_edges,early,code\n")
+
+    folder = pathlib.Path(wave).parent
+    counts = pllmeas.ring_counts(ref_edges, ring_edges)
+    with open(folder / "short_cycles.csv", "w") as stream:
+        stream.write("cycle,t_ref_s,error_ps,ring_edges,decision_early,code\n")
         for k in range(SHORT_CYCLES):
-            early = decisions[k - 1] if k >= 1 else -1
-            stream.write(f"{k},{ref_edges[k]:.12e},{errors[k] * 1e12:.4f},{counts[k]},{early},{codes[k]}\n")
-    return {"count_errors": int(np.count_nonzero(counts != N_DIV)), "code_sign_errors": len(code_errors),
-            "period_sign_errors": len(period_errors), "spur_dbc": spur, "analog_power_mw": power * 1e3,
-            "counts": counts, "errors_ps": errors * 1e12, "codes": codes, "decisions": decisions,
-            "probe_mismatch_ps": probe_mismatch * 1e12}
+            stream.write(f"{k},{ref_edges[k]:.12e},{errors[k] * 1e12:.4f},{counts[k]},{decisions[k]},{codes[k]}\n")
+    starts = div_edges[div_edges >= divided_from][:divided.size]
+    with open(folder / "short_divided.csv", "w") as stream:
+        stream.write("period,t_div_s,ring_edges\n")
+        for index, (edge, count) in enumerate(zip(starts, divided)):
+            stream.write(f"{index},{edge:.12e},{count}\n")
+    return {"count_errors": int(np.count_nonzero(divided != N_DIV)), "divided_periods": int(divided.size),
+            "decision_sign_errors": len(decision_errors), "code_sign_errors": len(code_errors),
+            "period_sign_errors": len(period_errors),
+            "phase_error_ps": pllmeas.phase_error_bound(errors, F_REF) * 1e12, "spur_dbc": spur,
+            "analog_power_mw": power * 1e3, "divided_counts": divided, "errors_ps": errors * 1e12, "codes": codes,
+            "decisions": decisions, "probe_mismatch_ps": probe_mismatch * 1e12}
 
 
 # Block figures for the model
@@ -765,9 +784,13 @@ def main():
     started = time.time()
 
     blocks.kit_cells(folder)
-    if os.environ.get("LOOP_RUN") == "full":
-        main_full(folder, corner, args, say)
+    mode = os.environ.get("LOOP_RUN", "")
+    if mode not in ("", "full", "short"):
+        raise BenchError(f"LOOP_RUN={mode} is neither full nor short")
+    if mode:
+        (main_full if mode == "full" else main_short)(folder, corner, args, say)
         print(f"bench_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"bench_cpu_minutes = {sum(os.times()[:4]) / 60:.2f}")
         return
 
     say(f"{WORKERS} simulations at once")
@@ -845,20 +868,39 @@ def side_by_side(pool, folder, corner, log):
         failure = error
 
     t_first, probe_ring = ten_cycles.result()
-    short = measure_short(folder / "short_wave.txt", corner["vdd"], t_first, probe_ring, exact, nkt_s,
-                          poles.result())
-    show(f"# count_errors, sign_errors, spur_dbc, analog_power_mw from ten reference cycles on transistors alone "
-          "(whole netlist, started in lock, logic acting from reset; schematic)")
+    show_short(measure_short(folder / "short_wave.txt", corner["vdd"], t_first, probe_ring, exact, nkt_s,
+                             poles.result()))
+    return failure
+
+
+def main_short(folder, corner, args, log):
+    """The ten cycles alone (LOOP_RUN=short): lock point, logic, filter poles, probe and the ten cycles,
+    with the same figures as the whole bench."""
+    site, _, band, exact, lower, points = lock_point(folder, corner, log)
+    delays = edge_delays(folder, f"band{band}_code{lower}", corner["vdd"])
+    nkt_s = N_DIV * (1 / points[lower][0] - 1 / points[lower + 1][0])
+    build_logic(folder, round(exact * 65536), band)
+    poles = blocks.measure_filter(site)[:2]
+    show(f"band = {band}")
+    show(f"preset_code = {exact:.4f}")
+    t_first, probe_ring = short_run(folder, corner, band, exact, delays[1], log)
+    show_short(measure_short(folder / "short_wave.txt", corner["vdd"], t_first, probe_ring, exact, nkt_s, poles))
+
+
+def show_short(short):
+    show("# count_errors, sign_errors, short_phase_error_ps, spur_dbc, analog_power_mw from ten reference cycles "
+         "on transistors alone (whole netlist, started in lock, logic acting from reset; schematic)")
     show(f"count_errors = {short['count_errors']}")
-    show(f"sign_errors = {short['code_sign_errors'] + short['period_sign_errors']}")
+    show(f"divided_periods = {short['divided_periods']}")
+    show(f"sign_errors = {short['decision_sign_errors'] + short['code_sign_errors'] + short['period_sign_errors']}")
+    show(f"decision_sign_errors = {short['decision_sign_errors']}")
     show(f"code_sign_errors = {short['code_sign_errors']}")
     show(f"period_sign_errors = {short['period_sign_errors']}")
+    show(f"short_phase_error_ps = {short['phase_error_ps']:.2f}")
     show(f"short_first_error_ps = {short['errors_ps'][0]:.2f}")
-    show(f"short_worst_error_ps = {np.max(np.abs(short['errors_ps'])):.2f}")
     show(f"probe_mismatch_ps = {short['probe_mismatch_ps']:.3f}")
     show(f"spur_dbc = {short['spur_dbc']:.2f}")
     show(f"analog_power_mw = {short['analog_power_mw']:.3f}")
-    return failure
 
 
 def compare_model(settling, model):
