@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SLIPS = ROOT / "tests/cases/loop_slips"
-SPEC_LIMIT_PS = 30
+LOCK_LIMIT_PS = 30
 
 
 def copy_project(destination):
@@ -60,19 +60,19 @@ def test_unpatched_ten_cycles_pass(tmp_path):
     found = ten_cycles(tmp_path)
     assert found["count_errors"] == 0
     assert found["sign_errors"] == 0
-    assert found["short_phase_error_ps"] <= SPEC_LIMIT_PS
+    assert found["short_phase_error_ps"] <= LOCK_LIMIT_PS
 
 
 def test_divider_at_n_minus_1_fails_the_count(tmp_path):
     found = ten_cycles(tmp_path, "divider_n_minus_1.patch")
     assert found["count_errors"] > 0
-    assert found["short_phase_error_ps"] > SPEC_LIMIT_PS
+    assert found["short_phase_error_ps"] > LOCK_LIMIT_PS
 
 
 def test_divider_at_n_plus_1_fails_the_count(tmp_path):
     found = ten_cycles(tmp_path, "divider_n_plus_1.patch")
     assert found["count_errors"] > 0
-    assert found["short_phase_error_ps"] > SPEC_LIMIT_PS
+    assert found["short_phase_error_ps"] > LOCK_LIMIT_PS
 
 
 def test_inverted_detector_fails_the_sign(tmp_path):

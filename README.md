@@ -134,7 +134,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 
 ## How the loop is judged
 
-The whole transistor loop takes over two hours a corner, so the loop bench uses the specification's two runs at every corner. The settling run keeps the bias, DAC, filter and detector as transistors with the logic acting through d_cosim, and replaces the ring and divider by a phase integrator fitted at the corner to open-loop runs of the same netlist. It starts at the exact fractional code for 1000 MHz, takes a 100 ps reference step and holds 40 cycles, which gives the lock error. Ten reference cycles on transistors alone, started in lock with the logic acting from reset, then show that every reference cycle holds N ring edges and that every correction has the right sign, and give the reference spur and the analog power. The model runs the settling run's condition without noise, and the two phase-error trajectories are compared.
+The whole transistor loop takes over two hours a corner, so the loop bench uses the specification's two runs at every corner. The settling run keeps the bias, DAC, filter and detector as transistors with the logic acting through d_cosim, and replaces the ring and divider by a phase integrator fitted at the corner to open-loop runs of the same netlist. It starts at the exact fractional code for 1000 MHz, takes a 100 ps reference step and holds 40 cycles, which gives the lock error. Ten reference cycles on transistors alone, started in lock with the logic acting from reset, then show that every divided period holds N ring edges, that each of the detector's decisions has the sign of the measured phase error and each code follows the decisions, and that the phase error stays within 30 ps, and give the reference spur and the analog power. `make loop-slips` runs those ten cycles alone on copies with the divider at N - 1 or N + 1 or the detector inverted and checks that they fail (about 17 CPU minutes, outside CI; note "The ten cycles' count and sign checks"). The model runs the settling run's condition without noise, and the two phase-error trajectories are compared.
 
 The model (`model/`) is an event-driven C++ loop simulator around the Verilated `pll_ctrl`. Its events are the reference's and the divider's edges, and the ring's phase is advanced analytically from the filter's state between them. Bench `model` measures at the corner, from the corner's own netlist, what the model needs (the ring's frequency by band and control voltage, N·KT near each target, the DAC's bit steps, the filter's poles, the detector's offset, the divider's delay, the bias start-up and the ring at the freeze test's other supply) and runs the model's rows on it. The self-checking logic bench (`tests/logic/`) closes its loops around the model with each corner's block parameters kept in `tests/cases/`.
 
