@@ -48,7 +48,8 @@ With the detector inverted the phase error stays under 30 ps for the ten cycles,
 ## The ten cycles at tt
 
 The unpatched copy of the run above (extracted pll_vco, band 27, preset 126.5621, spur -61.34 dBc, 16.776 mW)
-gave the same cycles as the CI run on commit c63fb21:
+gave the same cycles as the CI run on commit c63fb21 and as the whole bench at tt on commit 79d38f4 (design
+run, every loop row met, lock_error_ps 18.114, model_error_pct 5.49):
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
