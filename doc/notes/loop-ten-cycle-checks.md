@@ -1,7 +1,8 @@
 # The ten cycles' count and sign checks
 
 The ten reference cycles on transistors judged loop_count and loop_sign with checks that could not fail
-for the slips they were meant to catch (the design review's findings K1 and K2). The count was of ring
+for the slips they were meant to catch (findings K1 and K2 of the design review, "Review of the drawn VCO
+and the model's rows"). The count was of ring
 edges between reference edges, and the bench's preset fixes the ring's frequency, so a divider at N - 1
 still gave 20 ring edges a reference cycle. The sign check compared the code with the decision and the
 divided period with the code, but never the decision with the phase error, so a detector of the wrong
