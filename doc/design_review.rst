@@ -247,6 +247,16 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - serious
      - Before lock, four windows in a row with a count other than 64 raise loss of lock; band search's end flags are status bits 9 and 10; converged is hidden while failed is set (note "Lock detection waited forever for a lock out of reach").
      - Logic-bench cases ``lock_never_comes_slow``, ``lock_never_comes_fast``, ``search_end_flag_locked`` and ``converged_cleared_when_failed`` (the last open, since 400 ps of jitter no longer takes g to its rail at tt); bring-up cases ``lock_never_comes``, ``lock_never_comes_fast``, ``lock_never_recover`` and ``search_end_flag_locked``.
+   * - K1
+     - loop_count counted ring edges between reference edges, which the preset fixes, so a divider at N - 1 read no error.
+     - serious
+     - The ten cycles count ring edges in each divided period against N and bound the phase error over the ten cycles (row ``loop_phase``, at most 30 ps; note "Loop bench: ten-cycle checks that can fail").
+     - ``make loop-slips`` (``tests/loop_slips.py``, outside CI at 16.6 CPU minutes): with the divider at N - 1 the ten cycles read count_errors 10 and a phase error of 9973 ps, at N + 1 count_errors 9; unpatched at tt, 0 and 23.1 ps.
+   * - K2
+     - loop_sign never compared the detector's decision with the measured phase error, so an inverted detector read no error.
+     - serious
+     - Each decision is checked against the sign of the measured phase error wherever it exceeds 5 ps, beside the code and period checks.
+     - ``make loop-slips``: with the detector's output inverted the ten cycles read sign_errors 9, all from the decision check, while the phase error stays under 30 ps; unpatched at tt, 0.
    * - K3
      - model_agreement compared two noiseless limit cycles, not the step's response.
      - moderate
