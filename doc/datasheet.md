@@ -46,7 +46,7 @@ pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_
 | 7 | g | 4.12, read only | |
 | 8 | g preset | 4.12, used before the estimator runs, while it is off and after a failure | 4096 (1.0) |
 
-The sequencer states are 0 off, 1 bias start, 2 band search, 3 acquire and 4 track. Bias start counts the ring at band 16 with the code at 128 over 64-cycle windows and ends when two successive counts of at least 16 edges differ by at most one, since a settled ring whose edges a window fall between two whole numbers alternates between them. After eight windows (10.24 us) band search starts anyway and status bit 11 is set. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. Before lock, four windows in a row with a count other than 64 raise loss of lock as well, so a loop whose lock never comes does not track forever. The estimator starts 2048 cycles after lock when it is enabled, and after every relock without freeze it restarts its step-size ladder from the kept taps. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
+The sequencer states are 0 off, 1 bias start, 2 band search, 3 acquire and 4 track. Bias start counts the ring in the band in use (16 after reset) with the code at 128 over 64-cycle windows and ends when two successive counts of at least 16 edges differ by at most one, since a settled ring whose edges a window fall between two whole numbers alternates between them. After eight windows (10.24 us) band search starts anyway and status bit 11 is set. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. Before lock, four windows in a row with a count other than 64 raise loss of lock as well, so a loop whose lock never comes does not track forever. The estimator starts 2048 cycles after lock when it is enabled, and after every relock without freeze it restarts its step-size ladder from the kept taps. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
 A die that warms or cools after lock moves the ring, and the code follows it. In the model on the block files of tests/cases (`pll_model rows`, group relock, commit aa40549, with the 40 K tables' drift carried on linearly past 40 K), the lock held a drift at 4 K/ms from each corner's temperature to the far end of -40 to 125 °C, 98 K up and 67 K down at tt and 165 K at ss_hot and ff_cold. A larger drift than the lock holds rails the code and ends in a loss of lock. The loss bit is set and the sequencer relocks by itself in the band nearest code 128, 11.2 to 12.5 us after the loss in the same runs with the drift steepened, and the estimator restarts (converged again 1.68 ms later). pll_recover treats it as any other loss (the note "Loop model: drift past what the lock holds, and the relock").
 
