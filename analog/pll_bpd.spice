@@ -27,7 +27,7 @@ Xdmn vss d vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.1
 
 * sampler, stage 1
 * Long pull-down for matching. With the dummies it sets the race of x against
-* y, and this length gave the least spread of the decision point over corners.
+* y, and its length centres the decision point over corners.
 Xs1pc x1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1pd x d x1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1nd x d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58
