@@ -97,38 +97,68 @@ XMsel0p sel_b0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMdmp0n dump_b0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdmp0p dump_b0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* reference, 448 units take ibias (160 uA)
-* unit W/L = 1/4, 0.36 uA
+* reference, 405 units take ibias (160 uA)
+* unit W/L = 1/4, 0.395 uA
 * The reference's own noise reaches vctrl through the pedestal, so it runs
 * at 160 uA instead of 10 uA to lower that noise.
-XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=448 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An LSB below carries 0.905 of a lone unit's current, so the reference has
+* 405 units rather than 448 and every mirror keeps its former current.
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=405 m=405 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pedestal, 636 units: 0.76 V on R0 at code 0 (tt)
-XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=636 m=636 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pedestal, 575 units: 0.76 V on R0 at code 0 (tt)
+XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=575 m=575 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* binary cells, one unit and one unit switch per LSB
-XMc7 d7 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* binary cells, 16 units and one unit switch per LSB
+* An LSB is four parallel stacks of four units in series, 16 times a unit's
+* gate area at its W/L, so a cell's current spreads about 1.0% where one unit
+* spreads 4.0%. Stacks of the reference's own unit track it within 0.5% at
+* every corner. A single 4/16 device falls in another model bin and moved 13%.
+XMc7a c7a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc7b c7b ibias c7a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc7c c7c ibias c7b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc7d d7 ibias c7c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs7 iout sel_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd7 dump dump_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc6 d6 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6a c6a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6b c6b ibias c6a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6c c6c ibias c6b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6d d6 ibias c6c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs6 iout sel_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd6 dump dump_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc5 d5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5a c5a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5b c5b ibias c5a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5c c5c ibias c5b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5d d5 ibias c5c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs5 iout sel_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd5 dump dump_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc4 d4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4a c4a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4b c4b ibias c4a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4c c4c ibias c4b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4d d4 ibias c4c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs4 iout sel_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd4 dump dump_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc3 d3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3a c3a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3b c3b ibias c3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3c c3c ibias c3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3d d3 ibias c3c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs3 iout sel_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd3 dump dump_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc2 d2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2a c2a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2b c2b ibias c2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2c c2c ibias c2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2d d2 ibias c2c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2 iout sel_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd2 dump dump_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc1 d1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1a c1a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1b c1b ibias c1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1c c1c ibias c1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1d d1 ibias c1c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs1 iout sel_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1 dump dump_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc0 d0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0a c0a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0b c0b ibias c0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0c c0c ibias c0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0d d0 ibias c0c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs0 iout sel_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd0 dump dump_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -137,10 +167,10 @@ XMd0 dump dump_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * drain does not move when it is steered. The diode that held the dump
 * before lost about 16 fC a carry.
 
-* input shift, 5.7 uA a side
+* input shift, 5.9 uA a side
 * Matched nmos followers move both inputs down by one Vgs, which keeps the
 * pmos pair working with iout from about 0.6 to 1.3 V.
-XMshift_src shift_bias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMshift_src shift_bias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=15 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMshift_bias shift_bias shift_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift_out_sink shift_out shift_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMshift_dump_sink shift_dump shift_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -151,7 +181,7 @@ XMshift_dump vdd dump shift_dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.
 * The pair is regular-Vt: its larger Vsg lifts the tail node, which leaves
 * the output device in saturation when the follower's Vsg is small (hot,
 * low dump current). An lvt pair lost all its gain at code 191 at 125 C.
-XMservo_tail servo_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMservo_tail servo_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=29 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMservo_in_out servo_mirror shift_out servo_tail servo_tail sky130_fd_pr__pfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMservo_in_dump servo_gate shift_dump servo_tail servo_tail sky130_fd_pr__pfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMservo_mirror servo_mirror servo_mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -165,7 +195,7 @@ XCservo servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XMfollow dump servo_gate vss vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 mult=2 m=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * standing current, keeps the follower on at code 255
-XMstanding dump ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMstanding dump ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=29 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimate
 Cw_iout iout vss 10f
