@@ -97,68 +97,64 @@ XMsel0p sel_b0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMdmp0n dump_b0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdmp0p dump_b0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* reference, 405 units take ibias (160 uA)
-* unit W/L = 1/4, 0.395 uA
+* reference, 412 units take ibias (160 uA)
+* unit W/L = 1/4, 0.388 uA
 * The reference's own noise reaches vctrl through the pedestal, so it runs
 * at 160 uA instead of 10 uA to lower that noise.
-* An LSB below carries 0.905 of a lone unit's current, so the reference has
-* 405 units rather than 448 and every mirror keeps its former current.
-XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=405 m=405 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An LSB below carries 0.92 of a lone unit's current, so the reference has
+* 412 units rather than 448 and every mirror keeps its former current.
+XMref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=412 m=412 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pedestal, 575 units: 0.76 V on R0 at code 0 (tt)
-XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=575 m=575 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pedestal, 585 units: 0.76 V on R0 at code 0 (tt)
+XMped iout ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=585 m=585 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* binary cells, 16 units and one unit switch per LSB
-* An LSB is four parallel stacks of four units in series, 16 times a unit's
-* gate area at its W/L, so a cell's current spreads about 1.0% where one unit
+* binary cells, 9 units and one unit switch per LSB
+* An LSB is three parallel stacks of three units in series, 9 times a unit's
+* gate area at its W/L, so a cell's current spreads about 1.3% where one unit
 * spreads 4.0%. Stacks of the reference's own unit track it within 0.5% at
-* every corner. A single 4/16 device falls in another model bin and moved 13%.
-XMc7a c7a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc7b c7b ibias c7a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc7c c7c ibias c7b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc7d d7 ibias c7c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=512 m=512 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* every corner. A single long device falls in another model bin, and one
+* of 4/16 moved 13% against the unit.
+* The bottom units of each pair of stacks share a drain. A larger switched
+* node (four stacks of four, drains apart) slowed the step after the 127/128
+* carry by 0.015 LSB in the model's table.
+XMc7a c7a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=384 m=384 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc7b c7b ibias c7a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=384 m=384 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc7c d7 ibias c7b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=384 m=384 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs7 iout sel_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd7 dump dump_b7 d7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=128 m=128 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc6a c6a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc6b c6b ibias c6a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc6c c6c ibias c6b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc6d d6 ibias c6c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6a c6a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=192 m=192 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6b c6b ibias c6a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=192 m=192 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc6c d6 ibias c6b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=192 m=192 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs6 iout sel_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd6 dump dump_b6 d6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc5a c5a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc5b c5b ibias c5a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc5c c5c ibias c5b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc5d d5 ibias c5c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5a c5a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=96 m=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5b c5b ibias c5a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=96 m=96 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc5c d5 ibias c5b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=96 m=96 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs5 iout sel_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd5 dump dump_b5 d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc4a c4a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc4b c4b ibias c4a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc4c c4c ibias c4b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc4d d4 ibias c4c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4a c4a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=48 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4b c4b ibias c4a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=48 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc4c d4 ibias c4b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=48 m=48 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs4 iout sel_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd4 dump dump_b4 d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc3a c3a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3b c3b ibias c3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3c c3c ibias c3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc3d d3 ibias c3c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3a c3a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3b c3b ibias c3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=24 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc3c d3 ibias c3b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=24 m=24 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs3 iout sel_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd3 dump dump_b3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc2a c2a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc2b c2b ibias c2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc2c c2c ibias c2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc2d d2 ibias c2c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2a c2a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2b c2b ibias c2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc2c d2 ibias c2b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=12 m=12 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs2 iout sel_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd2 dump dump_b2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc1a c1a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc1b c1b ibias c1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc1c c1c ibias c1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc1d d1 ibias c1c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1a c1a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1b c1b ibias c1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc1c d1 ibias c1b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=6 m=6 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs1 iout sel_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1 dump dump_b1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc0a c0a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc0b c0b ibias c0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc0c c0c ibias c0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMc0d d0 ibias c0c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0a c0a ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0b c0b ibias c0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMc0c d0 ibias c0b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=3 m=3 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMs0 iout sel_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd0 dump dump_b0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
