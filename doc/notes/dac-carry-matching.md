@@ -29,7 +29,7 @@ For 0.5 LSB at three sigma a unit may spread by at most 1.0%, so its threshold b
 
 ## Fix
 
-Each LSB is now a square of the reference's own unit: k parallel stacks of k units in series, which has the unit's W/L and k squared times its gate area. Regular-Vt cells would need their own reference diode, and the bias bench, the duty bench and bench model copy the lvt reference as the bias output's load. A single long device was tried first and dropped: W/L = 4/16 falls in another model bin and carried 0.70 to 0.83 of a unit's current over the corners, where a 4 by 4 stack of units carried 0.898 to 0.908 (operating points, drain at 0.9 V). The stack carries a little less than a lone unit (body effect on the upper units), so the reference has fewer units and every mirror keeps its current. Those benches' copies of the reference still hold 448 units; with 412 the reference sits 11.5 mV lower at tt (1.106 against 1.118 V from vdd's 1.8 V, an operating point of the diode alone at 160 uA).
+Each LSB is now a square of the reference's own unit: k parallel stacks of k units in series, which has the unit's W/L and k squared times its gate area. Regular-Vt cells would need their own reference diode, and the bias bench, the duty bench and bench model copy the lvt reference as the bias output's load. A single long device was tried first and dropped: W/L = 4/16 falls in another model bin and carried 0.70 to 0.83 of a unit's current over the corners, where a 4 by 4 stack of units carried 0.898 to 0.908 (operating points, drain at 0.9 V). The stack carries a little less than a lone unit (body effect on the upper units), so the reference has fewer units and every mirror keeps its current. Those benches' copies of the reference still hold 448 units; with 412 the reference sits 11.5 mV lower at tt (1.106 against 1.118 V with vdd at 1.8 V, an operating point of the diode alone at 160 uA).
 
 | | Before | Attempt 1 (d46be30) | Attempt 2 (110fa8e, kept) |
 |---|---|---|---|
@@ -71,7 +71,21 @@ Filter and share (bench lpf at tt, bench share at each corner), before against a
 
 The third pole falls because the stacks' drains load the switched nodes, which sit on iout through the switches that are on; the fit's misfit rises from 0.03% to 0.16%.
 
-Bench model at tt (13 minutes), 041fb9c against 110fa8e: model_dac_step 0.030 against 0.032 LSB, bandwidth_ref1ps 1.660 against 1.763 MHz, bandwidth_ref2ps 1.741 against 1.760 MHz, gain_estimate 4.55 against 3.50%, jitter 16.81 against 15.76 ps (an estimate from .noise and the ring's ISF), gain_settling 1191 against 1081 us, and freeze_return 7.99 against 12.07%, over its 10%. The lock code at N = 16 moved from 128.54 to 128.81, because the pedestal is 0.14 uA lower, and freeze_return follows the lock's place above the carry: the model alone on the block file of 041fb9c with every DAC level lowered by 0.34 mV (0.3 LSB, lock at 128.83) reads 10.08%, and with attempt 2's DAC tables 12.22%. freeze_return_error_pct is 1.8%.
+Bench model at tt (13 minutes), 041fb9c against 110fa8e: model_dac_step 0.030 against 0.032 LSB, bandwidth_ref1ps 1.660 against 1.763 MHz, bandwidth_ref2ps 1.741 against 1.760 MHz, gain_estimate 4.55 against 3.50%, jitter 16.81 against 15.76 ps (an estimate from .noise and the ring's ISF), gain_settling 1191 against 1081 us, and freeze_return 7.99 against 12.07%, over its 10%.
+
+## freeze_return at tt
+
+freeze_return compares the bandwidth after the 5% supply drop with the bandwidth before it, and the one before carries the estimator's bias at the lock just above the 127/128 carry (g over G 1.029 on 041fb9c, 1.047 on 110fa8e). The pedestal came out 0.14 uA lower (585 units), so the lock code at N = 16 moved from 128.54 to 128.81. The row moves far more with small changes of the DAC's tables than its printed error (freeze_return_error_pct, 1.8%) says:
+
+| DAC tables in the model (tt) | lock code, N = 16 | freeze_return |
+|---|---|---|
+| 041fb9c | 128.54 | 7.99% |
+| 041fb9c, every level lowered by 0.34 mV (0.3 LSB), model alone on its block file | 128.83 | 10.08% |
+| 110fa8e's tables on 041fb9c's block file, model alone | 128.83 | 12.22% |
+| 110fa8e (attempt 2) | 128.81 | 12.07% |
+| attempt 3: 110fa8e with a stack of four units added to the pedestal (+0.09 uA), not kept | 128.56 | 15.33% |
+
+Attempt 3 put the pedestal back on 226.69 uA and the lock back at 128.56, and read 1.722 and 1.764 MHz, gain_estimate 3.97%, jitter 16.20 ps and a worst carry of 0.276 LSB over the ten samples (the added devices shift every later device's mismatch draw), so it was dropped for attempt 2. freeze_return stays open at tt; the other corners were not run.
 
 ## Bench
 
