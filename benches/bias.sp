@@ -10,7 +10,7 @@ Xbias vdd 0 vdd ibias_dac ibias_vi ibias_ring pll_bias
 * here would take the sinks out of saturation at the slow cold crossing,
 * where the lvt diodes of the DAC and the VCO do not.
 Vm_dac vdd src_dac 0
-Xl_dac ibias_dac ibias_dac src_dac src_dac sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=448 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl_dac ibias_dac ibias_dac src_dac src_dac sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=412 m=412 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vi vdd src_vi 0
 Xl_vi ibias_vi ibias_vi src_vi src_vi sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Vm_ring vdd src_ring 0

@@ -21,7 +21,7 @@ Xb0 b0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__inv_2
 
 * bias, with a copy of the DAC's reference diode on its DAC output
 Xbias vdd 0 vdd ibias_dac ibias_vi ibias_ring pll_bias
-Xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=448 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 mult=412 m=412 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tuning voltage in place of the loop filter
 Vtune vctrl 0 {vtune}

@@ -242,7 +242,7 @@ def ring_path(band_nets=None):
     current reference stays as the bias output's load, and ring_out carries the tuning path's loads."""
     lines = [line for line in tuning_path(band_nets) if not line.startswith(("xdac ", "xlpf ", "cw_iout ", "cw_ref "))]
     return lines + ["* the DAC's reference as the bias output's load",
-                    "xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=448 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                    "xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=412 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                     "vctl vctrl 0 {vc}"]
 
 
