@@ -29,7 +29,7 @@ For 0.5 LSB at three sigma a unit may spread by at most 1.0%, so its threshold b
 
 ## Fix
 
-Each LSB is now a square of the reference's own unit: k parallel stacks of k units in series, which has the unit's W/L and k squared times its gate area. Regular-Vt cells would need their own reference diode, and the bias bench, the duty bench and bench model copy the lvt reference as the bias output's load. A single long device was tried first and dropped: W/L = 4/16 falls in another model bin and carried 0.70 to 0.83 of a unit's current over the corners, where a 4 by 4 stack of units carried 0.898 to 0.908 (operating points, drain at 0.9 V). The stack carries a little less than a lone unit (body effect on the upper units), so the reference has fewer units and every mirror keeps its current. Those benches' copies of the reference still hold 448 units; with 412 the reference sits 11.5 mV lower at tt (1.106 against 1.118 V with vdd at 1.8 V, an operating point of the diode alone at 160 uA).
+Each LSB is now a square of the reference's own unit: k parallel stacks of k units in series, which has the unit's W/L and k squared times its gate area. Regular-Vt cells would need their own reference diode, and the bias bench, the duty bench and bench model copy the lvt reference as the bias output's load. A single long device was tried first and dropped: W/L = 4/16 falls in another model bin and carried 0.70 to 0.83 of a unit's current over the corners, where a 4 by 4 stack of units carried 0.898 to 0.908 (operating points, drain at 0.9 V). The stack carries a little less than a lone unit (body effect on the upper units), so the reference has fewer units and every mirror keeps its current. Those benches' copies of the reference follow it to 412 units, which sits 11.5 mV lower at tt (1.106 against 1.118 V with vdd at 1.8 V, an operating point of the diode alone at 160 uA). Bench bias still starts in 0.30 us at tt, 0.39 us at ss_hot and its slow crossing, and 0.32 us at most at ff_cold and its fast crossing.
 
 | | Before | Attempt 1 (d46be30) | Attempt 2 (110fa8e, kept) |
 |---|---|---|---|
@@ -71,7 +71,7 @@ Filter and share (bench lpf at tt, bench share at each corner), before against a
 
 The third pole falls because the stacks' drains load the switched nodes, which sit on iout through the switches that are on; the fit's misfit rises from 0.03% to 0.16%.
 
-Bench model at tt (13 minutes), 041fb9c against 110fa8e: model_dac_step 0.030 against 0.032 LSB, bandwidth_ref1ps 1.660 against 1.763 MHz, bandwidth_ref2ps 1.741 against 1.760 MHz, gain_estimate 4.55 against 3.50%, jitter 16.81 against 15.76 ps (an estimate from .noise and the ring's ISF), gain_settling 1191 against 1081 us, and freeze_return 7.99 against 12.07%, over its 10%.
+Bench model at tt (13 minutes), 041fb9c against 110fa8e: model_dac_step 0.030 against 0.032 LSB, bandwidth_ref1ps 1.660 against 1.763 MHz, bandwidth_ref2ps 1.741 against 1.760 MHz, gain_estimate 4.55 against 3.50%, jitter 16.81 against 15.76 ps (an estimate from .noise and the ring's ISF), gain_settling 1191 against 1081 us, and freeze_return 7.99 against 12.07%, over its 10%. The same bench on 6f3dc71, with the model's copy of the reference at 412 units, gave the same figures.
 
 ## freeze_return at tt
 
