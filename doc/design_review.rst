@@ -271,7 +271,7 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - Matching was judged only on the duty cycle.
      - moderate
      - Benches dac_match and bpd_match draw one fixed-seed mismatch sample a run at tt and measure only near the DAC's major carries (eight codes) and the detector's flip point (ten halvings of a 100 ps window, read at the pins). The script ``benches/match.py`` takes the figures and is tested in ``tests/test_match.py`` (notes "DAC: unit mismatch at the major carries" and "Detector: offset spread from its smallest nmos").
-     - Rows ``dac_match_carry`` and ``bpd_match_offset`` over ten samples at tt, each sample printed. Design runs on the schematic blocks miss both. The DAC reads 1.155 LSB at worst, with 3 of 10 samples over 0.5 LSB, from the spread of its lvt unit cells. The detector read 9.53 ps at worst, with 3 of 10 over 5 ps, from three minimum-width nmos; with those resized for area it reads 3.04 ps (note "Detector: offset spread from its smallest nmos"). The DAC stands open.
+     - Rows ``dac_match_carry`` and ``bpd_match_offset`` over ten samples at tt, each sample printed. The first design runs on the schematic blocks missed both. The DAC read 1.155 LSB at worst, with 3 of 10 samples over 0.5 LSB, from the spread of its lvt unit cells; with each LSB built of three stacks of three units it reads 0.226 LSB (note "DAC: unit mismatch at the major carries"). The detector read 9.53 ps at worst, with 3 of 10 over 5 ps, from three minimum-width nmos; with those resized for area it reads 3.04 ps (note "Detector: offset spread from its smallest nmos").
    * - V3
      - Band search runs on a ring 10 to 21% fast. At tt vbp and vbn settle 3.8 us and vref 4.7 us after power-up, while the sequencer's bias start ended at 1.28 us, and band_search.sv emulated on that ring ended N = 15 in band 18 instead of 20.
      - serious
