@@ -8,14 +8,23 @@ file delete -force pll_vco.mag
 load pll_vco -silent
 
 # geometry rules of this script, in um
-# Every terminal leaves its device as a vertical metal2 stub and lands with a
-# via2 on its net's metal3 track in the channel above the devices. Capacitors
-# sit above the channel and come down in metal4 with a via3.
+# The cell is a stack of bands. Each band is a row of devices with a channel
+# of metal3 tracks above it, and the ring's band has its capacitors above the
+# channel. Every terminal leaves its device as a vertical metal2 stub and lands
+# with a via2 on its net's track. A net in several bands rises in metal4 at
+# the cell's left edge. vdd and vss run in every channel and in metal4 straps
+# over the whole cell.
 set device_gap 1.0
 set type_gap 2.6
 set track_width 0.5
 set track_pitch 0.9
-set power_width 1.2
+set power_width 2.0
+set row_width 600.0
+set band_gap 2.0
+set riser_width 0.5
+set riser_pitch 1.1
+set strap_width 2.0
+set strap_step 90.0
 
 # The ring tracks swing against each other, so their coupling counts about
 # twice: keep them further apart than the rest.
@@ -30,14 +39,51 @@ proc fmt {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
 
-# terminal and stub records
-set terminals {}
-set cap_terminals {}
-set row_top 0
+# rails table for the supply-drop check
+# wire NET LAYER WIDTH LENGTH NODE NODE, via NET LAYER CUTS NODE NODE,
+# tap NET NODE DEVICE TERMINAL SHARE, feed NET NODE
+set rails [open pll_vco.rails w]
+puts $rails "# pll_vco rails, written by layout/pll_vco.tcl; um, cuts, share of the device terminal's current"
+proc node {layer x y} {
+    return "${layer}:[fmt $x],[fmt $y]"
+}
+proc wire {net layer width a b length} {
+    global rails
+    if {$length > 0.0} {puts $rails "wire $net $layer [fmt $width] [fmt $length] $a $b"}
+}
+proc via {net layer cuts a b} {
+    global rails
+    puts $rails "via $net $layer $cuts $a $b"
+}
+proc tap {net at device terminal share} {
+    global rails
+    puts $rails "tap $net $at $device $terminal [format %.6f $share]"
+}
 
-proc terminal {net x y} {
-    global terminals
-    lappend terminals [list $net [fmt $x] [fmt $y]]
+# cuts in a via area, from the kit's cut size, spacing and border
+proc cuts {size space border w h} {
+    set nx [expr {max(1, int(floor(($w - 2.0 * $border + $space) / ($size + $space) + 1e-6)))}]
+    set ny [expr {max(1, int(floor(($h - 2.0 * $border + $space) / ($size + $space) + 1e-6)))}]
+    return [expr {$nx * $ny}]
+}
+
+# band state
+set band 0
+set base 0.0
+set row_top 0.0
+set cursor 0.0
+set last_type ""
+set well_start ""
+set well_top 0.0
+set terminals [dict create]
+set band_caps [dict create]
+set band_base [dict create]
+
+# A terminal is {net x y device terminal share}: a stub rises from (x, y) on
+# metal2, and its tap carries that share of the device terminal's current.
+proc terminal {net x y device pin share} {
+    global terminals band
+    dict lappend terminals $band [list $net [fmt $x] [fmt $y] $device $pin $share]
 }
 
 # Stripes and guards are narrower than a via1, so each via gets its own
@@ -49,8 +95,9 @@ proc via1_at {x y} {
 
 # transistor
 # x is the centre of the guard ring. Even stripes go to xnet, odd ones to ynet.
-proc mos {name kind w l nf x xnet ynet gnet bnet} {
-    global row_top
+# pins names the device terminals of xnet and ynet (d or s).
+proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
+    global row_top base
     set wf [expr {round(double($w) / $nf * 100.0) / 100.0}]
     set pitch [expr {max($l + 0.29, 0.48)}]
     set half_x [expr {$nf * $pitch / 2.0 + 0.57}]
@@ -59,10 +106,10 @@ proc mos {name kind w l nf x xnet ynet gnet bnet} {
     } else {
         set half_y [expr {$wf / 2.0 + 0.785}]
     }
-    set y [expr {$half_y}]
-    box values [fmt [expr {$x - $half_x}]]um 0um [fmt [expr {$x - $half_x}]]um 0um
+    set y [expr {$base + $half_y}]
+    box values [fmt [expr {$x - $half_x}]]um [fmt $base]um [fmt [expr {$x - $half_x}]]um [fmt $base]um
     magic::gencell sky130::sky130_fd_pr__$kind $name w $wf l $l nf $nf viagl 100
-    set row_top [expr {max($row_top, 2.0 * $half_y + 0.4)}]
+    set row_top [expr {max($row_top, $base + 2.0 * $half_y + 0.4)}]
 
     # gate bars, top and bottom, joined on the right
     set first_gate [expr {$x - $nf * $pitch / 2.0 + $pitch / 2.0}]
@@ -75,9 +122,10 @@ proc mos {name kind w l nf x xnet ynet gnet bnet} {
     rect metal1 [fmt $bar_left] [fmt [expr {$y - $bar_high}]] [fmt $join_right] [fmt [expr {$y - $bar_low}]]
     rect metal1 [fmt $join_left] [fmt [expr {$y - $bar_high}]] [fmt $join_right] [fmt [expr {$y + $bar_high}]]
     via1_at [expr {$x + $half_x + 0.5}] $y
-    terminal $gnet [expr {$x + $half_x + 0.5}] $y
+    terminal $gnet [expr {$x + $half_x + 0.5}] $y $device g 0.0
 
     # source and drain straps
+    # Long straps get a stub at each end, which quarters their drop.
     set stripe0 [expr {$x - $nf * $pitch / 2.0}]
     if {$nf == 1} {
         set y_even $y
@@ -86,37 +134,59 @@ proc mos {name kind w l nf x xnet ynet gnet bnet} {
         set y_even [expr {$y - $wf / 4.0}]
         set y_odd [expr {$y + $wf / 4.0}]
     }
+    set even_count [expr {$nf / 2 + 1}]
+    set odd_count [expr {($nf + 1) / 2}]
+    lassign $pins even_pin odd_pin
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$stripe0 + $i * $pitch}]
-        via1_at $sx [expr {$i % 2 ? $y_odd : $y_even}]
+        if {$i % 2} {
+            via1_at $sx $y_odd
+            tap $ynet [node metal2 $sx $y_odd] $device $odd_pin [expr {$share / $odd_count}]
+        } else {
+            via1_at $sx $y_even
+            tap $xnet [node metal2 $sx $y_even] $device $even_pin [expr {$share / $even_count}]
+        }
     }
+    set last_even [expr {$stripe0 + 2 * ($nf / 2) * $pitch}]
+    set last_odd [expr {$stripe0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
     if {$nf > 1} {
-        set last_even [expr {$stripe0 + 2 * ($nf / 2) * $pitch}]
-        set last_odd [expr {$stripe0 + (2 * (($nf - 1) / 2) + 1) * $pitch}]
         rect metal2 [fmt [expr {$stripe0 - 0.13}]] [fmt [expr {$y_even - 0.2}]] [fmt [expr {$last_even + 0.13}]] [fmt [expr {$y_even + 0.2}]]
         rect metal2 [fmt [expr {$stripe0 + $pitch - 0.13}]] [fmt [expr {$y_odd - 0.2}]] [fmt [expr {$last_odd + 0.13}]] [fmt [expr {$y_odd + 0.2}]]
+        for {set i 2} {$i <= $nf} {incr i 2} {
+            set sx [expr {$stripe0 + $i * $pitch}]
+            wire $xnet metal2 0.4 [node metal2 [expr {$sx - 2 * $pitch}] $y_even] [node metal2 $sx $y_even] [expr {2 * $pitch}]
+        }
+        for {set i 3} {$i <= $nf} {incr i 2} {
+            set sx [expr {$stripe0 + $i * $pitch}]
+            wire $ynet metal2 0.4 [node metal2 [expr {$sx - 2 * $pitch}] $y_odd] [node metal2 $sx $y_odd] [expr {2 * $pitch}]
+        }
     }
-    terminal $xnet $stripe0 $y_even
-    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd
+    terminal $xnet $stripe0 $y_even $device - 0.0
+    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd $device - 0.0
+    if {$nf >= 4} {
+        # the even strap passes the odd one only when nf is even
+        if {$nf % 2 == 0} {terminal $xnet $last_even $y_even $device - 0.0}
+        terminal $ynet $last_odd $y_odd $device - 0.0
+    }
 
     # body through the left guard
     # Every nfet body is vss, so vss is the cell's one substrate tie.
-    set yb [expr {2.0 * $half_y - 0.5}]
+    set yb [expr {$base + 2.0 * $half_y - 0.5}]
     via1_at [expr {$x - $half_x}] $yb
-    terminal $bnet [expr {$x - $half_x}] $yb
-    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {2.0 * $half_y}]]
+    terminal $bnet [expr {$x - $half_x}] $yb $device b 0.0
+    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
 }
 
 # high-resistance poly in series segments, both ends on top
-proc poly_resistor {name l segments x anet bnet body} {
-    global row_top
+proc poly_resistor {name l segments x anet bnet body device share} {
+    global row_top base
     set ls [expr {round(double($l) / $segments * 100.0) / 100.0}]
     set half_x [expr {$segments * 1.89 / 2.0 + 0.325}]
     set half_y [expr {$ls / 2.0 + 2.645}]
-    box values [fmt [expr {$x - $half_x}]]um 0um [fmt [expr {$x - $half_x}]]um 0um
+    box values [fmt [expr {$x - $half_x}]]um [fmt $base]um [fmt [expr {$x - $half_x}]]um [fmt $base]um
     magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name l $ls nx $segments viagl 100
-    set row_top [expr {max($row_top, 2.0 * $half_y + 0.4)}]
-    set y $half_y
+    set row_top [expr {max($row_top, $base + 2.0 * $half_y + 0.4)}]
+    set y [expr {$base + $half_y}]
     set pad_low [expr {$ls / 2.0 + 0.4}]
     set pad_high [expr {$ls / 2.0 + 1.95}]
     for {set i 0} {$i < $segments - 1} {incr i} {
@@ -133,314 +203,479 @@ proc poly_resistor {name l segments x anet bnet body} {
     set xb [expr {$x + ($segments - 1) / 2.0 * 1.89}]
     via1_at $xa $ya
     via1_at $xb $ya
-    terminal $anet $xa $ya
-    terminal $bnet $xb $ya
-    set yb [expr {2.0 * $half_y - 0.5}]
+    terminal $anet $xa $ya $device r0 $share
+    terminal $bnet $xb $ya $device r1 $share
+    set yb [expr {$base + 2.0 * $half_y - 0.5}]
     via1_at [expr {$x - $half_x}] $yb
-    terminal $body [expr {$x - $half_x}] $yb
-    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {2.0 * $half_y}]]
+    terminal $body [expr {$x - $half_x}] $yb $device b 0.0
+    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
+}
+
+# supply straps
+# A pair of metal4 straps, vdd then vss, every strap_step um, and one pair
+# beyond each edge. Capacitors leave their places free.
+set inner_straps {}
+for {set xs $strap_step} {$xs < $row_width - 20.0} {set xs [expr {$xs + $strap_step}]} {
+    lappend inner_straps $xs
+}
+proc strap_clear {x width} {
+    global inner_straps strap_width
+    foreach xs $inner_straps {
+        set low [expr {$xs - 1.2}]
+        set high [expr {$xs + 2 * $strap_width + 1.0 + 1.2}]
+        if {$x < $high && $x + $width > $low} {return [strap_clear $high $width]}
+    }
+    return $x
 }
 
 # MIM capacitor column, top plate first
-proc mim {name side units x} {
-    global cap_terminals
+proc mim {name side units x top bottom} {
+    global band_caps band
+    set x [strap_clear $x [expr {$side + 1.86}]]
     set half_x [expr {$side / 2.0 + 0.93}]
-    lappend cap_terminals [list $name $side $units $x]
+    dict lappend band_caps $band [list $name $side $units $x $top $bottom]
     return [expr {$x + 2.0 * $half_x}]
 }
 
 # row placement
-# A row item is {name kind w l nf xnet ynet gnet bnet}. For a resistor, nf
-# counts its segments, xnet and ynet are its ends and gnet its body.
-set cursor 0.0
-set last_type ""
-set well_groups {}
-set well_start ""
-set well_top 0
+# A row item is {name kind w l nf xnet ynet gnet bnet pins device share}:
+# pins are the terminals of xnet and ynet (s d unless given), device the
+# schematic's instance (X and the name unless given) and share the part of
+# its current that the item carries. For a resistor, nf counts its segments,
+# xnet and ynet are its ends and gnet its body. A name with a piece count
+# after a slash is drawn as that many equal devices side by side, which LVS
+# merges into the schematic's one.
+set well_groups [dict create]
+set left_of [dict create]
+set no_wrap 0
 
-set device_left [dict create]
+proc width_of {kind l nf} {
+    if {[string match res* $kind]} {return [expr {$nf * 1.89 + 0.65}]}
+    return [expr {$nf * max($l + 0.29, 0.48) + 1.14}]
+}
 
 proc place {items} {
-    global cursor last_type device_gap type_gap well_groups well_start well_top device_left
+    global cursor last_type device_gap type_gap well_groups well_start well_top band row_width left_of no_wrap
     foreach item $items {
-        lassign $item name kind w l nf xnet ynet gnet bnet
-        if {[string match pfet* $kind]} {set type p} elseif {[string match res* $kind]} {set type r} else {set type n}
-        if {$last_type eq ""} {
-            set gap 0.0
-        } elseif {$type eq $last_type && $type ne "r"} {
-            set gap $device_gap
-        } else {
-            set gap $type_gap
-        }
-        if {$type ne "p" && $well_start ne ""} {
-            lappend well_groups [list $well_start $cursor $well_top]
-            set well_start ""
-        }
-        if {$type eq "r"} {
-            set half_x [expr {$nf * 1.89 / 2.0 + 0.325}]
-            set x [expr {$cursor + $gap + $half_x}]
-            set extent [poly_resistor $name $l $nf $x $xnet $ynet $gnet]
-        } else {
-            set pitch [expr {max($l + 0.29, 0.48)}]
-            set half_x [expr {$nf * $pitch / 2.0 + 0.57}]
-            set x [expr {$cursor + $gap + $half_x}]
-            set extent [mos $name $kind $w $l $nf $x $xnet $ynet $gnet $bnet]
-        }
-        if {$type eq "p"} {
-            if {$well_start eq ""} {
-                set well_start [lindex $extent 0]
-                set well_top 0
+        lassign $item name kind w l nf xnet ynet gnet bnet pins device share
+        set pieces 1
+        if {[string first / $name] >= 0} {lassign [split $name /] name pieces}
+        if {$pins eq ""} {set pins {s d}}
+        if {$device eq ""} {set device X$name}
+        if {$share eq ""} {set share 1.0}
+        for {set piece 0} {$piece < $pieces} {incr piece} {
+            set piece_name [expr {$pieces > 1 ? "${name}_$piece" : $name}]
+            set piece_w [expr {double($w) / $pieces}]
+            set piece_nf [expr {$nf / $pieces}]
+            if {[string match pfet* $kind]} {set type p} elseif {[string match res* $kind]} {set type r} else {set type n}
+            set width [width_of $kind $l $piece_nf]
+            if {$last_type ne "" && $cursor + $type_gap + $width > $row_width} {
+                if {$no_wrap} {error "$piece_name does not fit in the ring's row"}
+                finish_band
             }
-            set well_top [expr {max($well_top, [lindex $extent 2])}]
+            if {$last_type eq ""} {
+                set gap 0.0
+            } elseif {$type eq $last_type && $type ne "r"} {
+                set gap $device_gap
+            } else {
+                set gap $type_gap
+            }
+            if {$type ne "p" && $well_start ne ""} {
+                dict lappend well_groups $band [list $well_start $cursor $well_top]
+                set well_start ""
+            }
+            set x [expr {$cursor + $gap + $width / 2.0}]
+            if {$type eq "r"} {
+                set piece_l [expr {double($l) / $pieces}]
+                set extent [poly_resistor $piece_name $piece_l $piece_nf $x $xnet $ynet $gnet $device [expr {$share / $pieces}]]
+            } else {
+                set extent [mos $piece_name $kind $piece_w $l $piece_nf $x $xnet $ynet $gnet $bnet $device $pins [expr {$share / $pieces}]]
+            }
+            if {$type eq "p"} {
+                if {$well_start eq ""} {
+                    set well_start [lindex $extent 0]
+                    set well_top 0
+                }
+                set well_top [expr {max($well_top, [lindex $extent 2])}]
+            }
+            dict set left_of $piece_name [lindex $extent 0]
+            set cursor [expr {[lindex $extent 1] + 0.7}]
+            set last_type $type
         }
-        dict set device_left $name [lindex $extent 0]
-        set cursor [expr {[lindex $extent 1] + 0.7}]
-        set last_type $type
     }
 }
 
-# band decode
-set decode {}
-foreach k {4 3 2 1 0} {
-    lappend decode [list Mbd${k}n nfet_01v8 0.42 0.15 1 vss en$k band$k vss]
-    lappend decode [list Mbe${k}n nfet_01v8 0.42 0.15 1 vss enb$k en$k vss]
-}
-foreach k {4 3 2 1 0} {
-    lappend decode [list Mbd${k}p pfet_01v8 0.84 0.15 1 vdd en$k band$k vdd]
-    lappend decode [list Mbe${k}p pfet_01v8 0.84 0.15 1 vdd enb$k en$k vdd]
+# channel of a band
+# Ring nodes come first, next to the devices, then the taps' inner nodes,
+# whose stubs would otherwise reach far up the channel and double their load.
+set track_y [dict create]
+set band_nets [dict create]
+set band_top [dict create]
+set right_edge 0.0
+
+proc finish_band {} {
+    global band base row_top cursor last_type well_start well_top well_groups terminals band_caps
+    global track_y band_nets band_top band_base track_pitch track_width power_width ring_gap band_gap right_edge
+    if {$well_start ne ""} {
+        dict lappend well_groups $band [list $well_start $cursor $well_top]
+        set well_start ""
+    }
+    set right_edge [expr {max($right_edge, $cursor)}]
+    set nets {}
+    foreach net {p1 p2 p3 t1 t2 t3} {
+        foreach t [dict get $terminals $band] {
+            if {[lindex $t 0] eq $net} {lappend nets $net; break}
+        }
+    }
+    lappend nets vdd vss
+    foreach t [dict get $terminals $band] {
+        set net [lindex $t 0]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    if {[dict exists $band_caps $band]} {
+        foreach c [dict get $band_caps $band] {
+            foreach net [lrange $c 4 5] {
+                if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+            }
+        }
+    }
+    set y [expr {$row_top + 1.5}]
+    foreach net $nets {
+        set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
+        set y [expr {$y + $half}]
+        dict set track_y $band $net [fmt $y]
+        set y [expr {$y + $half + $track_pitch - $track_width}]
+        if {[string match {p[123]} $net]} {set y [expr {$y + $ring_gap}]}
+    }
+    dict set band_nets $band $nets
+    set top [expr {$y + 1.0}]
+
+    # capacitor columns above the channel
+    if {[dict exists $band_caps $band]} {
+        set cap_base [expr {$top + 1.0}]
+        foreach c [dict get $band_caps $band] {
+            lassign $c name side units x
+            set top [expr {max($top, $cap_base + $units * ($side + 1.6) + 0.5)}]
+        }
+        dict set band_caps $band [list $cap_base [dict get $band_caps $band]]
+    }
+    dict set band_base $band $base
+    dict set band_top $band $top
+    set base [expr {$top + $band_gap}]
+    set row_top $base
+    set cursor 0.0
+    set last_type ""
+    incr band
 }
 
-# ring stages, bank switches and keepers, tap buffers
-# Everything on p1 to p3 sits in one stretch of the row, under the
-# capacitors, so the three ring tracks stay short. Each stage's bank sits
-# under its own capacitors, because the bottom plates' wiring loads the ring
-# through the keepers at the fast bands.
+# devices
+# Band decode: en high connects a capacitor.
+set decode_n {}
+set decode_p {}
+foreach k {4 3 2 1 0} {
+    lappend decode_n [list Mbd${k}n nfet_01v8 0.42 0.15 1 vss en$k band$k vss]
+    lappend decode_n [list Mbe${k}n nfet_01v8 0.42 0.15 1 vss enb$k en$k vss]
+    lappend decode_p [list Mbd${k}p pfet_01v8 0.84 0.15 1 vdd en$k band$k vdd]
+    lappend decode_p [list Mbe${k}p pfet_01v8 0.84 0.15 1 vdd enb$k en$k vdd]
+}
+
+# V-to-I tails, their diode between them
+set tails {}
+foreach k {0 1 2 3} {
+    lappend tails [list Mnt1_$k nfet_01v8 96 4 10 vss s1 ntail vss {s d} XMnt1 0.25]
+    lappend tails [list Mnt_$k nfet_01v8 96 4 10 vss ntail ntail vss {s d} XMnt 0.25]
+    lappend tails [list Mnt2_$k nfet_01v8 96 4 10 vss s2 ntail vss {s d} XMnt2 0.25]
+}
+
+set bias_n {
+    {Mi1 nfet_01v8_lvt 200 0.18 40 s1 vbp vctrl vss {s d}}
+    {Mi2 nfet_01v8_lvt 200 0.18 40 s2 vdd vref vss {s d}}
+    {Mnf/3 nfet_01v8 192 8 24 vss nfix nfix vss}
+    {Mnf2/3 nfet_01v8 192 8 24 vss vbp nfix vss}
+    {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss}
+}
+# Resistors wider than 1.41 um are chains of 1.41 um side by side.
+set bias_r {
+    {Rref/2 res_high_po 1.41 388 40 vref vss vss {} Xrref}
+    {Rs/6 res_high_po 1.41 57.6 12 s1 s2 vss {} Xrs}
+}
+# V-to-I mirror with its diode in the middle, fixed share beside its diode
+set bias_p {
+    {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
+    {Mpf/4 pfet_01v8_lvt 384 4 40 vdd nfix ibias_ring vdd}
+    {Mpvr pfet_01v8_lvt 128 8 16 vdd vref ibias_vi vdd}
+    {Mpvt/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
+    {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
+    {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
+}
+
+# ring: starving mirrors with their diodes, inverters, taps, banks
 set switch_width {4 12.8 3 3 6.4 2 2 3.2 1 1 1.6 1 0 0.8 1}
-set starve_p {}
-set ring_p {}
-set ring_n {}
+proc bank_devices {k} {
+    global switch_width
+    set items {}
+    foreach {j w nf} $switch_width {
+        lappend items [list Mkp${k}_$j pfet_01v8 0.42 0.5 1 p$k c${k}_$j en$j vdd]
+    }
+    foreach {j w nf} $switch_width {
+        lappend items [list Mkn${k}_$j nfet_01v8 0.42 0.5 1 p$k c${k}_$j enb$j vss]
+        lappend items [list Msw${k}_$j nfet_01v8 $w 0.15 $nf vss c${k}_$j en$j vss]
+    }
+    return $items
+}
+set starve_p {{Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd} {Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}}
 set starve_n {}
+set inverters_p {}
+set inverters_n {}
 foreach k {1 2 3} {
     set in p[expr {$k == 1 ? 3 : $k - 1}]
     lappend starve_p [list Mps$k pfet_01v8_lvt 360 0.35 72 vdd a$k vbp vdd]
-    lappend ring_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
-    lappend ring_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
+    lappend inverters_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
+    lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
     lappend starve_n [list Mns$k nfet_01v8 180 0.3 36 vss b$k vbn vss]
 }
+lappend starve_n {Mnd nfet_01v8 164 1 16 vss vbn vbn vss}
 # Each tap's four devices sit together to keep t1 to t3 short.
-set taps {}
 set taps_p {}
 set taps_n {}
 foreach k {1 2 3} {
     set u [expr {$k == 3 ? "ring_out" : "u$k"}]
-    lappend taps [list Mt${k}ap pfet_01v8 1.85 0.15 1 vdd t$k p$k vdd]
-    lappend taps [list Mt${k}bp pfet_01v8 2.4 0.15 1 vdd $u t$k vdd]
-    lappend taps [list Mt${k}bn nfet_01v8 1.2 0.15 1 vss $u t$k vss]
-    lappend taps [list Mt${k}an nfet_01v8 1.15 0.15 1 vss t$k p$k vss]
+    lappend taps_p [list Mt${k}ap pfet_01v8 1.85 0.15 1 vdd t$k p$k vdd]
+    lappend taps_p [list Mt${k}bp pfet_01v8 2.4 0.15 1 vdd $u t$k vdd]
+    lappend taps_n [list Mt${k}bn nfet_01v8 1.2 0.15 1 vss $u t$k vss]
+    lappend taps_n [list Mt${k}an nfet_01v8 1.15 0.15 1 vss t$k p$k vss]
 }
 foreach k {1 2} {
     lappend taps_p [list Mdl${k}p pfet_01v8 4 0.15 1 vdd z$k u$k vdd]
     lappend taps_n [list Mdl${k}n nfet_01v8 2 0.15 1 vss z$k u$k vss]
 }
 
-set bank {}
-foreach k {1 2 3} {
-    foreach {j w nf} $switch_width {
-        lappend bank [list Mkp${k}_$j pfet_01v8 0.42 0.5 1 p$k c${k}_$j en$j vdd]
-    }
-    foreach {j w nf} $switch_width {
-        lappend bank [list Mkn${k}_$j nfet_01v8 0.42 0.5 1 p$k c${k}_$j enb$j vss]
-        lappend bank [list Msw${k}_$j nfet_01v8 $w 0.15 $nf vss c${k}_$j en$j vss]
-    }
-}
-
-# bias inputs, fixed share, V-to-I, starving mirror
-set bias_p {
-    {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
-    {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
-    {Mpf pfet_01v8_lvt 384 4 40 vdd nfix ibias_ring vdd}
-    {Mpvr pfet_01v8_lvt 128 8 16 vdd vref ibias_vi vdd}
-    {Mpvt pfet_01v8_lvt 960 4 96 vdd ntail ibias_vi vdd}
-    {Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}
-    {Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd}
-}
-# The reference filter is drawn with 10 um fingers in place of the
-# schematic's 40 um devices, to keep the row's height.
-set bias_n {
-    {Mnf nfet_01v8 192 8 24 vss nfix nfix vss}
-    {Mnf2 nfet_01v8 192 8 24 vss vbp nfix vss}
-    {Mcref nfet_01v8_lvt 240 8 24 vss vss vref vss}
-    {Mnt nfet_01v8 384 4 40 vss ntail ntail vss}
-    {Mnt1 nfet_01v8 384 4 40 vss s1 ntail vss}
-    {Mnt2 nfet_01v8 384 4 40 vss s2 ntail vss}
-    {Mi1 nfet_01v8_lvt 200 0.18 40 s1 vbp vctrl vss}
-    {Mi2 nfet_01v8_lvt 200 0.18 40 s2 vdd vref vss}
-    {Mnd nfet_01v8 164 1 16 vss vbn vbn vss}
-}
-# Resistors wider than 1.41 um are chains of 1.41 um side by side.
-set bias_r {
-    {Rref_a res_high_po 1.41 194 20 vref vss vss}
-    {Rref_b res_high_po 1.41 194 20 vref vss vss}
-    {Rs_a res_high_po 1.41 9.6 2 s1 s2 vss}
-    {Rs_b res_high_po 1.41 9.6 2 s1 s2 vss}
-    {Rs_c res_high_po 1.41 9.6 2 s1 s2 vss}
-    {Rs_d res_high_po 1.41 9.6 2 s1 s2 vss}
-    {Rs_e res_high_po 1.41 9.6 2 s1 s2 vss}
-    {Rs_f res_high_po 1.41 9.6 2 s1 s2 vss}
-}
-
-place $decode
-place $starve_p
-set ring_start $cursor
-place $ring_p
-place $taps
-place $taps_p
-place $taps_n
-place $ring_n
-place $bank
-set ring_end $cursor
-place $starve_n
-place $bias_p
+# bands, bottom up: V-to-I and references, their pmos, then the ring
+place $tails
 place $bias_n
 place $bias_r
-set row_end $cursor
-if {$well_start ne ""} {lappend well_groups [list $well_start $cursor $well_top]}
+place $decode_n
+finish_band
+place $bias_p
+place $decode_p
+finish_band
 
-foreach group $well_groups {
-    lassign $group x0 x1 top
-    rect nwell [fmt [expr {$x0 - 0.6}]] -0.6 [fmt [expr {$x1 - 0.1}]] [fmt [expr {$top + 0.6}]]
-}
+set no_wrap 1
+place $starve_p
+place [bank_devices 1]
+set bank_left [dict get $left_of Mkp1_4]
+place $inverters_p
+place $taps_p
+place $taps_n
+place $inverters_n
+place [bank_devices 2]
+place [bank_devices 3]
+set bank_right $cursor
+place $starve_n
 
-# capacitors
-# Each stage's bank columns above its keepers and switches, bias decoupling
-# above the V-to-I.
-set cap_x $ring_start
+# decoupling above the starving mirrors
+set cap_x 0.0
+set cap_x [mim Cbp 10 1 $cap_x vdd vbp]
+set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
+
+# bank columns
+# Each stage's 31 units stand in 17 columns in a common-centroid order, the
+# MSB's columns spread over the stage and bits 1 and 0 in the middle. Each
+# column holds two units, bits 1 and 0 one each. Shorted dummy columns on
+# vss close the array at both ends.
+set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
+set column_width 6.86
+set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
+set cap_x [expr {max($cap_x + 3.0, ($bank_left + $bank_right) / 2.0 - $array_width / 2.0)}]
+set cap_x [expr {[mim Cdummy_l 3.5 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
-    foreach {j units} {4 16 3 8 2 4 1 2 0 1} {
-        if {$j == 4} {set cap_x [expr {max($cap_x, [dict get $device_left Mkp${k}_$j])}]}
-        set left $units
-        set column 0
-        while {$left > 0} {
-            set n [expr {min($left, 8)}]
-            set cap_x [mim Cb${k}_${j}_$column 3.5 $n $cap_x]
-            set cap_x [expr {$cap_x + 1.5}]
-            incr left -$n
-            incr column
-        }
+    set column [dict create]
+    foreach j $order {
+        set units [expr {$j >= 2 ? 2 : 1}]
+        set n [expr {[dict exists $column $j] ? [dict get $column $j] : 0}]
+        dict set column $j [expr {$n + 1}]
+        set cap_x [expr {[mim Cb${k}_${j}_$n 3.5 $units $cap_x p$k c${k}_$j] + 1.5}]
     }
 }
-set cap_x [expr {max($cap_x, $ring_end)}]
-set cap_x [mim Cbp 10 1 $cap_x]
-set cap_x [expr {$cap_x + 1.5}]
-set cap_x [mim Cbn 10 1 $cap_x]
+set cap_x [mim Cdummy_r 3.5 2 $cap_x vss vss]
+set right_edge [expr {max($right_edge, $cap_x)}]
+finish_band
+set cell_top [expr {$base - $band_gap}]
 
-set cap_nets [dict create]
-foreach k {1 2 3} {
-    foreach j {4 3 2 1 0} {
-        foreach column {0 1} {dict set cap_nets Cb${k}_${j}_$column [list p$k c${k}_$j]}
+# wells
+dict for {b groups} $well_groups {
+    set y0 [dict get $band_base $b]
+    foreach group $groups {
+        lassign $group x0 x1 top
+        rect nwell [fmt [expr {$x0 - 0.6}]] [fmt [expr {$y0 - 0.6}]] [fmt [expr {$x1 - 0.1}]] [fmt [expr {$top + 0.6}]]
     }
 }
-dict set cap_nets Cbp {vdd vbp}
-dict set cap_nets Cbn {vbn vss}
 
-# tracks
-# Ring nodes come first, next to the devices, then the taps' inner nodes,
-# whose stubs would otherwise reach far up the channel and double their load.
-# vdd and vss are wider.
-set nets {p1 p2 p3 t1 t2 t3}
-foreach t $terminals {
-    set net [lindex $t 0]
-    if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+# attachment points on every track, for the rails table
+set attach [dict create]
+proc attach {b net x} {
+    global attach
+    dict lappend attach $b,$net [fmt $x]
 }
-foreach c $cap_terminals {
-    foreach net [dict get $cap_nets [lindex $c 0]] {
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
-    }
-}
-set track_y [dict create]
-set y [expr {$row_top + 1.5}]
-foreach net $nets {
-    set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
-    set y [expr {$y + $half}]
-    dict set track_y $net [fmt $y]
-    set y [expr {$y + $half + $track_pitch - $track_width}]
-    if {[string match {p[123]} $net]} {set y [expr {$y + $ring_gap}]}
-}
-set channel_top [expr {$y + 1.5}]
 
 # stubs from the devices
-set span [dict create]
-proc widen {net x} {
-    global span
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] x0 x1
-        dict set span $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        dict set span $net [list $x $x]
+dict for {b list} $terminals {
+    foreach t $list {
+        lassign $t net x y device pin share
+        set ty [dict get $track_y $b $net]
+        rect metal2 [fmt [expr {$x - 0.14}]] [fmt [expr {$y - 0.18}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.19}]]
+        rect via2 [fmt [expr {$x - 0.14}]] [fmt [expr {$ty - 0.14}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.14}]]
+        attach $b $net $x
+        set foot [node metal2 $x $y]
+        wire $net metal2 0.28 $foot [node metal2 $x $ty] [expr {$ty - $y}]
+        via $net via2 1 [node metal2 $x $ty] [node metal3 $x $ty]
+        if {$pin ne "-"} {tap $net $foot $device $pin $share}
     }
-}
-foreach t $terminals {
-    lassign $t net x y
-    set ty [dict get $track_y $net]
-    rect metal2 [fmt [expr {$x - 0.14}]] [fmt [expr {$y - 0.18}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.19}]]
-    rect via2 [fmt [expr {$x - 0.14}]] [fmt [expr {$ty - 0.14}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.14}]]
-    widen $net $x
 }
 
 # capacitor columns and their stubs
 # The generator leaves each column's plates on metal4: the top plate over the
 # capacitor's centre line, the bottom plate in a strip on its right.
-set cap_base [expr {$channel_top + 1.0}]
-foreach c $cap_terminals {
-    lassign $c name side units x
-    set pitch [expr {$side + 1.6}]
-    set half_x [expr {$side / 2.0 + 0.93}]
-    set origin_x [expr {$x + $half_x}]
-    set origin_y [expr {$cap_base + $units * $pitch / 2.0}]
-    # The generator's fixed box is its top unit only.
-    set fixed_low [expr {($units - 1) / 2.0 * $pitch - ($side / 2.0 + 0.2)}]
-    box values [fmt [expr {$origin_x - $half_x}]]um [fmt [expr {$origin_y + $fixed_low}]]um [fmt [expr {$origin_x - $half_x}]]um [fmt [expr {$origin_y + $fixed_low}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny $units
-    lassign [dict get $cap_nets $name] top bottom
-    set row0 [expr {$origin_y - ($units - 1) / 2.0 * $pitch}]
-    set x_top [expr {$origin_x - 0.73}]
-    set x_bottom [expr {$origin_x + $side / 2.0 + 0.67}]
-    foreach {net xs} [list $top $x_top $bottom $x_bottom] {
-        set ty [dict get $track_y $net]
-        rect metal4 [fmt [expr {$xs - 0.25}]] [fmt [expr {$ty - 0.25}]] [fmt [expr {$xs + 0.25}]] [fmt [expr {$row0}]]
-        rect via3 [fmt [expr {$xs - 0.16}]] [fmt [expr {$ty - 0.16}]] [fmt [expr {$xs + 0.16}]] [fmt [expr {$ty + 0.16}]]
-        widen $net $xs
+dict for {b entry} $band_caps {
+    lassign $entry cap_base caps
+    foreach c $caps {
+        lassign $c name side units x top bottom
+        set pitch [expr {$side + 1.6}]
+        set half_x [expr {$side / 2.0 + 0.93}]
+        set origin_x [expr {$x + $half_x}]
+        set origin_y [expr {$cap_base + $units * $pitch / 2.0}]
+        # The generator's fixed box is its top unit only.
+        set fixed_low [expr {($units - 1) / 2.0 * $pitch - ($side / 2.0 + 0.2)}]
+        box values [fmt [expr {$origin_x - $half_x}]]um [fmt [expr {$origin_y + $fixed_low}]]um [fmt [expr {$origin_x - $half_x}]]um [fmt [expr {$origin_y + $fixed_low}]]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side nx 1 ny $units
+        set row0 [expr {$origin_y - ($units - 1) / 2.0 * $pitch}]
+        set x_top [expr {$origin_x - 0.73}]
+        set x_bottom [expr {$origin_x + $side / 2.0 + 0.67}]
+        foreach {net xs} [list $top $x_top $bottom $x_bottom] {
+            set ty [dict get $track_y $b $net]
+            rect metal4 [fmt [expr {$xs - 0.25}]] [fmt [expr {$ty - 0.25}]] [fmt [expr {$xs + 0.25}]] [fmt [expr {$row0}]]
+            rect via3 [fmt [expr {$xs - 0.16}]] [fmt [expr {$ty - 0.16}]] [fmt [expr {$xs + 0.16}]] [fmt [expr {$ty + 0.16}]]
+            attach $b $net $xs
+        }
     }
 }
 
-# ring nodes of equal length
-set ring_low 1e9
-set ring_high -1e9
-foreach net {p1 p2 p3} {
-    lassign [dict get $span $net] x0 x1
-    set ring_low [expr {min($ring_low, $x0)}]
-    set ring_high [expr {max($ring_high, $x1)}]
+# risers for nets in more than one band
+set band_count $band
+set risers {}
+dict for {b nets} $band_nets {
+    foreach net $nets {
+        if {$net eq "vdd" || $net eq "vss"} continue
+        set count 0
+        dict for {b2 nets2} $band_nets {
+            if {[lsearch -exact $nets2 $net] >= 0} {incr count}
+        }
+        if {$count > 1 && [lsearch -exact $risers $net] < 0} {lappend risers $net}
+    }
 }
-foreach net {p1 p2 p3} {dict set span $net [list $ring_low $ring_high]}
+set riser_x [dict create]
+set index 0
+foreach net $risers {
+    set xr [expr {-2.0 - $index * $riser_pitch}]
+    dict set riser_x $net [fmt $xr]
+    set low 1e9
+    set high -1e9
+    dict for {b nets} $band_nets {
+        if {[lsearch -exact $nets $net] < 0} continue
+        set ty [dict get $track_y $b $net]
+        set low [expr {min($low, $ty)}]
+        set high [expr {max($high, $ty)}]
+        rect via3 [fmt [expr {$xr - 0.16}]] [fmt [expr {$ty - 0.16}]] [fmt [expr {$xr + 0.16}]] [fmt [expr {$ty + 0.16}]]
+        attach $b $net $xr
+    }
+    rect metal4 [fmt [expr {$xr - $riser_width / 2.0}]] [fmt [expr {$low - 0.25}]] [fmt [expr {$xr + $riser_width / 2.0}]] [fmt [expr {$high + 0.25}]]
+    set points {}
+    dict for {b nets} $band_nets {
+        if {[lsearch -exact $nets $net] >= 0} {lappend points [dict get $track_y $b $net]}
+    }
+    set points [lsort -real $points]
+    for {set i 0} {$i < [llength $points]} {incr i} {
+        set ty [lindex $points $i]
+        via $net via3 1 [node metal3 $xr $ty] [node metal4 $xr $ty]
+        if {$i > 0} {
+            set prev [lindex $points [expr {$i - 1}]]
+            wire $net metal4 $riser_width [node metal4 $xr $prev] [node metal4 $xr $ty] [expr {$ty - $prev}]
+        }
+    }
+    incr index
+}
+set riser_left [expr {-2.0 - $index * $riser_pitch}]
 
-# tracks, with the ports labelled at the left end
+# supply straps, vdd then vss, from the cell's bottom to its top
+# The level above feeds each strap at both ends.
+set strap_x {}
+set left_strap [expr {$riser_left - 2.0 * $strap_width - 2.0}]
+lappend strap_x $left_strap
+foreach xs $inner_straps {lappend strap_x $xs}
+lappend strap_x [expr {$right_edge + 2.0}]
+set cell_left [expr {$left_strap - 1.0}]
+set cell_right [expr {$right_edge + 2.0 + 2.0 * $strap_width + 2.0}]
+set cell_bottom -2.0
+foreach xs $strap_x {
+    foreach net {vdd vss} offset [list 0.0 [expr {$strap_width + 1.0}]] {
+        set x0 [expr {$xs + $offset}]
+        set xc [expr {$x0 + $strap_width / 2.0}]
+        rect metal4 [fmt $x0] [fmt $cell_bottom] [fmt [expr {$x0 + $strap_width}]] [fmt $cell_top]
+        set points [list $cell_bottom]
+        for {set b 0} {$b < $band_count} {incr b} {
+            set ty [dict get $track_y $b $net]
+            rect via3 [fmt [expr {$x0 + 0.2}]] [fmt [expr {$ty - $power_width / 2.0 + 0.2}]] [fmt [expr {$x0 + $strap_width - 0.2}]] [fmt [expr {$ty + $power_width / 2.0 - 0.2}]]
+            attach $b $net $xc
+            via $net via3 [cuts 0.2 0.2 0.06 [expr {$strap_width - 0.4}] [expr {$power_width - 0.4}]] [node metal3 $xc $ty] [node metal4 $xc $ty]
+            lappend points $ty
+        }
+        lappend points $cell_top
+        for {set i 1} {$i < [llength $points]} {incr i} {
+            set y0 [lindex $points [expr {$i - 1}]]
+            set y1 [lindex $points $i]
+            wire $net metal4 $strap_width [node metal4 $xc $y0] [node metal4 $xc $y1] [expr {$y1 - $y0}]
+        }
+        puts $rails "feed $net [node metal4 $xc $cell_bottom]"
+        puts $rails "feed $net [node metal4 $xc $cell_top]"
+    }
+}
+
+# tracks
+# vdd and vss run from the left strap to the right one. A port's track runs
+# to the cell's left edge and carries its label there, in the lowest band
+# that holds it, except ring_out, which is labelled where it starts to keep
+# its load small.
 set ports {vdd vss vctrl ibias_vi ibias_ring band4 band3 band2 band1 band0 ring_out}
-# ring_out is labelled where it starts, to keep its load small
-set edge_ports [lrange $ports 0 end-1]
-set track_left [dict create]
-foreach net $nets {
-    lassign [dict get $span $net] x0 x1
-    set ty [dict get $track_y $net]
-    set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
-    set left [expr {$x0 - 0.4}]
-    if {[lsearch -exact $edge_ports $net] >= 0} {set left -3.0}
-    dict set track_left $net $left
-    rect metal3 [fmt $left] [fmt [expr {$ty - $half}]] [fmt [expr {$x1 + 0.4}]] [fmt [expr {$ty + $half}]]
+set label_at [dict create]
+for {set b 0} {$b < $band_count} {incr b} {
+    foreach net [dict get $band_nets $b] {
+        set xs [lsort -real -unique [dict get $attach $b,$net]]
+        set x0 [lindex $xs 0]
+        set x1 [lindex $xs end]
+        set ty [dict get $track_y $b $net]
+        set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
+        set left [expr {$x0 - 0.4}]
+        set right [expr {$x1 + 0.4}]
+        if {$net eq "vdd" || $net eq "vss"} {
+            set left [expr {[lindex $strap_x 0] - 0.5}]
+            set right [expr {[lindex $strap_x end] + 2.0 * $strap_width + 1.5}]
+        }
+        if {[lsearch -exact $ports $net] >= 0 && $net ne "ring_out" && ![dict exists $label_at $net]} {
+            set left $cell_left
+            dict set label_at $net [list $left $ty]
+        }
+        if {$net eq "ring_out" && ![dict exists $label_at $net]} {dict set label_at $net [list $left $ty]}
+        rect metal3 [fmt $left] [fmt [expr {$ty - $half}]] [fmt $right] [fmt [expr {$ty + $half}]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set xa [lindex $xs [expr {$i - 1}]]
+            set xb [lindex $xs $i]
+            wire $net metal3 [expr {2.0 * $half}] [node metal3 $xa $ty] [node metal3 $xb $ty] [expr {$xb - $xa}]
+        }
+    }
 }
 set index 1
 foreach net $ports {
-    set ty [dict get $track_y $net]
-    set left [dict get $track_left $net]
+    lassign [dict get $label_at $net] left ty
     box values [fmt $left]um [fmt [expr {$ty - 0.2}]]um [fmt [expr {$left + 0.4}]]um [fmt [expr {$ty + 0.2}]]um
     label $net c metal3
     port make $index
@@ -448,13 +683,16 @@ foreach net $ports {
 }
 
 # inner nets keep their names for probes
-foreach net $nets {
-    if {[lsearch -exact $ports $net] >= 0} continue
-    lassign [dict get $span $net] x0 x1
-    set ty [dict get $track_y $net]
-    box values [fmt [expr {$x0 - 0.3}]]um [fmt [expr {$ty - 0.2}]]um [fmt [expr {$x0 + 0.1}]]um [fmt [expr {$ty + 0.2}]]um
-    label $net c metal3
+for {set b 0} {$b < $band_count} {incr b} {
+    foreach net [dict get $band_nets $b] {
+        if {[lsearch -exact $ports $net] >= 0} continue
+        set x0 [lindex [lsort -real [dict get $attach $b,$net]] 0]
+        set ty [dict get $track_y $b $net]
+        box values [fmt [expr {$x0 - 0.3}]]um [fmt [expr {$ty - 0.2}]]um [fmt [expr {$x0 + 0.1}]]um [fmt [expr {$ty + 0.2}]]um
+        label $net c metal3
+    }
 }
+close $rails
 
 # write the cell
 select top cell
@@ -462,5 +700,5 @@ box values 0 0 0 0
 save pll_vco
 writeall force
 gds write pll_vco.gds
-puts "pll_vco: [fmt $row_end] um row, channel top [fmt $channel_top] um"
+puts "pll_vco: [fmt [expr {$cell_right - $cell_left}]] by [fmt [expr {$cell_top - $cell_bottom}]] um, $band_count bands, [llength $risers] risers"
 quit -noprompt
