@@ -22,9 +22,18 @@ set power_width 2.0
 set row_width 600.0
 set band_gap 2.0
 set riser_width 0.5
-set riser_pitch 1.1
+set riser_space 0.6
 set strap_width 2.0
 set strap_step 90.0
+
+# Supplies and the bias lines that carry a mirror's current get wide tracks,
+# risers and stubs.
+set wide_nets {vdd vss vbp vbn ntail nfix}
+set wide_stub 0.8
+proc track_half {net} {
+    global wide_nets power_width track_width
+    return [expr {[lsearch -exact $wide_nets $net] >= 0 ? $power_width / 2.0 : $track_width / 2.0}]
+}
 
 # The ring tracks swing against each other, so their coupling counts about
 # twice: keep them further apart than the rest.
@@ -79,11 +88,12 @@ set terminals [dict create]
 set band_caps [dict create]
 set band_base [dict create]
 
-# A terminal is {net x y device terminal share}: a stub rises from (x, y) on
-# metal2, and its tap carries that share of the device terminal's current.
-proc terminal {net x y device pin share} {
+# A terminal is {net x y device terminal share width}: a stub rises from
+# (x, y) on metal2, and its tap carries that share of the device terminal's
+# current.
+proc terminal {net x y device pin share {width 0.28}} {
     global terminals band
-    dict lappend terminals $band [list $net [fmt $x] [fmt $y] $device $pin $share]
+    dict lappend terminals $band [list $net [fmt $x] [fmt $y] $device $pin $share $width]
 }
 
 # Stripes and guards are narrower than a via1, so each via gets its own
@@ -97,7 +107,12 @@ proc via1_at {x y} {
 # x is the centre of the guard ring. Even stripes go to xnet, odd ones to ynet.
 # pins names the device terminals of xnet and ynet (d or s).
 proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
-    global row_top base
+    global row_top base wide_nets wide_stub
+    # A supply goes on the odd stripes, whose strap can take stubs anywhere.
+    if {($xnet eq "vdd" || $xnet eq "vss") && $ynet ne $xnet} {
+        lassign [list $ynet $xnet] xnet ynet
+        set pins [lreverse $pins]
+    }
     set wf [expr {round(double($w) / $nf * 100.0) / 100.0}]
     set pitch [expr {max($l + 0.29, 0.48)}]
     set half_x [expr {$nf * $pitch / 2.0 + 0.57}]
@@ -167,6 +182,12 @@ proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
         # the even strap passes the odd one only when nf is even
         if {$nf % 2 == 0} {terminal $xnet $last_even $y_even $device - 0.0}
         terminal $ynet $last_odd $y_odd $device - 0.0
+    }
+    # wide stubs along the odd strap, clear of the end stubs
+    if {$nf >= 8 && [lsearch -exact $wide_nets $ynet] >= 0} {
+        for {set i 3} {$i <= $nf - 3} {incr i 4} {
+            terminal $ynet [expr {$stripe0 + $i * $pitch}] $y_odd $device - 0.0 $wide_stub
+        }
     }
 
     # body through the left guard
@@ -341,7 +362,7 @@ proc finish_band {} {
     }
     set y [expr {$row_top + 1.5}]
     foreach net $nets {
-        set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
+        set half [track_half $net]
         set y [expr {$y + $half}]
         dict set track_y $band $net [fmt $y]
         set y [expr {$y + $half + $track_pitch - $track_width}]
@@ -352,7 +373,7 @@ proc finish_band {} {
 
     # capacitor columns above the channel
     if {[dict exists $band_caps $band]} {
-        set cap_base [expr {$top + 1.0}]
+        set cap_base [expr {$top + 3.5}]
         foreach c [dict get $band_caps $band] {
             lassign $c name side units x
             set top [expr {max($top, $cap_base + $units * ($side + 1.6) + 0.5)}]
@@ -392,7 +413,7 @@ set bias_n {
     {Mi2 nfet_01v8_lvt 200 0.18 40 s2 vdd vref vss {s d}}
     {Mnf/3 nfet_01v8 192 8 24 vss nfix nfix vss}
     {Mnf2/3 nfet_01v8 192 8 24 vss vbp nfix vss}
-    {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss}
+    {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss {} Xcref}
 }
 # Resistors wider than 1.41 um are chains of 1.41 um side by side.
 set bias_r {
@@ -423,7 +444,7 @@ proc bank_devices {k} {
     }
     return $items
 }
-set starve_p {{Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd} {Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}}
+set starve_p {{Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}}
 set starve_n {}
 set inverters_p {}
 set inverters_n {}
@@ -434,7 +455,9 @@ foreach k {1 2 3} {
     lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
     lappend starve_n [list Mns$k nfet_01v8 180 0.3 36 vss b$k vbn vss]
 }
+# vbn's current runs from XMpn straight into its diode, clear of the gates
 lappend starve_n {Mnd nfet_01v8 164 1 16 vss vbn vbn vss}
+lappend starve_n {Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd}
 # Each tap's four devices sit together to keep t1 to t3 short.
 set taps_p {}
 set taps_n {}
@@ -521,23 +544,40 @@ proc attach {b net x} {
 # stubs from the devices
 dict for {b list} $terminals {
     foreach t $list {
-        lassign $t net x y device pin share
+        lassign $t net x y device pin share width
         set ty [dict get $track_y $b $net]
-        rect metal2 [fmt [expr {$x - 0.14}]] [fmt [expr {$y - 0.18}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.19}]]
-        rect via2 [fmt [expr {$x - 0.14}]] [fmt [expr {$ty - 0.14}]] [fmt [expr {$x + 0.14}]] [fmt [expr {$ty + 0.14}]]
+        set half [expr {$width / 2.0}]
+        set reach [expr {$width > 0.3 ? [track_half $net] - 0.1 : 0.14}]
+        rect metal2 [fmt [expr {$x - $half}]] [fmt [expr {$y - 0.18}]] [fmt [expr {$x + $half}]] [fmt [expr {$ty + max($reach, 0.19)}]]
+        rect via2 [fmt [expr {$x - $half}]] [fmt [expr {$ty - $reach}]] [fmt [expr {$x + $half}]] [fmt [expr {$ty + $reach}]]
         attach $b $net $x
         set foot [node metal2 $x $y]
-        wire $net metal2 0.28 $foot [node metal2 $x $ty] [expr {$ty - $y}]
-        via $net via2 1 [node metal2 $x $ty] [node metal3 $x $ty]
+        wire $net metal2 $width $foot [node metal2 $x $ty] [expr {$ty - $y}]
+        via $net via2 [cuts 0.2 0.2 0.04 $width [expr {2.0 * $reach}]] [node metal2 $x $ty] [node metal3 $x $ty]
         if {$pin ne "-"} {tap $net $foot $device $pin $share}
     }
 }
 
 # capacitor columns and their stubs
 # The generator leaves each column's plates on metal4: the top plate over the
-# capacitor's centre line, the bottom plate in a strip on its right.
+# capacitor's centre line, the bottom plate in a strip on its right. A ring
+# node's top plates meet on a metal5 strip under the columns, and only the
+# column nearest the stage's keepers comes down to the channel, so the ring
+# node does not carry a stub across the channel for every column.
+set strips [dict create]
 dict for {b entry} $band_caps {
     lassign $entry cap_base caps
+    set strip_y [expr {$cap_base - 1.5}]
+    set down [dict create]
+    foreach c $caps {
+        lassign $c name side units x top bottom
+        if {![string match {p[123]} $top]} continue
+        set x_top [expr {$x + $side / 2.0 + 0.93 - 0.73}]
+        set target [expr {[dict get $left_of Mkp[string index $top 1]_2]}]
+        if {![dict exists $down $top] || abs($x_top - $target) < abs([dict get $down $top] - $target)} {
+            dict set down $top $x_top
+        }
+    }
     foreach c $caps {
         lassign $c name side units x top bottom
         set pitch [expr {$side + 1.6}]
@@ -553,9 +593,32 @@ dict for {b entry} $band_caps {
         set x_bottom [expr {$origin_x + $side / 2.0 + 0.67}]
         foreach {net xs} [list $top $x_top $bottom $x_bottom] {
             set ty [dict get $track_y $b $net]
+            if {$xs == $x_top && [dict exists $down $net]} {
+                rect via4 [fmt [expr {$xs - 0.59}]] [fmt [expr {$strip_y - 0.59}]] [fmt [expr {$xs + 0.59}]] [fmt [expr {$strip_y + 0.59}]]
+                dict lappend strips $net [fmt $xs]
+                via $net via4 1 [node metal4 $xs $strip_y] [node metal5 $xs $strip_y]
+                wire $net metal4 0.5 [node metal4 $xs $strip_y] [node metal4 $xs $row0] [expr {$row0 - $strip_y}]
+                if {$xs != [dict get $down $net]} {
+                    rect metal4 [fmt [expr {$xs - 0.25}]] [fmt $strip_y] [fmt [expr {$xs + 0.25}]] [fmt $row0]
+                    continue
+                }
+                wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $strip_y] [expr {$strip_y - $ty}]
+            } else {
+                wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $row0] [expr {$row0 - $ty}]
+            }
             rect metal4 [fmt [expr {$xs - 0.25}]] [fmt [expr {$ty - 0.25}]] [fmt [expr {$xs + 0.25}]] [fmt [expr {$row0}]]
             rect via3 [fmt [expr {$xs - 0.16}]] [fmt [expr {$ty - 0.16}]] [fmt [expr {$xs + 0.16}]] [fmt [expr {$ty + 0.16}]]
+            via $net via3 1 [node metal3 $xs $ty] [node metal4 $xs $ty]
             attach $b $net $xs
+        }
+    }
+    dict for {net xs} $strips {
+        set xs [lsort -real -unique $xs]
+        rect metal5 [fmt [expr {[lindex $xs 0] - 0.8}]] [fmt [expr {$strip_y - 0.8}]] [fmt [expr {[lindex $xs end] + 0.8}]] [fmt [expr {$strip_y + 0.8}]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set xa [lindex $xs [expr {$i - 1}]]
+            set xb [lindex $xs $i]
+            wire $net metal5 1.6 [node metal5 $xa $strip_y] [node metal5 $xb $strip_y] [expr {$xb - $xa}]
         }
     }
 }
@@ -575,8 +638,13 @@ dict for {b nets} $band_nets {
 }
 set riser_x [dict create]
 set index 0
+set riser_edge -1.5
 foreach net $risers {
-    set xr [expr {-2.0 - $index * $riser_pitch}]
+    set riser_width [expr {[track_half $net] > 0.5 ? 2.0 : 0.5}]
+    set xr [expr {$riser_edge - $riser_space - $riser_width / 2.0}]
+    set riser_edge [expr {$xr - $riser_width / 2.0}]
+    set via_half [expr {min($riser_width, 2.0 * [track_half $net]) / 2.0 - 0.1}]
+    set via_half [expr {max($via_half, 0.16)}]
     dict set riser_x $net [fmt $xr]
     set low 1e9
     set high -1e9
@@ -585,7 +653,7 @@ foreach net $risers {
         set ty [dict get $track_y $b $net]
         set low [expr {min($low, $ty)}]
         set high [expr {max($high, $ty)}]
-        rect via3 [fmt [expr {$xr - 0.16}]] [fmt [expr {$ty - 0.16}]] [fmt [expr {$xr + 0.16}]] [fmt [expr {$ty + 0.16}]]
+        rect via3 [fmt [expr {$xr - $via_half}]] [fmt [expr {$ty - $via_half}]] [fmt [expr {$xr + $via_half}]] [fmt [expr {$ty + $via_half}]]
         attach $b $net $xr
     }
     rect metal4 [fmt [expr {$xr - $riser_width / 2.0}]] [fmt [expr {$low - 0.25}]] [fmt [expr {$xr + $riser_width / 2.0}]] [fmt [expr {$high + 0.25}]]
@@ -596,7 +664,7 @@ foreach net $risers {
     set points [lsort -real $points]
     for {set i 0} {$i < [llength $points]} {incr i} {
         set ty [lindex $points $i]
-        via $net via3 1 [node metal3 $xr $ty] [node metal4 $xr $ty]
+        via $net via3 [cuts 0.2 0.2 0.06 [expr {2.0 * $via_half}] [expr {2.0 * $via_half}]] [node metal3 $xr $ty] [node metal4 $xr $ty]
         if {$i > 0} {
             set prev [lindex $points [expr {$i - 1}]]
             wire $net metal4 $riser_width [node metal4 $xr $prev] [node metal4 $xr $ty] [expr {$ty - $prev}]
@@ -604,7 +672,7 @@ foreach net $risers {
     }
     incr index
 }
-set riser_left [expr {-2.0 - $index * $riser_pitch}]
+set riser_left $riser_edge
 
 # supply straps, vdd then vss, from the cell's bottom to its top
 # The level above feeds each strap at both ends.
@@ -653,7 +721,7 @@ for {set b 0} {$b < $band_count} {incr b} {
         set x0 [lindex $xs 0]
         set x1 [lindex $xs end]
         set ty [dict get $track_y $b $net]
-        set half [expr {($net eq "vdd" || $net eq "vss") ? $power_width / 2.0 : $track_width / 2.0}]
+        set half [track_half $net]
         set left [expr {$x0 - 0.4}]
         set right [expr {$x1 + 0.4}]
         if {$net eq "vdd" || $net eq "vss"} {
