@@ -19,7 +19,7 @@ set type_gap 2.6
 set track_width 0.5
 set track_pitch 0.9
 set power_width 2.0
-set row_width 600.0
+set row_width 700.0
 set band_gap 2.0
 set riser_width 0.5
 set riser_space 0.6
@@ -28,7 +28,7 @@ set strap_step 90.0
 
 # Supplies and the bias lines that carry a mirror's current get wide tracks,
 # risers and stubs.
-set wide_nets {vdd vss vbp vbn ntail nfix}
+set wide_nets {vdd vss vbp vbn vbpr vbnr ntail nfix}
 set wide_stub 0.8
 proc track_half {net} {
     global wide_nets power_width track_width
@@ -108,6 +108,7 @@ proc via1_at {x y} {
 # pins names the device terminals of xnet and ynet (d or s).
 proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
     global row_top base wide_nets wide_stub
+    if {$nf > 1 && double($w) / $nf < 1.1} {error "$name: fingers of [expr {double($w) / $nf}] um leave no room for two straps"}
     # A supply goes on the odd stripes, whose strap can take stubs anywhere.
     if {($xnet eq "vdd" || $xnet eq "vss") && $ynet ne $xnet} {
         lassign [list $ynet $xnet] xnet ynet
@@ -198,37 +199,46 @@ proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
     return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
 }
 
-# high-resistance poly in series segments, both ends on top
-proc poly_resistor {name l segments x anet bnet body device share} {
+# poly resistor in series segments, both ends on top
+# device names the schematic's resistor, or its first and last segment.
+proc resistor_pitch {kind} {
+    return [expr {$kind eq "res_xhigh_po" ? 0.83 : 1.89}]
+}
+proc poly_resistor {name kind l segments x anet bnet body device share} {
     global row_top base
+    set pitch [resistor_pitch $kind]
+    set generator [expr {$kind eq "res_xhigh_po" ? "res_xhigh_po_0p35" : "res_high_po_1p41"}]
     set ls [expr {round(double($l) / $segments * 100.0) / 100.0}]
-    set half_x [expr {$segments * 1.89 / 2.0 + 0.325}]
+    set half_x [expr {$segments * $pitch / 2.0 + 0.325}]
     set half_y [expr {$ls / 2.0 + 2.645}]
     box values [fmt [expr {$x - $half_x}]]um [fmt $base]um [fmt [expr {$x - $half_x}]]um [fmt $base]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name l $ls nx $segments viagl 100
+    magic::gencell sky130::sky130_fd_pr__$generator $name l $ls nx $segments viagl 100
     set row_top [expr {max($row_top, $base + 2.0 * $half_y + 0.4)}]
     set y [expr {$base + $half_y}]
     set pad_low [expr {$ls / 2.0 + 0.4}]
     set pad_high [expr {$ls / 2.0 + 1.95}]
     for {set i 0} {$i < $segments - 1} {incr i} {
-        set x0 [expr {$x + ($i - ($segments - 1) / 2.0) * 1.89}]
-        set x1 [expr {$x0 + 1.89}]
+        set x0 [expr {$x + ($i - ($segments - 1) / 2.0) * $pitch}]
+        set x1 [expr {$x0 + $pitch}]
         if {$i % 2} {
             rect metal1 [fmt $x0] [fmt [expr {$y + $pad_low}]] [fmt $x1] [fmt [expr {$y + $pad_high}]]
         } else {
             rect metal1 [fmt $x0] [fmt [expr {$y - $pad_high}]] [fmt $x1] [fmt [expr {$y - $pad_low}]]
         }
     }
+    # An odd chain ends at the bottom, and its stub rises past the chain.
     set ya [expr {$y + $ls / 2.0 + 1.2}]
-    set xa [expr {$x - ($segments - 1) / 2.0 * 1.89}]
-    set xb [expr {$x + ($segments - 1) / 2.0 * 1.89}]
+    set y_end [expr {$segments % 2 ? $y - $ls / 2.0 - 1.2 : $ya}]
+    set xa [expr {$x - ($segments - 1) / 2.0 * $pitch}]
+    set xb [expr {$x + ($segments - 1) / 2.0 * $pitch}]
     via1_at $xa $ya
-    via1_at $xb $ya
-    terminal $anet $xa $ya $device r0 $share
-    terminal $bnet $xb $ya $device r1 $share
+    via1_at $xb $y_end
+    set ends [split $device ,]
+    terminal $anet $xa $ya [lindex $ends 0] r0 $share
+    terminal $bnet $xb $y_end [lindex $ends end] r1 $share
     set yb [expr {$base + 2.0 * $half_y - 0.5}]
     via1_at [expr {$x - $half_x}] $yb
-    terminal $body [expr {$x - $half_x}] $yb $device b 0.0
+    terminal $body [expr {$x - $half_x}] $yb [lindex $ends 0] b 0.0
     return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
 }
 
@@ -271,7 +281,7 @@ set left_of [dict create]
 set no_wrap 0
 
 proc width_of {kind l nf} {
-    if {[string match res* $kind]} {return [expr {$nf * 1.89 + 0.65}]}
+    if {[string match res* $kind]} {return [expr {$nf * [resistor_pitch $kind] + 0.65}]}
     return [expr {$nf * max($l + 0.29, 0.48) + 1.14}]
 }
 
@@ -291,7 +301,7 @@ proc place {items} {
             if {[string match pfet* $kind]} {set type p} elseif {[string match res* $kind]} {set type r} else {set type n}
             set width [width_of $kind $l $piece_nf]
             if {$last_type ne "" && $cursor + $type_gap + $width > $row_width} {
-                if {$no_wrap} {error "$piece_name does not fit in the ring's row"}
+                if {$no_wrap} {error "$piece_name does not fit in its band"}
                 finish_band
             }
             if {$last_type eq ""} {
@@ -308,7 +318,7 @@ proc place {items} {
             set x [expr {$cursor + $gap + $width / 2.0}]
             if {$type eq "r"} {
                 set piece_l [expr {double($l) / $pieces}]
-                set extent [poly_resistor $piece_name $piece_l $piece_nf $x $xnet $ynet $gnet $device [expr {$share / $pieces}]]
+                set extent [poly_resistor $piece_name $kind $piece_l $piece_nf $x $xnet $ynet $gnet $device [expr {$share / $pieces}]]
             } else {
                 set extent [mos $piece_name $kind $piece_w $l $piece_nf $x $xnet $ynet $gnet $bnet $device $pins [expr {$share / $pieces}]]
             }
@@ -400,64 +410,108 @@ foreach k {4 3 2 1 0} {
     lappend decode_p [list Mbe${k}p pfet_01v8 0.84 0.15 1 vdd enb$k en$k vdd]
 }
 
-# V-to-I tails, their diode between them
+# V-to-I tails
+# The diode's pieces come first, where ntail's current arrives, so that
+# current never runs past a tail's gate. The tails alternate ABBA.
 set tails {}
 foreach k {0 1 2 3} {
-    lappend tails [list Mnt1_$k nfet_01v8 96 4 10 vss s1 ntail vss {s d} XMnt1 0.25]
-    lappend tails [list Mnt_$k nfet_01v8 96 4 10 vss ntail ntail vss {s d} XMnt 0.25]
-    lappend tails [list Mnt2_$k nfet_01v8 96 4 10 vss s2 ntail vss {s d} XMnt2 0.25]
+    lappend tails [list Mnt_$k nfet_01v8 144 3 15 vss ntail ntail vss {s d} XMnt 0.25]
+}
+set count [dict create 1 0 2 0]
+foreach tail {1 2 2 1 1 2 2 1} {
+    set k [dict get $count $tail]
+    dict incr count $tail
+    lappend tails [list Mnt${tail}_$k nfet_01v8 144 3 15 vss s$tail ntail vss {s d} XMnt$tail 0.25]
 }
 
-set bias_n {
+# Resistors wider than 1.41 um are chains of 1.41 um side by side, and the
+# schematic's segments are drawn one for one. A chain's ends name the
+# schematic's first and last segment.
+set pair {
     {Mi1 nfet_01v8_lvt 200 0.18 40 s1 vbp vctrl vss {s d}}
     {Mi2 nfet_01v8_lvt 200 0.18 40 s2 vdd vref vss {s d}}
-    {Mnf/3 nfet_01v8 192 8 24 vss nfix nfix vss}
-    {Mnf2/3 nfet_01v8 192 8 24 vss vbp nfix vss}
+}
+set reference_n {
+    {Rs/6 res_high_po 1.41 49.8 12 s1 s2 vss {} {} Xrs1,Xrs2}
+    {Rref res_high_po 1.41 91.7 7 vref vss vss {} {} Xrref1,Xrref7}
     {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss {} Xcref}
 }
-# Resistors wider than 1.41 um are chains of 1.41 um side by side.
-set bias_r {
-    {Rref/2 res_high_po 1.41 388 40 vref vss vss {} Xrref}
-    {Rs/6 res_high_po 1.41 57.6 12 s1 s2 vss {} Xrs}
+
+# fixed share: nfix's diode first, where its current arrives, then each
+# line's diode ahead of its filter
+set fixed_n {
+    {Mnf nfet_01v8 96 8 12 vss nfix nfix vss}
+    {Mnf2 nfet_01v8 96 8 12 vss vbpr nfix vss}
+    {Mid_n nfet_01v8 1 0.5 1 vss idle nfix vss}
+    {Mnfd nfet_01v8 18 0.3 2 vss vbnr vbnr vss}
+    {Rfn res_xhigh_po 0.35 1400 80 vbnr vbnf vss {} {} Xrfn1,Xrfn2}
+    {Mbyp_n nfet_01v8_lvt 2 0.15 1 vbnf vbnr byp vss {s d}}
+    {Mcdl nfet_01v8 10 20 1 vss vss dly vss {} Xcdl}
+    {Mdl_idle nfet_01v8 0.42 0.15 1 vss dly idle vss}
+    {Mbp_n nfet_01v8 0.42 0.15 1 vss byp dly vss}
+    {Mbb_n nfet_01v8 0.42 0.15 1 vss bypb byp vss}
 }
-# V-to-I mirror with its diode in the middle, fixed share beside its diode
-set bias_p {
-    {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
-    {Mpf/4 pfet_01v8_lvt 384 4 40 vdd nfix ibias_ring vdd}
-    {Mpvr pfet_01v8_lvt 128 8 16 vdd vref ibias_vi vdd}
+set fixed_p {
+    {Mpfd pfet_01v8_lvt 27 0.35 3 vdd vbpr vbpr vdd}
+    {Mpfn pfet_01v8_lvt 36 0.35 6 vdd vbnr vbpr vdd}
+    {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp1,Xrfp2}
+    {Mbyp_p pfet_01v8_lvt 2 0.35 1 vbpf vbpr bypb vdd {s d}}
+    {Rdl res_xhigh_po 0.35 350 20 vdd dly vss {} {} Xrdl}
+    {Mid_p pfet_01v8 0.42 8 1 vdd idle vss vdd}
+    {Mbp_p pfet_01v8 0.84 0.15 1 vdd byp dly vdd}
+    {Mbb_p pfet_01v8 0.84 0.15 1 vdd bypb byp vdd}
+}
+set filters {
+    {Mcfp/2 pfet_01v8_lvt 280 8 28 vdd vdd vbpf vdd {} Xcfp}
+    {Mcfn/2 nfet_01v8_lvt 280 8 28 vss vss vbnf vss {} Xcfn}
+}
+
+# V-to-I mirror with its diode in the middle, the fixed share's input mirror
+set mirror_p {
+    {Mpvr_a pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
     {Mpvt/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
     {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
     {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
+    {Mpvr_b pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
+}
+set share_p {
+    {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
+    {Mpf/2 pfet_01v8_lvt 192 4 20 vdd nfix ibias_ring vdd}
 }
 
 # ring: starving mirrors with their diodes, inverters, taps, banks
-set switch_width {4 12.8 3 3 6.4 2 2 3.2 1 1 1.6 1 0 0.8 1}
+# Each bit's switches and keepers are its unit cells' devices side by side.
+# A finger under 1.1 um leaves no room for two straps, so the cells' switches
+# are drawn two to a finger and their keepers four to a finger.
 proc bank_devices {k} {
-    global switch_width
     set items {}
-    foreach {j w nf} $switch_width {
-        lappend items [list Mkp${k}_$j pfet_01v8 0.42 0.5 1 p$k c${k}_$j en$j vdd]
+    foreach j {4 3 2 1 0} {
+        set n [expr {1 << $j}]
+        lappend items [list Mkp${k}_$j pfet_01v8 [expr {0.42 * $n}] 0.5 [expr {max(1, $n / 4)}] p$k c${k}_$j en$j vdd]
     }
-    foreach {j w nf} $switch_width {
-        lappend items [list Mkn${k}_$j nfet_01v8 0.42 0.5 1 p$k c${k}_$j enb$j vss]
-        lappend items [list Msw${k}_$j nfet_01v8 $w 0.15 $nf vss c${k}_$j en$j vss]
+    foreach j {4 3 2 1 0} {
+        set n [expr {1 << $j}]
+        lappend items [list Mkn${k}_$j nfet_01v8 [expr {0.42 * $n}] 0.5 [expr {max(1, $n / 4)}] p$k c${k}_$j enb$j vss]
+        lappend items [list Msw${k}_$j nfet_01v8 [expr {0.8 * $n}] 0.15 [expr {max(1, $n / 2)}] vss c${k}_$j en$j vss]
     }
     return $items
 }
-set starve_p {{Mpd pfet_01v8_lvt 320 0.5 32 vdd vbp vbp vdd}}
+set starve_p {{Mpd pfet_01v8_lvt 180 0.5 18 vdd vbp vbp vdd}}
 set starve_n {}
 set inverters_p {}
 set inverters_n {}
 foreach k {1 2 3} {
     set in p[expr {$k == 1 ? 3 : $k - 1}]
-    lappend starve_p [list Mps$k pfet_01v8_lvt 360 0.35 72 vdd a$k vbp vdd]
+    lappend starve_p [list Mps$k pfet_01v8_lvt 104 0.35 16 vdd a$k vbp vdd]
+    lappend starve_p [list Mpsf$k pfet_01v8_lvt 208 0.35 32 vdd a$k vbpf vdd]
     lappend inverters_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
     lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
-    lappend starve_n [list Mns$k nfet_01v8 180 0.3 36 vss b$k vbn vss]
+    lappend starve_n [list Mnsf$k nfet_01v8 104 0.3 16 vss b$k vbnf vss]
+    lappend starve_n [list Mns$k nfet_01v8 52 0.3 8 vss b$k vbn vss]
 }
 # vbn's current runs from XMpn straight into its diode, clear of the gates
-lappend starve_n {Mnd nfet_01v8 164 1 16 vss vbn vbn vss}
-lappend starve_n {Mpn pfet_01v8_lvt 450 0.5 45 vdd vbn vbp vdd}
+lappend starve_n {Mnd nfet_01v8 60 1 6 vss vbn vbn vss}
+lappend starve_n {Mpn pfet_01v8_lvt 160 0.5 16 vdd vbn vbp vdd}
 # Each tap's four devices sit together to keep t1 to t3 short.
 set taps_p {}
 set taps_n {}
@@ -473,17 +527,24 @@ foreach k {1 2} {
     lappend taps_n [list Mdl${k}n nfet_01v8 2 0.15 1 vss z$k u$k vss]
 }
 
-# bands, bottom up: V-to-I and references, their pmos, then the ring
+# bands, bottom up: V-to-I, references and fixed share, their pmos, then the
+# ring. No band wraps.
+set no_wrap 1
 place $tails
-place $bias_n
-place $bias_r
+place $pair
+finish_band
+place $reference_n
+place $fixed_n
 place $decode_n
 finish_band
-place $bias_p
+place $mirror_p
+place $share_p
+finish_band
+place $fixed_p
 place $decode_p
+place $filters
 finish_band
 
-set no_wrap 1
 place $starve_p
 place [bank_devices 1]
 set bank_left [dict get $left_of Mkp1_4]
@@ -507,20 +568,20 @@ set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 # column holds two units, bits 1 and 0 one each. Shorted dummy columns on
 # vss close the array at both ends.
 set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
-set column_width 6.86
+set column_width 6.81
 set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
 set cap_x [expr {max($cap_x + 3.0, ($bank_left + $bank_right) / 2.0 - $array_width / 2.0)}]
-set cap_x [expr {[mim Cdummy_l 3.5 2 $cap_x vss vss] + 1.5}]
+set cap_x [expr {[mim Cdummy_l 3.45 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
     set column [dict create]
     foreach j $order {
         set units [expr {$j >= 2 ? 2 : 1}]
         set n [expr {[dict exists $column $j] ? [dict get $column $j] : 0}]
         dict set column $j [expr {$n + 1}]
-        set cap_x [expr {[mim Cb${k}_${j}_$n 3.5 $units $cap_x p$k c${k}_$j] + 1.5}]
+        set cap_x [expr {[mim Cb${k}_${j}_$n 3.45 $units $cap_x p$k c${k}_$j] + 1.5}]
     }
 }
-set cap_x [mim Cdummy_r 3.5 2 $cap_x vss vss]
+set cap_x [mim Cdummy_r 3.45 2 $cap_x vss vss]
 set right_edge [expr {max($right_edge, $cap_x)}]
 finish_band
 set cell_top [expr {$base - $band_gap}]
@@ -572,7 +633,7 @@ dict for {b entry} $band_caps {
     foreach c $caps {
         lassign $c name side units x top bottom
         if {![string match {p[123]} $top]} continue
-        set x_top [expr {$x + $side / 2.0 + 0.93 - 0.73}]
+        set x_top [fmt [expr {$x + ($side / 2.0 + 0.93) - 0.73}]]
         set target [expr {[dict get $left_of Mkp[string index $top 1]_2]}]
         if {![dict exists $down $top] || abs($x_top - $target) < abs([dict get $down $top] - $target)} {
             dict set down $top $x_top
@@ -598,7 +659,7 @@ dict for {b entry} $band_caps {
                 dict lappend strips $net [fmt $xs]
                 via $net via4 1 [node metal4 $xs $strip_y] [node metal5 $xs $strip_y]
                 wire $net metal4 0.5 [node metal4 $xs $strip_y] [node metal4 $xs $row0] [expr {$row0 - $strip_y}]
-                if {$xs != [dict get $down $net]} {
+                if {[fmt $xs] != [dict get $down $net]} {
                     rect metal4 [fmt [expr {$xs - 0.25}]] [fmt $strip_y] [fmt [expr {$xs + 0.25}]] [fmt $row0]
                     continue
                 }

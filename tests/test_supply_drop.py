@@ -85,7 +85,7 @@ def test_a_pfet_current_comes_out_of_its_drain():
                ("xr", "sky130_fd_pr__res_high_po")]
     log = "\n".join(["@m.xdut.xmp.msky130_fd_pr__pfet_01v8_lvt[id] = 1.000000e-03",
                      "@m.xdut.xmn.msky130_fd_pr__nfet_01v8[id] = 2.000000e-03",
-                     "@r.xdut.xr.rbody[i] = 4.000000e-05"])
+                     "@r.xdut.xr.rhead[i] = 4.000000e-05"])
     currents = supply_drop.read_op(log, devices)
     assert currents[("xmp", "d")] == -1e-3 and currents[("xmp", "s")] == 1e-3
     assert currents[("xmn", "d")] == 2e-3 and currents[("xmn", "s")] == -2e-3

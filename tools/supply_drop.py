@@ -169,12 +169,13 @@ def solve_net(name, net, currents):
         for n, v in zip(free, np.linalg.solve(matrix, rhs)):
             volts[n] = float(v)
 
-    # A bias line is judged by the spread of its gates, which is what its
-    # mirrors see; the drop on its way to a drain sets no current.
+    # A bias line is judged by the spread of its gates and resistor ends,
+    # which is what its mirrors and filters see; the drop on its way to a
+    # drain sets no current.
     if net["feeds"]:
         drop, where = max((abs(volts[tap[0]]), tap[0]) for tap in net["taps"])
     else:
-        sensed = [tap for tap in net["taps"] if tap[2] == "g"] or net["taps"]
+        sensed = [tap for tap in net["taps"] if tap[2] in ("g", "r0", "r1")] or net["taps"]
         high = max((volts[tap[0]], tap[0]) for tap in sensed)
         low = min(volts[tap[0]] for tap in sensed)
         drop, where = high[0] - low, high[1]
@@ -233,9 +234,12 @@ def schematic_devices(text):
     return devices
 
 
+# the resistor models' head element at r0 carries the device's current
 def probe(device, model):
+    if "res_xhigh" in model:
+        return f"@r.xdut.{device}.rend1[i]"
     if "res_" in model:
-        return f"@r.xdut.{device}.rbody[i]"
+        return f"@r.xdut.{device}.rhead[i]"
     return f"@m.xdut.{device}.m{model}[id]"
 
 
