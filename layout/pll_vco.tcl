@@ -177,15 +177,20 @@ proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
             wire $ynet metal2 0.4 [node metal2 [expr {$sx - 2 * $pitch}] $y_odd] [node metal2 $sx $y_odd] [expr {2 * $pitch}]
         }
     }
+    # A supply's end stubs take what width the finger pitch leaves.
+    set end_width 0.28
+    if {$ynet eq "vdd" || $ynet eq "vss"} {
+        set end_width [expr {max(0.28, min($wide_stub, floor(2.0 * ($pitch - 0.28) * 100.0) / 100.0))}]
+    }
     terminal $xnet $stripe0 $y_even $device - 0.0
-    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd $device - 0.0
+    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd $device - 0.0 $end_width
     if {$nf >= 4} {
         # the even strap passes the odd one only when nf is even
         if {$nf % 2 == 0} {terminal $xnet $last_even $y_even $device - 0.0}
-        terminal $ynet $last_odd $y_odd $device - 0.0
+        terminal $ynet $last_odd $y_odd $device - 0.0 $end_width
     }
     # wide stubs along the odd strap, clear of the end stubs
-    if {$nf >= 8 && [lsearch -exact $wide_nets $ynet] >= 0} {
+    if {$nf >= 6 && [lsearch -exact $wide_nets $ynet] >= 0} {
         for {set i 3} {$i <= $nf - 3} {incr i 4} {
             terminal $ynet [expr {$stripe0 + $i * $pitch}] $y_odd $device - 0.0 $wide_stub
         }
@@ -337,8 +342,9 @@ proc place {items} {
 }
 
 # channel of a band
-# Ring nodes come first, next to the devices, then the taps' inner nodes,
-# whose stubs would otherwise reach far up the channel and double their load.
+# Ring nodes come first, next to the devices, then the bank's bottom plates,
+# whose device stubs would otherwise add the same load to every bit whatever
+# its size, then the taps' inner nodes.
 set track_y [dict create]
 set band_nets [dict create]
 set band_top [dict create]
@@ -353,7 +359,11 @@ proc finish_band {} {
     }
     set right_edge [expr {max($right_edge, $cursor)}]
     set nets {}
-    foreach net {p1 p2 p3 t1 t2 t3} {
+    set first {p1 p2 p3}
+    foreach k {1 2 3} {
+        foreach j {4 3 2 1 0} {lappend first c${k}_$j}
+    }
+    foreach net [concat $first {t1 t2 t3}] {
         foreach t [dict get $terminals $band] {
             if {[lindex $t 0] eq $net} {lappend nets $net; break}
         }
@@ -545,17 +555,30 @@ place $decode_p
 place $filters
 finish_band
 
+# The ring's devices, with its three inverters and their taps in the middle
 place $starve_p
-place [bank_devices 1]
-set bank_left [dict get $left_of Mkp1_4]
+set inverters_left $cursor
 place $inverters_p
 place $taps_p
 place $taps_n
 place $inverters_n
-place [bank_devices 2]
-place [bank_devices 3]
-set bank_right $cursor
+set inverters_centre [expr {($inverters_left + $cursor) / 2.0}]
 place $starve_n
+finish_band
+
+# The bank's devices, stage by stage under their columns, with the decode
+# at either end. Each bottom plate's track stays within its stage.
+set bank_items [concat $decode_p [bank_devices 1] [bank_devices 2] [bank_devices 3] $decode_n]
+set bank_length 0.0
+foreach item $bank_items {
+    lassign $item name kind w l nf
+    set bank_length [expr {$bank_length + [width_of $kind $l $nf] + 2.4}]
+}
+set cursor [expr {max(0.0, $inverters_centre - $bank_length / 2.0)}]
+set last_type ""
+place $bank_items
+set bank_left [dict get $left_of Mkp1_4]
+set bank_right [expr {[dict get $left_of Mkn3_0]}]
 
 # decoupling above the starving mirrors
 set cap_x 0.0
@@ -570,7 +593,7 @@ set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
 set column_width 6.81
 set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
-set cap_x [expr {max($cap_x + 3.0, ($bank_left + $bank_right) / 2.0 - $array_width / 2.0)}]
+set cap_x [expr {max($cap_x + 3.0, $inverters_centre - $array_width / 2.0)}]
 set cap_x [expr {[mim Cdummy_l 3.45 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
     set column [dict create]
@@ -634,7 +657,7 @@ dict for {b entry} $band_caps {
         lassign $c name side units x top bottom
         if {![string match {p[123]} $top]} continue
         set x_top [fmt [expr {$x + ($side / 2.0 + 0.93) - 0.73}]]
-        set target [expr {[dict get $left_of Mkp[string index $top 1]_2]}]
+        set target $inverters_centre
         if {![dict exists $down $top] || abs($x_top - $target) < abs([dict get $down $top] - $target)} {
             dict set down $top $x_top
         }
@@ -664,6 +687,14 @@ dict for {b entry} $band_caps {
                     continue
                 }
                 wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $strip_y] [expr {$strip_y - $ty}]
+                # on down to the ring's band
+                set ring_band [expr {$b - 1}]
+                set ring_y [dict get $track_y $ring_band $net]
+                rect metal4 [fmt [expr {$xs - 0.25}]] [fmt [expr {$ring_y - 0.25}]] [fmt [expr {$xs + 0.25}]] [fmt $ty]
+                rect via3 [fmt [expr {$xs - 0.16}]] [fmt [expr {$ring_y - 0.16}]] [fmt [expr {$xs + 0.16}]] [fmt [expr {$ring_y + 0.16}]]
+                via $net via3 1 [node metal3 $xs $ring_y] [node metal4 $xs $ring_y]
+                wire $net metal4 0.5 [node metal4 $xs $ring_y] [node metal4 $xs $ty] [expr {$ty - $ring_y}]
+                attach $ring_band $net $xs
             } else {
                 wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $row0] [expr {$row0 - $ty}]
             }
@@ -689,7 +720,7 @@ set band_count $band
 set risers {}
 dict for {b nets} $band_nets {
     foreach net $nets {
-        if {$net eq "vdd" || $net eq "vss"} continue
+        if {$net eq "vdd" || $net eq "vss" || [string match {p[123]} $net]} continue
         set count 0
         dict for {b2 nets2} $band_nets {
             if {[lsearch -exact $nets2 $net] >= 0} {incr count}

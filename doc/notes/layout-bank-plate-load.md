@@ -1,0 +1,7 @@
+# Layout: the bank's bottom plates load the ring at the top band
+
+With the unit-cell bank every bit has one keeper pair for each unit, so an open bit's bottom plate follows its ring node closely, and the plate's wiring loads the ring even when no capacitor is switched in. On the first drawing of that bank (bench vco at tt on the extracted cell, `signoff sim signoff/vco.toml vco --corner tt`) band 31 ran at 973 MHz against the 1050 MHz that vco_band_cover asks, and at ss_hot at 861 MHz.
+
+A private run of the same deck on the merged netlist with every parasitic capacitor on c1_0 to c3_4 removed ran band 31 at 1415 MHz and band 0 at 445 MHz (against 974 and 415 MHz with them). The plates' wiring is about 125 fF on each MSB and 25 to 50 fF on each LSB, next to 180 to 200 fF on each ring node.
+
+Two changes of the drawing took only a little of it. The bottom-plate tracks were moved next to the devices, and the bank's devices got a band and channel of their own, under their own stage's columns, with the ring nodes rising to them locally. c1_4 went from 134 to 124 fF and c1_0 from 37 to 25 fF, and band 31 stayed at 973 MHz. What is left is each column's stub across the bank's channel, the tracks that join a bit's columns, and the plates themselves. The larger lever is in the circuit: keepers weak enough that an open plate does not follow the ring at 1 GHz (as the single keeper of the first bank was), or a unit cell whose bottom plate is its own node, so that no track joins the columns of a bit.
