@@ -27,13 +27,14 @@ Xrfn1 vbnr rn vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
 Xrfn2 rn vbnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
 Xcfn vss vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=7 m=7
 
-* filter bypass until the fixed share has started
+* filter bypass during start
 * The filters settle in about 1 ms, so the switches short their resistors
-* until dly rises, about 3 us after current first flows in nfix. idle holds
-* dly low while the bias is off, so every start is bypassed.
+* until dly rises, about 4 us after current first flows in nfix, when the
+* bias's ibias_vi line has settled. idle holds dly low while the bias is off,
+* so every start is bypassed.
 XMid_p idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMid_n idle nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdl vdd dly vss sky130_fd_pr__res_xhigh_po w=0.35 l=350
+Xrdl vdd dly vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
 Xcdl vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=20
 XMdl_idle dly idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbp_p byp dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -44,23 +45,28 @@ XMbb_n bypb byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMbyp_p vbpr bypb vbpf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbyp_n vbnr byp vbnf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* V-to-I reference, 39.4 uA into seven segments of R0's form
+* V-to-I reference, 37.8 uA into seven segments of R0's form
 * vref and the filter's R0 are the same resistor drawn alike and fed from the
 * same bias, so vctrl - vref scales with the sheet resistance and the V-to-I
-* gain does not. Seven segments of R0 against the DAC's 275.8 uA at code 128
-* balance the pair at mid-code.
-XMpvr vref ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=8 nf=14 ad=18.27 as=20.88 pd=130.6 ps=149.2
-Xrref1 vref r1 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
+* gain does not. XMpvr is trimmed to balance the pair at code 128 against
+* the DAC and bias as simulated.
+XMpvr vrefr ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121 l=8 nf=11 ad=17.55 as=19.14 pd=124.2 ps=146.8
+Xrref1 vrefr r1 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref5 r4 r5 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref6 r5 r6 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref7 r6 vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1
-* vref filter, about 400 kHz with Rref
+
+* vref filter, about 400 kHz
 * vref is a reference and not part of the tuning path, so its mirror's white
-* noise can be filtered without slowing the loop.
-Xcref vss vref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=6 m=6
+* noise can be filtered without slowing the loop. Most of the filter's R is
+* Rvf rather than Rref, so with Rvf shorted during start vref follows the
+* mirror three times faster than Rref alone would charge the capacitor.
+Xrvf vrefr vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
+Xcref vss vref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=2 m=2
+XMbyp_r vrefr byp vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tails, 600 uA each
 XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=4 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.4
