@@ -238,13 +238,20 @@ proc poly_resistor {name kind l segments x anet bnet body device share} {
     set xb [expr {$x + ($segments - 1) / 2.0 * $pitch}]
     via1_at $xa $ya
     via1_at $xb $y_end
+    # A single segment's lower end steps aside on metal2 before it rises.
+    set right [expr {$x + $half_x}]
+    if {$segments == 1} {
+        rect metal2 [fmt [expr {$xb - 0.22}]] [fmt [expr {$y_end - 0.2}]] [fmt [expr {$xb + 1.34}]] [fmt [expr {$y_end + 0.2}]]
+        set xb [expr {$xb + 1.2}]
+        set right [expr {$xb + 0.5}]
+    }
     set ends [split $device ,]
     terminal $anet $xa $ya [lindex $ends 0] r0 $share
     terminal $bnet $xb $y_end [lindex $ends end] r1 $share
     set yb [expr {$base + 2.0 * $half_y - 0.5}]
     via1_at [expr {$x - $half_x}] $yb
     terminal $body [expr {$x - $half_x}] $yb [lindex $ends 0] b 0.0
-    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
+    return [list [expr {$x - $half_x}] $right [expr {$base + 2.0 * $half_y}]]
 }
 
 # supply straps
@@ -443,8 +450,10 @@ set pair {
 }
 set reference_n {
     {Rs/6 res_high_po 1.41 49.8 12 s1 s2 vss {} {} Xrs1,Xrs2}
-    {Rref res_high_po 1.41 91.7 7 vref vss vss {} {} Xrref1,Xrref7}
-    {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss {} Xcref}
+    {Rref res_high_po 1.41 91.7 7 vrefr vss vss {} {} Xrref1,Xrref7}
+    {Rvf res_xhigh_po 0.35 8 1 vrefr vref vss {} {} Xrvf}
+    {Mbyp_r nfet_01v8_lvt 2 0.15 1 vref vrefr byp vss {s d}}
+    {Mcref nfet_01v8_lvt 80 8 8 vss vss vref vss {} Xcref}
 }
 
 # fixed share: nfix's diode first, where its current arrives, then each
@@ -466,7 +475,7 @@ set fixed_p {
     {Mpfn pfet_01v8_lvt 36 0.35 6 vdd vbnr vbpr vdd}
     {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp1,Xrfp2}
     {Mbyp_p pfet_01v8_lvt 2 0.35 1 vbpf vbpr bypb vdd {s d}}
-    {Rdl res_xhigh_po 0.35 350 20 vdd dly vss {} {} Xrdl}
+    {Rdl res_xhigh_po 0.35 700 40 vdd dly vss {} {} Xrdl}
     {Mid_p pfet_01v8 0.42 8 1 vdd idle vss vdd}
     {Mbp_p pfet_01v8 0.84 0.15 1 vdd byp dly vdd}
     {Mbb_p pfet_01v8 0.84 0.15 1 vdd bypb byp vdd}
@@ -478,11 +487,10 @@ set filters {
 
 # V-to-I mirror with its diode in the middle, the fixed share's input mirror
 set mirror_p {
-    {Mpvr_a pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
     {Mpvt/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
     {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
     {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
-    {Mpvr_b pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
+    {Mpvr pfet_01v8_lvt 121 8 11 vdd vrefr ibias_vi vdd}
 }
 set share_p {
     {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}

@@ -22,7 +22,7 @@ build/layout/pll_vco.merged.spice: build/layout/pll_vco.gds analog/pll_vco.spice
 
 # Drop on the drawn supply and bias lines at the schematic's tt operating point (bench vco_rails of
 # signoff/pll.toml). Bias lines are judged by the spread of their gates and resistor ends.
-VCO_RAIL_NETS = vdd vss vbp vbn vbpr vbnr vbpf vbnf vref ntail nfix
+VCO_RAIL_NETS = vdd vss vbp vbn vbpr vbnr vbpf vbnf vref vrefr ntail nfix
 
 .PHONY: vco-supply-drop
 vco-supply-drop: build/layout/pll_vco.gds
