@@ -19,7 +19,7 @@ set type_gap 2.6
 set track_width 0.5
 set track_pitch 0.9
 set power_width 2.0
-set row_width 700.0
+set row_width 490.0
 set band_gap 2.0
 set riser_width 0.5
 set riser_space 0.6
@@ -427,7 +427,7 @@ foreach k {4 3 2 1 0} {
     lappend decode_p [list Mbe${k}p pfet_01v8 0.84 0.15 1 vdd enb$k en$k vdd]
 }
 
-# V-to-I tails
+# V-to-I tails in two bands
 # The diode's pieces come first, where ntail's current arrives, so that
 # current never runs past a tail's gate. The tails alternate ABBA.
 set tails {}
@@ -440,6 +440,8 @@ foreach tail {1 2 2 1 1 2 2 1} {
     dict incr count $tail
     lappend tails [list Mnt${tail}_$k nfet_01v8 144 3 15 vss s$tail ntail vss {s d} XMnt$tail 0.25]
 }
+set tails_more [lrange $tails 8 end]
+set tails [lrange $tails 0 7]
 
 # Resistors wider than 1.41 um are chains of 1.41 um side by side, and the
 # schematic's segments are drawn one for one. A chain's ends name the
@@ -490,6 +492,8 @@ set mirror_p {
     {Mpvt/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
     {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
     {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
+}
+set reference_p {
     {Mpvr pfet_01v8_lvt 121 8 11 vdd vrefr ibias_vi vdd}
 }
 set share_p {
@@ -545,21 +549,25 @@ foreach k {1 2} {
     lappend taps_n [list Mdl${k}n nfet_01v8 2 0.15 1 vss z$k u$k vss]
 }
 
-# bands, bottom up: V-to-I, references and fixed share, their pmos, then the
-# ring. No band wraps.
+# bands, bottom up: V-to-I, references and fixed share, their pmos, the
+# fixed lines' filters, then the ring. No band wraps.
 set no_wrap 1
 place $tails
-place $pair
 finish_band
+place $tails_more
+place $pair
 place $reference_n
+finish_band
 place $fixed_n
 place $decode_n
 finish_band
 place $mirror_p
-place $share_p
 finish_band
+place $reference_p
+place $share_p
 place $fixed_p
 place $decode_p
+finish_band
 place $filters
 finish_band
 

@@ -31,4 +31,4 @@ vco-supply-drop: build/layout/pll_vco.gds
 # picture of the drawn cell for the documents
 .PHONY: layout-png
 layout-png: build/layout/pll_vco.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1800, 700)' build/layout/pll_vco.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_vco.png
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1400, 910)' build/layout/pll_vco.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_vco.png
