@@ -387,8 +387,57 @@ proc finish_band {} {
             }
         }
     }
+    # The bottom plates' tracks share rows where their spans leave room, so
+    # the columns' stubs cross fewer tracks.
+    set spans [dict create]
+    foreach t [dict get $terminals $band] {
+        lassign $t net x
+        if {[string match {c[123]_[0-4]} $net]} {dict lappend spans $net $x}
+    }
+    if {[dict exists $band_caps $band]} {
+        foreach c [dict get $band_caps $band] {
+            lassign $c name side units x top bottom
+            if {[string match {c[123]_[0-4]} $bottom]} {
+                dict lappend spans $bottom [fmt [expr {$x + ($side / 2.0 + 0.93) + $side / 2.0 + 0.67}]]
+            }
+        }
+    }
+    set order {}
+    dict for {net xs} $spans {
+        set xs [lsort -real $xs]
+        lappend order [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set row_of [dict create]
+    set row_ends {}
+    foreach entry [lsort -real -index 1 $order] {
+        lassign $entry net low high
+        set row -1
+        for {set r 0} {$r < [llength $row_ends]} {incr r} {
+            if {[lindex $row_ends $r] + 2.0 < $low} {set row $r; break}
+        }
+        if {$row < 0} {
+            set row [llength $row_ends]
+            lappend row_ends $high
+        } else {
+            lset row_ends $row $high
+        }
+        dict set row_of $net $row
+    }
+
     set y [expr {$row_top + 1.5}]
+    set shared_rows {}
     foreach net $nets {
+        if {[dict exists $row_of $net]} {
+            set row [dict get $row_of $net]
+            if {$row >= [llength $shared_rows]} {
+                for {set r [llength $shared_rows]} {$r < [llength $row_ends]} {incr r} {
+                    lappend shared_rows [fmt [expr {$y + $track_width / 2.0}]]
+                    set y [expr {$y + $track_pitch}]
+                }
+            }
+            dict set track_y $band $net [lindex $shared_rows $row]
+            continue
+        }
         set half [track_half $net]
         set y [expr {$y + $half}]
         dict set track_y $band $net [fmt $y]
@@ -569,6 +618,11 @@ place $fixed_p
 place $decode_p
 finish_band
 place $filters
+
+# decoupling of the tuning lines, above the filters, so that its tracks stay
+# out of the bank's channel
+set cap_x [mim Cbp 10 1 0.0 vdd vbp]
+set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 finish_band
 
 # The ring's devices, with its three inverters and their taps in the middle
@@ -596,10 +650,7 @@ place $bank_items
 set bank_left [dict get $left_of Mkp1_4]
 set bank_right [expr {[dict get $left_of Mkn3_0]}]
 
-# decoupling above the starving mirrors
 set cap_x 0.0
-set cap_x [mim Cbp 10 1 $cap_x vdd vbp]
-set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 
 # bank columns
 # Each stage's 31 units stand in 17 columns in a common-centroid order, the
