@@ -387,12 +387,14 @@ proc finish_band {} {
             }
         }
     }
-    # The bottom plates' tracks share rows where their spans leave room, so
-    # the columns' stubs cross fewer tracks.
+    # The bottom plates' tracks and the band inputs share rows where their
+    # spans leave room, so the columns' stubs cross fewer tracks.
     set spans [dict create]
     foreach t [dict get $terminals $band] {
         lassign $t net x
         if {[string match {c[123]_[0-4]} $net]} {dict lappend spans $net $x}
+        # a band input runs to its label at the cell's left edge
+        if {[string match {band[0-4]} $net]} {dict lappend spans $net -1000.0 $x}
     }
     if {[dict exists $band_caps $band]} {
         foreach c [dict get $band_caps $band] {
@@ -637,8 +639,9 @@ place $starve_n
 finish_band
 
 # The bank's devices, stage by stage under their columns, with the decode
-# at either end. Each bottom plate's track stays within its stage.
-set bank_items [concat $decode_p [bank_devices 1] [bank_devices 2] [bank_devices 3] $decode_n]
+# at the left, where the band inputs come in. Each bottom plate's track
+# stays within its stage.
+set bank_items [concat $decode_n $decode_p [bank_devices 1] [bank_devices 2] [bank_devices 3]]
 set bank_length 0.0
 foreach item $bank_items {
     lassign $item name kind w l nf
