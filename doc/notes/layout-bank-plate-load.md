@@ -4,7 +4,9 @@ With the unit-cell bank every bit has one keeper pair for each unit, so an open 
 
 A private run of the same deck on the merged netlist with every parasitic capacitor on c1_0 to c3_4 removed ran band 31 at 1415 MHz and band 0 at 445 MHz (against 974 and 415 MHz with them). The plates' wiring is about 125 fF on each MSB and 25 to 50 fF on each LSB, next to 180 to 200 fF on each ring node.
 
-Two changes of the drawing took only a little of it. The bottom-plate tracks were moved next to the devices, and the bank's devices got a band and channel of their own, under their own stage's columns, with the ring nodes rising to them locally. c1_4 went from 134 to 124 fF and c1_0 from 37 to 25 fF, and band 31 stayed at 973 MHz. What is left is each column's stub across the bank's channel, the tracks that join a bit's columns, and the plates themselves. The larger lever is in the circuit: keepers weak enough that an open plate does not follow the ring at 1 GHz (the first bank had one keeper pair a bit), or a unit cell whose bottom plate is its own node, so that no track joins the columns of a bit.
+Two changes of the drawing took only a little of it. The bottom-plate tracks were moved next to the devices, and the bank's devices got a band and channel of their own, under their own stage's columns, with the ring nodes rising to them locally. c1_4 went from 134 to 124 fF and c1_0 from 37 to 25 fF, and band 31 stayed at 973 MHz. Letting the bottom-plate tracks and the band inputs share rows where their spans allow, moving the decode to the bank's left end and the tuning lines' decoupling out of the bank's band shortened the columns' stubs, and band 31 went to 1054 MHz at tt, 945 MHz at ss_hot and 1241 MHz at ff_cold (`signoff run signoff/vco.toml` on commit 08b3b48), so vco_band_cover still misses at ss_hot by 5.5%. What is left is each column's stub across the bank's channel, the tracks that join a bit's columns, and the plates themselves.
+
+Two more private runs on that cell at tt show where the rest of the top band goes. Without the parasitic capacitors of p1 to p3 band 31 ran at 1446 MHz; without those of a1 to a3 and b1 to b3 it ran at 1036 MHz, slower than with them, because the starved nodes' capacitance supplies the inverters' switching charge. The larger lever is in the circuit: keepers weak enough that an open plate does not follow the ring at 1 GHz (the first bank had one keeper pair a bit), or a unit cell whose bottom plate is its own node, so that no track joins the columns of a bit.
 
 The same load sets the bank's steps. A private run of bench vco's deck at tt on the extracted cell of commit 9311954, with vctrl at code 128 and one band a run, read these periods:
 
