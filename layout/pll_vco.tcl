@@ -21,7 +21,6 @@ set track_pitch 0.9
 set power_width 2.0
 set row_width 490.0
 set band_gap 2.0
-set riser_width 0.5
 set riser_space 0.6
 set strap_width 2.0
 set strap_step 90.0
@@ -365,8 +364,10 @@ proc finish_band {} {
         set well_start ""
     }
     set right_edge [expr {max($right_edge, $cursor)}]
+    # The bank's band takes the ring nodes in the other order, so that the
+    # three nodes' stubs come out about equal.
     set nets {}
-    set first {p1 p2 p3}
+    set first [expr {[dict exists $band_caps $band] ? {p3 p2 p1} : {p1 p2 p3}}]
     foreach k {1 2 3} {
         foreach j {4 3 2 1 0} {lappend first c${k}_$j}
     }
@@ -650,8 +651,6 @@ foreach item $bank_items {
 set cursor [expr {max(0.0, $inverters_centre - $bank_length / 2.0)}]
 set last_type ""
 place $bank_items
-set bank_left [dict get $left_of Mkp1_4]
-set bank_right [expr {[dict get $left_of Mkn3_0]}]
 
 set cap_x 0.0
 
@@ -798,8 +797,6 @@ dict for {b nets} $band_nets {
         if {$count > 1 && [lsearch -exact $risers $net] < 0} {lappend risers $net}
     }
 }
-set riser_x [dict create]
-set index 0
 set riser_edge -1.5
 foreach net $risers {
     set riser_width [expr {[track_half $net] > 0.5 ? 2.0 : 0.5}]
@@ -807,7 +804,6 @@ foreach net $risers {
     set riser_edge [expr {$xr - $riser_width / 2.0}]
     set via_half [expr {min($riser_width, 2.0 * [track_half $net]) / 2.0 - 0.1}]
     set via_half [expr {max($via_half, 0.16)}]
-    dict set riser_x $net [fmt $xr]
     set low 1e9
     set high -1e9
     dict for {b nets} $band_nets {
@@ -832,7 +828,6 @@ foreach net $risers {
             wire $net metal4 $riser_width [node metal4 $xr $prev] [node metal4 $xr $ty] [expr {$ty - $prev}]
         }
     }
-    incr index
 }
 set riser_left $riser_edge
 
