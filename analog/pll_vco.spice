@@ -121,98 +121,100 @@ XMbe0p enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * stage 1
 * Tuning and fixed starving devices side by side, one to two: this sets the
-* fine range of a band near 19% at tt. lvt pmos at its 0.35 um minimum and
-* nmos at twice Lmin for flicker.
-XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMpsf1 a1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+* fine range of a band near 19% at tt. Their width is set by band 31 at the
+* slow crossing with the drawn wiring, about 200 fF on each ring node and 40
+* to 130 fF on each bottom plate. lvt pmos at its 0.35 um minimum and nmos at
+* twice Lmin for flicker.
+XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMpsf1 a1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
 XMpw1 p1 p3 a1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw1 p1 p3 b1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.3 nf=8 ad=7.54 as=8.482 pd=54.32 ps=67.9
-XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
 
 * bank 1
-* 3.45 um units, every bit made of equal unit cells, so the period, which is linear in
+* 4.85 um units with 1.6 um switches, every bit made of equal unit cells, so the period, which is linear in
 * the switched capacitance, steps evenly. The switch grounds the bottom
 * plate. While it is open, the small gate ties the plate to the ring node,
 * so the plate never swings below vss and the switch stays off.
-Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=16 m=16
-XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=16 m=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
+XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_4 c1_4 enb4 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_4 c1_4 en4 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=8 m=8
-XMsw1_3 c1_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=8 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
+XMsw1_3 c1_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_3 c1_3 enb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_3 c1_3 en3 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=4 m=4
-XMsw1_2 c1_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=4 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
+XMsw1_2 c1_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_2 c1_2 enb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_2 c1_2 en2 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=2 m=2
-XMsw1_1 c1_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=2 m=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
+XMsw1_1 c1_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_1 c1_1 enb1 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_1 c1_1 en1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-XMsw1_0 c1_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XMsw1_0 c1_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_0 c1_0 enb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_0 c1_0 en0 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMpsf2 a2 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMpsf2 a2 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
 XMpw2 p2 p1 a2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw2 p2 p1 b2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.3 nf=8 ad=7.54 as=8.482 pd=54.32 ps=67.9
-XMnsf2 b2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMnsf2 b2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
 
 * bank 2
-Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=16 m=16
-XMsw2_4 c2_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=16 m=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
+XMsw2_4 c2_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_4 c2_4 enb4 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_4 c2_4 en4 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=8 m=8
-XMsw2_3 c2_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=8 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
+XMsw2_3 c2_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_3 c2_3 enb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_3 c2_3 en3 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=4 m=4
-XMsw2_2 c2_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=4 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
+XMsw2_2 c2_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_2 c2_2 enb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_2 c2_2 en2 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=2 m=2
-XMsw2_1 c2_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=2 m=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
+XMsw2_1 c2_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_1 c2_1 enb1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_1 c2_1 en1 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-XMsw2_0 c2_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XMsw2_0 c2_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_0 c2_0 enb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_0 c2_0 en0 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 3
-XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMpsf3 a3 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMpsf3 a3 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
 XMpw3 p3 p2 a3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw3 p3 p2 b3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.3 nf=8 ad=7.54 as=8.482 pd=54.32 ps=67.9
-XMnsf3 b3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
+XMnsf3 b3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
 
 * bank 3
-Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=16 m=16
-XMsw3_4 c3_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=16 m=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
+XMsw3_4 c3_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_4 c3_4 enb4 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_4 c3_4 en4 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=8 m=8
-XMsw3_3 c3_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=8 m=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
+XMsw3_3 c3_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_3 c3_3 enb3 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_3 c3_3 en3 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=4 m=4
-XMsw3_2 c3_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=4 m=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
+XMsw3_2 c3_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_2 c3_2 enb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_2 c3_2 en2 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 mult=2 m=2
-XMsw3_1 c3_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 mult=2 m=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
+XMsw3_1 c3_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_1 c3_1 enb1 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_1 c3_1 en1 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-XMsw3_0 c3_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XMsw3_0 c3_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_0 c3_0 enb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_0 c3_0 en0 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
