@@ -133,10 +133,11 @@ XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02
 XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
 
 * bank 1
-* 4.85 um units with 1.6 um switches, every bit made of equal unit cells, so the period, which is linear in
-* the switched capacitance, steps evenly. The switch grounds the bottom
-* plate. While it is open, the small gate ties the plate to the ring node,
-* so the plate never swings below vss and the switch stays off.
+* 4.85 um units with 1.6 um switches, every bit made of equal unit cells,
+* so the period, which is linear in the switched capacitance, steps evenly.
+* The switch grounds the bottom plate. While it is open, the small gate ties
+* the plate to the ring node, so the plate never swings below vss and the
+* switch stays off.
 Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
 XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_4 c1_4 enb4 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
