@@ -45,12 +45,13 @@ XMbb_n bypb byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMbyp_p vbpr bypb vbpf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMbyp_n vbnr byp vbnf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* V-to-I reference, 37.8 uA into seven segments of R0's form
+* V-to-I reference, 39.4 uA into seven segments of R0's form
 * vref and the filter's R0 are the same resistor drawn alike and fed from the
 * same bias, so vctrl - vref scales with the sheet resistance and the V-to-I
 * gain does not. XMpvr is trimmed to balance the pair at code 128 against
-* the DAC and bias as simulated.
-XMpvr vrefr ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=121 l=8 nf=11 ad=17.55 as=19.14 pd=124.2 ps=146.8
+* the DAC and bias as simulated, at XMpv's 8 um fingers: the models are
+* binned by finger width, and 11 um fingers moved vref by 40 mV.
+XMpvr vrefr ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=8 nf=16 ad=18.27 as=18.54 pd=130.6 ps=147.4
 Xrref1 vrefr r1 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrref3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=13.1
