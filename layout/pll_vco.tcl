@@ -546,7 +546,7 @@ set mirror_p {
     {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
 }
 set reference_p {
-    {Mpvr pfet_01v8_lvt 121 8 11 vdd vrefr ibias_vi vdd}
+    {Mpvr pfet_01v8_lvt 126 8 16 vdd vrefr ibias_vi vdd}
 }
 set share_p {
     {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
@@ -555,8 +555,8 @@ set share_p {
 
 # ring: starving mirrors with their diodes, inverters, taps, banks
 # Each bit's switches and keepers are its unit cells' devices side by side.
-# A finger under 1.1 um leaves no room for two straps, so the cells' switches
-# are drawn two to a finger and their keepers four to a finger.
+# A finger under 1.1 um leaves no room for two straps, so the cells'
+# keepers are drawn four to a finger; each switch is a finger of its own.
 proc bank_devices {k} {
     set items {}
     foreach j {4 3 2 1 0} {
@@ -566,7 +566,7 @@ proc bank_devices {k} {
     foreach j {4 3 2 1 0} {
         set n [expr {1 << $j}]
         lappend items [list Mkn${k}_$j nfet_01v8 [expr {0.42 * $n}] 0.5 [expr {max(1, $n / 4)}] p$k c${k}_$j enb$j vss]
-        lappend items [list Msw${k}_$j nfet_01v8 [expr {0.8 * $n}] 0.15 [expr {max(1, $n / 2)}] vss c${k}_$j en$j vss]
+        lappend items [list Msw${k}_$j nfet_01v8 [expr {1.6 * $n}] 0.15 $n vss c${k}_$j en$j vss]
     }
     return $items
 }
@@ -576,12 +576,12 @@ set inverters_p {}
 set inverters_n {}
 foreach k {1 2 3} {
     set in p[expr {$k == 1 ? 3 : $k - 1}]
-    lappend starve_p [list Mps$k pfet_01v8_lvt 104 0.35 16 vdd a$k vbp vdd]
-    lappend starve_p [list Mpsf$k pfet_01v8_lvt 208 0.35 32 vdd a$k vbpf vdd]
+    lappend starve_p [list Mps$k pfet_01v8_lvt 208 0.35 32 vdd a$k vbp vdd]
+    lappend starve_p [list Mpsf$k pfet_01v8_lvt 416 0.35 64 vdd a$k vbpf vdd]
     lappend inverters_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
     lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
-    lappend starve_n [list Mnsf$k nfet_01v8 104 0.3 16 vss b$k vbnf vss]
-    lappend starve_n [list Mns$k nfet_01v8 52 0.3 8 vss b$k vbn vss]
+    lappend starve_n [list Mnsf$k nfet_01v8 208 0.3 32 vss b$k vbnf vss]
+    lappend starve_n [list Mns$k nfet_01v8 104 0.3 16 vss b$k vbn vss]
 }
 # vbn's current runs from XMpn straight into its diode, clear of the gates
 lappend starve_n {Mnd nfet_01v8 60 1 6 vss vbn vbn vss}
@@ -660,20 +660,20 @@ set cap_x 0.0
 # column holds two units, bits 1 and 0 one each. Shorted dummy columns on
 # vss close the array at both ends.
 set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
-set column_width 6.81
+set column_width 8.21
 set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
 set cap_x [expr {max($cap_x + 3.0, $inverters_centre - $array_width / 2.0)}]
-set cap_x [expr {[mim Cdummy_l 3.45 2 $cap_x vss vss] + 1.5}]
+set cap_x [expr {[mim Cdummy_l 4.85 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
     set column [dict create]
     foreach j $order {
         set units [expr {$j >= 2 ? 2 : 1}]
         set n [expr {[dict exists $column $j] ? [dict get $column $j] : 0}]
         dict set column $j [expr {$n + 1}]
-        set cap_x [expr {[mim Cb${k}_${j}_$n 3.45 $units $cap_x p$k c${k}_$j] + 1.5}]
+        set cap_x [expr {[mim Cb${k}_${j}_$n 4.85 $units $cap_x p$k c${k}_$j] + 1.5}]
     }
 }
-set cap_x [mim Cdummy_r 3.45 2 $cap_x vss vss]
+set cap_x [mim Cdummy_r 4.85 2 $cap_x vss vss]
 set right_edge [expr {max($right_edge, $cap_x)}]
 finish_band
 set cell_top [expr {$base - $band_gap}]
