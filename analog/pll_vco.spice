@@ -87,7 +87,7 @@ Xrs1 s1 sm vss sky130_fd_pr__res_high_po w=8.46 l=4.15
 Xrs2 sm s2 vss sky130_fd_pr__res_high_po w=8.46 l=4.15
 
 * tuning diodes, the V-to-I's current alone, about 600 uA at mid-code
-* The ring's tuning devices take about a third of its current, so the
+* The ring's tuning devices take about 40% of its current, so the
 * diodes' noise and the V-to-I's reach the ring scaled by that share. Longer
 * than the ring's devices for flicker and gm/Id, and sized for the fixed
 * lines' gate voltages at tt.
@@ -121,17 +121,17 @@ XMbe0n enb0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMbe0p enb0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
-* Tuning and fixed starving devices side by side, one to two: this sets the
-* fine range of a band near 19% at tt. Their width is set by band 31 at the
+* Tuning and fixed starving devices side by side, two to three: this sets
+* the fine range of a band near 19% at tt. Their width is set by band 31 at the
 * slow crossing with the drawn wiring, about 200 fF on each ring node and 40
 * to 130 fF on each bottom plate. lvt pmos at its 0.35 um minimum and nmos at
 * twice Lmin for flicker.
-XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
-XMpsf1 a1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
+XMps1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=247 l=0.35 nf=38 ad=35.81 as=36.76 pd=258 ps=271.6
+XMpsf1 a1 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=377 l=0.35 nf=58 ad=54.66 as=55.61 pd=393.8 ps=407.4
 XMpw1 p1 p3 a1 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw1 p1 p3 b1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.85 pd=129 ps=142.6
+XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 1
 * 4.85 um units with 1.6 um switches, every bit made of equal unit cells,
@@ -161,12 +161,12 @@ XMkn1_0 c1_0 enb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XMkp1_0 c1_0 en0 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
-XMpsf2 a2 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
+XMps2 a2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=247 l=0.35 nf=38 ad=35.81 as=36.76 pd=258 ps=271.6
+XMpsf2 a2 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=377 l=0.35 nf=58 ad=54.66 as=55.61 pd=393.8 ps=407.4
 XMpw2 p2 p1 a2 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw2 p2 p1 b2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMnsf2 b2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.85 pd=129 ps=142.6
+XMnsf2 b2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 2
 Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
@@ -191,12 +191,12 @@ XMkn2_0 c2_0 enb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 XMkp2_0 c2_0 en0 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 3
-XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208 l=0.35 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
-XMpsf3 a3 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=0.35 nf=64 ad=60.32 as=61.26 pd=434.6 ps=448.1
+XMps3 a3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=247 l=0.35 nf=38 ad=35.81 as=36.76 pd=258 ps=271.6
+XMpsf3 a3 vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=377 l=0.35 nf=58 ad=54.66 as=55.61 pd=393.8 ps=407.4
 XMpw3 p3 p2 a3 vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.32 pd=84.64 ps=95.22
 XMnw3 p3 p2 b3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.075 pd=31.74 ps=42.32
-XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.3 nf=16 ad=15.08 as=16.02 pd=108.6 ps=122.2
-XMnsf3 b3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.3 nf=32 ad=30.16 as=31.1 pd=217.3 ps=230.9
+XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.85 pd=129 ps=142.6
+XMnsf3 b3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 3
 Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16

@@ -4,16 +4,16 @@ In the first drawn VCO the tuning diodes XMpd and XMnd carried the whole ring cu
 
 ## Design
 
-Each stage now has two pmos and two nmos starving devices in parallel, one to two in width.
+Each stage now has two pmos and two nmos starving devices in parallel, two to three in width.
 
 | Line | Devices in each stage | Gate from | Noise reaching the ring |
 |---|---|---|---|
-| vbp, vbn | XMps, XMns (tuning) | XMpd and XMnd, which carry the V-to-I's current alone | scaled by the tuning share, about a third |
+| vbp, vbn | XMps, XMns (tuning) | XMpd and XMnd, which carry the V-to-I's current alone | scaled by the tuning share, about 40% |
 | vbpf, vbnf | XMpsf, XMnsf (fixed) | 240 uA diodes XMpfd and XMnfd at the ring's lengths, through 8 Mohm of xhigh poly into about 20 pF | filtered near 1 kHz |
 
 The filters take about 1 ms to settle, so a bypass in the cell (copied from the bias's gate-line filter) shorts the resistors until dly rises, about 4 us after current first flows in the fixed share. idle holds dly low while the bias is off, so every start is bypassed. No port was added.
 
-vref's filter got the same bypass. Most of its 400 kHz pole's resistance is now Rvf (46 kohm of xhigh poly) ahead of a third of the former capacitor, so vref follows the mirror three times faster while Rvf is shorted. Rref is seven segments of R0's form (w 1.41, l 13.1), so the drawn resistor is the simulated one and vref tracks R0. XMpvr (121/8) is trimmed so that vctrl - vref reads near 0 at code 128 against the DAC and bias as simulated. Rs is two equal segments of 209 ohm. The tails are 576/3 (from 384/4). At code 0 s1 sits at 0.16 V at tt but 0.07 V at ff_cold, where the pair is fully switched and the active tail is in triode (private quick runs, ideal bias currents).
+vref's filter got the same bypass. Most of its 400 kHz pole's resistance is now Rvf (46 kohm of xhigh poly) ahead of a third of the former capacitor, so vref follows the mirror three times faster while Rvf is shorted. Rref is seven segments of R0's form (w 1.41, l 13.1), so the drawn resistor is the simulated one and vref tracks R0. XMpvr (126/8) is trimmed so that vctrl - vref reads near 0 at code 128 against the DAC and bias as simulated. Rs is two equal segments of 209 ohm. The tails are 576/3 (from 384/4). At code 0 s1 sits at 0.16 V at tt but 0.07 V at ff_cold, where the pair is fully switched and the active tail is in triode (private quick runs, ideal bias currents).
 
 The bank is 31 equal unit cells a stage (MIM 4.85 um, 1.6 um switch and two keepers each), so the period steps evenly from band to band.
 
