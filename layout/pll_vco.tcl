@@ -576,12 +576,12 @@ set inverters_p {}
 set inverters_n {}
 foreach k {1 2 3} {
     set in p[expr {$k == 1 ? 3 : $k - 1}]
-    lappend starve_p [list Mps$k pfet_01v8_lvt 208 0.35 32 vdd a$k vbp vdd]
-    lappend starve_p [list Mpsf$k pfet_01v8_lvt 416 0.35 64 vdd a$k vbpf vdd]
+    lappend starve_p [list Mps$k pfet_01v8_lvt 247 0.35 38 vdd a$k vbp vdd]
+    lappend starve_p [list Mpsf$k pfet_01v8_lvt 377 0.35 58 vdd a$k vbpf vdd]
     lappend inverters_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
     lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
-    lappend starve_n [list Mnsf$k nfet_01v8 208 0.3 32 vss b$k vbnf vss]
-    lappend starve_n [list Mns$k nfet_01v8 104 0.3 16 vss b$k vbn vss]
+    lappend starve_n [list Mnsf$k nfet_01v8 188.5 0.3 29 vss b$k vbnf vss]
+    lappend starve_n [list Mns$k nfet_01v8 123.5 0.3 19 vss b$k vbn vss]
 }
 # vbn's current runs from XMpn straight into its diode, clear of the gates
 lappend starve_n {Mnd nfet_01v8 60 1 6 vss vbn vbn vss}
