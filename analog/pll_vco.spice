@@ -20,11 +20,10 @@ XMpfn vbnr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=6 ad=5.22 as=
 XMnfd vbnr vbnr vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 nf=2 ad=2.61 as=3.915 pd=18.58 ps=37.16
 
 * fixed share filters, 8 Mohm and about 20 pF of gate
-Xrfp1 vbpr rp vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
-Xrfp2 rp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
+* one device each, so no node sits between two xhigh devices
+Xrfp vbpr vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=1400
 Xcfp vdd vbpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 mult=7 m=7
-Xrfn1 vbnr rn vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
-Xrfn2 rn vbnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
+Xrfn vbnr vbnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=1400
 Xcfn vss vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=7 m=7
 
 * filter bypass during start
@@ -34,16 +33,23 @@ Xcfn vss vbnf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=7 m=7
 * so every start is bypassed.
 XMid_p idle vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMid_n idle nfix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdl vdd dly vss sky130_fd_pr__res_xhigh_po w=0.35 l=700
+* two long pmos in series charge dly
+XMdl_pu1 dlm vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdl_pu2 dly vss dlm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcdl vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=20
 XMdl_idle dly idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbp_p byp dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbp_n byp dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbb_p bypb byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMbb_n bypb byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt switches: vbpr and vbnr sit 0.6 to 0.9 V from either rail
+* Switches of both types, so each filtered node has a junction to either
+* rail. xhigh poly's model grows with the voltage across it, and a node held
+* by it alone found operating points at thousands of volts at the slow
+* crossing. lvt: vbpr and vbnr sit 0.6 to 0.9 V from either rail.
 XMbyp_p vbpr bypb vbpf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbyp_pn vbpr byp vbpf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMbyp_n vbnr byp vbnf vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbyp_np vbnr bypb vbnf vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * V-to-I reference, 39.4 uA into seven segments of R0's form
 * vref and the filter's R0 are the same resistor drawn alike and fed from the
@@ -68,6 +74,7 @@ Xrref7 r6 vss vss sky130_fd_pr__res_high_po w=1.41 l=13.1
 Xrvf vrefr vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=8
 Xcref vss vref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 mult=2 m=2
 XMbyp_r vrefr byp vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbyp_rp vrefr bypb vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tails, 600 uA each
 XMpvt ntail ibias_vi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=4 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.4

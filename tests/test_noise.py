@@ -88,7 +88,7 @@ def test_device_names_skip_parts_and_totals():
     ("xvco.xcref", "vi_mirror"), ("xvco.xmpn", "vi_mirror"),
     ("xvco.xmpd", "vi_mirror"), ("xvco.xmi1", "vi_mirror"), ("xvco.xrref", "vi_mirror"), ("xvco.xmnf2", "vi_mirror"),
     ("xvco.xmps1", "ring"), ("xvco.xmpsf2", "ring"), ("xvco.xmnsf3", "ring"), ("xvco.xmnw3", "ring"),
-    ("xvco.xmpfd", "vi_mirror"), ("xvco.xrfn2", "vi_mirror"), ("xvco.xmbyp_p", "vi_mirror"), ("xvco.xmsw2_4", "ring"), ("xvco.xmkp1_0", "ring"),
+    ("xvco.xmpfd", "vi_mirror"), ("xvco.xrfn", "vi_mirror"), ("xvco.xmbyp_p", "vi_mirror"), ("xvco.xmsw2_4", "ring"), ("xvco.xmkp1_0", "ring"),
     ("xvco.xmt3bn", "ring"), ("xvco.xmdl2p", "ring"), ("xobuf.x3n", "other"), ("xvco.xsub.xm1", "other")])
 def test_sources(device, source):
     assert noise.source_of(device) == source
