@@ -517,8 +517,9 @@ set fixed_n {
     {Mnf2 nfet_01v8 96 8 12 vss vbpr nfix vss}
     {Mid_n nfet_01v8 1 0.5 1 vss idle nfix vss}
     {Mnfd nfet_01v8 18 0.3 2 vss vbnr vbnr vss}
-    {Rfn res_xhigh_po 0.35 1400 80 vbnr vbnf vss {} {} Xrfn1,Xrfn2}
+    {Rfn res_xhigh_po 0.35 1400 80 vbnr vbnf vss {} {} Xrfn}
     {Mbyp_n nfet_01v8_lvt 2 0.15 1 vbnf vbnr byp vss {s d}}
+    {Mbyp_pn nfet_01v8_lvt 0.42 0.15 1 vbpf vbpr byp vss {s d}}
     {Mcdl nfet_01v8 10 20 1 vss vss dly vss {} Xcdl}
     {Mdl_idle nfet_01v8 0.42 0.15 1 vss dly idle vss}
     {Mbp_n nfet_01v8 0.42 0.15 1 vss byp dly vss}
@@ -527,9 +528,12 @@ set fixed_n {
 set fixed_p {
     {Mpfd pfet_01v8_lvt 27 0.35 3 vdd vbpr vbpr vdd}
     {Mpfn pfet_01v8_lvt 36 0.35 6 vdd vbnr vbpr vdd}
-    {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp1,Xrfp2}
+    {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp}
     {Mbyp_p pfet_01v8_lvt 2 0.35 1 vbpf vbpr bypb vdd {s d}}
-    {Rdl res_xhigh_po 0.35 700 40 vdd dly vss {} {} Xrdl}
+    {Mbyp_np pfet_01v8_lvt 0.42 0.35 1 vbnf vbnr bypb vdd {s d}}
+    {Mbyp_rp pfet_01v8_lvt 0.42 0.35 1 vref vrefr bypb vdd {s d}}
+    {Mdl_pu1 pfet_01v8 0.42 20 1 vdd dlm vss vdd}
+    {Mdl_pu2 pfet_01v8 0.42 20 1 dlm dly vss vdd {s d}}
     {Mid_p pfet_01v8 0.42 8 1 vdd idle vss vdd}
     {Mbp_p pfet_01v8 0.84 0.15 1 vdd byp dly vdd}
     {Mbb_p pfet_01v8 0.84 0.15 1 vdd bypb byp vdd}

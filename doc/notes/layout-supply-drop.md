@@ -8,6 +8,6 @@ The first run of the drop check (`make vco-supply-drop`: the drawn wiring of bui
 
 XMpn now sits beside XMnd, so vbn's current never passes a gate. A supply is drawn on the upper strap of each device, which takes a 0.8 um stub with a via2 of eight cuts every four odd stripes. vdd, vss, vbp, vbn, ntail and nfix get 2 um tracks and risers. The check then read 4.0 mV on vss, 3.5 mV on ntail and 3.0 mV on vdd, against the limit of 10 mV.
 
-Moving the bank's bottom-plate tracks next to the devices pushed vdd and vss up the channel and the check to 7.0 mV, worst at XMnd's source, whose six fingers had only their two narrow end stubs. A supply's end stubs now take the width that the finger pitch leaves (up to 0.8 um), and devices of six fingers or more get the wide stubs along the strap. On the circuit with the fixed share's own starving devices and the unit-cell bank the check reads 3.3 mV, worst on vdd (`make vco-supply-drop`).
+Moving the bank's bottom-plate tracks next to the devices pushed vdd and vss up the channel and the check to 7.0 mV, worst at XMnd's source, whose six fingers had only their two narrow end stubs. A supply's end stubs now take the width that the finger pitch leaves (up to 0.8 um), and devices of six fingers or more get the wide stubs along the strap. On the circuit with the fixed share's own starving devices and the unit-cell bank the check read 3.3 mV, worst on vdd, and on commit 239b6ba 2.8 mV, worst on vss (`signoff sim signoff/pll.toml vco_rails`).
 
 The table counts the metal of the stubs, the devices' metal2 straps, the channel tracks, the risers, the metal5 strips and the metal4 straps, with the kit's sheet and via resistances. The devices' own metal1 stripes and contacts are not counted. The straps are taken as fed at both ends, where the level above must join them to its own grid.
