@@ -19,9 +19,8 @@ set type_gap 2.6
 set track_width 0.5
 set track_pitch 0.9
 set power_width 2.0
-set row_width 700.0
+set row_width 490.0
 set band_gap 2.0
-set riser_width 0.5
 set riser_space 0.6
 set strap_width 2.0
 set strap_step 90.0
@@ -177,15 +176,20 @@ proc mos {name kind w l nf x xnet ynet gnet bnet device pins share} {
             wire $ynet metal2 0.4 [node metal2 [expr {$sx - 2 * $pitch}] $y_odd] [node metal2 $sx $y_odd] [expr {2 * $pitch}]
         }
     }
+    # A supply's end stubs take what width the finger pitch leaves.
+    set end_width 0.28
+    if {$ynet eq "vdd" || $ynet eq "vss"} {
+        set end_width [expr {max(0.28, min($wide_stub, floor(2.0 * ($pitch - 0.28) * 100.0) / 100.0))}]
+    }
     terminal $xnet $stripe0 $y_even $device - 0.0
-    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd $device - 0.0
+    terminal $ynet [expr {$stripe0 + $pitch}] $y_odd $device - 0.0 $end_width
     if {$nf >= 4} {
         # the even strap passes the odd one only when nf is even
         if {$nf % 2 == 0} {terminal $xnet $last_even $y_even $device - 0.0}
-        terminal $ynet $last_odd $y_odd $device - 0.0
+        terminal $ynet $last_odd $y_odd $device - 0.0 $end_width
     }
     # wide stubs along the odd strap, clear of the end stubs
-    if {$nf >= 8 && [lsearch -exact $wide_nets $ynet] >= 0} {
+    if {$nf >= 6 && [lsearch -exact $wide_nets $ynet] >= 0} {
         for {set i 3} {$i <= $nf - 3} {incr i 4} {
             terminal $ynet [expr {$stripe0 + $i * $pitch}] $y_odd $device - 0.0 $wide_stub
         }
@@ -233,13 +237,20 @@ proc poly_resistor {name kind l segments x anet bnet body device share} {
     set xb [expr {$x + ($segments - 1) / 2.0 * $pitch}]
     via1_at $xa $ya
     via1_at $xb $y_end
+    # A single segment's lower end steps aside on metal2 before it rises.
+    set right [expr {$x + $half_x}]
+    if {$segments == 1} {
+        rect metal2 [fmt [expr {$xb - 0.22}]] [fmt [expr {$y_end - 0.2}]] [fmt [expr {$xb + 1.34}]] [fmt [expr {$y_end + 0.2}]]
+        set xb [expr {$xb + 1.2}]
+        set right [expr {$xb + 0.5}]
+    }
     set ends [split $device ,]
     terminal $anet $xa $ya [lindex $ends 0] r0 $share
     terminal $bnet $xb $y_end [lindex $ends end] r1 $share
     set yb [expr {$base + 2.0 * $half_y - 0.5}]
     via1_at [expr {$x - $half_x}] $yb
     terminal $body [expr {$x - $half_x}] $yb [lindex $ends 0] b 0.0
-    return [list [expr {$x - $half_x}] [expr {$x + $half_x}] [expr {$base + 2.0 * $half_y}]]
+    return [list [expr {$x - $half_x}] $right [expr {$base + 2.0 * $half_y}]]
 }
 
 # supply straps
@@ -337,8 +348,9 @@ proc place {items} {
 }
 
 # channel of a band
-# Ring nodes come first, next to the devices, then the taps' inner nodes,
-# whose stubs would otherwise reach far up the channel and double their load.
+# Ring nodes come first, next to the devices, then the bank's bottom plates,
+# whose device stubs would otherwise add the same load to every bit whatever
+# its size, then the taps' inner nodes.
 set track_y [dict create]
 set band_nets [dict create]
 set band_top [dict create]
@@ -352,8 +364,14 @@ proc finish_band {} {
         set well_start ""
     }
     set right_edge [expr {max($right_edge, $cursor)}]
+    # The bank's band takes the ring nodes in the other order, so that the
+    # three nodes' stubs come out about equal.
     set nets {}
-    foreach net {p1 p2 p3 t1 t2 t3} {
+    set first [expr {[dict exists $band_caps $band] ? {p3 p2 p1} : {p1 p2 p3}}]
+    foreach k {1 2 3} {
+        foreach j {4 3 2 1 0} {lappend first c${k}_$j}
+    }
+    foreach net [concat $first {t1 t2 t3}] {
         foreach t [dict get $terminals $band] {
             if {[lindex $t 0] eq $net} {lappend nets $net; break}
         }
@@ -370,8 +388,59 @@ proc finish_band {} {
             }
         }
     }
+    # The bottom plates' tracks and the band inputs share rows where their
+    # spans leave room, so the columns' stubs cross fewer tracks.
+    set spans [dict create]
+    foreach t [dict get $terminals $band] {
+        lassign $t net x
+        if {[string match {c[123]_[0-4]} $net]} {dict lappend spans $net $x}
+        # a band input runs to its label at the cell's left edge
+        if {[string match {band[0-4]} $net]} {dict lappend spans $net -1000.0 $x}
+    }
+    if {[dict exists $band_caps $band]} {
+        foreach c [dict get $band_caps $band] {
+            lassign $c name side units x top bottom
+            if {[string match {c[123]_[0-4]} $bottom]} {
+                dict lappend spans $bottom [fmt [expr {$x + ($side / 2.0 + 0.93) + $side / 2.0 + 0.67}]]
+            }
+        }
+    }
+    set order {}
+    dict for {net xs} $spans {
+        set xs [lsort -real $xs]
+        lappend order [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set row_of [dict create]
+    set row_ends {}
+    foreach entry [lsort -real -index 1 $order] {
+        lassign $entry net low high
+        set row -1
+        for {set r 0} {$r < [llength $row_ends]} {incr r} {
+            if {[lindex $row_ends $r] + 2.0 < $low} {set row $r; break}
+        }
+        if {$row < 0} {
+            set row [llength $row_ends]
+            lappend row_ends $high
+        } else {
+            lset row_ends $row $high
+        }
+        dict set row_of $net $row
+    }
+
     set y [expr {$row_top + 1.5}]
+    set shared_rows {}
     foreach net $nets {
+        if {[dict exists $row_of $net]} {
+            set row [dict get $row_of $net]
+            if {$row >= [llength $shared_rows]} {
+                for {set r [llength $shared_rows]} {$r < [llength $row_ends]} {incr r} {
+                    lappend shared_rows [fmt [expr {$y + $track_width / 2.0}]]
+                    set y [expr {$y + $track_pitch}]
+                }
+            }
+            dict set track_y $band $net [lindex $shared_rows $row]
+            continue
+        }
         set half [track_half $net]
         set y [expr {$y + $half}]
         dict set track_y $band $net [fmt $y]
@@ -410,7 +479,7 @@ foreach k {4 3 2 1 0} {
     lappend decode_p [list Mbe${k}p pfet_01v8 0.84 0.15 1 vdd enb$k en$k vdd]
 }
 
-# V-to-I tails
+# V-to-I tails in two bands
 # The diode's pieces come first, where ntail's current arrives, so that
 # current never runs past a tail's gate. The tails alternate ABBA.
 set tails {}
@@ -423,6 +492,8 @@ foreach tail {1 2 2 1 1 2 2 1} {
     dict incr count $tail
     lappend tails [list Mnt${tail}_$k nfet_01v8 144 3 15 vss s$tail ntail vss {s d} XMnt$tail 0.25]
 }
+set tails_more [lrange $tails 8 end]
+set tails [lrange $tails 0 7]
 
 # Resistors wider than 1.41 um are chains of 1.41 um side by side, and the
 # schematic's segments are drawn one for one. A chain's ends name the
@@ -433,8 +504,10 @@ set pair {
 }
 set reference_n {
     {Rs/6 res_high_po 1.41 49.8 12 s1 s2 vss {} {} Xrs1,Xrs2}
-    {Rref res_high_po 1.41 91.7 7 vref vss vss {} {} Xrref1,Xrref7}
-    {Mcref/3 nfet_01v8_lvt 240 8 24 vss vss vref vss {} Xcref}
+    {Rref res_high_po 1.41 91.7 7 vrefr vss vss {} {} Xrref1,Xrref7}
+    {Rvf res_xhigh_po 0.35 8 1 vrefr vref vss {} {} Xrvf}
+    {Mbyp_r nfet_01v8_lvt 2 0.15 1 vref vrefr byp vss {s d}}
+    {Mcref nfet_01v8_lvt 80 8 8 vss vss vref vss {} Xcref}
 }
 
 # fixed share: nfix's diode first, where its current arrives, then each
@@ -444,8 +517,9 @@ set fixed_n {
     {Mnf2 nfet_01v8 96 8 12 vss vbpr nfix vss}
     {Mid_n nfet_01v8 1 0.5 1 vss idle nfix vss}
     {Mnfd nfet_01v8 18 0.3 2 vss vbnr vbnr vss}
-    {Rfn res_xhigh_po 0.35 1400 80 vbnr vbnf vss {} {} Xrfn1,Xrfn2}
+    {Rfn res_xhigh_po 0.35 1400 80 vbnr vbnf vss {} {} Xrfn}
     {Mbyp_n nfet_01v8_lvt 2 0.15 1 vbnf vbnr byp vss {s d}}
+    {Mbyp_pn nfet_01v8_lvt 0.42 0.15 1 vbpf vbpr byp vss {s d}}
     {Mcdl nfet_01v8 10 20 1 vss vss dly vss {} Xcdl}
     {Mdl_idle nfet_01v8 0.42 0.15 1 vss dly idle vss}
     {Mbp_n nfet_01v8 0.42 0.15 1 vss byp dly vss}
@@ -454,9 +528,12 @@ set fixed_n {
 set fixed_p {
     {Mpfd pfet_01v8_lvt 27 0.35 3 vdd vbpr vbpr vdd}
     {Mpfn pfet_01v8_lvt 36 0.35 6 vdd vbnr vbpr vdd}
-    {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp1,Xrfp2}
+    {Rfp res_xhigh_po 0.35 1400 80 vbpr vbpf vss {} {} Xrfp}
     {Mbyp_p pfet_01v8_lvt 2 0.35 1 vbpf vbpr bypb vdd {s d}}
-    {Rdl res_xhigh_po 0.35 350 20 vdd dly vss {} {} Xrdl}
+    {Mbyp_np pfet_01v8_lvt 0.42 0.35 1 vbnf vbnr bypb vdd {s d}}
+    {Mbyp_rp pfet_01v8_lvt 0.42 0.35 1 vref vrefr bypb vdd {s d}}
+    {Mdl_pu1 pfet_01v8 0.42 20 1 vdd dlm vss vdd}
+    {Mdl_pu2 pfet_01v8 0.42 20 1 dlm dly vss vdd {s d}}
     {Mid_p pfet_01v8 0.42 8 1 vdd idle vss vdd}
     {Mbp_p pfet_01v8 0.84 0.15 1 vdd byp dly vdd}
     {Mbb_p pfet_01v8 0.84 0.15 1 vdd bypb byp vdd}
@@ -468,11 +545,12 @@ set filters {
 
 # V-to-I mirror with its diode in the middle, the fixed share's input mirror
 set mirror_p {
-    {Mpvr_a pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
     {Mpvt/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
     {Mpv pfet_01v8_lvt 32 8 4 vdd ibias_vi ibias_vi vdd}
     {Mpvt_b/4 pfet_01v8_lvt 480 4 48 vdd ntail ibias_vi vdd {s d} XMpvt 0.5}
-    {Mpvr_b pfet_01v8_lvt 63 8 7 vdd vref ibias_vi vdd {s d} XMpvr 0.5}
+}
+set reference_p {
+    {Mpvr pfet_01v8_lvt 126 8 16 vdd vrefr ibias_vi vdd}
 }
 set share_p {
     {Mpr pfet_01v8_lvt 16 4 2 vdd ibias_ring ibias_ring vdd}
@@ -481,8 +559,8 @@ set share_p {
 
 # ring: starving mirrors with their diodes, inverters, taps, banks
 # Each bit's switches and keepers are its unit cells' devices side by side.
-# A finger under 1.1 um leaves no room for two straps, so the cells' switches
-# are drawn two to a finger and their keepers four to a finger.
+# A finger under 1.1 um leaves no room for two straps, so the cells'
+# keepers are drawn four to a finger; each switch is a finger of its own.
 proc bank_devices {k} {
     set items {}
     foreach j {4 3 2 1 0} {
@@ -492,7 +570,7 @@ proc bank_devices {k} {
     foreach j {4 3 2 1 0} {
         set n [expr {1 << $j}]
         lappend items [list Mkn${k}_$j nfet_01v8 [expr {0.42 * $n}] 0.5 [expr {max(1, $n / 4)}] p$k c${k}_$j enb$j vss]
-        lappend items [list Msw${k}_$j nfet_01v8 [expr {0.8 * $n}] 0.15 [expr {max(1, $n / 2)}] vss c${k}_$j en$j vss]
+        lappend items [list Msw${k}_$j nfet_01v8 [expr {1.6 * $n}] 0.15 $n vss c${k}_$j en$j vss]
     }
     return $items
 }
@@ -502,12 +580,12 @@ set inverters_p {}
 set inverters_n {}
 foreach k {1 2 3} {
     set in p[expr {$k == 1 ? 3 : $k - 1}]
-    lappend starve_p [list Mps$k pfet_01v8_lvt 104 0.35 16 vdd a$k vbp vdd]
-    lappend starve_p [list Mpsf$k pfet_01v8_lvt 208 0.35 32 vdd a$k vbpf vdd]
+    lappend starve_p [list Mps$k pfet_01v8_lvt 247 0.35 38 vdd a$k vbp vdd]
+    lappend starve_p [list Mpsf$k pfet_01v8_lvt 377 0.35 58 vdd a$k vbpf vdd]
     lappend inverters_p [list Mpw$k pfet_01v8 80 0.15 16 a$k p$k $in vdd]
     lappend inverters_n [list Mnw$k nfet_01v8 30 0.15 6 b$k p$k $in vss]
-    lappend starve_n [list Mnsf$k nfet_01v8 104 0.3 16 vss b$k vbnf vss]
-    lappend starve_n [list Mns$k nfet_01v8 52 0.3 8 vss b$k vbn vss]
+    lappend starve_n [list Mnsf$k nfet_01v8 188.5 0.3 29 vss b$k vbnf vss]
+    lappend starve_n [list Mns$k nfet_01v8 123.5 0.3 19 vss b$k vbn vss]
 }
 # vbn's current runs from XMpn straight into its diode, clear of the gates
 lappend starve_n {Mnd nfet_01v8 60 1 6 vss vbn vbn vss}
@@ -527,40 +605,58 @@ foreach k {1 2} {
     lappend taps_n [list Mdl${k}n nfet_01v8 2 0.15 1 vss z$k u$k vss]
 }
 
-# bands, bottom up: V-to-I, references and fixed share, their pmos, then the
-# ring. No band wraps.
+# bands, bottom up: V-to-I, references and fixed share, their pmos, the
+# fixed lines' filters, then the ring. No band wraps.
 set no_wrap 1
 place $tails
-place $pair
 finish_band
+place $tails_more
+place $pair
 place $reference_n
+finish_band
 place $fixed_n
 place $decode_n
 finish_band
 place $mirror_p
-place $share_p
 finish_band
+place $reference_p
+place $share_p
 place $fixed_p
 place $decode_p
+finish_band
 place $filters
+
+# decoupling of the tuning lines, above the filters, so that its tracks stay
+# out of the bank's channel
+set cap_x [mim Cbp 10 1 0.0 vdd vbp]
+set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 finish_band
 
+# The ring's devices, with its three inverters and their taps in the middle
 place $starve_p
-place [bank_devices 1]
-set bank_left [dict get $left_of Mkp1_4]
+set inverters_left $cursor
 place $inverters_p
 place $taps_p
 place $taps_n
 place $inverters_n
-place [bank_devices 2]
-place [bank_devices 3]
-set bank_right $cursor
+set inverters_centre [expr {($inverters_left + $cursor) / 2.0}]
 place $starve_n
+finish_band
 
-# decoupling above the starving mirrors
+# The bank's devices, stage by stage under their columns, with the decode
+# at the left, where the band inputs come in. Each bottom plate's track
+# stays within its stage.
+set bank_items [concat $decode_n $decode_p [bank_devices 1] [bank_devices 2] [bank_devices 3]]
+set bank_length 0.0
+foreach item $bank_items {
+    lassign $item name kind w l nf
+    set bank_length [expr {$bank_length + [width_of $kind $l $nf] + 2.4}]
+}
+set cursor [expr {max(0.0, $inverters_centre - $bank_length / 2.0)}]
+set last_type ""
+place $bank_items
+
 set cap_x 0.0
-set cap_x [mim Cbp 10 1 $cap_x vdd vbp]
-set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 
 # bank columns
 # Each stage's 31 units stand in 17 columns in a common-centroid order, the
@@ -568,20 +664,20 @@ set cap_x [mim Cbn 10 1 [expr {$cap_x + 1.5}] vbn vss]
 # column holds two units, bits 1 and 0 one each. Shorted dummy columns on
 # vss close the array at both ends.
 set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
-set column_width 6.81
+set column_width 8.21
 set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
-set cap_x [expr {max($cap_x + 3.0, ($bank_left + $bank_right) / 2.0 - $array_width / 2.0)}]
-set cap_x [expr {[mim Cdummy_l 3.45 2 $cap_x vss vss] + 1.5}]
+set cap_x [expr {max($cap_x + 3.0, $inverters_centre - $array_width / 2.0)}]
+set cap_x [expr {[mim Cdummy_l 4.85 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
     set column [dict create]
     foreach j $order {
         set units [expr {$j >= 2 ? 2 : 1}]
         set n [expr {[dict exists $column $j] ? [dict get $column $j] : 0}]
         dict set column $j [expr {$n + 1}]
-        set cap_x [expr {[mim Cb${k}_${j}_$n 3.45 $units $cap_x p$k c${k}_$j] + 1.5}]
+        set cap_x [expr {[mim Cb${k}_${j}_$n 4.85 $units $cap_x p$k c${k}_$j] + 1.5}]
     }
 }
-set cap_x [mim Cdummy_r 3.45 2 $cap_x vss vss]
+set cap_x [mim Cdummy_r 4.85 2 $cap_x vss vss]
 set right_edge [expr {max($right_edge, $cap_x)}]
 finish_band
 set cell_top [expr {$base - $band_gap}]
@@ -634,7 +730,7 @@ dict for {b entry} $band_caps {
         lassign $c name side units x top bottom
         if {![string match {p[123]} $top]} continue
         set x_top [fmt [expr {$x + ($side / 2.0 + 0.93) - 0.73}]]
-        set target [expr {[dict get $left_of Mkp[string index $top 1]_2]}]
+        set target $inverters_centre
         if {![dict exists $down $top] || abs($x_top - $target) < abs([dict get $down $top] - $target)} {
             dict set down $top $x_top
         }
@@ -664,6 +760,14 @@ dict for {b entry} $band_caps {
                     continue
                 }
                 wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $strip_y] [expr {$strip_y - $ty}]
+                # on down to the ring's band
+                set ring_band [expr {$b - 1}]
+                set ring_y [dict get $track_y $ring_band $net]
+                rect metal4 [fmt [expr {$xs - 0.25}]] [fmt [expr {$ring_y - 0.25}]] [fmt [expr {$xs + 0.25}]] [fmt $ty]
+                rect via3 [fmt [expr {$xs - 0.16}]] [fmt [expr {$ring_y - 0.16}]] [fmt [expr {$xs + 0.16}]] [fmt [expr {$ring_y + 0.16}]]
+                via $net via3 1 [node metal3 $xs $ring_y] [node metal4 $xs $ring_y]
+                wire $net metal4 0.5 [node metal4 $xs $ring_y] [node metal4 $xs $ty] [expr {$ty - $ring_y}]
+                attach $ring_band $net $xs
             } else {
                 wire $net metal4 0.5 [node metal4 $xs $ty] [node metal4 $xs $row0] [expr {$row0 - $ty}]
             }
@@ -689,7 +793,7 @@ set band_count $band
 set risers {}
 dict for {b nets} $band_nets {
     foreach net $nets {
-        if {$net eq "vdd" || $net eq "vss"} continue
+        if {$net eq "vdd" || $net eq "vss" || [string match {p[123]} $net]} continue
         set count 0
         dict for {b2 nets2} $band_nets {
             if {[lsearch -exact $nets2 $net] >= 0} {incr count}
@@ -697,8 +801,6 @@ dict for {b nets} $band_nets {
         if {$count > 1 && [lsearch -exact $risers $net] < 0} {lappend risers $net}
     }
 }
-set riser_x [dict create]
-set index 0
 set riser_edge -1.5
 foreach net $risers {
     set riser_width [expr {[track_half $net] > 0.5 ? 2.0 : 0.5}]
@@ -706,7 +808,6 @@ foreach net $risers {
     set riser_edge [expr {$xr - $riser_width / 2.0}]
     set via_half [expr {min($riser_width, 2.0 * [track_half $net]) / 2.0 - 0.1}]
     set via_half [expr {max($via_half, 0.16)}]
-    dict set riser_x $net [fmt $xr]
     set low 1e9
     set high -1e9
     dict for {b nets} $band_nets {
@@ -731,7 +832,6 @@ foreach net $risers {
             wire $net metal4 $riser_width [node metal4 $xr $prev] [node metal4 $xr $ty] [expr {$ty - $prev}]
         }
     }
-    incr index
 }
 set riser_left $riser_edge
 

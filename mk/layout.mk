@@ -22,7 +22,7 @@ build/layout/pll_vco.merged.spice: build/layout/pll_vco.gds analog/pll_vco.spice
 
 # Drop on the drawn supply and bias lines at the schematic's tt operating point (bench vco_rails of
 # signoff/pll.toml). Bias lines are judged by the spread of their gates and resistor ends.
-VCO_RAIL_NETS = vdd vss vbp vbn vbpr vbnr vbpf vbnf vref ntail nfix
+VCO_RAIL_NETS = vdd vss vbp vbn vbpr vbnr vbpf vbnf vref vrefr ntail nfix
 
 .PHONY: vco-supply-drop
 vco-supply-drop: build/layout/pll_vco.gds
@@ -31,4 +31,4 @@ vco-supply-drop: build/layout/pll_vco.gds
 # picture of the drawn cell for the documents
 .PHONY: layout-png
 layout-png: build/layout/pll_vco.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1800, 700)' build/layout/pll_vco.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_vco.png
+	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); view.save_image(sys.argv[3], 1400, 910)' build/layout/pll_vco.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/layout_vco.png
