@@ -60,6 +60,15 @@ These are with 4.85 um units. The fine range is span_min_pct to span_max_pct, (f
 
 band_high at ss_hot keeps 6.3% and band_low at ff_cold 10.3%. This copy runs band 31 about 6% slower and band 0 about 5% faster than the extraction with the same sizes written in (above), so the drawn cell should show more margin at the top and less at the bottom than these.
 
+The drawing of the 4.85 um units (layout branch at f987e9d, p1 to p3 220 to 228 fF), extracted, in the tuning bench (`signoff sim` of a copy of signoff/pll.toml that names that build):
+
+| Point | band_low (MHz) | band_high (MHz) | overlap | fine range a band | step ratio | balance (mV) | cell current near 1 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 364.3 | 1584.5 | 45.2% | 15.3 to 20.7% | 1.83 | -2.9 | 8.36 mA |
+| ss, -40 C, 1.71 V | 253.9 | 1243.8 | 47.8% | 18.1 to 22.3% | 1.70 | -14.3 | 7.38 mA |
+
+Band 31 runs faster on the drawn cell than on the private copy, and its step ratio is lower, but still over 1.5.
+
 The duty bench at ss_hot on the same copy (ten fixed-seed mismatch samples, 1000 MHz in band 31) reads 48.94 to 50.82%. Ring and tap buffers draw about 8.4 mW at tt near 1 GHz: the cell's 7.89 mA less about 3.2 mA in the V-to-I, its diodes and the fixed share's branches (their nominal currents, summed by hand).
 
 The private copy runs band 31 at the slow crossing about 6% slower than the extraction with the kept sizes written in (1090 against 1165 MHz), and its bottom-plate figures do not scale with the bits, which is what the drawing gives today. That is why its step ratio reads 2.2: per unit, the sixteen-unit bit switches more capacitance than the one-unit bit, whose single plate carries a track of 37 fF. The step row holds only if each bit's bottom-plate wiring scales with its unit count.
