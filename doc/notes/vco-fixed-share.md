@@ -66,8 +66,9 @@ The drawing of the 4.85 um units (layout branch at f987e9d, p1 to p3 220 to 228 
 |---|---|---|---|---|---|---|---|
 | tt | 364.3 | 1584.5 | 45.2% | 15.3 to 20.7% | 1.83 | -2.9 | 8.36 mA |
 | ss, -40 C, 1.71 V | 253.9 | 1243.8 | 47.8% | 18.1 to 22.3% | 1.70 | -14.3 | 7.38 mA |
+| ff_cold | 543.9 | 2214.5 | 52.5% | 17.2 to 22.6% | 1.91 | -3.1 | 10.57 mA |
 
-Band 31 runs faster on the drawn cell than on the private copy, and its step ratio is lower, but still over 1.5.
+Band 31 runs faster on the drawn cell than on the private copy, and its step ratio is lower, but still over 1.5. band_low at ff_cold keeps 9.4% there, which the 5 um units are to raise.
 
 The duty bench at ss_hot on the same copy (ten fixed-seed mismatch samples, 1000 MHz in band 31) reads 48.94 to 50.82%. Ring and tap buffers draw about 8.4 mW at tt near 1 GHz: the cell's 7.89 mA less about 3.2 mA in the V-to-I, its diodes and the fixed share's branches (their nominal currents, summed by hand).
 
