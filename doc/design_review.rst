@@ -196,7 +196,7 @@ Review of the updated plan
 Review of the drawn VCO and the model's rows
 --------------------------------------------
 
-The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. Every finding below is built; what still misses stands in ``signoff/pending`` under its own key. The M, D, K3 and K4 figures are from ``pll_model rows --seeds 8 --jitter`` on the block files that bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits, before the VCO was redrawn. The V, K1, K2 and K5 figures are from runs on the redrawn VCO, named in each row.
+The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1 and K2 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -272,31 +272,11 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - moderate
      - Benches dac_match and bpd_match draw one fixed-seed mismatch sample a run at tt and measure only near the DAC's major carries (eight codes) and the detector's flip point (ten halvings of a 100 ps window, read at the pins). The script ``benches/match.py`` takes the figures and is tested in ``tests/test_match.py`` (notes "DAC: unit mismatch at the major carries" and "Detector: offset spread from its smallest nmos").
      - Rows ``dac_match_carry`` and ``bpd_match_offset`` over ten samples at tt, each sample printed. The first design runs on the schematic blocks missed both. The DAC read 1.155 LSB at worst, with 3 of 10 samples over 0.5 LSB, from the spread of its lvt unit cells; with each LSB built of three stacks of three units it reads 0.226 LSB (note "DAC: unit mismatch at the major carries"). The detector read 9.53 ps at worst, with 3 of 10 over 5 ps, from three minimum-width nmos; with those resized for area it reads 3.04 ps (note "Detector: offset spread from its smallest nmos").
-   * - V1
-     - The VCO's supply was a single 1.2 um metal3 track along a 2.74 mm row, fed from one end, which no bench saw.
-     - serious
-     - pll_vco is redrawn as a cell of 573 by 359 um: six bias bands, the ring's band and the bank's band with its capacitor columns above, each mirror's diode beside its outputs, 2 um vdd and vss tracks in every channel and metal4 straps every 90 um fed at both ends (notes "Layout: drop on the drawn supply and bias lines" and "Layout: the bank's bottom plates load the ring at the top band").
-     - Row ``vco_supply_drop`` (bench vco_rails, ``tools/supply_drop.py`` with its tests in ``tests/test_supply_drop.py``): the drawn supply and bias nets against the schematic's tt currents, 2.8 mV worst against 10 mV.
-   * - V2
-     - The top band at ss_hot had 3.2% margin, and the wiring's spread was not in it.
-     - serious
-     - Shorter ring nodes from the compact floor plan, starving devices at twice the width and 5 um bank units (note "VCO: fixed share on its own starving devices").
-     - Rows ``band_high_margin``, ``band_low_margin``, ``cross_slow_band_high_margin`` and ``cross_fast_band_low_margin`` (at least 10%) beside the band rows: BAND_MARGINS.
    * - V3
      - Band search runs on a ring 10 to 21% fast. At tt vbp and vbn settle 3.8 us and vref 4.7 us after power-up, while the sequencer's bias start ended at 1.28 us, and band_search.sv emulated on that ring ended N = 15 in band 18 instead of 20.
      - serious
-     - The sequencer leaves bias start on two successive 64-cycle counts of the ring within one edge, with a time-out of eight windows flagged in status bit 11, and the model's ring follows the start-up that bench model measures (note "Bias start: band search on a ring that still settles"). In pll_vco, vref's filter resistor and the fixed share's gate-line filters are shorted during start by a bypass timed inside the cell, which releases about 3.8 us after the supply ramp at tt.
+     - The sequencer leaves bias start on two successive 64-cycle counts of the ring within one edge, with a time-out of eight windows flagged in status bit 11, and the model's ring follows the start-up that bench model measures (note "Bias start: band search on a ring that still settles"). Bypassing vref's filter during start belongs to the redrawn VCO.
      - Model row cold_start at three corners with the measured start-up on the present VCO (18.93, 16.37 and 19.01 us at tt, ss_hot and ff_cold, model runs on ``tests/cases``); logic-bench cases ``slow_bias`` and ``bias_never_settles``; ``tests/rtl/sequencer_tb.sv`` and ``pll_ctrl_tb.sv``; the measurement's tests in ``tests/test_startup.py`` and ``tests/model/measure_test.cpp``.
-   * - V4
-     - The drawn Rref and Rs were not the schematic's, so the V-to-I's pair sat 97 mV off balance at mid-code.
-     - serious
-     - The schematic lists Rref as seven segments of the filter's R0 form and Rs as two segments, the layout draws those segments, and XMpvr is trimmed for balance at code 128.
-     - Row ``vi_balance`` (vctrl against vref at code 128 on the extracted cell, within 10 mV): VI_BALANCE.
-   * - V5
-     - The band bank was not binary as drawn.
-     - serious
-     - Every bit is made of equal unit cells (5 um MIM, a 1.6 um switch and two keepers each), common-centroid across 17 columns a stage with dummy columns at both ends. The bottom plates' wiring is about 20 fF a bit plus 4.5 fF a unit, so the lower bits' plates outweigh the MSB's, and the steps are not yet even.
-     - Row ``bank_step`` (largest band-to-band step of the ring's period over the mean, at code 128, at most 1.5): BANK_STEP, open.
 
 Review of the plan after the third review
 -----------------------------------------
