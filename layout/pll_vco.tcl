@@ -667,17 +667,17 @@ set order {4 3 4 2 4 3 4 1 0 1 4 3 4 2 4 3 4}
 set column_width 8.21
 set array_width [expr {(3 * 17 + 2) * $column_width + 4 * (2 * $strap_width + 3.4)}]
 set cap_x [expr {max($cap_x + 3.0, $inverters_centre - $array_width / 2.0)}]
-set cap_x [expr {[mim Cdummy_l 5 2 $cap_x vss vss] + 1.5}]
+set cap_x [expr {[mim Cdummy_l 4.85 2 $cap_x vss vss] + 1.5}]
 foreach k {1 2 3} {
     set column [dict create]
     foreach j $order {
         set units [expr {$j >= 2 ? 2 : 1}]
         set n [expr {[dict exists $column $j] ? [dict get $column $j] : 0}]
         dict set column $j [expr {$n + 1}]
-        set cap_x [expr {[mim Cb${k}_${j}_$n 5 $units $cap_x p$k c${k}_$j] + 1.5}]
+        set cap_x [expr {[mim Cb${k}_${j}_$n 4.85 $units $cap_x p$k c${k}_$j] + 1.5}]
     }
 }
-set cap_x [mim Cdummy_r 5 2 $cap_x vss vss]
+set cap_x [mim Cdummy_r 4.85 2 $cap_x vss vss]
 set right_edge [expr {max($right_edge, $cap_x)}]
 finish_band
 set cell_top [expr {$base - $band_gap}]
