@@ -141,28 +141,28 @@ XMns1 b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.
 XMnsf1 b1 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 1
-* 5 um units with 1.6 um switches, every bit made of equal unit cells,
+* 4.85 um units with 1.6 um switches, every bit made of equal unit cells,
 * so the period, which is linear in the switched capacitance, steps evenly.
 * The switch grounds the bottom plate. While it is open, the small gate ties
 * the plate to the ring node, so the plate never swings below vss and the
 * switch stays off.
-Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=16 m=16
+Xcb1_4 p1 c1_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
 XMsw1_4 c1_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_4 c1_4 enb4 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_4 c1_4 en4 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=8 m=8
+Xcb1_3 p1 c1_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
 XMsw1_3 c1_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_3 c1_3 enb3 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_3 c1_3 en3 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=4 m=4
+Xcb1_2 p1 c1_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
 XMsw1_2 c1_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_2 c1_2 enb2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_2 c1_2 en2 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=2 m=2
+Xcb1_1 p1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 XMsw1_1 c1_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_1 c1_1 enb1 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_1 c1_1 en1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcb1_0 p1 c1_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XMsw1_0 c1_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn1_0 c1_0 enb0 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp1_0 c1_0 en0 p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -176,23 +176,23 @@ XMns2 b2 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.
 XMnsf2 b2 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 2
-Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=16 m=16
+Xcb2_4 p2 c2_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
 XMsw2_4 c2_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_4 c2_4 enb4 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_4 c2_4 en4 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=8 m=8
+Xcb2_3 p2 c2_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
 XMsw2_3 c2_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_3 c2_3 enb3 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_3 c2_3 en3 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=4 m=4
+Xcb2_2 p2 c2_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
 XMsw2_2 c2_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_2 c2_2 enb2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_2 c2_2 en2 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=2 m=2
+Xcb2_1 p2 c2_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 XMsw2_1 c2_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_1 c2_1 enb1 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_1 c2_1 en1 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcb2_0 p2 c2_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XMsw2_0 c2_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn2_0 c2_0 enb0 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp2_0 c2_0 en0 p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -206,23 +206,23 @@ XMns3 b3 vbn vss vss sky130_fd_pr__nfet_01v8 w=123.5 l=0.3 nf=19 ad=17.91 as=18.
 XMnsf3 b3 vbnf vss vss sky130_fd_pr__nfet_01v8 w=188.5 l=0.3 nf=29 ad=27.33 as=28.27 pd=196.9 ps=210.5
 
 * bank 3
-Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=16 m=16
+Xcb3_4 p3 c3_4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=16 m=16
 XMsw3_4 c3_4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=16 m=16 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_4 c3_4 enb4 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_4 c3_4 en4 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=8 m=8
+Xcb3_3 p3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=8 m=8
 XMsw3_3 c3_3 en3 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=8 m=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_3 c3_3 enb3 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_3 c3_3 en3 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=4 m=4
+Xcb3_2 p3 c3_2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=4 m=4
 XMsw3_2 c3_2 en2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=4 m=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_2 c3_2 enb2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_2 c3_2 en2 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=2 m=2
+Xcb3_1 p3 c3_1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 XMsw3_1 c3_1 en1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 mult=2 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_1 c3_1 enb1 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_1 c3_1 en1 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xcb3_0 p3 c3_0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XMsw3_0 c3_0 en0 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMkn3_0 c3_0 enb0 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkp3_0 c3_0 en0 p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -13,13 +13,13 @@ Each stage now has two pmos and two nmos starving devices in parallel, two to th
 
 The filters take about 1 ms to settle, so a bypass in the cell (after the bias's gate-line filter) shorts the resistors until dly rises, 3.8 us after the supply ramp at tt. dly is charged by two long pmos from the moment current flows in the fixed share, and idle holds it low while the bias is off, so every start is bypassed. No port was added.
 
-vref's filter got the same bypass. Most of its 400 kHz pole's resistance is now Rvf (46 kohm of xhigh poly) ahead of a third of the former capacitor, so vref follows the mirror three times faster while Rvf is shorted. Rref is seven segments of R0's form (w 1.41, l 13.1), so the drawn resistor is the simulated one and vref tracks R0. XMpvr (126/8) is trimmed so that vctrl - vref reads near 0 at code 128 against the DAC and bias as simulated. Rs is two equal segments of 209 ohm. The tails are 576/3 (from 384/4). At code 0 s1 sits at 0.16 V at tt but 0.07 V at ff_cold, where the pair is fully switched and the active tail is in triode (private quick runs, ideal bias currents).
-
-The bank is 31 equal unit cells a stage (MIM 5 um, 1.6 um switch and two keepers each), so the period steps evenly from band to band.
-
 ## xhigh poly and far operating points
 
 The first cut charged dly through 700 um of xhigh poly and split each filter resistor into two such devices. At the slow crossing and at ff_cold the tuning bench then printed ngspice errors ("out of range for ^" in the filter resistor's body) in about one run in ten, and once aborted on a timestep too small at xvco.idle after an operating point had put dly at 9372 V. The kit's xhigh model grows with the voltage across it, so a node held by it alone has a second, far solution. dly is now charged by two long pmos, each filter resistor is one device, and every bypass switch has both types, so each of these nodes has a junction to either rail.
+
+vref's filter got the same bypass. Most of its 400 kHz pole's resistance is now Rvf (46 kohm of xhigh poly) ahead of a third of the former capacitor, so vref follows the mirror three times faster while Rvf is shorted. Rref is seven segments of R0's form (w 1.41, l 13.1), so the drawn resistor is the simulated one and vref tracks R0. XMpvr (126/8) is trimmed so that vctrl - vref reads near 0 at code 128 against the DAC and bias as simulated. Rs is two equal segments of 209 ohm. The tails are 576/3 (from 384/4). At code 0 s1 sits at 0.16 V at tt but 0.07 V at ff_cold, where the pair is fully switched and the active tail is in triode (private quick runs, ideal bias currents).
+
+The bank is 31 equal unit cells a stage (MIM 4.85 um, 1.6 um switch and two keepers each), so the period steps evenly from band to band.
 
 ## Sizes against the drawn wiring
 
@@ -34,7 +34,7 @@ The first sizes were set on the schematic with 25 fF on each ring node. The firs
 | x1.6, units x1.5 | 1021 | 449 |
 | x1.75, units x1.5, switches x2.25 | 1063 | 427 |
 | x1.9, units x1.35, switches x1.3 | 1147 | 565 |
-| x2.0, units x1.4, switches x2.0 (kept, later 5 um units) | 1165 | 524 |
+| x2.0, units x1.4, switches x2.0 (kept) | 1165 | 524 |
 
 Bottom plates in band 31 load the ring about as much as its nodes' own wiring, and a wider switch grounds the plates better in band 0 but adds junction to them in band 31. Shrinking the inverters slows the ring. The kept sizes cost power: the whole cell draws 7.89 mA at 1005 MHz at tt (tuning bench below), against 5.95 mA with the first sizes.
 
@@ -42,35 +42,7 @@ Bottom plates in band 31 load the ring about as much as its nodes' own wiring, a
 
 Schematic with the drawn wiring written in as capacitors to ground (a private copy with 110 fF on each ring node, 95 to 26 fF on the bottom plates and the bias lines' extracted figures, estimates only), the tuning bench at each corner (`signoff sim` of bench tuning on a copy of signoff/pll.toml that names that copy):
 
-| Point | band_low (MHz) | band_high (MHz) | overlap | fine range a band | step ratio | balance (mV) | cell current near 1 GHz |
-|---|---|---|---|---|---|---|---|
-| tt | 381.5 | 1400.9 | 57.9% | 17.5 to 21.3% | 2.24 | -2.4 | 7.89 mA |
-| ss_hot | 270.1 | 1068.1 | 52.3% | 16.1 to 20.1% | 2.22 | -0.7 | 5.90 mA |
-| ff_cold | 565.8 | 1935.0 | 63.9% | 19.6 to 23.4% | 2.40 | -1.9 | 9.95 mA |
-| ss, -40 C, 1.71 V | 269.0 | 1117.5 | 58.3% | 19.2 to 22.2% | 2.03 | -14.5 | 7.00 mA |
-| ff, 125 C, 1.71 V | 492.2 | 1516.7 | 47.4% | 12.8 to 16.0% | 2.49 | +6.8 | 7.63 mA |
-
-These are with 4.85 um units. The fine range is span_min_pct to span_max_pct, (f255 - f0)/f0 over the bands. band_low at ff_cold keeps only 5.7% under 600 MHz, so the units went to 5 um:
-
-| Point | band_low (MHz) | band_high (MHz) | overlap | fine range a band | step ratio | balance (mV) |
-|---|---|---|---|---|---|---|
-| ss_hot | 257.0 | 1062.7 | 51.1% | 16.1 to 20.2% | 2.15 | -0.7 |
-| ff_cold | 538.0 | 1923.0 | 62.9% | 19.6 to 23.6% | 2.35 | -1.9 |
-| ss, -40 C, 1.71 V | 256.0 | 1112.4 | 56.5% | 19.2 to 22.4% | 2.03 | -14.5 |
-
-band_high at ss_hot keeps 6.3% and band_low at ff_cold 10.3%. This copy runs band 31 about 6% slower and band 0 about 5% faster than the extraction with the same sizes written in (above), so the drawn cell should show more margin at the top and less at the bottom than these.
-
-The drawing of the 4.85 um units (layout branch at f987e9d, p1 to p3 220 to 228 fF), extracted, in the tuning bench (`signoff sim` of a copy of signoff/pll.toml that names that build):
-
-| Point | band_low (MHz) | band_high (MHz) | overlap | fine range a band | step ratio | balance (mV) | cell current near 1 GHz |
-|---|---|---|---|---|---|---|---|
-| tt | 364.3 | 1584.5 | 45.2% | 15.3 to 20.7% | 1.83 | -2.9 | 8.36 mA |
-| ss, -40 C, 1.71 V | 253.9 | 1243.8 | 47.8% | 18.1 to 22.3% | 1.70 | -14.3 | 7.38 mA |
-| ff_cold | 543.9 | 2214.5 | 52.5% | 17.2 to 22.6% | 1.91 | -3.1 | 10.57 mA |
-
-Band 31 runs faster on the drawn cell than on the private copy, and its step ratio is lower, but still over 1.5. band_low at ff_cold keeps 9.4% there, which the 5 um units are to raise.
-
-The duty bench at ss_hot on the same copy (ten fixed-seed mismatch samples, 1000 MHz in band 31) reads 48.94 to 50.82%. Ring and tap buffers draw about 8.4 mW at tt near 1 GHz: the cell's 7.89 mA less about 3.2 mA in the V-to-I, its diodes and the fixed share's branches (their nominal currents, summed by hand).
+FIGURES_TUNING
 
 The private copy runs band 31 at the slow crossing about 6% slower than the extraction with the kept sizes written in (1090 against 1165 MHz), and its bottom-plate figures do not scale with the bits, which is what the drawing gives today. That is why its step ratio reads 2.2: per unit, the sixteen-unit bit switches more capacitance than the one-unit bit, whose single plate carries a track of 37 fF. The step row holds only if each bit's bottom-plate wiring scales with its unit count.
 
