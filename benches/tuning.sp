@@ -1,4 +1,4 @@
-tuning: ring frequency of every band at DAC codes 0, 255 and 128
+tuning: ring frequency of every band at DAC codes 0 and 255
 * The bias, DAC, filter and VCO run together with the output buffer and the
 * divider's input load on ring_out. Code and band bits are static levels from
 * kit inverters.
@@ -102,10 +102,8 @@ Bcheck check 0 v = 0.9 + 0.9*tanh(8*sin(2*pi*500e6*time))
 setplot const
 let fa = vector(32)*0 - 1
 let fb = vector(32)*0 - 1
-let fc = vector(32)*0 - 1
-let vset = vector(3)*0
-let kicks = vector(3)*0
-let balance = 0
+let vset = vector(2)*0
+let kicks = vector(2)*0
 let drift_mv = 0
 let check_mhz = 0
 
@@ -113,11 +111,10 @@ let check_mhz = 0
 * Bands run upwards, so the band below bounds a band's frequency from under.
 * A run lasts 4 periods at 0.97 times that bound, with a step of 1/50 of a
 * period at 1.05 times it, and the frequency is one period of ring_out after
-* the first two. Band 0 at code 0 assumes 120 MHz. Code 128 runs 3.5
-* periods from its own band at code 0, which is about 10% slower. Band bits
-* change by alter, which needs no reset of the netlist.
+* the first two. Band 0 at code 0 assumes 120 MHz. Band bits change by
+* alter, which needs no reset of the netlist.
 let side = 0
-foreach cd 0 255 128
+foreach cd 0 255
   alterparam code = $cd
   alterparam band = 31
   reset
@@ -136,25 +133,19 @@ foreach cd 0 255 128
 
   let b = 0
   while b < 32
-    let periods = 4
     if side = 0
       let f_low = 120
       if b > 0
         let f_low = 0.97*fa[b - 1]
       end
-    end
-    if side = 1
+    else
       let f_low = 0.97*fa[b]
       if b > 0
         let f_low = (f_low + 0.97*fb[b - 1] + abs(f_low - 0.97*fb[b - 1]))/2
       end
     end
-    if side = 2
-      let f_low = 0.97*fa[b]
-      let periods = 3.5
-    end
-    let t_stop = periods/f_low*1e-6
-    let t_from = (periods - 2)/f_low*1e-6
+    let t_stop = 4/f_low*1e-6
+    let t_from = 2/f_low*1e-6
     let t_max = 1/(50*1.05*f_low)*1e-6
     if side = 0 & b = 0
       let t_max = 1/(50*600)*1e-6
@@ -169,7 +160,7 @@ foreach cd 0 255 128
     alter vb2 dc = $&bit2
     alter vb1 dc = $&bit1
     alter vb0 dc = $&bit0
-    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco) v(check) v(xvco.vref)
+    save v(xvco.p1) v(ring_out) v(vctrl) v(vdd) i(vvco) v(check)
     tran 10p $&t_stop 0 $&t_max
 
     * period
@@ -201,12 +192,6 @@ foreach cd 0 255 128
     end
     set s_check = "$&fr_first"
     meas tran vc_max max v(vctrl) from=0 to=$&t2
-    * The operating point can leave the DAC's register at another code, so
-    * the V-to-I's balance is read in the run, which starts at the code.
-    meas tran vc_mean avg v(vctrl) from=$&t1 to=$&t2
-    meas tran vref_mean avg v(xvco.vref) from=$&t1 to=$&t2
-    let offset = 1000*(vc_mean - vref_mean)
-    set s_offset = "$&offset"
     meas tran vc_min min v(vctrl) from=0 to=$&t2
     let fr = 1/(t2 - t1)/1e6
     let dv = (vc_max - vc_min)*1000
@@ -224,17 +209,10 @@ foreach cd 0 255 128
     end
     if side = 0
       let fa[b] = $s_fr
-    end
-    if side = 1
+    else
       let fb[b] = $s_fr
     end
-    if side = 2
-      let fc[b] = $s_fr
-      let balance = $s_offset
-    end
-    if side < 2
-      let vset[side] = $s_vc
-    end
+    let vset[side] = $s_vc
     let b = b + 1
   end
   let side = side + 1
@@ -243,30 +221,19 @@ end
 * figures
 * Passes 1 to 3 run the same arithmetic on tables with known answers: the
 * narrower band of the worst pair on its left, then on its right, then a
-* missing entry. Pass 4 is the measured table. fa is code 0, fb code 255 and
-* fc code 128, all in MHz, band 31 fastest. The known code-128 table is
-* linear in the period with one double step, at band 10 in pass 1 and at
-* band 25 in pass 2.
+* missing entry. Pass 4 is the measured table. fa is code 0, fb code 255,
+* both in MHz, band 31 fastest.
 let failures = 0
 foreach pass 1 2 3 4
   let ps = $pass
   let wa = 405 + 20*vector(32)
   let wb = wa + 60
-  let tc = 2 - 0.04*vector(32)
-  let double = 10
   if ps = 1
     let wb[10] = wa[10] + 30
   end
   if ps = 2
     let wa[10] = wb[10] - 30
-    let double = 25
   end
-  let i = 0
-  while i < double
-    let tc[i] = tc[i] + 0.04
-    let i = i + 1
-  end
-  let wc = 1000/tc
   if ps = 3
     let wb[10] = wa[10] + 30
     let wb[20] = -1
@@ -274,13 +241,12 @@ foreach pass 1 2 3 4
   if ps = 4
     let wa = fa
     let wb = fb
-    let wc = fc
   end
 
   let bad = 0
   let i = 0
   while i < 32
-    if wa[i] <= 0 | wb[i] <= 0 | wc[i] <= 0
+    if wa[i] <= 0 | wb[i] <= 0
       let bad = bad + 1
     end
     let i = i + 1
@@ -298,15 +264,6 @@ foreach pass 1 2 3 4
   let width_hi = wb[1,31] - wa[1,31]
   let narrower = (width_lo + width_hi - abs(width_lo - width_hi))/2
   let overlap = vecmin(100*(wb[0,30] - wa[1,31])/narrower)
-
-  * largest step of the period at code 128 over the mean step
-  let period = 1000/wc
-  let steps = period[0,30] - period[1,31]
-  let step_ratio = vecmax(steps)/((period[0] - period[31])/31)
-
-  * margins of band 0 under 600 MHz and band 31 over 1000 MHz
-  let fmin_margin = 100*(1 - fmin/600)
-  let fmax_margin = 100*(fmax/1000 - 1)
 
   * band whose DAC range centre is nearest 1000 MHz
   let centre = (wa + wb)/2
@@ -329,12 +286,9 @@ foreach pass 1 2 3 4
     let failures = failures + (bad ne 0) + (abs(fmin - 405) gt 1e-6) + (abs(fmax - 1085) gt 1e-6)
     let failures = failures + (abs(overlap - 33.33333) gt 1e-3) + (abs(span_min - 4.958678) gt 1e-4)
     let failures = failures + (abs(span_max - 14.814815) gt 1e-4) + (band_1000 ne 28) + (abs(kt - 4.757621) gt 1e-4)
-    let failures = failures + (abs(step_ratio - 1.9375) gt 1e-6) + (abs(fmin_margin - 32.5) gt 1e-6)
-    let failures = failures + (abs(fmax_margin - 8.5) gt 1e-6)
   end
   if ps = 2
     let failures = failures + (bad ne 0) + (abs(overlap - 33.33333) gt 1e-3) + (abs(span_min - 4.724409) gt 1e-4)
-    let failures = failures + (abs(step_ratio - 1.9375) gt 1e-6)
   end
   if ps = 3
     let failures = failures + (bad ne 1)
@@ -399,11 +353,7 @@ if failures = 0 & bad = 0
   let code_1000 = code_lo + (code_hi - code_lo)*(1/f_lo - 0.001)/(1/f_lo - 1/f_hi)
 
   echo "fmin_mhz = $&fmin"
-  echo "fmin_margin_pct = $&fmin_margin"
   echo "fmax_mhz = $&fmax"
-  echo "fmax_margin_pct = $&fmax_margin"
-  echo "step_ratio = $&step_ratio"
-  echo "balance_mv = $&balance"
   echo "overlap_pct = $&overlap"
   echo "span_min_pct = $&span_min"
   echo "span_max_pct = $&span_max"
@@ -422,9 +372,7 @@ if failures = 0 & bad = 0
   while i < 32
     let x0 = fa[i]
     let x1 = fb[i]
-    let x2 = fc[i]
     echo "f0_mhz_band$&i = $&x0"
-    echo "f128_mhz_band$&i = $&x2"
     echo "f255_mhz_band$&i = $&x1"
     let i = i + 1
   end

@@ -87,8 +87,7 @@ def test_device_names_skip_parts_and_totals():
     ("xbias.xo_dac", "bias"), ("xbias.xrf", "bias"), ("xbias.xbyp_p", "bias"), ("xdac.xmped", "dac"), ("xlpf.xr2", "filter"),
     ("xvco.xcref", "vi_mirror"), ("xvco.xmpn", "vi_mirror"),
     ("xvco.xmpd", "vi_mirror"), ("xvco.xmi1", "vi_mirror"), ("xvco.xrref", "vi_mirror"), ("xvco.xmnf2", "vi_mirror"),
-    ("xvco.xmps1", "ring"), ("xvco.xmpsf2", "ring"), ("xvco.xmnsf3", "ring"), ("xvco.xmnw3", "ring"),
-    ("xvco.xmpfd", "vi_mirror"), ("xvco.xrfn", "vi_mirror"), ("xvco.xmbyp_p", "vi_mirror"), ("xvco.xmsw2_4", "ring"), ("xvco.xmkp1_0", "ring"),
+    ("xvco.xmps1", "ring"), ("xvco.xmnw3", "ring"), ("xvco.xmsw2_4", "ring"), ("xvco.xmkp1_0", "ring"),
     ("xvco.xmt3bn", "ring"), ("xvco.xmdl2p", "ring"), ("xobuf.x3n", "other"), ("xvco.xsub.xm1", "other")])
 def test_sources(device, source):
     assert noise.source_of(device) == source
@@ -251,32 +250,21 @@ def test_ring_flicker_follows_the_cycle_mean():
 
 # sensitivity and search
 
-def test_sensitivity_solves_every_gate_line():
-    slopes = (-1.5e9, 3.1e9, -2.9e9, 6.0e9)
-    base = (8e8, 1.136, 0.859, 1.140, 0.852)
+def test_sensitivity_solves_both_gates():
+    kp, kn = -1.5e9, 3.1e9
+    base = (8e8, 1.136, 0.859)
 
-    def moved(*steps):
-        return (base[0] + sum(k * d for k, d in zip(slopes, steps)),) + tuple(v + d for v, d in zip(base[1:], steps))
+    def moved(dp, dn):
+        return (base[0] + kp * dp + kn * dn, base[1] + dp, base[2] + dn)
 
-    # each perturbation also moves the lines it feeds, as the mirrors do
-    runs = [moved(-1.8e-3, 1.05e-3, 0, 0), moved(0, -1.06e-3, 0, 0), moved(0, 0, -2.1e-3, 1.2e-3), moved(0, 0, 0, -0.9e-3)]
-    found = noise.solve_sensitivity([(run, base) for run in runs])
-    assert found == pytest.approx(slopes, rel=1e-9)
-    found = noise.solve_sensitivity([(run, base) for run in reversed(runs)])
-    assert found == pytest.approx(slopes, rel=1e-9)
+    found = noise.solve_sensitivity([(moved(-1.8e-3, 1.05e-3), base), (moved(0, -1.06e-3), base)])
+    assert found == pytest.approx((kp, kn), rel=1e-9)
 
 
 def test_sensitivity_fails_on_dependent_runs():
     base = (8e8, 1.0, 0.8)
     with pytest.raises(noise.NoiseError):
         noise.solve_sensitivity([((8.1e8, 1.001, 0.801), base), ((8.2e8, 1.002, 0.802), base)])
-
-
-def test_sensitivity_fails_on_missing_lines():
-    base = (8e8, 1.0, 0.8, 1.1, 0.8)
-    with pytest.raises(noise.NoiseError):
-        noise.solve_sensitivity([((8.1e8, 1.001, 0.801), base[:3]), ((8.2e8, 1.002, 0.803), base[:3]),
-                                 ((8.2e8, 1.0, 0.8), base[:3]), ((8.2e8, 1.0, 0.8), base[:3])])
 
 
 def test_quadratic_root():

@@ -33,11 +33,6 @@ CODE_PROBES = (64, 128, 192)
 SLOWEST_HZ = 450e6
 PERTURB_A = 2e-6
 
-# starving gate lines of the ring: tuning vbp and vbn, fixed vbpf and vbnf behind their filters
-GATES = ("vbp", "vbn", "vbpf", "vbnf")
-# perturbing current source and its node for each line, in GATES order
-PERTURB_NODES = {"ipp": "vbp", "ipn": "vbn", "ipfp": "vbpr", "ipfn": "vbnr"}
-
 # impulse sensitivity run
 KICKS = 20
 KICK_SPACING = 3
@@ -184,7 +179,7 @@ def device_of(vector):
     return None
 
 
-RING_DEVICE = re.compile(r"x(mp[sw]|mn[sw]|mpsf|mnsf)\d+$|x(msw|mkn|mkp)\d+_\d+$|xmt\d[ab][np]$|xmdl\d[np]$|xmb[de]\d[np]$")
+RING_DEVICE = re.compile(r"x(mp[sw]|mn[sw])\d+$|x(msw|mkn|mkp)\d+_\d+$|xmt\d[ab][np]$|xmdl\d[np]$|xmb[de]\d[np]$")
 
 
 # ring nets of pll_vco: stage, bank, decode and tap-buffer nodes
@@ -392,45 +387,45 @@ def ring_frequency_noise(phases, gamma, white_a2, flicker_a2, q_max, stages=RING
 
 
 def solve_sensitivity(runs):
-    """df/dv of each starving gate line from as many perturbations as lines, each a (moved, reference) pair
-    of (f, v1, v2, ...)."""
+    """df/dvbp and df/dvbn from two perturbations, each a (moved, reference) pair of (f, vbp, vbn)."""
     rows, rhs = [], []
     for plus, minus in runs:
-        if len(plus) != len(runs) + 1 or len(minus) != len(runs) + 1:
-            raise NoiseError(f"{len(runs)} perturbations need {len(runs)} gate lines each")
-        rows.append([a - b for a, b in zip(plus[1:], minus[1:])])
+        rows.append([plus[1] - minus[1], plus[2] - minus[2]])
         rhs.append(plus[0] - minus[0])
     matrix = np.array(rows)
-    if not np.all(np.isfinite(matrix)) or abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** len(runs):
-        raise NoiseError("the perturbations do not move the gate lines independently")
-    return tuple(float(k) for k in np.linalg.solve(matrix, np.array(rhs)))
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.max(np.abs(matrix)) ** 2 or not np.all(np.isfinite(matrix)):
+        raise NoiseError("the two perturbations do not move vbp and vbn independently")
+    kp, kn = np.linalg.solve(matrix, np.array(rhs))
+    return float(kp), float(kn)
 
 
 # runs
 
 def transient_runs(folder, corner, name, band, vctrl, runs, timing, slowest_hz):
     """Ring runs in one ngspice, each as (label, {source: dc value}), with the settings carried over from
-    run to run; f and the gate lines are averaged over whole periods after the settling time."""
+    run to run; f, vbp and vbn are averaged over whole periods after the settling time."""
     settle, periods, step = timing
     stop = settle + (periods + 2) / slowest_hz
     half = corner["vdd"] / 2
     lines = head(f"ring frequency, band {band}", corner, "ring.spice", {"band": band, "vctrl": vctrl})
-    lines += [f"{source} xvco.{node} 0 dc 0" for source, node in PERTURB_NODES.items()]
-    lines += ["* start from the metastable point with a small push on p1",
+    lines += ["ipp xvco.vbp 0 dc 0", "ipn xvco.vbn 0 dc 0",
+              "* start from the metastable point with a small push on p1",
               "istart 0 xvco.p1 pwl(0 0 10p 200u 60p 200u 70p 0)", ".control", "set num_threads=1", "set numdgt=12"]
     for label, settings in runs:
         for source, level in settings.items():
             lines.append(f"alter {source} dc = {level:.10g}")
         lines += [f"tran {step:.3g} {stop:.4e} 0 {step:.3g}",
                   f"meas tran ta when v(ring_out)={half} rise=1 td={settle:.4e}",
-                  f"meas tran tb when v(ring_out)={half} rise={periods + 1} td={settle:.4e}"]
-        lines += [f"meas tran {gate} avg v(xvco.{gate}) from=ta to=tb" for gate in GATES]
-        lines += [f"let f_{label} = {periods}/(tb - ta)"]
-        lines += [f"let {gate}_{label} = {gate}" for gate in GATES]
-        lines += [f"print f_{label} " + " ".join(f"{gate}_{label}" for gate in GATES), "destroy all"]
+                  f"meas tran tb when v(ring_out)={half} rise={periods + 1} td={settle:.4e}",
+                  "meas tran vbp avg v(xvco.vbp) from=ta to=tb",
+                  "meas tran vbn avg v(xvco.vbn) from=ta to=tb",
+                  f"let f_{label} = {periods}/(tb - ta)",
+                  f"let vbp_{label} = vbp", f"let vbn_{label} = vbn",
+                  f"print f_{label} vbp_{label} vbn_{label}", "destroy all"]
     lines += [".endc", ".end"]
     text = ngspice(folder, name, lines)
-    return {label: tuple(value(text, f"{key}_{label}") for key in ("f",) + GATES) for label, _ in runs}
+    return {label: (value(text, f"f_{label}"), value(text, f"vbp_{label}"), value(text, f"vbn_{label}"))
+            for label, _ in runs}
 
 
 def band_levels(band, vdd):
@@ -501,32 +496,23 @@ def quadratic_root(x, y, target):
 
 
 def sensitivity(folder, corner, band, vctrl, log):
-    """Frequency at the operating point, and df/dv of each gate line from a small current drawn from it
-    (from the diode ahead of the filter on a fixed line, which then moves the line at DC)."""
+    """Frequency at the operating point, and df/dvbp and df/dvbn from a small current drawn from each node."""
     levels = band_levels(band, corner["vdd"])
-    runs = [("base", {"vring": vctrl, **levels})]
-    previous = None
-    for source in PERTURB_NODES:
-        settings = {source: PERTURB_A}
-        if previous:
-            settings[previous] = 0
-        runs.append((source, settings))
-        previous = source
+    runs = [("base", {"vring": vctrl, **levels}), ("p", {"ipp": PERTURB_A}), ("n", {"ipp": 0, "ipn": PERTURB_A})]
     measured = transient_runs(folder, corner, "sensitivity", band, vctrl, runs, SENSITIVITY_RUN, 0.9 * F_TARGET)
-    slopes = solve_sensitivity([(measured[source], measured["base"]) for source in PERTURB_NODES])
-    log(f"band {band}: {measured['base'][0] / 1e6:.3f} MHz at vctrl {vctrl:.4f} V; "
-        + ", ".join(f"df/d{gate} = {k / 1e6:.1f} MHz/V" for gate, k in zip(GATES, slopes)))
-    return measured["base"], slopes
+    kp, kn = solve_sensitivity([(measured["p"], measured["base"]), (measured["n"], measured["base"])])
+    log(f"band {band}: {measured['base'][0] / 1e6:.3f} MHz at vctrl {vctrl:.4f} V; df/dvbp = {kp / 1e6:.1f} MHz/V, "
+        f"df/dvbn = {kn / 1e6:.1f} MHz/V")
+    return measured["base"], kp, kn
 
 
-def tuning_noise(folder, corner, band, code, slopes):
+def tuning_noise(folder, corner, band, code, kp, kn):
     """.noise of the tuning path at the operating point, read as the ring's frequency noise through the
-    sensitivities to the starving gate lines."""
+    sensitivities to the two starving gate voltages."""
     lines = head("tuning path noise", corner, "path.spice", {"band": band, "code": code})
     lines += ["* spare input for .noise", "vin in 0 dc 0 ac 1", "rin in 0 1k",
               "* frequency deviation in Hz, a weighted sum of the gate voltages",
-              f"efreq freq 0 poly({len(GATES)}) " + " ".join(f"xvco.{gate} 0" for gate in GATES)
-              + " 0 " + " ".join(f"{k:.8e}" for k in slopes),
+              f"efreq freq 0 poly(2) xvco.vbp 0 xvco.vbn 0 0 {kp:.8e} {kn:.8e}",
               ".control", "set num_threads=1", "set filetype=binary", "op",
               "let vc = v(vctrl)", "echo \"vctrl_op = $&vc\"",
               f"noise v(freq) vin {NOISE_SWEEP}", "setplot previous", "write tuning_noise.raw", ".endc", ".end"]
@@ -636,13 +622,13 @@ def noise_keys(corner, folder):
 
     codes, vctrls = code_map(folder, corner)
     band, code, vctrl = find_operating_point(folder, corner, codes, vctrls, log)
-    base, slopes = sensitivity(folder, corner, band, vctrl, log)
+    base, kp, kn = sensitivity(folder, corner, band, vctrl, log)
     f_op = base[0]
     if abs(f_op / F_TARGET - 1) > 0.01:
         raise NoiseError(f"band {band}, code {code} runs at {f_op / 1e6:.2f} MHz, over 1% from {F_TARGET / 1e6:.0f} MHz")
 
     # tuning path
-    vctrl_op, names, data = tuning_noise(folder, corner, band, code, slopes)
+    vctrl_op, names, data = tuning_noise(folder, corner, band, code, kp, kn)
     if abs(vctrl_op - vctrl) > 2e-3:
         raise NoiseError(f"vctrl at code {code} is {vctrl_op:.4f} V against {vctrl:.4f} V interpolated")
     frequency, groups = by_source(names, data)
@@ -689,9 +675,8 @@ def noise_keys(corner, folder):
     keys["detector_noise_ps"] = f"{DETECTOR_NOISE_PS:g}"
 
     figures = {"noise_band": band, "noise_code": code, "noise_vctrl_v": f"{vctrl_op:.4f}",
-               "noise_f_mhz": f"{f_op / 1e6:.4f}",
-               **{f"noise_dfd{gate}_mhz_per_v": f"{k / 1e6:.2f}" for gate, k in zip(GATES, slopes)},
-               "noise_gamma_rms": f"{gamma_rms:.4f}",
+               "noise_f_mhz": f"{f_op / 1e6:.4f}", "noise_dfdvbp_mhz_per_v": f"{kp / 1e6:.2f}",
+               "noise_dfdvbn_mhz_per_v": f"{kn / 1e6:.2f}", "noise_gamma_rms": f"{gamma_rms:.4f}",
                "noise_gamma_dc": f"{gamma_dc:.4f}", "noise_q_max_fc": f"{q_max * 1e15:.1f}",
                "noise_edge_fit_fs": f"{residual * 1e15:.2f}"}
     for source in SOURCES[1:]:
