@@ -196,7 +196,7 @@ Review of the updated plan
 Review of the drawn VCO and the model's rows
 --------------------------------------------
 
-The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built. V1 to V5, K1 and K2 belong to the redrawn VCO and the transistor checks, which are not built yet, so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
+The release with the drawn VCO was reviewed after it landed, by reading its netlists, layout script, logic, benches and CI output, with model runs that changed one thing at a time, ngspice runs of the extracted VCO with the rails' resistance added by hand, copies of CI's ten-cycle deck with a planted slip, and the flow's synthesis by module. The M, D and K findings below are built, and so is V3's logic. V1, V2, V4 and V5 belong to the redrawn VCO: it is drawn, and passes its own sign-off, but it is not merged, because bench model and bench loop found no operating point at ss_hot on it (note "Redrawn VCO: no operating point at ss_hot in the joined decks"), so each stands in ``signoff/pending`` under its own key. Model figures are from ``pll_model rows --seeds 8 --jitter`` on the block files in ``tests/cases``, which bench model wrote on 21 December at 23:30 to 23:33 UTC, and loop figures from design runs of bench loop on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -314,4 +314,4 @@ Review of the plan after the third review
      - The range sized for 40 K cannot hold lock over the whole temperature range.
      - serious
      - temp_hold drifts 40 K inside -40 to 125 C at every corner; relock past that is for the redraw.
-     - temp_hold at three corners (0 runs lost); the relock past 40 K is not built yet.
+     - temp_hold at three corners (0 runs lost); rows ``drift_held``, ``drift_relock`` and ``drift_relock_time`` on the model's drift runs to the ends of the range and on runs made steeper until the code rails, which relock by themselves (note "Loop model: drift past what the lock holds, and the relock"), and the datasheet's paragraph on the drift the lock holds.
