@@ -266,7 +266,7 @@ The release with the drawn VCO was reviewed after it landed, by reading its netl
      - The model-row fault caught nothing and cost a quarter of the sign-off.
      - serious
      - A DAC weight slip stopped bench model at its noise check at every corner, so the fault is the first section's capacitor at ten times its value on the resized filter, named on response_share (note "The circuit fault that moves a model row").
-     - Fault ``lpf_cap_mult`` in the faults group; design runs under it read response_share 0.679, 0.557 and 0.793.
+     - Fault ``lpf_cap_mult`` in the faults group; design runs under it read response_share 0.679, 0.557 and 0.793. The row now comes from bench share, which measures the filter with bench model's own deck and fit and runs the model's response on its poles in about 16 s a corner, so the fault no longer reruns bench model (note "The circuit fault that moves a model row").
    * - K5
      - Matching was judged only on the duty cycle.
      - moderate

@@ -102,7 +102,8 @@ def source_text(row, netlists, benches=None):
         drawn = f"extracted {', '.join(cells) or 'pll_vco'}, other blocks schematic"
     else:
         drawn = ", ".join(kinds)
-    if bench == "model":
+    # bench share runs the model's response on the filter it measures
+    if bench in ("model", "share"):
         return f"model on block parameters measured from the netlists ({drawn})"
     return drawn or "logic"
 
