@@ -16,6 +16,7 @@ Experiment::Experiment(const Blocks& blocks, const RunSettings& settings) : bloc
   options.rc_filter = settings.rc_filter;
   options.separate_sources = settings.separate_sources;
   options.track_dither = settings.track_dither;
+  options.ring_start_phase = settings.ring_start_phase;
   pll_ = std::make_unique<Pll>(blocks, make_control_logic(settings.taps), options);
   pll_->on_cycle = [this](const CycleView& view) {
     lock_events_.add(pll_->logic().locked());

@@ -18,6 +18,7 @@ struct RunSettings {
   uint64_t seed = 1;
   int quantizer = -1;     // the control register's step field, -1 for its reset value
   int divide_ratio = 16;
+  double ring_start_phase = 0;  // the divider's first count already run at the ring's start, 0 to 1
   bool separate_sources = false;
   bool track_dither = true;
 };

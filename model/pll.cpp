@@ -16,6 +16,8 @@ Pll::Pll(const Blocks& blocks, std::unique_ptr<Logic> logic, const PllOptions& o
       detector_(blocks.bpd_offset_ps, options.device_noise ? blocks.detector_noise_ps : 0, options.seed * 7 + 1),
       reference_(1 / options.reference_hz, options.seed * 7 + 2),
       dither_filter_(blocks.pole1_hz, blocks.pole2_hz) {
+  if (!(options.ring_start_phase >= 0 && options.ring_start_phase < 1))
+    throw std::invalid_argument("the ring's start phase must be at least 0 and under 1");
   reference_.set_jitter_ps(options.reference_jitter_ps);
   divider_.set_delay_ps(blocks.div_delay_ps);
 
@@ -57,7 +59,7 @@ Pll::Pll(const Blocks& blocks, std::unique_ptr<Logic> logic, const PllOptions& o
     filter_.settle(input_v_);
     time_ = -period / 2;
     running_ = options.bias_ready;
-    remaining_ = divider_.ratio();
+    remaining_ = divider_.ratio() * (1 - options.ring_start_phase);
   }
 }
 
@@ -82,10 +84,12 @@ double Pll::ring_hz(double vctrl, double* slope) const {
   return f;
 }
 
+// The ring's phase against the reference when it starts is set by the bias's start-up, which noise and
+// drift move by far more than a reference period, so the cold start runs sweep it.
 void Pll::start_ring(double at) {
   running_ = true;
   time_ = std::max(time_, at);
-  remaining_ = divider_.ratio();
+  remaining_ = divider_.ratio() * (1 - options_.ring_start_phase);
 }
 
 // Ring phase from the filter's exact state: f(v) is taken linear about the interval's first vctrl,

@@ -34,6 +34,8 @@ struct PllOptions {
   int band = -1;                // band of the ring when the logic has no band output of its own (-1: logic's)
   double start_code = -1;       // settled filter and a divider edge on reference edge 0 (-1: from code 0)
   bool bias_ready = false;      // the ring runs settled from the start, not from bias_startup_us after bias_en
+  double ring_start_phase = 0;  // fraction of the divider's first count already run when the ring starts, 0 to 1
+                                // (not with start_code)
   bool separate_sources = false;  // one generator a noise source, for their shares; else one for their sum
   bool track_dither = false;    // follow the modulator's own share of the detector input
 };

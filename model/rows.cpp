@@ -36,6 +36,7 @@ constexpr long kFreezeRamp = 100000;     // 2 ms
 constexpr long kReturnWait = 20000;      // freeze cleared to the return window (400 us)
 constexpr double kLockLimitUs = 2000;
 constexpr long kColdHold = 1280;        // 25.6 us past the lock flag
+constexpr int kStartPhases = 40;         // the ring's start phases over one divided period
 // A 40 K drift over 1 ms (12% of the first cut's ring) lost lock in tracking with the code well inside
 // its range, so the drift runs over 10 ms and measures the tuning range.
 constexpr long kDriftRamp = 500000;      // 10 ms
@@ -749,27 +750,34 @@ int run_rows(const Blocks& blocks, const RowSettings& settings) {
   print("lpf_pole2_mhz", blocks.pole2_hz / 1e6);
   print("response_share_8lags", response_share(blocks, 1, 8), "%.4f");
 
-  // cold start, each run held 25.6 us past its lock flag to count early losses
+  // Cold start at every N, each seed from kStartPhases phases of the ring against the reference, each
+  // run held 25.6 us past its lock flag to count early losses
   if (settings.runs("lock")) try {
     LockTally tally;
     std::vector<double> worst;
     std::string missed;
-    for (int n : {12, 16, 20}) {
-      std::vector<double> times;
-      for (int seed = 1; seed <= settings.seeds; seed++) {
-        RunSettings run;
-        run.divide_ratio = n;
-        run.seed = 600 + seed;
-        run.quantizer = quantizer;
-        Experiment experiment(blocks, run);
-        times.push_back(experiment.start(kLockLimitUs));
-        if (experiment.start_locked()) experiment.run(kColdHold, false);
-        else missed += " N = " + std::to_string(n) + " seed " + std::to_string(run.seed) + ",";
-        finish(experiment, tally);
-      }
+    for (int n = 12; n <= 20; n++) {
+      double longest = -1, longest_phase = 0;
+      long longest_seed = 0;
+      for (int phase = 0; phase < kStartPhases; phase++)
+        for (int seed = 1; seed <= settings.seeds; seed++) {
+          RunSettings run;
+          run.divide_ratio = n;
+          run.seed = 600 + seed;
+          run.quantizer = quantizer;
+          run.ring_start_phase = double(phase) / kStartPhases;
+          Experiment experiment(blocks, run);
+          const double time = experiment.start(kLockLimitUs);
+          if (time > longest) longest = time, longest_phase = run.ring_start_phase, longest_seed = long(run.seed);
+          if (experiment.start_locked()) experiment.run(kColdHold, false);
+          else missed += " N = " + std::to_string(n) + " seed " + std::to_string(run.seed) + ",";
+          finish(experiment, tally);
+        }
       const std::string name = "lock_us_n" + std::to_string(n);
-      print(name.c_str(), largest(times), "%.2f");
-      worst.push_back(largest(times));
+      print(name.c_str(), longest, "%.2f");
+      std::printf("# %s: the longest of %d phases and %d seeds, at phase %.3f, seed %ld\n", name.c_str(), kStartPhases,
+                  settings.seeds, longest_phase, longest_seed);
+      worst.push_back(longest);
     }
     print("lock_us", largest(worst), "%.2f");
     if (!missed.empty()) {

@@ -755,6 +755,32 @@ int main(int argc, char** argv) {
     const double expected = 100 - 1000 * 246 / 65536.0;
     check("hook_forced_detector", std::fabs(forced - expected) < 0.1,
           text("integral %.2f codes against %.2f", forced, expected));
+
+    // The ring's start phase moves the divider's edges earlier by that fraction of N ring periods.
+    // The code reads 0 under reset, where the ring runs at 875 MHz, so a quarter of the count at
+    // N = 20 is 5.714 ns at the first reference edge.
+    auto first_phase_ns = [&](double start_phase) {
+      CoreSettings core;
+      core.band = 20;
+      core.preset_code = 100;
+      PllOptions options;
+      options.device_noise = false;
+      options.band = 20;
+      options.bias_ready = true;
+      options.ring_start_phase = start_phase;
+      Pll pll(blocks, make_core_logic(core), options);
+      double phase = NAN;
+      pll.on_cycle = [&phase](const CycleView& view) {
+        if (view.cycle == 0) phase = view.phase_error_s * 1e9;
+      };
+      pll.run(1);
+      return phase;
+    };
+    const double quarter = first_phase_ns(0.25), half = first_phase_ns(0.5);
+    check("hook_ring_start_phase", std::fabs(quarter - half - 0.25 * 20 / 0.875) < 0.01,
+          text("first edge %.3f ns at a quarter of the count against %.3f ns at a half", quarter, half));
+    check("hook_ring_start_phase_out_of_range_fails",
+          throws([&] { first_phase_ns(1); }) && throws([&] { first_phase_ns(-0.1); }) && throws([&] { first_phase_ns(NAN); }));
   }
 
   // cold start with the detector held one way never locks: the limit comes back, and the run goes on

@@ -154,7 +154,7 @@ Every row of the specification, with its limit, figures by corner, source (model
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02532 | schematic | bench dac, CI, commit b361240 |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.006892 | schematic | bench dac, CI, commit b361240 |
 
-In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 13.8 us at every corner, calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
+In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model's cold start misses 20 us at some start phases of the ring (49.1 us at tt, N = 14, 31.5 us at ss_hot, N = 16, and 20.3 us at ff_cold, over 40 phases at every N), because acquisition can leave the integral on the wrong side of a lock code far from 128. The model calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
 ## Blocks
 

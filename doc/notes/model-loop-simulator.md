@@ -43,7 +43,7 @@ A crash, an unreadable or incomplete blocks file, a record that cannot be measur
 
 | Row | Run |
 |---|---|
-| lock_us | reset release to lock flag at N = 12, 16 and 20, worst of the seeds; each run is held 25.6 us past its lock to count early losses |
+| lock_us | reset release to lock flag at every N from 12 to 20, worst of 40 start phases of the ring against the reference and of the seeds; each run is held 25.6 us past its lock to count early losses |
 | bw_1ps_mhz, bw_2ps_mhz | N = 16, 1 ms after enable, then 2^18 cycles: -3 dB of the cross-spectrum of the reference's jitter and the divider's phase |
 | g_error_pct | mean g of those windows against G = nkt_ps_n16 times 2p(0), worst of the two |
 | g_settle_us | enable to g staying within 10% of the run's own G over 1.2 ms, worst of the seeds, from g preset 1.0 (and 0.6 and 1.5 G beside it) |
