@@ -315,3 +315,8 @@ Review of the plan after the third review
      - serious
      - temp_hold drifts 40 K inside -40 to 125 C at every corner; relock past that is for the redraw.
      - temp_hold at three corners (0 runs lost); rows ``drift_held``, ``drift_relock`` and ``drift_relock_time`` on the model's drift runs to the ends of the range and on runs made steeper until the code rails, which relock by themselves (note "Loop model: drift past what the lock holds, and the relock"), and the datasheet's paragraph on the drift the lock holds.
+   * - S1
+     - Cold start from another phase of the ring took 49.1 us at tt.
+     - serious
+     - Whole slipped cycles extend the detector during acquisition; lock detection from gear 6.
+     - cold_start over 40 ring phases at every N.

@@ -8,7 +8,8 @@ export PLATFORM = sky130hd
 
 # synthesis
 export VERILOG_FILES = $(addprefix $(PROJECT_DIR)/rtl/,loop_filter.sv dsm.sv gain_lms.sv pll_core.sv \
-                         freq_count.sv band_search.sv lock_detect.sv sequencer.sv pll_ctrl.sv)
+                         freq_count.sv band_search.sv lock_detect.sv cycle_slip.sv sequencer.sv \
+                         pll_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = TAPS 8 LAG 1
 export SDC_FILE = $(FLOW_DIR)/pll_ctrl.sdc

@@ -1,7 +1,7 @@
 # Logic: lint, Icarus benches, d_cosim smoke deck, synthesis check
 
 RTL_CORE_SOURCES := rtl/loop_filter.sv rtl/dsm.sv rtl/gain_lms.sv rtl/pll_core.sv
-RTL_SOURCES := $(RTL_CORE_SOURCES) rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv \
+RTL_SOURCES := $(RTL_CORE_SOURCES) rtl/freq_count.sv rtl/band_search.sv rtl/lock_detect.sv rtl/cycle_slip.sv \
                rtl/sequencer.sv rtl/pll_ctrl.sv
 RTL_BUILD   ?= build/rtl
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -20,13 +20,14 @@ rtl-lint: $(RTL_SOURCES) rtl/pll_cosim.v
 	verilator --lint-only -Wall --top-module pll_ctrl -GTAPS=1 $(RTL_SOURCES)
 
 # One Icarus bench for each block; each prints PASS and FAIL lines and a closing tally.
-RTL_UNIT_BENCHES := units core estimator freq_count band_search lock_detect sequencer pll_ctrl
+RTL_UNIT_BENCHES := units core estimator freq_count band_search lock_detect cycle_slip sequencer pll_ctrl
 RTL_BENCH_SOURCES_units       := rtl/loop_filter.sv rtl/dsm.sv
 RTL_BENCH_SOURCES_core        := $(RTL_CORE_SOURCES)
 RTL_BENCH_SOURCES_estimator   := rtl/gain_lms.sv
 RTL_BENCH_SOURCES_freq_count  := rtl/freq_count.sv
 RTL_BENCH_SOURCES_band_search := rtl/freq_count.sv rtl/band_search.sv
 RTL_BENCH_SOURCES_lock_detect := rtl/lock_detect.sv
+RTL_BENCH_SOURCES_cycle_slip  := rtl/cycle_slip.sv
 RTL_BENCH_SOURCES_sequencer   := rtl/sequencer.sv
 RTL_BENCH_SOURCES_pll_ctrl    := $(RTL_SOURCES)
 

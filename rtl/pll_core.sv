@@ -27,7 +27,8 @@ module pll_core #(
   output logic [7:0]  code,
   output logic [4:0]  band,
   output logic [15:0] g,
-  output logic        converged, failed
+  output logic        converged, failed,
+  output logic        integral_railed
 );
 
   logic loading;
@@ -65,6 +66,7 @@ module pll_core #(
 
   assign code = loading ? integral_preset[23:16] : modulator_code;
   assign band = band_preset;
+  assign integral_railed = integral == '0 || integral == '1;
 
   gain_lms #(.TAPS(TAPS), .LAG(LAG), .G_RESET(G_RESET)) estimator (
     .clk, .rst_n,

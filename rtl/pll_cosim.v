@@ -20,7 +20,7 @@ module pll_cosim #(
   wire [7:0]  code;
   wire [4:0]  band;
   wire [15:0] g;
-  wire        converged, failed;
+  wire        converged, failed, integral_railed;
 
   pll_core #(.G_RESET(G_PRESET[15:0]), .BETA_RESET(BETA[15:0]), .ALPHA_RESET(ALPHA[15:0])) core (
     .clk             (digital_in[2]),
@@ -42,12 +42,13 @@ module pll_cosim #(
     .band            (band),
     .g               (g),
     .converged       (converged),
-    .failed          (failed)
+    .failed          (failed),
+    .integral_railed (integral_railed)
   );
 
   assign digital_out = {code, band};
 
   // not used by the analog deck
-  wire unused = &{1'b0, g, converged, failed};
+  wire unused = &{1'b0, g, converged, failed, integral_railed};
 
 endmodule

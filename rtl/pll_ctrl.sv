@@ -141,6 +141,7 @@ module pll_ctrl #(
   logic       search_start, search_done, slow_end, fast_end;
   logic       integral_load, lock_enable, estimating;
   logic [3:0] gear;
+  logic       early_extended, integral_railed;
 
   freq_count #(.WIDTH(10)) counter (
     .clk, .rst_n, .div_clk,
@@ -188,6 +189,16 @@ module pll_ctrl #(
 
   assign band_in_use = manual_band ? band_written : band_searched;
 
+  // whole slipped cycles turn the detector's decision during acquisition (state 3)
+  cycle_slip #(.WIDTH(10)) slips (
+    .clk, .rst_n,
+    .enable (state == 4'd3),
+    .count,
+    .integral_railed,
+    .early,
+    .early_extended
+  );
+
   // End of the last band search, kept from its done to the next done. band_search clears its own
   // flags at a start, and the integral's load value must follow those.
   always_ff @(posedge clk or negedge rst_n)
@@ -230,7 +241,7 @@ module pll_ctrl #(
     .ALPHA_RESET (AlphaReset)
   ) core (
     .clk, .rst_n,
-    .early,
+    .early           (early_extended),
     .band_preset     (band_in_use),
     .integral_preset (IntegralMid),
     .g_preset,
@@ -245,7 +256,8 @@ module pll_ctrl #(
     .code,
     .band,
     .g,
-    .converged, .failed
+    .converged, .failed,
+    .integral_railed
   );
 
 endmodule

@@ -1,7 +1,7 @@
 // Start-up and relock sequencer. After reset it starts the bias and waits until two successive
 // counts of the ring at a fixed band and code 128 agree, searches the band with the code held at
-// 128, loads the integral with 128.0 and runs the acquisition gears, then tracks and waits for
-// lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
+// 128, loads the integral with 128.0 and runs the acquisition gears, with lock detection over the
+// last of them, then tracks and waits for lock. A relock request, a new N or a loss of lock (which lock_detect also reports when lock
 // does not come) goes back to band search without a reset. The estimator runs from 2048 cycles
 // after each lock, so every relock restarts its step-size ladder from the kept taps, and freeze
 // still holds taps, g and 1/g.
@@ -51,6 +51,11 @@ module sequencer (
   // 0.1 code, and the slow return took cold start past 20 us in the model at N = 12.
   localparam int HoldGear = 2;
 
+  // Lock detection runs over the ladder's last four gears, so that its two windows can end as
+  // tracking begins. The loop holds its phase from gear 6 on (a proportional step of 8 codes),
+  // and a window that is not yet good only costs the lock flag one window.
+  localparam int LockGear = 6;
+
   // The estimator starts 2048 cycles (41 us) after lock. The loop is still settling from the
   // gears before that, and its high-pass states still hold their swings, which can drive a tap
   // to its rail at the first step size.
@@ -69,7 +74,7 @@ module sequencer (
                       (difference == 10'd0 || difference == 10'd1 || difference == 10'h3FF);
 
   assign integral_load = state == Off || state == BiasStart || state == BandSearch;
-  assign lock_enable   = state == Track;
+  assign lock_enable   = state == Track || (state == Acquire && gear <= 4'(LockGear));
 
   // registered, since it leaves the logic for the bias
   always_ff @(posedge clk or negedge rst_n)

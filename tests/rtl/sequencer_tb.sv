@@ -104,15 +104,16 @@ module sequencer_tb;
     // the start is taken one edge after it is set and done is registered, so 102 cycles here
     check($sformatf("acquire the cycle after the search reports done (%0d cycles)", cycles), cycles == 102);
 
-    // gear ladder: 9 down to 3, 32 cycles each, then track at gear 2 until lock
+    // gear ladder: 9 down to 3, 32 cycles each, lock detection from gear 6, then track at gear 2
+    // until lock
     for (int i = 0; i < 16; i++) gear_cycles[i] = 0;
     wrong = 0;
     while (state == 4'd3) begin
       gear_cycles[gear]++;
-      if (integral_load || lock_enable) wrong++;
+      if (integral_load || lock_enable != (gear <= 4'd6)) wrong++;
       @(negedge clk);
     end
-    check("acquire: no integral load, no lock detection", wrong == 0);
+    check("acquire: no integral load, lock detection over gears 6 to 3 alone", wrong == 0);
     check("gears 9 to 3, 32 cycles each",
           gear_cycles[9] == 32 && gear_cycles[8] == 32 && gear_cycles[3] == 32 && gear_cycles[2] == 0 &&
           gear_cycles[0] == 0 && gear_cycles[10] == 0);

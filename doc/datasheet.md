@@ -46,7 +46,7 @@ pll_vco (the ring with its band bank and V-to-I) is drawn in Magic (`layout/pll_
 | 7 | g | 4.12, read only | |
 | 8 | g preset | 4.12, used before the estimator runs, while it is off and after a failure | 4096 (1.0) |
 
-The sequencer states are 0 off, 1 bias start, 2 band search, 3 acquire and 4 track. Bias start counts the ring in the band in use (16 after reset) with the code at 128 over 64-cycle windows and ends when two successive counts of at least 16 edges differ by at most one, since a settled ring whose edges a window fall between two whole numbers alternates between them. After eight windows (10.24 us) band search starts anyway and status bit 11 is set. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. Before lock, four windows in a row with a count other than 64 raise loss of lock as well, so a loop whose lock never comes does not track forever. The estimator starts 2048 cycles after lock when it is enabled, and after every relock without freeze it restarts its step-size ladder from the kept taps. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
+The sequencer states are 0 off, 1 bias start, 2 band search, 3 acquire and 4 track. Bias start counts the ring in the band in use (16 after reset) with the code at 128 over 64-cycle windows and ends when two successive counts of at least 16 edges differ by at most one, since a settled ring whose edges a window fall between two whole numbers alternates between them. After eight windows (10.24 us) band search starts anyway and status bit 11 is set. After reset the loop starts by itself at N = 16. A write of a legal, different N or of the relock bit starts a relock, which always runs band search, even with freeze set, and loads the integral through its own port, so the taps, g and 1/g survive. Band search holds the code at 128 and walks the band by successive approximation on divider counts over windows of 16 to 64 cycles, then keeps the nearest band. Acquisition starts the integral at 128.0, or at 192.0 when band search ended on band 31 still counting slow (64.0 on band 0 still counting fast), with both loop steps shifted up by nine gears (the steps of g = 1.0), halving every 32 cycles. During acquisition the divider's count extends the detector's range by whole cycles: while the count runs ahead of one edge a reference cycle, the loop filter sees early, and while it runs behind, late, until the slipped cycles are made up. Without this the decisions wrap with the phase whenever the ring is off frequency, and the integral could leave the ladder on the wrong side of a lock code far from 128. Lock detection runs from gear 6, so its two windows can end as tracking begins. Tracking starts at gear 2 and drops to gear 0 when lock asserts. Lock asserts after two 64-cycle windows in a row in which the sign sum stays within 16 and the divider's Gray count, sampled on the falling reference edge, moved by exactly 64. Once locked, a count other than 64 or a code at a rail for a whole window drops lock and starts a relock. Before lock, four windows in a row with a count other than 64 raise loss of lock as well, so a loop whose lock never comes does not track forever. The estimator starts 2048 cycles after lock when it is enabled, and after every relock without freeze it restarts its step-size ladder from the kept taps. Its converged flag is judged after its last step-size gear, and a failure reloads the taps from g preset and holds 1/g at its reciprocal.
 
 A die that warms or cools after lock moves the ring, and the code follows it. In the model on the block files of tests/cases (`pll_model rows`, group relock, commit aa40549, with the 40 K tables' drift carried on linearly past 40 K), the lock held a drift at 4 K/ms from each corner's temperature to the far end of -40 to 125 °C, 98 K up and 67 K down at tt and 165 K at ss_hot and ff_cold. A larger drift than the lock holds rails the code and ends in a loss of lock. The loss bit is set and the sequencer relocks by itself in the band nearest code 128, 11.2 to 12.5 us after the loss in the same runs with the drift steepened, and the estimator restarts (converged again 1.68 ms later). pll_recover treats it as any other loss (the note "Loop model: drift past what the lock holds, and the relock").
 
@@ -154,7 +154,7 @@ Every row of the specification, with its limit, figures by corner, source (model
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02532 | schematic | bench dac, CI, commit b361240 |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.006892 | schematic | bench dac, CI, commit b361240 |
 
-In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model's cold start misses 20 us at some start phases of the ring (49.1 us at tt, N = 14, 31.5 us at ss_hot, N = 16, and 20.3 us at ff_cold, over 40 phases at every N), because acquisition can leave the integral on the wrong side of a lock code far from 128. The model calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
+In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 17.7 us from every one of 40 start phases of the ring against the reference, at every N from 12 to 20 and every corner (model run on the block files in tests/cases). The model calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
 ## Blocks
 
