@@ -189,19 +189,20 @@ The bias feeds the DAC, the V-to-I and the ring from one degenerated output diod
 
 pll_ctrl (eight taps, lag 1) goes through the kit's stock OpenROAD flow on sky130hd with `make flow`: `flow/config.mk` and `flow/pll_ctrl.sdc`, timed and repaired at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, on the 50 MHz reference and the 125 MHz divider count clock. Both half-cycle paths of the loop are constrained against the falling reference edge: early as an input delay (2.0 ns max, 0.25 ns min), which must pass the loop filter and the modulator into the code register by the next rising edge, and the code as an output delay into the DAC's falling-edge register (1.0 ns max, -0.2 ns min). The script prints the worst setup and hold slack over both corners, the slack of each half-cycle path by name and the router's violations (the note "The logic in the stock flow").
 
-Bench flow of `signoff/pll.toml` runs the same script in CI, on all the machine's cores, and prints the cells of each module after synthesis. In a design run on two cores (`benches/flow/flow.py` on commit 939988f with the placement settings of this release, 1347 s, 41.7 CPU minutes, most of it in detailed routing) synthesis with Booth multipliers and carry-save trees mapped into gates (the note "Full adders in the estimator's FIR") gave 37,021 routed cells with 216,300 um^2 of cell area, and the routed logic on OpenRCX parasitics met all three flow rows: worst setup slack +1.910 ns (the early path +2.494 ns, the code's path +4.014 ns), worst hold slack +0.111 ns, and 0 routing violations.
+Bench flow of `signoff/pll.toml` runs the same script in CI, on all the machine's cores, and prints the cells of each module after synthesis. In a design run on eight cores (`signoff sim signoff/pll.toml flow` on the logic of commit dc397e3) synthesis with Booth multipliers and carry-save trees mapped into gates (the note "Full adders in the estimator's FIR") gave 37,599 routed cells with 219,300 um^2 of cell area, and the routed logic on OpenRCX parasitics met all three flow rows: worst setup slack +1.587 ns (the early path +1.746 ns, the code's path +3.900 ns), worst hold slack +0.108 ns, and 0 routing violations.
 
 | Module | Cells after synthesis |
 |---|---|
 | gain_lms | 31,413 |
-| loop_filter | 2,743 |
+| loop_filter | 2,727 |
+| pll_ctrl (registers and glue) | 569 |
 | dsm | 568 |
-| pll_ctrl (registers and glue) | 562 |
-| band_search | 544 |
+| band_search | 558 |
+| sequencer | 488 |
 | lock_detect | 290 |
-| sequencer | 203 |
 | freq_count | 157 |
-| pll_core | 103 |
+| pll_core | 150 |
+| cycle_slip | 129 |
 
 The estimator's fast path along two fixed shapes takes about 11,900 of gain_lms's cells. With the single step-size ladder before it, gain_lms took 19,508 cells and the whole flow 28 CPU minutes on two cores (design run on the commit before it).
 
