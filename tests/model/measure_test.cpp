@@ -711,14 +711,16 @@ int main(int argc, char** argv) {
   // test conditions of the library, on pll_core started in lock at 1000 MHz (band 20, 1.25 MHz a code)
   {
     const Blocks blocks = read_blocks(write_blocks("test_blocks.txt", kBlocks));
-    // the loop at band 20 and code 100, out of reset and 200 cycles on
-    auto started = [](const Blocks& parameters) {
-      CoreSettings core;
-      core.band = 20;
-      core.preset_code = 100;
-      PllOptions options;
-      options.device_noise = false;
-      options.band = 20;
+    // pll_core at band 20 and code 100, without device noise
+    CoreSettings core;
+    core.band = 20;
+    core.preset_code = 100;
+    PllOptions quiet;
+    quiet.device_noise = false;
+    quiet.band = 20;
+    // the loop out of reset and 200 cycles on
+    auto started = [&](const Blocks& parameters) {
+      PllOptions options = quiet;
       options.start_code = 100;
       auto pll = std::make_unique<Pll>(parameters, make_core_logic(core), options);
       pll->run(2);
@@ -760,12 +762,7 @@ int main(int argc, char** argv) {
     // The code reads 0 under reset, where the ring runs at 875 MHz, so a quarter of the count at
     // N = 20 is 5.714 ns at the first reference edge.
     auto first_phase_ns = [&](double start_phase) {
-      CoreSettings core;
-      core.band = 20;
-      core.preset_code = 100;
-      PllOptions options;
-      options.device_noise = false;
-      options.band = 20;
+      PllOptions options = quiet;
       options.bias_ready = true;
       options.ring_start_phase = start_phase;
       Pll pll(blocks, make_core_logic(core), options);
