@@ -81,78 +81,78 @@ The default limits are 5000 cycles for lock (five times the specification's cold
 
 ## Results
 
-Every row of the specification, with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, from the whole CI run on commit b361240 (clean clone, `.ci/run`), written by `tools/results_table.py`; the README's table is the same. Rows with no figure are not measured, and `signoff/pending` says why. Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity function, not a measured figure.
+Every row of the specification, with its limit, figures by corner, source (model, schematic or extracted layout) and the run that made it, from the whole CI run on commit 9da437e (clean clone, `.ci/run`), written by `tools/results_table.py`; the README's table is the same. Rows with no figure are not measured, and `signoff/pending` says why. Random jitter is an estimate from .noise of the tuning path and the ring's impulse sensitivity function, not a measured figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | Other points | Source | Run |
 |---|---|---|---|---|---|---|---|
-| band_low | at most 600 MHz | 323.6 | 224.3 | 465.4 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| band_high | at least 1000 MHz | 1354 | 1030 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| band_overlap | at least 10 % | 73.59 | 69.02 | 77.08 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.723 | 2.161 | 1.865 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.78 | 2.13 | 1.863 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.723 | 2.161 | 1.865 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.78 | 2.13 | 1.863 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| gain_estimate | at most 10 % | 4.14 | 4.6 | 2.03 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| gain_settling | at most 400 us | 1091 | 1200 | 1004 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| single_tap_bias | at most 0.8 | 0.575 | 0.823 | 0.552 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| freeze_return | at most 10 % | 13.58 | 1.11 | 4.05 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| freeze_drift | no limit (stretch) | -40.59 | -32.46 | -20.58 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| cold_start | at most 20 us | 18.93 | 16.37 | 18.93 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| jitter | at most 15 ps | 16.17 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| jitter_stretch | at most 10 ps (stretch) | 16.17 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| lock_typical | at most 30 ps | 15.12 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| lock_corners | at most 30 ps | 15.12 | 14.23 | 17.04 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| model_agreement | at most 20 % | 9.83 | 0.98 | 4.09 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| reference_spur | at most -35 dBc | -59.92 | -67.5 | -57.83 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| analog_power | at most 22 mW | 16.8 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit b361240 |
-| logic_bench | at most 0 | 7 |  |  |  | configured | bench logic, CI, commit b361240 |
-| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit b361240 |
-| logic_setup_slack | at least 0 ns | 1.632 |  |  |  | configured | bench flow, CI, commit b361240 |
-| logic_hold_slack | at least 0 ns | 0.1108 |  |  |  | configured | bench flow, CI, commit b361240 |
-| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit b361240 |
-| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit b361240 |
-| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit b361240 |
-| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit b361240 |
-| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit b361240 |
-| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit b361240 |
-| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit b361240 |
-| bpd_offset | at most 5 ps | 0.02441 | 1.733 | 1.44 |  | schematic | bench bpd, CI, commit b361240 |
-| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit b361240 |
-| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit b361240 |
-| bpd_pin_skew | at least 49 ps, at most 51 ps | 50 | 50.22 | 50.11 |  | schematic | bench bpd, CI, commit b361240 |
-| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit b361240 |
-| dac_dnl | at most 0.5 LSB | 0.00934 | 0.01747 | 0.006142 |  | schematic | bench dac, CI, commit b361240 |
-| dac_carry | at most 0.5 LSB | 0.09678 | 0.0688 | 0.03295 |  | schematic | bench dac, CI, commit b361240 |
-| dac_match_carry | at most 0.5 LSB |  |  |  | tt sample 1: 0.1902; tt sample 2: 0.08378; tt sample 3: 0.1068; tt sample 4: 0.1285; tt sample 5: 0.0414; tt sample 6: 0.125; tt sample 7: 0.1525; tt sample 8: 0.2256; tt sample 9: 0.1887; tt sample 10: 0.1129 | schematic | bench dac_match, CI, commit b361240 |
-| bpd_match_offset | at most 5 ps |  |  |  | tt sample 1: 1.67; tt sample 2: 0.3136; tt sample 3: 1.638; tt sample 4: 1.438; tt sample 5: 0.991; tt sample 6: 3.038; tt sample 7: 1.493; tt sample 8: 1.146; tt sample 9: 1.483; tt sample 10: 1.222 | schematic | bench bpd_match, CI, commit b361240 |
-| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| drift_held | at least 40 K | 67 | 165 | 165 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| drift_relock | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| drift_relock_time | no limit (stretch) | 12.54 | 12.54 | 11.18 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.923 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit b361240 |
-| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.61 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit b361240 |
-| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit b361240 |
-| model_dac_step | at most 0.5 LSB | 0.03244 | 0.1148 | 0.04044 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit b361240 |
-| response_share | at least 0.98 | 0.9977 | 0.9898 | 0.9996 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench share, CI, commit b361240 |
-| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| loop_phase | at most 30 ps | 42.08 | 18.23 | 46.95 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| model_limit_cycle_amplitude | at most 50 % | 21.4 | 16.5 | 10.5 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| model_limit_cycle_period | at most 50 % (stretch) | 23.2 | 30 | 6.2 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit b361240 |
-| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.8 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1029 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.87 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 429.8 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1512 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.19 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit b361240 |
-| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit b361240 |
-| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit b361240 |
-| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit b361240 |
-| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 1.392 | schematic | bench bpd, CI, commit b361240 |
-| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 0.7568 | schematic | bench bpd, CI, commit b361240 |
-| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02532 | schematic | bench dac, CI, commit b361240 |
-| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.006892 | schematic | bench dac, CI, commit b361240 |
+| band_low | at most 600 MHz | 323.6 | 224.3 | 465.4 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| band_high | at least 1000 MHz | 1354 | 1030 | 1843 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| band_overlap | at least 10 % | 73.59 | 69.02 | 77.08 |  | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| bandwidth_ref1ps | at least 1.6 MHz, at most 2.4 MHz | 1.764 | 2.14 | 1.89 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| bandwidth_ref2ps | at least 1.6 MHz, at most 2.4 MHz | 1.765 | 2.03 | 1.873 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| bandwidth_ref1ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.764 | 2.14 | 1.89 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| bandwidth_ref2ps_stretch | at least 1.8 MHz, at most 2.2 MHz (stretch) | 1.765 | 2.03 | 1.873 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| gain_estimate | at most 10 % | 3.43 | 3.83 | 3.45 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| gain_settling | at most 400 us | 1014 | 1200 | 1200 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| single_tap_bias | at most 0.8 | 0.568 | 0.809 | 0.558 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| freeze_return | at most 10 % | 13.54 | 0.26 | 5.85 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| freeze_drift | no limit (stretch) | -53.49 | -39.46 | -25.25 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| cold_start | at most 20 us | 17.65 | 16.37 | 17.73 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| jitter | at most 15 ps | 16.05 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| jitter_stretch | at most 10 ps (stretch) | 16.05 |  |  |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| lock_typical | at most 30 ps | 15.12 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| lock_corners | at most 30 ps | 15.12 | 14.23 | 17.04 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| model_agreement | at most 20 % | 9.83 | 0.98 | 4.09 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| reference_spur | at most -35 dBc | -59.92 | -67.5 | -57.83 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| analog_power | at most 22 mW | 16.8 |  |  |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| duty_cycle | at least 45 %, at most 55 % |  |  |  | ss_hot sample 1: 51.23; ss_hot sample 2: 49.43; ss_hot sample 3: 47.85; ss_hot sample 4: 51.74; ss_hot sample 5: 49.3; ss_hot sample 6: 50.29; ss_hot sample 7: 50.41; ss_hot sample 8: 49.34; ss_hot sample 9: 49.79; ss_hot sample 10: 50.68 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 9da437e |
+| logic_bench | at most 0 | 7 |  |  |  | configured | bench logic, CI, commit 9da437e |
+| logic_reset | at most 0 | 0 |  |  |  | configured | bench reset, CI, commit 9da437e |
+| logic_setup_slack | at least 0 ns | 1.587 |  |  |  | configured | bench flow, CI, commit 9da437e |
+| logic_hold_slack | at least 0 ns | 0.1082 |  |  |  | configured | bench flow, CI, commit 9da437e |
+| logic_route | at most 0 | 0 |  |  |  | configured | bench flow, CI, commit 9da437e |
+| bias_startup | at most 1 us | 0.2972 | 0.3882 | 0.2582 |  | schematic | bench bias, CI, commit 9da437e |
+| div_ratio | at most 0 | 0 | 0 | 0 |  | schematic | bench div, CI, commit 9da437e |
+| div_measure | at least 1 | 1 | 1 | 1 |  | schematic | bench div, CI, commit 9da437e |
+| div_high_min | at least 5.5 ns | 6.017 | 6.046 | 6.006 |  | schematic | bench div, CI, commit 9da437e |
+| div_high_max | at most 10.5 ns | 10.02 | 10.04 | 10 |  | schematic | bench div, CI, commit 9da437e |
+| div_power | at most 1.5 mW | 0.4192 | 0.3888 | 0.4538 |  | schematic | bench div, CI, commit 9da437e |
+| bpd_offset | at most 5 ps | 0.02441 | 1.733 | 1.44 |  | schematic | bench bpd, CI, commit 9da437e |
+| bpd_aperture | at most 5 ps | 0.04883 | 0.04883 | 0.04883 |  | schematic | bench bpd, CI, commit 9da437e |
+| bpd_resolve | at least 1 | 1 | 1 | 1 |  | schematic | bench bpd, CI, commit 9da437e |
+| bpd_pin_skew | at least 49 ps, at most 51 ps | 50 | 50.22 | 50.11 |  | schematic | bench bpd, CI, commit 9da437e |
+| duty_measure | at least 39.9 %, at most 40.1 % |  |  |  | ss_hot sample 1: 40; ss_hot sample 2: 40; ss_hot sample 3: 40; ss_hot sample 4: 40; ss_hot sample 5: 40; ss_hot sample 6: 40; ss_hot sample 7: 40; ss_hot sample 8: 40; ss_hot sample 9: 40; ss_hot sample 10: 40 | extracted pll_vco, other blocks schematic | bench duty, CI, commit 9da437e |
+| dac_dnl | at most 0.5 LSB | 0.00934 | 0.01747 | 0.006142 |  | schematic | bench dac, CI, commit 9da437e |
+| dac_carry | at most 0.5 LSB | 0.09678 | 0.0688 | 0.03295 |  | schematic | bench dac, CI, commit 9da437e |
+| dac_match_carry | at most 0.5 LSB |  |  |  | tt sample 1: 0.1902; tt sample 2: 0.08378; tt sample 3: 0.1068; tt sample 4: 0.1285; tt sample 5: 0.0414; tt sample 6: 0.125; tt sample 7: 0.1525; tt sample 8: 0.2256; tt sample 9: 0.1887; tt sample 10: 0.1129 | schematic | bench dac_match, CI, commit 9da437e |
+| bpd_match_offset | at most 5 ps |  |  |  | tt sample 1: 1.67; tt sample 2: 0.3136; tt sample 3: 1.638; tt sample 4: 1.438; tt sample 5: 0.991; tt sample 6: 3.038; tt sample 7: 1.493; tt sample 8: 1.146; tt sample 9: 1.483; tt sample 10: 1.222 | schematic | bench bpd_match, CI, commit 9da437e |
+| temp_hold | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| drift_held | at least 40 K | 67 | 165 | 165 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| drift_relock | at most 0 | 0 | 0 | 0 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| drift_relock_time | no limit (stretch) | 9.98 | 9.98 | 8.62 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| lpf_pole1 | at least 7.2 MHz, at most 8.8 MHz | 7.923 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit 9da437e |
+| lpf_pole2 | at least 14.4 MHz, at most 17.6 MHz | 16.61 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit 9da437e |
+| lpf_measure | at most 1 % | 8.991e-05 |  |  |  | extracted pll_vco, other blocks schematic | bench lpf, CI, commit 9da437e |
+| model_dac_step | at most 0.5 LSB | 0.03244 | 0.1148 | 0.04044 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench model, CI, commit 9da437e |
+| response_share | at least 0.98 | 0.9977 | 0.9898 | 0.9996 |  | model on block parameters measured from the netlists (extracted pll_vco, other blocks schematic) | bench share, CI, commit 9da437e |
+| loop_count | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| loop_sign | at most 0 | 0 | 0 | 0 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| loop_phase | at most 30 ps | 42.08 | 18.23 | 46.95 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| model_limit_cycle_amplitude | at most 50 % | 21.4 | 16.5 | 10.5 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| model_limit_cycle_period | at most 50 % (stretch) | 23.2 | 30 | 6.2 |  | extracted pll_vco, other blocks schematic | bench loop, CI, commit 9da437e |
+| cross_slow_band_low | at most 600 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 219.8 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_slow_band_high | at least 1000 MHz |  |  |  | ss_hot temp=-40 vdd=1.71: 1029 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_slow_band_overlap | at least 10 % |  |  |  | ss_hot temp=-40 vdd=1.71: 77.87 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_fast_band_low | at most 600 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 429.8 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_fast_band_high | at least 1000 MHz |  |  |  | ff_cold temp=125 vdd=1.71: 1512 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_fast_band_overlap | at least 10 % |  |  |  | ff_cold temp=125 vdd=1.71: 64.19 | extracted pll_vco, other blocks schematic | bench tuning, CI, commit 9da437e |
+| cross_bias_startup | at most 1 us |  |  |  | ss_hot temp=-40 vdd=1.71: 0.3892; ss_hot temp=125 vdd=1.71: 0.3882; ff_cold temp=-40 vdd=1.71: 0.2752; ff_cold temp=125 vdd=1.71: 0.3152 | schematic | bench bias, CI, commit 9da437e |
+| cross_slow_div_ratio | at most 0 |  |  |  | ss_hot temp=-40 vdd=1.71: 0 | schematic | bench div, CI, commit 9da437e |
+| cross_fast_div_ratio | at most 0 |  |  |  | ff_cold temp=125 vdd=1.71: 0 | schematic | bench div, CI, commit 9da437e |
+| cross_slow_bpd_offset | at most 5 ps |  |  |  | ss_hot temp=-40 vdd=1.71: 1.392 | schematic | bench bpd, CI, commit 9da437e |
+| cross_fast_bpd_offset | at most 5 ps |  |  |  | ff_cold temp=125 vdd=1.71: 0.7568 | schematic | bench bpd, CI, commit 9da437e |
+| cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02532 | schematic | bench dac, CI, commit 9da437e |
+| cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.006892 | schematic | bench dac, CI, commit 9da437e |
 
 In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 17.7 us from every one of 40 start phases of the ring against the reference, at every N from 12 to 20 and every corner (model run on the block files in tests/cases). The model calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
 
