@@ -154,7 +154,7 @@ Every row of the specification, with its limit, figures by corner, source (model
 | cross_slow_dac_dnl | at most 0.5 LSB |  |  |  | ss_hot temp=-40 vdd=1.71: 0.02532 | schematic | bench dac, CI, commit 9da437e |
 | cross_fast_dac_dnl | at most 0.5 LSB |  |  |  | ff_cold temp=125 vdd=1.71: 0.006892 | schematic | bench dac, CI, commit 9da437e |
 
-In short: the band rows are met on the extracted VCO at every corner and crossing, and the output duty cycle is 47.9 to 51.7% over ten mismatch samples at ss_hot. The tuning filter's poles sit at 7.9 and 16.7 MHz at tt. The model locks within 17.7 us from every one of 40 start phases of the ring against the reference, at every N from 12 to 20 and every corner (model run on the block files in tests/cases). The model calibrates the bandwidth to 1.66 to 2.10 MHz at 1 and 2 ps of reference jitter with g within 4.6% of G, and holds lock through 40 K of drift at every corner. The jitter estimate at tt is 16.8 ps (V-to-I 10.0, ring 6.1, bias 5.7, filter 5.0, modulator 3.7, DAC 3.0 ps by source). g settles within 400 us from the preset at tt (317 us) but not from 1.5 G in the worst seed at any corner, freeze_return is met at every corner, and one tap holds 0.845 G at ss_hot. The transistor loop's lock error is 18.1, 11.2 and 19.0 ps at tt, ss_hot and ff_cold, with no count or sign error in the ten transistor cycles, a model agreement of 0.9 to 5.2% over the step's response, and 16.8 mW of analog power at tt. The logic's flow meets its three rows in CI.
+In short, the run above meets every row of the table but six, leaving aside the stretch rows, which gate nothing, and each of the six stands in `signoff/pending`. g's settling within 400 us fails at every corner (1014, 1200 and 1200 us at tt, ss_hot and ff_cold, the worst seed from the preset, 0.6 G and 1.5 G). From the preset alone g settles in 274 us at tt, but it fails at ss_hot and ff_cold, where a seed from the preset never stays within 10% of G in 1200 us. The freeze test fails at tt, where the bandwidth returns within 13.54% against 10% (0.26% at ss_hot and 5.85% at ff_cold are met). One tap reads 0.809 G at ss_hot against 0.8, the jitter estimate at tt is 16.05 ps against 15 ps, the logic bench fails 7 of its 58 checks, and the ten transistor cycles' phase error reaches 42.08 ps at tt and 46.95 ps at ff_cold against 30 ps.
 
 ## Blocks
 
@@ -216,4 +216,4 @@ The estimator trains its eight taps at two rates. Along two fixed shapes, the lo
 
 ## Open items
 
-See `signoff/pending`. In short: g's settling within 400 us at every corner, after five recorded forms of the estimator; the jitter estimate at tt (16.8 ps against 15 ps), after three recorded attempts; one tap at ss_hot (0.845 against 0.8); the logic bench's seven failed checks; the second pole by bench model's better fit (17.62 MHz against the window's 17.6); and the redrawn VCO's findings, which are not built yet.
+See `signoff/pending`. In short: g's settling within 400 us at every corner, after five recorded forms of the estimator; the freeze test at tt (13.54% against 10%); the jitter estimate at tt (16.05 ps against 15 ps), after three recorded attempts; one tap at ss_hot (0.809 against 0.8); the logic bench's seven failed checks; the ten transistor cycles' phase error at tt and ff_cold (42.08 and 46.95 ps against 30 ps); the second pole by bench model's better fit (18.05 MHz against the window's 17.6); and the redrawn VCO's findings, which are not built yet.
