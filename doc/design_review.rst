@@ -318,5 +318,5 @@ Review of the plan after the third review
    * - S1
      - Cold start from another phase of the ring took 49.1 us at tt.
      - serious
-     - Whole slipped cycles extend the detector during acquisition; lock detection from gear 6.
+     - Whole slipped cycles extend the detector during acquisition, and lock detection starts at gear 6.
      - cold_start over 40 ring phases at every N.
